@@ -1,0 +1,256 @@
+charge_pump block bench
+*-----------------------------------------------------------------------
+* charge_pump.sp    Pump currents, matching, offset and hold leakage
+*-----------------------------------------------------------------------
+.include header.spice
+.include ../../circuits/bias.sp
+.include ../../circuits/charge_pump.sp
+.include ../../circuits/loop_filter.sp
+
+.param fa=1.755e-16 fp=6.7e-8
+.csparam vsup={vdd}
+
+*-----------------------------------------------------------------------
+* Settings
+*-----------------------------------------------------------------------
+* The control block changes these with alterparam and reset.
+.param t0=0 t1=1 t2=1 t3=0 t4=1 t5=0
+.param hold_on=0
+.param rforce=1m
+.param vstart=0.35
+.param width=50p edge=25p period=4n
+
+*-----------------------------------------------------------------------
+* Supply and bias
+*-----------------------------------------------------------------------
+Vdd      vdd     0        {vdd}
+Xbias    vdd     0        ib_cp  ib_dcc  bias
+Ndcc     ib_dcc  ib_dcc   0      0       nmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+
+*-----------------------------------------------------------------------
+* Phase detector outputs
+*-----------------------------------------------------------------------
+* Equal up and dn pulses through 200 ohm. The level sources hold a pin
+* high or low for the static sweeps.
+Vup_pulse    up_p    0      pulse(0 {vdd} 1n {edge} {edge} {width} {period})
+Vupb_pulse   upb_p   0      pulse({vdd} 0 1n {edge} {edge} {width} {period})
+Vdn_pulse    dn_p    0      pulse(0 {vdd} 1n {edge} {edge} {width} {period})
+Vdnb_pulse   dnb_p   0      pulse({vdd} 0 1n {edge} {edge} {width} {period})
+Vup_level    up_s    up_p   0
+Vupb_level   upb_s   upb_p  0
+Vdn_level    dn_s    dn_p   0
+Vdnb_level   dnb_s   dnb_p  0
+Rup          up_s    up     200
+Rupb         upb_s   upb    200
+Rdn          dn_s    dn     200
+Rdnb         dnb_s   dnb    200
+
+*-----------------------------------------------------------------------
+* Controls
+*-----------------------------------------------------------------------
+Vtrim0   trim0   0   {t0*vdd}
+Vtrim1   trim1   0   {t1*vdd}
+Vtrim2   trim2   0   {t2*vdd}
+Vtrim3   trim3   0   {t3*vdd}
+Vtrim4   trim4   0   {t4*vdd}
+Vtrim5   trim5   0   {t5*vdd}
+Vhold    hold    0   {hold_on*vdd}
+
+*-----------------------------------------------------------------------
+* Pump and filter
+*-----------------------------------------------------------------------
+Xpump    vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold pump_out charge_pump
+Vsense   pump_out  vctrl  0
+Xfilter  vdd 0 vctrl loop_filter
+
+* Forced vctrl for the static sweeps, opened for the pulsed runs
+Vforce   force   0       0.35
+Rforce   force   vctrl   {rforce}
+
+.ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
+
+.control
+set width=200
+set noaskquit
+let vhigh = vsup - 0.2
+let vstep = (vhigh - 0.2) / 6
+let vstop = vhigh + vstep / 100
+
+*-----------------------------------------------------------------------
+* Static currents over the vctrl window
+*-----------------------------------------------------------------------
+* Up alone, dn alone and both together. The net current with both on is
+* the mismatch that sets the static phase offset.
+foreach code 0 22 63
+  if $code = 0
+    alterparam t0=0
+    alterparam t1=0
+    alterparam t2=0
+    alterparam t3=0
+    alterparam t4=0
+    alterparam t5=0
+  end
+  if $code = 22
+    alterparam t0=0
+    alterparam t1=1
+    alterparam t2=1
+    alterparam t3=0
+    alterparam t4=1
+    alterparam t5=0
+  end
+  if $code = 63
+    alterparam t0=1
+    alterparam t1=1
+    alterparam t2=1
+    alterparam t3=1
+    alterparam t4=1
+    alterparam t5=1
+  end
+  alterparam rforce=1m
+  alterparam hold_on=0
+  reset
+
+  alter vup_level = $&vsup
+  alter vupb_level = -$&vsup
+  dc vforce 0.2 $&vstop $&vstep
+  let i_up = i(vsense)
+  set plot_up = $curplot
+
+  alter vup_level = 0
+  alter vupb_level = 0
+  alter vdn_level = $&vsup
+  alter vdnb_level = -$&vsup
+  dc vforce 0.2 $&vstop $&vstep
+  let i_dn = -i(vsense)
+  set plot_dn = $curplot
+
+  alter vup_level = $&vsup
+  alter vupb_level = -$&vsup
+  dc vforce 0.2 $&vstop $&vstep
+  let i_net = i(vsense)
+  let i_up = {$plot_up}.i_up
+  let i_dn = {$plot_dn}.i_dn
+  let mismatch_pct = 100 * i_net / ((i_up + i_dn) / 2)
+  echo "trim $code"
+  print v(vctrl) i_up i_dn i_net mismatch_pct
+  let icp_mid = 1e6 * (i_up[3] + i_dn[3]) / 2
+  let up_min = 1e6 * vecmin(i_up)
+  let up_max = 1e6 * vecmax(i_up)
+  let dn_min = 1e6 * vecmin(i_dn)
+  let dn_max = 1e6 * vecmax(i_dn)
+  let worst_mismatch_pct = vecmax(abs(mismatch_pct))
+  echo "icp_mid_ua_$code = $&icp_mid"
+  echo "up_range_ua_$code = $&up_min $&up_max"
+  echo "dn_range_ua_$code = $&dn_min $&dn_max"
+  echo "mismatch_pct_$code = $&worst_mismatch_pct"
+  alter vup_level = 0
+  alter vupb_level = 0
+  alter vdn_level = 0
+  alter vdnb_level = 0
+end
+
+*-----------------------------------------------------------------------
+* Hold leakage and power at trim 22
+*-----------------------------------------------------------------------
+alterparam t0=0
+alterparam t1=1
+alterparam t2=1
+alterparam t3=0
+alterparam t4=1
+alterparam t5=0
+alterparam hold_on=1
+alterparam rforce=1m
+reset
+dc vforce 0.2 $&vstop $&vstep
+let leak = i(vsense)
+print v(vctrl) leak
+let leak_worst = 1e9 * vecmax(abs(leak))
+echo "hold_leak_na = $&leak_worst"
+
+alterparam hold_on=0
+reset
+alter vforce = 0.35
+op
+let power = -1e6 * vsup * i(vdd)
+echo "power_uw_22 = $&power"
+
+*-----------------------------------------------------------------------
+* Static phase offset from equal pulses
+*-----------------------------------------------------------------------
+* The charge into the filter over two reference cycles, divided by the
+* pump current, gives the phase offset that the loop settles to.
+foreach run 1 2 3 4 5
+  if $run = 1
+    set vrun = 0.2
+    set code = 22
+  end
+  if $run = 2
+    set vrun = 0.35
+    set code = 22
+  end
+  if $run = 3
+    set vrun = "$&vhigh"
+    set code = 22
+  end
+  if $run = 4
+    set vrun = 0.35
+    set code = 0
+  end
+  if $run = 5
+    set vrun = 0.35
+    set code = 63
+  end
+  if $code = 0
+    alterparam t0=0
+    alterparam t1=0
+    alterparam t2=0
+    alterparam t3=0
+    alterparam t4=0
+    alterparam t5=0
+  end
+  if $code = 22
+    alterparam t0=0
+    alterparam t1=1
+    alterparam t2=1
+    alterparam t3=0
+    alterparam t4=1
+    alterparam t5=0
+  end
+  if $code = 63
+    alterparam t0=1
+    alterparam t1=1
+    alterparam t2=1
+    alterparam t3=1
+    alterparam t4=1
+    alterparam t5=1
+  end
+
+  alterparam rforce=1m
+  reset
+  alter vforce = $vrun
+  alter vup_level = $&vsup
+  alter vupb_level = -$&vsup
+  op
+  let i_up_run = i(vsense)
+  set plot_up = $curplot
+  alter vup_level = 0
+  alter vupb_level = 0
+  alter vdn_level = $&vsup
+  alter vdnb_level = -$&vsup
+  op
+  let i_run = ({$plot_up}.i_up_run - i(vsense)) / 2
+  set plot_run = $curplot
+  alter vdn_level = 0
+  alter vdnb_level = 0
+
+  alterparam vstart = $vrun
+  alterparam rforce=1e12
+  reset
+  tran 1p 17n
+  meas tran charge integ i(vsense) from=9n to=17n
+  meas tran v_end find v(vctrl) at=16.9n
+  let spo = 1e12 * charge / 2 / {$plot_run}.i_run
+  echo "spo_ps_$code at $vrun = $&spo"
+end
+.endc
+.end

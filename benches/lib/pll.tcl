@@ -1,0 +1,160 @@
+#-----------------------------------------------------------------------
+# pll.tcl    Deck pieces and tuning shared by the loop benches
+#-----------------------------------------------------------------------
+
+namespace eval pll {
+    variable fref    250e6
+    variable window  0.20
+    variable root    [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Corner supply
+proc pll::vdd {} {
+    return [spice::env VDD]
+}
+
+# Deck head
+# The top level only connects the listed blocks, so it is included from
+# the project rather than from the sign-off netlist.
+proc pll::head {title {top 0}} {
+    set text "* $title\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
+    if {$top} {
+        variable root
+        set path [file join $root circuits fcpll.sp]
+        if {![file readable $path]} { error "cannot read the top level $path" }
+        append text ".include $path\n"
+    }
+    return $text
+}
+
+# Static code sources
+# Bench inputs standing in for the controller's outputs.
+proc pll::code {prefix value width} {
+    if {$value < 0 || $value >= (1 << $width)} {
+        error "$prefix code $value does not fit $width bits"
+    }
+    set lines {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "V$prefix$bit $prefix$bit 0 $level"
+    }
+    return [join $lines \n]\n
+}
+
+# Smooth steps and clock
+# Bench stimuli are written without corners. A pulse or PWL corner late
+# in the run stopped ASAP7 decks with a timestep too small at that
+# corner, whatever the tolerances, so every edge here is a tanh.
+proc pll::step {name node at rising {edge 20e-12}} {
+    set tau [expr {$edge / 2.197}]
+    set sign [expr {$rising ? "" : "-"}]
+    return "B$name $node 0 V={vdd/2}*(1+tanh(${sign}(time-$at)/$tau))\n"
+}
+
+# A square clock whose rising edges cross half supply at first + k*period,
+# with 10 to 90 % edges of edge seconds.
+proc pll::clock {name node first period edge} {
+    set sharp [expr {2.197 * $period / (2 * acos(-1) * $edge)}]
+    return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*sin(2*pi*(time-$first)/$period)))\n"
+}
+
+# Supply ramp
+# The decks start from zero with uic instead of an operating point, which
+# failed at ff with the ring stopped. The supply rises over about 60 ps
+# around 150 ps, and a zero-volt source reads its current.
+proc pll::supply {} {
+    return "Bsupply supply 0 V={vdd}*0.5*(1+tanh((time-150e-12)/30e-12))\nVdd supply vdd 0\n"
+}
+
+# Control window
+proc pll::window {} {
+    variable window
+    set vdd [pll::vdd]
+    return [list $window [expr {$vdd - $window}]]
+}
+
+# Oscillator and divider run
+# After the supply ramp, the ring starts from run low at 0.6 ns and the
+# divider leaves reset at 1.4 ns, the order the standby exit uses. The ring frequency is taken over
+# ten cycles from the fifth rising edge, which the slowest band reaches
+# within the run. With edges set, the first two divider edges are taken
+# too, which needs the ring near its target.
+proc pll::divider_run {name band vctrl n {edges 1}} {
+    set sel [expr {$n - 14}]
+    set deck [pll::head "oscillator and divider, band $band"]
+    append deck [pll::supply] "Vctrl vctrl 0 $vctrl\n"
+    append deck [pll::code band $band 6] [pll::code sel $sel 3]
+    append deck [pll::step run run 0.6e-9 1] [pll::step rst rst 1.4e-9 0]
+    append deck "Xvco vdd 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
+    append deck "Xpre vdd 0 out_div mc rst pclk prescaler\n"
+    append deck "Xcount vdd 0 pclk sel0 sel1 sel2 rst mc div swallow_counter\n"
+    append deck "Xload vdd 0 div div_load pll_load\n"
+    append deck ".subckt pll_load vdd vss a y\n"
+    append deck "Nn y a vss vss nmos_lvt l=20n nfin=4\nNp y a vdd vdd pmos_lvt l=20n nfin=4\n"
+    append deck ".ends pll_load\n"
+    append deck ".tran 2p [expr {$edges ? "11.4n" : "8.4n"}] uic\n"
+    append deck ".meas tran ta when v(out_div)={vdd/2} rise=5\n"
+    append deck ".meas tran tb when v(out_div)={vdd/2} rise=15\n"
+    append deck ".meas tran ring_ghz param='10/(tb-ta)/1e9'\n"
+    if {$edges} {
+        append deck ".meas tran div_first when v(div)={vdd/2} rise=1 from=1.4n\n"
+        append deck ".meas tran div_second when v(div)={vdd/2} rise=2 from=1.4n\n"
+    }
+    append deck ".end\n"
+    set path [spice::write $name.sp $deck]
+    set log [spice::run $path]
+    set result [dict create ring_hz [expr {[spice::measure $log ring_ghz] * 1e9}]]
+    if {$edges} {
+        dict set result div_first [spice::measure $log div_first]
+        dict set result div_second [spice::measure $log div_second]
+    }
+    return $result
+}
+
+# Band choice and operating point
+# A binary search on the band at the window centre, as the controller
+# will do, then a secant through the chosen band for vctrl and Kvco.
+proc pll::tune {n} {
+    variable fref
+    set target [expr {$n * $fref}]
+    lassign [pll::window] low high
+    set centre [expr {($low + $high) / 2.0}]
+
+    set lo 0
+    set hi 63
+    set seen [dict create]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        set f [dict get [pll::divider_run tune_band$mid $mid $centre $n 0] ring_hz]
+        dict set seen $mid $f
+        if {$f > $target} { set lo $mid } else { set hi $mid }
+    }
+    foreach band [list $lo $hi] {
+        if {![dict exists $seen $band]} {
+            dict set seen $band [dict get [pll::divider_run tune_band$band $band $centre $n 0] ring_hz]
+        }
+    }
+    set band [expr {abs([dict get $seen $lo] - $target) < abs([dict get $seen $hi] - $target) ? $lo : $hi}]
+
+    set v1 [expr {$centre - 0.05}]
+    set v2 [expr {$centre + 0.05}]
+    set f1 [dict get [pll::divider_run tune_low $band $v1 $n 0] ring_hz]
+    set f2 [dict get [pll::divider_run tune_high $band $v2 $n 0] ring_hz]
+    set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
+    if {$kvco <= 0} { error "oscillator gain is not positive in band $band: $kvco Hz/V" }
+    set vlock [expr {$v1 + ($target - $f1) / $kvco}]
+    if {$vlock < $low || $vlock > $high} {
+        error "band $band needs vctrl = $vlock V, outside the window"
+    }
+    set run [pll::divider_run tune_lock $band $vlock $n]
+    return [dict merge $run [dict create band $band kvco $kvco vctrl $vlock target $target]]
+}
+
+# Pump trim
+# Icp x Kvco / N held at its design value of 320 uA x 1 GHz/V / 16,
+# with the pump's 7 uA unit above a fixed 24 units.
+proc pll::trim {kvco n} {
+    set icp [expr {320e-6 * 1e9 / $kvco * $n / 16.0}]
+    set trim [expr {round($icp / 7e-6) - 24}]
+    return [expr {max(0, min(63, $trim))}]
+}

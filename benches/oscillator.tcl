@@ -1,0 +1,250 @@
+#-----------------------------------------------------------------------
+# oscillator.tcl    Frequency of every band at both window ends
+#-----------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach library {spice bands} {
+    source [file join $here lib $library.tcl]
+}
+
+set bands_count 64
+set window      0.20
+set skip        2
+set cycles      2
+set target      4.5e9
+
+spice::prepare
+set vdd [spice::env VDD]
+set corner [spice::env CORNER]
+set ends [list [format %.4f $window] [format %.4f [expr {$vdd - $window}]]]
+
+#-----------------------------------------------------------------------
+# Deck
+#-----------------------------------------------------------------------
+# One deck sweeps all bands, so the models load once.
+# The ring starts from run low at 20 ps in every run. Each run lasts
+# long enough for the measured cycles at 1.2 times the last period,
+# which covers one band step and the vctrl change, because the bands are
+# visited from the fastest to the slowest.
+#
+# Some runs stop early with a timestep too small on a ring node, mostly
+# in the slow bands, at a time point that moves with the step. Such a run
+# is repeated up to three times with a shorter step, and the log check
+# accepts exactly one stopped run for every repeat.
+proc band_sources {code} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "Vband$bit band$bit 0 $level"
+    }
+    return [join $lines \n]\n
+}
+
+proc band_alters {code vdd} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "alter Vband$bit dc = $level"
+    }
+    return [join $lines \n]\n
+}
+
+set half [expr {$vdd / 2.0}]
+set last [expr {$skip + $cycles}]
+
+set deck "* oscillator bands at $corner\n"
+append deck ".include [spice::env HEADER]\n.include [spice::env NETLIST]\n\n"
+# Input devices of the next stages, 4 fins for the swallow counter and
+# 6 for the slope modifier.
+append deck ".subckt oscillator_load vdd vss in fins=4\n"
+append deck ".param fa=1.755e-16 fp=6.7e-8\n"
+append deck "Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fa} adej={fins*fa} psej={fins*fp} pdej={fins*fp}\n"
+append deck "Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fa} adej={fins*fa} psej={fins*fp} pdej={fins*fp}\n"
+append deck "Cw_out out vss {cwire}\n"
+append deck ".ends oscillator_load\n\n"
+# Every run starts from zero with uic, because the operating point with
+# the ring stopped failed at ff. Supply and run rise as tanh edges, since
+# source corners stopped runs with a timestep too small.
+append deck "Bdd    vdd    0   V={vdd}*0.5*(1+tanh((time-60e-12)/15e-12))\n"
+append deck "Vvco   vdd    vco_supply 0\n"
+append deck "Vctrl  vctrl  0   [lindex $ends 1]\n"
+append deck "Brun   run    0   V={vdd}*0.5*(1+tanh((time-150e-12)/9.1e-12))\n"
+append deck "Vmc    mc     0   0\n"
+append deck "Vrst   rst    0   0\n"
+append deck [band_sources 0]
+append deck "Xvco   vco_supply 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
+append deck "Xpre   vdd 0 out_div mc rst pclk prescaler\n"
+append deck "Xcount vdd 0 pclk oscillator_load\n"
+append deck "Xslope vdd 0 out_dcc oscillator_load fins=6\n\n"
+append deck ".control\nset noaskquit\nset period = 1n\n"
+
+# The first run has no period to go by, so it is sized for 2.5 GHz.
+set first 1
+for {set code 0} {$code < $bands_count} {incr code} {
+    append deck [band_alters $code $vdd]
+    foreach end [lreverse $ends] {
+        append deck "alter Vctrl dc = $end\n"
+        if {$first} {
+            append deck "let stop = 3.4n\nlet step = 1p\n"
+            set first 0
+        } else {
+            append deck "let stop = 240p + [expr {$last + 1.5}]*1.2*\$period\n"
+            append deck "let step = \$period/50\n"
+        }
+        append deck "set stop = \"\$&stop\"\nset step = \"\$&step\"\n"
+        append deck "tran 0.5p \$stop 0 \$step uic\n"
+        foreach factor {0.9 0.75 0.6} {
+            append deck "let reached = time\[length(time)-1\]\n"
+            append deck "if reached < \$stop - 1p\n"
+            append deck "  echo retry $code $end\n"
+            append deck "  let step = $factor*\$step\n"
+            append deck "  tran 0.5p \$stop 0 \$&step uic\n"
+            append deck "end\n"
+        }
+        append deck "meas tran ta when v(out_div)=$half rise=$skip\n"
+        append deck "meas tran tb when v(out_div)=$half rise=$last\n"
+        append deck "meas tran current avg i(Vvco) from=ta to=tb\n"
+        append deck "let frequency = $cycles/(tb-ta)\n"
+        append deck "let power = current*$vdd\n"
+        append deck "echo point $code $end \$&frequency \$&power\n"
+        append deck "let length = (tb-ta)/$cycles\n"
+        append deck "set period = \"\$&length\"\n"
+    }
+}
+append deck ".endc\n.end\n"
+
+#-----------------------------------------------------------------------
+# Run and table
+#-----------------------------------------------------------------------
+proc run_deck {path} {
+    set dir [spice::dir]
+    set log [file rootname [file tail $path]].log
+    if {[catch {
+        exec sh -c "cd '$dir' && exec ngspice -b '[file tail $path]'" > [file join $dir $log] 2>@1
+    } message]} {
+        error "ngspice failed on $path: $message"
+    }
+    set in [open [file join $dir $log]]
+    set text [read $in]
+    close $in
+
+    set repeats [regexp -all -line {^retry } $text]
+    set stops [regexp -all -line {(?i)timestep too small} $text]
+    set aborts [regexp -all -line {(?i)tran simulation\(s\) aborted} $text]
+    if {$stops != $repeats || $aborts != $repeats} {
+        error "ngspice stopped $stops runs and repeated $repeats in $path"
+    }
+    set checked [regsub -all -line {(?i)^.*(timestep too small|tran simulation\(s\) aborted).*$} $text {}]
+
+    # A singular matrix or a failed gmin stepping on the way to an
+    # operating point is harmless once a later stepping completes.
+    set checked [regsub -all {(?i)warning: singular matrix[^\n]*\n(\s*\n)*note: dynamic gmin stepping completed} $checked {}]
+    set checked [regsub -all {(?i)warning: dynamic gmin stepping failed\s*\nnote: starting true gmin stepping\s*\nwarning: true gmin stepping failed\s*\nnote: starting source stepping\s*\nnote: source stepping completed} $checked {}]
+    foreach pattern {
+        {(?i)\merror\M} {(?i)singular matrix} {(?i)simulation interrupted}
+        {(?i)aborted} {(?i)no such vector} {(?i)fatal} {(?i)failed}
+    } {
+        if {[regexp -line $pattern $checked line]} {
+            error "ngspice reported a failure in $path: $line"
+        }
+    }
+    if {$repeats > 0} {
+        puts "note: $repeats runs were repeated with a shorter step"
+    }
+    return $text
+}
+
+set path [spice::write oscillator.sp $deck]
+set log [run_deck $path]
+
+set table [dict create]
+foreach {line code end frequency power} [regexp -all -inline -line \
+        {^point (\d+) (\S+) (\S+) (\S+)$} $log] {
+    foreach value [list $frequency $power] {
+        if {![string is double -strict $value]} {
+            error "band $code at $end V: measurement \"$value\" is not a number"
+        }
+    }
+    dict set table $code $end [list $frequency $power]
+}
+
+set lows {}
+set highs {}
+for {set code 0} {$code < $bands_count} {incr code} {
+    foreach end $ends {
+        if {![dict exists $table $code $end]} {
+            error "band $code at $end V was not measured"
+        }
+    }
+    lappend lows  [lindex [dict get $table $code [lindex $ends 0]] 0]
+    lappend highs [lindex [dict get $table $code [lindex $ends 1]] 0]
+}
+
+#-----------------------------------------------------------------------
+# Log and figures
+#-----------------------------------------------------------------------
+set summary [bands::summary $lows $highs]
+set pairs [dict get $summary overlaps]
+
+for {set code 0} {$code < $bands_count} {incr code} {
+    puts [format "band %2d: %.4f to %.4f GHz" $code \
+        [expr {[lindex $lows $code] / 1e9}] [expr {[lindex $highs $code] / 1e9}]]
+}
+for {set pair 0} {$pair < [llength $pairs]} {incr pair} {
+    puts [format "overlap of bands %2d and %2d: %.1f %%" $pair [expr {$pair + 1}] \
+        [lindex $pairs $pair]]
+}
+
+# Gain and ring power are noted for the band whose window centre lies
+# nearest the top of the output range.
+set nearest 0
+for {set code 1} {$code < $bands_count} {incr code} {
+    set centre [expr {([lindex $lows $code] + [lindex $highs $code]) / 2}]
+    set best [expr {([lindex $lows $nearest] + [lindex $highs $nearest]) / 2}]
+    if {abs($centre - $target) < abs($best - $target)} { set nearest $code }
+}
+set low [lindex $lows $nearest]
+set high [lindex $highs $nearest]
+set kvco [expr {($high - $low) / ([lindex $ends 1] - [lindex $ends 0])}]
+set power [lindex [dict get $table $nearest [lindex $ends 1]] 1]
+puts [format "note: band %d tunes %.4f to %.4f GHz (%.1f %%), Kvco %.3f GHz/V" \
+    $nearest [expr {$low / 1e9}] [expr {$high / 1e9}] \
+    [expr {100 * ($high - $low) / $low}] [expr {$kvco / 1e9}]]
+puts [format "note: oscillator supply power %.3f mW at %.4f GHz" \
+    [expr {$power * 1e3}] [expr {$high / 1e9}]]
+puts [format "note: smallest overlap between bands %d and %d" \
+    [dict get $summary worst] [expr {[dict get $summary worst] + 1}]]
+
+spice::figure f_low_ghz   [expr {[dict get $summary f_low] / 1e9}]
+spice::figure f_high_ghz  [expr {[dict get $summary f_high] / 1e9}]
+spice::figure overlap_pct [dict get $summary smallest]
+
+#-----------------------------------------------------------------------
+# Tuning plot
+#-----------------------------------------------------------------------
+# Written only when FCPLL_PLOT names a file, so sign-off runs leave doc/
+# untouched.
+if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
+    set data [file join [spice::dir] tuning.dat]
+    set out [open $data w]
+    for {set code 0} {$code < $bands_count} {incr code} {
+        puts $out "[lindex $ends 0] [expr {[lindex $lows $code] / 1e9}]"
+        puts $out "[lindex $ends 1] [expr {[lindex $highs $code] / 1e9}]\n"
+    }
+    close $out
+    set script [file join [spice::dir] tuning.gp]
+    set out [open $script w]
+    puts $out "set terminal pngcairo size 640,400 font 'sans,10'"
+    puts $out "set output '[file normalize $env(FCPLL_PLOT)]'"
+    puts $out "set title 'Oscillator tuning at $corner, schematic, oscillator bench ($bands_count bands)'"
+    puts $out "set xlabel 'vctrl (V)'"
+    puts $out "set ylabel 'frequency (GHz)'"
+    puts $out "set xrange \[[expr {[lindex $ends 0] - 0.02}]:[expr {[lindex $ends 1] + 0.02}]\]"
+    puts $out "set grid"
+    puts $out "set key off"
+    puts $out "set object 1 rect from graph 0, first 3.5 to graph 1, first 4.5 fillcolor rgb '#e8e8e8' behind"
+    puts $out "plot '$data' using 1:2 with linespoints lw 1 pt 7 ps 0.4 lc rgb '#1f4e9c'"
+    close $out
+    exec gnuplot $script
+    puts "note: tuning plot written to $env(FCPLL_PLOT)"
+}

@@ -1,0 +1,35 @@
+*-----------------------------------------------------------------------
+* fcpll.sp    Forwarded-clock PLL top level
+*-----------------------------------------------------------------------
+* The controller drives the codes and the standby controls; until it is
+* placed here they are pins of this level.
+.subckt fcpll vdd vss ref ck ckb
++ band0 band1 band2 band3 band4 band5
++ trim0 trim1 trim2 trim3 trim4 trim5
++ sel0 sel1 sel2 duty0 duty1 duty2 duty3
++ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin
+
+* reference and phase detector
+Xrefbuf  vdd vss ref refclk                                  reference_buffer
+Xpfd     vdd vss refclk div pfd_clear up upb dn dnb          pfd
+Xwindow  vdd vss up dn inwin                                 lock_window
+
+* pump and filter
+Xbias    vdd vss ib_cp ib_dcc                                bias
+Xpump    vdd vss up upb dn dnb ib_cp
++        trim0 trim1 trim2 trim3 trim4 trim5 pump_hold vctrl charge_pump
+Xfilter  vdd vss vctrl                                       loop_filter
+
+* oscillator and divider
+Xvco     vdd vss vctrl band0 band1 band2 band3 band4 band5
++        run out_div out_dcc                                 vco
+Xpre     vdd vss out_div mc div_reset pclk                   prescaler
+Xcount   vdd vss pclk sel0 sel1 sel2 div_reset mc div        swallow_counter
+
+* duty-cycle corrector and output
+Xslope   vdd vss out_dcc vc ck_hd ck_ld                      slope_modifier
+Xcombine vdd vss ck_hd ck_ld ck_o ck_ob                      pulse_combiner
+Xout     vdd vss ck_o ck_ob gate ck ckb                      output_buffer
+Xduty    vdd vss ck ckb duty0 duty1 duty2 duty3 duty_hold
++        ib_dcc vc                                           duty_pump
+.ends fcpll

@@ -1,0 +1,55 @@
+#-----------------------------------------------------------------------
+# spectrum.test    Tests of the tone and spur measurements
+#-----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib spectrum.tcl]
+
+# Known signals
+proc signal {amplitude harmonic} {
+    # 0.35 V offset, a tone at 250 MHz and a second tone at twice that.
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        lappend times $t
+        lappend values [expr {0.35 + $amplitude * sin(2 * $pi * 250e6 * $t + 0.3)
+                              + $harmonic * cos(2 * $pi * 500e6 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test tone-known "a 1 mV tone reads 1 mV beside an offset and a harmonic" -body {
+    lassign [signal 1e-3 5e-3] t v
+    format %.4f [expr {[spectrum::tone $t $v 250e6 0 2] * 1e3}]
+} -result {1.0000}
+
+test tone-harmonic "the harmonic is read at its own frequency" -body {
+    lassign [signal 1e-3 5e-3] t v
+    format %.4f [expr {[spectrum::tone $t $v 500e6 0 4] * 1e3}]
+} -result {5.0000}
+
+test tone-window "a window past the end fails" -body {
+    lassign [signal 1e-3 0] t v
+    spectrum::tone $t $v 250e6 4e-9 2
+} -returnCodes error -match glob -result {*outside*}
+
+test tone-length "unequal lists fail" -body {
+    spectrum::tone {0 1e-9} {0} 250e6 0 1
+} -returnCodes error -match glob -result {*differ in length*}
+
+test spur-known "1 mV at 1 GHz/V and 250 MHz gives -54 dBc" -body {
+    format %.2f [spectrum::spur_dbc 1e-3 1e9 250e6]
+} -result {-53.98}
+
+test spur-double "twice the ripple is 6 dB more" -body {
+    format %.2f [expr {[spectrum::spur_dbc 2e-3 1e9 250e6] - [spectrum::spur_dbc 1e-3 1e9 250e6]}]
+} -result {6.02}
+
+test spur-zero "no ripple is no figure" -body {
+    spectrum::spur_dbc 0 1e9 250e6
+} -returnCodes error -match glob -result {*positive*}
+
+cleanupTests
