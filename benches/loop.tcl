@@ -52,14 +52,14 @@ append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
 append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
 append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin fcpll\n"
 append deck ".ic v(xpll.vctrl)=$vctrl v(xpll.xfilter.zero)=$vctrl v(xpll.vc)=[expr {$vdd / 2}]\n"
-append deck ".tran 2p $stop uic\n"
+append deck ".tran @STEP@ $stop uic\n"
 append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
 append deck "wrdata loop.txt v(refclk) v(xpll.div) v(xpll.vctrl) i(vdd)\n"
-append deck "rusage totcputime\n.endc\n.end\n"
-set path [spice::write loop.sp $deck]
+append deck "rusage all\n.endc\n.end\n"
 set started [clock milliseconds]
-set log [spice::run $path]
-puts "note: whole deck [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, [string trim [lindex [regexp -inline -line {Total CPU time.*$} $log] 0]]"
+set log [spice::run_steps loop $deck {2p 1.8p}]
+set analysis [lindex [regexp -inline -line {Total analysis time \(seconds\) = (\S+)} $log] 1]
+puts "note: whole deck [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis $analysis s"
 
 #-----------------------------------------------------------------------
 # Phase error per reference cycle

@@ -98,7 +98,45 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
    * - Block
      - Design
      - Devices
-@BLOCKS@
+   * - reference_buffer
+     - Two inverters that square the 60 ps pad edge to about 20 ps.
+     - 4
+   * - pfd
+     - Tri-state PFD from two static rising-edge flip-flops, reset delay from gates alone, clear input, matched complements for the pump.
+     - 72
+   * - lock_window
+     - Delayed copies of UP and DN clock two master-slave flip-flops that sample the other signal, window 7.2 to 7.8 ps.
+     - 64
+   * - charge_pump
+     - Current-steering pump, 24 fixed and 6 binary trim segments of 7 uA with their own steering switches, replica amplifier, dump node held at vctrl by two followers, hold switch.
+     - 171
+   * - loop_filter
+     - R = 3.25 kohm in series with C1 = 20 pF, C2 = 1.33 pF.
+     - 0
+   * - vco
+     - Three-stage ring, 128-fin stages at l = 40 nm, fixed and vctrl footers, 6-bit binary band capacitors with plate resistors, run input, two output buffers.
+     - 48
+   * - prescaler
+     - TSPC divide-by-2/3 with static reset.
+     - 35
+   * - swallow_counter
+     - Program count of 7 on three static master-slave flip-flops with asynchronous reset, mc = (count < sel) from one complex gate, div from the count MSB, reset to the state after a div edge.
+     - 120
+   * - bias
+     - Error amplifier forcing 2/7 vdd across 20 kohm x rscale, cascoded outputs of 14 uA (pump) and 10 uA (duty pump).
+     - 13
+   * - slope_modifier
+     - Falling-slope and rising-slope modifiers, vc steers an NMOS and a PMOS ramp source in opposite directions.
+     - 6
+   * - pulse_combiner
+     - Static C-element combiner with keeper through both inputs, passgate complement, weak cross-coupled output pair.
+     - 22
+   * - duty_pump
+     - 64 always-on degenerated units of 2.4 uA steered by group into an integrator with its summing node held by an amplifier, 3 pF and 4 pF.
+     - 189
+   * - output_buffer
+     - Enable latch transparent while the clock is low, NAND and NOR paths, three-stage drivers of 136 and 184 fins into 100 fF.
+     - 28
 
 4 Operating corners
 ===================
@@ -134,12 +172,178 @@ carries a wire load of 0.15 fF.
 5 Results
 =========
 
-@RESULTS@
+The figures below come from the sign-off benches on the schematic
+(transistors, with junction areas and 0.15 fF of wire on every net). The
+oscillator figures come from the oscillator bench and the loop figures
+from the loop bench, each run at its corner. The spur is an estimate
+(section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 10 10 10 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Lowest band frequency (GHz)
+     - at most 3.5
+     - 1.798
+     - 1.021
+     - 3.312
+     - oscillator
+   * - Highest band frequency (GHz)
+     - at least 4.5
+     - 7.539
+     - 4.598
+     - 12.32
+     - oscillator
+   * - Smallest overlap of adjacent bands (%)
+     - at least 10
+     - 50.6
+     - 37.5
+     - 62.1
+     - oscillator
+   * - Phase error over the last 8 cycles at N = 18 (ps)
+     - at most 10
+     - 8.79
+     - 9.37
+     - 1.61
+     - loop
+   * - Phase error at the start of the run (ps)
+     - at least 50
+     - 58.7
+     - 54.5
+     - 62.8
+     - loop
+   * - Reference spur (dBc)
+     - at most -35
+     - -61.1
+     - -63.2
+     - -73.2
+     - loop
+   * - Supply power in lock at 4.5 GHz (mW)
+     - at most 20, tt
+     - 2.42
+     -
+     -
+     - loop
+
+The operating points that the loop bench found at each corner are given
+below. Kvco is the slope over 100 mV around the window centre in the
+chosen band, and the trim follows from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - vctrl (V)
+     - Kvco (GHz/V)
+     - Trim
+   * - tt
+     - 15
+     - 0.342
+     - 1.56
+     - 9
+   * - ss
+     - 0
+     - 0.362
+     - 1.22
+     - 18
+   * - ff
+     - 43
+     - 0.358
+     - 1.74
+     - 6
+
+The lock transient at tt is plotted in doc/lock_tt.png and the band tuning
+at tt in doc/tuning_tt.png, both from the schematic. At tt and ss the
+phase error overshoots to about -18 and -15 ps and then decays with the
+slow closed-loop pole near the filter zero, so the last 8 cycles sit close
+to the limit (8.8 and 9.4 ps). Kvco at the operating point is 1.2 to 1.7
+GHz/V, above the 1.2 GHz/V of the plan, and the slow corner tops out in
+band 0 only 2 % above 4.5 GHz.
 
 6 Verification
 ==============
 
-@VERIFICATION@
+The benches below are command benches run by `signoff run`. Each reads
+the corner header and the netlist of its cells that sign-off supplies, and
+every figure is simulated at that corner. Block decks for design work are
+in benches/blocks/ and are not part of sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Bench
+     - Cells
+     - What it runs
+   * - oscillator
+     - vco, prescaler
+     - All 64 bands at vctrl 0.20 V and vdd - 0.20 V, with the prescaler
+       and copies of the next stages as load. Prints the lowest and
+       highest frequency and the smallest overlap of adjacent bands, and
+       logs every band and every overlap.
+   * - loop
+     - every block
+     - Band search and operating point on the oscillator and divider at
+       the corner, pump trim from the measured gain, then the whole
+       transistor deck at N = 18 from the preset codes and filter
+       voltages, with the reference placed 58 ps ahead of the divider's
+       first edge. Prints the largest phase error at the PFD over the last
+       8 of 34 compared cycles, the start error, the supply power over
+       those cycles and the reference spur.
+
+The loop deck starts from zero with uic and a supply ramp, and every bench
+stimulus is a tanh edge without corners, because an operating point with
+the ring stopped failed at ff and source corners stopped runs with a
+timestep too small (Design failures, sections 3 and 5). A run that still
+stops that way is repeated with a shorter largest step, and the log says
+so.
+
+The reference spur is an estimate. It is the narrow-band FM sideband of
+the 250 MHz component of vctrl over the last 7 locked reference periods,
+20 log10(Kvco A / (2 fref)), with Kvco from the band search. It is not
+read from an output spectrum, which the 8 locked cycles of the run are too
+short to give.
+
+6.1 Run time
+------------
+
+The plan asked for the CPU time of a 20 ns slice of the whole loop at ss
+before the first full run. That slice was measured after the first full
+runs at tt, on the 772-device netlist: 296 s of CPU, or 14.8 s per
+simulated ns. Scaled to the 143 ns of the loop run that is 35 minutes a
+corner, over the 20-minute budget of the plan. The full runs of that
+netlist took 2091 s at tt, 2068 s at ss and 2166 s at ff (wall time, one
+thread each on a shared 8-core machine). A charge pump cut to 80 devices and a swallow counter cut to 60 passed
+their block decks at every corner, but the loop with both lost lock at tt
+and at ss (Design failures, section 19), so this release keeps the first
+cuts. The two-run form of the plan is not built, and the run time stays
+open in the pending list.
+
+6.2 Measurement tests
+---------------------
+
+The measurements that the benches write (threshold crossings, periods,
+phase error per cycle, averages, tone amplitude, spur estimate, band
+overlaps, code and trim helpers) have tests in tests/, run by `make
+tests`. Each has a signal with a known answer tight enough to catch a
+factor of 2 or a swapped edge or sign, both orders where a worst value is
+picked, and missing or garbled input, which must fail.
+
+6.3 Planted fault
+-----------------
+
+tests/faults/swap_band_weights.patch exchanges the 8-unit and 16-unit
+band capacitors of the ring, a slip a designer could make. Sign-off
+applies it to a copy and requires band_overlap to fail. In a run of the
+oscillator bench at tt on a patched copy, the overlap of bands 15 and 16
+came out at -331 %.
 
 7 Open items
 ============

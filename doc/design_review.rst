@@ -84,4 +84,5 @@ yet is marked pending, and its row stands in the sign-off pending list.
      - Lock and relock are separate benches (loop and wake), each under
        20 CPU minutes a corner, or the two-run form.
      - CPU time of the loop bench, in the datasheet section on
-       verification. The wake bench is pending.
+       verification: about 35 minutes a corner, over the budget, so the
+       item stays open. The wake bench is pending.

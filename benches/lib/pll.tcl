@@ -92,7 +92,7 @@ proc pll::divider_run {name band vctrl n {edges 1}} {
     append deck ".subckt pll_load vdd vss a y\n"
     append deck "Nn y a vss vss nmos_lvt l=20n nfin=4\nNp y a vdd vdd pmos_lvt l=20n nfin=4\n"
     append deck ".ends pll_load\n"
-    append deck ".tran 2p [expr {$edges ? "11.4n" : "8.4n"}] uic\n"
+    append deck ".tran @STEP@ [expr {$edges ? "11.4n" : "8.4n"}] uic\n"
     append deck ".meas tran ta when v(out_div)={vdd/2} rise=5\n"
     append deck ".meas tran tb when v(out_div)={vdd/2} rise=15\n"
     append deck ".meas tran ring_ghz param='10/(tb-ta)/1e9'\n"
@@ -101,8 +101,7 @@ proc pll::divider_run {name band vctrl n {edges 1}} {
         append deck ".meas tran div_second when v(div)={vdd/2} rise=2 from=1.4n\n"
     }
     append deck ".end\n"
-    set path [spice::write $name.sp $deck]
-    set log [spice::run $path]
+    set log [spice::run_steps $name $deck {2p 1.8p 1.5p}]
     set result [dict create ring_hz [expr {[spice::measure $log ring_ghz] * 1e9}]]
     if {$edges} {
         dict set result div_first [spice::measure $log div_first]

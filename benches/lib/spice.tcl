@@ -57,19 +57,38 @@ proc spice::run {deck} {
     set in [open [file join $dir $log]]
     set text [read $in]
     close $in
+    foreach pattern {
+        {(?i)timestep too small.*$} {(?i)^\s*error\M.*$} {(?i)singular matrix.*$}
+        {(?i)simulation\(s\) aborted} {(?i)simulation interrupted}
+        {(?i)no such vector.*$} {(?i)^\s*fatal.*$}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice reported a failure in $deck: [string trim $line]"
+        }
+    }
     if {$status} {
         error "ngspice failed on $deck: $message"
     }
-    foreach pattern {
-        {(?i)^\s*error\M} {(?i)timestep too small} {(?i)singular matrix}
-        {(?i)simulation\(s\) aborted} {(?i)simulation interrupted}
-        {(?i)no such vector} {(?i)^\s*fatal}
-    } {
-        if {[regexp -line $pattern $text line]} {
-            error "ngspice reported a failure in $deck: $line"
-        }
-    }
     return $text
+}
+
+# Batch run with a shorter step on a stop
+# ASAP7 rings now and then stop a transient with a timestep too small at
+# one ring node, at a time that moves with the largest step. The deck
+# carries @STEP@ for that step, and each stop is retried with the next
+# step of the list. Any other failure is final.
+proc spice::run_steps {name text steps} {
+    foreach step $steps {
+        set path [spice::write $name.sp [string map [list @STEP@ $step] $text]]
+        if {![catch {spice::run $path} log]} {
+            return $log
+        }
+        if {![string match -nocase "*timestep too small*" $log]} {
+            error $log
+        }
+        puts "note: $name stopped with a timestep too small at a largest step of $step"
+    }
+    error "$name stopped at every largest step of $steps"
 }
 
 # Measure lines

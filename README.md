@@ -2,7 +2,7 @@
 
 FCPLL is a forwarded-clock PLL for a die-to-die chiplet link on ASAP7 low-threshold FinFETs, at 0.70 V within 5 % and from -40 to 125 C. It multiplies a 250 MHz reference by N = 14 to 18 and forwards a 3.5 to 4.5 GHz clock and its complement. A dual-slope pulsewidth control loop at the output corrects the ring oscillator's duty cycle and programs it to (25 + code)/64 without a variable delay line, and a glitch-free standby state holds every code for a fast relock.
 
-The design is pre-layout. Every block is a hand-written transistor subcircuit in `circuits/`, and the closed loop is simulated on transistors in ngspice.
+The design is pre-layout. Every block is a transistor subcircuit in SPICE in `circuits/`, with the reason for each size beside the device, and the closed loop is simulated on transistors in ngspice.
 
 ## Block diagram
 
@@ -17,7 +17,19 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-@RESULTS@
+The figures below come from the sign-off benches on the schematic (transistors, with junction areas and 0.15 fF of wire on every net). The oscillator figures come from the oscillator bench and the loop figures from the loop bench, each run at its corner. Rows without a bench yet are listed after the table and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest band frequency | at most 3.5 GHz | 1.798 | 1.021 | 3.312 | oscillator |
+| Highest band frequency | at least 4.5 GHz | 7.539 | 4.598 | 12.32 | oscillator |
+| Smallest overlap of adjacent bands | at least 10 % | 50.6 | 37.5 | 62.1 | oscillator |
+| Phase error over the last 8 cycles, locked at N = 18 | at most 10 ps | 8.79 | 9.37 | 1.61 | loop |
+| Phase error at the start of the loop run | at least 50 ps | 58.7 | 54.5 | 62.8 | loop |
+| Reference spur, estimate from vctrl ripple | at most -35 dBc | -61.1 | -63.2 | -73.2 | loop |
+| Supply power in lock at 4.5 GHz, corrector and buffer included | at most 20 mW | 2.42 | | | loop |
+
+Not yet built, so open: bandwidth, phase margin, jitter and relock on the model; duty at code 0111, monotonicity and INL on the corrector bench; the lock flag, relock on transistors, standby glitch and wake time, which need the controller; the model's agreement with the transistors; and the logic bench, reset test and flow. The loop bench takes about 35 CPU minutes a corner against the plan's 20.
 
 ## Use
 
