@@ -172,11 +172,11 @@ carries a wire load of 0.15 fF.
 5 Results
 =========
 
-The figures below come from the sign-off benches on the schematic
-(transistors, with junction areas and 0.15 fF of wire on every net). The
-oscillator figures come from the oscillator bench and the loop figures
-from the loop bench, each run at its corner. The spur is an estimate
-(section 6).
+The figures below come from `signoff run signoff/fcpll.toml` as `make
+test` runs it, on the schematic (transistors, with junction areas and
+0.15 fF of wire on every net). The oscillator figures come from its
+oscillator bench and the loop figures from its loop bench, each at its
+corner. The spur is an estimate (section 6).
 
 .. list-table::
    :header-rows: 1
@@ -318,9 +318,10 @@ The plan asked for the CPU time of a 20 ns slice of the whole loop at ss
 before the first full run. That slice was measured after the first full
 runs at tt, on the 772-device netlist: 296 s of CPU, or 14.8 s per
 simulated ns. Scaled to the 143 ns of the loop run that is 35 minutes a
-corner, over the 20-minute budget of the plan. The full runs of that
-netlist took 2091 s at tt, 2068 s at ss and 2166 s at ff (wall time, one
-thread each on a shared 8-core machine). A charge pump cut to 80 devices and a swallow counter cut to 60 passed
+corner, over the 20-minute budget of the plan. In the sign-off run of
+this release the whole deck took 2134 s at tt, 2031 s at ss and 2206 s at
+ff of ngspice analysis time, one thread each on a shared 8-core machine,
+and the whole of `make test` took 48 minutes. A charge pump cut to 80 devices and a swallow counter cut to 60 passed
 their block decks at every corner, but the loop with both lost lock at tt
 and at ss (Design failures, section 19), so this release keeps the first
 cuts. The two-run form of the plan is not built, and the run time stays

@@ -17,7 +17,7 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-The figures below come from the sign-off benches on the schematic (transistors, with junction areas and 0.15 fF of wire on every net). The oscillator figures come from the oscillator bench and the loop figures from the loop bench, each run at its corner. Rows without a bench yet are listed after the table and stand in `signoff/pending`.
+The figures below come from `signoff run signoff/fcpll.toml` as `make test` runs it, on the schematic (transistors, with junction areas and 0.15 fF of wire on every net). The oscillator figures come from its oscillator bench and the loop figures from its loop bench, each at its corner. The spur is an estimate from the vctrl ripple, not read from a spectrum. Rows without a bench yet are listed after the table and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -26,10 +26,10 @@ The figures below come from the sign-off benches on the schematic (transistors, 
 | Smallest overlap of adjacent bands | at least 10 % | 50.6 | 37.5 | 62.1 | oscillator |
 | Phase error over the last 8 cycles, locked at N = 18 | at most 10 ps | 8.79 | 9.37 | 1.61 | loop |
 | Phase error at the start of the loop run | at least 50 ps | 58.7 | 54.5 | 62.8 | loop |
-| Reference spur, estimate from vctrl ripple | at most -35 dBc | -61.1 | -63.2 | -73.2 | loop |
+| Reference spur | at most -35 dBc | -61.1 | -63.2 | -73.2 | loop |
 | Supply power in lock at 4.5 GHz, corrector and buffer included | at most 20 mW | 2.42 | | | loop |
 
-Not yet built, so open: bandwidth, phase margin, jitter and relock on the model; duty at code 0111, monotonicity and INL on the corrector bench; the lock flag, relock on transistors, standby glitch and wake time, which need the controller; the model's agreement with the transistors; and the logic bench, reset test and flow. The loop bench takes about 35 CPU minutes a corner against the plan's 20.
+Not yet built, so open: bandwidth, phase margin, jitter and relock on the model; duty at code 0111, monotonicity and INL on the corrector bench; the lock flag, relock on transistors, standby glitch and wake time, which need the controller; the model's agreement with the transistors; and the logic bench, reset test and flow. The loop bench takes about 35 CPU minutes a corner against the plan's 20, and `make test` about 50 minutes on 8 cores.
 
 ## Use
 
