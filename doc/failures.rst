@@ -29,17 +29,19 @@ tuning runs use 2 ps.
 ============================================================
 
 The first whole-loop run at tt stopped at the start of a reference
-falling edge (a source breakpoint) with a timestep too small, with trap or
-Gear and with Sparse or KLU, also once the source corners were rounded to
-whole picoseconds. A largest step of 1 ps or a relative tolerance of 1e-4
-ran through. The loop deck uses a relative tolerance of 1e-4 at 2 ps,
-which costs less than a 1 ps step.
+falling edge (a pulse corner) with a timestep too small, with trap or
+Gear, with Sparse or KLU, and with the corners rounded to whole
+picoseconds. A deck of the reference buffer alone with the same pulse
+stopped the same way, and one with capacitors in place of the buffer did
+not. A relative tolerance of 1e-4 ran through once and stopped at the
+next try with the edge moved. Every bench stimulus is now a tanh edge
+without corners, and the loop deck runs at the default tolerance.
 
 4 Band-search run too short for the slow bands
 ==============================================
 
-The first tuning run measured 40 ring cycles in 11 ns, which the middle
-band (about 3.1 GHz at tt) does not reach, so the measure failed. The
+The first tuning run of the loop bench measured 40 ring cycles in 11 ns,
+which the middle band (about 3.1 GHz at tt) does not reach, so the measure failed. The
 band search now times ten cycles from the fifth, and only the run at the
 chosen operating point waits for two divider edges.
 
@@ -63,22 +65,23 @@ matches ngspice's own message lines only.
 =================================================
 
 The first band plan assumed about 30 % spread of ring speed over the
-corners. The measured spread was about 0.6 times tt at ss and 1.6 to 1.8
-times at ff, so the bands were widened to 1.8 to 7.5 GHz at tt. The slow
-corner then reaches 4.60 GHz in band 0, 2 % above the top of the output
+corners. The spread measured with the vco block deck was about 0.6 times tt at ss and 1.6 to 1.8
+times at ff, so the bands were widened to 1.8 to 7.5 GHz at tt. In the oscillator bench
+of the sign-off run the slow corner reaches 4.60 GHz in band 0, 2 % above the top of the output
 range.
 
 8 Floating band plates drifted
 ==============================
 
 A band plate whose switch was off floated, and its voltage drifted so
-that band 0 moved by 3.5 % over 20 cycles. Each plate is now tied to its
+that band 0 moved by 3.5 % over 20 cycles in the vco block deck at tt. Each plate is now tied to its
 ring node by a resistor scaled to the plate's weight.
 
 9 PFD reset pulse too long at ss
 ================================
 
-A resistor in the PFD reset path gave 47 ps at tt and 63 ps at ss,
+In the pfd block deck, a resistor in the PFD reset path gave 47 ps at
+tt and 63 ps at ss,
 against 30 to 60 ps, and barely narrowed the spread because the gate
 loads are near 0.5 fF. The reset delay now comes from the gates alone,
 43 ps at tt, 58 ps at ss and 33 ps at ff.
@@ -88,7 +91,7 @@ loads are near 0.5 fF. The reset delay now comes from the gates alone,
 
 The first lock window, an arbiter frozen by a C-element, resolved slowly
 near the window edge and kept its previous state, which gave edges of
-+6.0 and -9.1 ps at tt. Static master-slave sampling flip-flops replaced
++6.0 and -9.1 ps at tt in the lock_window block deck. Static master-slave sampling flip-flops replaced
 it, and the window is now 7.2 to 7.8 ps at every corner.
 
 11 Charge pump up current collapsed at high vctrl
@@ -96,7 +99,7 @@ it, and the window is now 7.2 to 7.8 ps at every corner.
 
 An 8-fin hold switch and shared 16-fin steering switches dropped 0.10 to
 0.15 V, so the up current fell from 147 to 92 uA near the top of the
-window. A 128-fin hold switch and per-segment switches at a fixed 2 fins
+window in the charge_pump block deck. A 128-fin hold switch and per-segment switches at a fixed 2 fins
 per unit fixed this and also removed a trim-dependent replica error.
 
 12 Pump phase offset from the dump follower
@@ -104,13 +107,13 @@ per unit fixed this and also removed a trim-dependent replica error.
 
 A 7.7 mV offset of the follower that holds the dump node at vctrl moved
 the segment nodes at each switch-over, for a static phase offset of 2 ps
-at ss. A two-stage follower (offset under 1.6 mV) brought it to -0.2 ps.
+at ss in the charge_pump block deck. A two-stage follower (offset under 1.6 mV) brought it to -0.2 ps.
 
 13 Duty pump output resistance
 ==============================
 
-The first duty pump switched its sources straight onto vc, and its
-zero-crossing duty at code 0111 moved from 53.0 % to 41.8 % over vc from
+The first duty pump switched its sources straight onto vc, and in the
+duty_pump block deck at tt its zero-crossing duty at code 0111 moved from 53.0 % to 41.8 % over vc from
 0.15 to 0.55 V. The pump now feeds an integrator whose summing node an
 amplifier holds still, with degenerated, always-on sources steered by
 group.
@@ -141,7 +144,7 @@ a run with a shorter largest step and say so in their log.
 17 Pump release dip in the loop run
 ===================================
 
-In the first whole-loop runs, vctrl fell by about 23 mV when the pump
+In the loop bench runs of this release, vctrl fell by about 23 mV when the pump
 left hold, 1.5 ns before the first compare, because the pump's side of
 the hold switch was not at vctrl after the supply ramp. The phase error
 grew from 59 to 83 ps in the first cycle at tt before the loop pulled it
@@ -153,15 +156,16 @@ in. It is not yet fixed, and the standby exit will meet the same step.
 With mc held low, the prescaler's output period alternates between one
 and two ring cycles below about 3 GHz (2.0 GHz at tt, 2.5 GHz at ss),
 likely because its first-stage discharge is slow against a long clock-high
-phase. The loop never runs there, but the band search will visit such
-bands at ss. It is not yet fixed.
+phase. This was found with the swallow_counter block deck at low rates.
+The loop never runs there, but the band search will visit such bands at
+ss. It is not yet fixed.
 
 19 Cut charge pump lost lock in the loop
 ========================================
 
 A charge pump cut from 171 to 80 devices (trim moved into the bias path,
 one output device a side, the down bias driven by the replica amplifier)
-passed its block deck at tt, ss and ff. In the whole loop, with a swallow
+passed its block deck at tt, ss and ff. In loop bench runs at tt and ss, with a swallow
 counter cut from 120 to 60 devices in the same run, vctrl rose by about
 30 mV within 15 ns and stayed there while the divider ran ahead, at tt and
 at ss, so the phase error grew by 25 ps a cycle. The likely cause is the

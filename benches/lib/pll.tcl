@@ -75,9 +75,10 @@ proc pll::window {} {
 
 # Oscillator and divider run
 # After the supply ramp, the ring starts from run low at 0.6 ns and the
-# divider leaves reset at 1.4 ns, the order the standby exit uses. The ring frequency is taken over
-# ten cycles from the fifth rising edge, which the slowest band reaches
-# within the run. With edges set, the first two divider edges are taken
+# divider leaves reset at 1.4 ns, the order the standby exit uses. The
+# ring frequency is taken over ten cycles from the fifth rising edge. The
+# slowest bands do not reach that within the run, but the bands that the
+# search visits at tt, ss and ff do. With edges set, the first two divider edges are taken
 # too, which needs the ring near its target.
 proc pll::divider_run {name band vctrl n {edges 1}} {
     set sel [expr {$n - 14}]
