@@ -105,7 +105,7 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - Tri-state PFD from two static rising-edge flip-flops, reset delay from gates alone, clear input, matched complements for the pump.
      - 72
    * - lock_window
-     - Delayed copies of UP and DN clock two master-slave flip-flops that sample the other signal, window 7.2 to 7.8 ps.
+     - Delayed copies of UP and DN clock two master-slave flip-flops that sample the other signal, window 7.2 to 7.8 ps in its block deck at tt, ss and ff.
      - 64
    * - charge_pump
      - Current-steering pump, 24 fixed and 6 binary trim segments of 7 uA with their own steering switches, replica amplifier, dump node held at vctrl by two followers, hold switch.
