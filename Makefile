@@ -5,12 +5,30 @@
 CONFIG   := signoff/fcpll.toml
 BUILD    := build
 OSDI     := $(BUILD)/model/fcpll_vco.osdi
+PACKAGES := gnuplot-nox tcl make python3-numpy iverilog
+CELL     ?= vco
+CORNER   ?= tt
 
-.PHONY: all model tests signoff test loop-plot tuning-plot model-loop clean
+.PHONY: all setup model tests signoff test loop-plot tuning-plot model-loop block test-logs clean
 
 # Main job: the locked loop at typical with its plot
-all: model
+all: setup model
 	FCPLL_PLOT=$(CURDIR)/doc/lock_tt.png signoff sim $(CONFIG) loop --corner tt
+
+# Debian packages that the benches and plots use
+# The kit, ngspice, OpenVAF, Verilator and signoff come with the image;
+# a missing one stops here rather than half-way through a run.
+setup:
+	@missing=""; for p in $(PACKAGES); do dpkg -s $$p > /dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	    echo "installing$$missing"; \
+	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing > /dev/null; \
+	fi
+	@for tool in ngspice openvaf verilator tclsh gnuplot iverilog python3 signoff; do \
+	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
 
 # Behavioural oscillator
 model: $(OSDI)
@@ -20,25 +38,33 @@ $(OSDI): model/fcpll_vco.va
 	openvaf $< -o $@
 
 # Measurement tests
-tests:
+tests: setup
 	tclsh tests/all.tcl
 
 # Whole sign-off
-signoff: model
+signoff: setup model
 	signoff run $(CONFIG)
 
 test: tests signoff
 
 # Plots and the behavioural loop
-tuning-plot:
+tuning-plot: setup
 	FCPLL_PLOT=$(CURDIR)/doc/tuning_tt.png signoff sim $(CONFIG) oscillator --corner tt
 
-model-loop: model
+model-loop: setup model
 	mkdir -p $(BUILD)/model-loop
 	cp model/loop.sp $(BUILD)/model-loop/loop.sp
 	sed -i 's#\.\./build/model#$(CURDIR)/$(BUILD)/model#' $(BUILD)/model-loop/loop.sp
 	printf 'set num_threads=1\n' > $(BUILD)/model-loop/.spiceinit
 	cd $(BUILD)/model-loop && ngspice -b loop.sp > loop.log 2>&1
+
+# One block deck at one locked corner, for example make block CELL=vco CORNER=ss
+block: setup
+	tclsh benches/block.tcl $(CELL) $(CORNER)
+
+# Captured ngspice logs of the log-check tests
+test-logs:
+	cd tests/cases/logs && for deck in *.sp; do ngspice -b $$deck > $${deck%.sp}.log 2>&1 || true; done
 
 clean:
 	rm -rf $(BUILD)

@@ -9,13 +9,16 @@ foreach library {spice wave spectrum pll} {
 
 set n        18
 set lead     58e-12
-set settle   34
 set tail     8
+set shortest 12
+set longest  50
+set spread   1e-12
 set duty     7
 
 spice::prepare
 set vdd [pll::vdd]
 set period [expr {1.0 / $pll::fref}]
+set half [expr {$vdd / 2}]
 
 #-----------------------------------------------------------------------
 # Operating point at this corner
@@ -33,7 +36,8 @@ puts "note: ring [format %.4f [expr {$ring_hz / 1e9}]] GHz, first divider edge [
 # divider's first edge by lead. The buffer delay is not known here, so
 # the start error is measured, not assumed.
 set compare [expr {$div_first - $lead}]
-set stop [expr {$compare + ($settle + 0.5) * $period}]
+set release [expr {$compare - 1.5e-9}]
+set stop [expr {$compare + ($longest + 0.5) * $period}]
 
 set deck [pll::head "closed loop from a phase step" 1]
 append deck [pll::supply]
@@ -45,42 +49,76 @@ append deck "Rref ref_source ref 50\nCpin ref 0 100f\n"
 append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
 append deck [pll::code band $band 6] [pll::code trim $trim 6] [pll::code sel [expr {$n - 14}] 3] [pll::code duty $duty 4]
 append deck [pll::step run run 0.6e-9 1] [pll::step reset div_reset 1.4e-9 0]
-append deck [pll::step clear pfd_clear [expr {$compare - 1.5e-9}] 0]
-append deck [pll::step hold pump_hold [expr {$compare - 1.5e-9}] 0]
+append deck [pll::step clear pfd_clear $release 0]
+append deck [pll::step hold pump_hold $release 0]
 append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
 append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
 append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
 append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin fcpll\n"
 append deck ".ic v(xpll.vctrl)=$vctrl v(xpll.xfilter.zero)=$vctrl v(xpll.vc)=[expr {$vdd / 2}]\n"
 append deck ".tran @STEP@ $stop uic\n"
-append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-append deck "wrdata loop.txt v(refclk) v(xpll.div) v(xpll.vctrl) i(vdd)\n"
+append deck [pll::settle_control v(refclk) v(xpll.div) $compare $period $half $shortest $longest $tail [expr {0.8 * $spread}] $stop]
+append deck "meas tran vctrl_before find v(xpll.vctrl) at=[expr {$release - 20e-12}]\n"
+append deck "meas tran vctrl_after find v(xpll.vctrl) at=[expr {$release + 1.2e-9}]\n"
+append deck "set wr_singlescale\nset wr_vecnames\n"
+append deck "wrdata loop.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) i(vdd)\n"
 append deck "rusage all\n.endc\n.end\n"
 set started [clock milliseconds]
 set log [spice::run_steps loop $deck {2p 1.8p}]
 set analysis [lindex [regexp -inline -line {Total analysis time \(seconds\) = (\S+)} $log] 1]
 puts "note: whole deck [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis $analysis s"
+set step_mv [expr {([spice::measure $log vctrl_after] - [spice::measure $log vctrl_before]) * 1e3}]
+puts "note: vctrl step at pump release [format %.2f $step_mv] mV"
 
 #-----------------------------------------------------------------------
 # Phase error per reference cycle
 #-----------------------------------------------------------------------
 set data [wave::read [file join [spice::dir] loop.txt]]
 set time [wave::column $data time]
-set half [expr {$vdd / 2}]
-set reference {}
-foreach edge [wave::crossings $time [wave::column $data v(refclk)] $half rise] {
-    if {$edge > $compare - $period / 2} { lappend reference $edge }
-}
+set reference [pll::compared [wave::crossings $time [wave::column $data v(refclk)] $half rise] $compare $period]
 set divider [wave::crossings $time [wave::column $data v(xpll.div)] $half rise]
+set ring [wave::crossings $time [wave::column $data v(xpll.out_div)] $half rise]
+
+# The last reference edge may have no divider edge yet when the run
+# paused, so only edges with half a period of record behind them count.
+set reference [lmap edge $reference {
+    if {$edge + $period / 2.0 > [lindex $time end]} continue
+    set edge
+}]
 set errors [wave::phase_errors $reference $divider $period]
-if {[llength $errors] < $settle} {
-    error "only [llength $errors] compared edges, expected $settle"
-}
 puts "note: phase error per cycle (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
+if {[llength $errors] < $shortest} {
+    error "only [llength $errors] compared cycles, expected at least $shortest"
+}
+if {![pll::settled $errors $tail $spread]} {
+    error "the phase error had not settled after [llength $errors] cycles (limit $longest)"
+}
+puts "note: settled after [llength $errors] compared cycles"
+
+#-----------------------------------------------------------------------
+# Divide ratio over the locked cycles
+#-----------------------------------------------------------------------
+set locked [lrange $reference end-[expr {$tail - 1}] end]
+set counts [pll::divider_counts $locked $divider $period]
+if {[lsort -unique $counts] ne "1"} {
+    error "divider edges per reference period over the last $tail cycles: $counts"
+}
+set from [expr {[lindex $locked 0] - $period / 2.0}]
+set to [expr {[lindex $locked end] + $period / 2.0}]
+set paired [lmap edge $divider {
+    if {$edge < $from || $edge >= $to} continue
+    set edge
+}]
+set cycles [pll::ring_counts $paired $ring]
+if {[lsort -unique $cycles] ne $n} {
+    error "ring cycles per divider period over the last $tail cycles: $cycles, not $n"
+}
+set locked_hz [expr {$n * ([llength $paired] - 1) / ([lindex $paired end] - [lindex $paired 0])}]
+puts "note: locked at [format %.5f [expr {$locked_hz / 1e9}]] GHz, $n ring cycles in each of [llength $cycles] divider periods"
 
 set last [lrange $errors end-[expr {$tail - 1}] end]
-set from [lindex $reference end-[expr {$tail - 1}]]
-set to [expr {$from + ($tail - 1) * $period}]
+set from [lindex $locked 0]
+set to [lindex $locked end]
 set current [wave::average $time [wave::column $data i(vdd)] $from $to]
 set ripple [spectrum::tone $time [wave::column $data v(xpll.vctrl)] $pll::fref $from [expr {$tail - 1}]]
 

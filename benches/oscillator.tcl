@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice bands} {
+foreach library {spice pll bands} {
     source [file join $here lib $library.tcl]
 }
 
@@ -29,26 +29,8 @@ set ends [list [format %.4f $window] [format %.4f [expr {$vdd - $window}]]]
 #
 # Some runs stop early with a timestep too small on a ring node, mostly
 # in the slow bands, at a time point that moves with the step. Such a run
-# is repeated up to three times with a shorter step, and the log check
-# accepts exactly one stopped run for every repeat.
-proc band_sources {code} {
-    set lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "Vband$bit band$bit 0 $level"
-    }
-    return [join $lines \n]\n
-}
-
-proc band_alters {code vdd} {
-    set lines {}
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
-        lappend lines "alter Vband$bit dc = $level"
-    }
-    return [join $lines \n]\n
-}
-
+# is repeated up to three times with a shorter step and announced with a
+# retry line, which the library's log check counts against the stops.
 set half [expr {$vdd / 2.0}]
 set last [expr {$skip + $cycles}]
 
@@ -71,7 +53,7 @@ append deck "Vctrl  vctrl  0   [lindex $ends 1]\n"
 append deck "Brun   run    0   V={vdd}*0.5*(1+tanh((time-150e-12)/9.1e-12))\n"
 append deck "Vmc    mc     0   0\n"
 append deck "Vrst   rst    0   0\n"
-append deck [band_sources 0]
+append deck [pll::code band 0 6]
 append deck "Xvco   vco_supply 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
 append deck "Xpre   vdd 0 out_div mc rst pclk prescaler\n"
 append deck "Xcount vdd 0 pclk oscillator_load\n"
@@ -81,7 +63,7 @@ append deck ".control\nset noaskquit\nset period = 1n\n"
 # The first run has no period to go by, so it is sized for 2.5 GHz.
 set first 1
 for {set code 0} {$code < $bands_count} {incr code} {
-    append deck [band_alters $code $vdd]
+    append deck [pll::code_alters band $code 6 $vdd]
     foreach end [lreverse $ends] {
         append deck "alter Vctrl dc = $end\n"
         if {$first} {
@@ -116,46 +98,8 @@ append deck ".endc\n.end\n"
 #-----------------------------------------------------------------------
 # Run and table
 #-----------------------------------------------------------------------
-proc run_deck {path} {
-    set dir [spice::dir]
-    set log [file rootname [file tail $path]].log
-    if {[catch {
-        exec sh -c "cd '$dir' && exec ngspice -b '[file tail $path]'" > [file join $dir $log] 2>@1
-    } message]} {
-        error "ngspice failed on $path: $message"
-    }
-    set in [open [file join $dir $log]]
-    set text [read $in]
-    close $in
-
-    set repeats [regexp -all -line {^retry } $text]
-    set stops [regexp -all -line {(?i)timestep too small} $text]
-    set aborts [regexp -all -line {(?i)tran simulation\(s\) aborted} $text]
-    if {$stops != $repeats || $aborts != $repeats} {
-        error "ngspice stopped $stops runs and repeated $repeats in $path"
-    }
-    set checked [regsub -all -line {(?i)^.*(timestep too small|tran simulation\(s\) aborted).*$} $text {}]
-
-    # A singular matrix or a failed gmin stepping on the way to an
-    # operating point is harmless once a later stepping completes.
-    set checked [regsub -all {(?i)warning: singular matrix[^\n]*\n(\s*\n)*note: dynamic gmin stepping completed} $checked {}]
-    set checked [regsub -all {(?i)warning: dynamic gmin stepping failed\s*\nnote: starting true gmin stepping\s*\nwarning: true gmin stepping failed\s*\nnote: starting source stepping\s*\nnote: source stepping completed} $checked {}]
-    foreach pattern {
-        {(?i)\merror\M} {(?i)singular matrix} {(?i)simulation interrupted}
-        {(?i)aborted} {(?i)no such vector} {(?i)fatal} {(?i)failed}
-    } {
-        if {[regexp -line $pattern $checked line]} {
-            error "ngspice reported a failure in $path: $line"
-        }
-    }
-    if {$repeats > 0} {
-        puts "note: $repeats runs were repeated with a shorter step"
-    }
-    return $text
-}
-
 set path [spice::write oscillator.sp $deck]
-set log [run_deck $path]
+set log [spice::run $path]
 
 set table [dict create]
 foreach {line code end frequency power} [regexp -all -inline -line \

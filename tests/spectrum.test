@@ -52,4 +52,17 @@ test spur-zero "no ripple is no figure" -body {
     spectrum::spur_dbc 0 1e9 250e6
 } -returnCodes error -match glob -result {*positive*}
 
+test tone-start "the window start counts: a tone that begins at 8 ns reads 0 before it" -body {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    for {set i 0} {$i <= 16000} {incr i} {
+        set t [expr {$i * 1e-12}]
+        lappend times $t
+        lappend values [expr {$t < 8e-9 ? 0.35 : 0.35 + 2e-3 * sin(2 * $pi * 250e6 * $t)}]
+    }
+    list [format %.4f [expr {[spectrum::tone $times $values 250e6 0 2] * 1e3}]] \
+         [format %.4f [expr {[spectrum::tone $times $values 250e6 8e-9 2] * 1e3}]]
+} -result {0.0000 2.0000}
+
 cleanupTests

@@ -120,4 +120,20 @@ test read-column "an absent column fails" -body {
     wave::column [wave::read $path] v(z)
 } -returnCodes error -match glob -result {waveform has no column*}
 
+test phase-nearest "of two divider edges within half a period the nearer one pairs" -body {
+    set errors [wave::phase_errors {4e-9} {2.2e-9 4.1e-9} 4e-9]
+    format %.1f [expr {[lindex $errors 0] * 1e12}]
+} -result {100.0}
+
+test phase-nearest-order "the nearer edge pairs when it comes first too" -body {
+    set errors [wave::phase_errors {4e-9} {3.9e-9 5.8e-9} 4e-9]
+    format %.1f [expr {[lindex $errors 0] * 1e12}]
+} -result {-100.0}
+
+test average-start "the window start counts: a step at 1 ns averages 1 from 1 ns, 0.5 from 0" -body {
+    set t {0 0.999e-9 1e-9 2e-9}
+    set v {0 0 1 1}
+    list [format %.3f [wave::average $t $v 1e-9 2e-9]] [format %.3f [wave::average $t $v 0 2e-9]]
+} -result {1.000 0.500}
+
 cleanupTests

@@ -41,6 +41,20 @@ proc pll::code {prefix value width} {
     return [join $lines \n]\n
 }
 
+# Code changes inside a control block
+# Sets the sources that pll::code wrote to another value of the code.
+proc pll::code_alters {prefix value width vdd} {
+    if {$value < 0 || $value >= (1 << $width)} {
+        error "$prefix code $value does not fit $width bits"
+    }
+    set lines {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set level [expr {($value >> $bit) & 1 ? $vdd : 0}]
+        lappend lines "alter V$prefix$bit dc = $level"
+    }
+    return [join $lines \n]\n
+}
+
 # Smooth steps and clock
 # Bench stimuli are written without corners. A pulse or PWL corner late
 # in the run stopped ASAP7 decks with a timestep too small at that
@@ -157,4 +171,104 @@ proc pll::trim {kvco n} {
     set icp [expr {320e-6 * 1e9 / $kvco * $n / 16.0}]
     set trim [expr {round($icp / 7e-6) - 24}]
     return [expr {max(0, min(63, $trim))}]
+}
+
+#-----------------------------------------------------------------------
+# Loop run measurements
+#-----------------------------------------------------------------------
+
+# Compared reference edges
+# The pad source runs from time zero, but the PFD is held clear until
+# shortly before the first compare, so only the edges from half a period
+# ahead of it on are compared.
+proc pll::compared {reference compare period} {
+    if {$period <= 0} { error "period must be positive" }
+    set result {}
+    foreach edge $reference {
+        if {$edge > $compare - $period / 2.0} { lappend result $edge }
+    }
+    if {[llength $result] == 0} { error "no reference edge after the first compare at $compare s" }
+    return $result
+}
+
+# Settling
+# The loop has settled when the phase errors of the last count cycles
+# spread by less than limit.
+proc pll::settled {errors count limit} {
+    if {$count < 2} { error "settling needs at least two cycles" }
+    if {[llength $errors] < $count} {
+        error "only [llength $errors] compared cycles, settling needs $count"
+    }
+    set last [lrange $errors end-[expr {$count - 1}] end]
+    set spread [expr {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last]}]
+    return [expr {$spread < $limit}]
+}
+
+# Divider edges per reference period
+# Counts the divider edges within half a period either side of each
+# reference edge. A locked divider gives exactly one in each.
+proc pll::divider_counts {reference divider period} {
+    if {$period <= 0} { error "period must be positive" }
+    set result {}
+    foreach edge $reference {
+        set count 0
+        foreach other $divider {
+            if {$other >= $edge - $period / 2.0 && $other < $edge + $period / 2.0} { incr count }
+        }
+        lappend result $count
+    }
+    return $result
+}
+
+# Ring cycles per divider period
+# Counts the ring edges after each divider edge up to and including the
+# next one. Each divider edge trails its ring edge by the same divider
+# delay, so every window holds exactly N ring edges when the count is
+# right.
+proc pll::ring_counts {divider ring} {
+    if {[llength $divider] < 2} { error "ring counts need at least two divider edges" }
+    set result {}
+    foreach first [lrange $divider 0 end-1] second [lrange $divider 1 end] {
+        if {$first < [lindex $ring 0]} { error "ring edges start after the divider edge at $first s" }
+        if {$second > [lindex $ring end]} { error "ring edges end before the divider edge at $second s" }
+        set count 0
+        foreach edge $ring {
+            if {$edge > $first && $edge <= $second} { incr count }
+        }
+        lappend result $count
+    }
+    return $result
+}
+
+# Run until settled
+# Control block for a loop deck whose .tran runs to stop at most. From
+# the shortest count of compared cycles on, the transient pauses once a
+# reference period and ngspice itself reads the phase errors of the last
+# tail cycles. It ends the run once they spread by less than limit. The
+# bench reads the whole record again afterwards, so this only saves time
+# and decides nothing. Every pause is announced for the log check.
+proc pll::settle_control {reference divider compare period half shortest longest tail limit stop} {
+    set text ".control\n"
+    append text "let period = $period\nlet compare = $compare\nlet stopat = $stop\n"
+    append text "let tcheck = compare + ($shortest - 1 + 0.6) * period\n"
+    append text "stop when time > \$&tcheck\nrun\nlet checks = 0\n"
+    append text "while checks < $longest\n"
+    append text "  let tnow = time\[length(time)-1\]\n"
+    append text "  if tnow < stopat - 1p\n    echo pause\n  else\n    break\n  end\n"
+    append text "  let kmax = floor((tnow - compare - 0.6 * period) / period)\n"
+    append text "  let highest = -1\n  let lowest = 1\n"
+    append text "  let k = kmax - [expr {$tail - 1}]\n"
+    append text "  while k <= kmax\n"
+    append text "    let tstart = compare + (k - 0.5) * period\n"
+    append text "    let tref = -1\n    let tdiv = 1\n"
+    append text "    meas tran tref when $reference=$half rise=1 from=\$&tstart\n"
+    append text "    meas tran tdiv when $divider=$half rise=1 from=\$&tstart\n"
+    append text "    let phase = tdiv - tref\n"
+    append text "    if phase > highest\n      let highest = phase\n    end\n"
+    append text "    if phase < lowest\n      let lowest = phase\n    end\n"
+    append text "    let k = k + 1\n  end\n"
+    append text "  if highest - lowest < $limit\n    echo settled at cycle \$&kmax\n    break\n  end\n"
+    append text "  let tcheck = tnow + period\n  delete all\n  stop when time > \$&tcheck\n  resume\n"
+    append text "  let checks = checks + 1\nend\n"
+    return $text
 }

@@ -45,31 +45,69 @@ proc spice::write {name text} {
     return $path
 }
 
-# Batch run
+# Log check
 # ngspice can stop a transient early and still exit 0, so the log is read
-# for the usual failure lines as well as the exit code.
+# for its failure lines as well as the exit code. Progress output ends
+# lines with carriage returns, so those split lines too. A deck may stop
+# its own transient on purpose (stop when ... and resume) or repeat a run
+# that stopped with a shorter step. Such lines are accepted only in
+# exactly the number that the deck's own markers announce: one "pause"
+# echo for each planned stop, one "retry" echo for each repeated run.
+proc spice::check_log {text name} {
+    set text [string map [list \r\n \n \r \n] $text]
+
+    set retries [regexp -all -line {^retry\M} $text]
+    set stops [regexp -all -line {(?i)timestep too small} $text]
+    set aborts [regexp -all -line {(?i)simulation\(s\) aborted} $text]
+    if {$stops != $retries || $aborts != $retries} {
+        error "ngspice stopped $stops runs with a timestep too small and repeated $retries in $name"
+    }
+    set text [regsub -all -line {(?i)^.*(timestep too small|simulation\(s\) aborted).*$} $text {}]
+
+    set pauses [regexp -all -line {^pause\M} $text]
+    set met [regexp -all -line {(?i)condition met: stop} $text]
+    set interrupted [regexp -all -line {(?i)simulation interrupted} $text]
+    if {$met != $pauses || $interrupted != $pauses} {
+        error "ngspice paused $interrupted times on $met stop conditions in $name, for $pauses planned stops"
+    }
+    set text [regsub -all -line {(?i)^.*(condition met: stop|pause requested|simulation interrupted).*$} $text {}]
+
+    # A singular matrix on the way to an operating point is harmless once
+    # a later stepping completes.
+    set text [regsub -all {(?i)warning: singular matrix[^\n]*\n(\s*\n)*note: dynamic gmin stepping completed} $text {}]
+    set text [regsub -all {(?i)warning: dynamic gmin stepping failed\s*\nnote: starting true gmin stepping\s*\nwarning: true gmin stepping failed\s*\nnote: starting source stepping\s*\nnote: source stepping completed} $text {}]
+
+    foreach pattern {
+        {(?i)^\s*error\M.*$} {(?i)singular matrix.*$} {(?i)^.*\maborted\M.*$}
+        {(?i)simulation interrupted} {(?i)no such vector.*$} {(?i)^\s*fatal.*$}
+        {(?i)^.*(?:gmin|source) stepping failed.*$} {(?i)^.*=\s*failed\s*$}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice reported a failure in $name: [string trim $line]"
+        }
+    }
+    return [expr {$retries + $pauses}]
+}
+
+# Batch run
 proc spice::run {deck} {
     set dir [spice::dir]
-    set log [file rootname $deck].log
+    set log [file rootname [file tail $deck]].log
     set status [catch {
         exec sh -c "cd '$dir' && exec ngspice -b '[file tail $deck]'" > [file join $dir $log] 2>@1
     } message]
     set in [open [file join $dir $log]]
     set text [read $in]
     close $in
-    foreach pattern {
-        {(?i)timestep too small.*$} {(?i)^\s*error\M.*$} {(?i)singular matrix.*$}
-        {(?i)simulation\(s\) aborted} {(?i)simulation interrupted}
-        {(?i)no such vector.*$} {(?i)^\s*fatal.*$}
-    } {
-        if {[regexp -line $pattern $text line]} {
-            error "ngspice reported a failure in $deck: [string trim $line]"
-        }
-    }
+    set repeated [regexp -all -line {^retry\M} [string map [list \r \n] $text]]
+    spice::check_log $text [file tail $deck]
     if {$status} {
         error "ngspice failed on $deck: $message"
     }
-    return $text
+    if {$repeated > 0} {
+        puts "note: $repeated runs in [file tail $deck] were repeated with a shorter step"
+    }
+    return [string map [list \r\n \n \r \n] $text]
 }
 
 # Batch run with a shorter step on a stop

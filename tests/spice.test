@@ -1,0 +1,96 @@
+#-----------------------------------------------------------------------
+# spice.test    Tests of the ngspice log check and runners
+#-----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib spice.tcl]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fcpll-spice-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+proc captured {name} {
+    set in [open [file join $::here cases logs $name.log]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Captured logs
+test log-clean "a clean run passes with nothing repeated" -body {
+    spice::check_log [captured clean] clean
+} -result 0
+
+test log-timestep "a transient stopped by a timestep too small fails" -body {
+    spice::check_log [captured timestep] timestep
+} -returnCodes error -match glob -result {*stopped 1 runs with a timestep too small and repeated 0*}
+
+test log-retry "one stop repeated by the deck itself passes" -body {
+    spice::check_log [captured retry] retry
+} -result 1
+
+test log-retry-extra "a retry marker with no stop behind it fails" -body {
+    spice::check_log "[captured clean]\nretry\n" clean
+} -returnCodes error -match glob -result {*stopped 0 runs*repeated 1*}
+
+test log-pause "planned stops, each announced, pass" -body {
+    spice::check_log [captured pause] pause
+} -result 3
+
+test log-pause-unmarked "stops that the deck did not announce fail" -body {
+    spice::check_log [captured pause_unmarked] pause_unmarked
+} -returnCodes error -match glob -result {*paused 3 times on 3 stop conditions*for 0 planned*}
+
+test log-failed-measure "a failed meas fails the run" -body {
+    spice::check_log [captured failed_measure] failed_measure
+} -returnCodes error -match glob -result {*failure*measure*}
+
+test log-carriage-return "lines ended by carriage returns are read too" -body {
+    set text [string map [list \n \r] [captured timestep]]
+    spice::check_log $text timestep
+} -returnCodes error -match glob -result {*timestep too small*}
+
+test log-carriage-return-fatal "a failure line after a progress line with a carriage return is seen" -body {
+    spice::check_log "[captured clean]%100\rError: no such vector v(x)\n" clean
+} -returnCodes error -match glob -result {*no such vector*}
+
+# Runners with a stand-in ngspice
+# The stand-in prints a captured log: the timestep stop for decks whose
+# step is 2p, a clean log with exit code 3 for decks titled crash, a
+# clean run otherwise.
+proc stand_in {} {
+    set bin [makeDirectory standin]
+    set script [file join $bin ngspice]
+    set out [open $script w]
+    puts $out "#!/bin/sh"
+    puts $out "if grep -q 'tran 2p' \"\$2\"; then cat '[file join $::here cases logs timestep.log]'; exit 1; fi"
+    puts $out "if grep -q 'crash' \"\$2\"; then cat '[file join $::here cases logs clean.log]'; exit 3; fi"
+    puts $out "cat '[file join $::here cases logs clean.log]'"
+    close $out
+    file attributes $script -permissions 0755
+    set ::env(PATH) "$bin:$::env(PATH)"
+    set ::env(SIGNOFF_DIR) [makeDirectory runs]
+}
+
+test run-clean "a clean stand-in run returns its log" -setup stand_in -body {
+    set path [spice::write clean.sp "* clean\n.tran 1p 1n\n.end\n"]
+    string match "*Circuit: * clean run*" [spice::run $path]
+} -result 1
+
+test run-steps-retry "a stop at 2p is repeated at the next step" -setup stand_in -body {
+    set log [spice::run_steps loop "* deck\n.tran @STEP@ 1n\n.end\n" {2p 1.8p}]
+    list [string match "*clean run*" $log] [file exists [file join $::env(SIGNOFF_DIR) loop.sp]]
+} -result {1 1} -output "note: loop stopped with a timestep too small at a largest step of 2p\n"
+
+test run-steps-exhausted "stops at every step fail" -setup stand_in -body {
+    spice::run_steps loop "* deck\n.tran @STEP@ 1n\n.end\n" {2p 2p}
+} -returnCodes error -match glob -result {*stopped at every largest step*} -output "*"
+
+test run-failure "an ngspice exit code other than 0 fails" -setup stand_in -body {
+    set path [spice::write crash.sp "* crash\n.tran 1p 1n\n.end\n"]
+    spice::run $path
+} -returnCodes error -match glob -result {ngspice failed on*}
+
+cleanupTests
+file delete -force $scratch
