@@ -98,12 +98,21 @@ module fcpll_controller (
         end
     end
 
-    synchroniser standby_synchroniser (
-        .clock   (refclk),
-        .reset_n (rst_n),
-        .d       (standby),
-        .q       (standby_sync)
-    );
+    // The standby pin's second stage takes the falling edge, so an exit
+    // reaches run within two reference cycles of the pin with half a cycle
+    // to resolve. Two rising-edge stages would take up to 12 ns, past the
+    // 10 ns wake time.
+    logic standby_meta;
+
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) standby_meta <= 1'b0;
+        else        standby_meta <= standby;
+    end
+
+    always_ff @(negedge refclk or negedge rst_n) begin
+        if (!rst_n) standby_sync <= 1'b0;
+        else        standby_sync <= standby_meta;
+    end
 
     synchroniser busy_synchroniser (
         .clock   (refclk),
@@ -388,9 +397,10 @@ module fcpll_controller (
             // States
             //-----------------------------------------------------------
             case (state)
+                // register writes on the first four edges are in time
                 STATE_WAIT: begin
                     step <= step + 3'd1;
-                    if (step == 3'(WAIT_CYCLES - 1)) begin
+                    if (step == 3'(WAIT_CYCLES)) begin
                         step <= '0;
                         if (band_manual && trim_manual) begin
                             state <= STATE_CLOSE;
