@@ -5,8 +5,10 @@
 CONFIG   := signoff/fcpll.toml
 BUILD    := build
 OSDI     := $(BUILD)/model/fcpll_vco.osdi
+RTL      := rtl/synchroniser.sv rtl/frequency_counter.sv rtl/fcpll_controller.sv
+COSIM    := $(BUILD)/controller/fcpll_controller_cosim.so
 
-.PHONY: all model tests signoff test loop-plot tuning-plot model-loop clean
+.PHONY: all model controller controller-demo tests signoff test loop-plot tuning-plot model-loop clean
 
 # Main job: the locked loop at typical with its plot
 all: model
@@ -18,6 +20,20 @@ model: $(OSDI)
 $(OSDI): model/fcpll_vco.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Controller for d_cosim
+# vlnggen names the library after its first .v argument, so the wrapper
+# goes first.
+controller: $(COSIM)
+
+$(COSIM): rtl/fcpll_controller_cosim.v $(RTL)
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	test -f $@
+
+controller-demo: controller
+	tclsh tests/logic/cosim_demo.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/demo
 
 # Measurement tests
 tests:

@@ -1,0 +1,162 @@
+#-----------------------------------------------------------------------
+# controller.tcl    Controller builds, results and d_cosim deck lines
+#-----------------------------------------------------------------------
+
+namespace eval controller {
+    variable root    [file normalize [file join [file dirname [info script]] .. ..]]
+    variable sources {rtl/synchroniser.sv rtl/frequency_counter.sv rtl/fcpll_controller.sv}
+
+    # Vector bits of rtl/fcpll_controller_cosim.v, most significant first
+    variable inputs {
+        refclk reset_n standby duty3 duty2 duty1 duty0 reg_en reg_we
+        reg_addr2 reg_addr1 reg_addr0
+        reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
+        inwin pclk
+    }
+    variable outputs {
+        band5 band4 band3 band2 band1 band0
+        trim5 trim4 trim3 trim2 trim1 trim0
+        sel2 sel1 sel0 duty_code3 duty_code2 duty_code1 duty_code0
+        run div_reset pfd_clear pump_hold duty_hold gate
+        force_centre force_low force_high lock lol
+    }
+
+    # Default nodes where a port name would clash with the top level
+    variable nodes {
+        duty3 duty_pin3 duty2 duty_pin2 duty1 duty_pin1 duty0 duty_pin0
+        duty_code3 duty3 duty_code2 duty2 duty_code1 duty1 duty_code0 duty0
+    }
+
+    variable width 22
+}
+
+#-----------------------------------------------------------------------
+# Sources and tool runs
+#-----------------------------------------------------------------------
+proc controller::sources {} {
+    variable root
+    variable sources
+    set paths {}
+    foreach name $sources {
+        set path [file join $root $name]
+        if {![file readable $path]} { error "cannot read $path" }
+        lappend paths $path
+    }
+    return $paths
+}
+
+# Runs a tool with its output in a log, and fails on a non-zero exit.
+proc controller::run {log args} {
+    set status [catch {exec {*}$args > $log 2>@1} message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        error "[file tail [lindex $args 0]] failed: $message\n[join [lrange [split $text \n] end-20 end] \n]"
+    }
+    return $text
+}
+
+#-----------------------------------------------------------------------
+# Results
+#-----------------------------------------------------------------------
+# Reads the one "name = N" line of a bench's output. A missing, repeated
+# or garbled line is an error, never a zero.
+proc controller::result {text name} {
+    set lines [regexp -all -inline -line "^\\s*$name\\s*=.*$" $text]
+    if {[llength $lines] == 0} { error "no $name line in the output" }
+    if {[llength $lines] > 1} { error "[llength $lines] $name lines in the output" }
+    if {![regexp "^\\s*$name\\s*=\\s*(\\d+)\\s*$" [lindex $lines 0] -> value]} {
+        error "$name line is not a count: [string trim [lindex $lines 0]]"
+    }
+    return [scan $value %d]
+}
+
+# Lines that name a failed check or an unknown output
+proc controller::misses {text} {
+    return [regexp -all -inline -line {^(?:FAIL|unknown:|unreached:) .*$} $text]
+}
+
+#-----------------------------------------------------------------------
+# Deck lines
+#-----------------------------------------------------------------------
+# Node of a port, with overrides from a dictionary of port and node.
+proc controller::node {port map} {
+    variable nodes
+    if {[dict exists $map $port]} { return [dict get $map $port] }
+    if {[dict exists $nodes $port]} { return [dict get $nodes $port] }
+    return $port
+}
+
+# The controller between adc_bridge inputs and dac_bridge outputs. Every
+# XSPICE delay is set here because each defaults to 1 ns. The 30 ps
+# output delay stands for a flip-flop and its buffer.
+proc controller::deck {library {map {}}} {
+    variable inputs
+    variable outputs
+    if {![file readable $library]} { error "cannot read the controller library $library" }
+    set analog_in  [lmap port $inputs {controller::node $port $map}]
+    set digital_in [lmap port $inputs {string cat ctl_in_ $port}]
+    set digital_out [lmap port $outputs {string cat ctl_out_ $port}]
+    set analog_out [lmap port $outputs {controller::node $port $map}]
+    set text "* controller through d_cosim\n"
+    append text "Actl_in \[$analog_in\] \[$digital_in\] controller_adc\n"
+    append text "Actl \[$digital_in\] \[$digital_out\] controller_cosim\n"
+    append text "Actl_out \[$digital_out\] \[$analog_out\] controller_dac\n"
+    append text ".model controller_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12\n"
+    append text ".model controller_cosim d_cosim simulation=\"$library\" delay=30e-12\n"
+    append text ".model controller_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}\n"
+    append text "+ input_load=1e-15 t_rise=20e-12 t_fall=20e-12\n"
+    return $text
+}
+
+# A level that steps between 0 and vdd at the listed times, with tanh
+# edges so that no corner stops the transient.
+proc controller::drive {name node initial changes {edge 20e-12}} {
+    set tau [expr {$edge / 2.197}]
+    set level $initial
+    set terms [list $initial]
+    foreach {at value} $changes {
+        if {$value == $level} continue
+        set sign [expr {$value > $level ? "+" : "-"}]
+        lappend terms "${sign}0.5*(1+tanh((time-[format %.6g $at])/[format %.6g $tau]))"
+        set level $value
+    }
+    return "B$name $node 0 V={vdd}*([join $terms {}])\n"
+}
+
+# Reset release and the three register writes of a manual start (band
+# and trim manual, with N, BAND and TRIM). Rising reference edges at the
+# pad fall at first + k x period. Lines change on falling edges, so the
+# reference buffer's delay does not matter. The loop closes on edge 9.
+proc controller::manual_start {first period n band trim {map {}}} {
+    if {$n < 14 || $n > 18} { error "N = $n is outside 14 to 18" }
+    if {$band < 0 || $band > 63 || $trim < 0 || $trim > 63} { error "band $band or trim $trim outside 0 to 63" }
+    set half [expr {$period / 2.0}]
+    set release [expr {$first + $half}]
+    set writes [list 0 [expr {0x60 | $n}] 1 $band 2 $trim]
+    set start [expr {$first + 2 * $period + $half}]
+    set end [expr {$start + 3 * $period}]
+
+    set text [controller::drive reset_n [controller::node reset_n $map] 0 [list $release 1]]
+    append text [controller::drive standby [controller::node standby $map] 0 {}]
+    foreach bit {3 2 1 0} {
+        append text [controller::drive duty$bit [controller::node duty$bit $map] [expr {(7 >> $bit) & 1}] {}]
+    }
+    append text [controller::drive reg_en [controller::node reg_en $map] 0 [list $start 1 $end 0]]
+    append text [controller::drive reg_we [controller::node reg_we $map] 0 [list $start 1 $end 0]]
+    foreach {field width} {reg_addr 3 reg_wdata 8} {
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set changes {}
+            set at $start
+            foreach {address data} $writes {
+                set value [expr {$field eq "reg_addr" ? $address : $data}]
+                lappend changes $at [expr {($value >> $bit) & 1}]
+                set at [expr {$at + $period}]
+            }
+            lappend changes $end 0
+            append text [controller::drive $field$bit [controller::node $field$bit $map] 0 $changes]
+        }
+    }
+    return $text
+}

@@ -1,0 +1,103 @@
+#-----------------------------------------------------------------------
+# controller.test    Tests of the controller results and deck lines
+#-----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib controller.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc read_case {name} {
+    set in [open [file join $::cases $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Bench results
+test result-known "a listed count is read with its failures" -body {
+    set text [read_case logic_bench_fail.txt]
+    list [controller::result $text failures] [llength [controller::misses $text]]
+} -result {2 2}
+
+test result-names "each count is read under its own name, in either order" -body {
+    list [controller::result "failures = 2\nunknown_outputs = 5\n" failures] \
+         [controller::result "failures = 2\nunknown_outputs = 5\n" unknown_outputs] \
+         [controller::result "unknown_outputs = 5\nfailures = 2\n" failures] \
+         [controller::result "unknown_outputs = 5\nfailures = 2\n" unknown_outputs]
+} -result {2 5 2 5}
+
+test result-zero "a zero is read as zero" -body {
+    controller::result "note: nothing\nfailures = 0\n" failures
+} -result 0
+
+test result-missing "a missing line fails" -body {
+    controller::result "note: N = 14\n" failures
+} -returnCodes error -result {no failures line in the output}
+
+test result-empty "an empty output fails" -body {
+    controller::result "" unknown_outputs
+} -returnCodes error -result {no unknown_outputs line in the output}
+
+test result-garbled "a count that is not a whole number fails" -body {
+    list [catch {controller::result "failures = three\n" failures}] \
+         [catch {controller::result "failures = -1\n" failures}] \
+         [catch {controller::result "failures = 2.5\n" failures}] \
+         [catch {controller::result "failures =\n" failures}]
+} -result {1 1 1 1}
+
+test result-repeated "two lines of one name fail" -body {
+    controller::result "failures = 0\nfailures = 3\n" failures
+} -returnCodes error -result {2 failures lines in the output}
+
+# Deck lines
+test deck-order "inputs and outputs are listed most significant bit first" -body {
+    set library [file join $cases logic_bench_fail.txt]
+    set text [controller::deck $library]
+    regexp {Actl_in \[([^\]]*)\]} $text -> inputs
+    regexp {Actl_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
+    list [llength $inputs] [lindex $inputs 0] [lindex $inputs 3] [lindex $inputs end] \
+         [llength $outputs] [lindex $outputs 0] [lindex $outputs 5] [lindex $outputs 15] [lindex $outputs end]
+} -result {22 refclk duty_pin3 pclk 30 band5 band0 duty3 lol}
+
+test deck-map "a node map renames ports" -body {
+    set text [controller::deck [file join $cases logic_bench_fail.txt] {refclk xpll.refclk lock lock_flag}]
+    list [regexp {Actl_in \[xpll.refclk } $text] [regexp { lock_flag lol\]} $text]
+} -result {1 1}
+
+test deck-delays "every XSPICE delay is set" -body {
+    set text [controller::deck [file join $cases logic_bench_fail.txt]]
+    lmap key {rise_delay fall_delay delay t_rise t_fall} {regexp " $key=\[0-9\]" $text}
+} -result {1 1 1 1 1}
+
+test deck-library "a missing library fails" -body {
+    controller::deck [file join $cases no_such_library.so]
+} -returnCodes error -match glob -result {cannot read the controller library*}
+
+# Stimuli
+test drive-steps "each change of level is one step of the right sign" -body {
+    controller::drive en en 0 {1e-9 1 2e-9 1 3e-9 0}
+} -result "Ben en 0 V={vdd}*(0+0.5*(1+tanh((time-1e-09)/9.10332e-12))-0.5*(1+tanh((time-3e-09)/9.10332e-12)))\n"
+
+test manual-data "write data carries N, band and trim on consecutive cycles" -body {
+    set text [controller::manual_start 2e-9 4e-9 17 45 19]
+    set steps {}
+    foreach bit {5 4 0} {
+        regexp -line "^Breg_wdata$bit .*$" $text line
+        lappend steps [regexp -all -inline {[+-]0\.5\*\(1\+tanh\(\(time-[0-9.e-]+} $line]
+    }
+    set steps
+} -result {{+0.5*(1+tanh((time-1.2e-08 -0.5*(1+tanh((time-2e-08} {+0.5*(1+tanh((time-1.2e-08 -0.5*(1+tanh((time-1.6e-08 +0.5*(1+tanh((time-2e-08 -0.5*(1+tanh((time-2.4e-08} {+0.5*(1+tanh((time-1.2e-08 -0.5*(1+tanh((time-2.4e-08}}
+
+test manual-reset "reset is released on the falling edge after the first reference edge" -body {
+    regexp -line {^Breset_n reset_n 0 V=\{vdd\}\*\(0\+0\.5\*\(1\+tanh\(\(time-([0-9.e-]+)\)} \
+        [controller::manual_start 2e-9 4e-9 17 45 19] -> at
+    set at
+} -result {4e-09}
+
+test manual-range "N outside 14 to 18 fails" -body {
+    controller::manual_start 2e-9 4e-9 19 45 19
+} -returnCodes error -result {N = 19 is outside 14 to 18}
+
+cleanupTests
