@@ -437,17 +437,20 @@ module logic_bench;
         read_register(3'd0, value);
         check(value == 8'h70, $sformatf("CTRL reads %02h", value));
 
-        // writes after the window do not skip calibration
-        case_name = "late manual writes";
-        start_reset(1.0, 0.40);
-        repeat (5) @(negedge refclk);
-        manual_start(16, code, 11);
-        cycles = 0;
-        while (!force_centre && cycles < 20) begin
-            @(negedge refclk);
-            cycles = cycles + 1;
+        // the window holds four edges, and a write on the fifth is late
+        for (int delay = 3; delay <= 4; delay++) begin
+            case_name = $sformatf("manual write on window edge %0d", delay + 1);
+            start_reset(1.0, 0.40);
+            repeat (delay) @(negedge refclk);
+            write_register(3'd0, 8'h70);
+            cycles = 0;
+            while (!force_centre && !loop_closed() && cycles < 20) begin
+                @(negedge refclk);
+                cycles = cycles + 1;
+            end
+            if (delay == 3) check(loop_closed() && !force_centre, "a write on the fourth edge did not skip calibration");
+            else            check(force_centre, "a write on the fifth edge skipped calibration");
         end
-        check(force_centre, "late manual writes skipped the band search");
     endtask
 
     // Each trial runs from lock. The pin is raised at a phase of the
@@ -494,7 +497,7 @@ module logic_bench;
         trim_before = trim;
         sel_before  = sel;
         duty_before = duty_code;
-        start_error = 12.0;
+        start_error = 4.0;
         clear_times();
 
         @(posedge refclk);
@@ -542,8 +545,10 @@ module logic_bench;
 
         // relock and held codes
         wait_lock(40, cycles);
-        check(t_lock_rise - t_clear_fall >= 9.0 * PERIOD - 1.0,
-              $sformatf("lock %0.1f cycles after exit", (t_lock_rise - t_clear_fall) / PERIOD));
+        // The first compare comes one cycle after release and its result is
+        // taken on the next edge, so eight cycles inside end nine after exit.
+        check(near(t_lock_rise, t_clear_fall + 9.0 * PERIOD),
+              $sformatf("lock %0.2f cycles after exit, not 9", (t_lock_rise - t_clear_fall) / PERIOD));
         check(!lol, "lol set by standby");
         check(band == band_before && trim == trim_before && sel == sel_before, "codes not held through standby");
         if (full_entry) begin
