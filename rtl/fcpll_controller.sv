@@ -41,11 +41,13 @@ module fcpll_controller (
     localparam int LOCK_COUNT   = 8;
     localparam int UNLOCK_COUNT = 4;
 
-    // Settling before a count, in reference cycles. The first force after
-    // the ring starts pulls vctrl from wherever the supply ramp left it, so
-    // it waits longest. A band step leaves vctrl where it was.
-    localparam int SETTLE_START = 128;
-    localparam int SETTLE_FORCE = 64;
+    // Settling before a count, in reference cycles. vctrl follows a forced
+    // step through the filter zero (about 110 ns at tt and 160 ns at ss), so
+    // a 0.2 V step needs 512 ns to leave under 0.35 % of error in the gain
+    // count. The first force pulls vctrl up from the supply ramp and waits
+    // twice as long. A band step leaves vctrl where it was.
+    localparam int SETTLE_START = 256;
+    localparam int SETTLE_FORCE = 128;
     localparam int SETTLE_BAND  = 4;
 
     // Trim arithmetic: (24 + trim) x 7 uA = 292.6 x N / GAIN units, so
@@ -142,7 +144,7 @@ module fcpll_controller (
     // The drain wait is bounded in case the ring stops inside a window.
     measure_t               measure_phase;
     logic                   measure_start;
-    logic [7:0]             measure_settle;
+    logic [8:0]             measure_settle;
     logic [8:0]             measure_window;
     logic                   measure_done;
     logic [COUNT_WIDTH-1:0] measured;
@@ -162,7 +164,7 @@ module fcpll_controller (
             case (measure_phase)
                 MEASURE_IDLE: begin
                     if (measure_start) begin
-                        measure_timer <= {1'b0, measure_settle};
+                        measure_timer <= measure_settle;
                         measure_phase <= MEASURE_SETTLE;
                     end
                 end
@@ -212,7 +214,7 @@ module fcpll_controller (
     logic                   cal_fail;
     logic                   cfg_err;
     logic [7:0]             gain;
-    logic [7:0]             wait_timer;
+    logic [8:0]             wait_timer;
 
     // band search
     logic [2:0]             search_bit;
@@ -440,7 +442,7 @@ module fcpll_controller (
                             search_extra   <= 1'b0;
                             fast_valid     <= 1'b0;
                             slow_valid     <= 1'b0;
-                            measure_settle <= 8'(SETTLE_START);
+                            measure_settle <= 9'(SETTLE_START);
                             measure_window <= 9'(WINDOW_BAND);
                             if (band_manual) begin
                                 state <= STATE_GAIN;
@@ -465,7 +467,7 @@ module fcpll_controller (
                                     slow_band   <= band;
                                     slow_count  <= measured;
                                 end
-                                measure_settle <= 8'(SETTLE_BAND);
+                                measure_settle <= 9'(SETTLE_BAND);
                                 if (search_extra) begin
                                     step <= 3'd5;
                                 end else if (search_bit != 3'd0) begin
@@ -506,7 +508,7 @@ module fcpll_controller (
                         3'd0: begin
                             force_centre   <= 1'b0;
                             force_low      <= 1'b1;
-                            measure_settle <= 8'(band_manual ? SETTLE_START : SETTLE_FORCE);
+                            measure_settle <= 9'(band_manual ? SETTLE_START : SETTLE_FORCE);
                             measure_window <= 9'(WINDOW_GAIN);
                             measure_start  <= 1'b1;
                             step           <= 3'd1;
@@ -516,7 +518,7 @@ module fcpll_controller (
                                 count_low      <= measured;
                                 force_low      <= 1'b0;
                                 force_high     <= 1'b1;
-                                measure_settle <= 8'(SETTLE_FORCE);
+                                measure_settle <= 9'(SETTLE_FORCE);
                                 measure_start  <= 1'b1;
                                 step           <= 3'd2;
                             end
@@ -543,10 +545,10 @@ module fcpll_controller (
                 end
 
                 STATE_TRIM: begin
-                    if (wait_timer != '0) wait_timer <= wait_timer - 8'd1;
+                    if (wait_timer != '0) wait_timer <= wait_timer - 9'd1;
                     case (step)
                         3'd0: begin
-                            wait_timer   <= 8'(SETTLE_FORCE);
+                            wait_timer   <= 9'(SETTLE_FORCE);
                             dividend     <= numerator;
                             remainder    <= '0;
                             divisor      <= 13'(20 * int'(gain));

@@ -14,7 +14,8 @@ module logic_bench;
     localparam real F_FAST      = 6.6e9;
     localparam real F_SLOW      = 2.3e9;
     localparam real WINDOW_EDGE = 0.20;
-    localparam real FORCE_TAU   = 60.0e-9;
+    localparam real FORCE_TAU   = 160.0e-9;
+    localparam real FORCE_SHARE = 0.4;
     localparam real LOOP_TAU    = 40.0e-9;
     localparam real LOCK_WINDOW = 8.0;
     localparam real TIME_LIMIT  = 2.0e9;
@@ -63,6 +64,7 @@ module logic_bench;
     real   scale          = 1.0;
     real   slope          = 0.40;
     real   vctrl          = 0.0;
+    real   zero           = 0.0;
     real   error_ps       = 0.0;
     real   start_error    = 40.0;
     bit    compared       = 1'b0;
@@ -101,17 +103,18 @@ module logic_bench;
         force_step = 1.0 - $exp(-PERIOD * 1.0e-12 / FORCE_TAU);
         loop_step  = 1.0 - $exp(-PERIOD * 1.0e-12 / LOOP_TAU);
 
-        if (force_centre) begin
-            vctrl = vctrl + (VDD / 2.0 - vctrl) * force_step;
-        end else if (force_low) begin
-            vctrl = vctrl + (VDD * 0.25 / 0.70 - vctrl) * force_step;
-        end else if (force_high) begin
-            vctrl = vctrl + (VDD * 0.45 / 0.70 - vctrl) * force_step;
+        // A forced vctrl sits between the tap and the filter zero, which
+        // charges through the filter resistor.
+        if (force_centre || force_low || force_high) begin
+            goal  = force_centre ? VDD / 2.0 : force_low ? VDD * 0.25 / 0.70 : VDD * 0.45 / 0.70;
+            zero  = zero + (goal - zero) * force_step;
+            vctrl = goal + FORCE_SHARE * (zero - goal);
         end else if (!pump_hold && run) begin
             goal = lock_voltage(int'(band), 14 + int'(sel));
             if (goal < WINDOW_EDGE - 0.05) goal = WINDOW_EDGE - 0.05;
             if (goal > VDD - WINDOW_EDGE + 0.05) goal = VDD - WINDOW_EDGE + 0.05;
             vctrl = vctrl + (goal - vctrl) * loop_step;
+            zero  = vctrl;
         end
 
         if (!pfd_clear && run && !div_reset) begin
@@ -161,7 +164,7 @@ module logic_bench;
     always begin
         @(posedge force_high);
         if (inject) begin
-            repeat (64 + 128) @(posedge refclk);
+            repeat (128 + 128) @(posedge refclk);
             inject     = 1'b0;
             inject_now = 1'b1;
         end
@@ -228,6 +231,7 @@ module logic_bench;
         slope    = new_slope;
         repeat (3) @(negedge refclk);
         vctrl    = 0.0;
+        zero     = 0.0;
         error_ps = 0.0;
         inwin    = 1'b0;
         reset_n  = 1'b1;
@@ -315,7 +319,7 @@ module logic_bench;
         bit closed;
         start_reset(new_scale, new_slope);
         write_register(3'd0, 8'(n));
-        wait_closed(2400, closed);
+        wait_closed(3200, closed);
         repeat (2) @(negedge refclk);
         read_register(3'd1, band_read);
         read_register(3'd2, trim_read);
