@@ -351,7 +351,7 @@ module fcpll_controller (
                             band_manual <= reg_wdata[5];
                             trim_manual <= reg_wdata[6];
                             recalibrate <= reg_wdata[7] && state == STATE_LOOP;
-                            if (state == STATE_LOOP) sel <= 3'(reg_wdata[4:0] - 5'd14);
+                            sel         <= 3'(reg_wdata[4:0] - 5'd14);
                         end
                     end
                     ADDR_BAND: if (config_open && band_manual) band <= reg_wdata[5:0];
@@ -405,7 +405,9 @@ module fcpll_controller (
                     if (step == 3'(WAIT_CYCLES)) begin
                         step <= '0;
                         if (band_manual && trim_manual) begin
+                            // ring already stopped and divider held since reset
                             state <= STATE_CLOSE;
+                            step  <= 3'd1;
                         end else begin
                             state <= STATE_SEARCH;
                         end

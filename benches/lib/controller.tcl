@@ -128,7 +128,7 @@ proc controller::drive {name node initial changes {edge 20e-12}} {
 # Reset release and the three register writes of a manual start (band
 # and trim manual, with N, BAND and TRIM). Rising reference edges at the
 # pad fall at first + k x period. Lines change on falling edges, so the
-# reference buffer's delay does not matter. The loop closes on edge 9.
+# reference buffer's delay does not matter. The loop closes on edge 8.
 proc controller::manual_start {first period n band trim {map {}}} {
     if {$n < 14 || $n > 18} { error "N = $n is outside 14 to 18" }
     if {$band < 0 || $band > 63 || $trim < 0 || $trim > 63} { error "band $band or trim $trim outside 0 to 63" }

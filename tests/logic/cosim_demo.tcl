@@ -19,7 +19,7 @@ set period  4e-9
 set n       17
 set band    45
 set trim    19
-set release [expr {$first + 9 * $period}]
+set release [expr {$first + 8 * $period}]
 
 #-----------------------------------------------------------------------
 # Deck
@@ -71,7 +71,7 @@ foreach {port level} {run 1 gate 1 pfd_clear 0 pump_hold 0 duty_hold 0 div_reset
         incr failures
     }
 }
-foreach {name edge} {run_rise 9 clear_fall 9 hold_fall 10} {
+foreach {name edge} {run_rise 8 clear_fall 8 hold_fall 9} {
     set time [spice::measure $log $name]
     set expected [expr {$first + $edge * $period}]
     puts "$name = [format %.3f [expr {$time * 1e9}]] ns"

@@ -361,6 +361,38 @@ module logic_bench;
     endtask
 
     //-------------------------------------------------------------------
+    // Edge times
+    //-------------------------------------------------------------------
+    real t_standby_rise, t_standby_fall;
+    real t_clear_rise, t_hold_rise, t_duty_rise, t_gate_fall, t_run_fall, t_reset_rise;
+    real t_clear_fall, t_hold_fall, t_duty_fall, t_gate_rise, t_run_rise, t_reset_fall, t_lock_rise;
+
+    always @(posedge pfd_clear) t_clear_rise = $realtime;
+    always @(posedge pump_hold) t_hold_rise  = $realtime;
+    always @(posedge duty_hold) t_duty_rise  = $realtime;
+    always @(negedge gate)      t_gate_fall  = $realtime;
+    always @(negedge run)       t_run_fall   = $realtime;
+    always @(posedge div_reset) t_reset_rise = $realtime;
+    always @(negedge pfd_clear) t_clear_fall = $realtime;
+    always @(negedge pump_hold) t_hold_fall  = $realtime;
+    always @(negedge duty_hold) t_duty_fall  = $realtime;
+    always @(posedge gate)      t_gate_rise  = $realtime;
+    always @(posedge run)       t_run_rise   = $realtime;
+    always @(negedge div_reset) t_reset_fall = $realtime;
+    always @(posedge lock)      t_lock_rise  = $realtime;
+
+    task automatic clear_times();
+        t_clear_rise = -1.0; t_hold_rise = -1.0; t_duty_rise = -1.0; t_gate_fall = -1.0;
+        t_run_fall   = -1.0; t_reset_rise = -1.0; t_clear_fall = -1.0; t_hold_fall = -1.0;
+        t_duty_fall  = -1.0; t_gate_rise = -1.0; t_run_rise = -1.0; t_reset_fall = -1.0;
+        t_lock_rise  = -1.0;
+    endtask
+
+    function automatic bit near(real a, real b);
+        return a - b < 1.0 && b - a < 1.0;
+    endfunction
+
+    //-------------------------------------------------------------------
     // Cases
     //-------------------------------------------------------------------
     task automatic gain_error_case();
@@ -413,12 +445,14 @@ module logic_bench;
     endtask
 
     task automatic manual_start_case();
+        real        released;
         bit         closed;
         int         cycles;
         int         code;
         logic [7:0] value;
         case_name = "manual start";
         start_reset(1.0, 0.40);
+        released = $realtime;
         code = nearest_band(16);
         fork
             manual_start(16, code, 11);
@@ -432,6 +466,10 @@ module logic_bench;
             end
         join
         wait_closed(12, closed);
+
+        // the transistor benches place their reference against this edge
+        check(near(t_clear_fall, released + 5.5 * PERIOD) && near(t_run_rise, t_clear_fall),
+              $sformatf("manual start released %0.2f cycles after the window opened", (t_clear_fall - released) / PERIOD));
         check(band == 6'(code) && trim == 6'd11 && sel == 3'd2,
               $sformatf("codes %0d %0d %0d after a manual start", band, trim, sel));
         read_register(3'd3, value);
@@ -459,35 +497,6 @@ module logic_bench;
 
     // Each trial runs from lock. The pin is raised at a phase of the
     // reference and held for a length, some ending inside the entry.
-    real t_standby_rise, t_standby_fall;
-    real t_clear_rise, t_hold_rise, t_duty_rise, t_gate_fall, t_run_fall, t_reset_rise;
-    real t_clear_fall, t_hold_fall, t_duty_fall, t_gate_rise, t_run_rise, t_reset_fall, t_lock_rise;
-
-    always @(posedge pfd_clear) t_clear_rise = $realtime;
-    always @(posedge pump_hold) t_hold_rise  = $realtime;
-    always @(posedge duty_hold) t_duty_rise  = $realtime;
-    always @(negedge gate)      t_gate_fall  = $realtime;
-    always @(negedge run)       t_run_fall   = $realtime;
-    always @(posedge div_reset) t_reset_rise = $realtime;
-    always @(negedge pfd_clear) t_clear_fall = $realtime;
-    always @(negedge pump_hold) t_hold_fall  = $realtime;
-    always @(negedge duty_hold) t_duty_fall  = $realtime;
-    always @(posedge gate)      t_gate_rise  = $realtime;
-    always @(posedge run)       t_run_rise   = $realtime;
-    always @(negedge div_reset) t_reset_fall = $realtime;
-    always @(posedge lock)      t_lock_rise  = $realtime;
-
-    task automatic clear_times();
-        t_clear_rise = -1.0; t_hold_rise = -1.0; t_duty_rise = -1.0; t_gate_fall = -1.0;
-        t_run_fall   = -1.0; t_reset_rise = -1.0; t_clear_fall = -1.0; t_hold_fall = -1.0;
-        t_duty_fall  = -1.0; t_gate_rise = -1.0; t_run_rise = -1.0; t_reset_fall = -1.0;
-        t_lock_rise  = -1.0;
-    endtask
-
-    function automatic bit near(real a, real b);
-        return a - b < 1.0 && b - a < 1.0;
-    endfunction
-
     task automatic standby_trial(input real phase, input real length);
         logic [5:0] band_before;
         logic [5:0] trim_before;
