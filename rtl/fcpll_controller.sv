@@ -52,8 +52,8 @@ module fcpll_controller (
 
     // Trim arithmetic: (24 + trim) x 7 uA = 292.6 x N / GAIN units, so
     // trim = round(2926 N / (10 GAIN)) - 24 = (5852 N + 10 GAIN) / (20 GAIN) - 24.
-    localparam int TRIM_SCALE   = 5852;
-    localparam int TRIM_OFFSET  = 24;
+    localparam int TRIM_SCALE    = 5852;
+    localparam int TRIM_OFFSET   = 24;
     localparam int QUOTIENT_BITS = 17;
 
     localparam logic [2:0] ADDR_CTRL   = 3'd0;
@@ -277,7 +277,8 @@ module fcpll_controller (
     assign numerator     = 17'(TRIM_SCALE * int'(divide)) + 17'(10 * int'(gain));
 
     assign standby_active = standby_sync || state == STATE_STANDBY || state == STATE_WAKE;
-    assign config_open    = (state == STATE_WAIT || state == STATE_LOOP) && !standby_active;
+    assign config_open    = ((state == STATE_WAIT && step != 3'(WAIT_CYCLES)) || state == STATE_LOOP)
+                            && !standby_active;
     assign write          = reg_en && reg_we && !standby_active;
     assign divide_valid   = reg_wdata[4:0] >= 5'd14 && reg_wdata[4:0] <= 5'd18;
     assign detect         = state == STATE_LOOP || state == STATE_WAKE;
@@ -433,26 +434,30 @@ module fcpll_controller (
 
                         // ring on at the window centre
                         3'd3: begin
-                            cal_done       <= 1'b0;
-                            cal_fail       <= 1'b0;
-                            run            <= 1'b1;
-                            div_reset      <= 1'b0;
-                            sel            <= 3'd0;
-                            force_centre   <= 1'b1;
-                            search_bit     <= 3'd5;
-                            search_kept    <= '0;
-                            search_extra   <= 1'b0;
-                            fast_valid     <= 1'b0;
-                            slow_valid     <= 1'b0;
-                            measure_settle <= 9'(SETTLE_START);
-                            measure_window <= 9'(WINDOW_BAND);
-                            if (band_manual) begin
-                                state <= STATE_GAIN;
-                                step  <= '0;
+                            cal_done <= 1'b0;
+                            cal_fail <= 1'b0;
+                            step     <= '0;
+                            if (band_manual && trim_manual) begin
+                                state <= STATE_CLOSE;
                             end else begin
-                                band          <= 6'd32;
-                                measure_start <= 1'b1;
-                                step          <= 3'd4;
+                                run            <= 1'b1;
+                                div_reset      <= 1'b0;
+                                sel            <= 3'd0;
+                                force_centre   <= 1'b1;
+                                search_bit     <= 3'd5;
+                                search_kept    <= '0;
+                                search_extra   <= 1'b0;
+                                fast_valid     <= 1'b0;
+                                slow_valid     <= 1'b0;
+                                measure_settle <= 9'(SETTLE_START);
+                                measure_window <= 9'(WINDOW_BAND);
+                                if (band_manual) begin
+                                    state <= STATE_GAIN;
+                                end else begin
+                                    band          <= 6'd32;
+                                    measure_start <= 1'b1;
+                                    step          <= 3'd4;
+                                end
                             end
                         end
 
@@ -494,11 +499,11 @@ module fcpll_controller (
                             if ((choose_fast ? fast_error : slow_error) > tolerance) cal_fail <= 1'b1;
                             step <= '0;
                             if (trim_manual) begin
-                                state <= STATE_CLOSE;
+                                cal_done <= 1'b1;
+                                state    <= STATE_CLOSE;
                             end else begin
-                                state <= STATE_GAIN;
+                                state    <= STATE_GAIN;
                             end
-                            if (trim_manual) cal_done <= 1'b1;
                         end
 
                         default: step <= '0;

@@ -495,6 +495,51 @@ module logic_bench;
         end
     endtask
 
+    task automatic recalibration_case();
+        logic [7:0] band_read;
+        logic [7:0] trim_read;
+        logic [7:0] gain_read;
+        logic [7:0] status_read;
+        bit         closed;
+        int         cycles;
+        case_name = "recalibration";
+        calibrate(16, 1.0, 0.40, band_read, trim_read, gain_read, status_read);
+        wait_lock(60, cycles);
+        clear_times();
+        write_register(3'd0, 8'h8f);
+        cycles = 0;
+        while (!force_centre && cycles < 10) begin
+            @(negedge refclk);
+            cycles = cycles + 1;
+        end
+        check(force_centre, "recalibrate did not start the band search");
+        check(!lock && !lol, "lock not dropped, or lol set, by recalibrate");
+        check(t_clear_rise > 0.0 && near(t_hold_rise, t_clear_rise) && near(t_duty_rise, t_clear_rise + PERIOD)
+              && near(t_gate_fall, t_duty_rise + PERIOD), "loop not quieted in the standby entry order");
+        wait_closed(3200, closed);
+        repeat (2) @(negedge refclk);
+        read_register(3'd1, band_read);
+        read_register(3'd3, status_read);
+        check(int'(band_read) == nearest_band(15) && sel == 3'd1,
+              $sformatf("band %0d and sel %0d after recalibrating for N = 15", band_read, sel));
+        check(status_read[2] && !status_read[3], "cal_done not set after recalibrating");
+        wait_lock(60, cycles);
+        check(!lol, "lol set by recalibrating");
+
+        // with both codes manual, recalibrate closes on them at once
+        write_register(3'd0, 8'h60 | 8'd15);
+        write_register(3'd1, 8'(nearest_band(15)));
+        write_register(3'd2, 8'd9);
+        write_register(3'd0, 8'he0 | 8'd15);
+        cycles = 0;
+        while (cycles < 12) begin
+            @(negedge refclk);
+            check(!force_centre && !force_low && !force_high, "vctrl forced by a manual recalibrate");
+            cycles = cycles + 1;
+        end
+        check(loop_closed() && trim == 6'd9, "manual recalibrate did not close on the written codes");
+    endtask
+
     // Each trial runs from lock. The pin is raised at a phase of the
     // reference and held for a length, some ending inside the entry.
     task automatic standby_trial(input real phase, input real length);
@@ -733,6 +778,7 @@ module logic_bench;
         gain_error_case();
         saturated_gain_case();
         manual_start_case();
+        recalibration_case();
         failing_calibration_case(18, 0.6, 0);
         failing_calibration_case(14, 2.2, 63);
         standby_case();
