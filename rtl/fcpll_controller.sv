@@ -129,7 +129,7 @@ module fcpll_controller (
     logic                   count_enable;
     logic [COUNT_WIDTH-1:0] counter_value;
 
-    frequency_counter #(.WIDTH(COUNT_WIDTH)) counter (
+    frequency_counter counter (
         .pclk    (pclk),
         .reset_n (rst_n),
         .enable  (count_enable),
