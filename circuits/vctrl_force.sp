@@ -9,8 +9,6 @@
 .param fa=1.755e-16 fp=6.7e-8
 
 * control inverters
-N_centre_n  force_centre_b  force_centre  vss  vss  nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ static control only
-N_centre_p  force_centre_b  force_centre  vdd  vdd  pmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ static control only
 N_high_n    force_high_b    force_high    vss  vss  nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ static control only
 N_high_p    force_high_b    force_high    vdd  vdd  pmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ static control only
 
@@ -22,11 +20,9 @@ R_bottom    tap_low     vss         {2k*rscale}
 
 * force switches
 N_force_low       tap_low     force_low       vctrl  vss  nmos_lvt l=40n nfin=20 asej={20*fa} adej={20*fa} psej={20*fp} pdej={20*fp} $ about 0.6 kohm at 0.25 V; 40 nm halves the off current for the same on resistance
-N_force_centre_n  tap_centre  force_centre    vctrl  vss  nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ with N_force_centre_p about 0.7 kohm at mid supply
-N_force_centre_p  tap_centre  force_centre_b  vctrl  vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pairs N_force_centre_n
+N_force_centre    tap_centre  force_centre    vctrl  vss  nmos_lvt l=40n nfin=40 asej={40*fa} adej={40*fa} psej={40*fp} pdej={40*fp} $ about 0.5 kohm at 0.35 V; NMOS alone saves a PMOS half and its inverter in every loop deck
 N_force_high      tap_high    force_high_b    vctrl  vdd  pmos_lvt l=40n nfin=28 asej={28*fa} adej={28*fa} psej={28*fp} pdej={28*fp} $ about 0.6 kohm at 0.45 V, wider for the weaker PMOS fin
 
-Cw_centre_b    force_centre_b  vss  {cwire}
 Cw_high_b      force_high_b    vss  {cwire}
 Cw_tap_high    tap_high        vss  {cwire}
 Cw_tap_centre  tap_centre      vss  {cwire}
