@@ -26,8 +26,6 @@ namespace eval controller {
         duty3 duty_pin3 duty2 duty_pin2 duty1 duty_pin1 duty0 duty_pin0
         duty_code3 duty3 duty_code2 duty2 duty_code1 duty1 duty_code0 duty0
     }
-
-    variable width 22
 }
 
 #-----------------------------------------------------------------------

@@ -1,7 +1,6 @@
 #-----------------------------------------------------------------------
 # cosim_demo.tcl    Manual start of the controller through d_cosim
 #-----------------------------------------------------------------------
-# Usage: tclsh cosim_demo.tcl LIBRARY FOLDER
 
 if {$argc != 2} {
     puts stderr "usage: tclsh cosim_demo.tcl LIBRARY FOLDER"
