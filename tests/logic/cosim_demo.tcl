@@ -23,14 +23,15 @@ set release [expr {$first + 8 * $period}]
 #-----------------------------------------------------------------------
 # Deck
 #-----------------------------------------------------------------------
-# The reference drives refclk directly, and inwin and pclk stay low,
-# so the loop closes on the written codes and never locks.
+# The reference drives refclk directly and pclk stays low. inwin is
+# high throughout, so lock must rise on the eighth compare after the
+# release and ignore the window result from before it.
 set deck "* controller manual start through d_cosim\n.param vdd=0.7\n"
 append deck [pll::clock ref refclk $first $period 60e-12]
 append deck [controller::manual_start $first $period $n $band $trim]
-append deck [controller::drive inwin inwin 0 {}] [controller::drive pclk pclk 0 {}]
+append deck [controller::drive inwin inwin 1 {}] [controller::drive pclk pclk 0 {}]
 append deck [controller::deck $library]
-append deck ".tran 5p [expr {$release + 3 * $period}]\n"
+append deck ".tran 5p [expr {$release + 11 * $period}]\n"
 set at [expr {$release + 2.5 * $period}]
 foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 sel2 sel1 sel0
               run gate pfd_clear pump_hold duty_hold div_reset force_centre} {
@@ -39,6 +40,7 @@ foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 
 append deck ".meas tran run_rise when v(run)=0.35 rise=1\n"
 append deck ".meas tran clear_fall when v(pfd_clear)=0.35 fall=1\n"
 append deck ".meas tran hold_fall when v(duty_hold)=0.35 fall=1\n"
+append deck ".meas tran lock_rise when v(lock)=0.35 rise=1\n"
 append deck ".end\n"
 file mkdir $folder
 set log [spice::run [spice::write demo.sp $deck]]
@@ -70,7 +72,7 @@ foreach {port level} {run 1 gate 1 pfd_clear 0 pump_hold 0 duty_hold 0 div_reset
         incr failures
     }
 }
-foreach {name edge} {run_rise 8 clear_fall 8 hold_fall 9} {
+foreach {name edge} {run_rise 8 clear_fall 8 hold_fall 9 lock_rise 17} {
     set time [spice::measure $log $name]
     set expected [expr {$first + $edge * $period}]
     puts "$name = [format %.3f [expr {$time * 1e9}]] ns"
