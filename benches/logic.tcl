@@ -21,7 +21,7 @@ set build [file join $dir logic_bench]
 file delete -force $build
 controller::run [file join $dir logic_build.log] \
     verilator --binary --timing --no-sched-zero-delay -Wno-ZERODLY \
-    --top-module logic_bench --Mdir $build -j 1 \
+    --top-module logic_bench --Mdir $build -j 1 -I$tests \
     -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
     [file join $tests logic_bench.sv] {*}$sources
 set bench [controller::run [file join $dir logic_bench.log] [file join $build Vlogic_bench]]
@@ -33,7 +33,7 @@ set failures [controller::result $bench failures]
 set image [file join $dir reset_test.vvp]
 file delete -force $image
 controller::run [file join $dir reset_build.log] \
-    iverilog -g2012 -o $image [file join $tests reset_test.sv] {*}$sources
+    iverilog -g2012 -I $tests -o $image [file join $tests reset_test.sv] {*}$sources
 set reset [controller::run [file join $dir reset_test.log] vvp -n $image]
 set unknown [controller::result $reset unknown_outputs]
 

@@ -8,7 +8,6 @@ module logic_bench;
     //-------------------------------------------------------------------
     // Model constants
     //-------------------------------------------------------------------
-    localparam real PERIOD      = 4000.0;
     localparam real FREF        = 250.0e6;
     localparam real VDD         = 0.70;
     localparam real F_FAST      = 6.6e9;
@@ -23,36 +22,7 @@ module logic_bench;
     //-------------------------------------------------------------------
     // Controller
     //-------------------------------------------------------------------
-    logic       refclk    = 1'b0;
-    logic       reset_n   = 1'b0;
-    logic       standby   = 1'b0;
-    logic [3:0] duty      = 4'd7;
-    logic       reg_en    = 1'b0;
-    logic       reg_we    = 1'b0;
-    logic [2:0] reg_addr  = 3'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic       inwin     = 1'b0;
-    logic       pclk      = 1'b0;
-    logic [5:0] band;
-    logic [5:0] trim;
-    logic [2:0] sel;
-    logic [3:0] duty_code;
-    logic       run;
-    logic       div_reset;
-    logic       pfd_clear;
-    logic       pump_hold;
-    logic       duty_hold;
-    logic       gate;
-    logic       force_centre;
-    logic       force_low;
-    logic       force_high;
-    logic       lock;
-    logic       lol;
-    logic [7:0] reg_rdata;
-
-    fcpll_controller dut (.*);
-
-    always #(PERIOD / 2.0) refclk = ~refclk;
+    `include "controller_harness.svh"
 
     //-------------------------------------------------------------------
     // Loop model
@@ -195,18 +165,7 @@ module logic_bench;
     //-------------------------------------------------------------------
     // Register access
     //-------------------------------------------------------------------
-    // Each access starts on a falling edge and ends on the next one, so
-    // back-to-back calls use consecutive rising edges.
-    task automatic write_register(input logic [2:0] address, input logic [7:0] data);
-        reg_en    = 1'b1;
-        reg_we    = 1'b1;
-        reg_addr  = address;
-        reg_wdata = data;
-        @(negedge refclk);
-        reg_en = 1'b0;
-        reg_we = 1'b0;
-    endtask
-
+    // A read returns the data a cycle after the access, on a falling edge.
     task automatic read_register(input logic [2:0] address, output logic [7:0] data);
         reg_en   = 1'b1;
         reg_we   = 1'b0;

@@ -5,65 +5,9 @@
 
 module reset_test;
 
-    logic       refclk    = 1'b0;
-    logic       reset_n   = 1'b1;
-    logic       standby   = 1'b0;
-    logic [3:0] duty      = 4'd7;
-    logic       reg_en    = 1'b0;
-    logic       reg_we    = 1'b0;
-    logic [2:0] reg_addr  = 3'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic       inwin     = 1'b1;
-    logic       pclk      = 1'b0;
-    logic [5:0] band;
-    logic [5:0] trim;
-    logic [2:0] sel;
-    logic [3:0] duty_code;
-    logic       run;
-    logic       div_reset;
-    logic       pfd_clear;
-    logic       pump_hold;
-    logic       duty_hold;
-    logic       gate;
-    logic       force_centre;
-    logic       force_low;
-    logic       force_high;
-    logic       lock;
-    logic       lol;
-    logic [7:0] reg_rdata;
+    `include "controller_harness.svh"
 
     int unknown_outputs = 0;
-
-    fcpll_controller dut (
-        .refclk       (refclk),
-        .reset_n      (reset_n),
-        .standby      (standby),
-        .duty         (duty),
-        .reg_en       (reg_en),
-        .reg_we       (reg_we),
-        .reg_addr     (reg_addr),
-        .reg_wdata    (reg_wdata),
-        .inwin        (inwin),
-        .pclk         (pclk),
-        .band         (band),
-        .trim         (trim),
-        .sel          (sel),
-        .duty_code    (duty_code),
-        .run          (run),
-        .div_reset    (div_reset),
-        .pfd_clear    (pfd_clear),
-        .pump_hold    (pump_hold),
-        .duty_hold    (duty_hold),
-        .gate         (gate),
-        .force_centre (force_centre),
-        .force_low    (force_low),
-        .force_high   (force_high),
-        .lock         (lock),
-        .lol          (lol),
-        .reg_rdata    (reg_rdata)
-    );
-
-    always #2000 refclk = ~refclk;
 
     // Prescaler output at 1 GHz whenever the ring runs, so every count
     // window closes and the sequencer walks through calibration.
@@ -108,16 +52,6 @@ module reset_test;
     //-------------------------------------------------------------------
     // Sequences
     //-------------------------------------------------------------------
-    task automatic write_register(input logic [2:0] address, input logic [7:0] data);
-        reg_en    = 1'b1;
-        reg_we    = 1'b1;
-        reg_addr  = address;
-        reg_wdata = data;
-        @(negedge refclk);
-        reg_en = 1'b0;
-        reg_we = 1'b0;
-    endtask
-
     task automatic release_reset();
         standby = 1'b0;
         repeat (3) @(negedge refclk);
@@ -177,6 +111,7 @@ module reset_test;
     endtask
 
     initial begin
+        inwin = 1'b1;
         #50 reset_n = 1'b0;
         #50;
         check_outputs("in the first reset");
