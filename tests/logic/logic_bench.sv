@@ -272,13 +272,18 @@ module logic_bench;
     endfunction
 
     // Runs an automatic calibration and returns the codes read back.
+    int calibration_cycles = 0;
+
     task automatic calibrate(input int n, input real new_scale, input real new_slope,
                              output logic [7:0] band_read, output logic [7:0] trim_read,
                              output logic [7:0] gain_read, output logic [7:0] status_read);
-        bit closed;
+        bit  closed;
+        real started;
         start_reset(new_scale, new_slope);
+        started = $realtime;
         write_register(3'd0, 8'(n));
         wait_closed(3200, closed);
+        calibration_cycles = int'(($realtime - started) / PERIOD);
         repeat (2) @(negedge refclk);
         read_register(3'd1, band_read);
         read_register(3'd2, trim_read);
@@ -307,8 +312,8 @@ module logic_bench;
         check(int'(trim_read) == trim_for(real'(gain_read), n),
               $sformatf("TRIM %0d, GAIN %0d gives %0d", trim_read, gain_read, trim_for(real'(gain_read), n)));
         check(status_read[2] && !status_read[3], $sformatf("cal_done %0d cal_fail %0d", status_read[2], status_read[3]));
-        $display("note: N = %0d, band %0d (nearest %0d), GAIN %0d (model %0.1f), TRIM %0d", n, band_read, best,
-                 gain_read, gain_model, trim_read);
+        $display("note: N = %0d, band %0d (nearest %0d), GAIN %0d (model %0.1f), TRIM %0d, loop closed %0d cycles after reset",
+                 n, band_read, best, gain_read, gain_model, trim_read, calibration_cycles + 2);
         wait_lock(60, cycles);
         check(!lol, "lol set by a normal lock");
 
