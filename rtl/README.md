@@ -82,7 +82,7 @@ A sample of inwin counts only when the PFD was free during the compare it report
 
 ## 6 Clock domains
 
-The counter is built from four-bit groups with registered carries, so a pclk cycle holds one short increment. Synthesis with Yosys and a timing check in OpenSTA against the ASAP7 RVT slow library, with ideal clocks and no derate, gave a worst pclk path of 251 ps against 308 ps at 3.25 GHz. This was a check of the logic depth only, not the flow.
+The counter is built from four-bit groups with registered carries, so a pclk cycle holds one short increment. Synthesis with Yosys and a timing check in OpenSTA against the ASAP7 RVT slow library, with ideal clocks and no derate, gave a worst pclk path of 251 ps, plus 28 ps of setup, against the 308 ps period at 3.25 GHz. This was a check of the logic depth only, not the flow.
 
 The paths that cross between the domains are listed below. None of them needs a false path.
 
