@@ -504,6 +504,32 @@ module logic_bench;
         check(loop_closed() && trim == 6'd9, "manual recalibrate did not close on the written codes");
     endtask
 
+    // Standby raised during calibration waits for the closed loop.
+    task automatic standby_in_calibration_case();
+        bit closed;
+        int cycles;
+        case_name = "standby during calibration";
+        start_reset(1.0, 0.40);
+        write_register(3'd0, 8'd16);
+        repeat (600) @(negedge refclk);
+        check(force_centre, "band search not running");
+        standby = 1'b1;
+        cycles  = 0;
+        while (!(run && gate && !pfd_clear) && cycles < 3200) begin
+            @(negedge refclk);
+            cycles = cycles + 1;
+        end
+        check(run && gate && !pfd_clear, "loop never closed with standby high");
+        clear_times();
+        repeat (8) @(negedge refclk);
+        check(t_clear_rise > 0.0 && !run && !gate && duty_hold && pfd_clear, "standby not entered once the loop closed");
+        check(!lock && !lol, "lock or lol after entering standby from calibration");
+        standby = 1'b0;
+        wait_closed(6, closed);
+        wait_lock(40, cycles);
+        check(band == 6'(nearest_band(16)) && !lol, "band lost or lol set by standby during calibration");
+    endtask
+
     // Each trial runs from lock. The pin is raised at a phase of the
     // reference and held for a length, some ending inside the entry.
     task automatic standby_trial(input real phase, input real length);
@@ -743,6 +769,7 @@ module logic_bench;
         saturated_gain_case();
         manual_start_case();
         recalibration_case();
+        standby_in_calibration_case();
         failing_calibration_case(18, 0.6, 0);
         failing_calibration_case(14, 2.2, 63);
         standby_case();

@@ -98,4 +98,4 @@ The paths that cross between the domains are listed below. None of them needs a 
 
 ## 8 Verification
 
-The logic bench (`tclsh benches/logic.tcl`) builds the self-checking bench in tests/logic with Verilator from this RTL and runs it around a behavioural loop. It then runs the reset test in Icarus, which drives the controller into each of the eight states, asserts reset there and counts unknown outputs in reset and after release. The cases are calibration at N = 14 and 18, a one-count gain error, a saturated gain, the manual start and the start window's edges, recalibration, two calibrations that cannot succeed, eight standby entries and exits at different phases and lengths, loss of lock, and bad register input. `signoff sim signoff/fcpll.toml logic` printed failures = 0 and unknown_outputs = 0 in about 22 s of CPU time.
+The logic bench (`tclsh benches/logic.tcl`) builds the self-checking bench in tests/logic with Verilator from this RTL and runs it around a behavioural loop. It then runs the reset test in Icarus, which drives the controller into each of the eight states, asserts reset there and counts unknown outputs in reset and after release. The cases are calibration at N = 14 and 18, a one-count gain error, a saturated gain, the manual start and the start window's edges, recalibration, standby raised during calibration, two calibrations that cannot succeed, eight standby entries and exits at different phases and lengths, loss of lock, and bad register input. `signoff sim signoff/fcpll.toml logic` printed failures = 0 and unknown_outputs = 0 in about 22 s of CPU time.
