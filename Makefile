@@ -8,7 +8,7 @@ OSDI     := $(BUILD)/model/fcpll_vco.osdi
 RTL      := rtl/synchroniser.sv rtl/frequency_counter.sv rtl/fcpll_controller.sv
 COSIM    := $(BUILD)/controller/fcpll_controller_cosim.so
 
-.PHONY: all model controller controller-demo tests signoff test loop-plot tuning-plot model-loop clean
+.PHONY: all model controller controller-demo controller-calibration tests signoff test loop-plot tuning-plot model-loop clean
 
 # Main job: the locked loop at typical with its plot
 all: model
@@ -34,6 +34,10 @@ $(COSIM): rtl/fcpll_controller_cosim.v $(RTL)
 
 controller-demo: controller
 	tclsh tests/logic/cosim_demo.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/demo
+
+# Calibration at tt with the force switches, about 2 CPU minutes
+controller-calibration: controller
+	tclsh tests/logic/cosim_calibration.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/calibration
 
 # Measurement tests
 tests:
