@@ -6,10 +6,13 @@ CONFIG   := signoff/fcpll.toml
 BUILD    := build
 OSDI     := $(BUILD)/model/fcpll_vco.osdi
 PACKAGES := gnuplot-nox tcl make python3-numpy iverilog
+RTL      := rtl/synchroniser.sv rtl/frequency_counter.sv rtl/fcpll_controller.sv
+COSIM    := $(BUILD)/controller/fcpll_controller_cosim.so
 CELL     ?= vco
 CORNER   ?= tt
 
-.PHONY: all setup model tests signoff test loop-plot tuning-plot model-loop block test-logs clean
+.PHONY: all setup model controller controller-demo controller-calibration tests signoff test
+.PHONY: tuning-plot model-loop block test-logs clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -36,6 +39,24 @@ model: $(OSDI)
 $(OSDI): model/fcpll_vco.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Controller for d_cosim
+# vlnggen names the library after its first .v argument, so the wrapper
+# goes first.
+controller: $(COSIM)
+
+$(COSIM): rtl/fcpll_controller_cosim.v $(RTL)
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	test -f $@
+
+controller-demo: controller
+	tclsh tests/logic/cosim_demo.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/demo
+
+# Calibration at tt with the force switches, about 2 CPU minutes
+controller-calibration: controller
+	tclsh tests/logic/cosim_calibration.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/calibration
 
 # Measurement tests
 tests: setup
