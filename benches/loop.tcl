@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave spectrum pll} {
+foreach library {spice wave spectrum pll controller} {
     source [file join $here lib $library.tcl]
 }
 
@@ -32,12 +32,23 @@ puts "note: ring [format %.4f [expr {$ring_hz / 1e9}]] GHz, first divider edge [
 #-----------------------------------------------------------------------
 # Whole deck
 #-----------------------------------------------------------------------
-# The reference is placed so that its first buffered edge leads the
-# divider's first edge by lead. The buffer delay is not known here, so
-# the start error is measured, not assumed.
-set compare [expr {$div_first - $lead}]
+# The controller is reset and written the manual band, trim and N in the
+# first reference cycles, as the plan's manual start, and drives the
+# codes and the lock flag. The start of the loop itself is the bench's:
+# ring, divider, PFD and pump are released by bench controls placed so
+# that the reference leads the divider's first edge by lead at the first
+# compare, which sets the phase step. The controller's own release
+# outputs are left on separate nodes. The buffer delay is not known
+# here, so the start error is measured, not assumed.
+set first [expr {1e-9}]
+set compare [expr {$first + 7 * $period + 20e-12}]
+set offset [expr {$compare - $div_first + $lead}]
+if {$offset < $first + 5.5 * $period} {
+    error "the loop would start before the controller has written its codes"
+}
 set release [expr {$compare - 1.5e-9}]
 set stop [expr {$compare + ($longest + 0.5) * $period}]
+set library [controller::library [spice::dir]]
 
 set deck [pll::head "closed loop from a phase step" 1]
 append deck [pll::supply]
@@ -47,21 +58,25 @@ append deck [pll::supply]
 append deck [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12]
 append deck "Rref ref_source ref 50\nCpin ref 0 100f\n"
 append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-append deck [pll::code band $band 6] [pll::code trim $trim 6] [pll::code sel [expr {$n - 14}] 3] [pll::code duty $duty 4]
-append deck [pll::step run run 0.6e-9 1] [pll::step reset div_reset 1.4e-9 0]
+set ports [dict create run controller_run div_reset controller_div_reset pfd_clear controller_pfd_clear \
+    pump_hold controller_pump_hold duty_hold controller_duty_hold gate controller_gate]
+append deck [controller::manual_start $first $period $n $band $trim $ports]
+append deck [controller::deck $library $ports]
+append deck [pll::step run run [expr {$offset + 0.6e-9}] 1] [pll::step reset div_reset [expr {$offset + 1.4e-9}] 0]
 append deck [pll::step clear pfd_clear $release 0]
 append deck [pll::step hold pump_hold $release 0]
 append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
 append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
 append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
-append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin fcpll\n"
+append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
+append deck "+ pclk force_centre force_low force_high fcpll\n"
 append deck ".ic v(xpll.vctrl)=$vctrl v(xpll.xfilter.zero)=$vctrl v(xpll.vc)=[expr {$vdd / 2}]\n"
 append deck ".tran @STEP@ $stop uic\n"
 append deck [pll::settle_control v(refclk) v(xpll.div) $compare $period $half $shortest $longest $tail [expr {0.8 * $spread}] $stop]
 append deck "meas tran vctrl_before find v(xpll.vctrl) at=[expr {$release - 20e-12}]\n"
 append deck "meas tran vctrl_after find v(xpll.vctrl) at=[expr {$release + 1.2e-9}]\n"
 append deck "set wr_singlescale\nset wr_vecnames\n"
-append deck "wrdata loop.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) i(vdd)\n"
+append deck "wrdata loop.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) v(lock) v(lol) i(vdd)\n"
 append deck "rusage all\n.endc\n.end\n"
 set started [clock milliseconds]
 set log [spice::run_steps loop $deck {2p 1.8p}]
@@ -116,6 +131,24 @@ if {[lsort -unique $cycles] ne $n} {
 set locked_hz [expr {$n * ([llength $paired] - 1) / ([lindex $paired end] - [lindex $paired 0])}]
 puts "note: locked at [format %.5f [expr {$locked_hz / 1e9}]] GHz, $n ring cycles in each of [llength $cycles] divider periods"
 
+#-----------------------------------------------------------------------
+# Lock flag
+#-----------------------------------------------------------------------
+# The controller samples the window result of the compare before each
+# reference edge, so the eight cycles that raised the flag are the eight
+# compares ahead of its rising edge. The flag counts only if the
+# measured phase error stayed under 10 ps over all eight.
+set rises [wave::crossings $time [wave::column $data v(lock)] $half rise]
+set lock_flag [pll::lock_flag $rises $reference $errors $period 8 10e-12]
+if {[llength $rises] > 0} {
+    puts "note: lock rose at [format %.2f [expr {[lindex $rises 0] * 1e9}]] ns"
+} else {
+    puts "note: lock never rose"
+}
+if {[lindex [wave::column $data v(lol)] end] > $half} {
+    puts "note: lol is set at the end of the run"
+}
+
 set last [lrange $errors end-[expr {$tail - 1}] end]
 set from [lindex $locked 0]
 set to [lindex $locked end]
@@ -124,6 +157,7 @@ set ripple [spectrum::tone $time [wave::column $data v(xpll.vctrl)] $pll::fref $
 
 spice::figure lock_error_ps [expr {[wave::worst $last] * 1e12}]
 spice::figure start_error_ps [expr {abs([lindex $errors 0]) * 1e12}]
+spice::figure lock_flag $lock_flag %d
 spice::figure power_mw [expr {$current * $vdd * 1e3}]
 spice::figure spur_dbc [spectrum::spur_dbc $ripple $kvco $pll::fref]
 

@@ -1,13 +1,15 @@
 *-----------------------------------------------------------------------
 * fcpll.sp    Forwarded-clock PLL top level
 *-----------------------------------------------------------------------
-* The controller drives the codes and the standby controls; until it is
-* placed here they are pins of this level.
+* The controller is logic, co-simulated beside this level, so the codes,
+* the standby controls, the force controls and the clocks that it reads
+* are pins here.
 .subckt fcpll vdd vss ref ck ckb
 + band0 band1 band2 band3 band4 band5
 + trim0 trim1 trim2 trim3 trim4 trim5
 + sel0 sel1 sel2 duty0 duty1 duty2 duty3
 + run div_reset pfd_clear pump_hold duty_hold gate refclk inwin
++ pclk force_centre force_low force_high
 
 * reference and phase detector
 Xrefbuf  vdd vss ref refclk                                  reference_buffer
@@ -19,6 +21,7 @@ Xbias    vdd vss ib_cp ib_dcc                                bias
 Xpump    vdd vss up upb dn dnb ib_cp
 +        trim0 trim1 trim2 trim3 trim4 trim5 pump_hold vctrl charge_pump
 Xfilter  vdd vss vctrl                                       loop_filter
+Xforce   vdd vss vctrl force_centre force_low force_high      vctrl_force
 
 * oscillator and divider
 Xvco     vdd vss vctrl band0 band1 band2 band3 band4 band5

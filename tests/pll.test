@@ -133,4 +133,44 @@ test ring-counts-short "one divider edge is no period" -body {
     pll::ring_counts {1e-9} [ring 222e-12 10]
 } -returnCodes error -match glob -result {*at least two divider edges*}
 
+# Lock flag
+proc compares {errors} {
+    set edges {}
+    for {set k 0} {$k < [llength $errors]} {incr k} { lappend edges [expr {$k * 4e-9}] }
+    return $edges
+}
+
+test lock-flag-good "a rise after eight cycles under 10 ps counts" -body {
+    set errors {60e-12 30e-12 9e-12 8e-12 -7e-12 6e-12 5e-12 -4e-12 3e-12 2e-12 1e-12}
+    pll::lock_flag [list [expr {11 * 4e-9 + 40e-12}]] [compares $errors] $errors 4e-9 8 10e-12
+} -result 1
+
+test lock-flag-late-error "an 11 ps error in the last counted cycle spoils it" -body {
+    set errors {60e-12 30e-12 9e-12 8e-12 -7e-12 6e-12 5e-12 -4e-12 3e-12 2e-12 -11e-12}
+    pll::lock_flag [list [expr {11 * 4e-9 + 40e-12}]] [compares $errors] $errors 4e-9 8 10e-12
+} -result 0
+
+test lock-flag-early-error "an 11 ps error in the first counted cycle spoils it too" -body {
+    set errors {60e-12 30e-12 9e-12 11e-12 -7e-12 6e-12 5e-12 -4e-12 3e-12 2e-12 1e-12}
+    pll::lock_flag [list [expr {11 * 4e-9 + 40e-12}]] [compares $errors] $errors 4e-9 8 10e-12
+} -result 0
+
+test lock-flag-before "errors after the rise do not count" -body {
+    set errors {1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 90e-12 90e-12}
+    pll::lock_flag [list [expr {8 * 4e-9 + 40e-12}]] [compares $errors] $errors 4e-9 8 10e-12
+} -result 1
+
+test lock-flag-too-soon "a rise after fewer than eight compares is false" -body {
+    set errors {1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12}
+    pll::lock_flag [list [expr {5 * 4e-9 + 40e-12}]] [compares $errors] $errors 4e-9 8 10e-12
+} -result 0
+
+test lock-flag-none "no rise reads 0" -body {
+    pll::lock_flag {} {0 4e-9} {1e-12 1e-12} 4e-9 8 10e-12
+} -result 0
+
+test lock-flag-lengths "unequal edge and error lists fail" -body {
+    pll::lock_flag {1e-9} {0 4e-9} {1e-12} 4e-9 8 10e-12
+} -returnCodes error -match glob -result {*reference edges for 1 phase errors*}
+
 cleanupTests

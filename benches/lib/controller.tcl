@@ -55,6 +55,28 @@ proc controller::run {log args} {
     return $text
 }
 
+# Co-simulation library
+# Built from the RTL in the run's own folder, as the make target builds
+# it, so a bench never runs an older copy. vlnggen names the library
+# after its first .v argument, so the wrapper goes first.
+proc controller::library {dir} {
+    variable root
+    set folder [file join $dir controller]
+    file delete -force $folder
+    file mkdir $folder
+    set wrapper [file join $root rtl fcpll_controller_cosim.v]
+    if {![file readable $wrapper]} { error "cannot read $wrapper" }
+    set log [file join $folder vlnggen.log]
+    set status [catch {
+        exec sh -c "cd '$folder' && exec ngspice vlnggen '$wrapper' [join [lmap path [controller::sources] {string cat ' $path '}] { }]" > $log 2>@1
+    } message]
+    set library [file join $folder fcpll_controller_cosim.so]
+    if {$status || ![file exists $library]} {
+        error "vlnggen did not build $library: $message (see $log)"
+    }
+    return $library
+}
+
 #-----------------------------------------------------------------------
 # Results
 #-----------------------------------------------------------------------

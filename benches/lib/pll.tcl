@@ -272,3 +272,25 @@ proc pll::settle_control {reference divider compare period half shortest longest
     append text "  let checks = checks + 1\nend\n"
     return $text
 }
+
+# Lock flag
+# 1 when the flag rose and the phase error stayed under limit over the
+# count compares ahead of its first rising edge, else 0. The flag rises
+# on the reference edge that samples the last of them, so compares less
+# than a quarter period before the rise are not counted.
+proc pll::lock_flag {rises reference errors period count limit} {
+    if {[llength $reference] != [llength $errors]} {
+        error "[llength $reference] reference edges for [llength $errors] phase errors"
+    }
+    if {[llength $rises] == 0} { return 0 }
+    set rise [lindex $rises 0]
+    set counted {}
+    foreach edge $reference error $errors {
+        if {$edge < $rise - $period / 4.0} { lappend counted $error }
+    }
+    if {[llength $counted] < $count} { return 0 }
+    foreach error [lrange $counted end-[expr {$count - 1}] end] {
+        if {abs($error) >= $limit} { return 0 }
+    }
+    return 1
+}
