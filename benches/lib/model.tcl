@@ -1,0 +1,478 @@
+#-----------------------------------------------------------------------
+# model.tcl    Block fits and the behavioural loop model
+#-----------------------------------------------------------------------
+
+namespace eval model {
+    variable fref        250e6
+    variable root        [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # controller gain count and trim rule
+    variable gain_low    0.25
+    variable gain_high   0.45
+    variable gain_cycles 256
+    variable gain_limit  255
+    variable trim_scale  292.6
+    variable trim_base   24
+
+    # tuning runs
+    variable levels      {0.25 0.30 0.35 0.40 0.45}
+    variable search_hold 2.0e-9
+    variable settle      0.3e-9
+
+    # sampled loop gain
+    variable aliases     40
+}
+
+#-----------------------------------------------------------------------
+# Ring frequency runs
+#-----------------------------------------------------------------------
+# The ring and the prescaler that loads it, as the controller's counter
+# sees them. Each vctrl level of a list is held for hold seconds in one
+# transient, and its frequency is taken from the rising edges of out_div
+# after settle. The ring starts on a smooth run edge at 0.6 ns, after
+# the supply ramp, and is given 0.4 ns to start.
+proc model::ring_deck {band levels hold} {
+    set first [expr {1.0e-9 + $hold}]
+    set expression [lindex $levels 0]
+    set index 0
+    foreach level [lrange $levels 1 end] {
+        set step [expr {$level - [lindex $levels $index]}]
+        set at [expr {$first + $index * $hold}]
+        append expression "+($step)*0.5*(1+tanh((time-$at)/5e-12))"
+        incr index
+    }
+    set stop [expr {$first + ([llength $levels] - 1) * $hold}]
+
+    set deck [pll::head "ring and prescaler, band $band"]
+    append deck [pll::supply] "Bctrl vctrl 0 V=$expression\n"
+    append deck [pll::code band $band 6] [pll::step run run 0.6e-9 1]
+    append deck "Vmc mc 0 0\nVrst rst 0 0\n"
+    append deck "Xvco vdd 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
+    append deck "Xpre vdd 0 out_div mc rst pclk prescaler\n"
+    append deck [model::load_cell]
+    append deck "Xcount vdd 0 pclk model_load fins=4\nXslope vdd 0 out_dcc model_load fins=6\n"
+    append deck ".tran @STEP@ $stop uic\n"
+    append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata @NAME@.txt v(out_div)\n.endc\n.end\n"
+    return [list $deck $first]
+}
+
+# Input devices of the next stage (swallow counter 4 fins, slope
+# modifier 6 fins)
+proc model::load_cell {} {
+    return [join {
+        ".subckt model_load vdd vss in fins=4"
+        ".param fa=1.755e-16 fp=6.7e-8"
+        "Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fa} adej={fins*fa} psej={fins*fp} pdej={fins*fp}"
+        "Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fa} adej={fins*fa} psej={fins*fp} pdej={fins*fp}"
+        "Cw_out out vss {cwire}"
+        ".ends model_load"
+    } \n]\n
+}
+
+proc model::ring_run {name band levels {hold 1.2e-9}} {
+    variable settle
+    lassign [model::ring_deck $band $levels $hold] deck first
+    spice::run_steps $name [string map [list @NAME@ $name] $deck] {2p 1.8p 1.5p}
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set edges [wave::crossings [wave::column $data time] [wave::column $data v(out_div)] \
+        [expr {[pll::vdd] / 2}] rise]
+    set result {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set to [expr {$first + $index * $hold}]
+        lappend result [model::edge_frequency $edges [expr {$to - $hold + $settle}] $to]
+    }
+    return $result
+}
+
+# Mean frequency of the edges that fall between from and to
+proc model::edge_frequency {edges from to} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} { lappend inside $edge }
+    }
+    if {[llength $inside] < 3} {
+        error "only [llength $inside] ring edges between [format %.3g $from] and [format %.3g $to] s"
+    }
+    return [expr {1.0 / [wave::period $inside]}]
+}
+
+#-----------------------------------------------------------------------
+# Band search and gain fit
+#-----------------------------------------------------------------------
+# A binary search from the middle code at the window centre, as the
+# controller runs it, keeping the band nearest the target.
+proc model::search {n} {
+    variable fref
+    variable search_hold
+    set target [expr {$n * $fref}]
+    lassign [pll::window] low high
+    set centre [expr {($low + $high) / 2.0}]
+    set lo 0
+    set hi 63
+    set seen [dict create]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        dict set seen $mid [lindex [model::ring_run search${n}_band$mid $mid [list $centre] $search_hold] 0]
+        if {[dict get $seen $mid] > $target} { set lo $mid } else { set hi $mid }
+    }
+    foreach band [list $lo $hi] {
+        if {![dict exists $seen $band]} {
+            dict set seen $band [lindex [model::ring_run search${n}_band$band $band [list $centre] $search_hold] 0]
+        }
+    }
+    return [model::nearest $seen $target]
+}
+
+# Band whose frequency lies nearest the target
+proc model::nearest {seen target} {
+    if {[dict size $seen] == 0} { error "no band was measured" }
+    set best {}
+    dict for {band f} $seen {
+        if {$best eq {} || abs($f - $target) < abs([dict get $seen $best] - $target)} {
+            set best $band
+        }
+    }
+    return $best
+}
+
+# Least-squares quadratic through (v, f) about the middle level.
+# Returns the centre and the three coefficients.
+proc model::quadratic {volts freqs} {
+    if {[llength $volts] != [llength $freqs] || [llength $volts] < 3} {
+        error "a quadratic fit needs at least three matching points"
+    }
+    set centre [expr {([tcl::mathfunc::min {*}$volts] + [tcl::mathfunc::max {*}$volts]) / 2.0}]
+    foreach name {s0 s1 s2 s3 s4 t0 t1 t2} { set $name 0.0 }
+    foreach v $volts f $freqs {
+        set x [expr {$v - $centre}]
+        set s0 [expr {$s0 + 1}]
+        set s1 [expr {$s1 + $x}]
+        set s2 [expr {$s2 + $x * $x}]
+        set s3 [expr {$s3 + $x ** 3}]
+        set s4 [expr {$s4 + $x ** 4}]
+        set t0 [expr {$t0 + $f}]
+        set t1 [expr {$t1 + $f * $x}]
+        set t2 [expr {$t2 + $f * $x * $x}]
+    }
+    lassign [model::solve3 [list $s0 $s1 $s2 $s1 $s2 $s3 $s2 $s3 $s4] [list $t0 $t1 $t2]] a b c
+    return [list $centre $a $b $c]
+}
+
+# Cramer's rule for a 3 x 3 system given row by row
+proc model::solve3 {m r} {
+    lassign $m a b c d e f g h i
+    set det [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+    if {abs($det) < 1e-300} { error "singular fit" }
+    lassign $r p q s
+    set x [expr {($p * ($e * $i - $f * $h) - $b * ($q * $i - $f * $s) + $c * ($q * $h - $e * $s)) / $det}]
+    set y [expr {($a * ($q * $i - $f * $s) - $p * ($d * $i - $f * $g) + $c * ($d * $s - $q * $g)) / $det}]
+    set z [expr {($a * ($e * $s - $q * $h) - $b * ($d * $s - $q * $g) + $p * ($d * $h - $e * $g)) / $det}]
+    return [list $x $y $z]
+}
+
+# Control voltage at which the fitted tuning curve meets the target,
+# and the local gain there. The root nearest the centre is taken.
+proc model::lock_point {fit target} {
+    lassign $fit centre a b c
+    if {abs($c) < 1e-6 * abs($b)} {
+        set x [expr {($target - $a) / double($b)}]
+    } else {
+        set disc [expr {$b * $b - 4.0 * $c * ($a - $target)}]
+        if {$disc < 0} { error "the fitted tuning curve does not reach [format %.4g $target] Hz" }
+        set x1 [expr {(-$b + sqrt($disc)) / (2.0 * $c)}]
+        set x2 [expr {(-$b - sqrt($disc)) / (2.0 * $c)}]
+        set x [expr {abs($x1) < abs($x2) ? $x1 : $x2}]
+    }
+    set kvco [expr {$b + 2.0 * $c * $x}]
+    if {$kvco <= 0} { error "oscillator gain is not positive at the lock point: $kvco Hz/V" }
+    return [list [expr {$centre + $x}] $kvco]
+}
+
+#-----------------------------------------------------------------------
+# Controller trim rule
+#-----------------------------------------------------------------------
+# Count difference of the divide-by-2 prescaler output over 256
+# reference cycles between vctrl at 0.25 V and 0.45 V. GAIN saturates at
+# 255, which sets cal_fail in the controller.
+proc model::gain_count {f_low f_high} {
+    variable fref
+    variable gain_cycles
+    variable gain_limit
+    set count [expr {round(($f_high - $f_low) / 2.0 * $gain_cycles / $fref)}]
+    if {$count <= 0} { error "gain count $count is not positive" }
+    return [expr {min($count, $gain_limit)}]
+}
+
+proc model::trim {n count} {
+    variable trim_scale
+    variable trim_base
+    if {$count <= 0} { error "gain count $count is not positive" }
+    set trim [expr {round($trim_scale * $n / double($count)) - $trim_base}]
+    return [expr {max(0, min(63, $trim))}]
+}
+
+#-----------------------------------------------------------------------
+# Loop filter fit
+#-----------------------------------------------------------------------
+# From the filter impedance (real, imaginary) at a low frequency and at
+# a high frequency: the high one gives C2, the low one the series R
+# and C1 once C2 is taken off the admittance.
+proc model::filter_fit {f_low z_low f_high z_high} {
+    set pi [expr {acos(-1)}]
+    lassign $z_high re im
+    set w [expr {2 * $pi * $f_high}]
+    set mag [expr {$re * $re + $im * $im}]
+    if {$mag <= 0} { error "filter impedance is zero at $f_high Hz" }
+    set c2 [expr {($im / -$mag) / $w}]
+    lassign $z_low re im
+    set w [expr {2 * $pi * $f_low}]
+    set mag [expr {$re * $re + $im * $im}]
+    if {$mag <= 0} { error "filter impedance is zero at $f_low Hz" }
+    set yre [expr {$re / $mag}]
+    set yim [expr {-$im / $mag - $w * $c2}]
+    set ymag [expr {$yre * $yre + $yim * $yim}]
+    if {$ymag <= 0} { error "no series branch left in the filter" }
+    set r [expr {$yre / $ymag}]
+    set c1 [expr {1.0 / ($w * $yim / $ymag)}]
+    foreach value [list $r $c1 $c2] {
+        if {!($value > 0)} { error "filter fit is not physical: R $r, C1 $c1, C2 $c2" }
+    }
+    return [dict create r $r c1 $c1 c2 $c2]
+}
+
+#-----------------------------------------------------------------------
+# Linear loop
+#-----------------------------------------------------------------------
+# Continuous open-loop gain Icp Kvco Z(s) / (N s) at s = j 2 pi f, as
+# (real, imaginary). The pump pulses are narrow against the reference
+# period, so the loop samples the phase error with impulses. That is
+# taken in by summing the gain over the aliases f + k fref.
+proc model::gain {loop f} {
+    dict with loop {}
+    set w [expr {2 * acos(-1) * $f}]
+    # Z = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2)
+    set cs [expr {$c1 * $c2 / ($c1 + $c2)}]
+    set ar [expr {1.0}]
+    set ai [expr {$w * $r * $c1}]
+    set br [expr {-$w * $w * ($c1 + $c2) * $r * $cs}]
+    set bi [expr {$w * ($c1 + $c2)}]
+    # divided by s once more for the oscillator
+    set cr [expr {-$w * $bi}]
+    set ci [expr {$w * $br}]
+    set den [expr {$cr * $cr + $ci * $ci}]
+    set k [expr {$icp * $kvco / $n}]
+    return [list [expr {$k * ($ar * $cr + $ai * $ci) / $den}] [expr {$k * ($ai * $cr - $ar * $ci) / $den}]]
+}
+
+proc model::sampled_gain {loop f} {
+    variable aliases
+    set fs [dict get $loop fref]
+    set re 0.0
+    set im 0.0
+    for {set k -$aliases} {$k <= $aliases} {incr k} {
+        set shifted [expr {$f + $k * $fs}]
+        if {$shifted == 0} { error "the sampled gain is not defined at a multiple of the reference" }
+        lassign [model::gain $loop $shifted] gr gi
+        set re [expr {$re + $gr}]
+        set im [expr {$im + $gi}]
+    }
+    return [list $re $im]
+}
+
+# Unity-gain frequency of the sampled open-loop gain, and the phase
+# margin there, in Hz and degrees.
+proc model::crossover {loop} {
+    foreach key {icp kvco n r c1 c2 fref} {
+        if {![dict exists $loop $key]} { error "loop parameter $key is missing" }
+        if {![string is double -strict [dict get $loop $key]] || [dict get $loop $key] <= 0} {
+            error "loop parameter $key is not a positive number: [dict get $loop $key]"
+        }
+    }
+    set low 1e4
+    set high [expr {[dict get $loop fref] / 3.0}]
+    if {[model::magnitude $loop $low] < 1 || [model::magnitude $loop $high] > 1} {
+        error "the open-loop gain does not cross unity between [format %.3g $low] and [format %.3g $high] Hz"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set mid [expr {sqrt($low * $high)}]
+        if {[model::magnitude $loop $mid] > 1} { set low $mid } else { set high $mid }
+    }
+    set f [expr {sqrt($low * $high)}]
+    lassign [model::sampled_gain $loop $f] re im
+    set margin [expr {180.0 + atan2($im, $re) * 180.0 / acos(-1)}]
+    return [list $f $margin]
+}
+
+proc model::magnitude {loop f} {
+    lassign [model::sampled_gain $loop $f] re im
+    return [expr {hypot($re, $im)}]
+}
+
+#-----------------------------------------------------------------------
+# Mismatch copy of a netlist
+#-----------------------------------------------------------------------
+# Every device line (N) gets a threshold offset drawn by ngspice for each
+# instance, with the seed set in the deck ahead of the corner header,
+# because the first seed option that ngspice reads is the one it uses.
+proc model::mismatch {text sigma} {
+    set result {}
+    set devices 0
+    set lines [split $text \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase {^\s*n\S*\s} $line]} {
+            if {[regexp -nocase {delvtrand} $line]} { error "device already carries delvtrand: $line" }
+            set comment {}
+            regexp {^([^$;]*)(\s[$;].*)?$} $line -> line comment
+            set line "[string trimright $line] delvtrand={agauss(0,$sigma,1)}$comment"
+            incr devices
+        }
+        lappend result $line
+    }
+    if {$devices == 0} { error "the netlist holds no device" }
+    return [join $result \n]
+}
+
+#-----------------------------------------------------------------------
+# Comparison with the transistor loop
+#-----------------------------------------------------------------------
+# Largest difference of the per-cycle phase error between two runs over
+# the settling, relative to the start error, in percent.
+proc model::model_error_pct {transistor_errors model_errors start_error} {
+    if {[llength $transistor_errors] == 0} { error "no transistor phase errors" }
+    if {[llength $transistor_errors] != [llength $model_errors]} {
+        error "[llength $transistor_errors] transistor cycles against [llength $model_errors] model cycles"
+    }
+    if {![string is double -strict $start_error] || $start_error == 0} {
+        error "start error must be a non-zero number: $start_error"
+    }
+    set worst 0.0
+    foreach a $transistor_errors b $model_errors {
+        foreach value [list $a $b] {
+            if {![string is double -strict $value]} { error "phase error is not a number: $value" }
+        }
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return [expr {100.0 * $worst / abs($start_error)}]
+}
+
+#-----------------------------------------------------------------------
+# Pump currents
+#-----------------------------------------------------------------------
+# Deck head with an optional seed and netlist. The seed line goes ahead
+# of the corner header, because ngspice keeps the first seed it reads.
+proc model::head {title {netlist {}} {seed {}}} {
+    if {$netlist eq {}} { set netlist [spice::env NETLIST] }
+    set text "* $title\n"
+    if {$seed ne {}} { append text ".option seed=$seed\n" }
+    append text ".include [spice::env HEADER]\n.include $netlist\n"
+    return $text
+}
+
+# Bias and pump with vctrl held at a level. The duty pump's input device
+# loads the bias as in the loop.
+proc model::pump_parts {trim vctrl} {
+    set text "Xbias vdd 0 ib_cp ib_dcc bias\n"
+    append text "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-8} pdej={2*6.7e-8}\n"
+    append text [pll::code trim $trim 6] "Vhold hold 0 0\nVctrl vctrl 0 $vctrl\n"
+    append text "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold out charge_pump\n"
+    append text "Vsense out vctrl 0\n"
+    return $text
+}
+
+# Operating points with UP alone and DN alone on, for each case, a list
+# of tag, trim and vctrl.
+proc model::pump_deck {cases {netlist {}} {seed {}}} {
+    set vdd [pll::vdd]
+    set deck [model::head "pump currents" $netlist $seed]
+    append deck "Vdd vdd 0 {vdd}\n" [model::pump_parts 0 0.35]
+    append deck "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    append deck ".control\n"
+    foreach case $cases {
+        lassign $case tag trim vctrl
+        append deck "alter vctrl dc = $vctrl\n"
+        for {set bit 0} {$bit < 6} {incr bit} {
+            append deck "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        foreach {side on off} {up up dn dn dn up} {
+            append deck "alter v$on dc = $vdd\nalter v${on}b dc = 0\n"
+            append deck "alter v$off dc = 0\nalter v${off}b dc = $vdd\n"
+            append deck "op\nlet current = i(vsense)\necho ${side}_$tag = \$&current\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# Up and down currents of each case, in amperes, both positive
+proc model::pump_currents {name cases {netlist {}} {seed {}}} {
+    set log [spice::run [spice::write $name.sp [model::pump_deck $cases $netlist $seed]]]
+    set result [dict create]
+    foreach case $cases {
+        set tag [lindex $case 0]
+        set up [spice::measure $log up_$tag]
+        set down [expr {-[spice::measure $log dn_$tag]}]
+        if {$up <= 0 || $down <= 0} {
+            error "pump case $tag gives up [format %.3g $up] A and down [format %.3g $down] A"
+        }
+        dict set result $tag [list $up $down]
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------
+# PFD reset pulse
+#-----------------------------------------------------------------------
+# The reference comes through its pad and buffer, the divider edge
+# through 200 ohm, about together, into the PFD loaded by the lock
+# window and the pump. The reset pulse is the time from the later of
+# the UP and DN rising edges to the fall of UP.
+proc model::pfd_deck {trim vctrl} {
+    set deck [model::head "PFD reset pulse"]
+    append deck [pll::supply]
+    append deck [pll::clock pad ref_pad 1.2e-9 4e-9 60e-12] "Rref ref_pad ref 50\nCpin ref 0 100f\n"
+    append deck [pll::clock div div_source 1.22e-9 4e-9 20e-12] "Rdiv div_source div 200\n"
+    append deck [pll::step clear clear 0.6e-9 0]
+    append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
+    append deck "Xpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
+    append deck "Xwindow vdd 0 up dn inwin lock_window\n"
+    append deck [model::pump_parts $trim $vctrl]
+    append deck ".tran @STEP@ 1.8n uic\n"
+    foreach signal {up dn} {
+        append deck ".meas tran ${signal}_rise when v($signal)={vdd/2} rise=1 from=1.0n\n"
+        append deck ".meas tran ${signal}_fall when v($signal)={vdd/2} fall=1 from=1.0n\n"
+    }
+    append deck ".end\n"
+    return $deck
+}
+
+proc model::reset_pulse {name trim vctrl} {
+    set log [spice::run_steps $name [model::pfd_deck $trim $vctrl] {2p 1.5p 1p}]
+    foreach edge {up_rise dn_rise up_fall dn_fall} { set $edge [spice::measure $log $edge] }
+    if {$up_fall < $up_rise || $dn_fall < $dn_rise} { error "PFD pulse ends before it starts" }
+    set pulse [expr {$up_fall - max($up_rise, $dn_rise)}]
+    if {$pulse <= 0} { error "PFD reset pulse is not positive: $pulse s" }
+    return $pulse
+}
+
+#-----------------------------------------------------------------------
+# Loop filter
+#-----------------------------------------------------------------------
+# The loop_filter cell driven by a 1 A small-signal current at vctrl,
+# read at 100 kHz and 100 GHz.
+proc model::filter_values {name} {
+    set deck [model::head "loop filter impedance"]
+    append deck "Vdd vdd 0 {vdd}\nXfilter vdd 0 vctrl loop_filter\n"
+    append deck "Iin 0 vctrl dc 0 ac 1\nRdc vctrl 0 1e15\n"
+    append deck ".save v(vctrl)\n.ac dec 10 1e4 1e12\n"
+    foreach f {1e5 1e11} tag {low high} {
+        append deck ".meas ac re_$tag find vr(vctrl) at=$f\n.meas ac im_$tag find vi(vctrl) at=$f\n"
+    }
+    append deck ".end\n"
+    set log [spice::run [spice::write $name.sp $deck]]
+    foreach tag {low high} {
+        set z_$tag [list [spice::measure $log re_$tag] [spice::measure $log im_$tag]]
+    }
+    return [model::filter_fit 1e5 $z_low 1e11 $z_high]
+}
