@@ -7,7 +7,11 @@ foreach library {spice wave pll model} {
     source [file join $here lib $library.tcl]
 }
 
-set cases {14 18}
+set cases      {14 18}
+set kicks      24
+set spacing    3
+set charge     4e-15
+set kick_start 1.6e-9
 
 spice::prepare
 set started [clock milliseconds]
@@ -69,6 +73,65 @@ foreach n $cases {
     puts "note: N = $n, trim [dict get $fit $n trim], up [format %.1f [expr {$up * 1e6}]] uA, down [format %.1f [expr {$down * 1e6}]] uA, static phase offset [format %.2f [expr {$offset * 1e12}]] ps"
     spice::figure bandwidth_mhz [expr {$crossover / 1e6}]
     spice::figure phase_margin_deg $margin
+}
+
+#-----------------------------------------------------------------------
+# Jitter estimate
+#-----------------------------------------------------------------------
+puts "note: jitter is an estimate, not a simulated random jitter, because ngspice devices are"
+puts "note: silent in transient. The ring's impulse sensitivity comes from $kicks charge kicks of"
+puts "note: [format %.0f [expr {$charge * 1e15}]] fC into one node over one cycle of a ring transient at the lock band and"
+puts "note: vctrl, and its device noise from .noise of one stage held at the bias points of that"
+puts "note: cycle. Pump, filter and reference buffer noise come from .noise too, and every source"
+puts "note: is shaped by the linear loop above. Divider, PFD, corrector and output buffer noise"
+puts "note: are not included."
+set filter_table [model::filter_noise filter_noise]
+set reference_table [model::reference_noise reference_noise]
+set edge 60e-12
+foreach n $cases {
+    dict with fit $n {}
+    set period [expr {1.0 / ($n * $model::fref)}]
+    set deck [model::isf_deck $band $vctrl $period $kicks $spacing $charge $kick_start]
+    spice::run_steps isf$n [string map [list isf.txt isf$n.txt] $deck] {1p 0.8p 0.6p}
+    set data [wave::read [file join [spice::dir] isf$n.txt]]
+    set time [wave::column $data time]
+    set ring1 [wave::column $data v(xref.ring1)]
+    set ring3 [wave::column $data v(xref.ring3)]
+    set half [expr {[pll::vdd] / 2}]
+    set isf [model::isf $time [wave::column $data v(xkick.ring1)] $ring1 $half \
+        $kick_start $period $kicks $spacing $charge]
+
+    set before {}
+    foreach rise [wave::crossings $time $ring1 $half rise] {
+        if {$rise < $kick_start - 1.2 * $period} { set before $rise }
+    }
+    if {$before eq {}} { error "no ring cycle before the first kick" }
+    set points [lmap point $isf {
+        set at [expr {$before + [lindex $point 0] * $period}]
+        list [model::sample $time $ring3 $at] [model::sample $time $ring1 $at]
+    }]
+    set bias_tables [model::stage_noise stage$n $vctrl $points]
+    lassign [model::pump_noise pump_noise$n $trim $vctrl] pump_on pump_off
+
+    set grid [model::budget_grid 1e4 125e6]
+    set gain [lmap f $grid {model::sampled_gain [dict get $loops $n] $f}]
+    set scalars [dict create n $n fref $model::fref f0 [expr {$n * $model::fref}] stages 3 \
+        kvco $kvco icp [dict get $loops $n icp] pump_duty [expr {$pulse * $model::fref}] \
+        reference_slew [expr {0.8 * [pll::vdd] / $edge}] reference_band [expr {0.35 / $edge}] \
+        pump_on $pump_on pump_off $pump_off filter $filter_table reference $reference_table]
+    set lists [dict create band {1e4 125e6} frequency $grid \
+        gain_real [lmap g $gain {lindex $g 0}] gain_imag [lmap g $gain {lindex $g 1}] \
+        sensitivity [lmap point $isf {lindex $point 1}] bias_tables $bias_tables]
+    set inputs [spice::write budget$n.json [model::json $scalars $lists]]
+    set table {}
+    if {$n == $upper && [info exists env(FCPLL_NOISE_PLOT)] && $env(FCPLL_NOISE_PLOT) ne ""} {
+        set table [file join [spice::dir] phase_noise$n.txt]
+    }
+    lassign [model::run_budget $inputs $table] jitter notes
+    puts "note: N = $n, impulse sensitivity from [format %.3g [expr {[tcl::mathfunc::min {*}[lmap p $isf {lindex $p 1}]] * 1e-15 * 1e12}]] to [format %.3g [expr {[tcl::mathfunc::max {*}[lmap p $isf {lindex $p 1}]] * 1e-15 * 1e12}]] ps per fC"
+    foreach note $notes { puts "[string range $note 0 5]N = $n, [string range $note 6 end]" }
+    spice::figure jitter_ps $jitter
+    if {$table ne {}} { model::plot_noise $table $env(FCPLL_NOISE_PLOT) $corner $n }
 }
 
 puts "note: model bench at $corner took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall"

@@ -1,0 +1,212 @@
+#-----------------------------------------------------------------------
+# noise_budget.py    Phase noise and jitter estimate of the loop
+#-----------------------------------------------------------------------
+"""Phase noise and jitter estimate of the FCPLL loop.
+
+ngspice devices are silent in transient, so this is an estimate built
+from small-signal device noise (.noise) and the ring's impulse
+sensitivity, never a measured random jitter.
+"""
+
+import json
+import math
+import sys
+
+import numpy
+
+
+#-----------------------------------------------------------------------
+# ngspice noise tables
+#-----------------------------------------------------------------------
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not names or not rows:
+        raise ValueError(f"{path}: no data")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path} line {number}: {len(row)} fields, not {len(names)}")
+    values = numpy.array(rows, dtype=float)
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{path}: a value is not a finite number")
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name.lower(), values[:, index])
+    if "frequency" not in columns:
+        raise ValueError(f"{path}: no frequency column")
+    return columns
+
+
+def device_spectra(columns):
+    """Per device, the white and the flicker part of its noise density
+    squared (A^2/Hz or V^2/Hz), from the per-device output columns."""
+    devices = {}
+    for name in columns:
+        if not name.startswith("onoise_") or name.endswith("_1overf"):
+            continue
+        flicker = name + "_1overf"
+        if flicker not in columns:
+            continue
+        total = columns[name] ** 2
+        pink = columns[flicker] ** 2
+        devices[name[len("onoise_"):]] = (numpy.maximum(total - pink, 0.0), pink)
+    if not devices:
+        raise ValueError("no per-device noise columns")
+    return devices
+
+
+def total_spectra(columns):
+    """White and flicker parts of the whole output noise, squared."""
+    white = 0.0
+    pink = 0.0
+    for parts in device_spectra(columns).values():
+        white = white + parts[0]
+        pink = pink + parts[1]
+    return white, pink
+
+
+def integrate(values, frequency):
+    """Trapezoid rule over a frequency grid."""
+    return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(frequency)))
+
+
+def on_grid(frequency, values, grid):
+    """Log-log interpolation of a positive spectrum onto grid."""
+    floor = 1e-60
+    return numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency),
+                                  numpy.log(numpy.maximum(values, floor))))
+
+
+#-----------------------------------------------------------------------
+# Sources, each as output phase noise in rad^2/Hz
+#-----------------------------------------------------------------------
+def ring_open(grid, f0, stages, sensitivity, bias_tables):
+    """Free-running ring phase noise from the impulse sensitivity h (s/C)
+    at the bias points of one cycle and the device noise there.
+
+    White noise enters through the mean of h^2 S over the cycle, flicker
+    noise through the square of the mean of h sqrt(S), each device on its
+    own. The stages are alike and uncorrelated."""
+    h = numpy.asarray(sensitivity, dtype=float)
+    if len(h) != len(bias_tables) or len(h) < 4:
+        raise ValueError("need one noise table for each of at least 4 sensitivity points")
+    spectra = []
+    for columns in bias_tables:
+        frequency = columns["frequency"]
+        spectra.append({name: (on_grid(frequency, white, grid), on_grid(frequency, pink, grid))
+                        for name, (white, pink) in device_spectra(columns).items()})
+    names = set(spectra[0])
+    if any(set(point) != names for point in spectra):
+        raise ValueError("bias points list different devices")
+    white = numpy.zeros_like(grid)
+    pink = numpy.zeros_like(grid)
+    for name in names:
+        white += numpy.mean([h[k] ** 2 * spectra[k][name][0] for k in range(len(h))], axis=0)
+        pink += numpy.mean([h[k] * numpy.sqrt(spectra[k][name][1]) for k in range(len(h))], axis=0) ** 2
+    return stages * (f0 / grid) ** 2 * (white + pink)
+
+
+def pump_current(grid, on, off, duty):
+    """Pump output current noise, A^2/Hz. The pump conducts for the
+    reset pulse each cycle, so white noise scales with the duty and slow
+    flicker noise with its square."""
+    if not 0 < duty < 1:
+        raise ValueError(f"pump duty {duty} is not between 0 and 1")
+    result = numpy.zeros_like(grid)
+    for columns, share in ((on, duty), (off, 1 - duty)):
+        white, pink = total_spectra(columns)
+        frequency = columns["frequency"]
+        result += share * on_grid(frequency, white, grid) + share ** 2 * on_grid(frequency, pink, grid)
+    return result
+
+
+def reference_phase(grid, columns, slew, edge_band, fref):
+    """Reference buffer jitter from its input-referred noise at the trip
+    point over the pad edge's band, over the input slew rate. Sampled
+    once a reference cycle, it is white up to fref/2."""
+    frequency = columns["frequency"]
+    density = columns["inoise_spectrum"] ** 2
+    inside = frequency <= edge_band
+    if inside.sum() < 2:
+        raise ValueError("reference noise table does not reach the edge band")
+    variance = integrate(density[inside], frequency[inside])
+    sigma = math.sqrt(variance) / slew
+    return numpy.full_like(grid, (2 * math.pi * fref * sigma) ** 2 / (fref / 2)), sigma
+
+
+#-----------------------------------------------------------------------
+# Closed loop
+#-----------------------------------------------------------------------
+def budget(inputs, tables):
+    """Output phase noise of each source in rad^2/Hz on the loop grid."""
+    grid = numpy.asarray(inputs["frequency"], dtype=float)
+    gain = numpy.asarray(inputs["gain_real"]) + 1j * numpy.asarray(inputs["gain_imag"])
+    n = inputs["n"]
+    error = numpy.abs(1 / (1 + gain)) ** 2
+    tracking = numpy.abs(gain / (1 + gain)) ** 2
+
+    ring = ring_open(grid, inputs["f0"], inputs["stages"], inputs["sensitivity"], tables["bias"])
+    pump = pump_current(grid, tables["pump_on"], tables["pump_off"], inputs["pump_duty"])
+    filter_white, filter_pink = total_spectra(tables["filter"])
+    filter_frequency = tables["filter"]["frequency"]
+    filter_v = on_grid(filter_frequency, filter_white + filter_pink, grid)
+    reference, sigma = reference_phase(grid, tables["reference"], inputs["reference_slew"],
+                                       inputs["reference_band"], inputs["fref"])
+
+    sources = {
+        "ring": ring * error,
+        "pump": pump * (2 * math.pi / inputs["icp"]) ** 2 * n ** 2 * tracking,
+        "filter": filter_v * (inputs["kvco"] / grid) ** 2 * error,
+        "reference": reference * n ** 2 * tracking,
+    }
+    return grid, sources, sigma
+
+
+def jitter(grid, spectrum, f_out, low, high):
+    """RMS jitter in seconds over low to high, trapezoids in frequency."""
+    inside = (grid >= low * (1 - 1e-9)) & (grid <= high * (1 + 1e-9))
+    if inside.sum() < 2:
+        raise ValueError("the integration band holds fewer than two grid points")
+    variance = integrate(spectrum[inside], grid[inside])
+    return math.sqrt(variance) / (2 * math.pi * f_out)
+
+
+#-----------------------------------------------------------------------
+# Command
+#-----------------------------------------------------------------------
+def main(arguments):
+    if len(arguments) not in (2, 3):
+        print("usage: noise_budget.py INPUTS.json [PLOT_TABLE]", file=sys.stderr)
+        return 2
+    with open(arguments[1]) as handle:
+        inputs = json.load(handle)
+    tables = {
+        "bias": [read_table(path) for path in inputs["bias_tables"]],
+        "pump_on": read_table(inputs["pump_on"]),
+        "pump_off": read_table(inputs["pump_off"]),
+        "filter": read_table(inputs["filter"]),
+        "reference": read_table(inputs["reference"]),
+    }
+    grid, sources, sigma = budget(inputs, tables)
+    f_out = inputs["n"] * inputs["fref"]
+    low, high = inputs["band"]
+    total = sum(sources.values())
+    print(f"note: reference buffer {sigma * 1e15:.1f} fs rms at its trip point")
+    for name, spectrum in sources.items():
+        print(f"note: {name} {jitter(grid, spectrum, f_out, low, high) * 1e12:.3f} ps rms")
+    print(f"jitter_ps = {jitter(grid, total, f_out, low, high) * 1e12:.4g}")
+
+    if len(arguments) == 3:
+        with open(arguments[2], "w") as handle:
+            handle.write("# frequency_hz total " + " ".join(sources) + " (dBc/Hz)\n")
+            for index, f in enumerate(grid):
+                levels = [total[index]] + [spectrum[index] for spectrum in sources.values()]
+                handle.write(f"{f:.6e} " + " ".join(f"{10 * math.log10(value / 2):.2f}"
+                                                   for value in levels) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
