@@ -7,7 +7,9 @@ foreach library {spice wave pll model} {
     source [file join $here lib $library.tcl]
 }
 
+set mode       [lindex $argv 0]
 set cases      {14 18}
+set seeds      {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
 set kicks      24
 set spacing    3
 set charge     4e-15
@@ -24,34 +26,48 @@ set corner [spice::env CORNER]
 # runs in this bench.
 set fit [dict create]
 foreach n $cases {
-    set target [expr {$n * $model::fref}]
-    set band [model::search $n]
-    set freqs [model::ring_run gain$n $band $model::levels]
-    set curve [model::quadratic $model::levels $freqs]
-    lassign [model::lock_point $curve $target] vctrl kvco
-    lassign [pll::window] low high
-    if {$vctrl < $low || $vctrl > $high} {
-        error "N = $n: band $band locks at vctrl = [format %.3f $vctrl] V, outside the window"
+    dict set fit $n [model::tune $n]
+}
+set filter [model::filter_values filter]
+puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2f [expr {[dict get $filter c1] * 1e12}]] pF, C2 [format %.3f [expr {[dict get $filter c2] * 1e12}]] pF"
+
+#-----------------------------------------------------------------------
+# Bandwidth over mismatch seeds
+#-----------------------------------------------------------------------
+if {$mode eq "seeds"} {
+    puts "note: pump currents from operating points of bias and pump with a $model::sigma V sigma"
+    puts "note: delvtrand on every device, seeds $seeds, at the nominal band, lock point and trim"
+    set in [open [spice::env NETLIST]]
+    set netlist [spice::write mismatch.spice [model::mismatch [read $in] $model::sigma]]
+    close $in
+    set cases_pump [lmap n $cases { list n$n [dict get $fit $n trim] [dict get $fit $n vctrl] }]
+    set seen [dict create]
+    foreach seed $seeds {
+        set pump [model::pump_currents pump_seed$seed $cases_pump $netlist $seed]
+        if {[dict exists $seen $pump]} { error "seeds [dict get $seen $pump] and $seed give the same currents" }
+        dict set seen $pump $seed
+        foreach n $cases {
+            lassign [dict get $pump n$n] up down
+            set loop [model::loop $filter [dict get $fit $n] $up $down]
+            lassign [model::crossover $loop] crossover margin
+            puts "note: seed $seed, N = $n, up [format %.1f [expr {$up * 1e6}]] uA, down [format %.1f [expr {$down * 1e6}]] uA, bandwidth [format %.3f [expr {$crossover / 1e6}]] MHz, phase margin [format %.2f $margin] deg"
+            spice::figure bandwidth_mhz [expr {$crossover / 1e6}]
+            spice::figure phase_margin_deg $margin
+        }
     }
-    set count [model::gain_count [lindex $freqs 0] [lindex $freqs end]]
-    set trim [model::trim $n $count]
-    dict set fit $n [dict create band $band vctrl $vctrl kvco $kvco count $count trim $trim]
-    puts "note: N = $n, band $band, ring [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] { }] GHz at vctrl $model::levels V"
-    puts "note: N = $n, lock at vctrl [format %.4f $vctrl] V, Kvco there [format %.3f [expr {$kvco / 1e9}]] GHz/V, gain count $count, trim $trim"
-    if {$count >= $model::gain_limit} { puts "note: N = $n, gain count saturated, the controller sets cal_fail" }
+    puts "note: model seeds bench took [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall"
+    exit 0
 }
 
 #-----------------------------------------------------------------------
-# Pump, PFD and filter
+# Pump and PFD
 #-----------------------------------------------------------------------
 set pump [model::pump_currents pump [lmap n $cases {
     list n$n [dict get $fit $n trim] [dict get $fit $n vctrl]
 }]]
 set upper [lindex $cases end]
 set pulse [model::reset_pulse pfd [dict get $fit $upper trim] [dict get $fit $upper vctrl]]
-set filter [model::filter_values filter]
 puts "note: PFD reset pulse [format %.1f [expr {$pulse * 1e12}]] ps at N = $upper"
-puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2f [expr {[dict get $filter c1] * 1e12}]] pF, C2 [format %.3f [expr {[dict get $filter c2] * 1e12}]] pF"
 
 #-----------------------------------------------------------------------
 # Linear loop after trim
@@ -65,8 +81,8 @@ puts "note: through the current offset, as a static phase offset."
 set loops [dict create]
 foreach n $cases {
     lassign [dict get $pump n$n] up down
-    set icp [expr {($up + $down) / 2.0}]
-    set loop [dict merge $filter [dict create icp $icp kvco [dict get $fit $n kvco] n $n fref $model::fref]]
+    set loop [model::loop $filter [dict get $fit $n] $up $down]
+    set icp [dict get $loop icp]
     dict set loops $n $loop
     lassign [model::crossover $loop] crossover margin
     set offset [expr {$pulse * ($down - $up) / $icp}]

@@ -21,6 +21,9 @@ namespace eval model {
 
     # sampled loop gain
     variable aliases     40
+
+    # mismatch
+    variable sigma       0.01
 }
 
 #-----------------------------------------------------------------------
@@ -189,6 +192,27 @@ proc model::lock_point {fit target} {
     return [list [expr {$centre + $x}] $kvco]
 }
 
+# Band, lock point, local gain, gain count and trim at one N
+proc model::tune {n} {
+    variable fref
+    variable levels
+    variable gain_limit
+    set target [expr {$n * $fref}]
+    set band [model::search $n]
+    set freqs [model::ring_run gain$n $band $levels]
+    lassign [model::lock_point [model::quadratic $levels $freqs] $target] vctrl kvco
+    lassign [pll::window] low high
+    if {$vctrl < $low || $vctrl > $high} {
+        error "N = $n: band $band locks at vctrl = [format %.3f $vctrl] V, outside the window"
+    }
+    set count [model::gain_count [lindex $freqs 0] [lindex $freqs end]]
+    set trim [model::trim $n $count]
+    puts "note: N = $n, band $band, ring [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] { }] GHz at vctrl $levels V"
+    puts "note: N = $n, lock at vctrl [format %.4f $vctrl] V, Kvco there [format %.3f [expr {$kvco / 1e9}]] GHz/V, gain count $count, trim $trim"
+    if {$count >= $gain_limit} { puts "note: N = $n, gain count saturated, the controller sets cal_fail" }
+    return [dict create n $n band $band vctrl $vctrl kvco $kvco count $count trim $trim]
+}
+
 #-----------------------------------------------------------------------
 # Controller trim rule
 #-----------------------------------------------------------------------
@@ -302,6 +326,14 @@ proc model::crossover {loop} {
     lassign [model::sampled_gain $loop $f] re im
     set margin [expr {180.0 + atan2($im, $re) * 180.0 / acos(-1)}]
     return [list $f $margin]
+}
+
+# Loop parameters from the filter fit, the oscillator fit and the
+# measured pump currents, whose mean sets the gain
+proc model::loop {filter tuning up down} {
+    variable fref
+    return [dict merge $filter [dict create icp [expr {($up + $down) / 2.0}] \
+        kvco [dict get $tuning kvco] n [dict get $tuning n] fref $fref]]
 }
 
 proc model::magnitude {loop f} {
