@@ -418,6 +418,7 @@ proc model::pump_parts {trim vctrl} {
 proc model::pump_deck {cases {netlist {}} {seed {}}} {
     set vdd [pll::vdd]
     set deck [model::head "pump currents" $netlist $seed]
+    append deck [model::shunt]
     append deck "Vdd vdd 0 {vdd}\n" [model::pump_parts 0 0.35]
     append deck "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
     append deck ".control\n"
@@ -435,6 +436,14 @@ proc model::pump_deck {cases {netlist {}} {seed {}}} {
     }
     append deck ".endc\n.end\n"
     return $deck
+}
+
+# A 1 Tohm shunt on every node of the pump decks. Without it the pump's
+# operating point with both sides off, and some mismatch seeds, passed
+# through a singular matrix during gmin stepping, which the log check
+# takes as a failure. Its current and noise are far below the devices'.
+proc model::shunt {} {
+    return ".option rshunt=1e12\n"
 }
 
 # Up and down currents of each case, in amperes, both positive
@@ -605,23 +614,16 @@ proc model::sample {times values at} {
 #-----------------------------------------------------------------------
 # Each .noise runs on the default Sparse solver, since KLU breaks it.
 # Output currents are read through a zero-volt source and a unit
-# transresistance, which adds no noise of its own. A 1 Tohm shunt on
-# every node lets the pump's operating point with both sides off
-# converge without a singular-matrix warning, at a noise far below the
-# devices'.
+# transresistance, which adds no noise of its own.
 proc model::noise_sweep {} {
     return "dec 10 1e3 1e11 1"
-}
-
-proc model::noise_options {} {
-    return ".option rshunt=1e12\n"
 }
 
 # One ring stage held at each bias point of the cycle (input ring3,
 # output ring1 and vctrl), its output noise current per device.
 proc model::stage_noise {name vctrl points} {
     set deck [model::head "ring stage noise at the bias points of one cycle"]
-    append deck [model::noise_options]
+    append deck [model::shunt]
     append deck "Vdd vdd 0 {vdd}\nVctrl vctrl 0 dc $vctrl ac 1\n"
     append deck "Vin in 0 0\nVforce force 0 0\nVsense force out 0\nHmeas meas 0 Vsense 1\n"
     append deck "Xstage vdd 0 in out vctrl vdd vco_stage\n"
@@ -646,7 +648,7 @@ proc model::stage_noise {name vctrl points} {
 proc model::pump_noise {name trim vctrl} {
     set vdd [pll::vdd]
     set deck [model::head "pump noise"]
-    append deck [model::noise_options]
+    append deck [model::shunt]
     append deck "Vdd vdd 0 dc {vdd} ac 1\n" [model::pump_parts $trim $vctrl] "Hmeas meas 0 Vsense 1\n"
     append deck "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -675,7 +677,7 @@ proc model::filter_noise {name} {
 # (input-referred to the pad source).
 proc model::reference_noise {name} {
     set deck [model::head "reference buffer noise at its trip point"]
-    append deck [model::noise_options]
+    append deck [model::shunt]
     append deck "Vdd vdd 0 {vdd}\nVpad pad 0 dc 0.35 ac 1\nRref pad ref 50\nCpin ref 0 100f\n"
     append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
     append deck "Vdiv div 0 0\nVclear clear 0 {vdd}\nXpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
