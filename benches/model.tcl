@@ -14,6 +14,8 @@ set kicks      24
 set spacing    3
 set charge     4e-15
 set kick_start 1.6e-9
+set step_error 58e-12
+set step_cycles 34
 
 spice::prepare
 set started [clock milliseconds]
@@ -89,6 +91,21 @@ foreach n $cases {
     puts "note: N = $n, trim [dict get $fit $n trim], up [format %.1f [expr {$up * 1e6}]] uA, down [format %.1f [expr {$down * 1e6}]] uA, static phase offset [format %.2f [expr {$offset * 1e12}]] ps"
     spice::figure bandwidth_mhz [expr {$crossover / 1e6}]
     spice::figure phase_margin_deg $margin
+}
+
+#-----------------------------------------------------------------------
+# Behavioural loop from a phase step
+#-----------------------------------------------------------------------
+puts "note: the fitted behavioural loop (Verilog-A oscillator, XSPICE divider and PFD with the"
+puts "note: measured reset pulse, up and down pump currents, fitted filter) runs $step_cycles cycles"
+puts "note: from the lock point with the reference [format %.0f [expr {$step_error * 1e12}]] ps ahead of the divider"
+foreach n $cases {
+    lassign [dict get $pump n$n] up down
+    set parameters [model::parameters [dict get $fit $n] $filter $up $down $pulse]
+    set vctrl [dict get $fit $n vctrl]
+    set errors [model::run_model behavioural$n $parameters \
+        [dict create vctrl $vctrl zero $vctrl error $step_error] $step_cycles]
+    puts "note: N = $n, phase error per cycle (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
 }
 
 #-----------------------------------------------------------------------

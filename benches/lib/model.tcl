@@ -764,3 +764,119 @@ plot "@T@" using 1:2 with lines lw 2 title "total", \
 }]]
     exec gnuplot $script
 }
+
+#-----------------------------------------------------------------------
+# Behavioural loop
+#-----------------------------------------------------------------------
+# The oscillator model is compiled into the run folder, so that the run
+# uses the committed source.
+proc model::osdi {} {
+    variable root
+    set path [file join [spice::dir] fcpll_vco.osdi]
+    if {![file exists $path]} {
+        if {[catch {exec openvaf [file join $root model fcpll_vco.va] -o $path 2>@1} message]} {
+            error "openvaf failed on the oscillator model: $message"
+        }
+    }
+    return $path
+}
+
+# The deck of model/loop.sp with its .param values replaced
+proc model::behavioural_deck {name values} {
+    variable root
+    set in [open [file join $root model loop.sp]]
+    set text [read $in]
+    close $in
+    set lines {}
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[string match .param* $line]} {
+            dict for {key value} $values {
+                if {[regsub "\\m$key=\\S+" $line "$key=$value" line]} { dict incr found $key }
+            }
+        }
+        lappend lines $line
+    }
+    dict for {key value} $values {
+        if {![dict exists $found $key] || [dict get $found $key] != 1} {
+            error "model/loop.sp does not set $key exactly once"
+        }
+    }
+    set text [join $lines \n]
+    foreach {old new} [list "pre_osdi ../build/model/fcpll_vco.osdi" "pre_osdi [model::osdi]" \
+            "wrdata loop.txt" "wrdata $name.txt"] {
+        if {[string first $old $text] < 0} { error "model/loop.sp has no line \"$old\"" }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+# Runs the fitted behavioural loop from a state for a number of
+# reference cycles and returns the phase error at each compare,
+# positive when the divider lags. The params dict holds n, f0, v0,
+# kvco, up, down, treset, r, c1 and c2, and the state dict vctrl, zero
+# and error. A first short run finds the first divider edge and the
+# delay of the reference through its bridges, and the reference is then
+# placed error ahead of that edge.
+proc model::run_model {name params state cycles} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    dict with params {}
+    dict with state {}
+    set values [dict create vdd [pll::vdd] n $n f0 $f0 v0 $v0 kvco $kvco icp_up $up icp_dn $down \
+        treset $treset r $r c1 $c1 c2 $c2 vstart $vctrl vzero $zero]
+
+    set start [expr {$f0 + $kvco * ($vctrl - $v0)}]
+    if {$start <= 0} { error "the model oscillator does not run at vctrl = $vctrl V" }
+    set probe [expr {($n + 1) / $start + 1e-9}]
+    set deck [model::behavioural_deck ${name}_probe [dict merge $values \
+        [dict create first 1 release 1 tstop $probe]]]
+    spice::run [spice::write ${name}_probe.sp $deck]
+    set data [wave::read [file join [spice::dir] ${name}_probe.txt]]
+    set time [wave::column $data time]
+    set half [expr {[pll::vdd] / 2}]
+    set edges [wave::crossings $time [wave::column $data v(diva)] $half rise]
+    if {[llength $edges] == 0} { error "the model divider gives no edge in [format %.3g $probe] s" }
+    set divider [lindex $edges 0]
+    set bridge [lindex [wave::phase_errors [wave::crossings $time [wave::column $data v(refa)] $half rise] \
+        [wave::crossings $time [wave::column $data v(refm)] $half rise] $period] 0]
+
+    set first [expr {$divider - $error - $bridge}]
+    set release [expr {min($first, $divider) - 1.5e-9}]
+    if {$release < 0.2e-9} { error "the first compare comes too early to release the PFD" }
+    set stop [expr {$first + ($cycles - 0.5) * $period}]
+    set deck [model::behavioural_deck $name [dict merge $values \
+        [dict create first $first release $release tstop $stop]]]
+    spice::run [spice::write $name.sp $deck]
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set time [wave::column $data time]
+    set reference [lmap edge [wave::crossings $time [wave::column $data v(refm)] $half rise] {
+        if {$edge < $first - $period / 2} continue
+        set edge
+    }]
+    set errors [wave::phase_errors $reference \
+        [wave::crossings $time [wave::column $data v(diva)] $half rise] $period]
+    if {[llength $errors] < $cycles} { error "the model run gave [llength $errors] compares, not $cycles" }
+    return [lrange $errors 0 [expr {$cycles - 1}]]
+}
+
+# Parameters of the behavioural loop from the block fits at one N
+proc model::parameters {tuning filter up down pulse} {
+    variable fref
+    set n [dict get $tuning n]
+    return [dict create n $n f0 [expr {$n * $fref}] v0 [dict get $tuning vctrl] \
+        kvco [dict get $tuning kvco] up $up down $down treset $pulse \
+        r [dict get $filter r] c1 [dict get $filter c1] c2 [dict get $filter c2]]
+}
+
+# Every block fit for one N, for a bench that needs the behavioural loop
+# alone: band search, gain and trim, pump currents, reset pulse, filter.
+proc model::characterise {n} {
+    set tuning [model::tune $n]
+    set trim [dict get $tuning trim]
+    set vctrl [dict get $tuning vctrl]
+    lassign [dict get [model::pump_currents pump$n [list [list n$n $trim $vctrl]]] n$n] up down
+    set pulse [model::reset_pulse pfd$n $trim $vctrl]
+    set filter [model::filter_values filter$n]
+    return [dict create tuning $tuning parameters [model::parameters $tuning $filter $up $down $pulse]]
+}
