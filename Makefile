@@ -6,7 +6,7 @@ CONFIG   := signoff/fcpll.toml
 BUILD    := build
 OSDI     := $(BUILD)/model/fcpll_vco.osdi
 
-.PHONY: all model tests signoff test loop-plot tuning-plot model-loop clean
+.PHONY: all model tests signoff test loop-plot tuning-plot noise-plot model-loop clean
 
 # Main job: the locked loop at typical with its plot
 all: model
@@ -32,6 +32,11 @@ test: tests signoff
 # Plots and the behavioural loop
 tuning-plot:
 	FCPLL_PLOT=$(CURDIR)/doc/tuning_tt.png signoff sim $(CONFIG) oscillator --corner tt
+
+# Phase noise by source at tt, an estimate from .noise and the ring's
+# impulse sensitivity, plotted by gnuplot
+noise-plot:
+	FCPLL_NOISE_PLOT=$(CURDIR)/doc/phase_noise_tt.png signoff sim $(CONFIG) model --corner tt
 
 model-loop: model
 	mkdir -p $(BUILD)/model-loop

@@ -7,15 +7,16 @@ foreach library {spice wave pll model} {
     source [file join $here lib $library.tcl]
 }
 
-set mode       [lindex $argv 0]
-set cases      {14 18}
-set seeds      {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
-set kicks      24
-set spacing    3
-set charge     4e-15
-set kick_start 1.6e-9
-set step_error 58e-12
+set mode        [lindex $argv 0]
+set cases       {14 18}
+set seeds       {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+set kicks       24
+set spacing     3
+set charge      4e-15
+set kick_start  1.6e-9
+set step_error  58e-12
 set step_cycles 34
+set edge        60e-12
 
 spice::prepare
 set started [clock milliseconds]
@@ -120,29 +121,11 @@ puts "note: is shaped by the linear loop above. Divider, PFD, corrector and outp
 puts "note: are not included."
 set filter_table [model::filter_noise filter_noise]
 set reference_table [model::reference_noise reference_noise]
-set edge 60e-12
 foreach n $cases {
     dict with fit $n {}
     set period [expr {1.0 / ($n * $model::fref)}]
-    set deck [model::isf_deck $band $vctrl $period $kicks $spacing $charge $kick_start]
-    spice::run_steps isf$n [string map [list isf.txt isf$n.txt] $deck] {1p 0.8p 0.6p}
-    set data [wave::read [file join [spice::dir] isf$n.txt]]
-    set time [wave::column $data time]
-    set ring1 [wave::column $data v(xref.ring1)]
-    set ring3 [wave::column $data v(xref.ring3)]
-    set half [expr {[pll::vdd] / 2}]
-    set isf [model::isf $time [wave::column $data v(xkick.ring1)] $ring1 $half \
-        $kick_start $period $kicks $spacing $charge]
-
-    set before {}
-    foreach rise [wave::crossings $time $ring1 $half rise] {
-        if {$rise < $kick_start - 1.2 * $period} { set before $rise }
-    }
-    if {$before eq {}} { error "no ring cycle before the first kick" }
-    set points [lmap point $isf {
-        set at [expr {$before + [lindex $point 0] * $period}]
-        list [model::sample $time $ring3 $at] [model::sample $time $ring1 $at]
-    }]
+    lassign [model::sensitivity isf$n $band $vctrl $period $kicks $spacing $charge $kick_start] isf points
+    set sensitivity [lmap point $isf {lindex $point 1}]
     set bias_tables [model::stage_noise stage$n $vctrl $points]
     lassign [model::pump_noise pump_noise$n $trim $vctrl] pump_on pump_off
 
@@ -154,15 +137,17 @@ foreach n $cases {
         pump_on $pump_on pump_off $pump_off filter $filter_table reference $reference_table]
     set lists [dict create band {1e4 125e6} frequency $grid \
         gain_real [lmap g $gain {lindex $g 0}] gain_imag [lmap g $gain {lindex $g 1}] \
-        sensitivity [lmap point $isf {lindex $point 1}] bias_tables $bias_tables]
+        sensitivity $sensitivity bias_tables $bias_tables]
     set inputs [spice::write budget$n.json [model::json $scalars $lists]]
     set table {}
     if {$n == $upper && [info exists env(FCPLL_NOISE_PLOT)] && $env(FCPLL_NOISE_PLOT) ne ""} {
         set table [file join [spice::dir] phase_noise$n.txt]
     }
     lassign [model::run_budget $inputs $table] jitter notes
-    puts "note: N = $n, impulse sensitivity from [format %.3g [expr {[tcl::mathfunc::min {*}[lmap p $isf {lindex $p 1}]] * 1e-15 * 1e12}]] to [format %.3g [expr {[tcl::mathfunc::max {*}[lmap p $isf {lindex $p 1}]] * 1e-15 * 1e12}]] ps per fC"
-    foreach note $notes { puts "[string range $note 0 5]N = $n, [string range $note 6 end]" }
+    set low [expr {[tcl::mathfunc::min {*}$sensitivity] * 1e-3}]
+    set high [expr {[tcl::mathfunc::max {*}$sensitivity] * 1e-3}]
+    puts "note: N = $n, impulse sensitivity [format %.3f $low] to [format %.3f $high] ps per fC"
+    foreach note $notes { puts [regsub {^note: } $note "note: N = $n, "] }
     spice::figure jitter_ps $jitter
     if {$table ne {}} { model::plot_noise $table $env(FCPLL_NOISE_PLOT) $corner $n }
 }

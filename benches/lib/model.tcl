@@ -526,7 +526,7 @@ proc model::filter_values {name} {
 # further 1/count of a cycle along, and the second runs untouched as the
 # phase reference. Kicks are Gaussian current pulses, smooth for the
 # step control.
-proc model::isf_deck {band vctrl period count spacing charge start} {
+proc model::isf_deck {name band vctrl period count spacing charge start} {
     set width 3e-12
     set terms {}
     for {set k 0} {$k < $count} {incr k} {
@@ -546,7 +546,7 @@ proc model::isf_deck {band vctrl period count spacing charge start} {
     append deck "Bkick 0 xkick.ring1 I=$scale*([join $terms +])\n"
     append deck ".tran @STEP@ $stop uic\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "wrdata isf.txt v(xkick.ring1) v(xref.ring1) v(xref.ring3)\n.endc\n.end\n"
+    append deck "wrdata $name.txt v(xkick.ring1) v(xref.ring1) v(xref.ring3)\n.endc\n.end\n"
     return $deck
 }
 
@@ -591,6 +591,32 @@ proc model::edge_shift {edges moved from to} {
     }
     if {$count < 2} { error "only $count reference edges between $from and $to s" }
     return [expr {$sum / $count}]
+}
+
+# Runs the kicked rings and returns the sensitivity of each kick (phase
+# and s/C, by phase) and the stage's bias points (ring3 and ring1 volts)
+# at the same phases of the cycle before the first kick.
+proc model::sensitivity {name band vctrl period count spacing charge start} {
+    set deck [model::isf_deck $name $band $vctrl $period $count $spacing $charge $start]
+    spice::run_steps $name $deck {1p 0.8p 0.6p}
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set time [wave::column $data time]
+    set ring1 [wave::column $data v(xref.ring1)]
+    set ring3 [wave::column $data v(xref.ring3)]
+    set half [expr {[pll::vdd] / 2}]
+    set isf [model::isf $time [wave::column $data v(xkick.ring1)] $ring1 $half \
+        $start $period $count $spacing $charge]
+
+    set before {}
+    foreach rise [wave::crossings $time $ring1 $half rise] {
+        if {$rise < $start - 1.2 * $period} { set before $rise }
+    }
+    if {$before eq {}} { error "no ring cycle before the first kick" }
+    set points [lmap point $isf {
+        set at [expr {$before + [lindex $point 0] * $period}]
+        list [model::sample $time $ring3 $at] [model::sample $time $ring1 $at]
+    }]
+    return [list $isf $points]
 }
 
 # Linear interpolation of a waveform at one time
@@ -753,6 +779,7 @@ set title "Output phase noise by source, model bench at @C@, N = @N@ (estimate)"
 set xlabel "offset frequency (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set logscale x
+set xrange [1e4:1.25e8]
 set format x "10^{%T}"
 set grid
 set key bottom left
