@@ -301,6 +301,21 @@ test model-error-zero-start "a zero start error fails" -body {
     model::model_error_pct {1e-12} {1e-12} 0
 } -returnCodes error -match glob -result {*non-zero*}
 
+test behavioural-deck "fitted values replace the deck's own, once each" -body {
+    set deck [model::behavioural_deck step {n 14 kvco 1.2e9 c2 1.6e-12} /tmp/ring.osdi]
+    list [regexp -line {^\.param vdd=0\.7 n=14 f0=4\.5e9 v0=0\.35 kvco=1\.2e9$} $deck] \
+        [regexp -line {c2=1\.6e-12 *$} $deck] [regexp -line {^pre_osdi /tmp/ring\.osdi$} $deck] \
+        [regexp -line {^wrdata step\.txt } $deck]
+} -result {1 1 1 1}
+
+test behavioural-deck-unknown "a value the deck does not set fails" -body {
+    model::behavioural_deck step {n 14 gain 3} /tmp/ring.osdi
+} -returnCodes error -result {model/loop.sp does not set gain exactly once}
+
+test characterise-missing "an operating point without a trim fails" -body {
+    model::characterise {n 18 vctrl 0.34 kvco 1.4e9}
+} -returnCodes error -result {operating point has no trim}
+
 #-----------------------------------------------------------------------
 # Noise budget inputs
 #-----------------------------------------------------------------------

@@ -196,6 +196,8 @@ proc model::lock_point {fit target} {
 proc model::tune {n} {
     variable fref
     variable levels
+    variable gain_low
+    variable gain_high
     variable gain_limit
     set target [expr {$n * $fref}]
     set band [model::search $n]
@@ -205,7 +207,13 @@ proc model::tune {n} {
     if {$vctrl < $low || $vctrl > $high} {
         error "N = $n: band $band locks at vctrl = [format %.3f $vctrl] V, outside the window"
     }
-    set count [model::gain_count [lindex $freqs 0] [lindex $freqs end]]
+    set ends {}
+    foreach level [list $gain_low $gain_high] {
+        set index [lsearch -exact -real $levels $level]
+        if {$index < 0} { error "the tuning levels $levels leave out the gain point $level V" }
+        lappend ends [lindex $freqs $index]
+    }
+    set count [model::gain_count {*}$ends]
     set trim [model::trim $n $count]
     puts "note: N = $n, band $band, ring [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] { }] GHz at vctrl $levels V"
     puts "note: N = $n, lock at vctrl [format %.4f $vctrl] V, Kvco there [format %.3f [expr {$kvco / 1e9}]] GHz/V, gain count $count, trim $trim"
@@ -277,7 +285,7 @@ proc model::gain {loop f} {
     set w [expr {2 * acos(-1) * $f}]
     # Z = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2)
     set cs [expr {$c1 * $c2 / ($c1 + $c2)}]
-    set ar [expr {1.0}]
+    set ar 1.0
     set ai [expr {$w * $r * $c1}]
     set br [expr {-$w * $w * ($c1 + $c2) * $r * $cs}]
     set bi [expr {$w * ($c1 + $c2)}]
@@ -350,9 +358,7 @@ proc model::magnitude {loop f} {
 proc model::mismatch {text sigma} {
     set result {}
     set devices 0
-    set lines [split $text \n]
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        set line [lindex $lines $index]
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*n\S*\s} $line]} {
             if {[regexp -nocase {delvtrand} $line]} { error "device already carries delvtrand: $line" }
             set comment {}
@@ -809,7 +815,7 @@ proc model::osdi {} {
 }
 
 # The deck of model/loop.sp with its .param values replaced
-proc model::behavioural_deck {name values} {
+proc model::behavioural_deck {name values osdi} {
     variable root
     set in [open [file join $root model loop.sp]]
     set text [read $in]
@@ -830,7 +836,7 @@ proc model::behavioural_deck {name values} {
         }
     }
     set text [join $lines \n]
-    foreach {old new} [list "pre_osdi ../build/model/fcpll_vco.osdi" "pre_osdi [model::osdi]" \
+    foreach {old new} [list "pre_osdi ../build/model/fcpll_vco.osdi" "pre_osdi $osdi" \
             "wrdata loop.txt" "wrdata $name.txt"] {
         if {[string first $old $text] < 0} { error "model/loop.sp has no line \"$old\"" }
         set text [string map [list $old $new] $text]
@@ -856,8 +862,9 @@ proc model::run_model {name params state cycles} {
     set start [expr {$f0 + $kvco * ($vctrl - $v0)}]
     if {$start <= 0} { error "the model oscillator does not run at vctrl = $vctrl V" }
     set probe [expr {($n + 1) / $start + 1e-9}]
+    set osdi [model::osdi]
     set deck [model::behavioural_deck ${name}_probe [dict merge $values \
-        [dict create first 1 release 1 tstop $probe]]]
+        [dict create first 1 release 1 tstop $probe]] $osdi]
     spice::run [spice::write ${name}_probe.sp $deck]
     set data [wave::read [file join [spice::dir] ${name}_probe.txt]]
     set time [wave::column $data time]
@@ -873,7 +880,7 @@ proc model::run_model {name params state cycles} {
     if {$release < 0.2e-9} { error "the first compare comes too early to release the PFD" }
     set stop [expr {$first + ($cycles - 0.5) * $period}]
     set deck [model::behavioural_deck $name [dict merge $values \
-        [dict create first $first release $release tstop $stop]]]
+        [dict create first $first release $release tstop $stop]] $osdi]
     spice::run [spice::write $name.sp $deck]
     set data [wave::read [file join [spice::dir] $name.txt]]
     set time [wave::column $data time]
@@ -896,14 +903,15 @@ proc model::parameters {tuning filter up down pulse} {
         r [dict get $filter r] c1 [dict get $filter c1] c2 [dict get $filter c2]]
 }
 
-# Every block fit for one N, for a bench that needs the behavioural loop
-# alone: band search, gain and trim, pump currents, reset pulse, filter.
-proc model::characterise {n} {
-    set tuning [model::tune $n]
-    set trim [dict get $tuning trim]
-    set vctrl [dict get $tuning vctrl]
+# Pump, PFD and filter fits at an operating point (a dict of n, vctrl,
+# kvco and trim), and the behavioural loop parameters from them
+proc model::characterise {tuning} {
+    foreach key {n vctrl kvco trim} {
+        if {![dict exists $tuning $key]} { error "operating point has no $key" }
+    }
+    dict with tuning {}
     lassign [dict get [model::pump_currents pump$n [list [list n$n $trim $vctrl]]] n$n] up down
     set pulse [model::reset_pulse pfd$n $trim $vctrl]
     set filter [model::filter_values filter$n]
-    return [dict create tuning $tuning parameters [model::parameters $tuning $filter $up $down $pulse]]
+    return [model::parameters $tuning $filter $up $down $pulse]
 }
