@@ -1,12 +1,9 @@
 #-----------------------------------------------------------------------
 # noise_budget.py    Phase noise and jitter estimate of the loop
 #-----------------------------------------------------------------------
-"""Phase noise and jitter estimate of the FCPLL loop.
-
-ngspice devices are silent in transient, so this is an estimate built
-from small-signal device noise (.noise) and the ring's impulse
-sensitivity, never a measured random jitter.
-"""
+"""ngspice devices are silent in transient, so every figure here is an
+estimate built from small-signal device noise (.noise) and the ring's
+impulse sensitivity, never a measured random jitter."""
 
 import json
 import math
