@@ -148,7 +148,7 @@ proc closed_form {loop f} {
     return [list $gain $margin]
 }
 
-test crossover-continuous "without aliases the plan's loop crosses near 9.8 MHz with 62 deg" -body {
+test crossover-continuous "without aliases the design loop crosses near 9.7 MHz with 62 deg" -body {
     set model::aliases 0
     lassign [model::crossover $design] f margin
     lassign [closed_form $design $f] gain expected
