@@ -137,7 +137,7 @@ foreach n $cases {
         pump_on $pump_on pump_off $pump_off filter $filter_table reference $reference_table]
     set lists [dict create band {1e4 125e6} frequency $grid \
         gain_real [lmap g $gain {lindex $g 0}] gain_imag [lmap g $gain {lindex $g 1}] \
-        sensitivity $sensitivity bias_tables $bias_tables]
+        phase [lmap point $isf {lindex $point 0}] sensitivity $sensitivity bias_tables $bias_tables]
     set inputs [spice::write budget$n.json [model::json $scalars $lists]]
     set table {}
     if {$n == $upper && [info exists env(FCPLL_NOISE_PLOT)] && $env(FCPLL_NOISE_PLOT) ne ""} {

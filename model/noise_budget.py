@@ -79,16 +79,28 @@ def on_grid(frequency, values, grid):
 #-----------------------------------------------------------------------
 # Sources, each as output phase noise in rad^2/Hz
 #-----------------------------------------------------------------------
-def ring_open(grid, f0, stages, sensitivity, bias_tables):
+def cycle_weights(phases):
+    """Share of the cycle that each point stands for, half the gap to
+    each neighbour, the cycle taken as closed."""
+    x = numpy.asarray(phases, dtype=float)
+    if len(x) < 2 or numpy.any(numpy.diff(x) <= 0) or x[0] < 0 or x[-1] >= 1:
+        raise ValueError("phases must rise strictly within one cycle")
+    following = numpy.append(x[1:], x[0] + 1)
+    preceding = numpy.insert(x[:-1], 0, x[-1] - 1)
+    return (following - preceding) / 2
+
+
+def ring_open(grid, f0, stages, phases, sensitivity, bias_tables):
     """Free-running ring phase noise from the impulse sensitivity h (s/C)
     at the bias points of one cycle and the device noise there.
 
-    White noise enters through the mean of h^2 S over the cycle, flicker
-    noise through the square of the mean of h sqrt(S), each device on its
-    own. The stages are alike and uncorrelated."""
+    White noise enters through the cycle average of h^2 S, flicker noise
+    through the square of the cycle average of h sqrt(S), each device on
+    its own. The stages are alike and uncorrelated."""
     h = numpy.asarray(sensitivity, dtype=float)
-    if len(h) != len(bias_tables) or len(h) < 4:
-        raise ValueError("need one noise table for each of at least 4 sensitivity points")
+    if len(h) != len(bias_tables) or len(h) != len(phases) or len(h) < 4:
+        raise ValueError("need a phase and a noise table for each of at least 4 sensitivity points")
+    weights = cycle_weights(phases)
     spectra = []
     for columns in bias_tables:
         frequency = columns["frequency"]
@@ -100,8 +112,8 @@ def ring_open(grid, f0, stages, sensitivity, bias_tables):
     white = numpy.zeros_like(grid)
     pink = numpy.zeros_like(grid)
     for name in names:
-        white += numpy.mean([h[k] ** 2 * spectra[k][name][0] for k in range(len(h))], axis=0)
-        pink += numpy.mean([h[k] * numpy.sqrt(spectra[k][name][1]) for k in range(len(h))], axis=0) ** 2
+        white += sum(weights[k] * h[k] ** 2 * spectra[k][name][0] for k in range(len(h)))
+        pink += sum(weights[k] * h[k] * numpy.sqrt(spectra[k][name][1]) for k in range(len(h))) ** 2
     return stages * (f0 / grid) ** 2 * (white + pink)
 
 
@@ -144,7 +156,8 @@ def budget(inputs, tables):
     error = numpy.abs(1 / (1 + gain)) ** 2
     tracking = numpy.abs(gain / (1 + gain)) ** 2
 
-    ring = ring_open(grid, inputs["f0"], inputs["stages"], inputs["sensitivity"], tables["bias"])
+    ring = ring_open(grid, inputs["f0"], inputs["stages"], inputs["phase"], inputs["sensitivity"],
+                     tables["bias"])
     pump = pump_current(grid, tables["pump_on"], tables["pump_off"], inputs["pump_duty"])
     filter_white, filter_pink = total_spectra(tables["filter"])
     filter_frequency = tables["filter"]["frequency"]

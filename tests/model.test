@@ -196,7 +196,8 @@ test budget-grid "the budget grid runs from 10 kHz to 125 MHz" -body {
 #-----------------------------------------------------------------------
 # Two sine rings of period 200 ps. The kicked one is moved by a known
 # shift after each of 4 kicks, 3 periods apart and a quarter cycle along
-# each time; the sensitivity must come back as shift over charge.
+# each time; the sensitivity must come back as shift over charge, and
+# the phase as seen on the moved ring.
 proc rings {shifts} {
     set period 200e-12
     set start 1.01e-9
@@ -219,11 +220,11 @@ proc rings {shifts} {
     return [list $times $kicked $reference]
 }
 
-test isf-known "shifts of 1, -0.5, 2 and 0 ps for 4 fC read back per fC" -body {
-    lassign [rings {1e-12 -0.5e-12 2e-12 0}] t k r
+test isf-known "shifts of 2, -4, 6 and 0 ps for kicks of +4, -4, +4 and -4 fC, at the kicked ring's phase" -body {
+    lassign [rings {2e-12 -4e-12 6e-12 0}] t k r
     set result [model::isf $t $k $r 0 1.01e-9 200e-12 4 3 4e-15]
     lmap point $result {format "%.2f %.3f" [lindex $point 0] [expr {[lindex $point 1] * 1e-15 * 1e12}]}
-} -result {{0.05 0.250} {0.30 -0.125} {0.55 0.500} {0.80 0.000}}
+} -result {{0.05 0.500} {0.29 1.000} {0.56 1.500} {0.78 -0.000}}
 
 test isf-flat-ring "a ring with no edges fails" -body {
     set t {}

@@ -30,6 +30,7 @@ def device(white, pink, frequency):
 
 
 FREQUENCY = numpy.logspace(3, 11, 81)
+EVEN = [k / 8 for k in range(8)]
 GRID = numpy.logspace(4, math.log10(125e6), 83)
 
 
@@ -42,24 +43,36 @@ class RingTests(unittest.TestCase):
     def test_white_known(self):
         # constant h and white noise: S = stages (f0/f)^2 h^2 W
         h, white = 1e2, 1e-23
-        result = noise_budget.ring_open(GRID, 4.5e9, 3, [h] * 8, [self.stage(white, 0.0)] * 8)
+        result = noise_budget.ring_open(GRID, 4.5e9, 3, EVEN, [h] * 8, [self.stage(white, 0.0)] * 8)
         expected = 3 * (4.5e9 / GRID) ** 2 * h * h * white
         numpy.testing.assert_allclose(result, expected, rtol=1e-6)
 
     def test_flicker_cancels(self):
         # h of equal and opposite lobes cancels the flicker term
-        result = noise_budget.ring_open(GRID, 4.5e9, 3, [1e2, -1e2] * 4, [self.stage(0.0, 1e-17)] * 8)
+        result = noise_budget.ring_open(GRID, 4.5e9, 3, EVEN, [1e2, -1e2] * 4, [self.stage(0.0, 1e-17)] * 8)
         self.assertLess(result.max(), 1e-12 * (3 * (4.5e9 / GRID) ** 2 * 1e4 * 1e-17 / GRID).max())
 
     def test_flicker_known(self):
         # constant h keeps the whole flicker term: S = stages (f0/f)^2 h^2 F(f)
         h, pink = 1e2, 1e-17
-        result = noise_budget.ring_open(GRID, 4.5e9, 3, [h] * 8, [self.stage(0.0, pink)] * 8)
+        result = noise_budget.ring_open(GRID, 4.5e9, 3, EVEN, [h] * 8, [self.stage(0.0, pink)] * 8)
         numpy.testing.assert_allclose(result, 3 * (4.5e9 / GRID) ** 2 * h * h * pink / GRID, rtol=1e-6)
+
+    def test_uneven_phases(self):
+        # points crowded into part of the cycle count for their share only
+        phases = [0.0, 0.1, 0.2, 0.6]
+        numpy.testing.assert_allclose(noise_budget.cycle_weights(phases), [0.25, 0.1, 0.25, 0.4])
+        result = noise_budget.ring_open(GRID, 4.5e9, 1, phases, [1.0, 1.0, 1.0, 0.0],
+                                        [self.stage(1e-23, 0.0)] * 4)
+        numpy.testing.assert_allclose(result, 0.6 * (4.5e9 / GRID) ** 2 * 1e-23, rtol=1e-6)
+
+    def test_phase_order(self):
+        with self.assertRaises(ValueError):
+            noise_budget.cycle_weights([0.1, 0.5, 0.3, 0.9])
 
     def test_point_count(self):
         with self.assertRaises(ValueError):
-            noise_budget.ring_open(GRID, 4.5e9, 3, [1.0] * 8, [self.stage(1e-23, 0)] * 7)
+            noise_budget.ring_open(GRID, 4.5e9, 3, EVEN, [1.0] * 8, [self.stage(1e-23, 0)] * 7)
 
 
 class PumpTests(unittest.TestCase):

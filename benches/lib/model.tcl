@@ -531,13 +531,14 @@ proc model::filter_values {name} {
 # takes a small charge kick into ring1 every spacing cycles, each a
 # further 1/count of a cycle along, and the second runs untouched as the
 # phase reference. Kicks are Gaussian current pulses, smooth for the
-# step control.
+# step control. Their sign alternates, so that the shifts do not pile
+# up and crowd the later kicks into part of the cycle.
 proc model::isf_deck {name band vctrl period count spacing charge start} {
     set width 3e-12
     set terms {}
     for {set k 0} {$k < $count} {incr k} {
         set at [expr {$start + $k * $spacing * $period + double($k) / $count * $period}]
-        lappend terms "exp(-((time-$at)/$width)^2)"
+        lappend terms "[expr {$k % 2 ? "-" : "+"}]exp(-((time-$at)/$width)^2)"
     }
     set stop [expr {$start + $count * $spacing * $period + $period}]
     set scale [expr {$charge / ($width * sqrt(acos(-1)))}]
@@ -549,21 +550,23 @@ proc model::isf_deck {name band vctrl period count spacing charge start} {
         append deck "X$ring vdd 0 vctrl band0 band1 band2 band3 band4 band5 run div_$ring dcc_$ring vco\n"
         append deck "X${ring}_div vdd 0 div_$ring model_load fins=4\nX${ring}_dcc vdd 0 dcc_$ring model_load fins=6\n"
     }
-    append deck "Bkick 0 xkick.ring1 I=$scale*([join $terms +])\n"
+    append deck "Bkick 0 xkick.ring1 I=$scale*([join $terms {}])\n"
     append deck ".tran @STEP@ $stop uic\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt v(xkick.ring1) v(xref.ring1) v(xref.ring3)\n.endc\n.end\n"
     return $deck
 }
 
-# Timing shift per unit charge (s/C) and the cycle phase of each kick.
+# Timing shift per unit charge (s/C) and the cycle phase of each kick,
+# whose charge alternates in sign.
 # Each shift is the mean offset of the kicked ring's ring1 edges from the
 # reference ring's over the cycles before the next kick, less the shift
-# before it.
+# before it. The phase is read on the kicked ring, which the earlier
+# kicks have already moved.
 proc model::isf {times kicked reference level start period count spacing charge} {
-    set rises [wave::crossings $times $reference $level rise]
-    set edges [concat $rises [wave::crossings $times $reference $level fall]]
-    set moved [concat [wave::crossings $times $kicked $level rise] [wave::crossings $times $kicked $level fall]]
+    set edges [concat [wave::crossings $times $reference $level rise] [wave::crossings $times $reference $level fall]]
+    set rises [wave::crossings $times $kicked $level rise]
+    set moved [concat $rises [wave::crossings $times $kicked $level fall]]
     set previous [model::edge_shift $edges $moved [expr {$start - 2.2 * $period}] [expr {$start - 0.2 * $period}]]
     set result {}
     for {set k 0} {$k < $count} {incr k} {
@@ -574,7 +577,8 @@ proc model::isf {times kicked reference level start period count spacing charge}
         foreach edge $rises { if {$edge <= $at} { set last $edge } }
         if {$last eq {}} { error "no ring edge before the kick at $at s" }
         set phase [expr {fmod(($at - $last) / $period, 1.0)}]
-        lappend result [list $phase [expr {($shift - $previous) / $charge}]]
+        set sign [expr {$k % 2 ? -1.0 : 1.0}]
+        lappend result [list $phase [expr {($shift - $previous) / ($sign * $charge)}]]
         set previous $shift
     }
     return [lsort -real -index 0 $result]
