@@ -444,10 +444,11 @@ proc model::pump_deck {cases {netlist {}} {seed {}}} {
     return $deck
 }
 
-# A 1 Tohm shunt on every node of the pump decks. Without it the pump's
-# operating point with both sides off, and some mismatch seeds, passed
-# through a singular matrix during gmin stepping, which the log check
-# takes as a failure. Its current and noise are far below the devices'.
+# A 1 Tohm shunt on every node of the pump and noise decks. Without it
+# the pump's operating point with both sides off, and some mismatch
+# seeds, passed through a singular matrix during gmin stepping, which the
+# log check takes as a failure. Its current and noise are far below the
+# devices'.
 proc model::shunt {} {
     return ".option rshunt=1e12\n"
 }
@@ -709,8 +710,8 @@ proc model::filter_noise {name} {
 }
 
 # Reference pad and buffer, loaded by the PFD, held at the input level
-# where the buffer output crosses half supply. Returns the noise table
-# (input-referred to the pad source).
+# where the buffer output crosses half supply. Returns the noise table,
+# input-referred to the pad source, whose 50 ohm is counted too.
 proc model::reference_noise {name} {
     set deck [model::head "reference buffer noise at its trip point"]
     append deck [model::shunt]
