@@ -12,7 +12,7 @@ CELL     ?= vco
 CORNER   ?= tt
 
 .PHONY: all setup model controller controller-demo controller-calibration tests signoff test
-.PHONY: tuning-plot model-loop block test-logs clean
+.PHONY: tuning-plot noise-plot model-loop block test-logs clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -71,6 +71,11 @@ test: tests signoff
 # Plots and the behavioural loop
 tuning-plot: setup
 	FCPLL_PLOT=$(CURDIR)/doc/tuning_tt.png signoff sim $(CONFIG) oscillator --corner tt
+
+# Phase noise by source at tt, an estimate from .noise and the ring's
+# impulse sensitivity, plotted by gnuplot
+noise-plot: setup
+	FCPLL_NOISE_PLOT=$(CURDIR)/doc/phase_noise_tt.png signoff sim $(CONFIG) model --corner tt
 
 model-loop: setup model
 	mkdir -p $(BUILD)/model-loop

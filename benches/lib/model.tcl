@@ -1,0 +1,922 @@
+#-----------------------------------------------------------------------
+# model.tcl    Block fits and the behavioural loop model
+#-----------------------------------------------------------------------
+
+namespace eval model {
+    variable fref        250e6
+    variable root        [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # controller gain count and trim rule
+    variable gain_low    0.25
+    variable gain_high   0.45
+    variable gain_cycles 256
+    variable gain_limit  255
+    variable trim_scale  292.6
+    variable trim_base   24
+
+    # tuning runs
+    variable levels      {0.25 0.30 0.35 0.40 0.45}
+    variable search_hold 2.0e-9
+    variable settle      0.3e-9
+
+    # sampled loop gain
+    variable aliases     40
+
+    # mismatch
+    variable sigma       0.01
+}
+
+#-----------------------------------------------------------------------
+# Ring frequency runs
+#-----------------------------------------------------------------------
+# The ring and the prescaler that loads it, as the controller's counter
+# sees them. Each vctrl level of a list is held for hold seconds in one
+# transient, and its frequency is taken from the rising edges of out_div
+# after settle. The ring starts on a smooth run edge at 0.6 ns, after
+# the supply ramp, and is given 0.4 ns to start.
+proc model::ring_deck {band levels hold} {
+    set first [expr {1.0e-9 + $hold}]
+    set expression [lindex $levels 0]
+    set index 0
+    foreach level [lrange $levels 1 end] {
+        set step [expr {$level - [lindex $levels $index]}]
+        set at [expr {$first + $index * $hold}]
+        append expression "+($step)*0.5*(1+tanh((time-$at)/5e-12))"
+        incr index
+    }
+    set stop [expr {$first + ([llength $levels] - 1) * $hold}]
+
+    set deck [pll::head "ring and prescaler, band $band"]
+    append deck [pll::supply] "Bctrl vctrl 0 V=$expression\n"
+    append deck [pll::code band $band 6] [pll::step run run 0.6e-9 1]
+    append deck "Vmc mc 0 0\nVrst rst 0 0\n"
+    append deck "Xvco vdd 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
+    append deck "Xpre vdd 0 out_div mc rst pclk prescaler\n"
+    append deck [model::load_cell]
+    append deck "Xcount vdd 0 pclk model_load fins=4\nXslope vdd 0 out_dcc model_load fins=6\n"
+    append deck ".tran @STEP@ $stop uic\n"
+    append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata @NAME@.txt v(out_div)\n.endc\n.end\n"
+    return [list $deck $first]
+}
+
+# Input devices of the next stage (swallow counter 4 fins, slope
+# modifier 6 fins)
+proc model::load_cell {} {
+    return [join {
+        ".subckt model_load vdd vss in fins=4"
+        ".param fa=1.755e-16 fp=6.7e-8"
+        "Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*fa} adej={fins*fa} psej={fins*fp} pdej={fins*fp}"
+        "Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*fa} adej={fins*fa} psej={fins*fp} pdej={fins*fp}"
+        "Cw_out out vss {cwire}"
+        ".ends model_load"
+    } \n]\n
+}
+
+proc model::ring_run {name band levels {hold 1.2e-9}} {
+    variable settle
+    lassign [model::ring_deck $band $levels $hold] deck first
+    spice::run_steps $name [string map [list @NAME@ $name] $deck] {2p 1.8p 1.5p}
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set edges [wave::crossings [wave::column $data time] [wave::column $data v(out_div)] \
+        [expr {[pll::vdd] / 2}] rise]
+    set result {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set to [expr {$first + $index * $hold}]
+        lappend result [model::edge_frequency $edges [expr {$to - $hold + $settle}] $to]
+    }
+    return $result
+}
+
+# Mean frequency of the edges that fall between from and to
+proc model::edge_frequency {edges from to} {
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} { lappend inside $edge }
+    }
+    if {[llength $inside] < 3} {
+        error "only [llength $inside] ring edges between [format %.3g $from] and [format %.3g $to] s"
+    }
+    return [expr {1.0 / [wave::period $inside]}]
+}
+
+#-----------------------------------------------------------------------
+# Band search and gain fit
+#-----------------------------------------------------------------------
+# A binary search from the middle code at the window centre, as the
+# controller runs it, keeping the band nearest the target.
+proc model::search {n} {
+    variable fref
+    variable search_hold
+    set target [expr {$n * $fref}]
+    lassign [pll::window] low high
+    set centre [expr {($low + $high) / 2.0}]
+    set lo 0
+    set hi 63
+    set seen [dict create]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        dict set seen $mid [lindex [model::ring_run search${n}_band$mid $mid [list $centre] $search_hold] 0]
+        if {[dict get $seen $mid] > $target} { set lo $mid } else { set hi $mid }
+    }
+    foreach band [list $lo $hi] {
+        if {![dict exists $seen $band]} {
+            dict set seen $band [lindex [model::ring_run search${n}_band$band $band [list $centre] $search_hold] 0]
+        }
+    }
+    return [model::nearest $seen $target]
+}
+
+# Band whose frequency lies nearest the target
+proc model::nearest {seen target} {
+    if {[dict size $seen] == 0} { error "no band was measured" }
+    set best {}
+    dict for {band f} $seen {
+        if {$best eq {} || abs($f - $target) < abs([dict get $seen $best] - $target)} {
+            set best $band
+        }
+    }
+    return $best
+}
+
+# Least-squares quadratic through (v, f) about the middle level.
+# Returns the centre and the three coefficients.
+proc model::quadratic {volts freqs} {
+    if {[llength $volts] != [llength $freqs] || [llength $volts] < 3} {
+        error "a quadratic fit needs at least three matching points"
+    }
+    set centre [expr {([tcl::mathfunc::min {*}$volts] + [tcl::mathfunc::max {*}$volts]) / 2.0}]
+    foreach name {s0 s1 s2 s3 s4 t0 t1 t2} { set $name 0.0 }
+    foreach v $volts f $freqs {
+        set x [expr {$v - $centre}]
+        set s0 [expr {$s0 + 1}]
+        set s1 [expr {$s1 + $x}]
+        set s2 [expr {$s2 + $x * $x}]
+        set s3 [expr {$s3 + $x ** 3}]
+        set s4 [expr {$s4 + $x ** 4}]
+        set t0 [expr {$t0 + $f}]
+        set t1 [expr {$t1 + $f * $x}]
+        set t2 [expr {$t2 + $f * $x * $x}]
+    }
+    lassign [model::solve3 [list $s0 $s1 $s2 $s1 $s2 $s3 $s2 $s3 $s4] [list $t0 $t1 $t2]] a b c
+    return [list $centre $a $b $c]
+}
+
+# Cramer's rule for a 3 x 3 system given row by row
+proc model::solve3 {m r} {
+    lassign $m a b c d e f g h i
+    set det [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+    if {abs($det) < 1e-300} { error "singular fit" }
+    lassign $r p q s
+    set x [expr {($p * ($e * $i - $f * $h) - $b * ($q * $i - $f * $s) + $c * ($q * $h - $e * $s)) / $det}]
+    set y [expr {($a * ($q * $i - $f * $s) - $p * ($d * $i - $f * $g) + $c * ($d * $s - $q * $g)) / $det}]
+    set z [expr {($a * ($e * $s - $q * $h) - $b * ($d * $s - $q * $g) + $p * ($d * $h - $e * $g)) / $det}]
+    return [list $x $y $z]
+}
+
+# Control voltage at which the fitted tuning curve meets the target,
+# and the local gain there. The root nearest the centre is taken.
+proc model::lock_point {fit target} {
+    lassign $fit centre a b c
+    if {abs($c) < 1e-6 * abs($b)} {
+        set x [expr {($target - $a) / double($b)}]
+    } else {
+        set disc [expr {$b * $b - 4.0 * $c * ($a - $target)}]
+        if {$disc < 0} { error "the fitted tuning curve does not reach [format %.4g $target] Hz" }
+        set x1 [expr {(-$b + sqrt($disc)) / (2.0 * $c)}]
+        set x2 [expr {(-$b - sqrt($disc)) / (2.0 * $c)}]
+        set x [expr {abs($x1) < abs($x2) ? $x1 : $x2}]
+    }
+    set kvco [expr {$b + 2.0 * $c * $x}]
+    if {$kvco <= 0} { error "oscillator gain is not positive at the lock point: $kvco Hz/V" }
+    return [list [expr {$centre + $x}] $kvco]
+}
+
+# Band, lock point, local gain, gain count and trim at one N
+proc model::tune {n} {
+    variable fref
+    variable levels
+    variable gain_low
+    variable gain_high
+    variable gain_limit
+    set target [expr {$n * $fref}]
+    set band [model::search $n]
+    set freqs [model::ring_run gain$n $band $levels]
+    lassign [model::lock_point [model::quadratic $levels $freqs] $target] vctrl kvco
+    lassign [pll::window] low high
+    if {$vctrl < $low || $vctrl > $high} {
+        error "N = $n: band $band locks at vctrl = [format %.3f $vctrl] V, outside the window"
+    }
+    set ends {}
+    foreach level [list $gain_low $gain_high] {
+        set index [lsearch -exact -real $levels $level]
+        if {$index < 0} { error "the tuning levels $levels leave out the gain point $level V" }
+        lappend ends [lindex $freqs $index]
+    }
+    set count [model::gain_count {*}$ends]
+    set trim [model::trim $n $count]
+    puts "note: N = $n, band $band, ring [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] { }] GHz at vctrl $levels V"
+    puts "note: N = $n, lock at vctrl [format %.4f $vctrl] V, Kvco there [format %.3f [expr {$kvco / 1e9}]] GHz/V, gain count $count, trim $trim"
+    if {$count >= $gain_limit} { puts "note: N = $n, gain count saturated, the controller sets cal_fail" }
+    return [dict create n $n band $band vctrl $vctrl kvco $kvco count $count trim $trim]
+}
+
+#-----------------------------------------------------------------------
+# Controller trim rule
+#-----------------------------------------------------------------------
+# Count difference of the divide-by-2 prescaler output over 256
+# reference cycles between vctrl at 0.25 V and 0.45 V. GAIN saturates at
+# 255, which sets cal_fail in the controller.
+proc model::gain_count {f_low f_high} {
+    variable fref
+    variable gain_cycles
+    variable gain_limit
+    set count [expr {round(($f_high - $f_low) / 2.0 * $gain_cycles / $fref)}]
+    if {$count <= 0} { error "gain count $count is not positive" }
+    return [expr {min($count, $gain_limit)}]
+}
+
+proc model::trim {n count} {
+    variable trim_scale
+    variable trim_base
+    if {$count <= 0} { error "gain count $count is not positive" }
+    set trim [expr {round($trim_scale * $n / double($count)) - $trim_base}]
+    return [expr {max(0, min(63, $trim))}]
+}
+
+#-----------------------------------------------------------------------
+# Loop filter fit
+#-----------------------------------------------------------------------
+# From the filter impedance (real, imaginary) at a low frequency and at
+# a high frequency: the high one gives C2, the low one the series R
+# and C1 once C2 is taken off the admittance.
+proc model::filter_fit {f_low z_low f_high z_high} {
+    set pi [expr {acos(-1)}]
+    lassign $z_high re im
+    set w [expr {2 * $pi * $f_high}]
+    set mag [expr {$re * $re + $im * $im}]
+    if {$mag <= 0} { error "filter impedance is zero at $f_high Hz" }
+    set c2 [expr {($im / -$mag) / $w}]
+    lassign $z_low re im
+    set w [expr {2 * $pi * $f_low}]
+    set mag [expr {$re * $re + $im * $im}]
+    if {$mag <= 0} { error "filter impedance is zero at $f_low Hz" }
+    set yre [expr {$re / $mag}]
+    set yim [expr {-$im / $mag - $w * $c2}]
+    set ymag [expr {$yre * $yre + $yim * $yim}]
+    if {$ymag <= 0} { error "no series branch left in the filter" }
+    set r [expr {$yre / $ymag}]
+    set c1 [expr {1.0 / ($w * $yim / $ymag)}]
+    foreach value [list $r $c1 $c2] {
+        if {!($value > 0)} { error "filter fit is not physical: R $r, C1 $c1, C2 $c2" }
+    }
+    return [dict create r $r c1 $c1 c2 $c2]
+}
+
+#-----------------------------------------------------------------------
+# Linear loop
+#-----------------------------------------------------------------------
+# Continuous open-loop gain Icp Kvco Z(s) / (N s) at s = j 2 pi f, as
+# (real, imaginary). The pump pulses are narrow against the reference
+# period, so the loop samples the phase error with impulses. That is
+# taken in by summing the gain over the aliases f + k fref.
+proc model::gain {loop f} {
+    dict with loop {}
+    set w [expr {2 * acos(-1) * $f}]
+    # Z = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)), Cs = C1 C2 / (C1 + C2)
+    set cs [expr {$c1 * $c2 / ($c1 + $c2)}]
+    set ar 1.0
+    set ai [expr {$w * $r * $c1}]
+    set br [expr {-$w * $w * ($c1 + $c2) * $r * $cs}]
+    set bi [expr {$w * ($c1 + $c2)}]
+    # divided by s once more for the oscillator
+    set cr [expr {-$w * $bi}]
+    set ci [expr {$w * $br}]
+    set den [expr {$cr * $cr + $ci * $ci}]
+    set k [expr {$icp * $kvco / $n}]
+    return [list [expr {$k * ($ar * $cr + $ai * $ci) / $den}] [expr {$k * ($ai * $cr - $ar * $ci) / $den}]]
+}
+
+proc model::sampled_gain {loop f} {
+    variable aliases
+    set fs [dict get $loop fref]
+    set re 0.0
+    set im 0.0
+    for {set k -$aliases} {$k <= $aliases} {incr k} {
+        set shifted [expr {$f + $k * $fs}]
+        if {$shifted == 0} { error "the sampled gain is not defined at a multiple of the reference" }
+        lassign [model::gain $loop $shifted] gr gi
+        set re [expr {$re + $gr}]
+        set im [expr {$im + $gi}]
+    }
+    return [list $re $im]
+}
+
+# Unity-gain frequency of the sampled open-loop gain, and the phase
+# margin there, in Hz and degrees.
+proc model::crossover {loop} {
+    foreach key {icp kvco n r c1 c2 fref} {
+        if {![dict exists $loop $key]} { error "loop parameter $key is missing" }
+        if {![string is double -strict [dict get $loop $key]] || [dict get $loop $key] <= 0} {
+            error "loop parameter $key is not a positive number: [dict get $loop $key]"
+        }
+    }
+    set low 1e4
+    set high [expr {[dict get $loop fref] / 3.0}]
+    if {[model::magnitude $loop $low] < 1 || [model::magnitude $loop $high] > 1} {
+        error "the open-loop gain does not cross unity between [format %.3g $low] and [format %.3g $high] Hz"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set mid [expr {sqrt($low * $high)}]
+        if {[model::magnitude $loop $mid] > 1} { set low $mid } else { set high $mid }
+    }
+    set f [expr {sqrt($low * $high)}]
+    lassign [model::sampled_gain $loop $f] re im
+    set margin [expr {180.0 + atan2($im, $re) * 180.0 / acos(-1)}]
+    return [list $f $margin]
+}
+
+# Loop parameters from the filter fit, the oscillator fit and the
+# measured pump currents, whose mean sets the gain
+proc model::loop {filter tuning up down} {
+    variable fref
+    return [dict merge $filter [dict create icp [expr {($up + $down) / 2.0}] \
+        kvco [dict get $tuning kvco] n [dict get $tuning n] fref $fref]]
+}
+
+proc model::magnitude {loop f} {
+    lassign [model::sampled_gain $loop $f] re im
+    return [expr {hypot($re, $im)}]
+}
+
+#-----------------------------------------------------------------------
+# Mismatch copy of a netlist
+#-----------------------------------------------------------------------
+# Every device line (N) gets a threshold offset drawn by ngspice for each
+# instance, with the seed set in the deck ahead of the corner header,
+# because the first seed option that ngspice reads is the one it uses.
+proc model::mismatch {text sigma} {
+    set result {}
+    set devices 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*n\S*\s} $line]} {
+            if {[regexp -nocase {delvtrand} $line]} { error "device already carries delvtrand: $line" }
+            set comment {}
+            regexp {^([^$;]*)(\s[$;].*)?$} $line -> line comment
+            set line "[string trimright $line] delvtrand={agauss(0,$sigma,1)}$comment"
+            incr devices
+        }
+        lappend result $line
+    }
+    if {$devices == 0} { error "the netlist holds no device" }
+    return [join $result \n]
+}
+
+#-----------------------------------------------------------------------
+# Comparison with the transistor loop
+#-----------------------------------------------------------------------
+# Largest difference of the per-cycle phase error between two runs over
+# the settling, relative to the start error, in percent.
+proc model::model_error_pct {transistor_errors model_errors start_error} {
+    if {[llength $transistor_errors] == 0} { error "no transistor phase errors" }
+    if {[llength $transistor_errors] != [llength $model_errors]} {
+        error "[llength $transistor_errors] transistor cycles against [llength $model_errors] model cycles"
+    }
+    if {![string is double -strict $start_error] || $start_error == 0} {
+        error "start error must be a non-zero number: $start_error"
+    }
+    set worst 0.0
+    foreach a $transistor_errors b $model_errors {
+        foreach value [list $a $b] {
+            if {![string is double -strict $value]} { error "phase error is not a number: $value" }
+        }
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return [expr {100.0 * $worst / abs($start_error)}]
+}
+
+#-----------------------------------------------------------------------
+# Pump currents
+#-----------------------------------------------------------------------
+# Deck head with an optional seed and netlist. The seed line goes ahead
+# of the corner header, because ngspice keeps the first seed it reads.
+proc model::head {title {netlist {}} {seed {}}} {
+    if {$netlist eq {}} { set netlist [spice::env NETLIST] }
+    set text "* $title\n"
+    if {$seed ne {}} { append text ".option seed=$seed\n" }
+    append text ".include [spice::env HEADER]\n.include $netlist\n"
+    return $text
+}
+
+# Bias and pump with vctrl held at a level. The duty pump's input device
+# loads the bias as in the loop.
+proc model::pump_parts {trim vctrl} {
+    set text "Xbias vdd 0 ib_cp ib_dcc bias\n"
+    append text "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-8} pdej={2*6.7e-8}\n"
+    append text [pll::code trim $trim 6] "Vhold hold 0 0\nVctrl vctrl 0 $vctrl\n"
+    append text "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold out charge_pump\n"
+    append text "Vsense out vctrl 0\n"
+    return $text
+}
+
+# Operating points with UP alone and DN alone on, for each case, a list
+# of tag, trim and vctrl.
+proc model::pump_deck {cases {netlist {}} {seed {}}} {
+    set vdd [pll::vdd]
+    set deck [model::head "pump currents" $netlist $seed]
+    append deck [model::shunt]
+    append deck "Vdd vdd 0 {vdd}\n" [model::pump_parts 0 0.35]
+    append deck "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    append deck ".control\n"
+    foreach case $cases {
+        lassign $case tag trim vctrl
+        append deck "alter vctrl dc = $vctrl\n"
+        for {set bit 0} {$bit < 6} {incr bit} {
+            append deck "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        foreach {side on off} {up up dn dn dn up} {
+            append deck "alter v$on dc = $vdd\nalter v${on}b dc = 0\n"
+            append deck "alter v$off dc = 0\nalter v${off}b dc = $vdd\n"
+            append deck "op\nlet current = i(vsense)\necho ${side}_$tag = \$&current\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# A 1 Tohm shunt on every node of the pump and noise decks. Without it
+# the pump's operating point with both sides off, and some mismatch
+# seeds, passed through a singular matrix during gmin stepping, which the
+# log check takes as a failure. Its current and noise are far below the
+# devices'.
+proc model::shunt {} {
+    return ".option rshunt=1e12\n"
+}
+
+# Up and down currents of each case, in amperes, both positive
+proc model::pump_currents {name cases {netlist {}} {seed {}}} {
+    set log [spice::run [spice::write $name.sp [model::pump_deck $cases $netlist $seed]]]
+    set result [dict create]
+    foreach case $cases {
+        set tag [lindex $case 0]
+        set up [spice::measure $log up_$tag]
+        set down [expr {-[spice::measure $log dn_$tag]}]
+        if {$up <= 0 || $down <= 0} {
+            error "pump case $tag gives up [format %.3g $up] A and down [format %.3g $down] A"
+        }
+        dict set result $tag [list $up $down]
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------
+# PFD reset pulse
+#-----------------------------------------------------------------------
+# The reference comes through its pad and buffer, the divider edge
+# through 200 ohm, about together, into the PFD loaded by the lock
+# window and the pump. The reset pulse is the time from the later of
+# the UP and DN rising edges to the fall of UP.
+proc model::pfd_deck {trim vctrl} {
+    set deck [model::head "PFD reset pulse"]
+    append deck [pll::supply]
+    append deck [pll::clock pad ref_pad 1.2e-9 4e-9 60e-12] "Rref ref_pad ref 50\nCpin ref 0 100f\n"
+    append deck [pll::clock div div_source 1.22e-9 4e-9 20e-12] "Rdiv div_source div 200\n"
+    append deck [pll::step clear clear 0.6e-9 0]
+    append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
+    append deck "Xpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
+    append deck "Xwindow vdd 0 up dn inwin lock_window\n"
+    append deck [model::pump_parts $trim $vctrl]
+    append deck ".tran @STEP@ 1.8n uic\n"
+    foreach signal {up dn} {
+        append deck ".meas tran ${signal}_rise when v($signal)={vdd/2} rise=1 from=1.0n\n"
+        append deck ".meas tran ${signal}_fall when v($signal)={vdd/2} fall=1 from=1.0n\n"
+    }
+    append deck ".end\n"
+    return $deck
+}
+
+proc model::reset_pulse {name trim vctrl} {
+    set log [spice::run_steps $name [model::pfd_deck $trim $vctrl] {2p 1.5p 1p}]
+    foreach edge {up_rise dn_rise up_fall dn_fall} { set $edge [spice::measure $log $edge] }
+    if {$up_fall < $up_rise || $dn_fall < $dn_rise} { error "PFD pulse ends before it starts" }
+    set pulse [expr {$up_fall - max($up_rise, $dn_rise)}]
+    if {$pulse <= 0} { error "PFD reset pulse is not positive: $pulse s" }
+    return $pulse
+}
+
+#-----------------------------------------------------------------------
+# Loop filter
+#-----------------------------------------------------------------------
+# The loop_filter cell driven by a 1 A small-signal current at vctrl,
+# read at 100 kHz and 100 GHz.
+proc model::filter_values {name} {
+    set deck [model::head "loop filter impedance"]
+    append deck "Vdd vdd 0 {vdd}\nXfilter vdd 0 vctrl loop_filter\n"
+    append deck "Iin 0 vctrl dc 0 ac 1\nRdc vctrl 0 1e15\n"
+    append deck ".save v(vctrl)\n.ac dec 10 1e4 1e12\n"
+    foreach f {1e5 1e11} tag {low high} {
+        append deck ".meas ac re_$tag find vr(vctrl) at=$f\n.meas ac im_$tag find vi(vctrl) at=$f\n"
+    }
+    append deck ".end\n"
+    set log [spice::run [spice::write $name.sp $deck]]
+    foreach tag {low high} {
+        set z_$tag [list [spice::measure $log re_$tag] [spice::measure $log im_$tag]]
+    }
+    return [model::filter_fit 1e5 $z_low 1e11 $z_high]
+}
+
+#-----------------------------------------------------------------------
+# Impulse sensitivity of the ring
+#-----------------------------------------------------------------------
+# Two equal rings at the lock band and vctrl in one transient. The first
+# takes a small charge kick into ring1 every spacing cycles, each a
+# further 1/count of a cycle along, and the second runs untouched as the
+# phase reference. Kicks are Gaussian current pulses, smooth for the
+# step control. Their sign alternates, so that the shifts do not pile
+# up and crowd the later kicks into part of the cycle.
+proc model::isf_deck {name band vctrl period count spacing charge start} {
+    set width 3e-12
+    set terms {}
+    for {set k 0} {$k < $count} {incr k} {
+        set at [expr {$start + $k * $spacing * $period + double($k) / $count * $period}]
+        lappend terms "[expr {$k % 2 ? "-" : "+"}]exp(-((time-$at)/$width)^2)"
+    }
+    set stop [expr {$start + $count * $spacing * $period + $period}]
+    set scale [expr {$charge / ($width * sqrt(acos(-1)))}]
+    set deck [model::head "ring impulse sensitivity, band $band"]
+    append deck [pll::supply] "Vctrl vctrl 0 $vctrl\n"
+    append deck [pll::code band $band 6] [pll::step run run 0.6e-9 1]
+    append deck [model::load_cell]
+    foreach ring {kick ref} {
+        append deck "X$ring vdd 0 vctrl band0 band1 band2 band3 band4 band5 run div_$ring dcc_$ring vco\n"
+        append deck "X${ring}_div vdd 0 div_$ring model_load fins=4\nX${ring}_dcc vdd 0 dcc_$ring model_load fins=6\n"
+    }
+    append deck "Bkick 0 xkick.ring1 I=$scale*([join $terms {}])\n"
+    append deck ".tran @STEP@ $stop uic\n"
+    append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata $name.txt v(xkick.ring1) v(xref.ring1) v(xref.ring3)\n.endc\n.end\n"
+    return $deck
+}
+
+# Timing shift per unit charge (s/C) and the cycle phase of each kick,
+# whose charge alternates in sign.
+# Each shift is the mean offset of the kicked ring's ring1 edges from the
+# reference ring's over the cycles before the next kick, less the shift
+# before it. The phase is read on the kicked ring, which the earlier
+# kicks have already moved.
+proc model::isf {times kicked reference level start period count spacing charge} {
+    set edges [concat [wave::crossings $times $reference $level rise] [wave::crossings $times $reference $level fall]]
+    set rises [wave::crossings $times $kicked $level rise]
+    set moved [concat $rises [wave::crossings $times $kicked $level fall]]
+    set previous [model::edge_shift $edges $moved [expr {$start - 2.2 * $period}] [expr {$start - 0.2 * $period}]]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set at [expr {$start + $k * $spacing * $period + double($k) / $count * $period}]
+        set shift [model::edge_shift $edges $moved [expr {$at + 1.2 * $period}] \
+            [expr {$at + ($spacing - 0.2) * $period}]]
+        set last {}
+        foreach edge $rises { if {$edge <= $at} { set last $edge } }
+        if {$last eq {}} { error "no ring edge before the kick at $at s" }
+        set phase [expr {fmod(($at - $last) / $period, 1.0)}]
+        set sign [expr {$k % 2 ? -1.0 : 1.0}]
+        lappend result [list $phase [expr {($shift - $previous) / ($sign * $charge)}]]
+        set previous $shift
+    }
+    return [lsort -real -index 0 $result]
+}
+
+# Mean offset of moved edges from their nearest reference edges between
+# from and to
+proc model::edge_shift {edges moved from to} {
+    set sum 0.0
+    set count 0
+    foreach edge $edges {
+        if {$edge < $from || $edge > $to} continue
+        set best {}
+        foreach other $moved {
+            if {$best eq {} || abs($other - $edge) < abs($best)} { set best [expr {$other - $edge}] }
+        }
+        if {$best eq {}} { error "the kicked ring has no edges" }
+        set sum [expr {$sum + $best}]
+        incr count
+    }
+    if {$count < 2} { error "only $count reference edges between $from and $to s" }
+    return [expr {$sum / $count}]
+}
+
+# Runs the kicked rings and returns the sensitivity of each kick (phase
+# and s/C, by phase) and the stage's bias points (ring3 and ring1 volts)
+# at the same phases of the cycle before the first kick.
+proc model::sensitivity {name band vctrl period count spacing charge start} {
+    set deck [model::isf_deck $name $band $vctrl $period $count $spacing $charge $start]
+    spice::run_steps $name $deck {1p 0.8p 0.6p}
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set time [wave::column $data time]
+    set ring1 [wave::column $data v(xref.ring1)]
+    set ring3 [wave::column $data v(xref.ring3)]
+    set half [expr {[pll::vdd] / 2}]
+    set isf [model::isf $time [wave::column $data v(xkick.ring1)] $ring1 $half \
+        $start $period $count $spacing $charge]
+
+    set before {}
+    foreach rise [wave::crossings $time $ring1 $half rise] {
+        if {$rise < $start - 1.2 * $period} { set before $rise }
+    }
+    if {$before eq {}} { error "no ring cycle before the first kick" }
+    set points [lmap point $isf {
+        set at [expr {$before + [lindex $point 0] * $period}]
+        list [model::sample $time $ring3 $at] [model::sample $time $ring1 $at]
+    }]
+    return [list $isf $points]
+}
+
+# Linear interpolation of a waveform at one time
+proc model::sample {times values at} {
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    if {$at < $t0 || $at > [lindex $times end]} { error "time $at lies outside the waveform" }
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$at <= $t1} {
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+#-----------------------------------------------------------------------
+# Device noise decks
+#-----------------------------------------------------------------------
+# Each .noise runs on the default Sparse solver, since KLU breaks it.
+# Output currents are read through a zero-volt source and a unit
+# transresistance, which adds no noise of its own.
+proc model::noise_sweep {} {
+    return "dec 10 1e3 1e11 1"
+}
+
+# One ring stage held at each bias point of the cycle (input ring3,
+# output ring1 and vctrl), its output noise current per device.
+proc model::stage_noise {name vctrl points} {
+    set deck [model::head "ring stage noise at the bias points of one cycle"]
+    append deck [model::shunt]
+    append deck "Vdd vdd 0 {vdd}\nVctrl vctrl 0 dc $vctrl ac 1\n"
+    append deck "Vin in 0 0\nVforce force 0 0\nVsense force out 0\nHmeas meas 0 Vsense 1\n"
+    append deck "Xstage vdd 0 in out vctrl vdd vco_stage\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    set index 0
+    set files {}
+    foreach point $points {
+        lassign $point input output
+        append deck "alter vin dc = $input\nalter vforce dc = $output\n"
+        append deck "noise v(meas) vctrl [model::noise_sweep]\n"
+        append deck "setplot noise[expr {2 * $index + 1}]\nwrdata ${name}_$index.txt all\n"
+        lappend files [file join [spice::dir] ${name}_$index.txt]
+        incr index
+    }
+    append deck ".endc\n.end\n"
+    spice::run [spice::write $name.sp $deck]
+    return $files
+}
+
+# Pump output current noise with UP and DN both on (the reset pulse)
+# and both off, at the trim and lock point.
+proc model::pump_noise {name trim vctrl} {
+    set vdd [pll::vdd]
+    set deck [model::head "pump noise"]
+    append deck [model::shunt]
+    append deck "Vdd vdd 0 dc {vdd} ac 1\n" [model::pump_parts $trim $vctrl] "Hmeas meas 0 Vsense 1\n"
+    append deck "Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "noise v(meas) vdd [model::noise_sweep]\nsetplot noise1\nwrdata ${name}_on.txt all\n"
+    append deck "alter vup dc = 0\nalter vupb dc = $vdd\nalter vdn dc = 0\nalter vdnb dc = $vdd\n"
+    append deck "noise v(meas) vdd [model::noise_sweep]\nsetplot noise3\nwrdata ${name}_off.txt all\n"
+    append deck ".endc\n.end\n"
+    spice::run [spice::write $name.sp $deck]
+    return [list [file join [spice::dir] ${name}_on.txt] [file join [spice::dir] ${name}_off.txt]]
+}
+
+# Open-circuit noise voltage of the loop filter at vctrl
+proc model::filter_noise {name} {
+    set deck [model::head "loop filter noise"]
+    append deck "Vdd vdd 0 {vdd}\nXfilter vdd 0 vctrl loop_filter\n"
+    append deck "Iin 0 vctrl dc 0 ac 1\nRdc vctrl 0 1e15 noisy=0\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "noise v(vctrl) iin [model::noise_sweep]\nsetplot noise1\nwrdata $name.txt all\n"
+    append deck ".endc\n.end\n"
+    spice::run [spice::write $name.sp $deck]
+    return [file join [spice::dir] $name.txt]
+}
+
+# Reference pad and buffer, loaded by the PFD, held at the input level
+# where the buffer output crosses half supply. Returns the noise table,
+# input-referred to the pad source, whose 50 ohm is counted too.
+proc model::reference_noise {name} {
+    set deck [model::head "reference buffer noise at its trip point"]
+    append deck [model::shunt]
+    append deck "Vdd vdd 0 {vdd}\nVpad pad 0 dc 0.35 ac 1\nRref pad ref 50\nCpin ref 0 100f\n"
+    append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
+    append deck "Vdiv div 0 0\nVclear clear 0 {vdd}\nXpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "dc vpad 0 [pll::vdd] 0.0005\nmeas dc trip when v(refclk)=[expr {[pll::vdd] / 2}]\n"
+    append deck "echo trip = \$&trip\nalter vpad dc = \$&trip\n"
+    append deck "noise v(refclk) vpad [model::noise_sweep]\nsetplot noise1\nwrdata $name.txt all\n"
+    append deck ".endc\n.end\n"
+    set log [spice::run [spice::write $name.sp $deck]]
+    spice::measure $log trip
+    return [file join [spice::dir] $name.txt]
+}
+
+#-----------------------------------------------------------------------
+# Noise budget inputs
+#-----------------------------------------------------------------------
+# A flat JSON object of numbers and file names, and of lists of numbers
+proc model::json {scalars lists} {
+    set items {}
+    dict for {key value} $scalars {
+        lappend items "\"$key\": [model::json_value $value]"
+    }
+    dict for {key value} $lists {
+        lappend items "\"$key\": \[[join [lmap item $value {model::json_value $item}] {, }]\]"
+    }
+    return "{\n  [join $items ",\n  "]\n}\n"
+}
+
+proc model::json_value {value} {
+    if {[string is double -strict $value]} {
+        if {$value != $value || abs($value) == Inf} { error "not a finite number: $value" }
+        return $value
+    }
+    return "\"[string map {\\ \\\\ \" \\\"} $value]\""
+}
+
+# Frequency grid of the budget, 20 points a decade from 10 kHz to
+# 125 MHz, and the sampled loop gain on it
+proc model::budget_grid {low high} {
+    set grid {}
+    set decades [expr {log10($high / $low)}]
+    set points [expr {int(ceil($decades * 20))}]
+    for {set i 0} {$i <= $points} {incr i} {
+        lappend grid [expr {$low * 10 ** ($decades * $i / $points)}]
+    }
+    return $grid
+}
+
+# Runs the noise budget and returns its figure line and notes
+proc model::run_budget {inputs {table {}}} {
+    variable root
+    set python [expr {[info exists ::env(FCPLL_PYTHON)] ? $::env(FCPLL_PYTHON) : "/usr/bin/python3"}]
+    set command [list $python [file join $root model noise_budget.py] $inputs]
+    if {$table ne {}} { lappend command $table }
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "noise budget failed: $output"
+    }
+    if {![regexp -line {^jitter_ps = (\S+)$} $output -> value] || ![string is double -strict $value]} {
+        error "noise budget printed no jitter: $output"
+    }
+    set notes [lsearch -all -inline [split $output \n] {note:*}]
+    return [list $value $notes]
+}
+
+#-----------------------------------------------------------------------
+# Phase noise plot
+#-----------------------------------------------------------------------
+proc model::plot_noise {table output corner n} {
+    set script [spice::write phase_noise.gp [string map [list @T@ $table @O@ $output @C@ $corner @N@ $n] {
+set terminal pngcairo size 640,400 font ",9"
+set output "@O@"
+set title "Output phase noise by source, model bench at @C@, N = @N@ (estimate)"
+set xlabel "offset frequency (Hz)"
+set ylabel "L(f) (dBc/Hz)"
+set logscale x
+set xrange [1e4:1.25e8]
+set format x "10^{%T}"
+set grid
+set key bottom left
+plot "@T@" using 1:2 with lines lw 2 title "total", \
+     "" using 1:3 with lines title "ring", \
+     "" using 1:4 with lines title "pump", \
+     "" using 1:5 with lines title "filter", \
+     "" using 1:6 with lines title "reference buffer"
+}]]
+    exec gnuplot $script
+}
+
+#-----------------------------------------------------------------------
+# Behavioural loop
+#-----------------------------------------------------------------------
+# The oscillator model is compiled into the run folder, so that the run
+# uses the committed source.
+proc model::osdi {} {
+    variable root
+    set path [file join [spice::dir] fcpll_vco.osdi]
+    if {![file exists $path]} {
+        if {[catch {exec openvaf [file join $root model fcpll_vco.va] -o $path 2>@1} message]} {
+            error "openvaf failed on the oscillator model: $message"
+        }
+    }
+    return $path
+}
+
+# The deck of model/loop.sp with its .param values replaced
+proc model::behavioural_deck {name values osdi} {
+    variable root
+    set in [open [file join $root model loop.sp]]
+    set text [read $in]
+    close $in
+    set lines {}
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[string match .param* $line]} {
+            dict for {key value} $values {
+                if {[regsub "\\m$key=\\S+" $line "$key=$value" line]} { dict incr found $key }
+            }
+        }
+        lappend lines $line
+    }
+    dict for {key value} $values {
+        if {![dict exists $found $key] || [dict get $found $key] != 1} {
+            error "model/loop.sp does not set $key exactly once"
+        }
+    }
+    set text [join $lines \n]
+    foreach {old new} [list "pre_osdi ../build/model/fcpll_vco.osdi" "pre_osdi $osdi" \
+            "wrdata loop.txt" "wrdata $name.txt"] {
+        if {[string first $old $text] < 0} { error "model/loop.sp has no line \"$old\"" }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+# Runs the fitted behavioural loop from a state for a number of
+# reference cycles and returns the phase error at each compare,
+# positive when the divider lags. The params dict holds n, f0, v0,
+# kvco, up, down, treset, r, c1 and c2, and the state dict vctrl, zero
+# and error. A first short run finds the first divider edge and the
+# delay of the reference through its bridges, and the reference is then
+# placed error ahead of that edge.
+proc model::run_model {name params state cycles} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    dict with params {}
+    dict with state {}
+    set values [dict create vdd [pll::vdd] n $n f0 $f0 v0 $v0 kvco $kvco icp_up $up icp_dn $down \
+        treset $treset r $r c1 $c1 c2 $c2 vstart $vctrl vzero $zero]
+
+    set start [expr {$f0 + $kvco * ($vctrl - $v0)}]
+    if {$start <= 0} { error "the model oscillator does not run at vctrl = $vctrl V" }
+    set probe [expr {($n + 1) / $start + 1e-9}]
+    set osdi [model::osdi]
+    set deck [model::behavioural_deck ${name}_probe [dict merge $values \
+        [dict create first 1 release 1 tstop $probe]] $osdi]
+    spice::run [spice::write ${name}_probe.sp $deck]
+    set data [wave::read [file join [spice::dir] ${name}_probe.txt]]
+    set time [wave::column $data time]
+    set half [expr {[pll::vdd] / 2}]
+    set edges [wave::crossings $time [wave::column $data v(diva)] $half rise]
+    if {[llength $edges] == 0} { error "the model divider gives no edge in [format %.3g $probe] s" }
+    set divider [lindex $edges 0]
+    set bridge [lindex [wave::phase_errors [wave::crossings $time [wave::column $data v(refa)] $half rise] \
+        [wave::crossings $time [wave::column $data v(refm)] $half rise] $period] 0]
+
+    set first [expr {$divider - $error - $bridge}]
+    set release [expr {min($first, $divider) - 1.5e-9}]
+    if {$release < 0.2e-9} { error "the first compare comes too early to release the PFD" }
+    set stop [expr {$first + ($cycles - 0.5) * $period}]
+    set deck [model::behavioural_deck $name [dict merge $values \
+        [dict create first $first release $release tstop $stop]] $osdi]
+    spice::run [spice::write $name.sp $deck]
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set time [wave::column $data time]
+    set reference [lmap edge [wave::crossings $time [wave::column $data v(refm)] $half rise] {
+        if {$edge < $first - $period / 2} continue
+        set edge
+    }]
+    set errors [wave::phase_errors $reference \
+        [wave::crossings $time [wave::column $data v(diva)] $half rise] $period]
+    if {[llength $errors] < $cycles} { error "the model run gave [llength $errors] compares, not $cycles" }
+    return [lrange $errors 0 [expr {$cycles - 1}]]
+}
+
+# Parameters of the behavioural loop from the block fits at one N
+proc model::parameters {tuning filter up down pulse} {
+    variable fref
+    set n [dict get $tuning n]
+    return [dict create n $n f0 [expr {$n * $fref}] v0 [dict get $tuning vctrl] \
+        kvco [dict get $tuning kvco] up $up down $down treset $pulse \
+        r [dict get $filter r] c1 [dict get $filter c1] c2 [dict get $filter c2]]
+}
+
+# Pump, PFD and filter fits at an operating point (a dict of n, vctrl,
+# kvco and trim), and the behavioural loop parameters from them
+proc model::characterise {tuning} {
+    foreach key {n vctrl kvco trim} {
+        if {![dict exists $tuning $key]} { error "operating point has no $key" }
+    }
+    dict with tuning {}
+    lassign [dict get [model::pump_currents pump$n [list [list n$n $trim $vctrl]]] n$n] up down
+    set pulse [model::reset_pulse pfd$n $trim $vctrl]
+    set filter [model::filter_values filter$n]
+    return [model::parameters $tuning $filter $up $down $pulse]
+}
