@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave spectrum pll controller} {
+foreach library {spice wave spectrum pll controller model} {
     source [file join $here lib $library.tcl]
 }
 
@@ -149,6 +149,18 @@ if {[lindex [wave::column $data v(lol)] end] > $half} {
     puts "note: lol is set at the end of the run"
 }
 
+#-----------------------------------------------------------------------
+# Fitted model from the same state
+#-----------------------------------------------------------------------
+# The behavioural loop takes its pump, PFD and filter from block runs at
+# this corner and its oscillator from the band search above, and starts
+# from the preset filter voltages and the measured start error.
+set parameters [model::characterise [dict create n $n vctrl $vctrl kvco $kvco trim $trim]]
+set model_errors [model::run_model model_step $parameters \
+    [dict create vctrl $vctrl zero $vctrl error [lindex $errors 0]] [llength $errors]]
+puts "note: model phase error per cycle (ps) [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}]"
+set model_error [model::model_error_pct $errors $model_errors [lindex $errors 0]]
+
 set last [lrange $errors end-[expr {$tail - 1}] end]
 set from [lindex $locked 0]
 set to [lindex $locked end]
@@ -158,6 +170,7 @@ set ripple [spectrum::tone $time [wave::column $data v(xpll.vctrl)] $pll::fref $
 spice::figure lock_error_ps [expr {[wave::worst $last] * 1e12}]
 spice::figure start_error_ps [expr {abs([lindex $errors 0]) * 1e12}]
 spice::figure lock_flag $lock_flag %d
+spice::figure model_error_pct $model_error
 spice::figure power_mw [expr {$current * $vdd * 1e3}]
 spice::figure spur_dbc [spectrum::spur_dbc $ripple $kvco $pll::fref]
 
@@ -169,10 +182,13 @@ if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
         if {$e eq ""} continue
         format "%.4f %.3f" [expr {$t * 1e9}] [expr {$e * 1e12}]
     }] \n]\n]
+    set fitted [spice::write lock_model.txt [join [lmap t $reference e $model_errors {
+        format "%.4f %.3f" [expr {$t * 1e9}] [expr {$e * 1e12}]
+    }] \n]\n]
     set control [spice::write lock_vctrl.txt [join [lmap t $time v [wave::column $data v(xpll.vctrl)] {
         format "%.5f %.5f" [expr {$t * 1e9}] $v
     }] \n]\n]
-    set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @V@ $control @C@ $env(SIGNOFF_CORNER)] {
+    set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @M@ $fitted @V@ $control @C@ $env(SIGNOFF_CORNER)] {
 set terminal pngcairo size 640,400 font ",9"
 set output "@OUT@"
 set title "Lock transient, schematic loop bench at @C@"
@@ -182,8 +198,9 @@ set y2label "vctrl (V)"
 set ytics nomirror
 set y2tics
 set grid
-plot "@E@" using 1:2 with linespoints pt 7 ps 0.5 title "phase error at the PFD", \
-     "@V@" using 1:2 axes x1y2 with lines title "vctrl"
+plot "@E@" using 1:2 with linespoints pt 7 ps 0.5 title "phase error at the PFD, schematic", \
+     "@M@" using 1:2 with lines dt 2 title "fitted model from the same state", \
+     "@V@" using 1:2 axes x1y2 with lines title "vctrl, schematic"
 }]]
     exec gnuplot $script
 }
