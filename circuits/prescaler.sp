@@ -19,13 +19,17 @@
 *-----------------------------------------------------------------------
 * First flip-flop, q1 = not (q1 or (q2 and mc))
 *-----------------------------------------------------------------------
+* mc is placed next to a1 and q2 next to ground, so that n1b, charged
+* while mc is low, never shares onto a1 as q2 rises. a1 floats low
+* during clk-high, and that charge raised it far enough to discharge b1
+* and give a second out edge.
 Np1a  p1a   q1    vdd   vdd  pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp}  $ 3 fins: three-high pull-up charges a1 in half a period
 Np1b  p1b   q2    p1a   vdd  pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp}  $ 3 fins: three-high pull-up
 Np1c  p1b   mc    p1a   vdd  pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp}  $ 3 fins: three-high pull-up
 Np1d  a1    clk   p1b   vdd  pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp}  $ 3 fins: clocked device of the stack
 Nn1a  a1    q1    vss   vss  nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}  $ 1 fin: discharge may take the whole clk-high phase
-Nn1b  a1    q2    n1b   vss  nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}  $ 1 fin: light load on q2
-Nn1c  n1b   mc    vss   vss  nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}  $ 1 fin: mc is early
+Nn1b  a1    mc    n1b   vss  nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}  $ 1 fin: mc only holds a1 low
+Nn1c  n1b   q2    vss   vss  nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}  $ 1 fin: light load on q2
 
 Np2a  p2a   rst   vdd   vdd  pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}  $ 2 fins: blocks precharge in reset
 Np2b  b1    clk   p2a   vdd  pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}  $ 2 fins: precharge within half a period
