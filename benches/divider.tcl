@@ -8,7 +8,6 @@ foreach library {spice wave pll divider} {
 }
 
 set targets     {4.5e9 3.5e9}
-set moduli      {14 18}
 set release     0.60e-9
 set start       0.65e-9
 set cycles      {6 18}
@@ -56,10 +55,10 @@ append deck "Xload18 vdd 0 div18 divider_load\n\n"
 # only for a few prescaler periods. A search visit becomes a count run
 # when the band measured last predicts a frequency near the output range,
 # and a band is never run twice with the same length. The stop time comes
-# from the band measured last, scaled by its code, with a slope that
-# errs towards a longer run. A run that
-# stops with a timestep too small is repeated with a shorter step, and
-# one with too few ring edges with a longer stop time.
+# from the band measured last, scaled by its code with a slope that errs
+# towards a longer run. A run that stops with a timestep too small is
+# repeated with a shorter step, and one with too few ring edges with a
+# longer stop time.
 proc band_run {vdd half start steps cycles} {
     lassign $cycles short long
     set text "let estimate = period*(1 + 0.055*visit)/(1 + 0.055*last)\n"
@@ -133,7 +132,6 @@ proc band_run {vdd half start steps cycles} {
 
 append deck ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n"
 append deck "compose steps values [join $steps { }]\n"
-append deck "let trial = 0\n"
 append deck "let freq = vector(64)*0\n"
 append deck "let counted = vector(64)*0\n"
 append deck "let measured = 0\n"
@@ -190,13 +188,15 @@ append deck "while visit <= ends\[1\]\n"
 append deck [string map {\n "\n  "} [string trimright [band_run $vdd $half $start $steps $cycles]]]\n
 append deck "  let visit = visit + 1\n"
 append deck "end\n"
-append deck "rusage totcputime\n.endc\n.end\n"
+append deck ".endc\n.end\n"
 
 #-----------------------------------------------------------------------
 # Run and counts
 #-----------------------------------------------------------------------
 set path [spice::write divider.sp $deck]
+set started [clock milliseconds]
 set log [divider::run $path]
+puts [format "note: ngspice ran for %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 set retries [regexp -all -line {^retry } $log]
 if {$retries > 0} { puts "note: $retries runs were repeated with a shorter step" }
 
@@ -255,6 +255,4 @@ foreach run $runs {
     puts $line
 }
 
-set cpu [lindex [regexp -inline -line {Total CPU time \(seconds\) = (\S+)} $log] 1]
-if {$cpu ne ""} { puts "note: ngspice CPU time $cpu s" }
 spice::figure miscount_bands [llength $failed] %d

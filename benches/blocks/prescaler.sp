@@ -16,13 +16,13 @@
 *-----------------------------------------------------------------------
 * Supplies and controls
 *-----------------------------------------------------------------------
-Vdd     vdd    0  {vdd}
-Vddfast vddfast  0  {vdd}
-Vhalf   half   0  {vdd/2}
-Vfast   fastref  0  {1/fast}
-Vslow   slowref  0  {1/slow}
-Brst    rst    0  V={vdd/2}*(1-tanh((time-release)/(10p/2.197)))
-Vmc     mch    0  {vdd}
+Vdd      vdd      0  {vdd}
+Vddfast  vddfast  0  {vdd}
+Vhalf    half     0  {vdd/2}
+Vfast    fastref  0  {1/fast}
+Vslow    slowref  0  {1/slow}
+Brst     rst      0  V={vdd/2}*(1-tanh((time-release)/(10p/2.197)))
+Vmc      mch      0  {vdd}
 
 *-----------------------------------------------------------------------
 * Clocks, stopped low or high before the start
