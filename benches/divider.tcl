@@ -24,8 +24,8 @@ set half [expr {$vdd / 2.0}]
 #-----------------------------------------------------------------------
 # Divider 14 (sel = 0) runs on the oscillator's divider output and holds
 # the prescaler at divide-by-2, as the band search does. Divider 18 runs
-# on the corrector output, which has the same buffer and frequency, so
-# that both ratios are counted in one transient.
+# on the oscillator's other output (out_dcc), which has the same buffer
+# and frequency, so that both ratios are counted in one transient.
 #
 # Each run starts from zero with uic. Reset falls while the ring is still
 # stopped, and the ring starts from run low, so the first counted ring
