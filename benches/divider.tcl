@@ -197,8 +197,8 @@ set path [spice::write divider.sp $deck]
 set started [clock milliseconds]
 set log [divider::run $path]
 puts [format "note: ngspice ran for %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-set retries [regexp -all -line {^retry } $log]
-if {$retries > 0} { puts "note: $retries runs were repeated with a shorter step" }
+set repeats [divider::check_log $log]
+if {$repeats > 0} { puts "note: $repeats runs were repeated with a shorter step or a later stop" }
 
 set ends {}
 foreach target $targets {

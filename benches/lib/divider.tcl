@@ -72,36 +72,56 @@ proc divider::runs {log} {
     return $result
 }
 
-# Batch run with repeats
+# Log check
 # A transient that stops with a timestep too small is repeated in the deck
-# with a shorter step and echoes a line that starts with "retry". The log
-# must show exactly one stop for every such repeat and no other failure.
-proc divider::run {path} {
-    set dir [file dirname $path]
-    set log [file rootname [file tail $path]].log
-    if {[catch {
-        exec sh -c "cd '$dir' && exec ngspice -b '[file tail $path]'" > [file join $dir $log] 2>@1
-    } message]} {
-        error "ngspice failed on $path: $message"
-    }
-    set in [open [file join $dir $log]]
-    set text [read $in]
-    close $in
-
+# with a shorter step and echoes a line that starts with "retry". A run
+# with too few ring edges fails its last_edge measure and is repeated
+# longer after a line that starts with "longer". The log must show
+# exactly one stop or failed measure for each such repeat, and no other
+# failure. Returns the number of repeats.
+proc divider::check_log {text} {
     set repeats [regexp -all -line {^retry } $text]
     set stops [regexp -all -line {(?i)timestep too small} $text]
     set aborts [regexp -all -line {(?i)tran simulation\(s\) aborted} $text]
     if {$stops != $repeats || $aborts != $repeats} {
-        error "ngspice stopped $stops runs and repeated $repeats in $path"
+        error "ngspice stopped $stops runs and repeated $repeats"
+    }
+    set longer [regexp -all -line {^longer } $text]
+    set misses [regexp -all -line {^Error: measure\s+last_edge\s} $text]
+    set failed [regexp -all -line {^\s*meas tran last_edge .* failed!?\s*$} $text]
+    if {$misses != $longer || $failed != $longer} {
+        error "the last_edge measure failed $misses times and $longer runs were made longer"
     }
     set checked [regsub -all -line {(?i)^.*(timestep too small|tran simulation\(s\) aborted).*$} $text {}]
-    foreach pattern {
-        {(?i)^\s*error\M.*$} {(?i)singular matrix} {(?i)simulation interrupted}
-        {(?i)no such vector} {(?i)^\s*fatal} {(?i)\mfailed\M} {^gave up}
-    } {
-        if {[regexp -line $pattern $checked line]} {
-            error "ngspice reported a failure in $path: [string trim $line]"
+    set checked [regsub -all -line {^(Error: measure\s+last_edge\s|\s*meas tran last_edge ).*$} $checked {}]
+    foreach line [split $checked \n] {
+        foreach pattern {
+            {(?i)^\s*error\M} {(?i)singular matrix} {(?i)simulation interrupted}
+            {(?i)no such vector} {(?i)^\s*fatal} {(?i)\mfailed\M} {^gave up}
+        } {
+            if {[regexp $pattern $line]} {
+                error "ngspice reported a failure: [string trim $line]"
+            }
         }
+    }
+    return [expr {$repeats + $longer}]
+}
+
+# Batch run
+proc divider::run {path} {
+    set dir [file dirname $path]
+    set log [file rootname [file tail $path]].log
+    set status [catch {
+        exec sh -c "cd '$dir' && exec ngspice -b '[file tail $path]'" > [file join $dir $log] 2>@1
+    } message]
+    set in [open [file join $dir $log]]
+    set text [read $in]
+    close $in
+    if {[catch {divider::check_log $text} result]} {
+        error "$path: $result"
+    }
+    if {$status} {
+        error "ngspice failed on $path: $message"
     }
     return $text
 }
