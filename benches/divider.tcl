@@ -58,7 +58,9 @@ append deck "Xload18 vdd 0 div18 divider_load\n\n"
 # from the band measured last, scaled by its code with a slope that errs
 # towards a longer run. A run that stops with a timestep too small is
 # repeated with a shorter step, and one with too few ring edges with a
-# longer stop time.
+# longer stop time. The first largest step is 3 ps. An 8 ps step ran
+# faster at 125 C, but it stopped most runs at -40 C and hid a marginal
+# false edge of the first prescaler at 4.6 GHz.
 proc band_run {vdd half start steps cycles} {
     lassign $cycles short long
     set text "let estimate = period*(1 + 0.055*visit)/(1 + 0.055*last)\n"
@@ -84,7 +86,7 @@ proc band_run {vdd half start steps cycles} {
     append text "  let done = 0\n"
     append text "  while done = 0\n"
     append text "    let attempt = attempt + 1\n"
-    append text "    if attempt > [expr {[llength $steps] + 2}]\n"
+    append text "    if attempt > [expr {[llength $steps] + 2}] or trial >= [llength $steps]\n"
     append text "      echo gave up on band \$&visit\n"
     append text "      quit 1\n"
     append text "    end\n"
@@ -96,20 +98,16 @@ proc band_run {vdd half start steps cycles} {
     append text "    if reached < stop - 1p\n"
     append text "      echo retry \$&visit at a step of \$largest\n"
     append text "      let trial = trial + 1\n"
-    append text "      if trial >= [llength $steps]\n"
-    append text "        echo gave up on band \$&visit\n"
-    append text "        quit 1\n"
+    append text "    else\n"
+    append text "      let last_edge = -1\n"
+    append text "      meas tran last_edge when v(out_div)=$half rise=\$&edges from=$start\n"
+    append text "      if last_edge < 0\n"
+    append text "        echo longer \$&visit\n"
+    append text "        let stop = 1.5*stop\n"
+    append text "      else\n"
+    append text "        let done = 1\n"
     append text "      end\n"
-    append text "      continue\n"
     append text "    end\n"
-    append text "    let last_edge = -1\n"
-    append text "    meas tran last_edge when v(out_div)=$half rise=\$&edges from=$start\n"
-    append text "    if last_edge < 0\n"
-    append text "      echo longer \$&visit\n"
-    append text "      let stop = 1.5*stop\n"
-    append text "      continue\n"
-    append text "    end\n"
-    append text "    let done = 1\n"
     append text "  end\n"
     append text "  let early = -1\n"
     append text "  meas tran early when v(out_div)=$half rise=2 from=$start\n"
@@ -142,7 +140,9 @@ append deck "let index = 0\n\n"
 
 # Binary search from band 32 as the controller runs it: a bit is kept
 # while the band is faster than the target, and band 0 is tried when
-# every band was slower. The band nearer the target is kept.
+# every band was slower. The band nearer the target is kept. The control
+# flow uses no break or continue, because ngspice 45 takes a continue in
+# a nested while as one of the outer loop.
 append deck "* band search\n"
 append deck "let counting = 0\n"
 append deck "foreach target [join $targets { }]\n"
@@ -154,7 +154,6 @@ append deck "  while bit >= 0.5\n"
 append deck "    if bit >= 1\n"
 append deck "      let visit = code + bit\n"
 append deck "    else\n"
-append deck "      if fast >= 0\n        break\n      end\n"
 append deck "      let visit = 0\n"
 append deck "    end\n"
 append deck [string map {\n "\n    "} [string trimright [band_run $vdd $half $start $steps $cycles]]]\n
@@ -165,6 +164,9 @@ append deck "    else\n"
 append deck "      let slow = visit\n"
 append deck "    end\n"
 append deck "    let bit = bit/2\n"
+append deck "    if bit < 1 and fast >= 0\n"
+append deck "      let bit = 0\n"
+append deck "    end\n"
 append deck "  end\n"
 append deck "  let chosen = fast\n"
 append deck "  if fast < 0\n    let chosen = slow\n  end\n"
