@@ -102,7 +102,7 @@ proc band_run {vdd half start steps cycles} {
     append text "      let last_edge = -1\n"
     append text "      meas tran last_edge when v(out_div)=$half rise=\$&edges from=$start\n"
     append text "      if last_edge < 0\n"
-    append text "        echo longer \$&visit\n"
+    append text "        echo remeasure last_edge \$&visit\n"
     append text "        let stop = 1.5*stop\n"
     append text "      else\n"
     append text "        let done = 1\n"
@@ -197,9 +197,9 @@ append deck ".endc\n.end\n"
 #-----------------------------------------------------------------------
 set path [spice::write divider.sp $deck]
 set started [clock milliseconds]
-set log [divider::run $path]
+set log [spice::run $path]
 puts [format "note: ngspice ran for %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-set repeats [divider::check_log $log]
+set repeats [expr {[regexp -all -line {^retry } $log] + [regexp -all -line {^remeasure } $log]}]
 if {$repeats > 0} { puts "note: $repeats runs were repeated with a shorter step or a later stop" }
 
 set ends {}

@@ -130,36 +130,4 @@ test runs-fields "a cut band line fails" -body {
     divider::runs "band 12 count\n"
 } -returnCodes error -match glob -result {band line has 3 fields*}
 
-# Log check
-proc case_log {} {
-    set in [open [file join $::here cases divider_repeats.log]]
-    set text [read $in]
-    close $in
-    return $text
-}
-
-test log-repeats "a stop and a short run, each repeated, pass" -body {
-    divider::check_log [case_log]
-} -result 2
-
-test log-stop "a stop without its repeat fails" -body {
-    divider::check_log [string map {"retry 16" "note 16"} [case_log]]
-} -returnCodes error -result {ngspice stopped 1 runs and repeated 0}
-
-test log-measure "a failed measure without a longer run fails" -body {
-    divider::check_log [string map {"longer 16" "note 16"} [case_log]]
-} -returnCodes error -result {the last_edge measure failed 1 times and 0 runs were made longer}
-
-test log-other-measure "a failed measure of another name fails" -body {
-    divider::check_log "Error: measure  early  when(WHEN) : out of interval\n"
-} -returnCodes error -match glob -result {ngspice reported a failure: Error: measure  early*}
-
-test log-gave-up "a band that ran out of steps fails" -body {
-    divider::check_log "[case_log]gave up on band 12\n"
-} -returnCodes error -result {ngspice reported a failure: gave up on band 12}
-
-test log-singular "a singular matrix fails" -body {
-    divider::check_log "Warning: singular matrix:  check node xpre14.a1\n"
-} -returnCodes error -match glob -result {ngspice reported a failure: *singular matrix*}
-
 cleanupTests

@@ -55,6 +55,34 @@ test log-carriage-return-fatal "a failure line after a progress line with a carr
     spice::check_log "[captured clean]%100\rError: no such vector v(x)\n" clean
 } -returnCodes error -match glob -result {*no such vector*}
 
+# Divider bench log, with a stop and a short run each repeated
+proc divider_log {} {
+    set in [open [file join $::here cases divider_repeats.log]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+test log-remeasure "a stop and a failed last_edge measure, each repeated, pass" -body {
+    spice::check_log [divider_log] divider
+} -result 2
+
+test log-remeasure-missing "a failed measure without its repeat fails" -body {
+    spice::check_log [string map {"remeasure last_edge 16" "note 16"} [divider_log]] divider
+} -returnCodes error -match glob -result {*failure*last_edge*}
+
+test log-remeasure-other "a repeat of one measure does not excuse another" -body {
+    spice::check_log "[divider_log]Error: measure  early  when(WHEN) : out of interval\n" divider
+} -returnCodes error -match glob -result {*failure*early*}
+
+test log-gave-up "a deck that gave up fails" -body {
+    spice::check_log "[divider_log]gave up on band 12\n" divider
+} -returnCodes error -result {ngspice reported a failure in divider: gave up on band 12}
+
+test log-singular "a singular matrix fails" -body {
+    spice::check_log "[captured clean]Warning: singular matrix:  check node xpre14.a1\n" clean
+} -returnCodes error -match glob -result {*singular matrix*}
+
 # Runners with a stand-in ngspice
 # The stand-in prints a captured log: the timestep stop for decks whose
 # step is 2p, a clean log with exit code 3 for decks titled crash, a

@@ -52,9 +52,24 @@ proc spice::write {name text} {
 # its own transient on purpose (stop when ... and resume) or repeat a run
 # that stopped with a shorter step. Such lines are accepted only in
 # exactly the number that the deck's own markers announce: one "pause"
-# echo for each planned stop, one "retry" echo for each repeated run.
+# echo for each planned stop, one "retry" echo for each repeated run, and
+# one "remeasure NAME" echo for each failed measure of NAME that the deck
+# answers with a longer run. A deck that gives up echoes "gave up".
 proc spice::check_log {text name} {
     set text [string map [list \r\n \n \r \n] $text]
+
+    set planned [dict create]
+    foreach {- measure} [regexp -all -inline -line {^remeasure (\S+)} $text] {
+        dict incr planned $measure
+    }
+    dict for {measure count} $planned {
+        set misses [regexp -all -line "^Error: measure\\s+$measure\\s" $text]
+        set failed [regexp -all -line "^\\s*\\.?meas tran $measure .* failed!?\\s*\$" $text]
+        if {$misses != $count || $failed != $count} {
+            error "the $measure measure failed $misses times in $name, for $count planned repeats"
+        }
+        set text [regsub -all -line "^(Error: measure\\s+$measure\\s|\\s*\\.?meas tran $measure ).*\$" $text {}]
+    }
 
     set retries [regexp -all -line {^retry\M} $text]
     set stops [regexp -all -line {(?i)timestep too small} $text]
@@ -81,12 +96,13 @@ proc spice::check_log {text name} {
         {(?i)^\s*error\M.*$} {(?i)singular matrix.*$} {(?i)^.*\maborted\M.*$}
         {(?i)simulation interrupted} {(?i)no such vector.*$} {(?i)^\s*fatal.*$}
         {(?i)^.*(?:gmin|source) stepping failed.*$} {(?i)^.*=\s*failed\s*$}
+        {(?i)^.*\mfailed!.*$} {^gave up.*$}
     } {
         if {[regexp -line $pattern $text line]} {
             error "ngspice reported a failure in $name: [string trim $line]"
         }
     }
-    return [expr {$retries + $pauses}]
+    return [expr {$retries + $pauses + [tcl::mathop::+ 0 {*}[dict values $planned]]}]
 }
 
 # Batch run
