@@ -153,12 +153,18 @@ in. It is not yet fixed, and the standby exit will meet the same step.
 18 Prescaler miscount at low ring rates
 =======================================
 
-With mc held low, the prescaler's output period alternates between one
-and two ring cycles below about 3 GHz (2.0 GHz at tt, 2.5 GHz at ss),
-likely because its first-stage discharge is slow against a long clock-high
-phase. This was found with the swallow_counter block deck at low rates.
-The loop never runs there, but the band search will visit such bands at
-ss. It is not yet fixed.
+With mc held low, the prescaler's output period alternated between one
+and two ring cycles below about 2.0 GHz at tt and 2.5 GHz at ss, found
+with the swallow_counter block deck at low rates. The cause was charge
+sharing in the first stage. The node between the q2 and mc devices
+charged high while mc was low, and q2 rising after a clock edge shared
+that charge onto a1, which floats low while the clock is high. a1 rose to
+about 0.25 V and slowly discharged b1, which made a second output edge in
+a long clock-high phase. The mc device now sits next to a1 and the q2
+device next to ground, with no device added. In a scratch sweep deck from
+0.8 to 6.5 GHz the repaired prescaler divides by exactly 2 and 3 at tt,
+ss and ff, at both temperature ends and at the fast-hot crossing, and the
+divider bench finds no miscounting band at any corner.
 
 19 Cut charge pump lost lock in the loop
 ========================================
@@ -172,3 +178,119 @@ at ss, so the phase error grew by 25 ps a cycle. The likely cause is the
 replica loop that sets the down bias, which needs 20 to 40 ns to settle
 after a vctrl step and so cannot follow the pump's one-sided pulses. The
 loop run does not separate the two blocks. The first cuts are kept.
+
+20 Divide by 17 at the fast-hot crossing
+========================================
+
+At ff devices, 125 C, 0.665 V and passives at 0.8, the loop bench tuned
+band 25 to 4.504 GHz but the divider gave 17 ring cycles a period, so the
+loop ran away. The charge sharing of entry 18 is stronger when hot and
+made the prescaler miscount at divide-by-2 up to 4.5 GHz there, so N = 18
+gave 17 and N = 14 gave 10 to 11. After the repair of entry 18 the loop
+bench locks at that crossing with 4.24 ps and a divider period of
+4.0005 ns (18 ring cycles).
+
+21 Divider bench counted a settling edge
+========================================
+
+At ss and 125 C the divider bench released reset at 0.30 ns while the
+stopped ring's held node was still charging after the supply ramp, and
+that rise was counted as a ring edge. Reset is now released at 0.60 ns,
+the ring starts at 0.65 ns, and the bench fails if the ring output moves
+in between.
+
+22 Nested continue in an ngspice control loop
+=============================================
+
+ngspice 45 applied a continue inside a nested while to the outer loop. A
+forced short run of the divider deck then looped without end on band 0.
+The deck now uses if and else only.
+
+23 Timestep stops of the prescaler decks at ff
+==============================================
+
+Prescaler-only decks stopped with a timestep too small at 2 to 3 ps
+steps at ff and -40 C and ran at 1 ps. The block decks use 1 ps for the
+prescaler and 1.5 ps for the counter as their largest step. An 8 ps
+step in the divider bench ran faster at 125 C but stopped most runs at
+-40 C and hid a marginal false edge of the first prescaler, so the bench
+starts at 3 ps.
+
+24 Upper controller outputs lost in co-simulation
+=================================================
+
+The first co-simulated manual start read band 0 and trim 51 for a
+written 45 and 19, while sel was right. The d_cosim shim for Verilator
+tests output bits with a 32-bit shift, so bits above 31 of the 38-bit
+output vector were lost. reg_rdata was taken out of the vector, which is
+now 30 bits wide, and register reads are checked in the logic bench
+only.
+
+25 Standby synchroniser against the wake time
+=============================================
+
+Two rising-edge synchroniser stages on the standby pin would put run up
+to 12 ns after the pin falls, past the 10 ns wake limit. The second stage
+now uses the falling edge of the reference, so exit starts within 8 ns of
+the pin. The logic bench checks this at eight phases.
+
+26 Gated force ladder
+=====================
+
+The first force block switched its ladder on and off with a PMOS head
+and an NMOS foot to save power. Their resistance of about 300 ohm each
+sat in the divider, so the taps read 29 mV high and 19 mV low and the
+0.2 V gain step shrank by about a quarter. The ladder now stays on and
+draws 125 uA (about 88 uW at tt).
+
+27 Frequency counter too slow at the slow corner
+================================================
+
+The first frequency counter, a 4-bit low part and a 10-bit incrementer
+with reset flip-flops, missed 3.25 GHz by 115 ps in a Yosys and OpenSTA
+check against the slow ASAP7 cells with ideal clocks. It is now split
+into 4-bit groups with registered carries and no reset on the data
+flip-flops, which gave 29 ps of slack in the same check (not the flow).
+
+28 Manual write on the decision edge
+====================================
+
+After recalibration was allowed to close directly on manual codes, a
+CTRL write on the fifth edge after reset, the edge on which the sequencer
+decides, still skipped calibration. The logic bench's case at the window
+edge caught it, and writes on that edge are now refused.
+
+29 Impulse sensitivity read at the wrong phase
+==============================================
+
+The first impulse sensitivity run read the kick phase on the untouched
+ring, and all kicks had one sign, so the phase shifts piled up and 8 fC
+kicks left a gap from 0.68 to 0.88 of a cycle. The phase is now read on
+the kicked ring, the kick sign alternates, and each point is weighted by
+its share of the cycle. Sensitivity from 2 fC and 8 fC kicks then agrees,
+and the tt jitter estimate moved from 0.690 to 0.684 ps.
+
+30 Singular matrix in pump operating points
+===========================================
+
+The pump noise deck with both sides off at tt, N = 14, with mismatch
+seed 14, hit a singular matrix during gmin stepping. A 1 Tohm rshunt on
+every node of the pump and noise decks removes it without changing any
+current.
+
+31 Behavioural loop quantised and offset
+========================================
+
+At 2 ps steps the XSPICE bridges quantised the model's divider edges in
+2 ps steps, and with 1 ps logic delays and unequal bridges the model
+settled toward a phase error of a few ps. The model now runs at 0.5 ps,
+every logic delay is 10 fs, and both edges are read after the same
+bridge.
+
+32 Seed option ignored
+======================
+
+A .option seed placed after the corner header was ignored, because
+ngspice keeps the first seed it reads. The seed line now goes ahead of
+the header in the model's mismatch decks.
+
