@@ -86,3 +86,66 @@ yet is marked pending, and its row stands in the sign-off pending list.
      - CPU time of the loop bench, in the datasheet section on
        verification: about 35 minutes a corner, over the budget, so the
        item stays open. The wake bench is pending.
+
+2 Second plan review
+====================
+
+A second reading of the plan and the specification found four cases,
+recorded in the FCPLL plan review, section 3. Nothing was simulated in
+that reading. The two that belong to the standby path are carried as
+rules for that path and stay in the pending list until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - In standby vc only floats, and after a long hot standby it
+       reaches a rail. One modifier then delays its edge by 100 ps and
+       the other by nothing, so a 111 ps half period at 4.5 GHz shrinks
+       to about 11 ps.
+     - Misses standby_glitch
+     - The standby path copies vc at entry and drives it until exit
+       (duty_hold), so a standby of any length exits with the settled
+       duty.
+     - Not built. The standby bench must start its exit from the worst
+       vc that an unlimited standby at 125 C leaves without the hold, at
+       codes 0000 and 1111. Listed as standby_duty_hold in the pending
+       list.
+   * - S2
+     - The ring restarts on a reference edge, but the first divider edge
+       reaches the PFD later by the start gate, prescaler and counter
+       delays, up to 143 ps at 3.5 GHz, and relock then takes about 61
+       cycles.
+     - Misses relock and relock_transistors
+     - A replica of the restart path in the PFD's reference branch, and
+       the residual start error measured at every corner before the
+       standby path is designed.
+     - Not built. Listed as restart_alignment in the pending list; the
+       wake bench will print the start error at every corner.
+   * - S3
+     - No bench printed the lock window, and a window built from gate
+       delay can grow past 10 ps at a slow corner, which raises lock
+       falsely and shortens a counted relock.
+     - Misses lock_flag, relock and relock_transistors (falsely met)
+     - Trip points 6 to 9.5 ps at every corner and at the worst of 16
+       seeds, and a lock flag that counts only when the measured phase
+       error stayed under 10 ps over the eight counted cycles.
+     - Offset and lock window bench at every corner and over 16 seeds at
+       tt (own rows). The loop bench prints lock_flag = 1 only when the
+       phase error of the eight compares before the flag's rise was under
+       10 ps.
+   * - S4
+     - Nothing dropped lock at standby entry, so lock read 1 with the
+       clock stopped and a relock bench could count zero cycles.
+     - Misses relock and relock_transistors (falsely met)
+     - The controller clears lock and its counter at standby entry
+       without setting lol and counts again from the release of the PFD.
+     - Logic bench cases of standby entry and exit at several phases,
+       with lock low at exit and no lol. The relock and wake benches are
+       not built.
