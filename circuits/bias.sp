@@ -26,7 +26,7 @@ N_in_ref  gate   vref   tail  vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa}
 N_in_fb   mdiode vfb    tail  vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ matches N_in_ref
 N_load_d  mdiode mdiode vss   vss  nmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ mirror load
 N_load_o  gate   mdiode vss   vss  nmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ matches N_load_d
-C_comp    gate   vdd    {200f*cscale}
+C_comp    gate   vdd    {40f*cscale}
 Cw_tail   tail   vss    {cwire}
 Cw_mdiode mdiode vss    {cwire}
 Cw_gate   gate   vss    {cwire}

@@ -18,30 +18,30 @@ Cw_y              y             vss           {cwire}
 * Two symmetrical halves share one output, so that the input range covers
 * the whole vctrl window at 0.665 V. The input pairs see equal drain
 * voltages, so a half near the end of its range adds no offset.
-.subckt charge_pump_amp vdd vss inp inn out vbn vbpt
+.subckt charge_pump_amp vdd vss inp inn out vbn vbpt units=1
 .param fa=1.755e-16 fp=6.7e-8
 
 * NMOS input half
-N_n_tail          tail_n        vbn           vss       vss  nmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ two units of tail
-N_n_inp           n_a           inp           tail_n    vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ weak inversion at 7 uA
-N_n_inn           n_b           inn           tail_n    vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ matches N_n_inp
-N_n_a_diode       n_a           n_a           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ mirror input
-N_n_a_out         out           n_a           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ sources the inp current
-N_n_b_diode       n_b           n_b           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ mirror input
-N_n_b_copy        n_c           n_b           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ turns the inn current around
-N_n_c_diode       n_c           n_c           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ mirror input
-N_n_c_out         out           n_c           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ sinks the inn current
+N_n_tail          tail_n        vbn           vss       vss  nmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ two units of tail
+N_n_inp           n_a           inp           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ weak inversion at 7 uA
+N_n_inn           n_b           inn           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ matches N_n_inp
+N_n_a_diode       n_a           n_a           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ mirror input
+N_n_a_out         out           n_a           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ sources the inp current
+N_n_b_diode       n_b           n_b           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ mirror input
+N_n_b_copy        n_c           n_b           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ turns the inn current around
+N_n_c_diode       n_c           n_c           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ mirror input
+N_n_c_out         out           n_c           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ sinks the inn current
 
 * PMOS input half
-N_p_tail          tail_p        vbpt          vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ two units of tail
-N_p_inp           p_a           inp           tail_p    vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ weak inversion at 7 uA
-N_p_inn           p_b           inn           tail_p    vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ matches N_p_inp
-N_p_a_diode       p_a           p_a           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ mirror input
-N_p_a_out         out           p_a           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ sinks the inp current
-N_p_b_diode       p_b           p_b           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ mirror input
-N_p_b_copy        p_c           p_b           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ turns the inn current around
-N_p_c_diode       p_c           p_c           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ mirror input
-N_p_c_out         out           p_c           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ sources the inn current
+N_p_tail          tail_p        vbpt          vdd       vdd  pmos_lvt l=40n nfin={8*units} asej={8*units*fa} adej={8*units*fa} psej={8*units*fp} pdej={8*units*fp} $ two units of tail
+N_p_inp           p_a           inp           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ weak inversion at 7 uA
+N_p_inn           p_b           inn           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ matches N_p_inp
+N_p_a_diode       p_a           p_a           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ mirror input
+N_p_a_out         out           p_a           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ sinks the inp current
+N_p_b_diode       p_b           p_b           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ mirror input
+N_p_b_copy        p_c           p_b           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ turns the inn current around
+N_p_c_diode       p_c           p_c           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ mirror input
+N_p_c_out         out           p_c           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ sources the inn current
 
 Cw_tail_n         tail_n        vss           {cwire}
 Cw_n_a            n_a           vss           {cwire}
@@ -61,13 +61,16 @@ Cw_out            out           vss           {cwire}
 * sit at a fixed bias whatever vctrl is. That keeps the follower offset
 * small over the window, which matters because each switch-over moves
 * the segment nodes by that offset.
+* The pull-up carries more than the whole down current, so dump reaches
+* vctrl within 3 ns of the supply even while the replica loop still has
+* the up current off.
 .subckt charge_pump_follower vdd vss in out vbn vbpt
 .param fa=1.755e-16 fp=6.7e-8
-X_stage1          vdd vss out in mid vbn vbpt charge_pump_amp
-N_sink            out           mid           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ sets mid for zero offset
-N_source          out           vbpt          vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ two units of pull-up
-C_miller          mid           zero          {200f*cscale} $ settles in 1 to 2 ns without ringing
-R_zero            zero          out           {4k*rscale} $ near 1/gm of N_sink, cancels the Miller zero
+X_stage1          vdd vss out in mid vbn vbpt charge_pump_amp units=2
+N_sink            out           mid           vss       vss  nmos_lvt l=40n nfin=112 asej={112*fa} adej={112*fa} psej={112*fp} pdej={112*fp} $ sinks the pull-up and a full up current
+N_source          out           vbpt          vdd       vdd  pmos_lvt l=40n nfin=224 asej={224*fa} adej={224*fa} psej={224*fp} pdej={224*fp} $ 56 units, about 390 uA
+C_miller          mid           zero          {100f*cscale} $ crossover near 0.4 GHz, below the output pole
+R_zero            zero          out           {1k*rscale} $ near 1/gm of N_sink, cancels the Miller zero
 Cw_mid            mid           vss           {cwire}
 Cw_zero           zero          vss           {cwire}
 Cw_out            out           vss           {cwire}
@@ -99,9 +102,9 @@ Cw_hold_b         hold_b        vss           {cwire}
 N_ib              ib            ib            vss       vss  nmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 6 fins take 14 uA, two units
 N_tail_sink       vbpt          ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one unit
 N_tail_diode      vbpt          vbpt          vdd       vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ PMOS tail bias, one unit
-N_up_sink         vbp           ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ nominal up bias, one unit
-N_up_diode        vbp           vbp           vdd       vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ low-impedance node keeps the replica loop stable
-C_vbp             vbp           vdd           {200f*cscale} $ filters switching kicks on the up bias
+N_up_sink         vbp           ib            vss       vss  nmos_lvt l=40n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ nominal up bias, four units
+N_up_diode        vbp           vbp           vdd       vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ four units push the bias pole past the loop crossover
+C_vbp             vbp           vdd           {20f*cscale} $ small, so the bias pole stays above the loop crossover
 Cw_vbpt           vbpt          vss           {cwire}
 Cw_vbp            vbp           vss           {cwire}
 
@@ -112,8 +115,8 @@ N_rep_p           rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin
 N_rep_p_sw        rep           vss           rep_p     vdd  pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ on switch of one unit
 N_rep_n_sw        rep           vdd           rep_n     vss  nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ on switch of one unit
 N_rep_n           rep_n         ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one down unit
-C_rep             rep           vss           {100f*cscale} $ dominant pole of the replica loop
-X_rep_amp         vdd vss rep vctrl vbp ib vbpt charge_pump_amp
+C_rep             rep           vss           {40f*cscale} $ dominant pole, loop settled 3 ns after the supply
+X_rep_amp         vdd vss rep vctrl vbp ib vbpt charge_pump_amp units=3
 Cw_rep_p          rep_p         vss           {cwire}
 Cw_rep            rep           vss           {cwire}
 Cw_rep_n          rep_n         vss           {cwire}
@@ -121,8 +124,7 @@ Cw_rep_n          rep_n         vss           {cwire}
 * Dump follower
 * The off-side currents go to dump, which follows vctrl, so the common
 * source nodes do not jump when the switches change over.
-X_dump0           vdd vss vctrl dump ib vbpt charge_pump_follower
-X_dump1           vdd vss vctrl dump ib vbpt charge_pump_follower
+X_dump            vdd vss vctrl dump ib vbpt charge_pump_follower
 C_dump            dump          vss           {200f*cscale} $ holds dump through a switch-over
 Cw_dump           dump          vss           {cwire}
 
