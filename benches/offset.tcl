@@ -1,0 +1,208 @@
+#-----------------------------------------------------------------------
+# offset.tcl    Static phase offset and lock window trip points
+#-----------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach library {spice wave pll mismatch offset} {
+    source [file join $here lib $library.tcl]
+}
+
+set period   1e-9
+set fast     0.5e-9
+set first    3.5e-9
+set trim     22
+set probe    4e-12
+set seeds    16
+set window   {4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5}
+
+spice::prepare
+set vdd [pll::vdd]
+lassign [pll::window] low high
+set levels [list $low [expr {($low + $high) / 2.0}] $high]
+
+#-----------------------------------------------------------------------
+# Common deck parts
+#-----------------------------------------------------------------------
+# Both PFD inputs come from a pad through a reference buffer, so that
+# they start aligned. Clear and hold are released 1 ns before the first
+# compare, as in the loop.
+proc inputs {first period delays} {
+    set text [pll::supply]
+    append text [pll::clock ref ref_source [expr {$first - 20e-12}] $period 60e-12]
+    append text "Rref ref_source ref 50\nCpin ref 0 100f\n"
+    append text [offset::clock div div_source [expr {$first - 20e-12}] $period 60e-12 $delays]
+    append text "Rdiv div_source div_pad 50\nCdiv div_pad 0 100f\n"
+    append text [pll::step clear clear [expr {$first - 1e-9}] 0]
+    return $text
+}
+
+set detector "Xrefbuf vdd 0 ref refclk reference_buffer\n"
+append detector "Xdivbuf vdd 0 div_pad div reference_buffer\n"
+append detector "Xpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
+
+proc simulate {name circuit sources stop signals} {
+    set deck "* static offset and lock window, $name\n.include [spice::env HEADER]\n"
+    append deck $circuit $sources ".tran @STEP@ $stop uic\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata $name.txt $signals\n.endc\n.end\n"
+    set started [clock milliseconds]
+    spice::run_steps $name $deck {3p 2.5p 2p}
+    puts "note: $name ran for [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    return [wave::read [file join [spice::dir] $name.txt]]
+}
+
+#-----------------------------------------------------------------------
+# Static offset deck
+#-----------------------------------------------------------------------
+# Three vctrl levels, each with two cycles to settle after the step and
+# then the divider at -probe, 0 and +probe. The pump output is held by
+# a source whose current is integrated per cycle. The lock window is
+# represented by its input inverters.
+set delays {}
+set plan {}
+foreach level $levels {
+    foreach delay [list 0 0 -$probe 0 $probe] use {settle settle offset offset offset} {
+        lappend delays $delay
+        lappend plan [list $use $level]
+    }
+}
+set pump_circuit $detector
+append pump_circuit "Xbias vdd 0 ib_cp ib_dcc bias\n"
+append pump_circuit "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold vctrl charge_pump\n"
+append pump_circuit "Ndcc ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2\n"
+append pump_circuit "Xwin_up vdd 0 up up_load lock_window_inv\nXwin_dn vdd 0 dn dn_load lock_window_inv\n"
+
+set pump_sources [inputs $first $period $delays]
+append pump_sources [pll::code trim $trim 6]
+append pump_sources [pll::step hold hold [expr {$first - 1e-9}] 0]
+set text "{[lindex $levels 0]}"
+foreach index {1 2} {
+    set change [expr {[lindex $levels $index] - [lindex $levels [expr {$index - 1}]]}]
+    set at [expr {$first + ($index * 5 + 0.3) * $period}]
+    append text "+[format %.6g $change]*0.5*(1+tanh((time-[format %.9g $at])/50e-12))"
+}
+append pump_sources "Bctrl held 0 V=$text\nVctrl vctrl held 0\n"
+
+proc offsets {name circuit} {
+    global pump_sources first period plan levels vdd
+    set stop [expr {$first + ([llength $plan] - 0.05) * $period}]
+    set data [simulate ${name}_pump $circuit $pump_sources $stop "v(refclk) v(div) i(vctrl) v(up)"]
+    set time [wave::column $data time]
+    set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
+        [wave::column $data i(vctrl)] [wave::column $data v(up)] $period [expr {$vdd / 2}] \
+        [expr {$first - $period / 2}]]
+    if {[llength $rows] != [llength $plan]} {
+        error "$name: [llength $rows] compared cycles, expected [llength $plan]"
+    }
+    set result {}
+    set aligned {}
+    foreach level $levels {
+        set phases {}
+        set charges {}
+        foreach row $rows step $plan {
+            if {$step eq [list offset $level]} {
+                lappend phases [dict get $row phase]
+                lappend charges [dict get $row charge]
+            }
+        }
+        lappend aligned [lindex $phases 1]
+        lappend result [offset::zero_phase $phases $charges]
+    }
+    puts "note: $name offsets (ps) [lmap o $result {format %.2f [expr {$o * 1e12}]}] at vctrl [lmap l $levels {format %.3f $l}] V"
+    return [list [expr {[wave::worst $result] * 1e12}] [expr {([tcl::mathop::+ {*}$aligned] / 3.0)}]]
+}
+
+#-----------------------------------------------------------------------
+# Lock window deck
+#-----------------------------------------------------------------------
+# Every stage of the window is static, so it runs at 2 GHz. The steps
+# are corrected by the input skew that the offset deck measured, so that
+# they fall on the listed phases at the PFD inputs. The pump is
+# represented by its four switch drivers.
+set window_circuit $detector
+append window_circuit "Xwindow vdd 0 up dn inwin lock_window\n"
+append window_circuit "Xflag vdd 0 inwin flag_b lock_window_inv\n"
+foreach net {up upb dn dnb} {
+    append window_circuit "N${net}_n ${net}_load $net 0 0 nmos_lvt l=20n nfin=12\nN${net}_p ${net}_load $net vdd vdd pmos_lvt l=20n nfin=16\n"
+}
+
+proc trips {name circuit skew} {
+    global fast window vdd
+    set start 1.5e-9
+    set delays {}
+    set sides {}
+    foreach side {ref div} sign {1 -1} {
+        foreach step $window {
+            lappend delays [expr {$sign * $step * 1e-12 - $skew}]
+            lappend sides $side
+        }
+    }
+    set stop [expr {$start + ([llength $delays] - 0.05) * $fast}]
+    set data [simulate ${name}_window $circuit [inputs $start $fast $delays] $stop "v(refclk) v(div) v(inwin) v(up)"]
+    set time [wave::column $data time]
+    set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
+        [wave::column $data v(up)] [wave::column $data v(inwin)] $fast [expr {$vdd / 2}] [expr {$start - $fast / 2}]]
+    if {[llength $rows] != [llength $delays]} {
+        error "$name: [llength $rows] window cycles, expected [llength $delays]"
+    }
+    set result {}
+    foreach side {ref div} {
+        set magnitudes {}
+        set flags {}
+        foreach row $rows which $sides {
+            if {$which eq $side} {
+                lappend magnitudes [expr {abs([dict get $row phase]) * 1e12}]
+                lappend flags [dict get $row inside]
+            }
+        }
+        lappend result [offset::trip $magnitudes $flags]
+    }
+    puts "note: $name trip points (ps) [lmap t $result {format %.2f $t}] with the reference and the divider leading"
+    return $result
+}
+
+proc measure_run {name seed netlist} {
+    global pump_circuit window_circuit
+    if {$netlist eq ""} {
+        lassign [offsets $name ".include [spice::env NETLIST]\n$pump_circuit"] offset skew
+        set trips [trips $name ".include [spice::env NETLIST]\n$window_circuit" $skew]
+    } else {
+        lassign [offsets $name [mismatch::apply $netlist $pump_circuit $seed]] offset skew
+        set trips [trips $name [mismatch::apply $netlist $window_circuit $seed] $skew]
+    }
+    return [list $offset {*}$trips]
+}
+
+#-----------------------------------------------------------------------
+# Nominal run
+#-----------------------------------------------------------------------
+lassign [measure_run nominal 0 ""] offset trip_ref trip_div
+spice::figure offset_ps $offset
+spice::figure trip_ref_lead_ps $trip_ref
+spice::figure trip_div_lead_ps $trip_div
+set worst_offset $offset
+set lowest [expr {min($trip_ref, $trip_div)}]
+
+#-----------------------------------------------------------------------
+# Mismatch seeds at the typical corner
+#-----------------------------------------------------------------------
+if {[spice::env CORNER] eq "tt"} {
+    set in [open [spice::env NETLIST]]
+    set cells [read $in]
+    close $in
+    set seed_offsets {}
+    set seed_trips {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lassign [measure_run seed$seed $seed $cells] offset trip_ref trip_div
+        lappend seed_offsets $offset
+        lappend seed_trips $trip_ref $trip_div
+    }
+    set seed_worst [tcl::mathfunc::max {*}$seed_offsets]
+    set seed_low [tcl::mathfunc::min {*}$seed_trips]
+    spice::figure offset_seed_ps $seed_worst
+    spice::figure trip_seed_low_ps $seed_low
+    spice::figure trip_seed_high_ps [tcl::mathfunc::max {*}$seed_trips]
+    set worst_offset [expr {max($worst_offset, $seed_worst)}]
+    set lowest [expr {min($lowest, $seed_low)}]
+}
+
+spice::figure margin_ps [expr {$lowest - $worst_offset}]

@@ -1,0 +1,147 @@
+#-----------------------------------------------------------------------
+# offset.test    Tests of the static offset and lock window measures
+#-----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set lib [file join [file dirname [file normalize [info script]]] .. benches lib]
+source [file join $lib wave.tcl]
+source [file join $lib offset.tcl]
+
+# Clock source evaluated in Tcl
+proc clock_value {text t} {
+    regexp {V=(.*)$} [string trim $text] -> body
+    set body [string map [list "\{vdd/2\}" 0.35 time $t pi acos(-1)] $body]
+    expr $body
+}
+
+proc rising {text from to} {
+    set step 0.2e-12
+    set previous [clock_value $text $from]
+    for {set t [expr {$from + $step}]} {$t <= $to} {set t [expr {$t + $step}]} {
+        set value [clock_value $text $t]
+        if {$previous < 0.35 && $value >= 0.35} { return [expr {$t - $step * ($value - 0.35) / ($value - $previous)}] }
+        set previous $value
+    }
+    error "no rising edge"
+}
+
+# Synthetic cycles
+# Reference edges every ns from 1 ns with 20 ps ramps, divider edges late
+# by the given phases, a current pulse of the given charge in each cycle
+# and a flag that follows inside from 0.3 ns after each edge.
+proc ramp {local} {
+    expr {0.7 * max(0.0, min(1.0, min(0.5 + $local / 20e-12, 0.5 + (0.5e-9 - $local) / 20e-12)))}
+}
+
+proc synthetic {phases charges inside} {
+    set times {}
+    set ref {}
+    set div {}
+    set current {}
+    set flag {}
+    set count [llength $phases]
+    for {set i 0} {$i <= 200 * ($count + 1)} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set k [expr {max(0, min($count - 1, int(floor(($t - 0.75e-9) / 1e-9))))}]
+        set local [expr {$t - 1e-9 - $k * 1e-9}]
+        set phase [lindex $phases $k]
+        lappend times $t
+        lappend ref [ramp $local]
+        lappend div [ramp [expr {$local - $phase}]]
+        set charge [lindex $charges $k]
+        lappend current [expr {$local >= 0.1e-9 && $local < 0.2e-9 ? $charge / 0.1e-9 : 0.0}]
+        set held [expr {int(floor(($t - 1.3e-9) / 1e-9))}]
+        set state [expr {$held >= 0 && $held < $count ? [lindex $inside $held] : 0}]
+        lappend flag [expr {$state ? 0.7 : 0.0}]
+    }
+    list $times $ref $div $current $flag
+}
+
+# Stepped-phase clock
+test clock-edges "each rising edge crosses at first + k period + its delay" -body {
+    set text [offset::clock div div 1e-9 1e-9 20e-12 {0 0 -4e-12 0 6e-12}]
+    lmap k {0 1 2 3 4} {
+        set at [rising $text [expr {0.6e-9 + $k * 1e-9}] [expr {1.4e-9 + $k * 1e-9}]]
+        format %.1f [expr {round(($at - 1e-9 - $k * 1e-9) * 1e13) / 10.0}]
+    }
+} -result {0.0 0.0 -4.0 0.0 6.0}
+
+test clock-corner-free "the source is one expression of tanh and sin" -body {
+    set text [offset::clock div div 1e-9 1e-9 20e-12 {0 3e-12}]
+    list [string match {Bdiv div 0 V=*} $text] [regexp -nocase {pulse|pwl} $text]
+} -result {1 0}
+
+# Cycle figures
+test cycles-known "phase, charge and flag per cycle" -body {
+    lassign [synthetic {-5e-12 0 7e-12} {1e-15 -2e-15 3e-15} {1 0 1}] times ref div current flag
+    lmap row [offset::cycles $times $ref $div $current $flag 1e-9 0.35 0.5e-9] {
+        list [format %.1f [expr {[dict get $row phase] * 1e12}]] \
+            [format %.2f [expr {[dict get $row charge] * 1e15}]] [dict get $row inside]
+    }
+} -result {{-5.0 1.00 1} {0.0 -2.00 0} {7.0 3.00 1}}
+
+test cycles-start "edges before the start are skipped" -body {
+    lassign [synthetic {1e-12 2e-12 3e-12} {0 0 0} {1 1 1}] times ref div current flag
+    llength [offset::cycles $times $ref $div $current $flag 1e-9 0.35 1.5e-9]
+} -result 2
+
+test cycles-missing-divider "a reference edge with no divider edge fails" -body {
+    lassign [synthetic {0 0 0} {0 0 0} {1 1 1}] times ref div current flag
+    offset::cycles $times $ref [lmap v $div {expr {0.0}}] $current $flag 1e-9 0.35 0.5e-9
+} -returnCodes error -match glob -result {no divider edge near*}
+
+test cycles-empty "no edge after the start fails" -body {
+    lassign [synthetic {0 0 0} {0 0 0} {1 1 1}] times ref div current flag
+    offset::cycles $times $ref $div $current $flag 1e-9 0.35 9e-9
+} -returnCodes error -match glob -result {no reference edge after*}
+
+# Zero phase
+test zero-known "the zero of a line through three points" -body {
+    format %.2f [expr {[offset::zero_phase {-4e-12 0 4e-12} {-1.8e-15 0.6e-15 3.0e-15}] * 1e12}]
+} -result -1.00
+
+test zero-order "the point order does not matter" -body {
+    set a [offset::zero_phase {4e-12 -4e-12 0} {3.6e-15 -1.2e-15 1.2e-15}]
+    set b [offset::zero_phase {0 4e-12 -4e-12} {1.2e-15 3.6e-15 -1.2e-15}]
+    list [format %.2f [expr {$a * 1e12}]] [expr {abs($a - $b) < 1e-18}]
+} -result {-2.00 1}
+
+test zero-sign "charge that falls with the divider lag fails" -body {
+    offset::zero_phase {-4e-12 0 4e-12} {1e-15 0 -1e-15}
+} -returnCodes error -match glob -result {charge does not rise*}
+
+test zero-short "one point fails" -body {
+    offset::zero_phase {0} {1e-15}
+} -returnCodes error -match glob -result {a zero phase needs*}
+
+test zero-same "equal phases fail" -body {
+    offset::zero_phase {1e-12 1e-12} {1e-15 2e-15}
+} -returnCodes error -result {the phases do not differ}
+
+# Trip point
+test trip-known "halfway between the last inside and the first outside" -body {
+    offset::trip {5.5 6.0 6.5 7.0 7.5 8.0} {1 1 1 1 0 0}
+} -result 7.25
+
+test trip-order "unsorted points give the same trip point" -body {
+    list [offset::trip {8.0 6.0 7.5 5.5 7.0 6.5} {0 1 0 1 1 1}] [offset::trip {7.0 8.0 5.5} {1 0 1}]
+} -result {7.25 7.5}
+
+test trip-no-inside "every point outside fails" -body {
+    offset::trip {5.5 6.0} {0 0}
+} -returnCodes error -match glob -result {no point inside*}
+
+test trip-no-outside "every point inside fails" -body {
+    offset::trip {5.5 6.0} {1 1}
+} -returnCodes error -match glob -result {no point outside*}
+
+test trip-garbled "a flag that is not 0 or 1 fails" -body {
+    offset::trip {5.5 6.0} {1 x}
+} -returnCodes error -match glob -result {window flag is not 0 or 1*}
+
+test trip-lengths "lists of different length fail" -body {
+    offset::trip {5.5 6.0 6.5} {1 0}
+} -returnCodes error -match glob -result {a trip point needs*}
+
+cleanupTests
