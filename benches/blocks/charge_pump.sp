@@ -19,23 +19,28 @@ charge_pump block bench
 .param rforce=1m
 .param vstart=0.35
 .param width=50p edge=25p period=4n
+.param pulse_on=1 ramp_on=0 release_on=0 release=3.8n
 
 *-----------------------------------------------------------------------
 * Supply and bias
 *-----------------------------------------------------------------------
-Vdd      vdd     0        {vdd}
+* The release run ramps the supply as the loop deck does and starts
+* from zero with uic. Every other run has a steady supply.
+Bsupply  supply  0        V={vdd}*(1-ramp_on+ramp_on*0.5*(1+tanh((time-150p)/30p)))
+Vdd      supply  vdd      0
 Xbias    vdd     0        ib_cp  ib_dcc  bias
 Ndcc     ib_dcc  ib_dcc   0      0       nmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 
 *-----------------------------------------------------------------------
 * Phase detector outputs
 *-----------------------------------------------------------------------
-* Equal up and dn pulses through 200 ohm. The level sources hold a pin
-* high or low for the static sweeps.
-Vup_pulse    up_p    0      pulse(0 {vdd} 1n {edge} {edge} {width} {period})
-Vupb_pulse   upb_p   0      pulse({vdd} 0 1n {edge} {edge} {width} {period})
-Vdn_pulse    dn_p    0      pulse(0 {vdd} 1n {edge} {edge} {width} {period})
-Vdnb_pulse   dnb_p   0      pulse({vdd} 0 1n {edge} {edge} {width} {period})
+* Equal up and dn pulses through 200 ohm, with tanh edges so that the
+* sources have no corners. The level sources hold a pin high or low for
+* the static sweeps.
+Bup_pulse    up_p    0      V={vdd}*pulse_on*0.5*(tanh((time-(1n+0*period+edge/2))/(edge/2.197))-tanh((time-(1n+0*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+1*period+edge/2))/(edge/2.197))-tanh((time-(1n+1*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+2*period+edge/2))/(edge/2.197))-tanh((time-(1n+2*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+3*period+edge/2))/(edge/2.197))-tanh((time-(1n+3*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+4*period+edge/2))/(edge/2.197))-tanh((time-(1n+4*period+1.5*edge+width))/(edge/2.197)))
+Bupb_pulse   upb_p   0      V={vdd}-{vdd}*pulse_on*0.5*(tanh((time-(1n+0*period+edge/2))/(edge/2.197))-tanh((time-(1n+0*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+1*period+edge/2))/(edge/2.197))-tanh((time-(1n+1*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+2*period+edge/2))/(edge/2.197))-tanh((time-(1n+2*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+3*period+edge/2))/(edge/2.197))-tanh((time-(1n+3*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+4*period+edge/2))/(edge/2.197))-tanh((time-(1n+4*period+1.5*edge+width))/(edge/2.197)))
+Bdn_pulse    dn_p    0      V={vdd}*pulse_on*0.5*(tanh((time-(1n+0*period+edge/2))/(edge/2.197))-tanh((time-(1n+0*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+1*period+edge/2))/(edge/2.197))-tanh((time-(1n+1*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+2*period+edge/2))/(edge/2.197))-tanh((time-(1n+2*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+3*period+edge/2))/(edge/2.197))-tanh((time-(1n+3*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+4*period+edge/2))/(edge/2.197))-tanh((time-(1n+4*period+1.5*edge+width))/(edge/2.197)))
+Bdnb_pulse   dnb_p   0      V={vdd}-{vdd}*pulse_on*0.5*(tanh((time-(1n+0*period+edge/2))/(edge/2.197))-tanh((time-(1n+0*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+1*period+edge/2))/(edge/2.197))-tanh((time-(1n+1*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+2*period+edge/2))/(edge/2.197))-tanh((time-(1n+2*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+3*period+edge/2))/(edge/2.197))-tanh((time-(1n+3*period+1.5*edge+width))/(edge/2.197))+tanh((time-(1n+4*period+edge/2))/(edge/2.197))-tanh((time-(1n+4*period+1.5*edge+width))/(edge/2.197)))
 Vup_level    up_s    up_p   0
 Vupb_level   upb_s   upb_p  0
 Vdn_level    dn_s    dn_p   0
@@ -54,7 +59,7 @@ Vtrim2   trim2   0   {t2*vdd}
 Vtrim3   trim3   0   {t3*vdd}
 Vtrim4   trim4   0   {t4*vdd}
 Vtrim5   trim5   0   {t5*vdd}
-Vhold    hold    0   {hold_on*vdd}
+Bhold    hold    0   V={vdd}*(hold_on+release_on*0.5*(1+tanh(-(time-release)/10p)))
 
 *-----------------------------------------------------------------------
 * Pump and filter
@@ -171,7 +176,7 @@ alterparam hold_on=0
 reset
 alter vforce = 0.35
 op
-let power = -1e6 * vsup * i(vdd)
+let power = 1e6 * vsup * i(vdd)
 echo "power_uw_22 = $&power"
 
 *-----------------------------------------------------------------------
@@ -251,6 +256,32 @@ foreach run 1 2 3 4 5
   meas tran v_end find v(vctrl) at=16.9n
   let spo = 1e12 * charge / 2 / {$plot_run}.i_run
   echo "spo_ps_$code at $vrun = $&spo"
+end
+*-----------------------------------------------------------------------
+* Release from hold after the supply ramp
+*-----------------------------------------------------------------------
+* Supply ramp at 150 ps and hold released at 3.8 ns with up and dn low,
+* the timing of the loop deck, at trim 22 and three vctrl levels. The
+* step is vctrl 1.5 ns after release less vctrl just before it.
+alterparam t0=0
+alterparam t1=1
+alterparam t2=1
+alterparam t3=0
+alterparam t4=1
+alterparam t5=0
+alterparam hold_on=0
+alterparam pulse_on=0
+alterparam ramp_on=1
+alterparam release_on=1
+alterparam rforce=1e12
+foreach vrun 0.2 0.35 $&vhigh
+  alterparam vstart=$vrun
+  reset
+  tran 2p 6n uic
+  meas tran v_before find v(vctrl) at=3.75n
+  meas tran v_after find v(vctrl) at=5.3n
+  let release_step = 1000 * (v_after - v_before)
+  echo "release_step_mv at $vrun = $&release_step"
 end
 .endc
 .end
