@@ -11,9 +11,12 @@ bias block bench
 *-----------------------------------------------------------------------
 * Supply
 *-----------------------------------------------------------------------
-* The ramp time is set from the control block, 1 ns and 1 us.
-.param ramp=1n
-Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* The ramp time is set from the control block, 1 ns and 1 us. The ramp
+* is a tanh centred on ramp_at, which sits far before time zero for the
+* operating point and the sweep.
+.param ramp=1n ramp_at=-1u
+Bsupply supply 0 V={vdd}*0.5*(1+tanh((time-ramp_at)/(ramp/4.4)))
+Vdd supply vdd 0
 
 Xbias vdd 0 cp_pin dcc_pin bias
 
@@ -45,7 +48,7 @@ let vhigh = vsup - 0.2
 op
 let i_cp   = i(vsense_cp)
 let i_dcc  = i(vsense_dcc)
-let p_bias = -vsup * i(vdd)
+let p_bias = vsup * i(vdd)
 print v(cp_in) v(dcc_in) i_cp i_dcc p_bias
 
 * Duty output over its node range
@@ -60,6 +63,8 @@ print dcc_max dcc_min dcc_spread_pct
 alter rforce = 1e12
 
 * Start-up, 1 ns ramp
+alterparam ramp_at=1n
+reset
 tran 5p 40n
 meas tran cp_1ns  avg i(vsense_cp)  from=38n to=40n
 meas tran dcc_1ns avg i(vsense_dcc) from=38n to=40n
@@ -69,6 +74,7 @@ print start_cp_1ns_pct start_dcc_1ns_pct
 
 * Start-up, 1 us ramp
 alterparam ramp=1u
+alterparam ramp_at=0.5u
 reset
 tran 1n 1.2u
 meas tran cp_1us  avg i(vsense_cp)  from=1.15u to=1.2u

@@ -9,6 +9,7 @@ lock_window block bench
 * The sweep runs at 1 GHz to keep each step short. Every stage of the
 * window is static, so the reference period does not move its edges.
 .param tper=1n tedge=20p rsrc=100 t0=0.3n tclr=0.1n off=5p offbig=30p tramp=20p
+.param sharp={2.197*tper/(6.283185307*tedge)} tau={tedge/2.197} step={tper/40}
 
 *-----------------------------------------------------------------------
 * Pump switch loads
@@ -26,16 +27,17 @@ Cw_y    y    vss  {cwire}
 * The supply ramps from zero and the transient skips the operating point,
 * because the bistable latches keep it from converging at ff. Cycle 0 is
 * aligned and cycle 2 is far out, so cycles 1 and 3 test the same offset
-* from an inside and an outside state.
-Vdd     vdd   0     pwl(0 0 {tramp} {vdd})
-Vclr    clr   0     pwl(0 0 {tramp} {vdd} {tclr} {vdd} {tclr+tedge} 0)
-Vref    rs    0     pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
+* from an inside and an outside state. Every edge is a tanh.
+Bdd     vdd   0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))
+Bclr    clr   0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))*0.5*(1+tanh(-(time-tclr-tedge/2)/tau))
+Bref    rs    0     V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-t0-tedge/2)/tper)))
 Rref    rs    ref   {rsrc}
-Vdiv    ds    0     pwl(0 0
-+ {t0}              0  {t0+tedge}              {vdd}  {t0+tper/2}   {vdd}  {t0+tper/2+tedge}   0
-+ {t0+tper+off}     0  {t0+tper+off+tedge}     {vdd}  {t0+1.5*tper} {vdd}  {t0+1.5*tper+tedge} 0
-+ {t0+2*tper+offbig} 0 {t0+2*tper+offbig+tedge} {vdd} {t0+2.5*tper} {vdd}  {t0+2.5*tper+tedge} 0
-+ {t0+3*tper+off}   0  {t0+3*tper+off+tedge}   {vdd}  {t0+3.5*tper} {vdd}  {t0+3.5*tper+tedge} 0)
+* The divider's phase steps by off, offbig and off again while the clock
+* is high, so its rising edges move and the source keeps no corner.
+Bdiv    ds    0     V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-t0-tedge/2
++                   -off*0.5*(1+tanh((time-t0-0.25*tper)/step))
++                   -(offbig-off)*0.5*(1+tanh((time-t0-1.25*tper)/step))
++                   -(off-offbig)*0.5*(1+tanh((time-t0-2.25*tper)/step)))/tper)))
 Rdiv    ds    div   {rsrc}
 
 *-----------------------------------------------------------------------

@@ -7,6 +7,7 @@ pfd block bench
 .include ../../circuits/lock_window.sp
 
 .param tper=4n tedge=20p rsrc=100 t0=0.2n tclr=0.1n tramp=20p tcmp={t0+tper-0.1n}
+.param sharp={2.197*tper/(6.283185307*tedge)} tau={tedge/2.197}
 
 *-----------------------------------------------------------------------
 * Next-stage loads
@@ -36,16 +37,18 @@ Xsdb    vdd vss dnb bench_switch
 *-----------------------------------------------------------------------
 * The supplies ramp from zero and the transient skips the operating
 * point, because the bistable latches keep it from converging at ff.
-* Every instance then starts from clear.
-Vdd     vdd   0     pwl(0 0 {tramp} {vdd})
-Vdda    vdda  0     pwl(0 0 {tramp} {vdd})
-Vclr    clr   0     pwl(0 0 {tramp} {vdd} {tclr} {vdd} {tclr+tedge} 0)
-Vref    rsrc  0     pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
+* Every instance then starts from clear. All sources are tanh edges
+* without corners.
+Bdd     vdd    0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))
+Bdda    vdda_s 0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))
+Vdda    vdda_s vdda  0
+Bclr    clr    0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))*0.5*(1+tanh(-(time-tclr-tedge/2)/tau))
+Bref    rsrc   0     V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-t0-tedge/2)/tper)))
 
 *-----------------------------------------------------------------------
 * Aligned inputs with the lock window, own supply
 *-----------------------------------------------------------------------
-Vdiva   dsa   0     pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiva   dsa   0     V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-t0-tedge/2)/tper)))
 Rdiva    dsa      diva     {rsrc}
 Rref_a   rsrc     ref_a    {rsrc}
 Xa      vdda 0 ref_a diva clr upa upba dna dnba pfd
@@ -55,55 +58,55 @@ Xaw     vdda 0 upa dna inwina lock_window
 *-----------------------------------------------------------------------
 * Offset sweep
 *-----------------------------------------------------------------------
-Vdiv_m10 ds_m10   0  pulse(0 {vdd} {t0-10p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_m10 ds_m10 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0-10p)-tedge/2)/tper)))
 Rdiv_m10 ds_m10   div_m10  {rsrc}
 Rref_m10 rsrc     ref_m10  {rsrc}
 X_m10   vdd 0 ref_m10 div_m10 clr up_m10 upb_m10 dn_m10 dnb_m10 pfd
 Xl_m10  vdd 0 up_m10 upb_m10 dn_m10 dnb_m10 bench_loads
 Xw_m10  vdd 0 up_m10 dn_m10 bench_window_input
-Vdiv_m5  ds_m5    0  pulse(0 {vdd} {t0-5p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_m5 ds_m5 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0-5p)-tedge/2)/tper)))
 Rdiv_m5  ds_m5    div_m5   {rsrc}
 Rref_m5  rsrc     ref_m5   {rsrc}
 X_m5    vdd 0 ref_m5 div_m5 clr up_m5 upb_m5 dn_m5 dnb_m5 pfd
 Xl_m5   vdd 0 up_m5 upb_m5 dn_m5 dnb_m5 bench_loads
 Xw_m5   vdd 0 up_m5 dn_m5 bench_window_input
-Vdiv_m2  ds_m2    0  pulse(0 {vdd} {t0-2p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_m2 ds_m2 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0-2p)-tedge/2)/tper)))
 Rdiv_m2  ds_m2    div_m2   {rsrc}
 Rref_m2  rsrc     ref_m2   {rsrc}
 X_m2    vdd 0 ref_m2 div_m2 clr up_m2 upb_m2 dn_m2 dnb_m2 pfd
 Xl_m2   vdd 0 up_m2 upb_m2 dn_m2 dnb_m2 bench_loads
 Xw_m2   vdd 0 up_m2 dn_m2 bench_window_input
-Vdiv_m1  ds_m1    0  pulse(0 {vdd} {t0-1p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_m1 ds_m1 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0-1p)-tedge/2)/tper)))
 Rdiv_m1  ds_m1    div_m1   {rsrc}
 Rref_m1  rsrc     ref_m1   {rsrc}
 X_m1    vdd 0 ref_m1 div_m1 clr up_m1 upb_m1 dn_m1 dnb_m1 pfd
 Xl_m1   vdd 0 up_m1 upb_m1 dn_m1 dnb_m1 bench_loads
 Xw_m1   vdd 0 up_m1 dn_m1 bench_window_input
-Vdiv_z0  ds_z0    0  pulse(0 {vdd} {t0+0p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_z0 ds_z0 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0+0p)-tedge/2)/tper)))
 Rdiv_z0  ds_z0    div_z0   {rsrc}
 Rref_z0  rsrc     ref_z0   {rsrc}
 X_z0    vdd 0 ref_z0 div_z0 clr up_z0 upb_z0 dn_z0 dnb_z0 pfd
 Xl_z0   vdd 0 up_z0 upb_z0 dn_z0 dnb_z0 bench_loads
 Xw_z0   vdd 0 up_z0 dn_z0 bench_window_input
-Vdiv_p1  ds_p1    0  pulse(0 {vdd} {t0+1p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_p1 ds_p1 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0+1p)-tedge/2)/tper)))
 Rdiv_p1  ds_p1    div_p1   {rsrc}
 Rref_p1  rsrc     ref_p1   {rsrc}
 X_p1    vdd 0 ref_p1 div_p1 clr up_p1 upb_p1 dn_p1 dnb_p1 pfd
 Xl_p1   vdd 0 up_p1 upb_p1 dn_p1 dnb_p1 bench_loads
 Xw_p1   vdd 0 up_p1 dn_p1 bench_window_input
-Vdiv_p2  ds_p2    0  pulse(0 {vdd} {t0+2p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_p2 ds_p2 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0+2p)-tedge/2)/tper)))
 Rdiv_p2  ds_p2    div_p2   {rsrc}
 Rref_p2  rsrc     ref_p2   {rsrc}
 X_p2    vdd 0 ref_p2 div_p2 clr up_p2 upb_p2 dn_p2 dnb_p2 pfd
 Xl_p2   vdd 0 up_p2 upb_p2 dn_p2 dnb_p2 bench_loads
 Xw_p2   vdd 0 up_p2 dn_p2 bench_window_input
-Vdiv_p5  ds_p5    0  pulse(0 {vdd} {t0+5p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_p5 ds_p5 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0+5p)-tedge/2)/tper)))
 Rdiv_p5  ds_p5    div_p5   {rsrc}
 Rref_p5  rsrc     ref_p5   {rsrc}
 X_p5    vdd 0 ref_p5 div_p5 clr up_p5 upb_p5 dn_p5 dnb_p5 pfd
 Xl_p5   vdd 0 up_p5 upb_p5 dn_p5 dnb_p5 bench_loads
 Xw_p5   vdd 0 up_p5 dn_p5 bench_window_input
-Vdiv_p10 ds_p10   0  pulse(0 {vdd} {t0+10p} {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv_p10 ds_p10 0  V={vdd/2}*(1+tanh(sharp*sin(2*pi*(time-(t0+10p)-tedge/2)/tper)))
 Rdiv_p10 ds_p10   div_p10  {rsrc}
 Rref_p10 rsrc     ref_p10  {rsrc}
 X_p10   vdd 0 ref_p10 div_p10 clr up_p10 upb_p10 dn_p10 dnb_p10 pfd
@@ -115,9 +118,9 @@ Xw_p10  vdd 0 up_p10 dn_p10 bench_window_input
 *-----------------------------------------------------------------------
 * Clear is released with both inputs high, with both low, and 30 ps after
 * a compared pair of edges. No output may rise before the next edge.
-Vclr1   clr1  0     pwl(0 0 {tramp} {vdd} 1.0n {vdd} {1.0n+tedge} 0)
-Vclr2   clr2  0     pwl(0 0 {tramp} {vdd} 3.0n {vdd} {3.0n+tedge} 0)
-Vclr3   clr3  0     pwl(0 0 {tramp} {vdd} {t0+tper+30p} {vdd} {t0+tper+30p+tedge} 0)
+Bclr1   clr1  0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))*0.5*(1+tanh(-(time-(1.0n)-tedge/2)/tau))
+Bclr2   clr2  0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))*0.5*(1+tanh(-(time-(3.0n)-tedge/2)/tau))
+Bclr3   clr3  0     V={vdd}*0.5*(1+tanh((time-tramp)/(tramp/4)))*0.5*(1+tanh(-(time-(t0+tper+30p)-tedge/2)/tau))
 Rref_c1  rsrc     ref_c1   {rsrc}
 Rdiv_c1  dsa      div_c1   {rsrc}
 Xc1     vdd 0 ref_c1 div_c1 clr1 upc1 upbc1 dnc1 dnbc1 pfd
@@ -154,7 +157,7 @@ Xcl3    vdd 0 upc3 upbc3 dnc3 dnbc3 bench_loads
 .meas tran skew_dn_f_ps  param='t_dnb_rise-t_dn_fall'
 .meas tran inwin_aligned find v(inwina) at={t0+tper+0.35n}
 .meas tran iavg          avg i(Vdda) from={t0-50p} to={t0+tper-50p}
-.meas tran power_uw      param='-iavg*vdd*1e6'
+.meas tran power_uw      param='iavg*vdd*1e6'
 
 *-----------------------------------------------------------------------
 * Net pulse width against offset
