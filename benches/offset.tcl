@@ -8,12 +8,12 @@ foreach library {spice wave pll mismatch offset} {
 }
 
 set period   1e-9
-set fast     0.5e-9
+set fast     0.4e-9
 set first    3.5e-9
 set trim     22
 set probe    4e-12
 set seeds    16
-set window   {4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5}
+set window   {2.5 3.5 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 11.0}
 
 spice::prepare
 set vdd [pll::vdd]
@@ -40,12 +40,12 @@ set detector "Xrefbuf vdd 0 ref refclk reference_buffer\n"
 append detector "Xdivbuf vdd 0 div_pad div reference_buffer\n"
 append detector "Xpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
 
-proc simulate {name circuit sources stop signals} {
+proc simulate {name circuit sources stop signals steps} {
     set deck "* static offset and lock window, $name\n.include [spice::env HEADER]\n"
     append deck $circuit $sources ".tran @STEP@ $stop uic\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt $signals\n.endc\n.end\n"
     set started [clock milliseconds]
-    spice::run_steps $name $deck {3p 2.5p 2p}
+    spice::run_steps $name $deck $steps
     puts "note: $name ran for [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     return [wave::read [file join [spice::dir] $name.txt]]
 }
@@ -53,14 +53,15 @@ proc simulate {name circuit sources stop signals} {
 #-----------------------------------------------------------------------
 # Static offset deck
 #-----------------------------------------------------------------------
-# Three vctrl levels, each with two cycles to settle after the step and
-# then the divider at -probe, 0 and +probe. The pump output is held by
-# a source whose current is integrated per cycle. The lock window is
-# represented by its input inverters.
+# Three vctrl levels, each with three cycles to settle after the step
+# (two left a disturbed first probe at ss) and then the divider at
+# -probe, 0 and +probe. The pump output is held by a source whose
+# current is integrated per cycle. The lock window is represented by its
+# input inverters.
 set delays {}
 set plan {}
 foreach level $levels {
-    foreach delay [list 0 0 -$probe 0 $probe] use {settle settle offset offset offset} {
+    foreach delay [list 0 0 0 -$probe 0 $probe] use {settle settle settle offset offset offset} {
         lappend delays $delay
         lappend plan [list $use $level]
     }
@@ -77,7 +78,7 @@ append pump_sources [pll::step hold hold [expr {$first - 1e-9}] 0]
 set text "{[lindex $levels 0]}"
 foreach index {1 2} {
     set change [expr {[lindex $levels $index] - [lindex $levels [expr {$index - 1}]]}]
-    set at [expr {$first + ($index * 5 + 0.3) * $period}]
+    set at [expr {$first + ($index * 6 + 0.3) * $period}]
     append text "+[format %.6g $change]*0.5*(1+tanh((time-[format %.9g $at])/50e-12))"
 }
 append pump_sources "Bctrl held 0 V=$text\nVctrl vctrl held 0\n"
@@ -85,7 +86,7 @@ append pump_sources "Bctrl held 0 V=$text\nVctrl vctrl held 0\n"
 proc offsets {name circuit} {
     global pump_sources first period plan levels vdd
     set stop [expr {$first + ([llength $plan] - 0.05) * $period}]
-    set data [simulate ${name}_pump $circuit $pump_sources $stop "v(refclk) v(div) i(vctrl) v(up)"]
+    set data [simulate ${name}_pump $circuit $pump_sources $stop "v(refclk) v(div) i(vctrl) v(up)" {4p 3p 2p}]
     set time [wave::column $data time]
     set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
         [wave::column $data i(vctrl)] [wave::column $data v(up)] $period [expr {$vdd / 2}] \
@@ -114,7 +115,7 @@ proc offsets {name circuit} {
 #-----------------------------------------------------------------------
 # Lock window deck
 #-----------------------------------------------------------------------
-# Every stage of the window is static, so it runs at 2 GHz. The steps
+# Every stage of the window is static, so it runs at 2.5 GHz. The steps
 # are corrected by the input skew that the offset deck measured, so that
 # they fall on the listed phases at the PFD inputs. The pump is
 # represented by its four switch drivers.
@@ -137,7 +138,7 @@ proc trips {name circuit skew} {
         }
     }
     set stop [expr {$start + ([llength $delays] - 0.05) * $fast}]
-    set data [simulate ${name}_window $circuit [inputs $start $fast $delays] $stop "v(refclk) v(div) v(inwin) v(up)"]
+    set data [simulate ${name}_window $circuit [inputs $start $fast $delays] $stop "v(refclk) v(div) v(inwin) v(up)" {3p 2.5p 2p}]
     set time [wave::column $data time]
     set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
         [wave::column $data v(up)] [wave::column $data v(inwin)] $fast [expr {$vdd / 2}] [expr {$start - $fast / 2}]]
