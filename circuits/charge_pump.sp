@@ -71,7 +71,7 @@ X_stage1_0        vdd vss out in mid vbn vbpt charge_pump_amp units=1
 X_stage1_1        vdd vss out in mid vbn vbpt charge_pump_amp units=1
 N_sink            out           mid           vss       vss  nmos_lvt l=40n nfin=112 asej={112*fa} adej={112*fa} psej={112*fp} pdej={112*fp} $ sinks the pull-up and a full up current
 N_source          out           vbpt          vdd       vdd  pmos_lvt l=40n nfin=224 asej={224*fa} adej={224*fa} psej={224*fp} pdej={224*fp} $ 56 units, about 390 uA
-C_miller          mid           zero          {100f*cscale} $ crossover near 0.4 GHz, below the output pole
+C_miller          mid           zero          {100f*cscale} $ Miller compensation, no ringing in the release run
 R_zero            zero          out           {1k*rscale} $ near 1/gm of N_sink, cancels the Miller zero
 Cw_mid            mid           vss           {cwire}
 Cw_zero           zero          vss           {cwire}
@@ -137,7 +137,7 @@ N_rep_n_4         rep_n         ib            vss       vss  nmos_lvt l=40n nfin
 N_rep_n_5         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
 N_rep_n_6         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
 N_rep_n_7         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-C_rep             rep           vss           {320f*cscale} $ dominant pole, loop settled 3 ns after the supply
+C_rep             rep           vss           {320f*cscale} $ dominant pole, settled before hold release at 3.8 ns
 X_rep_amp         vdd vss rep vctrl vbp ib vbpt charge_pump_amp units=6
 Cw_rep_p          rep_p         vss           {cwire}
 Cw_rep            rep           vss           {cwire}
