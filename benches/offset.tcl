@@ -96,6 +96,7 @@ proc offsets {name circuit} {
     }
     set result {}
     set aligned {}
+    set gains {}
     foreach level $levels {
         set phases {}
         set charges {}
@@ -107,8 +108,10 @@ proc offsets {name circuit} {
         }
         lappend aligned [lindex $phases 1]
         lappend result [offset::zero_phase $phases $charges]
+        lappend gains [expr {([lindex $charges 2] - [lindex $charges 0]) / ([lindex $phases 2] - [lindex $phases 0])}]
     }
     puts "note: $name offsets (ps) [lmap o $result {format %.2f [expr {$o * 1e12}]}] at vctrl [lmap l $levels {format %.3f $l}] V"
+    puts "note: $name pump current from the charge slope (uA) [lmap g $gains {format %.1f [expr {$g * 1e6}]}]"
     return [list [expr {[wave::worst $result] * 1e12}] [expr {([tcl::mathop::+ {*}$aligned] / 3.0)}]]
 }
 
