@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll model} {
+foreach library {spice wave pll mismatch model} {
     source [file join $here lib $library.tcl]
 }
 
@@ -38,15 +38,12 @@ puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2
 # Bandwidth over mismatch seeds
 #-----------------------------------------------------------------------
 if {$mode eq "seeds"} {
-    puts "note: pump currents from operating points of bias and pump with a $model::sigma V sigma"
-    puts "note: delvtrand on every device, seeds $seeds, at the nominal band, lock point and trim"
-    set in [open [spice::env NETLIST]]
-    set netlist [spice::write mismatch.spice [model::mismatch [read $in] $model::sigma]]
-    close $in
+    puts "note: pump currents from operating points of bias and pump with a $mismatch::default_sigma V sigma"
+    puts "note: delvtrand on every device, seeds $seeds as in the offset bench, at the nominal band, lock point and trim"
     set cases_pump [lmap n $cases { list n$n [dict get $fit $n trim] [dict get $fit $n vctrl] }]
     set seen [dict create]
     foreach seed $seeds {
-        set pump [model::pump_currents pump_seed$seed $cases_pump $netlist $seed]
+        set pump [model::pump_currents pump_seed$seed $cases_pump $seed]
         if {[dict exists $seen $pump]} { error "seeds [dict get $seen $pump] and $seed give the same currents" }
         dict set seen $pump $seed
         foreach n $cases {

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll model} {
+foreach library {spice wave pll mismatch model} {
     source [file join $here .. benches lib $library.tcl]
 }
 
@@ -242,34 +242,71 @@ test sample-outside "a time outside the waveform fails" -body {
 } -returnCodes error -match glob -result {*outside*}
 
 #-----------------------------------------------------------------------
-# Mismatch copy
+# Seeded pump deck
 #-----------------------------------------------------------------------
-proc case_text {name} {
-    set in [open [file join $::here cases $name]]
-    set text [read $in]
-    close $in
-    return $text
+proc with_cells {script} {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_NETLIST) [file join $::here cases pump_cells.sp]
+    set ::env(SIGNOFF_HEADER)  header.spice
+    set ::env(SIGNOFF_VDD)     0.7
+    set status [catch {uplevel 1 $script} result options]
+    foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_VDD} { unset -nocomplain ::env($name) }
+    array set ::env $saved
+    return -options $options $result
 }
 
-test mismatch-devices "every device line gets its own draw, comments stay last" -body {
-    set text [model::mismatch [case_text mismatch_netlist.spice] 0.01]
-    list [regexp -all -line {^N\S+ .* delvtrand=\{agauss\(0,0.01,1\)\}$} $text] \
-        [regexp -all -line {delvtrand=\{agauss\(0,0.01,1\)\} \$ pull-up$} $text] \
-        [regexp -all {delvtrand} $text]
-} -result {1 1 2}
+# Copy 12 is the hold inverter inside the pump.
+proc pump_offsets {text} {
+    set result {}
+    set cell top
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> cell]} continue
+        if {[regexp {^\.ends} $line]} { set cell top }
+        if {[regexp {^(N\S+) .*delvtrand=(\S+)} $line -> device value] && [regexp {^(bias__|charge_pump__|test_inv__12$|top$)} $cell]} {
+            lappend result [regsub {^Nduty$} $device Ndcc] $value
+        }
+    }
+    return $result
+}
 
-test mismatch-others "instances, resistors and capacitors are left alone" -body {
-    set text [model::mismatch [case_text mismatch_netlist.spice] 0.01]
-    lsearch -all -inline -regexp [split $text \n] {^[XRC].*delvtrand}
-} -result {}
+# The order of the offset bench's pump deck
+set offset_order "Xrefbuf vdd 0 ref refclk reference_buffer\nXdivbuf vdd 0 div_pad div reference_buffer\n"
+append offset_order "Xpfd vdd 0 refclk div clear up upb dn dnb pfd\nXbias vdd 0 ib_cp ib_dcc bias\n"
+append offset_order "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold vctrl charge_pump\n"
+append offset_order "Ndcc ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2\n"
 
-test mismatch-twice "a netlist that already carries offsets fails" -body {
-    model::mismatch [model::mismatch [case_text mismatch_netlist.spice] 0.01] 0.01
-} -returnCodes error -match glob -result {*already carries delvtrand*}
+test pump-seed-draws "bias, pump and duty input draw the offsets of the offset bench's order" -body {
+    with_cells {
+        set deck [model::pump_deck {{n14 20 0.35}} 3]
+        set reference [mismatch::apply [model::cells] $offset_order 3]
+    }
+    set ours [pump_offsets $deck]
+    list [llength $ours] [expr {$ours eq [pump_offsets $reference]}]
+} -result {16 1}
 
-test mismatch-empty "a netlist with no device fails" -body {
-    model::mismatch "* nothing\n.subckt empty a\nR1 a 0 1k\n.ends empty\n" 0.01
-} -returnCodes error -result {the netlist holds no device}
+test pump-seed-alone "a seeded deck holds its own copies and no cell include" -body {
+    with_cells { set deck [model::pump_deck {{n14 20 0.35}} 3] }
+    list [regexp -all {\.include} $deck] [regexp -all -line {^N\S+ } $deck] [regexp -all {delvtrand=} $deck]
+} -result {1 22 22}
+
+test pump-seed-differ "two seeds give two decks, one seed the same deck" -body {
+    with_cells {
+        set first [model::pump_deck {{n14 20 0.35}} 1]
+        list [expr {$first eq [model::pump_deck {{n14 20 0.35}} 1]}] [expr {$first eq [model::pump_deck {{n14 20 0.35}} 2]}]
+    }
+} -result {1 0}
+
+test pump-nominal "the nominal deck includes the cells and carries no offset" -body {
+    with_cells { set deck [model::pump_deck {{n14 20 0.35}}] }
+    list [regexp -all {\.include} $deck] [regexp -all {delvtrand} $deck]
+} -result {2 0}
+
+test pump-seed-missing "a seeded deck without its netlist fails" -body {
+    with_cells {
+        set ::env(SIGNOFF_NETLIST) [file join $::here cases no_such_cells.sp]
+        model::pump_deck {{n14 20 0.35}} 1
+    }
+} -returnCodes error -match glob -result {couldn't open*}
 
 #-----------------------------------------------------------------------
 # Model against transistors

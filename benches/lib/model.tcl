@@ -21,9 +21,6 @@ namespace eval model {
 
     # sampled loop gain
     variable aliases     40
-
-    # mismatch
-    variable sigma       0.01
 }
 
 #-----------------------------------------------------------------------
@@ -350,29 +347,6 @@ proc model::magnitude {loop f} {
 }
 
 #-----------------------------------------------------------------------
-# Mismatch copy of a netlist
-#-----------------------------------------------------------------------
-# Every device line (N) gets a threshold offset drawn by ngspice for each
-# instance, with the seed set in the deck ahead of the corner header,
-# because the first seed option that ngspice reads is the one it uses.
-proc model::mismatch {text sigma} {
-    set result {}
-    set devices 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*n\S*\s} $line]} {
-            if {[regexp -nocase {delvtrand} $line]} { error "device already carries delvtrand: $line" }
-            set comment {}
-            regexp {^([^$;]*)(\s[$;].*)?$} $line -> line comment
-            set line "[string trimright $line] delvtrand={agauss(0,$sigma,1)}$comment"
-            incr devices
-        }
-        lappend result $line
-    }
-    if {$devices == 0} { error "the netlist holds no device" }
-    return [join $result \n]
-}
-
-#-----------------------------------------------------------------------
 # Comparison with the transistor loop
 #-----------------------------------------------------------------------
 # Largest difference of the per-cycle phase error between two runs over
@@ -398,35 +372,54 @@ proc model::model_error_pct {transistor_errors model_errors start_error} {
 #-----------------------------------------------------------------------
 # Pump currents
 #-----------------------------------------------------------------------
-# Deck head with an optional seed and netlist. The seed line goes ahead
-# of the corner header, because ngspice keeps the first seed it reads.
-proc model::head {title {netlist {}} {seed {}}} {
-    if {$netlist eq {}} { set netlist [spice::env NETLIST] }
-    set text "* $title\n"
-    if {$seed ne {}} { append text ".option seed=$seed\n" }
-    append text ".include [spice::env HEADER]\n.include $netlist\n"
-    return $text
+# Deck head with the corner header and the cells
+proc model::head {title} {
+    return "* $title\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
 }
 
 # Bias and pump with vctrl held at a level. The duty pump's input device
 # loads the bias as in the loop.
 proc model::pump_parts {trim vctrl} {
     set text "Xbias vdd 0 ib_cp ib_dcc bias\n"
+    append text "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold out charge_pump\n"
     append text "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-8} pdej={2*6.7e-8}\n"
     append text [pll::code trim $trim 6] "Vhold hold 0 0\nVctrl vctrl 0 $vctrl\n"
-    append text "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 hold out charge_pump\n"
     append text "Vsense out vctrl 0\n"
     return $text
 }
 
+# Offsets are drawn in card order, so the reference buffers and the PFD
+# stand idle ahead of bias and pump as in the offset bench. A seed then
+# gives bias, pump and the duty pump's input device the offsets that the
+# offset bench draws for it.
+proc model::draw_order {} {
+    set text "Xrefbuf vdd 0 0 idle_ref reference_buffer\n"
+    append text "Xdivbuf vdd 0 0 idle_div reference_buffer\n"
+    append text "Xpfd vdd 0 idle_ref idle_div vdd idle_up idle_upb idle_dn idle_dnb pfd\n"
+    return $text
+}
+
+proc model::cells {} {
+    set in [open [spice::env NETLIST]]
+    set cells [read $in]
+    close $in
+    return $cells
+}
+
 # Operating points with UP alone and DN alone on, for each case, a list
-# of tag, trim and vctrl.
-proc model::pump_deck {cases {netlist {}} {seed {}}} {
+# of tag, trim and vctrl. With a seed every device carries its own
+# threshold offset.
+proc model::pump_deck {cases {seed {}}} {
     set vdd [pll::vdd]
-    set deck [model::head "pump currents" $netlist $seed]
-    append deck [model::shunt]
-    append deck "Vdd vdd 0 {vdd}\n" [model::pump_parts 0 0.35]
-    append deck "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    set parts "Vdd vdd 0 {vdd}\n[model::pump_parts 0 0.35]"
+    append parts "Vup up 0 0\nVupb upb 0 {vdd}\nVdn dn 0 0\nVdnb dnb 0 {vdd}\n"
+    if {$seed eq {}} {
+        set deck [model::head "pump currents"]
+        append deck [model::shunt] $parts
+    } else {
+        set deck "* pump currents, mismatch seed $seed\n.include [spice::env HEADER]\n"
+        append deck [model::shunt] [mismatch::apply [model::cells] "[model::draw_order]$parts" $seed]
+    }
     append deck ".control\n"
     foreach case $cases {
         lassign $case tag trim vctrl
@@ -454,8 +447,8 @@ proc model::shunt {} {
 }
 
 # Up and down currents of each case, in amperes, both positive
-proc model::pump_currents {name cases {netlist {}} {seed {}}} {
-    set log [spice::run [spice::write $name.sp [model::pump_deck $cases $netlist $seed]]]
+proc model::pump_currents {name cases {seed {}}} {
+    set log [spice::run [spice::write $name.sp [model::pump_deck $cases $seed]]]
     set result [dict create]
     foreach case $cases {
         set tag [lindex $case 0]
