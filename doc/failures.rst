@@ -291,6 +291,7 @@ bridge.
 ======================
 
 A .option seed placed after the corner header was ignored, because
-ngspice keeps the first seed it reads. The seed line now goes ahead of
-the header in the model's mismatch decks.
+ngspice keeps the first seed it reads. The model's seed decks now draw
+their offsets in Tcl with the project's mismatch library, in the same
+order as the offset bench, so they no longer use ngspice's seed.
 
