@@ -12,7 +12,7 @@ CELL     ?= vco
 CORNER   ?= tt
 
 .PHONY: all setup model controller controller-demo controller-calibration tests signoff test
-.PHONY: tuning-plot noise-plot model-loop block test-logs clean
+.PHONY: tuning-plot noise-plot model-loop block results test-logs clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -87,6 +87,10 @@ model-loop: setup model
 # One block deck at one locked corner, for example make block CELL=vco CORNER=ss
 block: setup
 	tclsh benches/block.tcl $(CELL) $(CORNER)
+
+# README results table from the last whole sign-off run
+results:
+	tclsh doc/results.tcl build/signoff/fcpll/spec/values.csv README.md
 
 # Captured ngspice logs of the log-check tests
 test-logs:
