@@ -149,3 +149,162 @@ rules for that path and stay in the pending list until it is built.
      - Logic bench cases of standby entry and exit at several phases,
        with lock low at exit and no lol. The relock and wake benches are
        not built.
+
+3 Review of the first loop
+==========================
+
+The first transistor loop was reviewed by reading every netlist and
+bench and by rerunning parts of it, as recorded in the FCPLL plan review,
+section 4. The table below gives each finding with the fix made here and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - The pump's up and down currents rested on single devices, and 16
+       seeds gave 24 ps rms of static phase offset, 90 ps at the worst.
+     - Misses lock on a mismatch sample
+     - Denser mirrors out of weak inversion, the replica in 8 separate
+       units, split base and large segments, a doubled replica gain,
+       split bias devices.
+     - Offset bench, offset_nominal and offset_seed rows. The worst seed
+       gives 8.3 ps against 3 ps, so offset_seed stays in the pending
+       list.
+   * - L2
+     - Icp was set from 2/7 of vdd by single weak-inversion devices, and
+       16 seeds moved the up current from 87 to 398 uA, which the trim
+       does not see.
+     - Risks bandwidth_low and bandwidth_high
+     - Split current-setting devices in bias and pump, and the model
+       takes Icp from the pump at its corner.
+     - Model bench (pump current measured at the corner) and the
+       bandwidth_seeds and phase_margin_seeds rows over the offset
+       bench's 16 seeds: 8.94 to 11.01 MHz and at least 60.67 deg at tt.
+   * - L3
+     - The dump node settled about 40 ns after the supply ramp, so vctrl
+       stepped down 23 mV at release and the phase step became a
+       frequency step.
+     - Risks lock, spoils the model comparison
+     - One dump follower with a 390 uA pull-up, a faster replica loop,
+       settled about 3.5 ns after the ramp.
+     - Loop bench, which prints the vctrl step at release (-0.20 mV at
+       tt in a loop run on the repaired pump) and runs until the phase
+       error has settled.
+   * - L4
+     - The prescaler made a second edge in a long clock-high phase below
+       about 2 GHz at tt and 2.5 GHz at ss.
+     - Blocks band search at ss
+     - The mc device moved next to a1 and the q2 device next to ground,
+       which removes the charge sharing onto a1 (Design failures,
+       section 18).
+     - divider_count row at every corner, at -40 and 125 C.
+   * - L5
+     - The slope modifiers toggled only for vc from about 0.275 to
+       0.40 V and stuck outside, and the slowest ramp was 135 ps.
+     - Risks the duty rows at ss
+     - A current floor on the ramp and a vc clamp.
+     - Corrector bench at every corner.
+   * - L6
+     - The duty pump's hold discharged its bias lines through 1-fin
+       devices, so vc moved 35 to 43 mV after the gate closed.
+     - Misses standby_glitch
+     - Belongs to the standby path, not built.
+     - Standby bench with vc probed (pending).
+   * - L7
+     - The duty pump's up/down ratio sigma was about 2.2 % against
+       1.4 %, two thirds of it from the shared down-unit bias.
+     - Risks duty_center
+     - Split replica groups and instances in the duty pump.
+     - Corrector bench, 16 seeds at tt, and the own rows on the pump
+       ratio over the seeds.
+   * - L8
+     - The loop bench paired each reference edge with its nearest
+       divider edge and never checked the divide ratio.
+     - Falsely met rows
+     - The loop bench checks one divider edge per reference period and
+       N ring edges per divider period over the locked cycles, and
+       prints the locked frequency.
+     - Loop bench; measurement tests with a missing and an extra divider
+       edge and with a divide ratio of 17.
+   * - L9
+     - At the fast-hot crossing the divider divided by 17 and the loop
+       ran away.
+     - Blocks lock at a corner of the range
+     - The prescaler repair of L4, whose charge sharing was worst hot.
+     - One loop run at the crossing outside CI: locked at 4.24 ps with
+       18 ring cycles a divider period. divider_count at -40 and 125 C
+       in CI.
+
+4 Review of the revised plan
+============================
+
+One reviewer read the specification and the revised plan, as recorded in
+the FCPLL plan review, section 5. The table below gives each finding
+with what was built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The benches added up to about 400 CPU minutes, past what CI can
+       run on 2 cores.
+     - Blocks CI
+     - A per-bench allocation, loop runs that stop once settled, the
+       model and oscillator sharing their runs.
+     - CPU total printed by .ci/run and recorded in the datasheet,
+       section 7.
+   * - P2
+     - The two-run form was planned from 20 minutes, and a two-run model
+       comparison would compare the model with itself.
+     - Falsely met row (model_agreement)
+     - The whole deck runs at every corner, and the model is started
+       from the transistor run's own start state and compared cycle by
+       cycle.
+     - Loop bench, model_error_pct.
+   * - P3
+     - The model's relock bench needs the start error of the restart
+       path, built only with the standby path.
+     - Falsely met or stuck row (relock)
+     - The relock bench comes with the standby path.
+     - Pending (relock, relock_transistors).
+   * - P4
+     - Calibration takes several microseconds, which no transistor bench
+       can run, and manual codes could only be written after it had
+       started.
+     - Blocks lock_flag and wake
+     - Manual band, trim and N written in the 4 cycles after reset skip
+       calibration and close the loop with lock counting active.
+     - Logic bench case of the manual start; the loop bench starts this
+       way through d_cosim.
+   * - P5
+     - The droop budget used C1 = 20 pF and 1.0 GHz/V, but at ff and
+       125 C C1 is 16 pF and Kvco up to 1.74 GHz/V.
+     - Risks relock
+     - Droop under 1.15 mV (about 1.8 nA of net leakage at ff, 125 C).
+     - Wake bench (pending). The force switches leak at most 0.45 nA in
+       their block deck at ff, 125 C.
+   * - P6
+     - The gain count passed an 8-bit register at the measured Kvco.
+     - Misses bandwidth (trim wraps)
+     - Counts over 256 cycles, GAIN saturates at 255 and sets cal_fail.
+     - Logic bench case with a saturated count.
+   * - P7
+     - A static offset under 1.5 ps at the worst seed needs about 125
+       instances per current-setting device.
+     - Conflicts with P1
+     - Under 3 ps at the worst seed and 1.5 ps nominal, with the lowest
+       trip point 4.5 ps above the worst offset.
+     - Offset bench rows; the seed rows are unmet and pending.

@@ -9,12 +9,12 @@ The design is pre-layout. Every analog block is a transistor subcircuit in SPICE
 The reference is compared with the divided ring clock, and the ring's output is duty-corrected before it drives the link. The controller runs in the reference domain and counts the prescaler output during calibration.
 
 ```
- ref ─► reference_buffer ─► pfd ─► charge_pump ─► loop_filter ─► vco ─┬─► slope_modifier ─► pulse_combiner ─► output_buffer ─► ck, ckb
-                     │       ▲  └─► lock_window      ▲ bias   ▲         │          ▲ vc                                 │
-                     │       │           │           │  vctrl_force     │          └──────────── duty_pump ◄────────────┘
-                     │       └──── swallow_counter ◄─┼── prescaler ◄────┘
-                     ▼                   ▼ inwin     │ trim    │ pclk
-                 controller (rtl/): band, trim, N, duty, standby controls, lock, lol, registers
+ ref ─► reference_buffer ─┬─► pfd ─► charge_pump ─► loop_filter ─► vco ─┬─► slope_modifier ─► pulse_combiner ─► output_buffer ─► ck, ckb
+                          │    ▲  └─► lock_window     ▲ bias      ▲       │          ▲ vc                                 │
+                          │    │          │ inwin               vctrl_force          └──────────── duty_pump ◄────────────┘
+                          │    └── swallow_counter ◄── prescaler ◄────────┘
+                          │                               │ pclk
+                          └────────► controller (rtl/) ◄──┘   band, trim, N, duty code, standby and force controls, lock, lol
 ```
 
 ## Results
