@@ -1,0 +1,255 @@
+#-----------------------------------------------------------------------
+# corrector.tcl    Duty measurements and mismatch netlists
+#-----------------------------------------------------------------------
+
+namespace eval corrector {}
+
+#-----------------------------------------------------------------------
+# Duty over whole periods
+#-----------------------------------------------------------------------
+# Duty in percent between the first and the last rising crossing that
+# fall inside the window, so only whole periods count.
+proc corrector::duty {rises falls from to} {
+    set edges {}
+    foreach edge $rises {
+        if {$edge >= $from && $edge <= $to} { lappend edges $edge }
+    }
+    if {[llength $edges] < 2} {
+        error "fewer than two rising edges between $from and $to s"
+    }
+    set high 0.0
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set fall {}
+        foreach edge $falls {
+            if {$edge > $start && $edge < $stop} {
+                if {$fall ne {}} { error "two falling edges in the period from $start s" }
+                set fall $edge
+            }
+        }
+        if {$fall eq {}} { error "no falling edge in the period from $start s" }
+        set high [expr {$high + $fall - $start}]
+    }
+    return [expr {100.0 * $high / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+#-----------------------------------------------------------------------
+# Code linearity
+#-----------------------------------------------------------------------
+# Ideal duty of a code in percent.
+proc corrector::ideal {code} {
+    return [expr {100.0 * (25 + $code) / 64.0}]
+}
+
+proc corrector::check_codes {duties} {
+    if {[llength $duties] != 16} {
+        error "expected 16 duties, one a code, not [llength $duties]"
+    }
+    foreach value $duties {
+        if {![string is double -strict $value]} { error "duty is not a number: $value" }
+    }
+}
+
+# Smallest step between adjacent codes in points of duty.
+proc corrector::min_step {duties} {
+    corrector::check_codes $duties
+    set smallest {}
+    foreach low [lrange $duties 0 end-1] high [lrange $duties 1 end] {
+        set step [expr {$high - $low}]
+        if {$smallest eq {} || $step < $smallest} { set smallest $step }
+    }
+    return $smallest
+}
+
+# Largest distance from the ideal duty over the codes, in points.
+proc corrector::inl {duties} {
+    corrector::check_codes $duties
+    set worst 0.0
+    set code 0
+    foreach value $duties {
+        set error [expr {abs($value - [corrector::ideal $code])}]
+        if {$error > $worst} { set worst $error }
+        incr code
+    }
+    return $worst
+}
+
+# Duty of each code from the up and down currents of the pump.
+proc corrector::ratio_duties {up down} {
+    if {[llength $up] != 16 || [llength $down] != 16} {
+        error "expected 16 up and 16 down currents"
+    }
+    set result {}
+    foreach source $up sink $down {
+        if {![string is double -strict $source] || ![string is double -strict $sink]} {
+            error "current is not a number: $source $sink"
+        }
+        if {$source <= 0 || $sink <= 0} { error "current is not positive: $source $sink" }
+        lappend result [expr {100.0 * $source / ($source + $sink)}]
+    }
+    return $result
+}
+
+# The sample farthest from the target, returned as it is.
+proc corrector::worst {values target} {
+    if {[llength $values] == 0} { error "no samples" }
+    set worst {}
+    foreach value $values {
+        if {![string is double -strict $value]} { error "sample is not a number: $value" }
+        if {$worst eq {} || abs($value - $target) > abs($worst - $target)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+#-----------------------------------------------------------------------
+# Mismatch netlists
+#-----------------------------------------------------------------------
+# A normal sample from Tcl's seeded generator, by Box and Muller.
+proc corrector::gauss {sigma} {
+    set u [expr {1.0 - rand()}]
+    set v [expr {rand()}]
+    return [expr {$sigma * sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * $v)}]
+}
+
+# Joins continuation lines and splits a netlist into its subcircuits.
+proc corrector::parse {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set bodies [dict create]
+    set heads [dict create]
+    set order {}
+    set name {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {$name ne {}} { error "subcircuit [lindex $words 1] opens inside $name" }
+            set name [string tolower [lindex $words 1]]
+            dict set heads $name $words
+            dict set bodies $name {}
+            lappend order $name
+        } elseif {$first eq ".ends"} {
+            if {$name eq {}} { error ".ends outside a subcircuit" }
+            set name {}
+        } elseif {$name ne {}} {
+            dict lappend bodies $name $line
+        }
+    }
+    if {$name ne {}} { error "subcircuit $name is not closed" }
+    if {[llength $order] == 0} { error "the netlist holds no subcircuit" }
+    return [list $order $heads $bodies]
+}
+
+# Index of the subcircuit name on an instance line.
+proc corrector::instance_cell {words} {
+    for {set index [expr {[llength $words] - 1}]} {$index > 0} {incr index -1} {
+        if {[string first = [lindex $words $index]] < 0} { return $index }
+    }
+    error "instance line names no subcircuit: [join $words]"
+}
+
+# Writes a copy of the netlist in which every device (N lines) carries
+# its own delvtrand drawn from the seed. A subcircuit used more than once
+# gets one copy a use, so that no two instances share an offset. The
+# cells keep their names with suffix appended, so several samples can
+# sit in one deck.
+proc corrector::scatter {text seed sigma {suffix {}}} {
+    lassign [corrector::parse $text] order heads bodies
+    expr {srand($seed)}
+    set used [dict create]
+    foreach name $order {
+        foreach line [dict get $bodies $name] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase x* [lindex $words 0]]} {
+                set cell [string tolower [lindex $words [corrector::instance_cell $words]]]
+                if {![dict exists $heads $cell]} { error "$name uses $cell, which is not in the netlist" }
+                dict incr used $cell
+            }
+        }
+    }
+    set output {}
+    set copies 0
+    foreach name $order {
+        if {[dict exists $used $name]} continue
+        append output [corrector::scatter_cell $name $name$suffix $suffix $heads $bodies $sigma copies]
+    }
+    if {$output eq {}} { error "every subcircuit is used by another, so none is a cell" }
+    return $output
+}
+
+proc corrector::scatter_cell {name alias suffix heads bodies sigma countName} {
+    upvar $countName copies
+    set words [dict get $heads $name]
+    set text "[join [lreplace $words 1 1 $alias]]\n"
+    set below {}
+    set devices 0
+    foreach line [dict get $bodies $name] {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind eq "n"} {
+            if {[regexp -nocase {delvtrand} $line]} { error "device already carries delvtrand: $line" }
+            append text "$line delvtrand=[format %.6f [corrector::gauss $sigma]]\n"
+            incr devices
+        } elseif {$kind eq "x"} {
+            set index [corrector::instance_cell $words]
+            set cell [string tolower [lindex $words $index]]
+            set copy ${cell}_sample[incr copies]$suffix
+            append text "[join [lreplace $words $index $index $copy]]\n"
+            append below [corrector::scatter_cell $cell $copy $suffix $heads $bodies $sigma copies]
+        } else {
+            append text $line\n
+        }
+    }
+    append text ".ends $alias\n"
+    return $text$below
+}
+
+#-----------------------------------------------------------------------
+# Bench stimuli
+#-----------------------------------------------------------------------
+# A smooth step from 0 to 1 at time at, for building schedules.
+proc corrector::rise {at {width 40e-12}} {
+    return "0.5*(1+tanh((time-$at)/$width))"
+}
+
+# A ring-like clock whose duty follows a schedule of {time duty} pairs,
+# the first taken from time zero. Rising edges cross half supply where
+# -cos of the phase meets cos(pi*duty), so the high share of each period
+# is exactly the duty, with 10 to 90 % edges of about edge seconds at
+# 50 %. The clock starts low, which the operating point needs.
+proc corrector::ring {name node period edge schedule} {
+    set sharp [expr {2.197 * $period / (2 * acos(-1) * $edge)}]
+    lassign [lindex $schedule 0] - duty
+    set level [format %.6f [expr {cos(acos(-1) * $duty)}]]
+    foreach pair [lrange $schedule 1 end] {
+        lassign $pair at next
+        set change [expr {cos(acos(-1) * $next) - cos(acos(-1) * $duty)}]
+        append level [format "+(%.6f)*%s" $change [corrector::rise $at]]
+        set duty $next
+    }
+    return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*(-cos(2*pi*time/$period)-($level))))\n"
+}
+
+# Code bits that follow a schedule of {time code} pairs.
+proc corrector::code_bits {prefix schedule} {
+    set text {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lassign [lindex $schedule 0] - code
+        set level [expr {($code >> $bit) & 1}]
+        foreach pair [lrange $schedule 1 end] {
+            lassign $pair at next
+            set change [expr {(($next >> $bit) & 1) - (($code >> $bit) & 1)}]
+            if {$change != 0} { append level "+($change)*[corrector::rise $at]" }
+            set code $next
+        }
+        append text "B$prefix$bit $prefix$bit 0 V={vdd}*($level)\n"
+    }
+    return $text
+}

@@ -1,0 +1,218 @@
+#-----------------------------------------------------------------------
+# corrector.test    Tests of the duty measurements and mismatch netlists
+#-----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib corrector.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# Known clocks
+proc clock_edges {period high count} {
+    # Rising edges at k*period and falling edges high seconds later.
+    set rises {}
+    set falls {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend rises [expr {$k * $period}]
+        lappend falls [expr {$k * $period + $high}]
+    }
+    return [list $rises $falls]
+}
+
+# Duty
+test duty-known "a 30 % clock reads 30, not 70" -body {
+    lassign [clock_edges 200e-12 60e-12 10] rises falls
+    format %.3f [corrector::duty $rises $falls 0 2e-9]
+} -result {30.000}
+
+test duty-window "only whole periods inside the window count" -body {
+    lassign [clock_edges 200e-12 60e-12 10] rises falls
+    set falls [lreplace $falls 0 0 [expr {[lindex $falls 0] + 100e-12}]]
+    format %.3f [corrector::duty $rises $falls 0.1e-9 2e-9]
+} -result {30.000}
+
+test duty-unequal "periods of unequal high time average by time" -body {
+    format %.3f [corrector::duty {0 1 3} {0.5 1.5} 0 3]
+} -result {33.333}
+
+test duty-short "one rising edge in the window fails" -body {
+    corrector::duty {0 1e-9} {0.5e-9} 0.5e-9 2e-9
+} -returnCodes error -match glob -result {fewer than two rising edges*}
+
+test duty-stuck "a period with no falling edge fails" -body {
+    corrector::duty {0 1 2} {0.5} 0 2
+} -returnCodes error -match glob -result {no falling edge*}
+
+test duty-glitch "a period with two falling edges fails" -body {
+    corrector::duty {0 1} {0.3 0.6} 0 1
+} -returnCodes error -match glob -result {two falling edges*}
+
+# Codes
+proc ideal_codes {} {
+    lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {corrector::ideal $code}
+}
+
+test ideal-centre "code 0111 is 50 % and code 1111 is 62.5 %" -body {
+    list [corrector::ideal 7] [corrector::ideal 15] [format %.4f [corrector::ideal 0]]
+} -result {50.0 62.5 39.0625}
+
+test step-ideal "ideal codes step by 1.5625 points" -body {
+    format %.4f [corrector::min_step [ideal_codes]]
+} -result {1.5625}
+
+test step-negative "a code below its neighbour gives a negative step" -body {
+    set duties [ideal_codes]
+    lset duties 9 [expr {[lindex $duties 8] - 0.2}]
+    format %.3f [corrector::min_step $duties]
+} -result {-0.200}
+
+test step-orders "the smallest step is found at either end" -body {
+    set first [ideal_codes]
+    lset first 1 [expr {[lindex $first 0] + 0.5}]
+    set last [ideal_codes]
+    lset last 15 [expr {[lindex $last 14] + 0.5}]
+    list [format %.3f [corrector::min_step $first]] [format %.3f [corrector::min_step $last]]
+} -result {0.500 0.500}
+
+test inl-ideal "ideal codes have no INL" -body {
+    corrector::inl [ideal_codes]
+} -result {0.0}
+
+test inl-sign "an error below the ideal counts as much as one above" -body {
+    set low [ideal_codes]
+    lset low 3 [expr {[lindex $low 3] - 0.8}]
+    set high [ideal_codes]
+    lset high 12 [expr {[lindex $high 12] + 0.6}]
+    list [format %.3f [corrector::inl $low]] [format %.3f [corrector::inl $high]]
+} -result {0.800 0.600}
+
+test inl-offset "a duty offset on every code counts, not only its curvature" -body {
+    format %.3f [corrector::inl [lmap d [ideal_codes] {expr {$d + 0.7}}]]
+} -result {0.700}
+
+test inl-reversed "codes listed in the wrong order show a large INL" -body {
+    format %.3f [corrector::inl [lreverse [ideal_codes]]]
+} -result {23.438}
+
+test codes-count "fifteen codes fail" -body {
+    corrector::inl [lrange [ideal_codes] 0 14]
+} -returnCodes error -match glob -result {expected 16 duties*}
+
+test codes-garbled "a code that is not a number fails" -body {
+    set duties [ideal_codes]
+    lset duties 4 nan?
+    corrector::min_step $duties
+} -returnCodes error -match glob -result {duty is not a number*}
+
+# Ratio
+test ratio-known "equal currents give 50 % and 3 to 1 gives 75 %, not 25" -body {
+    set up [lrepeat 16 1.0]
+    set down [lrepeat 16 1.0]
+    lset up 1 3.0
+    lrange [corrector::ratio_duties $up $down] 0 1
+} -result {50.0 75.0}
+
+test ratio-ideal "unit currents in the code ratio give the ideal duties" -body {
+    set up {}
+    set down {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend up [expr {(25 + $code) * 2.5e-6}]
+        lappend down [expr {(39 - $code) * 2.5e-6}]
+    }
+    set worst 0.0
+    foreach d [corrector::ratio_duties $up $down] i [ideal_codes] {
+        set worst [expr {max($worst, abs($d - $i))}]
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test ratio-sign "a current of the wrong sign fails" -body {
+    corrector::ratio_duties [lrepeat 16 1e-6] [lreplace [lrepeat 16 1e-6] 3 3 -1e-6]
+} -returnCodes error -match glob -result {current is not positive*}
+
+test ratio-count "a short list fails" -body {
+    corrector::ratio_duties [lrepeat 15 1e-6] [lrepeat 16 1e-6]
+} -returnCodes error -match glob -result {expected 16*}
+
+# Worst sample
+test worst-orders "the sample farthest from 50 % is kept in either order" -body {
+    list [corrector::worst {48.9 50.8 50.3} 50.0] [corrector::worst {50.3 50.8 48.9} 50.0] \
+        [corrector::worst {51.1 48.7 50.0} 50.0]
+} -result {48.9 48.9 48.7}
+
+test worst-empty "no samples fail" -body {
+    corrector::worst {} 50.0
+} -returnCodes error -result {no samples}
+
+test worst-garbled "a sample that is not a number fails" -body {
+    corrector::worst {50.1 x} 50.0
+} -returnCodes error -match glob -result {sample is not a number*}
+
+# Mismatch netlists
+proc read_case {name} {
+    set in [open [file join $::cases $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc offsets {text} {
+    regexp -all -inline {delvtrand=(\S+)} $text
+}
+
+test scatter-every-device "every device gets its own offset, once a use" -body {
+    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
+    set values [lmap {- v} [offsets $text] {set v}]
+    list [llength $values] [llength [lsort -unique $values]] \
+        [regexp -all -line {^\.subckt unit_sample\d+ } $text]
+} -result {7 7 3}
+
+test scatter-seed "the same seed repeats and another seed differs" -body {
+    set text [read_case mismatch_cells.spice]
+    set a [corrector::scatter $text 5 0.01]
+    set b [corrector::scatter $text 5 0.01]
+    set c [corrector::scatter $text 6 0.01]
+    list [expr {$a eq $b}] [expr {$a eq $c}]
+} -result {1 0}
+
+test scatter-sigma "offsets over many devices have about the asked sigma" -body {
+    set text ".subckt wide vdd vss\n"
+    for {set k 0} {$k < 2000} {incr k} {
+        append text "N$k a$k b$k vss vss nmos_lvt l=20n nfin=1\n"
+    }
+    append text ".ends wide\n"
+    set sum 0.0
+    set values [lmap {- v} [offsets [corrector::scatter $text 1 0.01]] {set v}]
+    foreach v $values { set sum [expr {$sum + $v * $v}] }
+    set rms [expr {sqrt($sum / [llength $values])}]
+    expr {$rms > 0.0093 && $rms < 0.0107}
+} -result 1
+
+test scatter-suffix "a suffix renames the cells and their copies" -body {
+    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01 _b]
+    list [regexp -line {^\.subckt pair_b } $text] [regexp -all -line {^\.subckt unit_sample\d+_b } $text]
+} -result {1 3}
+
+test scatter-parameters "instance parameters stay on the instance line" -body {
+    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
+    regexp -line {^Xwide\S* .* unit_sample\d+ nfins=4$} $text
+} -result 1
+
+test scatter-unknown "an instance of a missing subcircuit fails" -body {
+    corrector::scatter ".subckt top a\nX1 a missing\n.ends top\n" 1 0.01
+} -returnCodes error -match glob -result {*missing, which is not in the netlist}
+
+test scatter-open "an unclosed subcircuit fails" -body {
+    corrector::scatter ".subckt top a\nN1 a a 0 0 nmos_lvt\n" 1 0.01
+} -returnCodes error -match glob -result {*not closed}
+
+test scatter-empty "a netlist with no subcircuit fails" -body {
+    corrector::scatter "* nothing\n" 1 0.01
+} -returnCodes error -match glob -result {*no subcircuit}
+
+test scatter-twice "a device that already carries an offset fails" -body {
+    corrector::scatter ".subckt top a\nN1 a a 0 0 nmos_lvt delvtrand=0.01\n.ends top\n" 1 0.01
+} -returnCodes error -match glob -result {device already carries*}
+
+cleanupTests
