@@ -5,18 +5,20 @@
 *-----------------------------------------------------------------------
 * Unit cells
 *-----------------------------------------------------------------------
+* Every unit carries about 140 mV on its resistor, so a 10 mV threshold
+* offset moves its current by about 4 %.
 
 .subckt duty_pump_up_source vdd vss drain gate
 .param fa=1.755e-16 fp=6.7e-8
-Rdegen   vss degenerated {40k*rscale}
-Nsource  drain gate degenerated vss nmos_lvt l=100n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 100n: matching with the 100 mV degeneration
+Rdegen         vss degenerated {56k*rscale}
+Nsource        drain gate degenerated vss nmos_lvt l=150n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 150 nm: higher gate drive, lower offset
 Cw_degenerated degenerated vss {cwire}
 .ends duty_pump_up_source
 
 .subckt duty_pump_down_source vdd vss drain gate
 .param fa=1.755e-16 fp=6.7e-8
-Rdegen   vdd degenerated {40k*rscale}
-Nsource  drain gate degenerated vdd pmos_lvt l=150n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 150n: matching with the 100 mV degeneration
+Rdegen         vdd degenerated {36k*rscale}
+Nsource        drain gate degenerated vdd pmos_lvt l=150n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 36k: leaves the drain headroom above the reference
 Cw_degenerated degenerated vss {cwire}
 .ends duty_pump_down_source
 
@@ -26,26 +28,26 @@ Cw_degenerated degenerated vss {cwire}
 
 .subckt duty_pump_inv vdd vss a y
 .param fa=1.755e-16 fp=6.7e-8
-Nn y a vss vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
-Np y a vdd vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Nn   y a vss vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Np   y a vdd vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
 Cw_y y vss {cwire}
 .ends duty_pump_inv
 
 .subckt duty_pump_nline vdd vss bias on onb line
 .param fa=1.755e-16 fp=6.7e-8
-Npass  line on  bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Nppass line onb bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Noff   line onb vss  vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pull-down
-Cline  line vss {200f*cscale}
+Npass   line on  bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
+Nppass  line onb bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
+Noff    line onb vss  vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pull-down
+Cline   line vss {200f*cscale}
 Cw_line line vss {cwire}
 .ends duty_pump_nline
 
 .subckt duty_pump_pline vdd vss bias on onb line
 .param fa=1.755e-16 fp=6.7e-8
-Npass  line on  bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Nppass line onb bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Noff   line on  vdd  vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pull-up
-Cline  line vdd {200f*cscale}
+Npass   line on  bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
+Nppass  line onb bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
+Noff    line on  vdd  vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pull-up
+Cline   line vdd {200f*cscale}
 Cw_line line vss {cwire}
 .ends duty_pump_pline
 
@@ -62,95 +64,124 @@ Xdiode2 vdd vss ib ib duty_pump_up_source
 Xdiode3 vdd vss ib ib duty_pump_up_source
 Xdiode4 vdd vss ib ib duty_pump_up_source
 
-* reference node, held where the down sources match the up sources
-Xfeed1 vdd vss feed ib duty_pump_up_source
-Xfeed2 vdd vss feed ib duty_pump_up_source
-Xfeed3 vdd vss feed ib duty_pump_up_source
-Xfeed4 vdd vss feed ib duty_pump_up_source
-Xfeed5 vdd vss feed ib duty_pump_up_source
-Xfeed6 vdd vss feed ib duty_pump_up_source
-Xfeed7 vdd vss feed ib duty_pump_up_source
-Xfeed8 vdd vss feed ib duty_pump_up_source
-Xfeed9 vdd vss feed ib duty_pump_up_source
-Xfeed10 vdd vss feed ib duty_pump_up_source
-Xfeed11 vdd vss feed ib duty_pump_up_source
-Xfeed12 vdd vss feed ib duty_pump_up_source
-Xfeed13 vdd vss feed ib duty_pump_up_source
-Xfeed14 vdd vss feed ib duty_pump_up_source
-Xfeed15 vdd vss feed ib duty_pump_up_source
-Xfeed16 vdd vss feed ib duty_pump_up_source
-Xmatch1 vdd vss match vbp duty_pump_down_source
-Xmatch2 vdd vss match vbp duty_pump_down_source
-Xmatch3 vdd vss match vbp duty_pump_down_source
-Xmatch4 vdd vss match vbp duty_pump_down_source
-Xmatch5 vdd vss match vbp duty_pump_down_source
-Xmatch6 vdd vss match vbp duty_pump_down_source
-Xmatch7 vdd vss match vbp duty_pump_down_source
-Xmatch8 vdd vss match vbp duty_pump_down_source
-Xmatch9 vdd vss match vbp duty_pump_down_source
-Xmatch10 vdd vss match vbp duty_pump_down_source
-Xmatch11 vdd vss match vbp duty_pump_down_source
-Xmatch12 vdd vss match vbp duty_pump_down_source
-Xmatch13 vdd vss match vbp duty_pump_down_source
-Xmatch14 vdd vss match vbp duty_pump_down_source
-Xmatch15 vdd vss match vbp duty_pump_down_source
-Xmatch16 vdd vss match vbp duty_pump_down_source
-Nfeedswitch reference vdd feed vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins: same density as the steering switches
-Nmatchswitch reference vss match vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins: same density as the steering switches
-Cw_feed feed vss {cwire}
-Cw_match match vss {cwire}
-Nfollow vdd reference vbp vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins: low gate drive keeps the down cells saturated
-Rfollow vbp vss {13k*rscale}
-Creference reference vss {4p*cscale}
-Cvbp vbp vdd {1p*cscale}
-Cvbn ib vss {1p*cscale}
-Cw_reference reference vss {cwire}
-Cw_vbp vbp vss {cwire}
+* down bias
+* Each of four replica groups feeds the reference node through its own
+* switch, and the follower sets vbp where the down units match the up
+* units at the reference. The groups share no device that sets current.
+Xfeed1_1 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_2 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_3 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_4 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_5 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_6 vdd vss feed1 ib duty_pump_up_source
+Xmatch1_1 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_2 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_3 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_4 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_5 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_6 vdd vss match1 vbp duty_pump_down_source
+Xfeed2_1 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_2 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_3 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_4 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_5 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_6 vdd vss feed2 ib duty_pump_up_source
+Xmatch2_1 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_2 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_3 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_4 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_5 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_6 vdd vss match2 vbp duty_pump_down_source
+Xfeed3_1 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_2 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_3 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_4 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_5 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_6 vdd vss feed3 ib duty_pump_up_source
+Xmatch3_1 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_2 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_3 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_4 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_5 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_6 vdd vss match3 vbp duty_pump_down_source
+Xfeed4_1 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_2 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_3 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_4 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_5 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_6 vdd vss feed4 ib duty_pump_up_source
+Xmatch4_1 vdd vss match4 vbp duty_pump_down_source
+Xmatch4_2 vdd vss match4 vbp duty_pump_down_source
+Xmatch4_3 vdd vss match4 vbp duty_pump_down_source
+Xmatch4_4 vdd vss match4 vbp duty_pump_down_source
+Xmatch4_5 vdd vss match4 vbp duty_pump_down_source
+Xmatch4_6 vdd vss match4 vbp duty_pump_down_source
+Nfeedswitch1   reference  vdd       feed1      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nmatchswitch1  reference  vss       match1     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nfeedswitch2   reference  vdd       feed2      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nmatchswitch2  reference  vss       match2     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nfeedswitch3   reference  vdd       feed3      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nmatchswitch3  reference  vss       match3     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nfeedswitch4   reference  vdd       feed4      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Nmatchswitch4  reference  vss       match4     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Cw_feed1  feed1  vss {cwire}
+Cw_match1 match1 vss {cwire}
+Cw_feed2  feed2  vss {cwire}
+Cw_match2 match2 vss {cwire}
+Cw_feed3  feed3  vss {cwire}
+Cw_match3 match3 vss {cwire}
+Cw_feed4  feed4  vss {cwire}
+Cw_match4 match4 vss {cwire}
+Nfollow        vdd        reference vbp        vss nmos_lvt l=20n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 32 fins at 35 uA: low level shift keeps the reference near mid supply
+Rfollow        vbp       vss {4k*rscale}
+Creference     reference vss {1p*cscale}
+Cvbn           ib        vss {1p*cscale}
+Cw_reference   reference vss {cwire}
+Cw_vbp         vbp       vss {cwire}
 
 * integrator amplifier
 * The amplifier inverts, so the up sources pull charge from the summing node and raise vc.
-Xtailref vdd vss tailbias vbp duty_pump_down_source
-Ntaildiode tailbias tailbias vss vss nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ tail mirror input
-Ntail tail tailbias vss vss nmos_lvt l=40n nfin=20 asej={20*fa} adej={20*fa} psej={20*fp} pdej={20*fp} $ 20 fins: 50 uA tail
-Nsum1 vc summing tail vss nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ pair in weak inversion for tail headroom
-Nref1 mirror reference tail vss nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ pair in weak inversion for tail headroom
-Nsum2 vc summing tail vss nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ pair in weak inversion for tail headroom
-Nref2 mirror reference tail vss nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ pair in weak inversion for tail headroom
-Nmirror mirror mirror vdd vdd pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ load
-Nload   vc     mirror vdd vdd pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ load
-Cintegrate vc summing {3p*cscale}
-Csumming summing vss {4p*cscale}
+Xtailref1 vdd vss tailbias vbp duty_pump_down_source
+Xtailref2 vdd vss tailbias vbp duty_pump_down_source
+Xtailref3 vdd vss tailbias vbp duty_pump_down_source
+Xtailref4 vdd vss tailbias vbp duty_pump_down_source
+Ntaildiode   tailbias   tailbias  vss        vss nmos_lvt l=100n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ tail mirror input, 10 uA
+Ntail        tail       tailbias  vss        vss nmos_lvt l=100n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 160 uA: twice the largest pump current
+Nsum1        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
+Nref1        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
+Nsum2        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
+Nref2        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
+Nmirror      mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ long load for gain
+Nload        vc         mirror    vdd        vdd pmos_lvt l=100n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ long load for gain
+Cintegrate  vc       summing {1p*cscale}
+Csumming    summing  vss     {0.5p*cscale}
 Cw_tailbias tailbias vss {cwire}
-Cw_tail tail vss {cwire}
-Cw_mirror mirror vss {cwire}
-Cw_summing summing vss {cwire}
-Cw_vc vc vss {cwire}
+Cw_tail     tail     vss {cwire}
+Cw_mirror   mirror   vss {cwire}
+Cw_summing  summing  vss {cwire}
+Cw_vc       vc       vss {cwire}
 
 * controls
-Xholdb vdd vss hold holdb duty_pump_inv
+Xholdb vdd vss hold  holdb  duty_pump_inv
 Xbitb0 vdd vss duty0 duty0b duty_pump_inv
 Xbitb1 vdd vss duty1 duty1b duty_pump_inv
 Xbitb2 vdd vss duty2 duty2b duty_pump_inv
 Xbitb3 vdd vss duty3 duty3b duty_pump_inv
-Cw_holdb holdb vss {cwire}
+Cw_holdb  holdb  vss {cwire}
 Cw_duty0b duty0b vss {cwire}
 Cw_duty1b duty1b vss {cwire}
 Cw_duty2b duty2b vss {cwire}
 Cw_duty3b duty3b vss {cwire}
 
 * gate lines
-Xuprun vdd vss ib holdb hold uprun duty_pump_nline
+Xuprun   vdd vss ib  holdb hold uprun   duty_pump_nline
 Xdownrun vdd vss vbp holdb hold downrun duty_pump_pline
-Xupline0 vdd vss uprun duty0 duty0b upline0 duty_pump_nline
-Xdownline0 vdd vss downrun duty0b duty0 downline0 duty_pump_pline
-Xupline1 vdd vss uprun duty1 duty1b upline1 duty_pump_nline
-Xdownline1 vdd vss downrun duty1b duty1 downline1 duty_pump_pline
-Xupline2 vdd vss uprun duty2 duty2b upline2 duty_pump_nline
-Xdownline2 vdd vss downrun duty2b duty2 downline2 duty_pump_pline
-Xupline3 vdd vss uprun duty3 duty3b upline3 duty_pump_nline
-Xdownline3 vdd vss downrun duty3b duty3 downline3 duty_pump_pline
 
-* up sources pull from the summing node while ckb is high, 25 fixed and 1, 2, 4, 8 by code
+* up sources
+* Every unit runs at all times. A group whose bit is set is steered to
+* the summing node while ck is low and to the dump while ck is high. A
+* group whose bit is clear goes to the dump at all times, so the dump
+* carries almost the same current at every code.
 Xupfixed_1 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_2 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_3 vdd vss upfixed uprun duty_pump_up_source
@@ -176,38 +207,68 @@ Xupfixed_22 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_23 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_24 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_25 vdd vss upfixed uprun duty_pump_up_source
-Nupfixeda summing ckb upfixed vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins: 5 uA a fin, as the replica switch
-Nupfixedb updump  ck  upfixed vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins: 5 uA a fin, as the replica switch
-Cw_upfixed upfixed vss {cwire}
-Xupbit0_1 vdd vss upbit0 upline0 duty_pump_up_source
-Nupbit0a summing ckb upbit0 vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: minimum size
-Nupbit0b updump  ck  upbit0 vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: minimum size
-Cw_upbit0 upbit0 vss {cwire}
-Xupbit1_1 vdd vss upbit1 upline1 duty_pump_up_source
-Xupbit1_2 vdd vss upbit1 upline1 duty_pump_up_source
-Nupbit1a summing ckb upbit1 vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: 5 uA a fin, as the replica switch
-Nupbit1b updump  ck  upbit1 vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: 5 uA a fin, as the replica switch
-Cw_upbit1 upbit1 vss {cwire}
-Xupbit2_1 vdd vss upbit2 upline2 duty_pump_up_source
-Xupbit2_2 vdd vss upbit2 upline2 duty_pump_up_source
-Xupbit2_3 vdd vss upbit2 upline2 duty_pump_up_source
-Xupbit2_4 vdd vss upbit2 upline2 duty_pump_up_source
-Nupbit2a summing ckb upbit2 vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins: 5 uA a fin, as the replica switch
-Nupbit2b updump  ck  upbit2 vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins: 5 uA a fin, as the replica switch
-Cw_upbit2 upbit2 vss {cwire}
-Xupbit3_1 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_2 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_3 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_4 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_5 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_6 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_7 vdd vss upbit3 upline3 duty_pump_up_source
-Xupbit3_8 vdd vss upbit3 upline3 duty_pump_up_source
-Nupbit3a summing ckb upbit3 vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: 5 uA a fin, as the replica switch
-Nupbit3b updump  ck  upbit3 vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: 5 uA a fin, as the replica switch
-Cw_upbit3 upbit3 vss {cwire}
+Nupfixeda    upfixeds   local     upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 24 fins at 2.5 uA a fin, to the summing node while ck is low
+Nupfixede    summing    vdd       upfixeds   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the drop of a code switch
+Nupfixedb    upfixedd   ck        upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ equal to the summing side
+Nupfixedf    dump       vdd       upfixedd   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the same drop as the summing side
+Cw_upfixed  upfixed  vss {cwire}
+Cw_upfixeds upfixeds vss {cwire}
+Cw_upfixedd upfixedd vss {cwire}
+Xupbit0_1 vdd vss upbit0 uprun duty_pump_up_source
+Nupbit0a     upbit0s    local     upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
+Nupbit0e     summing    duty0     upbit0s    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Rupbit0s upbit0s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Nupbit0b     upbit0d    ck        upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
+Nupbit0c     upbit0d    duty0b    upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Nupbit0f     dump       vdd       upbit0d    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
+Cw_upbit0  upbit0  vss {cwire}
+Cw_upbit0s upbit0s vss {cwire}
+Cw_upbit0d upbit0d vss {cwire}
+Xupbit1_1 vdd vss upbit1 uprun duty_pump_up_source
+Xupbit1_2 vdd vss upbit1 uprun duty_pump_up_source
+Nupbit1a     upbit1s    local     upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
+Nupbit1e     summing    duty1     upbit1s    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Rupbit1s upbit1s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Nupbit1b     upbit1d    ck        upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
+Nupbit1c     upbit1d    duty1b    upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Nupbit1f     dump       vdd       upbit1d    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
+Cw_upbit1  upbit1  vss {cwire}
+Cw_upbit1s upbit1s vss {cwire}
+Cw_upbit1d upbit1d vss {cwire}
+Xupbit2_1 vdd vss upbit2 uprun duty_pump_up_source
+Xupbit2_2 vdd vss upbit2 uprun duty_pump_up_source
+Xupbit2_3 vdd vss upbit2 uprun duty_pump_up_source
+Xupbit2_4 vdd vss upbit2 uprun duty_pump_up_source
+Nupbit2a     upbit2s    local     upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins at 2.5 uA a fin, to the summing node while ck is low
+Nupbit2e     summing    duty2     upbit2s    vss nmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ one and a half times the steering fins, passes the group while selected
+Rupbit2s upbit2s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Nupbit2b     upbit2d    ck        upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ equal to the summing side
+Nupbit2c     upbit2d    duty2b    upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds an unselected group on the dump
+Nupbit2f     dump       vdd       upbit2d    vss nmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ always on, the same drop as the summing side
+Cw_upbit2  upbit2  vss {cwire}
+Cw_upbit2s upbit2s vss {cwire}
+Cw_upbit2d upbit2d vss {cwire}
+Xupbit3_1 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_2 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_3 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_4 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_5 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_6 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_7 vdd vss upbit3 uprun duty_pump_up_source
+Xupbit3_8 vdd vss upbit3 uprun duty_pump_up_source
+Nupbit3a     upbit3s    local     upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins at 2.5 uA a fin, to the summing node while ck is low
+Nupbit3e     summing    duty3     upbit3s    vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ one and a half times the steering fins, passes the group while selected
+Rupbit3s upbit3s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Nupbit3b     upbit3d    ck        upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ equal to the summing side
+Nupbit3c     upbit3d    duty3b    upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ holds an unselected group on the dump
+Nupbit3f     dump       vdd       upbit3d    vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ always on, the same drop as the summing side
+Cw_upbit3  upbit3  vss {cwire}
+Cw_upbit3s upbit3s vss {cwire}
+Cw_upbit3d upbit3d vss {cwire}
 
-* down sources push into the summing node while ck is high, 24 fixed and 1, 2, 4, 8 by inverted code
+* down sources
+* A down group is selected while its bit is clear, so the down side
+* always holds 39 - code units against 25 + code on the up side.
 Xdownfixed_1 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_2 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_3 vdd vss downfixed downrun duty_pump_down_source
@@ -232,42 +293,95 @@ Xdownfixed_21 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_22 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_23 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_24 vdd vss downfixed downrun duty_pump_down_source
-Ndownfixeda summing ckb downfixed vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins: 5 uA a fin, as the replica switch
-Ndownfixedb downdump ck  downfixed vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins: 5 uA a fin, as the replica switch
-Cw_downfixed downfixed vss {cwire}
-Xdownbit0_1 vdd vss downbit0 downline0 duty_pump_down_source
-Ndownbit0a summing ckb downbit0 vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: minimum size
-Ndownbit0b downdump ck  downbit0 vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: minimum size
-Cw_downbit0 downbit0 vss {cwire}
-Xdownbit1_1 vdd vss downbit1 downline1 duty_pump_down_source
-Xdownbit1_2 vdd vss downbit1 downline1 duty_pump_down_source
-Ndownbit1a summing ckb downbit1 vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: 5 uA a fin, as the replica switch
-Ndownbit1b downdump ck  downbit1 vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 fin: 5 uA a fin, as the replica switch
-Cw_downbit1 downbit1 vss {cwire}
-Xdownbit2_1 vdd vss downbit2 downline2 duty_pump_down_source
-Xdownbit2_2 vdd vss downbit2 downline2 duty_pump_down_source
-Xdownbit2_3 vdd vss downbit2 downline2 duty_pump_down_source
-Xdownbit2_4 vdd vss downbit2 downline2 duty_pump_down_source
-Ndownbit2a summing ckb downbit2 vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins: 5 uA a fin, as the replica switch
-Ndownbit2b downdump ck  downbit2 vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins: 5 uA a fin, as the replica switch
-Cw_downbit2 downbit2 vss {cwire}
-Xdownbit3_1 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_2 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_3 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_4 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_5 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_6 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_7 vdd vss downbit3 downline3 duty_pump_down_source
-Xdownbit3_8 vdd vss downbit3 downline3 duty_pump_down_source
-Ndownbit3a summing ckb downbit3 vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: 5 uA a fin, as the replica switch
-Ndownbit3b downdump ck  downbit3 vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: 5 uA a fin, as the replica switch
-Cw_downbit3 downbit3 vss {cwire}
+Ndownfixeda  downfixeds local     downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 24 fins at 2.5 uA a fin, to the summing node while ck is low
+Ndownfixede  summing    vss       downfixeds vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the drop of a code switch
+Ndownfixedb  downfixedd ck        downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ equal to the summing side
+Ndownfixedf  dump       vss       downfixedd vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the same drop as the summing side
+Cw_downfixed  downfixed  vss {cwire}
+Cw_downfixeds downfixeds vss {cwire}
+Cw_downfixedd downfixedd vss {cwire}
+Xdownbit0_1 vdd vss downbit0 downrun duty_pump_down_source
+Ndownbit0a   downbit0s  local     downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
+Ndownbit0e   summing    duty0     downbit0s  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Rdownbit0s downbit0s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Ndownbit0b   downbit0d  ck        downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
+Ndownbit0c   downbit0d  duty0b    downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Ndownbit0f   dump       vss       downbit0d  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
+Cw_downbit0  downbit0  vss {cwire}
+Cw_downbit0s downbit0s vss {cwire}
+Cw_downbit0d downbit0d vss {cwire}
+Xdownbit1_1 vdd vss downbit1 downrun duty_pump_down_source
+Xdownbit1_2 vdd vss downbit1 downrun duty_pump_down_source
+Ndownbit1a   downbit1s  local     downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
+Ndownbit1e   summing    duty1     downbit1s  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Rdownbit1s downbit1s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Ndownbit1b   downbit1d  ck        downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
+Ndownbit1c   downbit1d  duty1b    downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Ndownbit1f   dump       vss       downbit1d  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
+Cw_downbit1  downbit1  vss {cwire}
+Cw_downbit1s downbit1s vss {cwire}
+Cw_downbit1d downbit1d vss {cwire}
+Xdownbit2_1 vdd vss downbit2 downrun duty_pump_down_source
+Xdownbit2_2 vdd vss downbit2 downrun duty_pump_down_source
+Xdownbit2_3 vdd vss downbit2 downrun duty_pump_down_source
+Xdownbit2_4 vdd vss downbit2 downrun duty_pump_down_source
+Ndownbit2a   downbit2s  local     downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins at 2.5 uA a fin, to the summing node while ck is low
+Ndownbit2e   summing    duty2     downbit2s  vdd pmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ one and a half times the steering fins, passes the group while selected
+Rdownbit2s downbit2s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Ndownbit2b   downbit2d  ck        downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ equal to the summing side
+Ndownbit2c   downbit2d  duty2b    downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds an unselected group on the dump
+Ndownbit2f   dump       vss       downbit2d  vdd pmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ always on, the same drop as the summing side
+Cw_downbit2  downbit2  vss {cwire}
+Cw_downbit2s downbit2s vss {cwire}
+Cw_downbit2d downbit2d vss {cwire}
+Xdownbit3_1 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_2 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_3 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_4 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_5 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_6 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_7 vdd vss downbit3 downrun duty_pump_down_source
+Xdownbit3_8 vdd vss downbit3 downrun duty_pump_down_source
+Ndownbit3a   downbit3s  local     downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins at 2.5 uA a fin, to the summing node while ck is low
+Ndownbit3e   summing    duty3     downbit3s  vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ one and a half times the steering fins, passes the group while selected
+Rdownbit3s downbit3s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
+Ndownbit3b   downbit3d  ck        downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ equal to the summing side
+Ndownbit3c   downbit3d  duty3b    downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ holds an unselected group on the dump
+Ndownbit3f   dump       vss       downbit3d  vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ always on, the same drop as the summing side
+Cw_downbit3  downbit3  vss {cwire}
+Cw_downbit3s downbit3s vss {cwire}
+Cw_downbit3d downbit3d vss {cwire}
+* dump held at the reference
+* The steered sources see the same node voltage in both positions, so
+* no charge moves between the dump and the summing node at each edge.
+* With every unit running, the dump current is one unit at any code.
+Xdumpref1   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref2   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref3   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref4   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref5   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref6   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref7   vdd vss dumptail vbp duty_pump_down_source
+Xdumpref8   vdd vss dumptail vbp duty_pump_down_source
+Ndumpdiode  dumptail dumptail  vss     vss nmos_lvt l=100n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ tail mirror input, 20 uA
+Ndumptail   dumpsrc  dumptail  vss     vss nmos_lvt l=100n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 320 uA: a clock phase with ck stopped puts 80 uA on the dump
+Ndumpin     dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ follower pair
+Ndumpfb     dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ follower pair
+Ndumpmirror dumpload dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load
+Ndumpload   dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load
+Cdump       dump     vss {2p*cscale}
+Cw_dumptail dumptail vss {cwire}
+Cw_dumpsrc  dumpsrc  vss {cwire}
+Cw_dumpload dumpload vss {cwire}
+Cw_dump     dump     vss {cwire}
 
-* dumps held near the summing node so each steering pair switches symmetrically
-Nupdump   updump   updump   vdd vdd pmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 16 fins: near the summing node at 40 uA
-Ndowndump downdump downdump vss vss nmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 16 fins: near the summing node at 40 uA
-Cupdump   updump   vdd {1p*cscale}
-Cdowndump downdump vss {1p*cscale}
-Cw_updump updump vss {cwire}
-Cw_downdump downdump vss {cwire}
+* clock sense
+* Both steering switches of a group follow ck and its local complement,
+* so the pump reads the duty of ck alone. ckb carries an equal gate load.
+Nsense_n    local ck  vss vss nmos_lvt l=20n nfin=8  asej={8*fa}  adej={8*fa}  psej={8*fp}  pdej={8*fp}  $ drives the 80 fins of the summing-side switches
+Nsense_p    local ck  vdd vdd pmos_lvt l=20n nfin=10 asej={10*fa} adej={10*fa} psej={10*fp} pdej={10*fp} $ 10 fins, equal rise and fall at tt
+Nbalance_n  balance ckb vss vss nmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ gate load equal to the ck side
+Nbalance_p  balance ckb vdd vdd pmos_lvt l=20n nfin=50 asej={50*fa} adej={50*fa} psej={50*fp} pdej={50*fp} $ gate load equal to the ck side
+Cw_local    local   vss {cwire}
+Cw_balance  balance vss {cwire}
 .ends duty_pump
