@@ -65,7 +65,7 @@ Xdiode3 vdd vss ib ib duty_pump_up_source
 Xdiode4 vdd vss ib ib duty_pump_up_source
 
 * down bias
-* Each of four replica groups feeds the reference node through its own
+* Each of five replica groups feeds the reference node through its own
 * switch, and the follower sets vbp where the down units match the up
 * units at the reference. The groups share no device that sets current.
 Xfeed1_1 vdd vss feed1 ib duty_pump_up_source
@@ -74,56 +74,90 @@ Xfeed1_3 vdd vss feed1 ib duty_pump_up_source
 Xfeed1_4 vdd vss feed1 ib duty_pump_up_source
 Xfeed1_5 vdd vss feed1 ib duty_pump_up_source
 Xfeed1_6 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_7 vdd vss feed1 ib duty_pump_up_source
+Xfeed1_8 vdd vss feed1 ib duty_pump_up_source
 Xmatch1_1 vdd vss match1 vbp duty_pump_down_source
 Xmatch1_2 vdd vss match1 vbp duty_pump_down_source
 Xmatch1_3 vdd vss match1 vbp duty_pump_down_source
 Xmatch1_4 vdd vss match1 vbp duty_pump_down_source
 Xmatch1_5 vdd vss match1 vbp duty_pump_down_source
 Xmatch1_6 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_7 vdd vss match1 vbp duty_pump_down_source
+Xmatch1_8 vdd vss match1 vbp duty_pump_down_source
 Xfeed2_1 vdd vss feed2 ib duty_pump_up_source
 Xfeed2_2 vdd vss feed2 ib duty_pump_up_source
 Xfeed2_3 vdd vss feed2 ib duty_pump_up_source
 Xfeed2_4 vdd vss feed2 ib duty_pump_up_source
 Xfeed2_5 vdd vss feed2 ib duty_pump_up_source
 Xfeed2_6 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_7 vdd vss feed2 ib duty_pump_up_source
+Xfeed2_8 vdd vss feed2 ib duty_pump_up_source
 Xmatch2_1 vdd vss match2 vbp duty_pump_down_source
 Xmatch2_2 vdd vss match2 vbp duty_pump_down_source
 Xmatch2_3 vdd vss match2 vbp duty_pump_down_source
 Xmatch2_4 vdd vss match2 vbp duty_pump_down_source
 Xmatch2_5 vdd vss match2 vbp duty_pump_down_source
 Xmatch2_6 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_7 vdd vss match2 vbp duty_pump_down_source
+Xmatch2_8 vdd vss match2 vbp duty_pump_down_source
 Xfeed3_1 vdd vss feed3 ib duty_pump_up_source
 Xfeed3_2 vdd vss feed3 ib duty_pump_up_source
 Xfeed3_3 vdd vss feed3 ib duty_pump_up_source
 Xfeed3_4 vdd vss feed3 ib duty_pump_up_source
 Xfeed3_5 vdd vss feed3 ib duty_pump_up_source
 Xfeed3_6 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_7 vdd vss feed3 ib duty_pump_up_source
+Xfeed3_8 vdd vss feed3 ib duty_pump_up_source
 Xmatch3_1 vdd vss match3 vbp duty_pump_down_source
 Xmatch3_2 vdd vss match3 vbp duty_pump_down_source
 Xmatch3_3 vdd vss match3 vbp duty_pump_down_source
 Xmatch3_4 vdd vss match3 vbp duty_pump_down_source
 Xmatch3_5 vdd vss match3 vbp duty_pump_down_source
 Xmatch3_6 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_7 vdd vss match3 vbp duty_pump_down_source
+Xmatch3_8 vdd vss match3 vbp duty_pump_down_source
 Xfeed4_1 vdd vss feed4 ib duty_pump_up_source
 Xfeed4_2 vdd vss feed4 ib duty_pump_up_source
 Xfeed4_3 vdd vss feed4 ib duty_pump_up_source
 Xfeed4_4 vdd vss feed4 ib duty_pump_up_source
 Xfeed4_5 vdd vss feed4 ib duty_pump_up_source
 Xfeed4_6 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_7 vdd vss feed4 ib duty_pump_up_source
+Xfeed4_8 vdd vss feed4 ib duty_pump_up_source
 Xmatch4_1 vdd vss match4 vbp duty_pump_down_source
 Xmatch4_2 vdd vss match4 vbp duty_pump_down_source
 Xmatch4_3 vdd vss match4 vbp duty_pump_down_source
 Xmatch4_4 vdd vss match4 vbp duty_pump_down_source
 Xmatch4_5 vdd vss match4 vbp duty_pump_down_source
 Xmatch4_6 vdd vss match4 vbp duty_pump_down_source
-Nfeedswitch1   reference  vdd       feed1      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nmatchswitch1  reference  vss       match1     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nfeedswitch2   reference  vdd       feed2      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nmatchswitch2  reference  vss       match2     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nfeedswitch3   reference  vdd       feed3      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nmatchswitch3  reference  vss       match3     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nfeedswitch4   reference  vdd       feed4      vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
-Nmatchswitch4  reference  vss       match4     vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 fins for 6 units, the density of the steering switches
+Xmatch4_7 vdd vss match4 vbp duty_pump_down_source
+Xmatch4_8 vdd vss match4 vbp duty_pump_down_source
+Xfeed5_1 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_2 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_3 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_4 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_5 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_6 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_7 vdd vss feed5 ib duty_pump_up_source
+Xfeed5_8 vdd vss feed5 ib duty_pump_up_source
+Xmatch5_1 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_2 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_3 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_4 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_5 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_6 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_7 vdd vss match5 vbp duty_pump_down_source
+Xmatch5_8 vdd vss match5 vbp duty_pump_down_source
+Nfeedswitch1   reference  vdd       feed1      vss nmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nmatchswitch1  reference  vss       match1     vdd pmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nfeedswitch2   reference  vdd       feed2      vss nmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nmatchswitch2  reference  vss       match2     vdd pmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nfeedswitch3   reference  vdd       feed3      vss nmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nmatchswitch3  reference  vss       match3     vdd pmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nfeedswitch4   reference  vdd       feed4      vss nmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nmatchswitch4  reference  vss       match4     vdd pmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nfeedswitch5   reference  vdd       feed5      vss nmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
+Nmatchswitch5  reference  vss       match5     vdd pmos_lvt l=20n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 5 fins for 8 units, the drop of a steering and a code switch in series
 Cw_feed1  feed1  vss {cwire}
 Cw_match1 match1 vss {cwire}
 Cw_feed2  feed2  vss {cwire}
@@ -132,6 +166,8 @@ Cw_feed3  feed3  vss {cwire}
 Cw_match3 match3 vss {cwire}
 Cw_feed4  feed4  vss {cwire}
 Cw_match4 match4 vss {cwire}
+Cw_feed5  feed5  vss {cwire}
+Cw_match5 match5 vss {cwire}
 Nfollow        vdd        reference vbp        vss nmos_lvt l=20n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 32 fins at 35 uA: low level shift keeps the reference near mid supply
 Rfollow        vbp       vss {4k*rscale}
 Creference     reference vss {1p*cscale}
@@ -143,9 +179,7 @@ Cw_vbp         vbp       vss {cwire}
 * The amplifier inverts, so the up sources pull charge from the summing node and raise vc.
 Xtailref1 vdd vss tailbias vbp duty_pump_down_source
 Xtailref2 vdd vss tailbias vbp duty_pump_down_source
-Xtailref3 vdd vss tailbias vbp duty_pump_down_source
-Xtailref4 vdd vss tailbias vbp duty_pump_down_source
-Ntaildiode   tailbias   tailbias  vss        vss nmos_lvt l=100n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ tail mirror input, 10 uA
+Ntaildiode   tailbias   tailbias  vss        vss nmos_lvt l=100n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ tail mirror input, 5 uA
 Ntail        tail       tailbias  vss        vss nmos_lvt l=100n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 160 uA: twice the largest pump current
 Nsum1        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
 Nref1        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
@@ -357,14 +391,8 @@ Cw_downbit3d downbit3d vss {cwire}
 * With every unit running, the dump current is one unit at any code.
 Xdumpref1   vdd vss dumptail vbp duty_pump_down_source
 Xdumpref2   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref3   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref4   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref5   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref6   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref7   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref8   vdd vss dumptail vbp duty_pump_down_source
-Ndumpdiode  dumptail dumptail  vss     vss nmos_lvt l=100n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ tail mirror input, 20 uA
-Ndumptail   dumpsrc  dumptail  vss     vss nmos_lvt l=100n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 320 uA: a clock phase with ck stopped puts 80 uA on the dump
+Ndumpdiode  dumptail dumptail  vss     vss nmos_lvt l=100n nfin=1  asej={1*fa}  adej={1*fa}  psej={1*fp}  pdej={1*fp}  $ tail mirror input, 5 uA
+Ndumptail   dumpsrc  dumptail  vss     vss nmos_lvt l=100n nfin=64 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 320 uA: a clock phase with ck stopped puts 80 uA on the dump
 Ndumpin     dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ follower pair
 Ndumpfb     dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ follower pair
 Ndumpmirror dumpload dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load

@@ -223,15 +223,17 @@ proc corrector::rise {at {width 40e-12}} {
 # the first taken from time zero. Rising edges cross half supply where
 # -cos of the phase meets cos(pi*duty), so the high share of each period
 # is exactly the duty, with 10 to 90 % edges of about edge seconds at
-# 50 %. The clock starts low, which the operating point needs.
-proc corrector::ring {name node period edge schedule} {
+# 50 %. The clock starts low, which the operating point needs. A duty
+# change takes a few times width, as a ring's duty drifts rather than
+# jumps, so the duty loop tracks it instead of sticking.
+proc corrector::ring {name node period edge schedule {width 1e-9}} {
     set sharp [expr {2.197 * $period / (2 * acos(-1) * $edge)}]
     lassign [lindex $schedule 0] - duty
     set level [format %.6f [expr {cos(acos(-1) * $duty)}]]
     foreach pair [lrange $schedule 1 end] {
         lassign $pair at next
         set change [expr {cos(acos(-1) * $next) - cos(acos(-1) * $duty)}]
-        append level [format "+(%.6f)*%s" $change [corrector::rise $at]]
+        append level [format "+(%.6f)*%s" $change [corrector::rise $at $width]]
         set duty $next
     }
     return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*(-cos(2*pi*time/$period)-($level))))\n"
