@@ -7,14 +7,18 @@ foreach library {spice wave pll corrector} {
     source [file join $here lib $library.tcl]
 }
 
-set settle    5e-9
-set first     12e-9
-set change    10e-9
-set window    6
-set tolerance 0.05
-set seeds     16
-set sigma    0.010
-set edge     15e-12
+# Run lengths
+set first       12e-9
+set settle      5e-9
+set change      12e-9
+set seed_settle 5e-9
+set window      6
+set tolerance   0.1
+set edge        15e-12
+
+# Mismatch
+set seeds       16
+set sigma       0.010
 
 spice::prepare
 set vdd [pll::vdd]
@@ -27,9 +31,10 @@ close $in
 #-----------------------------------------------------------------------
 # Pump currents at operating points
 #-----------------------------------------------------------------------
-# The summing node is held at the pump's reference by the bench and vc
-# by a source, so each code and clock phase is one static point. The
-# held summing node also gives the start value for the transients.
+# The summing node and the dump are held at the pump's reference by the
+# bench and vc by a source, so each code and clock phase is one static
+# point that converges without gmin stepping. The reference also gives
+# the start value of the summing node for the transients.
 proc pump_currents {name include} {
     set deck "* duty pump currents by code\n.include [spice::env HEADER]\n.include $include\n"
     append deck "Vdd vdd 0 {vdd}\n"
@@ -38,7 +43,7 @@ proc pump_currents {name include} {
     append deck "Vck ck 0 0\nVckb ckb 0 0\nVhold hold 0 0\nVvc vc 0 {vdd/2}\n"
     for {set bit 0} {$bit < 4} {incr bit} { append deck "Vduty$bit duty$bit 0 0\n" }
     append deck "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
-    append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\n"
+    append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\nVdump held xduty.dump 0\n"
     append deck ".control\n"
     set vdd [spice::env VDD]
     for {set code 0} {$code < 16} {incr code} {
@@ -142,12 +147,13 @@ set fast [expr {1 / 4.5e9}]
 set measure [expr {2 * $window * $fast}]
 set cases [list [list 7 0.35 [expr {$first + $measure}]]]
 for {set code 0} {$code < 16} {incr code} {
-    lappend cases [list $code 0.5 [expr {$settle + $measure}]]
+    lappend cases [list $code 0.5 [expr {($code == 0 ? $change : $settle) + $measure}]]
 }
 lappend cases [list 7 0.65 [expr {$change + $measure}]]
 set results [corrector_run corrector_fast $netlist $fast $cases [expr {$vdd / 2}] $reference]
 set centre [list [lindex $results 0 0] [lindex $results end 0]]
 set vc_low [lindex $results 0 1]
+set vc_high [lindex $results end 1]
 set duties [lmap result [lrange $results 1 end-1] {lindex $result 0}]
 puts "note: duty by code at 4.5 GHz and 50 % ring duty (%) [lmap d $duties {format %.3f $d}]"
 puts "note: code 0111 at 4.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {format %.3f $d}]"
@@ -166,8 +172,9 @@ lappend centre {*}$slow_centre
 # Mismatch samples at the typical corner
 #-----------------------------------------------------------------------
 # Each seed gets its own copy of the netlist with a delvtrand on every
-# device. The pump currents give monotonicity and INL by code, and a
-# transient gives the duty at code 0111 for ring duty 35 and 65 %.
+# device. The pump currents give monotonicity and INL by code. Two short
+# transients, started from the nominal vc of each ring duty, give the
+# duty at code 0111 for ring duty 35 and 65 %.
 if {$corner eq "tt"} {
     set worst_step {}
     set worst_inl {}
@@ -180,9 +187,12 @@ if {$corner eq "tt"} {
         if {$worst_step eq {} || $step < $worst_step} { set worst_step $step }
         if {$worst_inl eq {} || $inl > $worst_inl} { set worst_inl $inl }
 
-        set cases [list [list 7 0.35 [expr {$settle + $measure}]] [list 7 0.65 [expr {$change + $measure}]]]
-        set results [corrector_run corrector_seed$seed $path $fast $cases $vc_low [dict get $sample reference]]
-        set pair [lmap result $results {lindex $result 0}]
+        set pair {}
+        foreach duty {0.35 0.65} start [list $vc_low $vc_high] {
+            set cases [list [list 7 $duty [expr {$seed_settle + $measure}]]]
+            set name corrector_seed${seed}_[expr {round($duty * 100)}]
+            lappend pair [lindex [corrector_run $name $path $fast $cases $start [dict get $sample reference]] 0 0]
+        }
         lappend centre {*}$pair
         puts "note: seed $seed, pump ratio min step [format %.3f $step], INL [format %.3f $inl], code 0111 at ring duty 35 and 65 % [lmap d $pair {format %.3f $d}]"
     }

@@ -177,19 +177,15 @@ Cw_vbp         vbp       vss {cwire}
 
 * integrator amplifier
 * The amplifier inverts, so the up sources pull charge from the summing node and raise vc.
-Xtailref1 vdd vss tailbias vbp duty_pump_down_source
-Xtailref2 vdd vss tailbias vbp duty_pump_down_source
-Ntaildiode   tailbias   tailbias  vss        vss nmos_lvt l=100n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ tail mirror input, 5 uA
-Ntail        tail       tailbias  vss        vss nmos_lvt l=100n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ 160 uA: twice the largest pump current
-Nsum1        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
-Nref1        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
-Nsum2        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
-Nref2        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion for tail headroom
+Rtail       tail     vss {600*rscale} $ resistor tail: the pair leaves too little headroom for a current source at ss
+Nsum1        vc         summing   tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
+Nref1        mirror     reference tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
+Nsum2        vc         summing   tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
+Nref2        mirror     reference tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
 Nmirror      mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ long load for gain
 Nload        vc         mirror    vdd        vdd pmos_lvt l=100n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ long load for gain
-Cintegrate  vc       summing {1p*cscale}
-Csumming    summing  vss     {0.5p*cscale}
-Cw_tailbias tailbias vss {cwire}
+Cintegrate  vc       summing {0.5p*cscale}
+Csumming    summing  vss     {0.25p*cscale}
 Cw_tail     tail     vss {cwire}
 Cw_mirror   mirror   vss {cwire}
 Cw_summing  summing  vss {cwire}
@@ -389,16 +385,12 @@ Cw_downbit3d downbit3d vss {cwire}
 * The steered sources see the same node voltage in both positions, so
 * no charge moves between the dump and the summing node at each edge.
 * With every unit running, the dump current is one unit at any code.
-Xdumpref1   vdd vss dumptail vbp duty_pump_down_source
-Xdumpref2   vdd vss dumptail vbp duty_pump_down_source
-Ndumpdiode  dumptail dumptail  vss     vss nmos_lvt l=100n nfin=1  asej={1*fa}  adej={1*fa}  psej={1*fp}  pdej={1*fp}  $ tail mirror input, 5 uA
-Ndumptail   dumpsrc  dumptail  vss     vss nmos_lvt l=100n nfin=64 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ 320 uA: a clock phase with ck stopped puts 80 uA on the dump
-Ndumpin     dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ follower pair
-Ndumpfb     dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ follower pair
+Rdumptail   dumpsrc  vss {400*rscale} $ resistor tail as in the integrator, about 300 uA for the stopped-clock dump current
+Ndumpin     dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=96 asej={96*fa} adej={96*fa} psej={96*fp} pdej={96*fp}  $ follower pair
+Ndumpfb     dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=96 asej={96*fa} adej={96*fa} psej={96*fp} pdej={96*fp}  $ follower pair
 Ndumpmirror dumpload dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load
 Ndumpload   dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load
 Cdump       dump     vss {2p*cscale}
-Cw_dumptail dumptail vss {cwire}
 Cw_dumpsrc  dumpsrc  vss {cwire}
 Cw_dumpload dumpload vss {cwire}
 Cw_dump     dump     vss {cwire}

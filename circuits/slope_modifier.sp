@@ -10,7 +10,7 @@ Nhd_up    ck_hd ck_in vdd   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} ps
 Nhd_sw    ck_hd ck_in hd_s  vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: small drop at the largest I_HD
 Nhd_src   hd_s  vc    hd_r  vss nmos_lvt l=40n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins, 40 nm: 19 ps delay at the top of vc, low flicker
 Rhd       hd_r  vss   {1.3k*rscale}                                                                     $ degeneration, flattens I_HD against vc
-Rhd_min   hd_s  vss   {50k*rscale}                                                                      $ floor current, caps the slowest ramp near 100 ps at ff
+Rhd_min   hd_s  vss   {25k*rscale}                                                                      $ floor current, caps the slowest ramp near 60 ps at ff and keeps the output toggling over a wide vc span at ss
 Chd       ck_hd vss   {3f*cscale}                                                                       $ ramp capacitor, 3 fF gives over 100 ps of range at ss
 
 * rising-slope modifier
@@ -18,7 +18,7 @@ Nld_dn    ck_ld ck_in vss   vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} ps
 Nld_sw    ck_ld ck_in ld_s  vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: small drop at the largest I_LD
 Nld_src   ld_s  vc    ld_r  vdd pmos_lvt l=40n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins, 40 nm: 24 ps delay at the bottom of vc, low flicker
 Rld       vdd   ld_r  {1.3k*rscale}                                                                     $ degeneration, flattens I_LD against vc
-Rld_min   vdd   ld_s  {50k*rscale}                                                                      $ floor current, caps the slowest ramp near 100 ps at ff
+Rld_min   vdd   ld_s  {25k*rscale}                                                                      $ floor current, caps the slowest ramp near 60 ps at ff and keeps the output toggling over a wide vc span at ss
 Cld       ck_ld vss   {3f*cscale}                                                                       $ ramp capacitor, 3 fF gives over 100 ps of range at ss
 
 * wire load
