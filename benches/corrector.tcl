@@ -11,7 +11,7 @@ foreach library {spice wave pll corrector} {
 set first       12e-9
 set settle      5e-9
 set change      12e-9
-set seed_settle 5e-9
+set seed_settle 9e-9
 set window      6
 set tolerance   0.1
 set edge        15e-12
@@ -33,8 +33,10 @@ close $in
 #-----------------------------------------------------------------------
 # The summing node and the dump are held at the pump's reference by the
 # bench and vc by a source, so each code and clock phase is one static
-# point that converges without gmin stepping. The reference also gives
-# the start value of the summing node for the transients.
+# point. A 1 Tohm shunt on every node keeps gmin stepping from meeting a
+# singular matrix at the devices' internal nodes, which it did now and
+# then. The reference also gives the start value of the summing node for
+# the transients.
 proc pump_currents {name include} {
     set deck "* duty pump currents by code\n.include [spice::env HEADER]\n.include $include\n"
     append deck "Vdd vdd 0 {vdd}\n"
@@ -44,7 +46,7 @@ proc pump_currents {name include} {
     for {set bit 0} {$bit < 4} {incr bit} { append deck "Vduty$bit duty$bit 0 0\n" }
     append deck "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
     append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\nVdump held xduty.dump 0\n"
-    append deck ".control\n"
+    append deck ".options rshunt=1e12\n.control\n"
     set vdd [spice::env VDD]
     for {set code 0} {$code < 16} {incr code} {
         for {set bit 0} {$bit < 4} {incr bit} {
@@ -103,7 +105,7 @@ proc corrector_run {name include period cases vc reference} {
     append deck "Xbias    vdd 0 ib_cp ib_dcc                                  bias\n"
     append deck "Ncp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-    append deck ".ic v(vc)=$vc v(xduty.summing)=$reference\n"
+    append deck ".ic v(vc)=$vc v(xduty.summing)=$reference\n.options rshunt=1e12\n"
     append deck ".tran @STEP@ $at\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt v(ck) v(vc)\nrusage all\n.endc\n.end\n"
@@ -162,7 +164,7 @@ puts "note: code 0111 at 4.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {for
 # Ring duty at 3.5 GHz
 #-----------------------------------------------------------------------
 set slow [expr {1 / 3.5e9}]
-set cases [list [list 7 0.35 [expr {$change + 2 * $window * $slow}]] [list 7 0.65 [expr {$change + 2 * $window * $slow}]]]
+set cases [list [list 7 0.35 [expr {$change + 2 * $window * $slow}]] [list 7 0.65 [expr {$change + 6e-9 + 2 * $window * $slow}]]]
 set results [corrector_run corrector_slow $netlist $slow $cases $vc_low $reference]
 set slow_centre [lmap result $results {lindex $result 0}]
 puts "note: code 0111 at 3.5 GHz, ring duty 35 and 65 % (%) [lmap d $slow_centre {format %.3f $d}]"

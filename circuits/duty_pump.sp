@@ -178,12 +178,22 @@ Cw_vbp         vbp       vss {cwire}
 * integrator amplifier
 * The amplifier inverts, so the up sources pull charge from the summing node and raise vc.
 Rtail       tail     vss {600*rscale} $ resistor tail: the pair leaves too little headroom for a current source at ss
-Nsum1        vc         summing   tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
-Nref1        mirror     reference tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
-Nsum2        vc         summing   tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
-Nref2        mirror     reference tail       vss nmos_lvt l=40n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ pair in weak inversion for tail headroom
-Nmirror      mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ long load for gain
-Nload        vc         mirror    vdd        vdd pmos_lvt l=100n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ long load for gain
+Nsum1        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nref1        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nsum2        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nref2        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nsum3        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nref3        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nsum4        vc         summing   tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nref4        mirror     reference tail       vss nmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ pair in weak inversion, four instances a side for a low offset
+Nmirror1     mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nload1       vc         mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nmirror2     mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nload2       vc         mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nmirror3     mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nload3       vc         mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nmirror4     mirror     mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
+Nload4       vc         mirror    vdd        vdd pmos_lvt l=100n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ long load for gain, four instances a side
 Cintegrate  vc       summing {0.5p*cscale}
 Csumming    summing  vss     {0.25p*cscale}
 Cw_tail     tail     vss {cwire}
@@ -386,10 +396,22 @@ Cw_downbit3d downbit3d vss {cwire}
 * no charge moves between the dump and the summing node at each edge.
 * With every unit running, the dump current is one unit at any code.
 Rdumptail   dumpsrc  vss {400*rscale} $ resistor tail as in the integrator, about 300 uA for the stopped-clock dump current
-Ndumpin     dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=96 asej={96*fa} adej={96*fa} psej={96*fp} pdej={96*fp}  $ follower pair
-Ndumpfb     dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=96 asej={96*fa} adej={96*fa} psej={96*fp} pdej={96*fp}  $ follower pair
-Ndumpmirror dumpload dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load
-Ndumpload   dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp}  $ load
+Ndumpin1    dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpfb1    dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpin2    dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpfb2    dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpin3    dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpfb3    dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpin4    dumpload reference dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpfb4    dump     dump      dumpsrc vss nmos_lvt l=40n  nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ follower pair, four instances a side for a low offset
+Ndumpmirror1 dumpload dumpload vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpload1  dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpmirror2 dumpload dumpload vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpload2  dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpmirror3 dumpload dumpload vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpload3  dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpmirror4 dumpload dumpload vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
+Ndumpload4  dump     dumpload  vdd     vdd pmos_lvt l=100n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ load, four instances a side
 Cdump       dump     vss {2p*cscale}
 Cw_dumpsrc  dumpsrc  vss {cwire}
 Cw_dumpload dumpload vss {cwire}
@@ -398,8 +420,14 @@ Cw_dump     dump     vss {cwire}
 * clock sense
 * Both steering switches of a group follow ck and its local complement,
 * so the pump reads the duty of ck alone. ckb carries an equal gate load.
-Nsense_n    local ck  vss vss nmos_lvt l=20n nfin=8  asej={8*fa}  adej={8*fa}  psej={8*fp}  pdej={8*fp}  $ drives the 80 fins of the summing-side switches
-Nsense_p    local ck  vdd vdd pmos_lvt l=20n nfin=10 asej={10*fa} adej={10*fa} psej={10*fp} pdej={10*fp} $ 10 fins, equal rise and fall at tt
+Nsense_n1  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
+Nsense_p1  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_n2  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
+Nsense_p2  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_n3  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
+Nsense_p3  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_n4  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
+Nsense_p4  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
 Nbalance_n  balance ckb vss vss nmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ gate load equal to the ck side
 Nbalance_p  balance ckb vdd vdd pmos_lvt l=20n nfin=50 asej={50*fa} adej={50*fa} psej={50*fp} pdej={50*fp} $ gate load equal to the ck side
 Cw_local    local   vss {cwire}
