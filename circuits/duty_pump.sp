@@ -421,13 +421,13 @@ Cw_dump     dump     vss {cwire}
 * Both steering switches of a group follow ck and its local complement,
 * so the pump reads the duty of ck alone. ckb carries an equal gate load.
 Nsense_n1  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
-Nsense_p1  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_p1  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 3 fins against 2, for the slower pmos
 Nsense_n2  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
-Nsense_p2  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_p2  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 3 fins against 2, for the slower pmos
 Nsense_n3  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
-Nsense_p3  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_p3  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 3 fins against 2, for the slower pmos
 Nsense_n4  local ck  vss vss nmos_lvt l=20n nfin=2  asej={2*fa}  adej={2*fa}  psej={2*fp}  pdej={2*fp}  $ four instances, so no single offset moves the sensed edge
-Nsense_p4  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 12 fins against 8, equal rise and fall at tt
+Nsense_p4  local ck  vdd vdd pmos_lvt l=20n nfin=3  asej={3*fa}  adej={3*fa}  psej={3*fp}  pdej={3*fp}  $ 3 fins against 2, for the slower pmos
 Nbalance_n  balance ckb vss vss nmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ gate load equal to the ck side
 Nbalance_p  balance ckb vdd vdd pmos_lvt l=20n nfin=50 asej={50*fa} adej={50*fa} psej={50*fp} pdej={50*fp} $ gate load equal to the ck side
 Cw_local    local   vss {cwire}
