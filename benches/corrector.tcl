@@ -33,40 +33,48 @@ close $in
 #-----------------------------------------------------------------------
 # The summing node and the dump are held at the pump's reference by the
 # bench and vc by a source, so each code and clock phase is one static
-# point. A 1 Tohm shunt on every node keeps gmin stepping from meeting a
-# singular matrix at the devices' internal nodes, which it did now and
-# then. The reference also gives the start value of the summing node for
-# the transients.
+# point. Gmin stepping now and then meets a singular matrix at a device's
+# internal node and the log check stops the run, so the deck is run again
+# with another shunt or gmin, which moves no current by more than 1 nA.
+# The reference also gives the start value of the summing node for the
+# transients.
 proc pump_currents {name include} {
-    set deck "* duty pump currents by code\n.include [spice::env HEADER]\n.include $include\n"
-    append deck "Vdd vdd 0 {vdd}\n"
-    append deck "Xbias vdd 0 ib_cp ib_dcc bias\n"
-    append deck "Ncp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
-    append deck "Vck ck 0 0\nVckb ckb 0 0\nVhold hold 0 0\nVvc vc 0 {vdd/2}\n"
-    for {set bit 0} {$bit < 4} {incr bit} { append deck "Vduty$bit duty$bit 0 0\n" }
-    append deck "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
-    append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\nVdump held xduty.dump 0\n"
-    append deck ".options rshunt=1e12\n.control\n"
-    set vdd [spice::env VDD]
-    for {set code 0} {$code < 16} {incr code} {
-        for {set bit 0} {$bit < 4} {incr bit} {
-            append deck "alter vduty$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+    foreach options {"rshunt=1e12" "rshunt=1e12 gmin=1e-10" "rshunt=1e10"} {
+        set deck "* duty pump currents by code\n.include [spice::env HEADER]\n.include $include\n"
+        append deck "Vdd vdd 0 {vdd}\n"
+        append deck "Xbias vdd 0 ib_cp ib_dcc bias\n"
+        append deck "Ncp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
+        append deck "Vck ck 0 0\nVckb ckb 0 0\nVhold hold 0 0\nVvc vc 0 {vdd/2}\n"
+        for {set bit 0} {$bit < 4} {incr bit} { append deck "Vduty$bit duty$bit 0 0\n" }
+        append deck "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
+        append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\nVdump held xduty.dump 0\n"
+        append deck ".options $options\n.control\n"
+        set vdd [spice::env VDD]
+        for {set code 0} {$code < 16} {incr code} {
+            for {set bit 0} {$bit < 4} {incr bit} {
+                append deck "alter vduty$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+            }
+            append deck "alter vck dc=$vdd\nalter vckb dc=0\nop\nlet current = i(vsum)\n"
+            append deck "echo down_$code = \$&current\n"
+            append deck "alter vck dc=0\nalter vckb dc=$vdd\nop\nlet current = i(vsum)\n"
+            append deck "echo up_$code = \$&current\nlet level = v(xduty.reference)\n"
+            append deck "echo reference_$code = \$&level\ndestroy all\n"
         }
-        append deck "alter vck dc=$vdd\nalter vckb dc=0\nop\nlet current = i(vsum)\n"
-        append deck "echo down_$code = \$&current\n"
-        append deck "alter vck dc=0\nalter vckb dc=$vdd\nop\nlet current = i(vsum)\n"
-        append deck "echo up_$code = \$&current\nlet level = v(xduty.reference)\n"
-        append deck "echo reference_$code = \$&level\ndestroy all\n"
+        append deck ".endc\n.end\n"
+        if {[catch {spice::run [spice::write $name.sp $deck]} log]} {
+            if {![string match -nocase "*singular matrix*" $log]} { error $log }
+            puts "note: $name met a singular matrix with .options $options and is run again"
+            continue
+        }
+        set up {}
+        set down {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend up [spice::measure $log up_$code]
+            lappend down [expr {-[spice::measure $log down_$code]}]
+        }
+        return [dict create up $up down $down reference [spice::measure $log reference_7]]
     }
-    append deck ".endc\n.end\n"
-    set log [spice::run [spice::write $name.sp $deck]]
-    set up {}
-    set down {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend up [spice::measure $log up_$code]
-        lappend down [expr {-[spice::measure $log down_$code]}]
-    }
-    return [dict create up $up down $down reference [spice::measure $log reference_7]]
+    error "$name met a singular matrix with every set of options"
 }
 
 #-----------------------------------------------------------------------
