@@ -166,7 +166,7 @@ test scatter-every-device "every device gets its own offset, once a use" -body {
     set values [lmap {- v} [offsets $text] {set v}]
     list [llength $values] [llength [lsort -unique $values]] \
         [regexp -all -line {^\.subckt unit_sample\d+ } $text]
-} -result {7 7 3}
+} -result {9 9 4}
 
 test scatter-seed "the same seed repeats and another seed differs" -body {
     set text [read_case mismatch_cells.spice]
@@ -192,12 +192,17 @@ test scatter-sigma "offsets over many devices have about the asked sigma" -body 
 test scatter-suffix "a suffix renames the cells and their copies" -body {
     set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01 _b]
     list [regexp -line {^\.subckt pair_b } $text] [regexp -all -line {^\.subckt unit_sample\d+_b } $text]
-} -result {1 3}
+} -result {1 4}
 
 test scatter-parameters "instance parameters stay on the instance line" -body {
     set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
     regexp -line {^Xwide\S* .* unit_sample\d+ nfins=4$} $text
 } -result 1
+
+test scatter-comment "a comment after an instance is not read as its subcircuit" -body {
+    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
+    list [regexp -line {^Xinner vdd vss a y unit_sample\d+ nfins=3$} $text] [string first {$} $text]
+} -result {1 -1}
 
 test scatter-unknown "an instance of a missing subcircuit fails" -body {
     corrector::scatter ".subckt top a\nX1 a missing\n.ends top\n" 1 0.01

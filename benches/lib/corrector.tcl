@@ -112,10 +112,13 @@ proc corrector::gauss {sigma} {
     return [expr {$sigma * sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * $v)}]
 }
 
-# Joins continuation lines and splits a netlist into its subcircuits.
+# Joins continuation lines, drops comments and splits a netlist into its
+# subcircuits.
 proc corrector::parse {text} {
     set lines {}
     foreach line [split $text \n] {
+        if {[string match {\**} $line]} continue
+        regsub {\s\$.*$} $line {} line
         if {[string match +* $line] && [llength $lines] > 0} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {

@@ -11,3 +11,8 @@ Xsecond vdd vss mid out
 + unit
 Xwide vdd vss in out unit nfins=4
 .ends pair
+
+* A comment after an instance names no subcircuit
+.subckt wrapped a y
+Xinner vdd vss a y unit nfins=3 $ three fins for the load
+.ends wrapped
