@@ -8,7 +8,7 @@ foreach library {spice wave spectrum pll controller model} {
 }
 
 set n        18
-set lead     58e-12
+set lead     75e-12
 set tail     8
 set shortest 12
 set longest  50
@@ -38,8 +38,9 @@ puts "note: ring [format %.4f [expr {$ring_hz / 1e9}]] GHz, first divider edge [
 # ring, divider, PFD and pump are released by bench controls placed so
 # that the reference leads the divider's first edge by lead at the first
 # compare, which sets the phase step. The controller's own release
-# outputs are left on separate nodes. The buffer delay is not known
-# here, so the start error is measured, not assumed.
+# outputs are left on separate nodes. The reference path delay is not
+# known here, so the start error is measured, not assumed; lead is large
+# enough that it stays above 50 ps at ss, where that delay is longest.
 set first [expr {1e-9}]
 set compare [expr {$first + 7 * $period + 20e-12}]
 set offset [expr {$compare - $div_first + $lead}]
