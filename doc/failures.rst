@@ -144,11 +144,19 @@ a run with a shorter largest step and say so in their log.
 17 Pump release dip in the loop run
 ===================================
 
-In the loop bench runs of this release, vctrl fell by about 23 mV when the pump
-left hold, 1.5 ns before the first compare, because the pump's side of
-the hold switch was not at vctrl after the supply ramp. The phase error
-grew from 59 to 83 ps in the first cycle at tt before the loop pulled it
-in. It is not yet fixed, and the standby exit will meet the same step.
+In the loop bench runs of the first release, vctrl fell by about 23 mV
+when the pump left hold, 1.5 ns before the first compare, because the
+pump's side of the hold switch was not at vctrl after the supply ramp.
+The phase error grew from 59 to 83 ps in the first cycle at tt before
+the loop pulled it in. In a release deck at tt with the loop deck's
+timing, the dump node sat near 6 mV at 3.7 ns. The bias amplifier's
+200 fF compensation held the pump bias back for 10 ns, the replica loop
+rang with a 3 ns period, and the two dump followers could source only
+28 uA against the whole down current. One follower with a 390 uA
+pull-up, 40 fF of compensation and a faster replica loop now settle about
+3.5 ns after the ramp, and the step at release was under 0.7 mV at every
+corner in the charge_pump block deck. The loop bench prints it (0.24 mV
+at ff in a loop bench run of this release).
 
 18 Prescaler miscount at low ring rates
 =======================================
@@ -294,4 +302,116 @@ A .option seed placed after the corner header was ignored, because
 ngspice keeps the first seed it reads. The model's seed decks now draw
 their offsets in Tcl with the project's mismatch library, in the same
 order as the offset bench, so they no longer use ngspice's seed.
+
+33 Offset from single current-setting devices
+=============================================
+
+The offset bench at tt gave about 25 ps of static phase offset at the
+worst of 16 seeds with the first pump. Operating-point sensitivities put
+12 ps rms on the replica, base and segment devices, all in weak
+inversion, and about 3 ps rms on the dump follower's offset, which moves
+the segment nodes at each switch-over by 0.15 to 0.45 ps per mV. Denser
+mirrors, the replica in 8 separate units and split bias devices brought
+the worst seed to 8.3 ps, still above 3 ps.
+
+34 Self-balancing pump replica
+==============================
+
+Driving the replica amplifier from the dump node, so that the main
+devices balance themselves, removed the replica but left up to 20 mV of
+dump offset from the loop's finite gain, and 7 seeds gave up to 16 ps of
+offset in the offset bench. It was dropped.
+
+35 Replica error at the ends of the window
+==========================================
+
+The replica amplifier's finite gain left 4 mV of error at vctrl 0.20 V
+and -11 mV at 0.50 V at tt, which gave 1.8 ps of offset at ss. Doubling
+its gain brought ss to 1.44 ps. ff at 0.20 V stays at 1.84 ps, and a
+larger replica capacitor (640 fF) slowed settling too much.
+
+36 Offset bench probe disturbed at ss
+=====================================
+
+Two settling cycles after each vctrl step left the first probe of the
+offset bench disturbed at ss. The bench now waits three.
+
+37 Duty pump replica start-up
+=============================
+
+From zero the duty pump's reference and down bias took over 20 ns to
+settle (1 pF on the bias against a 13 kohm load, 4 pF on the reference),
+so the duty loop ran open and the duty climbed from 55 to 84 % in the
+corrector bench at tt. The follower now has 32 fins and 4 kohm, the bias
+line has no capacitor and the reference has 1 pF.
+
+38 Integrator amplifier without gain
+====================================
+
+The duty integrator's summing node drifted 45 mV below the reference and
+vc moved the wrong way, because the 50 uA tail sat in triode and the
+40 nm loads gave a gain near one. The amplifier now has a resistor tail,
+100 nm loads and smaller capacitors.
+
+39 Duty offset from the output buffer
+=====================================
+
+The settled duty at code 0111 was 52.2 % at tt. The buffer widened both
+ck (1.9 points) and ckb (0.7 point), and a pump sensing both reads only
+their difference. Sensing ck alone through a local complement gave
+50.3 %.
+
+40 Code-dependent gain error from the duty dump
+===============================================
+
+The dump current of the duty pump swung from 35 to -40 uA over the codes
+and the dump sat 16 to 34 mV off the summing node, which gave -0.94 and
+1.08 points at codes 0000 and 1111 in the duty_pump block deck. Running
+every unit at all times and steering unselected groups to the dump keeps
+the dump current at one unit at every code and gave -0.48 and 0.46.
+
+41 Shorted balance load and floating group node
+===============================================
+
+A MOS gate load with drain, source and bulk tied stopped the transient
+at an internal node, so the ckb balance load is now a dummy inverter.
+The node between two open switches of an unselected group floated and
+the operating point failed, so a 1 Mohm tie to the dump holds it.
+
+42 Duty loop relaxation at ss
+=============================
+
+The slope modifiers toggled only for vc from 0.30 to 0.35 V at ss, and
+with the amplifier tails in triode the duty loop oscillated between
+stuck outputs. A 25 kohm ramp floor, resistor tails and wider pairs made
+ss settle. A 15 kohm floor reached only 47.6 and 54.0 % from 35 and 65 %
+ring duty at ff and 3.5 GHz and was rejected. The slow-cold crossing
+still oscillates, and no vc clamp is built.
+
+43 Duty seed spread from single-device amplifiers
+=================================================
+
+The first seeds gave 47.8 % (seed 2, still moving at the end of its
+window) and 50.8 and 51.2 % (seed 1) at code 0111 at tt. Splitting the
+pump amplifiers' pairs and loads, the dump follower and the clock-sense
+inverter into four instances brought seeds 1 to 6 to 49.9 to 51.2 %.
+
+44 Corrector pump-current deck convergence
+==========================================
+
+The static operating points of the corrector bench's pump-current deck
+meet a singular matrix in gmin stepping on some mismatch seeds. Holding
+the dump, a 1 Tohm shunt and retries with other shunt and gmin settings
+help on some seeds but not on seeds 7 and 13, so the bench stops at tt.
+This is not solved.
+
+45 Start error short at ss
+==========================
+
+With the controller in the loop deck and the ring started about 24 ns
+into the run, the loop bench at ss started from 42.9 ps against the
+50 ps that lock_start asks, with the reference placed 58 ps ahead of the
+divider's predicted first edge. A tuning run with the same late start
+moved that edge by 4.4 ps only, so the shortfall comes from the
+reference path at ss. The reference is now placed 75 ps ahead.
 
