@@ -18,18 +18,23 @@ the reference document on the dual-slope pulsewidth control loop (section
 "Concept of correcting duty cycle"), corrects the ring's duty cycle and
 programs it to (25 + code)/64 with no variable delay line.
 
-This release is the first closed loop on first-cut transistors. Every
-block is a hand-written subcircuit, and the whole loop locks on
-transistors at the typical corner. The controller, the behavioural model
-bench, the corrector bench and the standby sequence are not built yet,
-so the codes that the controller will drive are static bench inputs.
+A synchronous controller in SystemVerilog calibrates the band and the pump
+trim after reset, detects lock and loss of lock, sequences standby and
+holds the register block. It is co-simulated with the transistors through
+d_cosim and Verilator. A manual start written in the first cycles after
+reset skips calibration, and the transistor loop bench starts that way.
+
+This release holds every analog block on transistors, the controller, the
+fitted behavioural model of the loop with its noise budget, and the
+corrector, offset and divider benches. The standby path (vc hold, restart
+alignment) and the controller's layout are not built yet.
 
 2 Pins
 ======
 
-The top level circuits/fcpll.sp has the pins below. The controller will
-drive the pins marked as codes and standby controls, which are pins of the
-top level until it is placed.
+The analog top level circuits/fcpll.sp has the pins below. The controller
+sits beside it in co-simulation and drives the codes and controls, so
+they are pins of this level.
 
 .. list-table::
    :header-rows: 1
@@ -52,37 +57,62 @@ top level until it is placed.
      - Oscillator band, frequency falls as the code rises
    * - trim0 to trim5
      - code
-     - Pump current (24 + trim) x 7 uA at tt
+     - Pump current (24 + trim) x 7 uA nominal
    * - sel0 to sel2
      - code
-     - Swallow count, N = 14 + sel
+     - Swallow count, N = 14 + sel, and divide-by-2 at sel = 0
    * - duty0 to duty3
      - code
      - Duty code, duty (25 + code)/64
-   * - run
+   * - run, div_reset, pfd_clear, pump_hold, duty_hold, gate
      - control
-     - Ring runs while high
-   * - div_reset
+     - Ring run, divider reset, PFD clear, pump isolation, duty pump
+       hold and clock gate, from the controller's sequencer
+   * - force_centre, force_low, force_high
      - control
-     - Holds the prescaler and counter while high
-   * - pfd_clear
-     - control
-     - Holds the PFD reset while high
-   * - pump_hold
-     - control
-     - Isolates the pump from the loop filter while high
-   * - duty_hold
-     - control
-     - Freezes the duty pump while high
-   * - gate
-     - control
-     - Clock gate, ck stops low after a complete high pulse while low
+     - vctrl forced to vdd/2, 0.25 V and 0.45 V (at 0.70 V) for the
+       band search and the gain measurement
    * - refclk
      - output
-     - Buffered reference for the controller
+     - Buffered reference, the controller's clock
+   * - pclk
+     - output
+     - Prescaler output, counted by the controller during calibration
    * - inwin
      - output
      - Lock window result of the last compare
+
+The controller's own ports, registers and sequence are given in FCPLL
+controller, sections 2 to 4. Its register map is repeated below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Address
+     - Name
+     - Bits
+   * - 0
+     - CTRL
+     - N[4:0] (14 to 18, others refused with cfg_err), band_manual[5],
+       trim_manual[6], recalibrate[7]
+   * - 1
+     - BAND
+     - band[5:0], written with band_manual set
+   * - 2
+     - TRIM
+     - trim[5:0], written with trim_manual set
+   * - 3
+     - STATUS
+     - lock[0], lol[1], cal_done[2], cal_fail[3], cfg_err[4], state[7:5],
+       read only
+   * - 4
+     - CLEAR
+     - writing 1 clears lol[1] and cfg_err[4]
+   * - 5
+     - GAIN
+     - count difference of the gain step over 256 reference cycles, 255
+       when saturated, read only
 
 3 Blocks
 ========
@@ -93,7 +123,7 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 52 12
+   :widths: 20 62 12
 
    * - Block
      - Design
@@ -102,41 +132,63 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - Two inverters that square the 60 ps pad edge to about 20 ps.
      - 4
    * - pfd
-     - Tri-state PFD from two static rising-edge flip-flops, reset delay from gates alone, clear input, matched complements for the pump.
+     - Tri-state PFD from two static rising-edge flip-flops, reset delay
+       from gates alone (43 ps at tt), clear input, matched complements.
      - 72
    * - lock_window
-     - Delayed copies of UP and DN clock two master-slave flip-flops that sample the other signal, window 7.2 to 7.8 ps in its block deck at tt, ss and ff.
+     - Delayed copies of UP and DN clock two master-slave flip-flops that
+       sample the other signal.
      - 64
    * - charge_pump
-     - Current-steering pump, 24 fixed and 6 binary trim segments of 7 uA with their own steering switches, replica amplifier, dump node held at vctrl by two followers, hold switch.
-     - 171
+     - Current-steering pump, 24 fixed and 6 binary trim segments of 7 uA
+       with split base and large segments, a replica of 8 separate units
+       with a doubled-gain amplifier, one dump follower with a 390 uA
+       pull-up, hold switch.
+     - 210
    * - loop_filter
      - R = 3.25 kohm in series with C1 = 20 pF, C2 = 1.33 pF.
      - 0
+   * - vctrl_force
+     - Always-on ladder of 5.6 kohm with taps at 0.25, 0.35 and 0.45 V
+       (at 0.70 V) and three force switches onto vctrl.
+     - 5
    * - vco
-     - Three-stage ring, 128-fin stages at l = 40 nm, fixed and vctrl footers, 6-bit binary band capacitors with plate resistors, run input, two output buffers.
+     - Three-stage ring, 128-fin stages at l = 40 nm, fixed and vctrl
+       footers, 6-bit binary band capacitors with plate resistors.
      - 48
    * - prescaler
-     - TSPC divide-by-2/3 with static reset.
+     - TSPC divide-by-2/3 with static reset, mc device next to the
+       evaluated node so that no charge is shared onto it.
      - 35
    * - swallow_counter
-     - Program count of 7 on three static master-slave flip-flops with asynchronous reset, mc = (count < sel) from one complex gate, div from the count MSB, reset to the state after a div edge.
+     - Program count of 7 on static master-slave flip-flops, mc from one
+       complex gate, div from the count MSB.
      - 120
    * - bias
-     - Error amplifier forcing 2/7 vdd across 20 kohm x rscale, cascoded outputs of 14 uA (pump) and 10 uA (duty pump).
-     - 13
+     - V/R reference, 2/7 vdd across 20 kohm x rscale, current-setting
+       devices split into 1-fin instances.
+     - 41
    * - slope_modifier
-     - Falling-slope and rising-slope modifiers, vc steers an NMOS and a PMOS ramp source in opposite directions.
+     - Falling-slope and rising-slope modifiers steered by vc, with a
+       25 kohm ramp floor.
      - 6
    * - pulse_combiner
-     - Static C-element combiner with keeper through both inputs, passgate complement, weak cross-coupled output pair.
+     - Static C-element combiner with keeper through both inputs,
+       passgate complement, weak cross-coupled output pair.
      - 22
    * - duty_pump
-     - 64 always-on degenerated units of 2.4 uA steered by group into an integrator with its summing node held by an amplifier, 3 pF and 4 pF.
-     - 189
+     - 64 always-running units steered by group to the summing node or a
+       held dump, replica of 5 groups of 8 units a side, integrator of
+       0.5 pF with split amplifier pairs, ck sensed alone.
+     - 280
    * - output_buffer
-     - Enable latch transparent while the clock is low, NAND and NOR paths, three-stage drivers of 136 and 184 fins into 100 fF.
+     - Enable latch transparent while the clock is low, NAND and NOR
+       paths, three-stage drivers into 100 fF.
      - 28
+
+The whole loop holds 935 devices, against 772 in the first release. The
+pump, bias and duty pump grew for matching (review findings L1, L2 and
+L7), which the loop's run time pays for (section 7).
 
 4 Operating corners
 ===================
@@ -273,87 +325,160 @@ band 0 only 2 % above 4.5 GHz.
 The benches below are command benches run by `signoff run`. Each reads
 the corner header and the netlist of its cells that sign-off supplies, and
 every figure is simulated at that corner. Block decks for design work are
-in benches/blocks/ and are not part of sign-off.
+in benches/blocks/ and run one at a time with `make block CELL=... CORNER=...`;
+they are not part of sign-off.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 54
+   :widths: 14 26 60
 
    * - Bench
      - Cells
      - What it runs
    * - oscillator
      - vco, prescaler
-     - All 64 bands at vctrl 0.20 V and vdd - 0.20 V, with the prescaler
-       and copies of the next stages as load. Prints the lowest and
-       highest frequency and the smallest overlap of adjacent bands, and
-       logs every band and every overlap.
+     - All 64 bands at vctrl 0.20 V and vdd - 0.20 V in one deck, with
+       the prescaler and the next stages' inputs as load. Prints the
+       lowest and highest frequency and the smallest overlap of adjacent
+       bands.
+   * - divider
+     - vco, prescaler, swallow_counter
+     - The band search for 3.5 and 4.5 GHz at the window centre, and
+       every band between the two bands it ends on, at -40 and 125 C.
+       Counts the prescaler at divide-by-2 and the divider at N = 14 and
+       18 edge by edge and prints the number of miscounting bands.
+   * - offset
+     - reference_buffer, pfd, lock_window, charge_pump, bias
+     - Static phase offset of PFD and pump over the vctrl window and both
+       lock window trip points, at every corner and over 16 mismatch
+       seeds at tt.
+   * - model
+     - every block
+     - Characterises the oscillator gain in the bands that the search
+       picks for N = 14 and 18, the pump currents at the trim that the
+       controller's rule gives, the PFD reset pulse and the filter, then
+       prints bandwidth and phase margin of the fitted loop and the
+       jitter estimate at both N.
+   * - model_seeds
+     - every block
+     - Bandwidth and phase margin of the fitted loop with the pump
+       currents of the offset bench's 16 mismatch seeds at tt.
+   * - corrector
+     - slope_modifier, pulse_combiner, duty_pump, output_buffer, bias
+     - A ring-like clock through a source impedance into the corrector
+       with its output buffer and 100 fF loads. All 16 codes at 4.5 GHz
+       in one transient, code 0111 at 35 and 65 % ring duty at 3.5 and
+       4.5 GHz, and at tt 16 mismatch seeds.
    * - loop
      - every block
-     - Band search and operating point on the oscillator and divider at
-       the corner, pump trim from the measured gain, then the whole
-       transistor deck at N = 18 from the preset codes and filter
-       voltages, with the reference placed 58 ps ahead of the divider's
-       first edge. Prints the largest phase error at the PFD over the last
-       8 of 34 compared cycles, the start error, the supply power over
-       those cycles and the reference spur.
+     - Band search and operating point at N = 18, the controller's
+       manual start through d_cosim, then the whole transistor deck from
+       a phase step until the phase error has settled, the divide ratio
+       check, the lock flag and the fitted model from the same state.
+   * - logic
+     - none
+     - The self-checking controller bench in Verilator around a
+       behavioural loop, and the reset test in Icarus.
 
-The loop deck starts from zero with uic and a supply ramp, and every bench
-stimulus is a tanh edge without corners, because an operating point with
-the ring stopped failed at ff and source corners stopped runs with a
-timestep too small (Design failures, sections 3 and 5). A run that still
-stops that way is repeated with a shorter largest step, and the log says
-so.
+6.1 Loop bench
+--------------
+
+The controller is reset and written the manual band, trim and N in the
+first reference cycles, and it drives the codes and the lock flag. The
+ring, divider, PFD and pump are released by bench controls placed so
+that the reference leads the divider's predicted first edge by 75 ps,
+which sets the phase step at the first compare. The controller's own
+release outputs are left on separate nodes, because its release on a
+reference edge would set the start error by the restart path delays,
+which the standby path is to align.
+
+The transient pauses once a reference period from the twelfth compare
+on, and ngspice reads the phase errors of the last 8 compares. It ends
+once they spread by less than 0.8 ps, or after 50 compares. The bench
+then reads the whole record again and fails unless the last 8 phase
+errors spread by less than 1 ps. lock_error_ps is the largest of them.
+Over the same 8 cycles it checks exactly one divider edge in each
+reference period and 18 ring edges in each divider period, and prints
+the locked frequency.
+
+lock_flag is 1 when the controller's lock rose and the measured phase
+error stayed under 10 ps over the 8 compares ahead of its rise. The
+model error is the largest difference between the per-cycle phase
+errors at the PFD of the transistor loop and of the fitted behavioural
+loop started from the same state, over the settling, as a percentage of
+the start error.
 
 The reference spur is an estimate. It is the narrow-band FM sideband of
 the 250 MHz component of vctrl over the last 7 locked reference periods,
 20 log10(Kvco A / (2 fref)), with Kvco from the band search. It is not
-read from an output spectrum, which the 8 locked cycles of the run are too
+read from an output spectrum, which the locked cycles of the run are too
 short to give.
 
-6.1 Run time
+6.2 Model and noise
+-------------------
+
+Bandwidth and phase margin come from the fitted linear loop,
+Icp Kvco Z(s) / (N s), with Icp the mean of the measured up and down
+currents at the corner, Kvco the slope of the fitted tuning curve at the
+lock point and the filter fitted from the loop_filter cell. The pump's
+narrow pulses sample the phase error, which is taken in by summing the
+gain over 40 aliases either side. The controller's trim rule is applied
+in Tcl in this bench.
+
+Jitter is an estimate, not a simulated random jitter, because ngspice
+devices are silent in transient. The ring's impulse sensitivity comes
+from 24 alternating charge kicks of 4 fC over one cycle of a ring
+transient at the lock band and vctrl, and its device noise from .noise
+of one stage held at the bias points of that cycle. Pump, filter and
+reference buffer noise come from .noise too, and every source is shaped
+by the linear loop in model/noise_budget.py. Divider, PFD, corrector and
+output buffer noise are not included. doc/phase_noise_tt.png plots the
+phase noise by source at tt (model bench, `make noise-plot`).
+
+6.3 Mismatch
 ------------
 
-The plan asked for the CPU time of a 20 ns slice of the whole loop at ss
-before the first full run. That slice was measured after the first full
-runs at tt, on the 772-device netlist: 296 s of CPU, or 14.8 s per
-simulated ns. Scaled to the 143 ns of the loop run that is 35 minutes a
-corner, over the 20-minute budget of the plan. In the sign-off run of
-this release the whole deck took 2134 s at tt, 2031 s at ss and 2206 s at
-ff of ngspice analysis time, one thread each on a shared 8-core machine,
-and the whole of `make test` took 48 minutes. A charge pump cut to 80 devices and a swallow counter cut to 60 passed
-their block decks at every corner, but the loop with both lost lock at tt
-and at ss (Design failures, section 19), so this release keeps the first
-cuts. The two-run form of the plan is not built, and the run time stays
-open in the pending list.
+ASAP7 has no mismatch models. The offset, model_seeds and corrector
+benches write a delvtrand drawn with a sigma of 10 mV on every device of
+their own copy of the netlist, for seeds 1 to 16 at tt. The offset and
+model_seeds benches draw through benches/lib/mismatch.tcl in the same
+order, so the bandwidth over seeds is judged on the offsets that set the
+static phase offset. The corrector bench still draws through its own
+writer in benches/lib/corrector.tcl. Each bench reports its worst sample.
 
-6.2 Measurement tests
+6.4 Measurement tests
 ---------------------
 
 The measurements that the benches write (threshold crossings, periods,
-phase error per cycle, averages, tone amplitude, spur estimate, band
-overlaps, code and trim helpers) have tests in tests/, run by `make
-tests`. Each has a signal with a known answer tight enough to catch a
-factor of 2 or a swapped edge or sign, both orders where a worst value is
-picked, and missing or garbled input, which must fail.
+phase error per cycle, settling, divide ratio counts, lock flag, averages,
+tone amplitude, spur estimate, band overlaps, divider edge counts, static
+offset and trip points, duty, INL and steps, model error, noise budget,
+mismatch draws, the ngspice log check and the README table) have tests in
+tests/, run by `make tests`. Each has a signal with a known answer tight
+enough to catch a factor of 2 or a swapped edge or sign, both orders
+where a worst value is picked, and missing or garbled input, which must
+fail. The log check is tested on ngspice logs captured from the decks in
+tests/cases/logs (`make test-logs` writes them again).
 
-6.3 Planted fault
------------------
+6.5 Planted faults
+------------------
 
-tests/faults/swap_band_weights.patch exchanges the 8-unit and 16-unit
-band capacitors of the ring, a slip a designer could make. Sign-off
-applies it to a copy and requires band_overlap to fail. In a run of the
-oscillator bench at tt on a patched copy, the overlap of bands 15 and 16
-came out at -331 %.
+Three faults are planted. Sign-off applies each patch to a copy and
+requires its row to fail.
 
-7 Open items
-============
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
 
-Every row of the specification that is not met or not yet built stands in
-signoff/pending with its reason, and `make test` prints that list. The
-open rows of this release are the model bench rows (bandwidth, phase
-margin, jitter, relock), the corrector rows (duty at code 0111,
-monotonicity, INL), the rows that need the controller (lock flag, relock
-on transistors, standby glitch and wake time, the logic bench, reset test
-and flow), and the agreement of model and transistors on a phase step.
-There is no layout on ASAP7 here, so no layout fault is planted.
+   * - Patch
+     - Slip
+     - Row that must fail
+   * - tests/faults/swap_band_weights.patch
+     - The 8-unit and 16-unit band capacitors of the ring exchanged
+     - band_overlap
+   * - tests/faults/loop_filter_c2_decade.patch
+     - C2 of the loop filter typed as 13.3 pF
+     - phase_margin (model)
+   * - tests/faults/lock_count_seven.patch
+     - The controller raises lock after 7 good cycles instead of 8
+     - logic_bench
