@@ -11,7 +11,7 @@ set n        18
 set lead     75e-12
 set tail     8
 set shortest 12
-set longest  50
+set longest  64
 set spread   1e-12
 set duty     7
 

@@ -55,6 +55,24 @@ test log-carriage-return-fatal "a failure line after a progress line with a carr
     spice::check_log "[captured clean]%100\rError: no such vector v(x)\n" clean
 } -returnCodes error -match glob -result {*no such vector*}
 
+# Operating points that recover
+# Both logs were captured from model bench decks at ff in a sign-off run.
+test log-singular-recovered "a singular matrix that dynamic gmin stepping gets past passes" -body {
+    spice::check_log [captured singular_recovered] singular_recovered
+} -result 0
+
+test log-transient-op "failed steppings rescued by the transient operating point pass" -body {
+    spice::check_log [captured transient_op] transient_op
+} -result 0
+
+test log-stepping-unrescued "a failed stepping that nothing rescues fails" -body {
+    spice::check_log [string map {"Note: Transient op finished successfully" "Note: no rescue"} [captured transient_op]] transient_op
+} -returnCodes error -match glob -result {*stepping failed*}
+
+test log-singular-unrecovered "a singular matrix without a completed stepping fails" -body {
+    spice::check_log [string map {"Dynamic gmin stepping completed" "nothing"} [captured singular_recovered]] singular_recovered
+} -returnCodes error -match glob -result {*singular matrix*}
+
 # Divider bench log, with a stop and a short run each repeated
 proc divider_log {} {
     set in [open [file join $::here cases divider_repeats.log]]
