@@ -73,7 +73,7 @@ append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
 append deck "+ pclk force_centre force_low force_high fcpll\n"
 append deck ".ic v(xpll.vctrl)=$vctrl v(xpll.xfilter.zero)=$vctrl v(xpll.vc)=[expr {$vdd / 2}]\n"
 append deck ".tran @STEP@ $stop uic\n"
-append deck [pll::settle_control v(refclk) v(xpll.div) $compare $period $half $shortest $longest $tail [expr {0.8 * $spread}] $stop]
+append deck [pll::settle_control v(refclk) v(xpll.div) $compare $period $half $shortest $longest $tail [expr {0.95 * $spread}] $stop]
 append deck "meas tran vctrl_before find v(xpll.vctrl) at=[expr {$release - 20e-12}]\n"
 append deck "meas tran vctrl_after find v(xpll.vctrl) at=[expr {$release + 1.2e-9}]\n"
 append deck "set wr_singlescale\nset wr_vecnames\n"

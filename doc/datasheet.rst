@@ -394,7 +394,7 @@ which the standby path is to align.
 
 The transient pauses once a reference period from the twelfth compare
 on, and ngspice reads the phase errors of the last 8 compares. It ends
-once they spread by less than 0.8 ps, or after 50 compares. The bench
+once they spread by less than 0.95 ps, or after 64 compares. The bench
 then reads the whole record again and fails unless the last 8 phase
 errors spread by less than 1 ps. lock_error_ps is the largest of them.
 Over the same 8 cycles it checks exactly one divider edge in each
