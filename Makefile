@@ -88,9 +88,10 @@ model-loop: setup model
 block: setup
 	tclsh benches/block.tcl $(CELL) $(CORNER)
 
-# README results table from the last whole sign-off run
+# README results table from the last whole sign-off run, with the
+# values.csv files of later single-bench runs named in RUNS over it
 results:
-	tclsh doc/results.tcl build/signoff/fcpll/spec/values.csv README.md
+	tclsh doc/results.tcl build/signoff/fcpll/spec/values.csv $(RUNS) README.md
 
 # Captured ngspice logs of the log-check tests
 test-logs:

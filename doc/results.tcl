@@ -120,18 +120,42 @@ proc results::splice {readme table} {
     return "[string range $readme 0 [expr {$first + [string length $begin]}]]$table[string range $readme $last end]"
 }
 
+# Later runs over earlier ones
+# Figures of a later run replace those of the same row and corner.
+proc results::merge {earlier later} {
+    set result $earlier
+    dict for {row entries} $later {
+        set corners [lsort -unique [lmap entry $entries {lindex $entry 0}]]
+        set kept {}
+        if {[dict exists $result $row]} {
+            foreach entry [dict get $result $row] {
+                if {[lindex $entry 0] ni $corners} { lappend kept $entry }
+            }
+        }
+        dict set result $row [concat $kept $entries]
+    }
+    return $result
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv csv readme
-    if {$csv eq ""} { set csv [file join $root build signoff fcpll spec values.csv] }
+    set readme ""
+    set files {}
+    foreach argument $argv {
+        if {[string match *.md $argument]} { set readme $argument } else { lappend files $argument }
+    }
+    if {[llength $files] == 0} { set files [list [file join $root build signoff fcpll spec values.csv]] }
     set text ""
     foreach name {fcpll.limits.toml fcpll.toml} {
         set in [open [file join $root signoff $name]]
         append text [read $in] \n
         close $in
     }
-    set in [open $csv]
-    set values [results::values [read $in]]
-    close $in
+    set values [dict create]
+    foreach csv $files {
+        set in [open $csv]
+        set values [results::merge $values [results::values [read $in]]]
+        close $in
+    }
     set table [results::table [results::rows $text] $values]
     if {$readme eq ""} {
         puts -nonewline $table

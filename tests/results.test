@@ -74,4 +74,10 @@ test worst-text "a value that is not a number is shown, not dropped" -body {
     results::worst [lindex $rows 0] [dict get $values lock] tt
 } -result failed
 
+test merge-later "a later run replaces its own corners and keeps the others" -body {
+    set earlier [results::values "row,where,value,unit,netlist\nlock,tt,2.5,ps,schematic\nlock,ss,,ps,schematic\n"]
+    set later [results::values "row,where,value,unit,netlist\nlock,ss,3.9,ps,schematic\n"]
+    lsort -index 0 [dict get [results::merge $earlier $later] lock]
+} -result {{ss 3.9 schematic} {tt 2.5 schematic}}
+
 cleanupTests
