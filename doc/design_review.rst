@@ -83,9 +83,10 @@ yet is marked pending, and its row stands in the sign-off pending list.
      - Margin risk
      - Lock and relock are separate benches (loop and wake), each under
        20 CPU minutes a corner, or the two-run form.
-     - CPU time of the loop bench, in the datasheet section on
-       verification: about 35 minutes a corner, over the budget, so the
-       item stays open. The wake bench is pending.
+     - CPU time of the loop bench, in the datasheet, section 7: 33 to
+       38 minutes of analysis a corner in the sign-off run, over 30, and
+       the two-run form is not built, so the item stays in the pending
+       list (loop_two_run_form). The wake bench is not built.
 
 2 Second plan review
 ====================
