@@ -224,68 +224,112 @@ carries a wire load of 0.15 fF.
 5 Results
 =========
 
-The figures below come from `signoff run signoff/fcpll.toml` as `make
-test` runs it, on the schematic (transistors, with junction areas and
-0.15 fF of wire on every net). The oscillator figures come from its
-oscillator bench and the loop figures from its loop bench, each at its
-corner. The spur is an estimate (section 6).
+The figures below come from the sign-off run of commit 3e3b847 in a clean
+clone (`bash .ci/run`, which runs `make test`), unless a row names
+another run. That run stopped three benches on faults that were mended
+after it: the loop bench at ss reached its limit of 50 compares before
+the phase error had settled, the loop bench at ff and the model bench at
+ff stopped on ngspice logs of operating points that gmin stepping or the
+transient operating point had rescued. Those figures come from single
+`signoff sim` runs of the mended benches of commit 1fbc501 (the loop
+bench at ss and at ff, the model bench at every corner), whose loop
+bench stopped at an ngspice spread of 0.8 ps. Schematic figures are
+transistor runs with junction areas and 0.15 fF of wire on every net,
+and model figures come from the fitted behavioural loop. The README
+gives every row with its limit in one table.
+
+5.1 Oscillator and divider
+--------------------------
+
+The band set at each corner is given below (oscillator bench,
+schematic). The divider bench found no miscounting band at any corner or
+temperature end (divider_count 0 in all six runs).
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 10 10 10 18
 
-   * - Row
+   * - Figure
      - Limit
      - tt
      - ss
      - ff
-     - Bench
    * - Lowest band frequency (GHz)
      - at most 3.5
-     - 1.798
-     - 1.021
-     - 3.312
-     - oscillator
+     - 1.799
+     - 1.020
+     - 3.313
    * - Highest band frequency (GHz)
      - at least 4.5
      - 7.539
      - 4.598
      - 12.32
-     - oscillator
    * - Smallest overlap of adjacent bands (%)
      - at least 10
      - 50.6
      - 37.5
      - 62.1
-     - oscillator
-   * - Phase error over the last 8 cycles at N = 18 (ps)
+
+5.2 Closed loop on transistors
+------------------------------
+
+The loop bench runs the whole deck at N = 18 at each corner (schematic,
+with the controller through d_cosim). Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Phase error over the last 8 cycles (ps)
      - at most 10
-     - 8.79
-     - 9.37
-     - 1.61
-     - loop
-   * - Phase error at the start of the run (ps)
+     - 2.518
+     - 3.851
+     - 1.039
+   * - Start error (ps)
      - at least 50
-     - 58.7
-     - 54.5
-     - 62.8
-     - loop
+     - 74.3
+     - 59.9
+     - 83.4
+   * - Lock flag
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Model error (%)
+     - at most 20
+     - 10.49
+     - 10.05
+     - 17.4
    * - Reference spur (dBc)
      - at most -35
-     - -61.1
-     - -63.2
-     - -73.2
-     - loop
-   * - Supply power in lock at 4.5 GHz (mW)
+     - -71.1
+     - -70.3
+     - -75.1
+   * - Supply power at 4.5 GHz (mW)
      - at most 20, tt
-     - 2.42
-     -
-     -
-     - loop
+     - 3.27
+     - 
+     - 
+   * - Compares until settled
+     - at most 64
+     - 50
+     - 54
+     - 40
+   * - vctrl step at pump release (mV)
+     - 
+     - 0.20
+     - -0.20
+     - 0.06
 
-The operating points that the loop bench found at each corner are given
-below. Kvco is the slope over 100 mV around the window centre in the
-chosen band, and the trim follows from it.
+At every corner the divider gave exactly one edge per reference period
+and 18 ring cycles per divider period over the locked cycles, and the
+locked frequency was 4.4999 GHz. The tt run settled at the bench's
+earlier limit of 50 compares. The operating points that the loop bench
+found are given below. Kvco is the slope over 100 mV around the window
+centre in the chosen band, and the trim follows from it.
 
 .. list-table::
    :header-rows: 1
@@ -311,13 +355,134 @@ chosen band, and the trim follows from it.
      - 1.74
      - 6
 
-The lock transient at tt is plotted in doc/lock_tt.png and the band tuning
-at tt in doc/tuning_tt.png, both from the schematic. At tt and ss the
-phase error overshoots to about -18 and -15 ps and then decays with the
-slow closed-loop pole near the filter zero, so the last 8 cycles sit close
-to the limit (8.8 and 9.4 ps). Kvco at the operating point is 1.2 to 1.7
-GHz/V, above the 1.2 GHz/V of the plan, and the slow corner tops out in
-band 0 only 2 % above 4.5 GHz.
+The lock transient at tt is plotted in doc/lock_tt.png with the fitted
+model from the same state (schematic and model). The plot comes from a
+loop bench run at tt of commit 4ee9f1b, before the corrector's duty pump
+was merged and with the reference 58 ps ahead, which started from 57 ps
+and settled to 2.45 ps with a model error of 12.4 %. `make` writes it
+again from the current bench. The transistor loop undershoots further
+than the model (about -14 ps at ss and -26 ps at ff against -9 and
+-18 ps), so its loop gain or phase is not fully captured by the fitted
+parameters, and the model error is largest at ff.
+
+5.3 Model
+---------
+
+The model bench's figures are given below, as the lower and upper of the
+two values at N = 14 and 18 (model, with block characterisation at the
+corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Bandwidth (MHz)
+     - 8 to 12
+     - 9.62, 9.69
+     - 8.29, 8.56
+     - 11.14, 11.37
+   * - Phase margin (deg)
+     - at least 55
+     - 60.98, 60.98
+     - 60.72, 60.90
+     - 59.11, 59.22
+   * - Jitter estimate, 10 kHz to 125 MHz (ps rms)
+     - at most 4
+     - 0.55, 0.55
+     - 0.74, 0.83
+     - 0.36, 0.37
+
+Over the 16 mismatch seeds at tt the bandwidth after trim spans 8.94 to
+11.01 MHz and the phase margin is at least 60.67 deg (model_seeds bench,
+model with pump currents from schematic operating points). The phase
+noise by source at tt is plotted in doc/phase_noise_tt.png (model bench
+at tt during design, `make noise-plot`).
+
+5.4 Static phase offset and lock window
+---------------------------------------
+
+The offset bench's figures are given below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Static phase offset, nominal (ps)
+     - at most 1.5
+     - 0.55
+     - 1.44
+     - 1.84
+   * - Trip point, reference leading (ps)
+     - 6 to 9.5
+     - 7.29
+     - 7.26
+     - 6.82
+   * - Trip point, divider leading (ps)
+     - 6 to 9.5
+     - 7.63
+     - 7.21
+     - 7.18
+   * - Lowest trip point less worst offset (ps)
+     - at least 4.5
+     - -4.42
+     - 5.77
+     - 4.98
+
+Over the 16 seeds at tt the worst static phase offset is 8.31 ps against
+3 ps, and the trip points span 3.88 to 10.16 ps against 6 to 9.5 ps.
+These rows are open.
+
+5.5 Duty-cycle corrector
+------------------------
+
+The corrector bench's figures are given below (schematic). The duty at
+code 0111 is the worst of 35 and 65 % ring duty at 3.5 and 4.5 GHz, and
+at tt the worst of 16 mismatch seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Duty at code 0111 (%)
+     - 48.5 to 51.5
+     - 51.93
+     - 50.66
+     - 50.73
+   * - Smallest step between codes (points)
+     - at least 0
+     - 1.58
+     - 1.53
+     - 1.56
+   * - INL over 16 codes (points)
+     - at most 1.0
+     - 0.75
+     - 0.55
+     - 0.69
+
+From the pump's current ratio over the 16 seeds at tt the smallest step
+is 1.29 points and the INL 0.94 point. The worst seed at code 0111 is
+seed 15 at 65 % ring duty. The INL stretch row (0.5 point) is missed at
+every corner.
+
+5.6 Logic
+---------
+
+The logic bench gives no failure and the reset test no unknown output
+(Verilator and Icarus, RTL). The logic bench's calibration at N = 14 and
+18 picks the nearest band and closes the loop about 2000 reference cycles
+after reset.
 
 6 Verification
 ==============
@@ -482,3 +647,76 @@ requires its row to fail.
    * - tests/faults/lock_count_seven.patch
      - The controller raises lock after 7 good cycles instead of 8
      - logic_bench
+
+
+7 Run time and crossings
+========================
+
+7.1 CPU time
+------------
+
+The sign-off run of commit 3e3b847 (`bash .ci/run` in a clean clone, 8
+cores, up to 8 runs at once) took 48 minutes of wall time and 226 CPU
+minutes for the whole `make test`, tests and builds included, against 140
+CPU minutes for this stage of the plan and 200 in all. Its loop decks
+took 2267 s (tt), 2128 s (ss, stopped unsettled at 50 compares) and
+1952 s (ff) of ngspice analysis time. The run times are set by the device
+count (935 devices, section 3) and by the settling of the slow closed-loop
+pole near the filter zero, which takes about 40 to 60 compares from a
+phase step of 60 to 75 ps. Each loop deck exceeds 30 CPU minutes on a
+loaded machine, where the plan asks for the two-run form, which is not
+built. The mended loop runs named in section 5 took
+2124 s (ss) and 1919 s (ff) of analysis time with
+two runs at once. By the times of their run folders, the corrector bench took 36 minutes
+at tt with its 16 seeds and 10 minutes at ss and at ff, the loop bench
+40 minutes at tt, the offset bench 9 minutes at tt with its seeds and
+under a minute at ss and ff, and the model and oscillator benches about
+2 minutes a corner, all on a machine running up to 8 benches at once.
+
+7.2 Crossings
+-------------
+
+Each block's shortest bench was run at the crossings of the
+specification's ranges only in part, once outside sign-off. The results
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Crossing
+     - Run
+     - Result
+   * - ff devices, 125 C, 0.665 V, passives at 0.8
+     - loop bench (`signoff sim ... loop --corner ff --at temp=125 --at vdd=0.665`), schematic
+     - Locked at 4.24 ps from 57.6 ps, 18 ring cycles per divider
+       period, spur -69.4 dBc, 2.52 mW, with the pump and corrector of
+       the first release and the repaired prescaler
+   * - ss devices, -40 C
+     - corrector bench, schematic
+     - The duty loop oscillates between stuck outputs (open)
+   * - ff devices, 125 C; passives at 1.2 against ff
+     - vctrl_force block deck, schematic
+     - Off leakage 0.45 nA, settling to 1 mV in 320 and 676 ns
+   * - prescaler at ss and -40 C, ff and 125 C at 0.735 V, and the
+       fast-hot crossing
+     - prescaler block deck and a sweep from 0.8 to 6.5 GHz, schematic
+     - Exact division by 2 and 3 at every rate
+
+The other crossings (slow-cold for the loop, passives against devices
+for the pump, PFD, lock window and oscillator) were not run in this
+release.
+
+8 Open items
+============
+
+Every row of the specification and of the project's own configuration
+that is not met or not yet built stands in signoff/pending with its
+reason, and `make test` prints that list. The rows that are built but not
+met are the static phase offset at the worst seed and at ff, the lock
+window trip points over the seeds and the margin above the offset at tt,
+and the duty at code 0111 at the worst seed at tt. The standby path, with
+its relock, wake and glitch rows, and the controller's flow are not
+built. The model bench applies the controller's trim rule in Tcl rather
+than running the controller, the corrector draws its own mismatch, and
+the loop runs exceed their CPU allocation.

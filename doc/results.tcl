@@ -101,6 +101,10 @@ proc results::table {rows values} {
         set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
         set cells {}
         foreach corner {tt ss ff} {
+            if {[llength [dict get $row corners]] > 0 && $corner ni [dict get $row corners]} {
+                lappend cells ""
+                continue
+            }
             set worst [results::worst $row $entries $corner]
             lappend cells [expr {[string is double -strict $worst] ? [format %.4g $worst] : $worst}]
         }
