@@ -84,21 +84,17 @@ module fcpll_controller (
     //-------------------------------------------------------------------
     // Reset and input synchronisers
     //-------------------------------------------------------------------
-    logic reset_meta;
     logic rst_n;
     logic standby_sync;
     logic busy_sync;
     logic counter_busy;
 
-    always_ff @(posedge refclk or negedge reset_n) begin
-        if (!reset_n) begin
-            reset_meta <= 1'b0;
-            rst_n      <= 1'b0;
-        end else begin
-            reset_meta <= 1'b1;
-            rst_n      <= reset_meta;
-        end
-    end
+    synchroniser reset_synchroniser (
+        .clock   (refclk),
+        .reset_n (reset_n),
+        .d       (1'b1),
+        .q       (rst_n)
+    );
 
     // The standby pin's second stage takes the falling edge, so an exit
     // reaches run within two reference cycles of the pin with half a cycle
