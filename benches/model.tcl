@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll mismatch model} {
+foreach library {spice wave pll mismatch controller model} {
     source [file join $here lib $library.tcl]
 }
 
@@ -23,10 +23,8 @@ set started [clock milliseconds]
 set corner [spice::env CORNER]
 
 #-----------------------------------------------------------------------
-# Oscillator gain and trim
+# Band search and tuning curves
 #-----------------------------------------------------------------------
-# The controller's trim rule is applied here in Tcl until the controller
-# runs in this bench.
 set fit [dict create]
 foreach n $cases {
     dict set fit $n [model::tune $n]
@@ -35,11 +33,38 @@ set filter [model::filter_values filter]
 puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2f [expr {[dict get $filter c1] * 1e12}]] pF, C2 [format %.3f [expr {[dict get $filter c2] * 1e12}]] pF"
 
 #-----------------------------------------------------------------------
+# Calibration through the controller
+#-----------------------------------------------------------------------
+# The reset pulse of the calibration decks is taken at the controller's
+# reset trim, since the trim is what the run finds. It acts only once
+# the loop has closed.
+set library [controller::library [spice::dir]]
+set upper [lindex $cases end]
+set reset_pulse [model::reset_pulse pfd_reset 32 [lindex [model::levels [pll::vdd]] 2]]
+puts "note: the controller (RTL through d_cosim) calibrates the behavioural loop from reset at each N:"
+puts "note: band search at the window centre, gain counts at the ladder's low and high taps, trim,"
+puts "note: loop closed. The oscillator takes each band's centre frequency from the transistor ring"
+puts "note: runs of the bands the search visits, and the tuning curve of the chosen band."
+foreach n $cases {
+    set result [model::calibrate calibration$n $library [dict get $fit $n] $filter $reset_pulse]
+    set faults [model::calibration_faults $result [dict get $fit $n]]
+    dict with result {}
+    set gain [expr {[model::count $f_high $model::gain_cycles] - [model::count $f_low $model::gain_cycles]}]
+    puts "note: N = $n, controller band $band, trim $trim, gain count difference [format %.1f $gain] (oscillator over the 256-cycle windows)"
+    puts "note: N = $n, loop closed at [format %.3f [expr {$close_at * 1e6}]] us, ring at the end [format %.4f [expr {$f_end / 1e9}]] GHz, last compares (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
+    if {[llength $faults] > 0} {
+        puts stderr "N = $n: [join $faults "; "]"
+        exit 1
+    }
+    dict set fit $n trim $trim
+}
+
+#-----------------------------------------------------------------------
 # Bandwidth over mismatch seeds
 #-----------------------------------------------------------------------
 if {$mode eq "seeds"} {
     puts "note: pump currents from operating points of bias and pump with a $mismatch::default_sigma V sigma"
-    puts "note: delvtrand on every device, seeds $seeds as in the offset bench, at the nominal band, lock point and trim"
+    puts "note: delvtrand on every device, seeds $seeds as in the offset bench, at the nominal band and lock point and the controller's trim"
     set cases_pump [lmap n $cases { list n$n [dict get $fit $n trim] [dict get $fit $n vctrl] }]
     set seen [dict create]
     foreach seed $seeds {
@@ -65,7 +90,6 @@ if {$mode eq "seeds"} {
 set pump [model::pump_currents pump [lmap n $cases {
     list n$n [dict get $fit $n trim] [dict get $fit $n vctrl]
 }]]
-set upper [lindex $cases end]
 set pulse [model::reset_pulse pfd [dict get $fit $upper trim] [dict get $fit $upper vctrl]]
 puts "note: PFD reset pulse [format %.1f [expr {$pulse * 1e12}]] ps at N = $upper"
 

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll mismatch model} {
+foreach library {spice wave pll mismatch controller model} {
     source [file join $here .. benches lib $library.tcl]
 }
 
@@ -62,45 +62,191 @@ test edge-frequency-few "two edges are too few" -body {
     model::edge_frequency {1.0e-9 1.25e-9} 0.9e-9 2.0e-9
 } -returnCodes error -match glob -result {*only 2 ring edges*}
 
-test nearest-band "the band nearest the target wins, either order" -body {
-    list [model::nearest {15 4.52e9 16 4.44e9} 4.5e9] [model::nearest {16 4.44e9 15 4.52e9} 4.5e9] \
-        [model::nearest {15 4.58e9 16 4.47e9} 4.5e9]
-} -result {15 15 16}
+#-----------------------------------------------------------------------
+# Band search
+#-----------------------------------------------------------------------
+test levels-known "the ladder taps are 5 to 9 fourteenths of the supply" -body {
+    list [lmap v [model::levels 0.7] {format %.4f $v}] [format %.4f [lindex [model::levels 0.665] 2]]
+} -result {{0.2500 0.3000 0.3500 0.4000 0.4500} 0.3325}
 
-test nearest-empty "no measured band fails" -body {
-    model::nearest {} 4.5e9
-} -returnCodes error -result {no band was measured}
+test levels-garbled "a supply that is not a positive number fails" -body {
+    list [catch {model::levels x}] [catch {model::levels 0}] [catch {model::levels {}}]
+} -result {1 1 1}
+
+# Bands from 6.6 GHz at code 0 down to 2.3 GHz at code 63
+proc band_hz {band} { expr {6.6e9 * pow(2.3 / 6.6, $band / 63.0)} }
+proc table_hz {table band} { dict get $table $band }
+
+test approximate-known "4.5 GHz visits 32, 16, 24, 20, 22, 23 and keeps 23" -body {
+    lassign [model::approximate band_hz 4.5e9] band seen
+    list $band [dict keys $seen]
+} -result {23 {32 16 24 20 22 23}}
+
+test approximate-slower "a lower target ends on a higher code" -body {
+    lindex [model::approximate band_hz 3.5e9] 0
+} -result 38
+
+test approximate-nearest "the nearer of the last fast and last slow bands wins, either way round" -body {
+    set fast_near {32 4.0e9 16 4.6e9 24 4.52e9 28 4.4e9 26 4.46e9 25 4.47e9}
+    set slow_near {32 4.0e9 16 4.6e9 24 4.56e9 28 4.4e9 26 4.46e9 25 4.499e9}
+    list [lindex [model::approximate [list table_hz $fast_near] 4.5e9] 0] \
+        [lindex [model::approximate [list table_hz $slow_near] 4.5e9] 0]
+} -result {24 25}
+
+test approximate-tie "a tie keeps the fast band" -body {
+    set table {32 4.0e9 16 4.6e9 24 4.55e9 28 4.4e9 26 4.42e9 25 4.45e9}
+    lindex [model::approximate [list table_hz $table] 4.5e9] 0
+} -result 24
+
+test approximate-all-slow "when every band is slow, band 0 is tried last" -body {
+    lassign [model::approximate band_hz 7e9] band seen
+    list $band [dict keys $seen]
+} -result {0 {32 16 8 4 2 1 0}}
+
+test approximate-all-fast "when every band is fast, the search ends on 63" -body {
+    lassign [model::approximate band_hz 2e9] band seen
+    list $band [dict keys $seen]
+} -result {63 {32 48 56 60 62 63}}
+
+test approximate-garbled "a band with no frequency fails" -body {
+    list [catch {model::approximate [list table_hz {32 4e9 16 x}] 4.5e9}] \
+        [catch {model::approximate [list table_hz {32 4e9 16 0}] 4.5e9}] \
+        [catch {model::approximate [list table_hz {32 4e9}] 4.5e9}]
+} -result {1 1 1}
 
 #-----------------------------------------------------------------------
-# Controller trim rule
+# Calibration through the controller
 #-----------------------------------------------------------------------
-test gain-count "200 MHz over 0.2 V counts 102 at divide-by-2 over 256 cycles" -body {
-    model::gain_count 4.4e9 4.6e9
-} -result 102
+test band-table-known "bands are held a quarter code either side, in code order" -body {
+    model::band_table {32 4.0e9 16 5.0e9}
+} -result "Bcentre fcentre 0 V=pwl(v(code),15.75,5.000000,16.25,5.000000,31.75,4.000000,32.25,4.000000)\nBmiss miss 0 V=1-(abs(v(code)-16)<0.25)-(abs(v(code)-32)<0.25)\n"
 
-test gain-count-saturates "a count above 255 saturates" -body {
-    model::gain_count 4.0e9 4.7e9
-} -result 255
+test band-table-empty "an empty table fails" -body {
+    model::band_table {}
+} -returnCodes error -result {the band table is empty}
 
-test gain-count-swapped "ends given the wrong way round fail" -body {
-    model::gain_count 4.6e9 4.4e9
-} -returnCodes error -match glob -result {*not positive*}
+test band-table-garbled "a band outside 0 to 63, a fraction or a bad frequency fails" -body {
+    list [catch {model::band_table {64 4e9}}] [catch {model::band_table {-1 4e9}}] \
+        [catch {model::band_table {2.5 4e9}}] [catch {model::band_table {3 0}}] [catch {model::band_table {3 fast}}]
+} -result {1 1 1 1 1}
 
-test trim-design "1 GHz/V at N = 16 trims to 22, 46 units of 7 uA = 322 uA" -body {
-    model::trim 16 102
-} -result 22
+proc level {text node at} {
+    # value of a controller::drive source at a time, by its tanh steps
+    regexp -line "^B\\S+ $node 0 V=\\{vdd\\}\\*\\((.*)\\)$" $text -> expression
+    set expression [string map {time $at tanh tanh} $expression]
+    expr [string map {tanh( tanh(} $expression]
+}
 
-test trim-order "more count, less trim; larger N, more trim" -body {
-    list [model::trim 18 139] [model::trim 18 120] [model::trim 14 139]
-} -result {14 20 5}
+test start-writes-known "CTRL gets N = 18 on edge 3, with no manual bit" -body {
+    set text [model::start_writes 2e-9 4e-9 18]
+    set at 13.8e-9
+    set data 0
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set data [expr {2 * $data + round([level $text reg_wdata$bit $at])}]
+    }
+    list $data [expr {round([level $text reg_en $at])}] [expr {round([level $text reg_we $at])}] \
+        [expr {round([level $text reg_en 18e-9])}] [expr {round([level $text reset_n 3e-9])}] \
+        [expr {round([level $text reset_n 5e-9])}] [expr {round([level $text reg_addr0 $at])}]
+} -result {18 1 1 0 0 1 0}
 
-test trim-clamp "trim clamps to 0 and 63" -body {
-    list [model::trim 14 250] [model::trim 18 50]
-} -result {0 63}
+test start-writes-other "N = 14 writes 14" -body {
+    set text [model::start_writes 2e-9 4e-9 14]
+    set data 0
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set data [expr {2 * $data + round([level $text reg_wdata$bit 13.8e-9])}]
+    }
+    set data
+} -result 14
 
-test trim-zero "a zero count fails" -body {
-    model::trim 16 0
-} -returnCodes error -match glob -result {*not positive*}
+test start-writes-range "N outside 14 to 18 fails" -body {
+    list [catch {model::start_writes 2e-9 4e-9 13}] [catch {model::start_writes 2e-9 4e-9 19}]
+} -result {1 1}
+
+test calibration-measures "every code bit, edge and compare is measured" -body {
+    set text [model::calibration_measures 6e-9 10e-6 4e-9 8]
+    list [regexp -all -line {^\.meas tran end_} $text] [regexp -all -line {^\.meas tran error_\d+ param='div_\d+-ref_\d+'$} $text] \
+        [regexp -line {^\.meas tran missed integ v\(miss\) from=6e-09 to=1e-05$} $text] \
+        [regexp -line {^\.meas tran ref_8 when v\(refm\)=\{vdd/2\} rise=1 from=9\.966e-06$} $text]
+} -result {15 8 1 1}
+
+proc code_log {values} {
+    set text ""
+    foreach port {band5 band4 band3 band2 band1 band0} value $values {
+        append text "end_$port = $value\n"
+    }
+    return $text
+}
+
+test code-known "bits are read most significant first" -body {
+    list [model::code [code_log {0 0.7 0 0.7 0.7 0.7}] band 6 0.7] [model::code [code_log {0.7 0 0 0 0 0}] band 6 0.7]
+} -result {23 32}
+
+test code-between "a bit between the logic levels fails" -body {
+    model::code [code_log {0 0.7 0 0.35 0.7 0.7}] band 6 0.7
+} -returnCodes error -match glob -result {band2 sits at 0.350 V*}
+
+test code-missing "a missing bit fails" -body {
+    model::code "end_band5 = 0\n" band 6 0.7
+} -returnCodes error -result {measurement end_band4 is missing}
+
+test count-known "4.5 GHz counts 18 x 64 over 128 cycles at divide-by-2" -body {
+    list [model::count 4.5e9 128] [model::count 3.5e9 256]
+} -result {1152.0 1792.0}
+
+set good_tuning [dict create n 18 band 23]
+set good_result [dict create band 23 trim 13 close_at 8.02e-6 f_chosen 4.4916e9 f_low 4.3416e9 \
+    f_high 4.6216e9 missed 2.5e-11 run 1 pfd_clear 0 pump_hold 0]
+
+test faults-none "a run on the searched band with a good gain has no faults" -body {
+    model::calibration_faults $good_result $good_tuning
+} -result {}
+
+test faults-band "another band than the transistor search is refused" -body {
+    model::calibration_faults [dict replace $good_result band 22] $good_tuning
+} -match glob -result {{the controller chose band 22, the transistor search 23}}
+
+test faults-table "time on a band outside the table is refused" -body {
+    model::calibration_faults [dict replace $good_result missed 4e-9] $good_tuning
+} -match glob -result {{the oscillator spent 4e-09 V s on a band outside its table}}
+
+test faults-band-miss "a band 3.5 % from the target sets cal_fail, 3 % does not" -body {
+    list [llength [model::calibration_faults [dict replace $good_result f_chosen 4.6575e9] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result f_chosen 4.3425e9] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result f_chosen 4.635e9] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result f_chosen 4.365e9] $good_tuning]]
+} -result {1 1 0 0}
+
+test faults-gain "a gain count past 255 or below 1 sets cal_fail, in either order of the ends" -body {
+    list [llength [model::calibration_faults [dict replace $good_result f_high 4.85e9] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result f_low 4.6216e9 f_high 4.3416e9] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result f_high 4.3416e9] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result f_high 4.83e9] $good_tuning]]
+} -result {1 1 1 0}
+
+test faults-open "a loop left open is refused" -body {
+    list [llength [model::calibration_faults [dict replace $good_result pfd_clear 1] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result run 0] $good_tuning]] \
+        [llength [model::calibration_faults [dict replace $good_result pump_hold 1] $good_tuning]]
+} -result {1 1 1}
+
+test faults-missing "a result without a key or with a garbled value fails" -body {
+    list [catch {model::calibration_faults [dict remove $good_result trim] $good_tuning}] \
+        [catch {model::calibration_faults [dict replace $good_result f_low x] $good_tuning}] \
+        [catch {model::calibration_faults $good_result {n 18}}]
+} -result {1 1 1}
+
+test calibration-deck "fitted values and the parts file replace the deck's own" -body {
+    set deck [model::template_deck calibration.sp {n 14 slope 1.2e9 c2 1.6e-12 tstop 9e-6} \
+        {".include calibration_parts.sp" ".include cal14_parts.sp"}]
+    list [regexp -line {^\.param vdd=0\.7 n=14 vcentre=0\.35 slope=1\.2e9 curve=-2e9$} $deck] \
+        [regexp -line {c2=1\.6e-12 } $deck] [regexp -line {tstop=9e-6$} $deck] \
+        [regexp -line {^\.include cal14_parts\.sp$} $deck]
+} -result {1 1 1 1}
+
+test calibration-deck-unknown "a value or line the deck does not hold fails" -body {
+    list [catch {model::template_deck calibration.sp {kvco 1e9} {}} message] $message \
+        [catch {model::template_deck calibration.sp {n 14} {".include nothing.sp" x}}]
+} -result {1 {model/calibration.sp does not set kvco exactly once} 1}
 
 #-----------------------------------------------------------------------
 # Filter fit

@@ -3,24 +3,29 @@
 #-----------------------------------------------------------------------
 
 namespace eval model {
-    variable fref        250e6
-    variable root        [file normalize [file join [file dirname [info script]] .. ..]]
+    variable fref             250e6
+    variable root             [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # controller gain count and trim rule
-    variable gain_low    0.25
-    variable gain_high   0.45
-    variable gain_cycles 256
-    variable gain_limit  255
-    variable trim_scale  292.6
-    variable trim_base   24
+    # controller count windows, in reference cycles
+    variable band_cycles      128
+    variable gain_cycles      256
+    variable gain_limit       255
+
+    # force ladder taps, in fourteenths of vdd
+    variable ladder           {5 6 7 8 9}
 
     # tuning runs
-    variable levels      {0.25 0.30 0.35 0.40 0.45}
-    variable search_hold 2.0e-9
-    variable settle      0.3e-9
+    variable search_hold      2.0e-9
+    variable settle           0.3e-9
+
+    # calibration run
+    variable calibration_stop 10e-6
+    variable reference_first  2e-9
+    variable tail_compares    8
+    variable missed_limit     1e-9
 
     # sampled loop gain
-    variable aliases     40
+    variable aliases          40
 }
 
 #-----------------------------------------------------------------------
@@ -100,40 +105,60 @@ proc model::edge_frequency {edges from to} {
 #-----------------------------------------------------------------------
 # Band search and gain fit
 #-----------------------------------------------------------------------
-# A binary search from the middle code at the window centre, as the
-# controller runs it, keeping the band nearest the target.
-proc model::search {n} {
-    variable fref
-    variable search_hold
-    set target [expr {$n * $fref}]
-    lassign [pll::window] low high
-    set centre [expr {($low + $high) / 2.0}]
-    set lo 0
-    set hi 63
-    set seen [dict create]
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        dict set seen $mid [lindex [model::ring_run search${n}_band$mid $mid [list $centre] $search_hold] 0]
-        if {[dict get $seen $mid] > $target} { set lo $mid } else { set hi $mid }
-    }
-    foreach band [list $lo $hi] {
-        if {![dict exists $seen $band]} {
-            dict set seen $band [lindex [model::ring_run search${n}_band$band $band [list $centre] $search_hold] 0]
-        }
-    }
-    return [model::nearest $seen $target]
+# Force levels of the ladder at a supply, lowest first. The middle one is
+# the window centre, where the band search counts.
+proc model::levels {vdd} {
+    variable ladder
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "supply is not a positive number: $vdd" }
+    return [lmap tap $ladder {expr {$vdd * $tap / 14.0}}]
 }
 
-# Band whose frequency lies nearest the target
-proc model::nearest {seen target} {
-    if {[dict size $seen] == 0} { error "no band was measured" }
-    set best {}
-    dict for {band f} $seen {
-        if {$best eq {} || abs($f - $target) < abs([dict get $seen $best] - $target)} {
-            set best $band
+# The controller's successive approximation from code 32. A band whose
+# ring runs faster than the target keeps its bit, and the search ends on
+# whichever of the last fast and last slow bands lies nearer the target,
+# the fast one on a tie. Band 0 is tried last only when every band tried
+# was slow. measure is a command that gives a band's frequency. Returns
+# the band and a dictionary of the bands visited and their frequencies.
+proc model::approximate {measure target} {
+    set seen [dict create]
+    set kept 0
+    set fast {}
+    set slow {}
+    set bands {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend bands [expr {$kept | (1 << $bit)}]
+        set band [lindex $bands end]
+        set f [{*}$measure $band]
+        if {![string is double -strict $f] || $f <= 0} {
+            error "band $band gives no frequency: $f"
+        }
+        dict set seen $band $f
+        if {$f > $target} {
+            set kept $band
+            set fast $band
+        } else {
+            set slow $band
         }
     }
-    return $best
+    if {$fast eq {}} {
+        set f [{*}$measure 0]
+        if {![string is double -strict $f] || $f <= 0} { error "band 0 gives no frequency: $f" }
+        dict set seen 0 $f
+        if {$f > $target} { set fast 0 } else { set slow 0 }
+    }
+    if {$fast ne {} && ($slow eq {} || [dict get $seen $fast] - $target <= $target - [dict get $seen $slow])} {
+        set band $fast
+    } else {
+        set band $slow
+    }
+    return [list $band $seen]
+}
+
+# Ring frequency of one band at the window centre, on transistors
+proc model::centre_frequency {n band} {
+    variable search_hold
+    set centre [lindex [model::levels [pll::vdd]] 2]
+    return [lindex [model::ring_run search${n}_band$band $band [list $centre] $search_hold] 0]
 }
 
 # Least-squares quadratic through (v, f) about the middle level.
@@ -190,55 +215,30 @@ proc model::lock_point {fit target} {
 }
 
 # Band, lock point, local gain, gain count and trim at one N
+# Band, lock point and local gain at one N from a quadratic fitted to
+# all five levels. The bands that the search visits are kept for the
+# oscillator's band table, and the quadratic through the two gain levels
+# and the centre is kept for its tuning curve, so that the controller
+# counts the gain that the ring gives at those levels.
 proc model::tune {n} {
     variable fref
-    variable levels
-    variable gain_low
-    variable gain_high
-    variable gain_limit
     set target [expr {$n * $fref}]
-    set band [model::search $n]
+    lassign [model::approximate [list model::centre_frequency $n] $target] band seen
+    set levels [model::levels [pll::vdd]]
     set freqs [model::ring_run gain$n $band $levels]
-    lassign [model::lock_point [model::quadratic $levels $freqs] $target] vctrl kvco
+    set fit [model::quadratic $levels $freqs]
+    lassign [model::lock_point $fit $target] vctrl kvco
+    set ends [lmap index {0 2 4} {lindex $levels $index}]
+    set oscillator [model::quadratic $ends [lmap index {0 2 4} {lindex $freqs $index}]]
     lassign [pll::window] low high
     if {$vctrl < $low || $vctrl > $high} {
         error "N = $n: band $band locks at vctrl = [format %.3f $vctrl] V, outside the window"
     }
-    set ends {}
-    foreach level [list $gain_low $gain_high] {
-        set index [lsearch -exact -real $levels $level]
-        if {$index < 0} { error "the tuning levels $levels leave out the gain point $level V" }
-        lappend ends [lindex $freqs $index]
-    }
-    set count [model::gain_count {*}$ends]
-    set trim [model::trim $n $count]
-    puts "note: N = $n, band $band, ring [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] { }] GHz at vctrl $levels V"
-    puts "note: N = $n, lock at vctrl [format %.4f $vctrl] V, Kvco there [format %.3f [expr {$kvco / 1e9}]] GHz/V, gain count $count, trim $trim"
-    if {$count >= $gain_limit} { puts "note: N = $n, gain count saturated, the controller sets cal_fail" }
-    return [dict create n $n band $band vctrl $vctrl kvco $kvco count $count trim $trim]
-}
-
-#-----------------------------------------------------------------------
-# Controller trim rule
-#-----------------------------------------------------------------------
-# Count difference of the divide-by-2 prescaler output over 256
-# reference cycles between vctrl at 0.25 V and 0.45 V. GAIN saturates at
-# 255, which sets cal_fail in the controller.
-proc model::gain_count {f_low f_high} {
-    variable fref
-    variable gain_cycles
-    variable gain_limit
-    set count [expr {round(($f_high - $f_low) / 2.0 * $gain_cycles / $fref)}]
-    if {$count <= 0} { error "gain count $count is not positive" }
-    return [expr {min($count, $gain_limit)}]
-}
-
-proc model::trim {n count} {
-    variable trim_scale
-    variable trim_base
-    if {$count <= 0} { error "gain count $count is not positive" }
-    set trim [expr {round($trim_scale * $n / double($count)) - $trim_base}]
-    return [expr {max(0, min(63, $trim))}]
+    set visited [lmap {b f} $seen {format "%d (%.4f)" $b [expr {$f / 1e9}]}]
+    puts "note: N = $n, search visits bands [join $visited {, }] GHz at the window centre"
+    puts "note: N = $n, band $band, ring [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] { }] GHz at vctrl [join [lmap v $levels {format %.4f $v}] { }] V"
+    puts "note: N = $n, lock at vctrl [format %.4f $vctrl] V, Kvco there [format %.3f [expr {$kvco / 1e9}]] GHz/V"
+    return [dict create n $n band $band vctrl $vctrl kvco $kvco curve $oscillator seen $seen]
 }
 
 #-----------------------------------------------------------------------
@@ -812,10 +812,11 @@ proc model::osdi {} {
     return $path
 }
 
-# The deck of model/loop.sp with its .param values replaced
-proc model::behavioural_deck {name values osdi} {
+# A deck of model/ with its .param values replaced and the listed lines
+# changed
+proc model::template_deck {file values changes} {
     variable root
-    set in [open [file join $root model loop.sp]]
+    set in [open [file join $root model $file]]
     set text [read $in]
     close $in
     set lines {}
@@ -830,16 +831,21 @@ proc model::behavioural_deck {name values osdi} {
     }
     dict for {key value} $values {
         if {![dict exists $found $key] || [dict get $found $key] != 1} {
-            error "model/loop.sp does not set $key exactly once"
+            error "model/$file does not set $key exactly once"
         }
     }
     set text [join $lines \n]
-    foreach {old new} [list "pre_osdi ../build/model/fcpll_vco.osdi" "pre_osdi $osdi" \
-            "wrdata loop.txt" "wrdata $name.txt"] {
-        if {[string first $old $text] < 0} { error "model/loop.sp has no line \"$old\"" }
+    foreach {old new} $changes {
+        if {[string first $old $text] < 0} { error "model/$file has no line \"$old\"" }
         set text [string map [list $old $new] $text]
     }
     return $text
+}
+
+# The deck of model/loop.sp with its .param values replaced
+proc model::behavioural_deck {name values osdi} {
+    return [model::template_deck loop.sp $values [list "pre_osdi ../build/model/fcpll_vco.osdi" "pre_osdi $osdi" \
+        "wrdata loop.txt" "wrdata $name.txt"]]
 }
 
 # Runs the fitted behavioural loop from a state for a number of
@@ -912,4 +918,193 @@ proc model::characterise {tuning} {
     set pulse [model::reset_pulse pfd$n $trim $vctrl]
     set filter [model::filter_values filter$n]
     return [model::parameters $tuning $filter $up $down $pulse]
+}
+
+#-----------------------------------------------------------------------
+# Calibration through the controller
+#-----------------------------------------------------------------------
+# Centre frequency of the oscillator (GHz at fcentre) over the band code,
+# and a flag (miss) that is 1 while the code is not a band of the table.
+# Each band holds its value for a quarter code either side, so a code
+# passing through others on a band step raises the flag for a few ps only.
+proc model::band_table {seen} {
+    if {[dict size $seen] == 0} { error "the band table is empty" }
+    set points {}
+    set misses {}
+    foreach band [lsort -integer [dict keys $seen]] {
+        if {![string is integer -strict $band] || $band < 0 || $band > 63} {
+            error "band $band is not a code from 0 to 63"
+        }
+        set f [dict get $seen $band]
+        if {![string is double -strict $f] || $f <= 0} { error "band $band has no frequency: $f" }
+        set ghz [format %.6f [expr {$f / 1e9}]]
+        lappend points "[expr {$band - 0.25}],$ghz" "[expr {$band + 0.25}],$ghz"
+        lappend misses "(abs(v(code)-$band)<0.25)"
+    }
+    set text "Bcentre fcentre 0 V=pwl(v(code),[join $points ,])\n"
+    append text "Bmiss miss 0 V=1-[join $misses -]\n"
+    return $text
+}
+
+# Reset release, static pins and the one register write of a calibration
+# from reset: CTRL with N and neither manual bit, on rising edge 3. Lines
+# change on falling reference edges, as in the manual start.
+proc model::start_writes {first period n} {
+    if {$n < 14 || $n > 18} { error "N = $n is outside 14 to 18" }
+    set half [expr {$period / 2.0}]
+    set start [expr {$first + 2 * $period + $half}]
+    set end [expr {$start + $period}]
+    set text [controller::drive reset_n [controller::node reset_n {}] 0 [list [expr {$first + $half}] 1]]
+    append text [controller::drive standby [controller::node standby {}] 0 {}]
+    foreach bit {3 2 1 0} {
+        append text [controller::drive duty$bit [controller::node duty$bit {}] [expr {(7 >> $bit) & 1}] {}]
+    }
+    append text [controller::drive inwin [controller::node inwin {}] 0 {}]
+    append text [controller::drive reg_en [controller::node reg_en {}] 0 [list $start 1 $end 0]]
+    append text [controller::drive reg_we [controller::node reg_we {}] 0 [list $start 1 $end 0]]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text [controller::drive reg_addr$bit [controller::node reg_addr$bit {}] 0 {}]
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set level [expr {($n >> $bit) & 1}]
+        append text [controller::drive reg_wdata$bit [controller::node reg_wdata$bit {}] 0 \
+            [expr {$level ? [list $start 1 $end 0] : {}}]]
+    }
+    return $text
+}
+
+# Measures of the calibration run. The oscillator is read at the force
+# edges, where the switches change and vctrl has not yet moved: the band
+# chosen at the centre as force_low rises, and the two gain levels as
+# force_low and force_high fall, each on the edge's far side from the
+# switch threshold. The controller's outputs read 0 until its first
+# evaluation, so the band outside the table is counted from start. The
+# last compares of the closed loop are read from the reference and
+# divider edges after their bridges.
+proc model::calibration_measures {start stop period compares} {
+    set text ""
+    foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 run pfd_clear pump_hold} {
+        append text ".meas tran end_$port find v($port) at=[format %.6g [expr {$stop - 2e-9}]]\n"
+    }
+    append text ".meas tran close_at when v(pfd_clear)={vdd/2} fall=1\n"
+    append text ".meas tran f_chosen find v(fring) when v(force_low)={vdd/10} rise=1\n"
+    append text ".meas tran f_low find v(fring) when v(force_low)={vdd*0.9} fall=1\n"
+    append text ".meas tran f_high find v(fring) when v(force_high)={vdd*0.9} fall=1\n"
+    append text ".meas tran f_end find v(fring) at=[format %.6g [expr {$stop - 2e-9}]]\n"
+    append text ".meas tran missed integ v(miss) from=[format %.6g $start] to=[format %.6g $stop]\n"
+    for {set k 1} {$k <= $compares} {incr k} {
+        set from [format %.6g [expr {$stop - ($k + 0.5) * $period}]]
+        append text ".meas tran ref_$k when v(refm)={vdd/2} rise=1 from=$from\n"
+        append text ".meas tran div_$k when v(diva)={vdd/2} rise=1 from=$from\n"
+        append text ".meas tran error_$k param='div_$k-ref_$k'\n"
+    }
+    return $text
+}
+
+# A code read from its bits, most significant first, at half supply
+proc model::code {log prefix width vdd} {
+    set value 0
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        set level [spice::measure $log end_$prefix$bit]
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            error "$prefix$bit sits at [format %.3f $level] V, between the logic levels"
+        }
+        set value [expr {2 * $value + ($level > $vdd / 2)}]
+    }
+    return $value
+}
+
+# Counts of the divide-by-2 prescaler output over a window of reference
+# cycles for a ring frequency, as the controller's counter takes them
+proc model::count {f cycles} {
+    variable fref
+    return [expr {$f / 2.0 * $cycles / $fref}]
+}
+
+# The controller run from reset at one N: the behavioural loop with the
+# band table of the visited bands and the fitted tuning curve of the
+# chosen band. Returns the controller's band and trim at the end, the
+# oscillator at the chosen band and at the two gain levels, the time the
+# loop closed, the time spent on a band outside the table and the phase
+# errors of the last compares.
+proc model::calibrate {name library tuning filter pulse} {
+    variable fref
+    variable calibration_stop
+    variable reference_first
+    variable tail_compares
+    set period [expr {1.0 / $fref}]
+    set vdd [pll::vdd]
+    dict with tuning {}
+    lassign $curve centre a slope bend
+    set values [dict create vdd $vdd n $n vcentre $centre slope $slope curve $bend treset $pulse \
+        r [dict get $filter r] c1 [dict get $filter c1] c2 [dict get $filter c2] \
+        first $reference_first tstop $calibration_stop]
+    set parts "* controller, static inputs and band table\n"
+    append parts [controller::deck $library] [model::start_writes $reference_first $period $n]
+    append parts [model::band_table $seen]
+    append parts [model::calibration_measures [expr {$reference_first + $period}] $calibration_stop \
+        $period $tail_compares]
+    spice::write ${name}_parts.sp $parts
+    set deck [model::template_deck calibration.sp $values \
+        [list ".include calibration_parts.sp" ".include ${name}_parts.sp"]]
+    set log [spice::run [spice::write $name.sp $deck]]
+
+    set result [dict create band [model::code $log band 6 $vdd] trim [model::code $log trim 6 $vdd]]
+    foreach key {close_at f_chosen f_low f_high f_end missed} {
+        dict set result $key [spice::measure $log $key]
+    }
+    foreach key {f_chosen f_low f_high f_end} {
+        dict set result $key [expr {[dict get $result $key] * 1e9}]
+    }
+    foreach port {run pfd_clear pump_hold} {
+        dict set result $port [expr {[spice::measure $log end_$port] > $vdd / 2}]
+    }
+    set errors {}
+    for {set k $tail_compares} {$k >= 1} {incr k -1} {
+        lappend errors [spice::measure $log error_$k]
+    }
+    dict set result errors $errors
+    return $result
+}
+
+# Reasons to refuse a calibration run, empty when there are none. The
+# co-simulation outputs carry neither GAIN nor cal_fail, so the two
+# conditions that set cal_fail are read from the oscillator instead: a
+# chosen band whose count at the centre misses the target by more than
+# 1/32 of it, and a gain count difference outside 1 to 255.
+proc model::calibration_faults {result tuning} {
+    variable band_cycles
+    variable gain_cycles
+    variable gain_limit
+    variable missed_limit
+    foreach key {band trim close_at f_chosen f_low f_high missed run pfd_clear pump_hold} {
+        if {![dict exists $result $key]} { error "calibration result has no $key" }
+        if {![string is double -strict [dict get $result $key]]} {
+            error "calibration result $key is not a number: [dict get $result $key]"
+        }
+    }
+    foreach key {n band} {
+        if {![dict exists $tuning $key]} { error "tuning has no $key" }
+    }
+    dict with result {}
+    set faults {}
+    if {$missed > $missed_limit} {
+        lappend faults "the oscillator spent [format %.3g $missed] V s on a band outside its table"
+    }
+    if {$band != [dict get $tuning band]} {
+        lappend faults "the controller chose band $band, the transistor search [dict get $tuning band]"
+    }
+    set target [expr {[dict get $tuning n] * $band_cycles / 2}]
+    set miss [expr {abs([model::count $f_chosen $band_cycles] - $target)}]
+    if {$miss > $target / 32.0} {
+        lappend faults "band $band counts [format %.1f $miss] from the target of $target, past 1/32 (cal_fail)"
+    }
+    set gain [expr {[model::count $f_high $gain_cycles] - [model::count $f_low $gain_cycles]}]
+    if {$gain < 1 || $gain > $gain_limit} {
+        lappend faults "gain count difference [format %.1f $gain] lies outside 1 to $gain_limit (cal_fail)"
+    }
+    if {!$run || $pfd_clear || $pump_hold} {
+        lappend faults "the loop is not closed at the end of the run"
+    }
+    return $faults
 }
