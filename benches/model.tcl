@@ -9,6 +9,7 @@ foreach library {spice wave pll mismatch controller model} {
 
 set mode        [lindex $argv 0]
 set cases       {14 18}
+set upper       [lindex $cases end]
 set seeds       {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
 set kicks       24
 set spacing     3
@@ -39,7 +40,6 @@ puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2
 # reset trim, since the trim is what the run finds. It acts only once
 # the loop has closed.
 set library [controller::library [spice::dir]]
-set upper [lindex $cases end]
 set reset_pulse [model::reset_pulse pfd_reset 32 [lindex [model::levels [pll::vdd]] 2]]
 puts "note: the controller (RTL through d_cosim) calibrates the behavioural loop from reset at each N:"
 puts "note: band search at the window centre, gain counts at the ladder's low and high taps, trim,"
@@ -49,7 +49,6 @@ foreach n $cases {
     set result [model::calibrate calibration$n $library [dict get $fit $n] $filter $reset_pulse]
     set faults [model::calibration_faults $result [dict get $fit $n]]
     dict with result {}
-    set gain [expr {[model::count $f_high $model::gain_cycles] - [model::count $f_low $model::gain_cycles]}]
     puts "note: N = $n, controller band $band, trim $trim, gain count difference [format %.1f $gain] (oscillator over the 256-cycle windows)"
     puts "note: N = $n, loop closed at [format %.3f [expr {$close_at * 1e6}]] us, ring at the end [format %.4f [expr {$f_end / 1e9}]] GHz, last compares (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
     if {[llength $faults] > 0} {

@@ -193,6 +193,10 @@ test count-known "4.5 GHz counts 18 x 64 over 128 cycles at divide-by-2" -body {
     list [model::count 4.5e9 128] [model::count 3.5e9 256]
 } -result {1152.0 1792.0}
 
+test gain-difference "270 MHz between the levels counts 138.24, negative when the ends are swapped" -body {
+    list [format %.2f [model::gain_difference 4.35e9 4.62e9]] [format %.2f [model::gain_difference 4.62e9 4.35e9]]
+} -result {138.24 -138.24}
+
 set good_tuning [dict create n 18 band 23]
 set good_result [dict create band 23 trim 13 close_at 8.02e-6 f_chosen 4.4916e9 f_low 4.3416e9 \
     f_high 4.6216e9 missed 2.5e-11 run 1 pfd_clear 0 pump_hold 0]

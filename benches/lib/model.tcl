@@ -1021,12 +1021,18 @@ proc model::count {f cycles} {
     return [expr {$f / 2.0 * $cycles / $fref}]
 }
 
+# Count difference of the gain step between the two force levels
+proc model::gain_difference {f_low f_high} {
+    variable gain_cycles
+    return [expr {[model::count $f_high $gain_cycles] - [model::count $f_low $gain_cycles]}]
+}
+
 # The controller run from reset at one N: the behavioural loop with the
 # band table of the visited bands and the fitted tuning curve of the
 # chosen band. Returns the controller's band and trim at the end, the
-# oscillator at the chosen band and at the two gain levels, the time the
-# loop closed, the time spent on a band outside the table and the phase
-# errors of the last compares.
+# oscillator at the chosen band and at the two gain levels with their
+# count difference, the time the loop closed, the time spent on a band
+# outside the table and the phase errors of the last compares.
 proc model::calibrate {name library tuning filter pulse} {
     variable fref
     variable calibration_stop
@@ -1056,6 +1062,7 @@ proc model::calibrate {name library tuning filter pulse} {
     foreach key {f_chosen f_low f_high f_end} {
         dict set result $key [expr {[dict get $result $key] * 1e9}]
     }
+    dict set result gain [model::gain_difference [dict get $result f_low] [dict get $result f_high]]
     foreach port {run pfd_clear pump_hold} {
         dict set result $port [expr {[spice::measure $log end_$port] > $vdd / 2}]
     }
@@ -1074,7 +1081,6 @@ proc model::calibrate {name library tuning filter pulse} {
 # 1/32 of it, and a gain count difference outside 1 to 255.
 proc model::calibration_faults {result tuning} {
     variable band_cycles
-    variable gain_cycles
     variable gain_limit
     variable missed_limit
     foreach key {band trim close_at f_chosen f_low f_high missed run pfd_clear pump_hold} {
@@ -1099,7 +1105,7 @@ proc model::calibration_faults {result tuning} {
     if {$miss > $target / 32.0} {
         lappend faults "band $band counts [format %.1f $miss] from the target of $target, past 1/32 (cal_fail)"
     }
-    set gain [expr {[model::count $f_high $gain_cycles] - [model::count $f_low $gain_cycles]}]
+    set gain [model::gain_difference $f_low $f_high]
     if {$gain < 1 || $gain > $gain_limit} {
         lappend faults "gain count difference [format %.1f $gain] lies outside 1 to $gain_limit (cal_fail)"
     }
