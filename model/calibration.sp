@@ -23,8 +23,9 @@ Aref    [refclk] [refd]  tosignal
 *-----------------------------------------------------------------------
 * The ring is an XSPICE controlled oscillator whose frequency (GHz at
 * fring) is the band's centre frequency from the table plus the fitted
-* tuning curve about the window centre. A Verilog-A ring with analog
-* edges needed about three times the CPU time for the 8 us calibration.
+* tuning curve about the window centre. It runs throughout and ignores
+* the controller's run output. A ring with analog edges needed about
+* three times the CPU time for the 8 us calibration.
 Bcode   code   0  V=(v(band0)+2*v(band1)+4*v(band2)+8*v(band3)+16*v(band4)+32*v(band5))/{vdd}
 Bring   fring  0  V=v(fcentre)+({slope}*(v(vctrl)-{vcentre})+{curve}*(v(vctrl)-{vcentre})^2)/1e9
 Aring   fring  ringd  ring
