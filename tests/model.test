@@ -108,6 +108,15 @@ test approximate-all-fast "when every band is fast, the search ends on 63" -body
     list $band [dict keys $seen]
 } -result {63 {32 48 56 60 62 63}}
 
+# Band 32 runs 1.3 counts above a 4.5 GHz target
+proc close_hz {band} { expr {4.505e9 * pow(2.3 / 6.6, ($band - 32) / 63.0)} }
+
+test approximate-margin "a band within the margin has both ways measured, and the search keeps its own" -body {
+    lassign [model::approximate close_hz 4.5e9 3] band seen
+    lassign [model::approximate close_hz 4.5e9 0] alone only
+    list $band [lsort -integer [dict keys $seen]] $alone [lsort -integer [dict keys $only]]
+} -result {32 {16 24 28 30 31 32 33 34 36 40 48} 32 {32 33 34 36 40 48}}
+
 test approximate-garbled "a band with no frequency fails" -body {
     list [catch {model::approximate [list table_hz {32 4e9 16 x}] 4.5e9}] \
         [catch {model::approximate [list table_hz {32 4e9 16 0}] 4.5e9}] \
@@ -211,7 +220,7 @@ test faults-band "another band than the transistor search is refused" -body {
 
 test faults-table "time on a band outside the table is refused" -body {
     model::calibration_faults [dict replace $good_result missed 4e-9] $good_tuning
-} -match glob -result {{the oscillator spent 4e-09 V s on a band outside its table}}
+} -match glob -result {{the oscillator spent 4 ns on a band outside its table}}
 
 test faults-band-miss "a band 3.5 % from the target sets cal_fail, 3 % does not" -body {
     list [llength [model::calibration_faults [dict replace $good_result f_chosen 4.6575e9] $good_tuning]] \

@@ -16,6 +16,7 @@ namespace eval model {
 
     # tuning runs
     variable search_hold      2.0e-9
+    variable search_margin    3
     variable settle           0.3e-9
 
     # calibration run
@@ -119,39 +120,57 @@ proc model::levels {vdd} {
 # the fast one on a tie. Band 0 is tried last only when every band tried
 # was slow. measure is a command that gives a band's frequency. Returns
 # the band and a dictionary of the bands visited and their frequencies.
-proc model::approximate {measure target} {
+#
+# The controller decides on whole counts of a window that starts at any
+# phase, so a band within margin counts of the target may go either way
+# there. The bands of the other way are measured too, so that the band
+# table holds every band the controller can visit.
+proc model::approximate {measure target {margin 0}} {
     set seen [dict create]
-    set kept 0
-    set fast {}
-    set slow {}
-    set bands {}
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend bands [expr {$kept | (1 << $bit)}]
-        set band [lindex $bands end]
-        set f [{*}$measure $band]
-        if {![string is double -strict $f] || $f <= 0} {
-            error "band $band gives no frequency: $f"
-        }
-        dict set seen $band $f
-        if {$f > $target} {
-            set kept $band
-            set fast $band
-        } else {
-            set slow $band
-        }
-    }
-    if {$fast eq {}} {
-        set f [{*}$measure 0]
-        if {![string is double -strict $f] || $f <= 0} { error "band 0 gives no frequency: $f" }
-        dict set seen 0 $f
-        if {$f > $target} { set fast 0 } else { set slow 0 }
-    }
-    if {$fast ne {} && ($slow eq {} || [dict get $seen $fast] - $target <= $target - [dict get $seen $slow])} {
-        set band $fast
-    } else {
-        set band $slow
-    }
+    set band [model::descend $measure $target $margin 0 5 {} {} seen]
     return [list $band $seen]
+}
+
+# One step of the search and the steps below it
+proc model::descend {measure target margin kept bit fast slow seen_name} {
+    variable band_cycles
+    upvar 1 $seen_name seen
+    if {$bit < 0} {
+        if {$fast eq {}} {
+            if {[model::visit $measure 0 seen] > $target} { set fast 0 } else { set slow 0 }
+        }
+        if {$fast ne {} && ($slow eq {} || [dict get $seen $fast] - $target <= $target - [dict get $seen $slow])} {
+            return $fast
+        }
+        return $slow
+    }
+
+    set band [expr {$kept | (1 << $bit)}]
+    set f [model::visit $measure $band seen]
+    set below [expr {$bit - 1}]
+    set counts [expr {abs([model::count $f $band_cycles] - [model::count $target $band_cycles])}]
+    if {$counts < $margin} {
+        if {$f > $target} {
+            model::descend $measure $target $margin $kept $below $fast $band seen
+        } else {
+            model::descend $measure $target $margin $band $below $band $slow seen
+        }
+    }
+    if {$f > $target} {
+        return [model::descend $measure $target $margin $band $below $band $slow seen]
+    }
+    return [model::descend $measure $target $margin $kept $below $fast $band seen]
+}
+
+# Frequency of a band, measured once
+proc model::visit {measure band seen_name} {
+    upvar 1 $seen_name seen
+    if {![dict exists $seen $band]} {
+        set f [{*}$measure $band]
+        if {![string is double -strict $f] || $f <= 0} { error "band $band gives no frequency: $f" }
+        dict set seen $band $f
+    }
+    return [dict get $seen $band]
 }
 
 # Ring frequency of one band at the window centre, on transistors
@@ -222,8 +241,9 @@ proc model::lock_point {fit target} {
 # counts the gain that the ring gives at those levels.
 proc model::tune {n} {
     variable fref
+    variable search_margin
     set target [expr {$n * $fref}]
-    lassign [model::approximate [list model::centre_frequency $n] $target] band seen
+    lassign [model::approximate [list model::centre_frequency $n] $target $search_margin] band seen
     set levels [model::levels [pll::vdd]]
     set freqs [model::ring_run gain$n $band $levels]
     set fit [model::quadratic $levels $freqs]
@@ -978,8 +998,8 @@ proc model::start_writes {first period n} {
 # chosen at the centre as force_low rises, and the two gain levels as
 # force_low and force_high fall, each on the edge's far side from the
 # switch threshold. The controller's outputs read 0 until its first
-# evaluation, so the band outside the table is counted from start. The
-# last compares of the closed loop are read from the reference and
+# evaluation, so time on a band outside the table (the integral of the
+# 1 V flag) is counted from start on. The last compares of the closed loop are read from the reference and
 # divider edges after their bridges.
 proc model::calibration_measures {start stop period compares} {
     set text ""
@@ -1095,7 +1115,7 @@ proc model::calibration_faults {result tuning} {
     dict with result {}
     set faults {}
     if {$missed > $missed_limit} {
-        lappend faults "the oscillator spent [format %.3g $missed] V s on a band outside its table"
+        lappend faults "the oscillator spent [format %.3g [expr {$missed * 1e9}]] ns on a band outside its table"
     }
     if {$band != [dict get $tuning band]} {
         lappend faults "the controller chose band $band, the transistor search [dict get $tuning band]"
