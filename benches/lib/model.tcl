@@ -150,6 +150,7 @@ proc model::descend {measure target margin kept bit fast slow seen_name} {
     set below [expr {$bit - 1}]
     set counts [expr {abs([model::count $f $band_cycles] - [model::count $target $band_cycles])}]
     if {$counts < $margin} {
+        # other way, for its bands only
         if {$f > $target} {
             model::descend $measure $target $margin $kept $below $fast $band seen
         } else {
