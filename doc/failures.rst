@@ -415,3 +415,35 @@ divider's predicted first edge. A tuning run with the same late start
 moved that edge by 4.4 ps only, so the shortfall comes from the
 reference path at ss. The reference is now placed 75 ps ahead.
 
+
+46 Calibration model trimmed one code low
+=========================================
+
+The first oscillator model of the calibration run took a least-squares
+quadratic through all five tuning levels of the chosen band. Its step
+between the two gain levels came out 3 % above the ring's own (110.4
+against 107.0 counts at tt, N = 14), so the controller trimmed to 13
+instead of 14. The model now takes the quadratic through the two gain
+levels and the centre, which matches the ring at the force taps.
+
+47 Controller outputs read as a missing band
+============================================
+
+The controller's outputs read 0 until d_cosim first evaluates, about
+2.1 ns into the calibration run, and the band table's miss flag counted
+that as time on a band outside the table. The miss integral now starts
+one reference period after the first edge.
+
+48 Oscillator frequency read on a moving vctrl
+==============================================
+
+Reading the model oscillator at the switching threshold of a force edge
+gave a 2.7 MHz error, because vctrl had already started to move. It is
+now read on the far side of each edge, at 10 % or 90 % of the supply.
+
+49 Compare times rounded to zero error
+======================================
+
+The calibration deck printed compare times with six digits, 10 ps at
+these times, and every phase error read exactly zero. The difference is
+now taken inside ngspice as a parameter.
