@@ -75,6 +75,52 @@ test deck-library "a missing library fails" -body {
     controller::deck [file join $cases no_such_library.so]
 } -returnCodes error -match glob -result {cannot read the controller library*}
 
+test deck-readout "the readout wrapper lists reg_rdata in place of sel and duty_code" -body {
+    set text [controller::deck [file join $cases logic_bench_fail.txt] {} readout]
+    regexp {Actl_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
+    list [llength $outputs] [lindex $outputs 0] [lindex $outputs 11] [lindex $outputs 12] \
+         [lindex $outputs 19] [lindex $outputs 20] [lindex $outputs end] [lsearch -all -inline $outputs sel*]
+} -result {31 band5 trim0 reg_rdata7 reg_rdata0 run lol {}}
+
+test deck-choice-unknown "an unknown wrapper choice fails" -body {
+    controller::deck [file join $cases logic_bench_fail.txt] {} nokit
+} -returnCodes error -result {no controller wrapper nokit (choices: cosim, readout)}
+
+# Output bits of a wrapper, most significant first, as its port map
+# assigns them
+proc wrapper_outputs {source} {
+    set in [open [file join $controller::root $source]]
+    set text [read $in]
+    close $in
+    set bits {}
+    foreach {- port high low} [regexp -all -inline -line {\.(\w+)\s*\(outputs\[(\d+)(?::(\d+))?\]\)} $text] {
+        if {$low eq {}} {
+            dict set bits $high $port
+            continue
+        }
+        for {set bit $high} {$bit >= $low} {incr bit -1} {
+            dict set bits $bit $port[expr {$bit - $low}]
+        }
+    }
+    return [lmap bit [lsort -integer -decreasing [dict keys $bits]] {dict get $bits $bit}]
+}
+
+test wrapper-lists "each output list matches its wrapper's port map bit for bit" -body {
+    lmap choice {cosim readout} {
+        lassign [controller::wrapper $choice] source - list
+        expr {[join [wrapper_outputs $source]] eq [join [set controller::$list]]}
+    }
+} -result {1 1}
+
+test wrapper-width "the readout vector stays within the 31 bits the shim keeps" -body {
+    list [llength $controller::readout_outputs] [llength $controller::outputs] [llength $controller::inputs]
+} -result {31 30 22}
+
+test library-unknown "an unknown wrapper choice builds nothing" -body {
+    set folder [makeDirectory library_unknown]
+    list [catch {controller::library $folder nokit} message] $message [glob -nocomplain -directory $folder *]
+} -result {1 {no controller wrapper nokit (choices: cosim, readout)} {}}
+
 # Stimuli
 test drive-steps "each change of level is one step of the right sign" -body {
     controller::drive en en 0 {1e-9 1 2e-9 1 3e-9 0}

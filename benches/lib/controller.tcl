@@ -6,7 +6,7 @@ namespace eval controller {
     variable root    [file normalize [file join [file dirname [info script]] .. ..]]
     variable sources {rtl/synchroniser.sv rtl/frequency_counter.sv rtl/fcpll_controller.sv}
 
-    # Vector bits of rtl/fcpll_controller_cosim.v, most significant first
+    # Vector bits of the wrappers, most significant first
     variable inputs {
         refclk reset_n standby duty3 duty2 duty1 duty0 reg_en reg_we
         reg_addr2 reg_addr1 reg_addr0
@@ -19,6 +19,19 @@ namespace eval controller {
         sel2 sel1 sel0 duty_code3 duty_code2 duty_code1 duty_code0
         run div_reset pfd_clear pump_hold duty_hold gate
         force_centre force_low force_high lock lol
+    }
+    variable readout_outputs {
+        band5 band4 band3 band2 band1 band0
+        trim5 trim4 trim3 trim2 trim1 trim0
+        reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
+        run div_reset pfd_clear pump_hold duty_hold gate
+        force_centre force_low force_high lock lol
+    }
+
+    # Wrapper choices: source, build folder and output list
+    variable wrappers {
+        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs}
+        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs}
     }
 
     # Default nodes where a port name would clash with the top level
@@ -55,22 +68,32 @@ proc controller::run {log args} {
     return $text
 }
 
+# Source, folder and output list of a wrapper choice
+proc controller::wrapper {choice} {
+    variable wrappers
+    if {![dict exists $wrappers $choice]} {
+        error "no controller wrapper $choice (choices: [join [dict keys $wrappers] {, }])"
+    }
+    return [dict get $wrappers $choice]
+}
+
 # Co-simulation library
 # Built from the RTL in the run's own folder, as the make target builds
 # it, so a bench never runs an older copy. vlnggen names the library
 # after its first .v argument, so the wrapper goes first.
-proc controller::library {dir} {
+proc controller::library {dir {choice cosim}} {
     variable root
-    set folder [file join $dir controller]
+    lassign [controller::wrapper $choice] source name
+    set wrapper [file join $root $source]
+    if {![file readable $wrapper]} { error "cannot read $wrapper" }
+    set folder [file join $dir $name]
     file delete -force $folder
     file mkdir $folder
-    set wrapper [file join $root rtl fcpll_controller_cosim.v]
-    if {![file readable $wrapper]} { error "cannot read $wrapper" }
     set log [file join $folder vlnggen.log]
     set status [catch {
         exec sh -c "cd '$folder' && exec ngspice vlnggen '$wrapper' [join [lmap path [controller::sources] {string cat ' $path '}] { }]" > $log 2>@1
     } message]
-    set library [file join $folder fcpll_controller_cosim.so]
+    set library [file join $folder [file rootname [file tail $wrapper]].so]
     if {$status || ![file exists $library]} {
         error "vlnggen did not build $library: $message (see $log)"
     }
@@ -110,15 +133,16 @@ proc controller::node {port map} {
 
 # The controller between adc_bridge inputs and dac_bridge outputs. Every
 # XSPICE delay is set here because each defaults to 1 ns. The 30 ps
-# output delay stands for a flip-flop and its buffer.
-proc controller::deck {library {map {}}} {
+# output delay stands for a flip-flop and its buffer. The output list
+# follows the wrapper choice that built the library.
+proc controller::deck {library {map {}} {choice cosim}} {
     variable inputs
-    variable outputs
+    set ports [set ::controller::[lindex [controller::wrapper $choice] 2]]
     if {![file readable $library]} { error "cannot read the controller library $library" }
     set analog_in  [lmap port $inputs {controller::node $port $map}]
     set digital_in [lmap port $inputs {string cat ctl_in_ $port}]
-    set digital_out [lmap port $outputs {string cat ctl_out_ $port}]
-    set analog_out [lmap port $outputs {controller::node $port $map}]
+    set digital_out [lmap port $ports {string cat ctl_out_ $port}]
+    set analog_out [lmap port $ports {controller::node $port $map}]
     set text "* controller through d_cosim\n"
     append text "Actl_in \[$analog_in\] \[$digital_in\] controller_adc\n"
     append text "Actl \[$digital_in\] \[$digital_out\] controller_cosim\n"

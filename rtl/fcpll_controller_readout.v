@@ -1,0 +1,43 @@
+//-----------------------------------------------------------------------
+// fcpll_controller_readout.v    Controller vectors with the register read data
+//-----------------------------------------------------------------------
+// The ngspice 45 shim tests output bits with an int shift and loses every
+// bit above 31, so this second view trades sel and duty_code for
+// reg_rdata and keeps the output vector at 31 bits. The inputs and the
+// low eleven output bits match fcpll_controller_cosim.
+
+module fcpll_controller_readout (
+    input  wire [21:0] inputs,
+    output wire [30:0] outputs
+);
+
+    fcpll_controller controller (
+        .refclk       (inputs[21]),
+        .reset_n      (inputs[20]),
+        .standby      (inputs[19]),
+        .duty         (inputs[18:15]),
+        .reg_en       (inputs[14]),
+        .reg_we       (inputs[13]),
+        .reg_addr     (inputs[12:10]),
+        .reg_wdata    (inputs[9:2]),
+        .inwin        (inputs[1]),
+        .pclk         (inputs[0]),
+        .band         (outputs[30:25]),
+        .trim         (outputs[24:19]),
+        .sel          (),
+        .duty_code    (),
+        .reg_rdata    (outputs[18:11]),
+        .run          (outputs[10]),
+        .div_reset    (outputs[9]),
+        .pfd_clear    (outputs[8]),
+        .pump_hold    (outputs[7]),
+        .duty_hold    (outputs[6]),
+        .gate         (outputs[5]),
+        .force_centre (outputs[4]),
+        .force_low    (outputs[3]),
+        .force_high   (outputs[2]),
+        .lock         (outputs[1]),
+        .lol          (outputs[0])
+    );
+
+endmodule
