@@ -39,17 +39,19 @@ puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2
 # The reset pulse of the calibration decks is taken at the controller's
 # reset trim, since the trim is what the run finds. It acts only once
 # the loop has closed.
-set library [controller::library [spice::dir]]
+set library [controller::library [spice::dir] readout]
 set reset_pulse [model::reset_pulse pfd_reset 32 [lindex [model::levels [pll::vdd]] 2]]
 puts "note: the controller (RTL through d_cosim) calibrates the behavioural loop from reset at each N:"
 puts "note: band search at the window centre, gain counts at the ladder's low and high taps, trim,"
 puts "note: loop closed. The oscillator takes each band's centre frequency from the transistor ring"
 puts "note: runs of the bands the search visits, and the tuning curve of the chosen band."
+puts "note: BAND, STATUS and GAIN are read through the register port after the loop has closed."
 foreach n $cases {
     set result [model::calibrate calibration$n $library [dict get $fit $n] $filter $reset_pulse]
     set faults [model::calibration_faults $result [dict get $fit $n]]
     dict with result {}
-    puts "note: N = $n, controller band $band, trim $trim, gain count difference [format %.1f $gain] (oscillator over the 256-cycle windows)"
+    puts "note: N = $n, controller band $band, trim $trim, registers BAND $band_read, STATUS [format 0x%02x $status], GAIN $gain"
+    puts "note: N = $n, oscillator [format %.4f [expr {$f_chosen / 1e9}]] GHz on band $band at the window centre, count difference [format %.1f $oscillator_gain] over the 256-cycle windows"
     puts "note: N = $n, loop closed at [format %.3f [expr {$close_at * 1e6}]] us, ring at the end [format %.4f [expr {$f_end / 1e9}]] GHz, last compares (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
     if {[llength $faults] > 0} {
         puts stderr "N = $n: [join $faults "; "]"

@@ -4,8 +4,9 @@
 *-----------------------------------------------------------------------
 * The model bench rewrites the values of these .param lines with the
 * fitted ones, so keep one name=value pair for each name. It also writes
-* calibration_parts.sp beside the deck, with the controller, its static
-* inputs and the band table.
+* calibration_parts.sp beside the deck, with the controller's readout
+* view, its pin stimuli (the CTRL write and the closing register reads)
+* and the band table.
 .param vdd=0.7 n=18 vcentre=0.35 slope=1.4e9 curve=-2e9
 .param treset=42p r=3.25k c1=20p c2=1.33p first=2n tstop=10u
 

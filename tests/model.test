@@ -171,6 +171,56 @@ test start-writes-range "N outside 14 to 18 fails" -body {
     list [catch {model::start_writes 2e-9 4e-9 13}] [catch {model::start_writes 2e-9 4e-9 19}]
 } -result {1 1}
 
+proc port_address {text at} {
+    set address 0
+    foreach bit {2 1 0} {
+        set address [expr {2 * $address + round([level $text reg_addr$bit $at])}]
+    }
+    return $address
+}
+
+test start-writes-reads "a read holds reg_en and its address about its edge only, with reg_we low" -body {
+    set text [model::start_writes 2e-9 4e-9 18 {10 3 12 5}]
+    set result {}
+    foreach at {40.5e-9 42e-9 46e-9 50e-9 54e-9} {
+        lappend result [list [expr {round([level $text reg_en $at])}] [expr {round([level $text reg_we $at])}] \
+            [port_address $text $at]]
+    }
+    lappend result [expr {round([level $text reg_en 13.8e-9])}] [expr {round([level $text reg_we 13.8e-9])}]
+} -result {{1 0 3} {1 0 3} {0 0 0} {1 0 5} {0 0 0} 1 1}
+
+test start-writes-no-reads "without reads the address stays at CTRL" -body {
+    set text [model::start_writes 2e-9 4e-9 18]
+    list [port_address $text 42e-9] [expr {round([level $text reg_en 42e-9])}]
+} -result {0 0}
+
+test start-writes-read-order "a read on the write's edge, on the edge after a read or out of order fails" -body {
+    list [catch {model::start_writes 2e-9 4e-9 18 {3 3}} message] $message \
+        [catch {model::start_writes 2e-9 4e-9 18 {10 3 11 5}}] \
+        [catch {model::start_writes 2e-9 4e-9 18 {12 3 10 5}}] \
+        [catch {model::start_writes 2e-9 4e-9 18 {10 8}}] \
+        [catch {model::start_writes 2e-9 4e-9 18 {10 x}}] \
+        [catch {model::start_writes 2e-9 4e-9 18 {ten 3}}]
+} -result {1 {read edge 3 lies before edge 4, the first free one} 1 1 1 1 1}
+
+test read-plan-known "BAND, STATUS and GAIN on every second edge, the last data a whole period before the stop" -body {
+    lmap {name edge address at} [model::read_plan 2e-9 4e-9 10e-6] {
+        list $name $edge $address [format %.4g $at]
+    }
+} -result {{BAND 2493 1 9.978e-06} {STATUS 2495 3 9.986e-06} {GAIN 2497 5 9.994e-06}}
+
+test read-plan-short "a run too short for the reads fails" -body {
+    model::read_plan 2e-9 4e-9 30e-9
+} -returnCodes error -result {the run stops before the registers can be read}
+
+test calibration-measures-reads "each read takes its eight data bits at its time" -body {
+    set text [model::calibration_measures 6e-9 10e-6 4e-9 8 {STATUS 9.986e-6 GAIN 9.994e-6}]
+    list [regexp -all -line {^\.meas tran read_status_\d find v\(reg_rdata\d\) at=9\.986e-06$} $text] \
+        [regexp -all -line {^\.meas tran read_gain_\d find v\(reg_rdata\d\) at=9\.994e-06$} $text] \
+        [regexp -line {^\.meas tran read_gain_0 find v\(reg_rdata0\) } $text] \
+        [regexp -line {^\.meas tran read_status_7 find v\(reg_rdata7\) } $text]
+} -result {8 8 1 1}
+
 test calibration-measures "every code bit, edge and compare is measured" -body {
     set text [model::calibration_measures 6e-9 10e-6 4e-9 8]
     list [regexp -all -line {^\.meas tran end_} $text] [regexp -all -line {^\.meas tran error_\d+ param='div_\d+-ref_\d+'$} $text] \
@@ -198,6 +248,31 @@ test code-missing "a missing bit fails" -body {
     model::code "end_band5 = 0\n" band 6 0.7
 } -returnCodes error -result {measurement end_band4 is missing}
 
+proc register_log {name values} {
+    set text ""
+    foreach bit {7 6 5 4 3 2 1 0} value $values {
+        append text "read_${name}_$bit = $value\n"
+    }
+    return $text
+}
+
+test register-known "data bits are read most significant first" -body {
+    list [model::register [register_log status {0.7 0 0.7 0 0 0.7 0 0}] STATUS 0.7] \
+        [model::register [register_log gain {0 0 0 0 0 0 0 0.7}] GAIN 0.7] \
+        [model::register [register_log gain {0.7 0 0 0 0 0 0 0}] GAIN 0.7]
+} -result {164 1 128}
+
+test register-unknown "a data bit at the bridge's unknown level fails" -body {
+    model::register [register_log status {0.7 0 0.7 0 0 0.35 0 0}] STATUS 0.7
+} -returnCodes error -result {STATUS bit 2 sits at 0.350 V, between the logic levels}
+
+test register-missing "a read with a missing or failed bit fails" -body {
+    list [catch {model::register "read_gain_7 = 0\n" GAIN 0.7} message] $message \
+        [catch {model::register [string map {"read_gain_3 = 0" "read_gain_3 = failed"} \
+            [register_log gain {0 0 0 0 0 0 0 0}]] GAIN 0.7}] \
+        [catch {model::register "" GAIN 0.7}]
+} -result {1 {measurement read_gain_6 is missing} 1 1}
+
 test count-known "4.5 GHz counts 18 x 64 over 128 cycles at divide-by-2" -body {
     list [model::count 4.5e9 128] [model::count 3.5e9 256]
 } -result {1152.0 1792.0}
@@ -207,34 +282,58 @@ test gain-difference "270 MHz between the levels counts 138.24, negative when th
 } -result {138.24 -138.24}
 
 set good_tuning [dict create n 18 band 23]
-set good_result [dict create band 23 trim 13 close_at 8.02e-6 f_chosen 4.4916e9 f_low 4.3416e9 \
-    f_high 4.6216e9 missed 2.5e-11 run 1 pfd_clear 0 pump_hold 0]
+set good_result [dict create band 23 trim 13 band_read 23 status 0xa4 gain 138 read_at 9.974e-6 \
+    close_at 8.02e-6 f_chosen 4.4916e9 f_low 4.3416e9 f_high 4.6116e9 missed 2.5e-11 run 1 pfd_clear 0 pump_hold 0]
 
-test faults-none "a run on the searched band with a good gain has no faults" -body {
+test faults-none "a closed loop with its calibration done and a GAIN near the oscillator's has no faults" -body {
     model::calibration_faults $good_result $good_tuning
 } -result {}
 
 test faults-band "another band than the transistor search is refused" -body {
-    model::calibration_faults [dict replace $good_result band 22] $good_tuning
-} -match glob -result {{the controller chose band 22, the transistor search 23}}
+    model::calibration_faults [dict replace $good_result band 22 band_read 22] $good_tuning
+} -result {{the controller chose band 22, the transistor search 23}}
 
 test faults-table "time on a band outside the table is refused" -body {
     model::calibration_faults [dict replace $good_result missed 4e-9] $good_tuning
-} -match glob -result {{the oscillator spent 4 ns on a band outside its table}}
+} -result {{the oscillator spent 4 ns on a band outside its table}}
 
-test faults-band-miss "a band 3.5 % from the target sets cal_fail, 3 % does not" -body {
-    list [llength [model::calibration_faults [dict replace $good_result f_chosen 4.6575e9] $good_tuning]] \
-        [llength [model::calibration_faults [dict replace $good_result f_chosen 4.3425e9] $good_tuning]] \
-        [llength [model::calibration_faults [dict replace $good_result f_chosen 4.635e9] $good_tuning]] \
-        [llength [model::calibration_faults [dict replace $good_result f_chosen 4.365e9] $good_tuning]]
-} -result {1 1 0 0}
+test faults-cal-fail "the controller's cal_fail refuses the run" -body {
+    model::calibration_faults [dict replace $good_result status 0xac] $good_tuning
+} -result {{the controller set cal_fail (STATUS 0xac)}}
 
-test faults-gain "a gain count past 255 or below 1 sets cal_fail, in either order of the ends" -body {
-    list [llength [model::calibration_faults [dict replace $good_result f_high 4.85e9] $good_tuning]] \
-        [llength [model::calibration_faults [dict replace $good_result f_low 4.6216e9 f_high 4.3416e9] $good_tuning]] \
-        [llength [model::calibration_faults [dict replace $good_result f_high 4.3416e9] $good_tuning]] \
-        [llength [model::calibration_faults [dict replace $good_result f_high 4.83e9] $good_tuning]]
-} -result {1 1 1 0}
+test faults-cfg-err "the controller's cfg_err refuses the run" -body {
+    model::calibration_faults [dict replace $good_result status 0xb4] $good_tuning
+} -result {{the controller set cfg_err (STATUS 0xb4)}}
+
+test faults-state "STATUS outside the closed loop or without cal_done is refused" -body {
+    list [model::calibration_faults [dict replace $good_result status 0x84] $good_tuning] \
+        [model::calibration_faults [dict replace $good_result status 0xa0] $good_tuning] \
+        [model::calibration_faults [dict replace $good_result status 0xc4] $good_tuning]
+} -result {{{STATUS reads 0x84, not the closed loop with the calibration done}} {{STATUS reads 0xa0, not the closed loop with the calibration done}} {{STATUS reads 0xc4, not the closed loop with the calibration done}}}
+
+test faults-unread "registers that were never read (all zero) are refused" -body {
+    set faults [model::calibration_faults [dict replace $good_result band_read 0 status 0 gain 0] $good_tuning]
+    list [llength $faults] [lindex $faults 0]
+} -result {3 {STATUS reads 0x00, not the closed loop with the calibration done}}
+
+test faults-band-read "BAND must read the band outputs, so a reversed bit order is refused" -body {
+    list [model::calibration_faults [dict replace $good_result band_read 58] $good_tuning] \
+        [llength [model::calibration_faults [dict replace $good_result band_read 22] $good_tuning]]
+} -result {{{BAND reads 58, the band outputs 23}} 1}
+
+test faults-gain "GAIN under two counts from the oscillator's 138.24 passes either way, two or more fails" -body {
+    lmap gain {140 137 141 136 69 255} {
+        llength [model::calibration_faults [dict replace $good_result gain $gain] $good_tuning]
+    }
+} -result {0 0 1 1 1 1}
+
+test faults-gain-message "a GAIN off the oscillator names both" -body {
+    model::calibration_faults [dict replace $good_result gain 141] $good_tuning
+} -result {{GAIN reads 141, 2.8 counts from the oscillator's 138.2}}
+
+test faults-read-early "registers read before the loop closed are refused" -body {
+    model::calibration_faults [dict replace $good_result read_at 8.0e-6] $good_tuning
+} -result {{the registers were read at 8.000 us, before the loop closed at 8.020 us}}
 
 test faults-open "a loop left open is refused" -body {
     list [llength [model::calibration_faults [dict replace $good_result pfd_clear 1] $good_tuning]] \
@@ -244,9 +343,16 @@ test faults-open "a loop left open is refused" -body {
 
 test faults-missing "a result without a key or with a garbled value fails" -body {
     list [catch {model::calibration_faults [dict remove $good_result trim] $good_tuning}] \
+        [catch {model::calibration_faults [dict remove $good_result status] $good_tuning}] \
         [catch {model::calibration_faults [dict replace $good_result f_low x] $good_tuning}] \
         [catch {model::calibration_faults $good_result {n 18}}]
-} -result {1 1 1}
+} -result {1 1 1 1}
+
+test faults-register-garbled "a register value that is not a byte fails" -body {
+    lmap {key value} {gain 138.5 gain 256 status -1 band_read x gain {}} {
+        list [catch {model::calibration_faults [dict replace $good_result $key $value] $good_tuning} message] $message
+    }
+} -result {{1 {calibration result gain is not a register value: 138.5}} {1 {calibration result gain is not a register value: 256}} {1 {calibration result status is not a register value: -1}} {1 {calibration result band_read is not a number: x}} {1 {calibration result gain is not a number: }}}
 
 test calibration-deck "fitted values and the parts file replace the deck's own" -body {
     set deck [model::template_deck calibration.sp {n 14 slope 1.2e9 c2 1.6e-12 tstop 9e-6} \

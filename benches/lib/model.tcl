@@ -9,7 +9,6 @@ namespace eval model {
     # controller count windows, in reference cycles
     variable band_cycles      128
     variable gain_cycles      256
-    variable gain_limit       255
 
     # force ladder taps, in fourteenths of vdd
     variable ladder           {5 6 7 8 9}
@@ -24,6 +23,11 @@ namespace eval model {
     variable reference_first  2e-9
     variable tail_compares    8
     variable missed_limit     1e-9
+
+    # register reads after the loop has closed, by name and address
+    variable reads            {BAND 1 STATUS 3 GAIN 5}
+    variable state_loop       5
+    variable gain_tolerance   2
 
     # sampled loop gain
     variable aliases          40
@@ -969,22 +973,46 @@ proc model::band_table {seen} {
 
 # Reset release, static pins and the one register write of a calibration
 # from reset: CTRL with N and neither manual bit, on rising edge 3. Lines
-# change on falling reference edges, as in the manual start.
-proc model::start_writes {first period n} {
+# change on falling reference edges, as in the manual start. Each read
+# of the list (rising edge and address) holds reg_en for the one cycle
+# about its edge. Reads lie at least two edges apart, so that the data
+# of each stands still at the edge after it, where it is taken.
+proc model::start_writes {first period n {reads {}}} {
     if {$n < 14 || $n > 18} { error "N = $n is outside 14 to 18" }
     set half [expr {$period / 2.0}]
     set start [expr {$first + 2 * $period + $half}]
     set end [expr {$start + $period}]
+
+    # read windows
+    set enable [list $start 1 $end 0]
+    set addresses {0 {} 1 {} 2 {}}
+    set free 4
+    foreach {edge address} $reads {
+        if {![string is integer -strict $edge] || $edge < $free} {
+            error "read edge $edge lies before edge $free, the first free one"
+        }
+        if {![string is integer -strict $address] || $address < 0 || $address > 7} {
+            error "read address $address is outside 0 to 7"
+        }
+        set from [expr {$first + ($edge - 1) * $period + $half}]
+        set to [expr {$from + $period}]
+        lappend enable $from 1 $to 0
+        foreach bit {0 1 2} {
+            dict lappend addresses $bit $from [expr {($address >> $bit) & 1}] $to 0
+        }
+        set free [expr {$edge + 2}]
+    }
+
     set text [controller::drive reset_n [controller::node reset_n {}] 0 [list [expr {$first + $half}] 1]]
     append text [controller::drive standby [controller::node standby {}] 0 {}]
     foreach bit {3 2 1 0} {
         append text [controller::drive duty$bit [controller::node duty$bit {}] [expr {(7 >> $bit) & 1}] {}]
     }
     append text [controller::drive inwin [controller::node inwin {}] 0 {}]
-    append text [controller::drive reg_en [controller::node reg_en {}] 0 [list $start 1 $end 0]]
+    append text [controller::drive reg_en [controller::node reg_en {}] 0 $enable]
     append text [controller::drive reg_we [controller::node reg_we {}] 0 [list $start 1 $end 0]]
     for {set bit 0} {$bit < 3} {incr bit} {
-        append text [controller::drive reg_addr$bit [controller::node reg_addr$bit {}] 0 {}]
+        append text [controller::drive reg_addr$bit [controller::node reg_addr$bit {}] 0 [dict get $addresses $bit]]
     }
     for {set bit 0} {$bit < 8} {incr bit} {
         set level [expr {($n >> $bit) & 1}]
@@ -1000,9 +1028,11 @@ proc model::start_writes {first period n} {
 # force_low and force_high fall, each on the edge's far side from the
 # switch threshold. The controller's outputs read 0 until its first
 # evaluation, so time on a band outside the table (the integral of the
-# 1 V flag) is counted from start on. The last compares of the closed loop are read from the reference and
-# divider edges after their bridges.
-proc model::calibration_measures {start stop period compares} {
+# 1 V flag) is counted from start on. The last compares of the closed
+# loop are read from the reference and divider edges after their
+# bridges. Each register read (name and time) takes the eight read data
+# bits at its time.
+proc model::calibration_measures {start stop period compares {reads {}}} {
     set text ""
     foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 run pfd_clear pump_hold} {
         append text ".meas tran end_$port find v($port) at=[format %.6g [expr {$stop - 2e-9}]]\n"
@@ -1019,16 +1049,41 @@ proc model::calibration_measures {start stop period compares} {
         append text ".meas tran div_$k when v(diva)={vdd/2} rise=1 from=$from\n"
         append text ".meas tran error_$k param='div_$k-ref_$k'\n"
     }
+    foreach {name at} $reads {
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            append text ".meas tran read_[string tolower $name]_$bit find v(reg_rdata$bit) at=[format %.6g $at]\n"
+        }
+    }
     return $text
 }
 
 # A code read from its bits, most significant first, at half supply
 proc model::code {log prefix width vdd} {
-    set value 0
+    set names {}
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        set level [spice::measure $log end_$prefix$bit]
+        lappend names $prefix$bit end_$prefix$bit
+    }
+    return [model::bits $log $names $vdd]
+}
+
+# A register read from its eight data bits. An unknown bit sits at half
+# supply on the bridge, so it fails as a level between the logic levels.
+proc model::register {log name vdd} {
+    set names {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend names "$name bit $bit" read_[string tolower $name]_$bit
+    }
+    return [model::bits $log $names $vdd]
+}
+
+# Value of measured bits given most significant first, as pairs of a
+# label and a measure name
+proc model::bits {log names vdd} {
+    set value 0
+    foreach {label measure} $names {
+        set level [spice::measure $log $measure]
         if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
-            error "$prefix$bit sits at [format %.3f $level] V, between the logic levels"
+            error "$label sits at [format %.3f $level] V, between the logic levels"
         }
         set value [expr {2 * $value + ($level > $vdd / 2)}]
     }
@@ -1048,12 +1103,33 @@ proc model::gain_difference {f_low f_high} {
     return [expr {[model::count $f_high $gain_cycles] - [model::count $f_low $gain_cycles]}]
 }
 
+# Register reads at the end of a run that stops at stop: each register
+# of the read list on every second rising reference edge, the data of
+# the last taken on the last edge a whole period before the stop.
+# Returns name, read edge, address and the time of the edge after the
+# read, where its data is taken.
+proc model::read_plan {first period stop} {
+    variable reads
+    set final [expr {int(floor(($stop - $first) / $period)) - 1}]
+    set edge [expr {$final - 2 * [dict size $reads] + 1}]
+    if {$edge < 4} { error "the run stops before the registers can be read" }
+    set plan {}
+    foreach {name address} $reads {
+        lappend plan $name $edge $address [expr {$first + ($edge + 1) * $period}]
+        incr edge 2
+    }
+    return $plan
+}
+
 # The controller run from reset at one N: the behavioural loop with the
 # band table of the visited bands and the fitted tuning curve of the
-# chosen band. Returns the controller's band and trim at the end, the
+# chosen band. The library is the controller's readout wrapper, whose
+# register port is read at the end of the run. Returns the controller's
+# band and trim at the end, its BAND, STATUS and GAIN registers, the
 # oscillator at the chosen band and at the two gain levels with their
-# count difference, the time the loop closed, the time spent on a band
-# outside the table and the phase errors of the last compares.
+# count difference, the time the loop closed and the time of the first
+# read, the time spent on a band outside the table and the phase errors
+# of the last compares.
 proc model::calibrate {name library tuning filter pulse} {
     variable fref
     variable calibration_stop
@@ -1066,24 +1142,36 @@ proc model::calibrate {name library tuning filter pulse} {
     set values [dict create vdd $vdd n $n vcentre $centre slope $slope curve $bend treset $pulse \
         r [dict get $filter r] c1 [dict get $filter c1] c2 [dict get $filter c2] \
         first $reference_first tstop $calibration_stop]
+    set plan [model::read_plan $reference_first $period $calibration_stop]
+    set reads {}
+    set samples {}
+    foreach {register edge address at} $plan {
+        lappend reads $edge $address
+        lappend samples $register $at
+    }
     set parts "* controller, static inputs and band table\n"
-    append parts [controller::deck $library] [model::start_writes $reference_first $period $n]
+    append parts [controller::deck $library {} readout] [model::start_writes $reference_first $period $n $reads]
     append parts [model::band_table $seen]
     append parts [model::calibration_measures [expr {$reference_first + $period}] $calibration_stop \
-        $period $tail_compares]
+        $period $tail_compares $samples]
     spice::write ${name}_parts.sp $parts
     set deck [model::template_deck calibration.sp $values \
         [list ".include calibration_parts.sp" ".include ${name}_parts.sp"]]
     set log [spice::run [spice::write $name.sp $deck]]
 
     set result [dict create band [model::code $log band 6 $vdd] trim [model::code $log trim 6 $vdd]]
+    set keys {BAND band_read STATUS status GAIN gain}
+    foreach {register - - -} $plan {
+        dict set result [dict get $keys $register] [model::register $log $register $vdd]
+    }
+    dict set result read_at [expr {$reference_first + [lindex $plan 1] * $period}]
     foreach key {close_at f_chosen f_low f_high f_end missed} {
         dict set result $key [spice::measure $log $key]
     }
     foreach key {f_chosen f_low f_high f_end} {
         dict set result $key [expr {[dict get $result $key] * 1e9}]
     }
-    dict set result gain [model::gain_difference [dict get $result f_low] [dict get $result f_high]]
+    dict set result oscillator_gain [model::gain_difference [dict get $result f_low] [dict get $result f_high]]
     foreach port {run pfd_clear pump_hold} {
         dict set result $port [expr {[spice::measure $log end_$port] > $vdd / 2}]
     }
@@ -1096,18 +1184,31 @@ proc model::calibrate {name library tuning filter pulse} {
 }
 
 # Reasons to refuse a calibration run, empty when there are none. The
-# co-simulation outputs carry neither GAIN nor cal_fail, so the two
-# conditions that set cal_fail are read from the oscillator instead: a
-# chosen band whose count at the centre misses the target by more than
-# 1/32 of it, and a gain count difference outside 1 to 255.
+# controller's own verdict is its STATUS register, read after the loop
+# has closed, and a run is refused when cal_fail or cfg_err is set, or
+# when STATUS does not show the closed loop with the calibration done
+# (which a read that never happened would also give). BAND must read the
+# band outputs, and GAIN must agree with the oscillator's count
+# difference over the two windows.
+#
+# GAIN is the difference of two whole counts, each within one count of
+# the oscillator's exact count over a window of any phase, so it may lie
+# anywhere under two counts from that difference. The tolerance is two
+# counts, which a bit error or a factor of two still passes far beyond.
 proc model::calibration_faults {result tuning} {
-    variable band_cycles
-    variable gain_limit
     variable missed_limit
-    foreach key {band trim close_at f_chosen f_low f_high missed run pfd_clear pump_hold} {
+    variable state_loop
+    variable gain_tolerance
+    foreach key {band trim band_read status gain read_at close_at f_low f_high missed run pfd_clear pump_hold} {
         if {![dict exists $result $key]} { error "calibration result has no $key" }
         if {![string is double -strict [dict get $result $key]]} {
             error "calibration result $key is not a number: [dict get $result $key]"
+        }
+    }
+    foreach key {band_read status gain} {
+        set value [dict get $result $key]
+        if {![string is integer -strict $value] || $value < 0 || $value > 255} {
+            error "calibration result $key is not a register value: $value"
         }
     }
     foreach key {n band} {
@@ -1121,15 +1222,23 @@ proc model::calibration_faults {result tuning} {
     if {$band != [dict get $tuning band]} {
         lappend faults "the controller chose band $band, the transistor search [dict get $tuning band]"
     }
-    set target [expr {[dict get $tuning n] * $band_cycles / 2}]
-    set miss [expr {abs([model::count $f_chosen $band_cycles] - $target)}]
-    if {$miss > $target / 32.0} {
-        lappend faults "band $band counts [format %.1f $miss] from the target of $target, past 1/32 (cal_fail)"
+
+    # registers
+    set word [format 0x%02x $status]
+    if {$status >> 5 != $state_loop || !($status >> 2 & 1)} {
+        lappend faults "STATUS reads $word, not the closed loop with the calibration done"
     }
-    set gain [model::gain_difference $f_low $f_high]
-    if {$gain < 1 || $gain > $gain_limit} {
-        lappend faults "gain count difference [format %.1f $gain] lies outside 1 to $gain_limit (cal_fail)"
+    if {$status >> 3 & 1} { lappend faults "the controller set cal_fail (STATUS $word)" }
+    if {$status >> 4 & 1} { lappend faults "the controller set cfg_err (STATUS $word)" }
+    if {$read_at <= $close_at} {
+        lappend faults "the registers were read at [format %.3f [expr {$read_at * 1e6}]] us, before the loop closed at [format %.3f [expr {$close_at * 1e6}]] us"
     }
+    if {$band_read != $band} { lappend faults "BAND reads $band_read, the band outputs $band" }
+    set oscillator [model::gain_difference $f_low $f_high]
+    if {abs($gain - $oscillator) >= $gain_tolerance} {
+        lappend faults "GAIN reads $gain, [format %.1f [expr {abs($gain - $oscillator)}]] counts from the oscillator's [format %.1f $oscillator]"
+    }
+
     if {!$run || $pfd_clear || $pump_hold} {
         lappend faults "the loop is not closed at the end of the run"
     }
