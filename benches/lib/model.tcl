@@ -1149,7 +1149,7 @@ proc model::calibrate {name library tuning filter pulse} {
         lappend reads $edge $address
         lappend samples $register $at
     }
-    set parts "* controller, static inputs and band table\n"
+    set parts "* controller, pin stimuli and band table\n"
     append parts [controller::deck $library {} readout] [model::start_writes $reference_first $period $n $reads]
     append parts [model::band_table $seen]
     append parts [model::calibration_measures [expr {$reference_first + $period}] $calibration_stop \
@@ -1192,9 +1192,9 @@ proc model::calibrate {name library tuning filter pulse} {
 # difference over the two windows.
 #
 # GAIN is the difference of two whole counts, each within one count of
-# the oscillator's exact count over a window of any phase, so it may lie
-# anywhere under two counts from that difference. The tolerance is two
-# counts, which a bit error or a factor of two still passes far beyond.
+# the oscillator's exact count over a window of any phase, so it stays
+# under two counts from the oscillator's difference, and two counts or
+# more refuse the run. A wrong bit or a factor of two lies far outside.
 proc model::calibration_faults {result tuning} {
     variable missed_limit
     variable state_loop
