@@ -5,7 +5,8 @@
 // one vector each way, and maps its node lists most significant bit first.
 // The ngspice 45 shim tests output bits with an int shift and loses every
 // bit above 31 of a wider vector, so reg_rdata is left out. Register reads
-// are checked by the logic bench.
+// are checked by the logic bench, and the model bench reads them through
+// fcpll_controller_readout.v.
 
 module fcpll_controller_cosim (
     input  wire [21:0] inputs,

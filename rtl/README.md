@@ -94,7 +94,7 @@ The paths that cross between the domains are listed below. None of them needs a 
 
 ## 7 Co-simulation
 
-`rtl/fcpll_controller_cosim.v` presents the controller to d_cosim as one 22-bit input vector and one 30-bit output vector, and `make controller` builds it with vlnggen into build/controller/fcpll_controller_cosim.so. d_cosim maps its node lists most significant bit first. reg_rdata is left out, because the ngspice 45 shim loses every output bit above 31. `benches/lib/controller.tcl` gives the deck lines (`controller::deck`) and the stimuli of a manual start (`controller::manual_start`), and `make controller-demo` runs a manual start through d_cosim and checks the codes, the release edges and the lock edge. `make controller-calibration` runs a whole calibration at tt through d_cosim, with the transistor force switches and loop filter and a behavioural ring, and checks the band and trim against the ring model. It chose band 30 (the nearest) and trim 5 (the model's gain gives 5) and closed the loop at 8.02 us, in 115 s of CPU time.
+`rtl/fcpll_controller_cosim.v` presents the controller to d_cosim as one 22-bit input vector and one 30-bit output vector, and `make controller` builds it with vlnggen into build/controller/fcpll_controller_cosim.so. d_cosim maps its node lists most significant bit first. reg_rdata is left out, because the ngspice 45 shim loses every output bit above 31. `rtl/fcpll_controller_readout.v` is a second view of the same controller with the same input vector and a 31-bit output vector that carries reg_rdata in place of sel and duty_code. The model bench builds it with `controller::library DIR readout` and reads BAND, STATUS and GAIN through the register port after the loop has closed. `benches/lib/controller.tcl` gives the deck lines (`controller::deck`) and the stimuli of a manual start (`controller::manual_start`), and `make controller-demo` runs a manual start through d_cosim and checks the codes, the release edges and the lock edge. `make controller-calibration` runs a whole calibration at tt through d_cosim, with the transistor force switches and loop filter and a behavioural ring, and checks the band and trim against the ring model. It chose band 30 (the nearest) and trim 5 (the model's gain gives 5) and closed the loop at 8.02 us, in 115 s of CPU time.
 
 ## 8 Verification
 
