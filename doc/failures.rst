@@ -447,3 +447,10 @@ now read on the far side of each edge, at 10 % or 90 % of the supply.
 The calibration deck printed compare times with six digits, 10 ps at
 these times, and every phase error read exactly zero. The difference is
 now taken inside ngspice as a parameter.
+
+50 Register read stored over the band outputs
+=============================================
+
+The first model run with register reads stopped because the calibration
+result had no BAND read. The read was stored under the same key as the
+band outputs and overwrote them. Each register now has its own key.
