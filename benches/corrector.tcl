@@ -3,22 +3,33 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll corrector} {
+foreach library {spice wave pll corrector mismatch} {
     source [file join $here lib $library.tcl]
 }
 
+set mode [lindex $argv 0]
+if {$mode ni {"" start}} { error "unknown mode \"$mode\", expected none or start" }
+
 # Run lengths
-set first       12e-9
-set settle      5e-9
-set change      12e-9
-set seed_settle 9e-9
-set window      6
+# The duty loop settles within 3 ns of a code step, 6.5 ns of a start
+# and 8.5 ns of a ring duty change at tt, ss and ff. The early and late
+# windows of each case must agree within tolerance, so a case that has
+# not settled stops the bench.
+set first       6.5e-9
+set change      8.5e-9
+set settle      3e-9
+set seed_settle 6e-9
+set start       10e-9
+set window      4
 set tolerance   0.1
 set edge        15e-12
 
+# A largest step of 5 ps reads the settled duty within 0.005 point of a
+# 2 ps run at a fifth of the time points, and 8 ps does not.
+set steps       {5p 4p 2p}
+
 # Mismatch
 set seeds       16
-set sigma       0.010
 
 spice::prepare
 set vdd [pll::vdd]
@@ -27,6 +38,30 @@ set netlist [spice::env NETLIST]
 set in [open $netlist]
 set cells [read $in]
 close $in
+set analysis 0.0
+
+# Bias, pump and their load come first, so that a seed draws the same
+# offsets for them in the pump deck and in the transient.
+set pump_circuit "Xbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
+append pump_circuit "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
+set corrector_circuit $pump_circuit
+append corrector_circuit "Xslope vdd 0 ck_in vc ck_hd ck_ld slope_modifier\n"
+append corrector_circuit "Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob pulse_combiner\n"
+append corrector_circuit "Xout vdd 0 ck_o ck_ob gate ck ckb output_buffer\n"
+
+proc nominal {circuit} {
+    return ".include [spice::env NETLIST]\n$circuit"
+}
+
+proc sample {circuit seed} {
+    return [mismatch::apply $::cells $circuit $seed]
+}
+
+proc count_analysis {name log} {
+    if {[catch {corrector::analysis_time $log} seconds]} { error "$name: $seconds" }
+    set ::analysis [expr {$::analysis + $seconds}]
+    return $seconds
+}
 
 #-----------------------------------------------------------------------
 # Pump currents at operating points
@@ -38,15 +73,12 @@ close $in
 # with another shunt or gmin, which moves no current by more than 1 nA.
 # The reference also gives the start value of the summing node for the
 # transients.
-proc pump_currents {name include} {
+proc pump_currents {name body} {
     foreach options {"rshunt=1e12" "rshunt=1e12 gmin=1e-10" "rshunt=1e10"} {
-        set deck "* duty pump currents by code\n.include [spice::env HEADER]\n.include $include\n"
+        set deck "* duty pump currents by code\n.include [spice::env HEADER]\n$body"
         append deck "Vdd vdd 0 {vdd}\n"
-        append deck "Xbias vdd 0 ib_cp ib_dcc bias\n"
-        append deck "Ncp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
         append deck "Vck ck 0 0\nVckb ckb 0 0\nVhold hold 0 0\nVvc vc 0 {vdd/2}\n"
         for {set bit 0} {$bit < 4} {incr bit} { append deck "Vduty$bit duty$bit 0 0\n" }
-        append deck "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
         append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\nVdump held xduty.dump 0\n"
         append deck ".options $options\n.control\n"
         set vdd [spice::env VDD]
@@ -60,12 +92,13 @@ proc pump_currents {name include} {
             append deck "echo up_$code = \$&current\nlet level = v(xduty.reference)\n"
             append deck "echo reference_$code = \$&level\ndestroy all\n"
         }
-        append deck ".endc\n.end\n"
+        append deck "rusage all\n.endc\n.end\n"
         if {[catch {spice::run [spice::write $name.sp $deck]} log]} {
             if {![string match -nocase "*singular matrix*" $log]} { error $log }
             puts "note: $name met a singular matrix with .options $options and is run again"
             continue
         }
+        count_analysis $name $log
         set up {}
         set down {}
         for {set code 0} {$code < 16} {incr code} {
@@ -85,9 +118,9 @@ proc pump_currents {name include} {
 # centred 3 ns into its case, clear of the window before it. The run
 # starts from an operating point with vc and the summing node held at
 # start values.
-proc corrector_run {name include period cases vc reference} {
-    global edge window
-    set deck "* duty-cycle corrector\n.include [spice::env HEADER]\n.include $include\n"
+proc corrector_run {name body period cases vc reference} {
+    global edge window steps tolerance
+    set deck "* duty-cycle corrector\n.include [spice::env HEADER]\n$body"
     append deck "Vdd vdd 0 {vdd}\n"
 
     set at 0.0
@@ -105,21 +138,13 @@ proc corrector_run {name include period cases vc reference} {
     append deck "Rring ring_source ck_in 500\n"
     append deck [corrector::code_bits duty $codes]
     append deck "Vhold hold 0 0\nVgate gate 0 {vdd}\n"
-
-    append deck "Xslope   vdd 0 ck_in vc ck_hd ck_ld                          slope_modifier\n"
-    append deck "Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob                        pulse_combiner\n"
-    append deck "Xout     vdd 0 ck_o ck_ob gate ck ckb                        output_buffer\n"
-    append deck "Xduty    vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
-    append deck "Xbias    vdd 0 ib_cp ib_dcc                                  bias\n"
-    append deck "Ncp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
     append deck ".ic v(vc)=$vc v(xduty.summing)=$reference\n.options rshunt=1e12\n"
     append deck ".tran @STEP@ $at\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt v(ck) v(vc)\nrusage all\n.endc\n.end\n"
-    set log [spice::run_steps $name $deck {2p 1.5p}]
-    set analysis [lindex [regexp -inline -line {Total analysis time \(seconds\) = (\S+)} $log] 1]
-    puts "note: $name analysis $analysis s"
+    set log [spice::run_steps $name $deck $steps]
+    puts "note: $name analysis [count_analysis $name $log] s"
 
     set data [wave::read [file join [spice::dir] $name.txt]]
     set time [wave::column $data time]
@@ -131,7 +156,7 @@ proc corrector_run {name include period cases vc reference} {
     foreach case $cases end $ends {
         set late [corrector::duty $rises $falls [expr {$end - $window * $period}] $end]
         set early [corrector::duty $rises $falls [expr {$end - 2 * $window * $period}] [expr {$end - $window * $period}]]
-        if {abs($late - $early) > $::tolerance} {
+        if {abs($late - $early) > $tolerance} {
             error "$name: duty still moving at code [lindex $case 0], ring duty [lindex $case 1]: [format %.3f $early] then [format %.3f $late] %"
         }
         set index [lsearch -sorted -real -bisect $time $end]
@@ -143,24 +168,46 @@ proc corrector_run {name include period cases vc reference} {
 #-----------------------------------------------------------------------
 # Nominal pump
 #-----------------------------------------------------------------------
-set nominal [pump_currents pump_nominal $netlist]
+set nominal [pump_currents pump_nominal [nominal $pump_circuit]]
 set reference [dict get $nominal reference]
 set ratio [corrector::ratio_duties [dict get $nominal up] [dict get $nominal down]]
 puts "note: pump ratio duty by code (%) [lmap d $ratio {format %.3f $d}]"
+
+set fast [expr {1 / 4.5e9}]
+set slow [expr {1 / 3.5e9}]
+
+#-----------------------------------------------------------------------
+# Starts from the clamp ends
+#-----------------------------------------------------------------------
+# Code 0111 at 4.5 GHz, with vc started at ground for 35 % ring duty and
+# at the supply for 65 %, where the ramp that must cross in the short
+# half is slowest.
+if {$mode eq "start"} {
+    set measure [expr {2 * $window * $fast}]
+    set centre {}
+    foreach duty {0.35 0.65} vc [list 0.0 $vdd] {
+        set name corrector_start_[expr {round($duty * 100)}]
+        set cases [list [list 7 $duty [expr {$start + $measure}]]]
+        lappend centre [lindex [corrector_run $name [nominal $corrector_circuit] $fast $cases $vc $reference] 0 0]
+    }
+    puts "note: code 0111 at 4.5 GHz from vc at ground and supply, ring duty 35 and 65 % (%) [lmap d $centre {format %.3f $d}]"
+    puts "note: analysis time of all decks [format %.1f $analysis] s"
+    spice::figure start_0111_pct [corrector::worst $centre 50.0]
+    exit 0
+}
 
 #-----------------------------------------------------------------------
 # Codes and ring duty at 4.5 GHz
 #-----------------------------------------------------------------------
 # The ring duty steps from 35 % into the codes and out to 65 % at the
 # end, so no step jumps from one extreme of vc to the other.
-set fast [expr {1 / 4.5e9}]
 set measure [expr {2 * $window * $fast}]
 set cases [list [list 7 0.35 [expr {$first + $measure}]]]
 for {set code 0} {$code < 16} {incr code} {
     lappend cases [list $code 0.5 [expr {($code == 0 ? $change : $settle) + $measure}]]
 }
 lappend cases [list 7 0.65 [expr {$change + $measure}]]
-set results [corrector_run corrector_fast $netlist $fast $cases [expr {$vdd / 2}] $reference]
+set results [corrector_run corrector_fast [nominal $corrector_circuit] $fast $cases [expr {$vdd / 2}] $reference]
 set centre [list [lindex $results 0 0] [lindex $results end 0]]
 set vc_low [lindex $results 0 1]
 set vc_high [lindex $results end 1]
@@ -171,40 +218,47 @@ puts "note: code 0111 at 4.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {for
 #-----------------------------------------------------------------------
 # Ring duty at 3.5 GHz
 #-----------------------------------------------------------------------
-set slow [expr {1 / 3.5e9}]
-set cases [list [list 7 0.35 [expr {$change + 2 * $window * $slow}]] [list 7 0.65 [expr {$change + 6e-9 + 2 * $window * $slow}]]]
-set results [corrector_run corrector_slow $netlist $slow $cases $vc_low $reference]
-set slow_centre [lmap result $results {lindex $result 0}]
+# Each ring duty starts from the vc that it settled at in the 4.5 GHz
+# run. A change from 35 to 65 % in one run took 14 ns to settle here.
+set measure [expr {2 * $window * $slow}]
+set slow_centre {}
+foreach duty {0.35 0.65} vc [list $vc_low $vc_high] {
+    set name corrector_slow_[expr {round($duty * 100)}]
+    set cases [list [list 7 $duty [expr {$first + $measure}]]]
+    lappend slow_centre [lindex [corrector_run $name [nominal $corrector_circuit] $slow $cases $vc $reference] 0 0]
+}
 puts "note: code 0111 at 3.5 GHz, ring duty 35 and 65 % (%) [lmap d $slow_centre {format %.3f $d}]"
 lappend centre {*}$slow_centre
 
 #-----------------------------------------------------------------------
 # Mismatch samples at the typical corner
 #-----------------------------------------------------------------------
-# Each seed gets its own copy of the netlist with a delvtrand on every
-# device. The pump currents give monotonicity and INL by code. Two short
-# transients, started from the nominal vc of each ring duty, give the
-# duty at code 0111 for ring duty 35 and 65 %.
+# Each seed draws a threshold offset for every device. The pump currents
+# give monotonicity and INL by code. Two short transients, started from
+# the nominal vc of each ring duty, give the duty at code 0111 for ring
+# duty 35 and 65 %. Several seeds in one deck would save no time, as
+# device evaluation sets the run time.
 if {$corner eq "tt"} {
+    set measure [expr {2 * $window * $fast}]
     set worst_step {}
     set worst_inl {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
-        set path [spice::write cells_seed$seed.spice [corrector::scatter $cells $seed $sigma]]
-        set sample [pump_currents pump_seed$seed $path]
+        set sample [pump_currents pump_seed$seed [sample $pump_circuit $seed]]
         set sample_duties [corrector::ratio_duties [dict get $sample up] [dict get $sample down]]
         set step [corrector::min_step $sample_duties]
         set inl [corrector::inl $sample_duties]
         if {$worst_step eq {} || $step < $worst_step} { set worst_step $step }
         if {$worst_inl eq {} || $inl > $worst_inl} { set worst_inl $inl }
 
+        set body [sample $corrector_circuit $seed]
         set pair {}
-        foreach duty {0.35 0.65} start [list $vc_low $vc_high] {
+        foreach duty {0.35 0.65} vc [list $vc_low $vc_high] {
             set cases [list [list 7 $duty [expr {$seed_settle + $measure}]]]
             set name corrector_seed${seed}_[expr {round($duty * 100)}]
-            lappend pair [lindex [corrector_run $name $path $fast $cases $start [dict get $sample reference]] 0 0]
+            lappend pair [lindex [corrector_run $name $body $fast $cases $vc [dict get $sample reference]] 0 0]
         }
         lappend centre {*}$pair
-        puts "note: seed $seed, pump ratio min step [format %.3f $step], INL [format %.3f $inl], code 0111 at ring duty 35 and 65 % [lmap d $pair {format %.3f $d}]"
+        puts "note: seed $seed, pump ratio at code 0111 [format %.3f [lindex $sample_duties 7]], min step [format %.3f $step], INL [format %.3f $inl], code 0111 at ring duty 35 and 65 % [lmap d $pair {format %.3f $d}]"
     }
     spice::figure seed_min_step_pct $worst_step
     spice::figure seed_inl_pct $worst_inl
@@ -213,6 +267,7 @@ if {$corner eq "tt"} {
 #-----------------------------------------------------------------------
 # Figures
 #-----------------------------------------------------------------------
+puts "note: analysis time of all decks [format %.1f $analysis] s"
 spice::figure duty_0111_pct [corrector::worst $centre 50.0]
 spice::figure min_step_pct [corrector::min_step $duties]
 spice::figure inl_pct [corrector::inl $duties]

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# corrector.test    Tests of the duty measurements and mismatch netlists
+# corrector.test    Tests of the duty measurements and stimuli
 #-----------------------------------------------------------------------
 
 package require tcltest
@@ -149,75 +149,21 @@ test worst-garbled "a sample that is not a number fails" -body {
     corrector::worst {50.1 x} 50.0
 } -returnCodes error -match glob -result {sample is not a number*}
 
-# Mismatch netlists
-proc read_case {name} {
-    set in [open [file join $::cases $name]]
-    set text [read $in]
-    close $in
-    return $text
-}
+# Run time
+test analysis-known "the analysis time is read from its own line, not the elapsed time" -body {
+    corrector::analysis_time "Total elapsed time (seconds) = 48.2\nTotal analysis time (seconds) = 46.2062\n"
+} -result 46.2062
 
-proc offsets {text} {
-    regexp -all -inline {delvtrand=(\S+)} $text
-}
+test analysis-last "the last of two running totals counts" -body {
+    corrector::analysis_time "Total analysis time (seconds) = 3.5\nop\nTotal analysis time (seconds) = 19.1\n"
+} -result 19.1
 
-test scatter-every-device "every device gets its own offset, once a use" -body {
-    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
-    set values [lmap {- v} [offsets $text] {set v}]
-    list [llength $values] [llength [lsort -unique $values]] \
-        [regexp -all -line {^\.subckt unit_sample\d+ } $text]
-} -result {9 9 4}
+test analysis-missing "a log without the line fails" -body {
+    corrector::analysis_time "Total elapsed time (seconds) = 48.2\n"
+} -returnCodes error -result {the log gives no analysis time}
 
-test scatter-seed "the same seed repeats and another seed differs" -body {
-    set text [read_case mismatch_cells.spice]
-    set a [corrector::scatter $text 5 0.01]
-    set b [corrector::scatter $text 5 0.01]
-    set c [corrector::scatter $text 6 0.01]
-    list [expr {$a eq $b}] [expr {$a eq $c}]
-} -result {1 0}
-
-test scatter-sigma "offsets over many devices have about the asked sigma" -body {
-    set text ".subckt wide vdd vss\n"
-    for {set k 0} {$k < 2000} {incr k} {
-        append text "N$k a$k b$k vss vss nmos_lvt l=20n nfin=1\n"
-    }
-    append text ".ends wide\n"
-    set sum 0.0
-    set values [lmap {- v} [offsets [corrector::scatter $text 1 0.01]] {set v}]
-    foreach v $values { set sum [expr {$sum + $v * $v}] }
-    set rms [expr {sqrt($sum / [llength $values])}]
-    expr {$rms > 0.0093 && $rms < 0.0107}
-} -result 1
-
-test scatter-suffix "a suffix renames the cells and their copies" -body {
-    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01 _b]
-    list [regexp -line {^\.subckt pair_b } $text] [regexp -all -line {^\.subckt unit_sample\d+_b } $text]
-} -result {1 4}
-
-test scatter-parameters "instance parameters stay on the instance line" -body {
-    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
-    regexp -line {^Xwide\S* .* unit_sample\d+ nfins=4$} $text
-} -result 1
-
-test scatter-comment "a comment after an instance is not read as its subcircuit" -body {
-    set text [corrector::scatter [read_case mismatch_cells.spice] 3 0.01]
-    list [regexp -line {^Xinner vdd vss a y unit_sample\d+ nfins=3$} $text] [string first {$} $text]
-} -result {1 -1}
-
-test scatter-unknown "an instance of a missing subcircuit fails" -body {
-    corrector::scatter ".subckt top a\nX1 a missing\n.ends top\n" 1 0.01
-} -returnCodes error -match glob -result {*missing, which is not in the netlist}
-
-test scatter-open "an unclosed subcircuit fails" -body {
-    corrector::scatter ".subckt top a\nN1 a a 0 0 nmos_lvt\n" 1 0.01
-} -returnCodes error -match glob -result {*not closed}
-
-test scatter-empty "a netlist with no subcircuit fails" -body {
-    corrector::scatter "* nothing\n" 1 0.01
-} -returnCodes error -match glob -result {*no subcircuit}
-
-test scatter-twice "a device that already carries an offset fails" -body {
-    corrector::scatter ".subckt top a\nN1 a a 0 0 nmos_lvt delvtrand=0.01\n.ends top\n" 1 0.01
-} -returnCodes error -match glob -result {device already carries*}
+test analysis-garbled "a value that is not a number fails" -body {
+    corrector::analysis_time "Total analysis time (seconds) = n/a\n"
+} -returnCodes error -match glob -result {analysis time is not a number*}
 
 cleanupTests

@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# corrector.tcl    Duty measurements and mismatch netlists
+# corrector.tcl    Duty measurements and bench stimuli
 #-----------------------------------------------------------------------
 
 namespace eval corrector {}
@@ -103,115 +103,18 @@ proc corrector::worst {values target} {
 }
 
 #-----------------------------------------------------------------------
-# Mismatch netlists
+# Run time
 #-----------------------------------------------------------------------
-# A normal sample from Tcl's seeded generator, by Box and Muller.
-proc corrector::gauss {sigma} {
-    set u [expr {1.0 - rand()}]
-    set v [expr {rand()}]
-    return [expr {$sigma * sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * $v)}]
-}
-
-# Joins continuation lines, drops comments and splits a netlist into its
-# subcircuits.
-proc corrector::parse {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match {\**} $line]} continue
-        regsub {\s\$.*$} $line {} line
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
+# Analysis seconds from an ngspice log. Each rusage report is a running
+# total, so the last one counts.
+proc corrector::analysis_time {log} {
+    set values [regexp -all -inline -line {Total analysis time \(seconds\) =\s*(\S*)} $log]
+    if {[llength $values] == 0} { error "the log gives no analysis time" }
+    set seconds [lindex $values end]
+    if {![string is double -strict $seconds] || $seconds < 0} {
+        error "analysis time is not a number: $seconds"
     }
-    set bodies [dict create]
-    set heads [dict create]
-    set order {}
-    set name {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            if {$name ne {}} { error "subcircuit [lindex $words 1] opens inside $name" }
-            set name [string tolower [lindex $words 1]]
-            dict set heads $name $words
-            dict set bodies $name {}
-            lappend order $name
-        } elseif {$first eq ".ends"} {
-            if {$name eq {}} { error ".ends outside a subcircuit" }
-            set name {}
-        } elseif {$name ne {}} {
-            dict lappend bodies $name $line
-        }
-    }
-    if {$name ne {}} { error "subcircuit $name is not closed" }
-    if {[llength $order] == 0} { error "the netlist holds no subcircuit" }
-    return [list $order $heads $bodies]
-}
-
-# Index of the subcircuit name on an instance line.
-proc corrector::instance_cell {words} {
-    for {set index [expr {[llength $words] - 1}]} {$index > 0} {incr index -1} {
-        if {[string first = [lindex $words $index]] < 0} { return $index }
-    }
-    error "instance line names no subcircuit: [join $words]"
-}
-
-# Writes a copy of the netlist in which every device (N lines) carries
-# its own delvtrand drawn from the seed. A subcircuit used more than once
-# gets one copy a use, so that no two instances share an offset. The
-# cells keep their names with suffix appended, so several samples can
-# sit in one deck.
-proc corrector::scatter {text seed sigma {suffix {}}} {
-    lassign [corrector::parse $text] order heads bodies
-    expr {srand($seed)}
-    set used [dict create]
-    foreach name $order {
-        foreach line [dict get $bodies $name] {
-            set words [regexp -all -inline {\S+} $line]
-            if {[string match -nocase x* [lindex $words 0]]} {
-                set cell [string tolower [lindex $words [corrector::instance_cell $words]]]
-                if {![dict exists $heads $cell]} { error "$name uses $cell, which is not in the netlist" }
-                dict incr used $cell
-            }
-        }
-    }
-    set output {}
-    set copies 0
-    foreach name $order {
-        if {[dict exists $used $name]} continue
-        append output [corrector::scatter_cell $name $name$suffix $suffix $heads $bodies $sigma copies]
-    }
-    if {$output eq {}} { error "every subcircuit is used by another, so none is a cell" }
-    return $output
-}
-
-proc corrector::scatter_cell {name alias suffix heads bodies sigma countName} {
-    upvar $countName copies
-    set words [dict get $heads $name]
-    set text "[join [lreplace $words 1 1 $alias]]\n"
-    set below {}
-    set devices 0
-    foreach line [dict get $bodies $name] {
-        set words [regexp -all -inline {\S+} $line]
-        set kind [string tolower [string index [lindex $words 0] 0]]
-        if {$kind eq "n"} {
-            if {[regexp -nocase {delvtrand} $line]} { error "device already carries delvtrand: $line" }
-            append text "$line delvtrand=[format %.6f [corrector::gauss $sigma]]\n"
-            incr devices
-        } elseif {$kind eq "x"} {
-            set index [corrector::instance_cell $words]
-            set cell [string tolower [lindex $words $index]]
-            set copy ${cell}_sample[incr copies]$suffix
-            append text "[join [lreplace $words $index $index $copy]]\n"
-            append below [corrector::scatter_cell $cell $copy $suffix $heads $bodies $sigma copies]
-        } else {
-            append text $line\n
-        }
-    }
-    append text ".ends $alias\n"
-    return $text$below
+    return $seconds
 }
 
 #-----------------------------------------------------------------------
