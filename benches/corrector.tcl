@@ -11,21 +11,25 @@ set mode [lindex $argv 0]
 if {$mode ni {"" start}} { error "unknown mode \"$mode\", expected none or start" }
 
 # Run lengths
-# The duty loop settles within 3 ns of a code step, 6.5 ns of a start
-# and 8.5 ns of a ring duty change at tt, ss and ff. The early and late
-# windows of each case must agree within tolerance, so a case that has
-# not settled stops the bench.
-set first       6.5e-9
+# At tt the duty loop settles within 3 ns of a code step, 6 ns of a seed
+# start and 8.5 ns of a ring duty change, and at ff a code step leaves a
+# slow tail of 0.3 point over 4 ns. The early and late windows of each
+# case must agree within tolerance, so a case that has not settled stops
+# the bench at any corner. A start from a clamp end at ss stays stuck for
+# 5 ns before the loop takes hold.
+set first       7e-9
 set change      8.5e-9
-set settle      3e-9
+set settle      4e-9
 set seed_settle 6e-9
-set start       10e-9
-set window      4
+set start       15e-9
+set window      5
 set tolerance   0.1
 set edge        15e-12
 
-# A largest step of 5 ps reads the settled duty within 0.005 point of a
-# 2 ps run at a fifth of the time points, and 8 ps does not.
+# A largest step of 5 ps reads a settled seed within 0.005 point of a
+# 2 ps run and the codes within 0.07 point, with 40 % of the time points.
+# Steps of 8 ps read 0.6 point low. A step that divides the period reads
+# 0.16 point low, so the step is left to drift against the clock.
 set steps       {5p 4p 2p}
 
 # Mismatch
@@ -68,13 +72,15 @@ proc count_analysis {name log} {
 #-----------------------------------------------------------------------
 # The summing node and the dump are held at the pump's reference by the
 # bench and vc by a source, so each code and clock phase is one static
-# point. Gmin stepping now and then meets a singular matrix at a device's
-# internal node and the log check stops the run, so the deck is run again
-# with another shunt or gmin, which moves no current by more than 1 nA.
-# The reference also gives the start value of the summing node for the
-# transients.
+# point. Newton iteration from the last point fails at every code, so
+# each point goes straight to gmin stepping, which saves a quarter of the
+# iterations. Gmin stepping now and then meets a singular matrix at a
+# device's internal node and the log check stops the run, so the deck is
+# run again with another shunt or gmin, which moves no current by more
+# than 1 nA. The reference also gives the start value of the summing node
+# for the transients.
 proc pump_currents {name body} {
-    foreach options {"rshunt=1e12" "rshunt=1e12 gmin=1e-10" "rshunt=1e10"} {
+    foreach options {"rshunt=1e12 noopiter" "rshunt=1e12 gmin=1e-10 noopiter" "rshunt=1e10 noopiter"} {
         set deck "* duty pump currents by code\n.include [spice::env HEADER]\n$body"
         append deck "Vdd vdd 0 {vdd}\n"
         append deck "Vck ck 0 0\nVckb ckb 0 0\nVhold hold 0 0\nVvc vc 0 {vdd/2}\n"

@@ -21,6 +21,20 @@ Rld       vdd   ld_r  {1.3k*rscale}                                             
 Rld_min   vdd   ld_s  {25k*rscale}                                                                      $ floor current, caps the slowest ramp near 60 ps at ff and keeps the output toggling over a wide vc span at ss
 Cld       ck_ld vss   {3f*cscale}                                                                       $ ramp capacitor, 3 fF gives over 100 ps of range at ss
 
+* vc clamp
+* Each replica is a quarter of its ramp source at the same vc. When it
+* falls below the current set by its load resistor, its drain swings
+* over and a follower holds vc there, so neither ramp can slow past a
+* crossing within 111 ps (half the 4.5 GHz period) at ss.
+Nclo_rep  clo   vc    clo_r vss nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ quarter of Nhd_src, trips near 0.4 uA
+Rclo_rep  clo_r vss   {5.2k*rscale}                                                                     $ four times Rhd
+Rclo_ref  vdd   clo   {560k*rscale}                                                                     $ sets the 0.4 uA trip current at ss
+Nclo_push vdd   clo   vc    vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins: outdrives the integrator's sinking tail at ss
+Nchi_rep  chi   vc    chi_r vdd pmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ quarter of Nld_src, trips near 0.4 uA
+Rchi_rep  vdd   chi_r {5.2k*rscale}                                                                     $ four times Rld
+Rchi_ref  chi   vss   {560k*rscale}                                                                     $ sets the 0.4 uA trip current at ss
+Nchi_pull vss   chi   vc    vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ 12 fins: outdrives the integrator's load mirror at ss
+
 * wire load
 Cw_ck_hd  ck_hd vss {cwire}
 Cw_ck_ld  ck_ld vss {cwire}
@@ -28,4 +42,8 @@ Cw_hd_s   hd_s  vss {cwire}
 Cw_hd_r   hd_r  vss {cwire}
 Cw_ld_s   ld_s  vss {cwire}
 Cw_ld_r   ld_r  vss {cwire}
+Cw_clo    clo   vss {cwire}
+Cw_clo_r  clo_r vss {cwire}
+Cw_chi    chi   vss {cwire}
+Cw_chi_r  chi_r vss {cwire}
 .ends slope_modifier
