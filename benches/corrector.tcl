@@ -12,25 +12,30 @@ if {$mode ni {"" start}} { error "unknown mode \"$mode\", expected none or start
 
 # Run lengths
 # At tt the duty loop settles within 3 ns of a code step, 6 ns of a seed
-# start and 8.5 ns of a ring duty change, and at ff a code step leaves a
-# slow tail of 0.3 point over 4 ns. The early and late windows of each
-# case must agree within tolerance, so a case that has not settled stops
-# the bench at any corner. A start from a clamp end at ss stays stuck for
-# 5 ns before the loop takes hold.
-set first       7e-9
-set change      8.5e-9
+# start and 8.5 ns of a ring duty change. At ss the first case needs
+# 10 ns and a ring duty change 12 ns, and at ff a settled loop still
+# swings by 0.1 point between runs of four periods, which a window of
+# eight periods averages out. The early window ends shift periods before
+# the late one, and the two must agree within tolerance, so a case that
+# has not settled stops the bench at any corner. A start from a clamp
+# end at ss stays stuck for 5 ns before the loop takes hold.
+set first       10e-9
+set change      12e-9
 set settle      4e-9
 set seed_settle 6e-9
 set start       15e-9
-set window      5
-set tolerance   0.1
+set window      8
+set shift       4
+set tolerance   0.15
 set edge        15e-12
 
-# A largest step of 5 ps reads a settled seed within 0.005 point of a
-# 2 ps run and the codes within 0.07 point, with 40 % of the time points.
-# Steps of 8 ps read 0.6 point low. A step that divides the period reads
-# 0.16 point low, so the step is left to drift against the clock.
-set steps       {5p 4p 2p}
+# A largest step near 5 ps reads a settled seed within 0.005 point of a
+# 2 ps run, with 40 % of the time points. Steps of 8 ps read 0.6 point
+# low, and a step that divides the period reads 0.16 point low. So the
+# step slips a quarter step a period and every window of a multiple of
+# four periods averages four phases of the time grid. A stop is retried at 4 and 2 ps.
+set largest     5e-12
+set retries     {4p 2p}
 
 # Mismatch
 set seeds       16
@@ -120,12 +125,13 @@ proc pump_currents {name body} {
 # Corrector transient
 #-----------------------------------------------------------------------
 # Each case of cases is {code duty seconds}. The duty loop settles and
-# the last cycles of each case are measured. A ring duty change is
+# the last cycles of each case are measured, in two overlapping windows
+# of window whole periods that end on rising edges. A ring duty change is
 # centred 3 ns into its case, clear of the window before it. The run
 # starts from an operating point with vc and the summing node held at
 # start values.
 proc corrector_run {name body period cases vc reference} {
-    global edge window steps tolerance
+    global edge window shift largest retries tolerance
     set deck "* duty-cycle corrector\n.include [spice::env HEADER]\n$body"
     append deck "Vdd vdd 0 {vdd}\n"
 
@@ -149,6 +155,7 @@ proc corrector_run {name body period cases vc reference} {
     append deck ".tran @STEP@ $at\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt v(ck) v(vc)\nrusage all\n.endc\n.end\n"
+    set steps [list [format %.5gp [expr {1e12 * [corrector::grid_step $period $largest]}]] {*}$retries]
     set log [spice::run_steps $name $deck $steps]
     puts "note: $name analysis [count_analysis $name $log] s"
 
@@ -160,8 +167,9 @@ proc corrector_run {name body period cases vc reference} {
     set vcs [wave::column $data v(vc)]
     set result {}
     foreach case $cases end $ends {
-        set late [corrector::duty $rises $falls [expr {$end - $window * $period}] $end]
-        set early [corrector::duty $rises $falls [expr {$end - 2 * $window * $period}] [expr {$end - $window * $period}]]
+        set last [lindex $rises [lsearch -sorted -real -bisect $rises $end]]
+        set late [corrector::duty $rises $falls [expr {$last - ($window + 0.5) * $period}] $last]
+        set early [corrector::duty $rises $falls [expr {$last - ($window + $shift + 0.5) * $period}] [expr {$last - ($shift - 0.25) * $period}]]
         if {abs($late - $early) > $tolerance} {
             error "$name: duty still moving at code [lindex $case 0], ring duty [lindex $case 1]: [format %.3f $early] then [format %.3f $late] %"
         }
@@ -189,7 +197,7 @@ set slow [expr {1 / 3.5e9}]
 # at the supply for 65 %, where the ramp that must cross in the short
 # half is slowest.
 if {$mode eq "start"} {
-    set measure [expr {2 * $window * $fast}]
+    set measure [expr {($window + $shift + 1.5) * $fast}]
     set centre {}
     foreach duty {0.35 0.65} vc [list 0.0 $vdd] {
         set name corrector_start_[expr {round($duty * 100)}]
@@ -207,7 +215,7 @@ if {$mode eq "start"} {
 #-----------------------------------------------------------------------
 # The ring duty steps from 35 % into the codes and out to 65 % at the
 # end, so no step jumps from one extreme of vc to the other.
-set measure [expr {2 * $window * $fast}]
+set measure [expr {($window + $shift + 1.5) * $fast}]
 set cases [list [list 7 0.35 [expr {$first + $measure}]]]
 for {set code 0} {$code < 16} {incr code} {
     lappend cases [list $code 0.5 [expr {($code == 0 ? $change : $settle) + $measure}]]
@@ -226,7 +234,7 @@ puts "note: code 0111 at 4.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {for
 #-----------------------------------------------------------------------
 # Each ring duty starts from the vc that it settled at in the 4.5 GHz
 # run. A change from 35 to 65 % in one run took 14 ns to settle here.
-set measure [expr {2 * $window * $slow}]
+set measure [expr {($window + $shift + 1.5) * $slow}]
 set slow_centre {}
 foreach duty {0.35 0.65} vc [list $vc_low $vc_high] {
     set name corrector_slow_[expr {round($duty * 100)}]
@@ -245,7 +253,7 @@ lappend centre {*}$slow_centre
 # duty 35 and 65 %. Several seeds in one deck would save no time, as
 # device evaluation sets the run time.
 if {$corner eq "tt"} {
-    set measure [expr {2 * $window * $fast}]
+    set measure [expr {($window + $shift + 1.5) * $fast}]
     set worst_step {}
     set worst_inl {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {

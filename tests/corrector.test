@@ -149,6 +149,29 @@ test worst-garbled "a sample that is not a number fails" -body {
     corrector::worst {50.1 x} 50.0
 } -returnCodes error -match glob -result {sample is not a number*}
 
+# Time step
+test step-fast "4.5 GHz with 5 ps gives 44.25 steps a period" -body {
+    format %.4f [expr {1e12 * [corrector::grid_step [expr {1 / 4.5e9}] 5e-12]}]
+} -result 5.0220
+
+test step-slow "3.5 GHz with 5 ps gives 57.25 steps a period, never above 5 ps" -body {
+    format %.4f [expr {1e12 * [corrector::grid_step [expr {1 / 3.5e9}] 5e-12]}]
+} -result 4.9906
+
+test step-quarter "four periods hold a whole number of steps" -body {
+    set period [expr {1 / 4.5e9}]
+    set steps [expr {4 * $period / [corrector::grid_step $period 5e-12]}]
+    expr {abs($steps - round($steps)) < 1e-9}
+} -result 1
+
+test step-long "a step longer than the period fails" -body {
+    corrector::grid_step 1e-12 5e-12
+} -returnCodes error -match glob -result {*does not fit*}
+
+test step-garbled "a period that is not a number fails" -body {
+    corrector::grid_step 2.2e-10x 5e-12
+} -returnCodes error -match glob -result {period and step must be positive*}
+
 # Run time
 test analysis-known "the analysis time is read from its own line, not the elapsed time" -body {
     corrector::analysis_time "Total elapsed time (seconds) = 48.2\nTotal analysis time (seconds) = 46.2062\n"

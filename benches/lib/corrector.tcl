@@ -103,6 +103,23 @@ proc corrector::worst {values target} {
 }
 
 #-----------------------------------------------------------------------
+# Time step
+#-----------------------------------------------------------------------
+# Largest step at most largest seconds that slips a quarter step against
+# the clock each period, so that any four whole periods sample the clock
+# at four evenly spread phases of the time grid.
+proc corrector::grid_step {period largest} {
+    foreach value [list $period $largest] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "period and step must be positive numbers: $period $largest"
+        }
+    }
+    set whole [expr {floor($period / $largest)}]
+    if {$whole < 1} { error "a step of $largest s does not fit in a period of $period s" }
+    return [expr {$period / ($whole + 0.25)}]
+}
+
+#-----------------------------------------------------------------------
 # Run time
 #-----------------------------------------------------------------------
 # Analysis seconds from an ngspice log. Each rusage report is a running
