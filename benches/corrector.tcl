@@ -29,11 +29,12 @@ set shift       4
 set tolerance   0.15
 set edge        15e-12
 
-# A largest step near 5 ps reads a settled seed within 0.005 point of a
-# 2 ps run, with 40 % of the time points. Steps of 8 ps read 0.6 point
-# low, and a step that divides the period reads 0.16 point low. So the
-# step slips a quarter step a period and every window of a multiple of
-# four periods averages four phases of the time grid. A stop is retried at 4 and 2 ps.
+# A largest step near 5 ps reads a settled seed at tt within 0.01 point
+# of a 2 ps run and the codes at ff within 0.2 point, with 40 % of the
+# time points. Steps of 8 ps read 0.6 point low, and a step that divides
+# the period reads 0.16 point low. So the step slips a quarter step a
+# period and every window of a multiple of four periods averages four
+# phases of the time grid. A stop is retried at 4 and 2 ps.
 set largest     5e-12
 set retries     {4p 2p}
 
