@@ -386,7 +386,7 @@ with the amplifier tails in triode the duty loop oscillated between
 stuck outputs. A 25 kohm ramp floor, resistor tails and wider pairs made
 ss settle. A 15 kohm floor reached only 47.6 and 54.0 % from 35 and 65 %
 ring duty at ff and 3.5 GHz and was rejected. The slow-cold crossing
-still oscillates, and no vc clamp is built.
+still oscillated, and the vc clamp came later (entry 55).
 
 43 Duty seed spread from single-device amplifiers
 =================================================
@@ -454,3 +454,69 @@ now taken inside ngspice as a parameter.
 The first model run with register reads stopped because the calibration
 result had no BAND read. The read was stored under the same key as the
 band outputs and overwrote them. Each register now has its own key.
+
+51 Coarse time step biased the duty reading
+===========================================
+
+Shortening the corrector bench, an 8 ps largest step read the duty 0.6
+point low. A step that divides the period read 0.16 point low, and a
+free-running 5 ps step swung about 0.15 point between windows. The step
+is now chosen to slip a quarter step each period, and the duty is read
+over windows of a multiple of four periods, which agrees with 2 ps runs
+within 0.01 point at tt and 0.2 point on some codes at ff.
+
+52 Duty windows one period short
+================================
+
+Duty windows that ended at arbitrary times held one period fewer than
+intended, which spoiled the averaging over the window. They now end on a
+rising edge.
+
+53 Settling check at ss and ff
+==============================
+
+With shorter settling, the corrector bench's settling check failed at ss
+and ff, where a settled loop swings about 0.1 point between four-period
+windows and the first case needs 10 ns and a ring duty change 12 ns. The
+check now compares overlapping eight-period windows against 0.15 point,
+and codes settle for 4 ns.
+
+54 Duty loop stuck after a start from ground at ss
+==================================================
+
+With vc at ground and 35 % ring duty at ss, the output stayed stuck for
+5 ns and then overshot to 60 %. The clamp allows 111 ps a ramp, but the
+high half at 35 % is only 78 ps, and clamping for 78 ps would cut off
+the 65 % operating point (vc 0.235 V at ss). The main corrector bench
+starts from half supply, and the starts from ground and supply run in
+their own bench with 15 ns of settling.
+
+55 vc clamp does not cure the slow-cold crossing
+================================================
+
+Each ramp source of the slope modifier now has a quarter-size replica at
+the same vc, and a follower holds vc when a replica's current falls
+under about 0.4 uA, so that both ramps cross within half a 4.5 GHz
+period at ss. It leaves vc free from 0.225 to 0.47 V at tt, 0.20 to
+0.475 V at ss and 0.25 to 0.47 V at ff. At the slow-cold crossing
+(ss, -40 C) the loop still swings vc from 0.30 to 0.46 V: at 4.5 GHz and
+35 % ring duty the outputs toggle only for vc near 0.355 to 0.38 V, the
+combiner's output reaches about 0.58 V, and the integrator moves vc
+about 20 mV a cycle, so it crosses that window within a cycle and winds
+up. A lower slope-modifier gain at cold or a stronger combiner, traded
+against the correction range at ff, is the fix still to be made.
+
+56 Duty at code 0111 over seeds
+===============================
+
+The corrector bench's seeds were first drawn by its own writer, and seed
+15 gave 51.93 % at code 0111 at tt against 51.5 %. With the shared
+mismatch writer, which every bench now uses, the worst of the 16 seeds
+is 51.30 % (seed 14, 65 % ring duty), with the circuit unchanged. Most
+of the spread comes from the integrator's input-pair offset (0.036
+point per mV, 0.235 point rms), because the PMOS down units sit at
+0.17 V across and lose about 1.5 % of current per 10 mV at the summing
+node. A lower reference (16 kohm follower resistor) cut the sensitivity
+by about 25 % and a 100 nm integrator pair with degenerated loads moved
+the 65 % reading by 0.06 point. Neither was adopted, and the row's 0.2
+point of margin rests on the seed set.
