@@ -519,11 +519,12 @@ they are not part of sign-off.
        seeds at tt.
    * - model
      - every block
-     - Characterises the oscillator gain in the bands that the search
-       picks for N = 14 and 18, the pump currents at the trim that the
-       controller's rule gives, the PFD reset pulse and the filter, then
-       prints bandwidth and phase margin of the fitted loop and the
-       jitter estimate at both N.
+     - Characterises the bands that the search visits for N = 14 and
+       18, the oscillator gain in the chosen band, the PFD reset pulse
+       and the filter, runs the controller's calibration through d_cosim
+       in the fitted loop, measures the pump currents at the trim that
+       the controller chose, then prints bandwidth and phase margin of
+       the fitted loop and the jitter estimate at both N.
    * - model_seeds
      - every block
      - Bandwidth and phase margin of the fitted loop with the pump
@@ -587,8 +588,22 @@ Icp Kvco Z(s) / (N s), with Icp the mean of the measured up and down
 currents at the corner, Kvco the slope of the fitted tuning curve at the
 lock point and the filter fitted from the loop_filter cell. The pump's
 narrow pulses sample the phase error, which is taken in by summing the
-gain over 40 aliases either side. The controller's trim rule is applied
-in Tcl in this bench.
+gain over 40 aliases either side.
+
+The band and trim are the controller's own. The controller runs through
+d_cosim (the readout view, which carries the register read data) in a
+behavioural loop and calibrates it from reset: band search at the window
+centre, gain count over 256 reference cycles at the force taps, trim,
+loop closed. The oscillator of that loop takes the centre frequency of
+each band the search can visit from ring runs at the corner (a band
+outside that table fails the run) and the tuning curve of the chosen
+band through the two gain levels and the centre. After the loop has
+closed, the bench reads BAND, STATUS and GAIN through the register port.
+It fails if cal_fail or cfg_err is set, if the loop is not closed, if
+the band differs from the transistor search, or if GAIN lies two counts
+or more from the oscillator's count difference. Bandwidth and phase
+margin are computed with the pump currents measured at the controller's
+trim.
 
 Jitter is an estimate, not a simulated random jitter, because ngspice
 devices are silent in transient. The ring's impulse sensitivity comes
@@ -605,11 +620,15 @@ phase noise by source at tt (model bench, `make noise-plot`).
 
 ASAP7 has no mismatch models. The offset, model_seeds and corrector
 benches write a delvtrand drawn with a sigma of 10 mV on every device of
-their own copy of the netlist, for seeds 1 to 16 at tt. The offset and
-model_seeds benches draw through benches/lib/mismatch.tcl in the same
-order, so the bandwidth over seeds is judged on the offsets that set the
-static phase offset. The corrector bench still draws through its own
-writer in benches/lib/corrector.tcl. Each bench reports its worst sample.
+their own copy of the netlist, for seeds 1 to 16 at tt. Every bench
+draws through benches/lib/mismatch.tcl, the offset and model_seeds
+benches in the same order, so the bandwidth over seeds is judged on the
+offsets that set the static phase offset. The corrector bench draws the
+bias and the pump first, so a seed has the same offsets in its pump
+operating points and its transient. Each bench reports its worst sample.
+The corrector's own writer drew other offsets until this release, and
+with those the worst seed at code 0111 gave 51.93 % at tt against the
+51.30 % of section 5.5.
 
 6.4 Measurement tests
 ---------------------
