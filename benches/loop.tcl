@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# loop.tcl    Closed loop on transistors from a phase error
+# loop.tcl    Closed loop in two runs, settling and ten cycles
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -7,18 +7,22 @@ foreach library {spice wave spectrum pll controller model} {
     source [file join $here lib $library.tcl]
 }
 
-set n        18
-set lead     75e-12
-set tail     8
-set shortest 12
-set longest  64
-set spread   1e-12
-set duty     7
+set n          18
+set lead       75e-12
+set phase_step 75e-12
+set tail       8
+set shortest   12
+set longest    64
+set spread     1e-12
+set cycles     10
+set stepped    3
+set ring_load  25e-15
 
 spice::prepare
 set vdd [pll::vdd]
 set period [expr {1.0 / $pll::fref}]
 set half [expr {$vdd / 2}]
+puts "note: two-run form, a settling run with a behavioural ring and divider and $cycles cycles of the whole deck on transistors"
 
 #-----------------------------------------------------------------------
 # Operating point at this corner
@@ -30,70 +34,97 @@ puts "note: band $band, vctrl [format %.4f $vctrl] V, Kvco [format %.3f [expr {$
 puts "note: ring [format %.4f [expr {$ring_hz / 1e9}]] GHz, first divider edge [format %.1f [expr {$div_first * 1e12}]] ps"
 
 #-----------------------------------------------------------------------
-# Whole deck
+# Timing of both runs
 #-----------------------------------------------------------------------
 # The controller is reset and written the manual band, trim and N in the
 # first reference cycles, as the plan's manual start, and drives the
 # codes and the lock flag. The start of the loop itself is the bench's:
-# ring, divider, PFD and pump are released by bench controls placed so
-# that the reference leads the divider's first edge by lead at the first
-# compare, which sets the phase step. The controller's own release
-# outputs are left on separate nodes. The reference path delay is not
-# known here, so the start error is measured, not assumed; lead is large
-# enough that it stays above 50 ps at ss, where that delay is longest.
+# PFD and pump (and in the ten-cycle run ring and divider) are released
+# by bench controls, and the controller's own release outputs are left
+# on separate nodes. The first compare is the sixth reference edge after
+# the first, the earliest at which the band (edge 4) is set before the
+# ring starts and the trim (edge 5) before the pump leaves hold.
 set first [expr {1e-9}]
-set compare [expr {$first + 7 * $period + 20e-12}]
-set offset [expr {$compare - $div_first + $lead}]
-if {$offset < $first + 5.5 * $period} {
-    error "the loop would start before the controller has written its codes"
-}
+set compare [expr {$first + 6 * $period + 20e-12}]
 set release [expr {$compare - 1.5e-9}]
-set stop [expr {$compare + ($longest + 0.5) * $period}]
 set library [controller::library [spice::dir]]
+set ports [dict create run controller_run div_reset controller_div_reset pfd_clear controller_pfd_clear \
+    pump_hold controller_pump_hold duty_hold controller_duty_hold gate controller_gate]
 
-set deck [pll::head "closed loop from a phase step" 1]
-append deck [pll::supply]
+# Pad, controller and releases
 # The pad source runs from time zero, and its edges before the first
 # compare fall while the PFD is held clear. It crosses half supply 20 ps
 # ahead of the compare time, about one pad RC and the buffer delay.
-append deck [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12]
-append deck "Rref ref_source ref 50\nCpin ref 0 100f\n"
-append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-set ports [dict create run controller_run div_reset controller_div_reset pfd_clear controller_pfd_clear \
-    pump_hold controller_pump_hold duty_hold controller_duty_hold gate controller_gate]
-append deck [controller::manual_start $first $period $n $band $trim $ports]
-append deck [controller::deck $library $ports]
-append deck [pll::step run run [expr {$offset + 0.6e-9}] 1] [pll::step reset div_reset [expr {$offset + 1.4e-9}] 0]
-append deck [pll::step clear pfd_clear $release 0]
-append deck [pll::step hold pump_hold $release 0]
-append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
-append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
-append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
-append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
-append deck "+ pclk force_centre force_low force_high fcpll\n"
-append deck ".ic v(xpll.vctrl)=$vctrl v(xpll.xfilter.zero)=$vctrl v(xpll.vc)=[expr {$vdd / 2}]\n"
-append deck ".tran @STEP@ $stop uic\n"
-append deck [pll::settle_control v(refclk) v(xpll.div) $compare $period $half $shortest $longest $tail [expr {0.95 * $spread}] $stop]
-append deck "meas tran vctrl_before find v(xpll.vctrl) at=[expr {$release - 20e-12}]\n"
-append deck "meas tran vctrl_after find v(xpll.vctrl) at=[expr {$release + 1.2e-9}]\n"
-append deck "set wr_singlescale\nset wr_vecnames\n"
-append deck "wrdata loop.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) v(lock) v(lol) i(vdd)\n"
-append deck "rusage all\n.endc\n.end\n"
-set started [clock milliseconds]
-set log [spice::run_steps loop $deck {2p 1.8p}]
-set analysis [lindex [regexp -inline -line {Total analysis time \(seconds\) = (\S+)} $log] 1]
-puts "note: whole deck [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis $analysis s"
-set step_mv [expr {([spice::measure $log vctrl_after] - [spice::measure $log vctrl_before]) * 1e3}]
-puts "note: vctrl step at pump release [format %.2f $step_mv] mV"
+proc controls {reference} {
+    global first period n band trim ports library release
+    set text $reference
+    append text "Rref ref_source ref 50\nCpin ref 0 100f\n"
+    append text [controller::manual_start $first $period $n $band $trim $ports]
+    append text [controller::deck $library $ports]
+    append text [pll::step clear pfd_clear $release 0]
+    append text [pll::step hold pump_hold $release 0]
+    return $text
+}
+
+proc analysis {log} {
+    set seconds [lindex [regexp -inline -line {Total analysis time \(seconds\) = (\S+)} $log] 1]
+    if {![string is double -strict $seconds]} { error "the log gives no analysis time" }
+    return $seconds
+}
 
 #-----------------------------------------------------------------------
-# Phase error per reference cycle
+# Settling run
 #-----------------------------------------------------------------------
-set data [wave::read [file join [spice::dir] loop.txt]]
-set time [wave::column $data time]
-set reference [pll::compared [wave::crossings $time [wave::column $data v(refclk)] $half rise] $compare $period]
-set divider [wave::crossings $time [wave::column $data v(xpll.div)] $half rise]
-set ring [wave::crossings $time [wave::column $data v(xpll.out_div)] $half rise]
+# Ring, prescaler and swallow counter are one behavioural block that
+# gives the divided clock at f_lock + Kvco (vctrl - vlock) over N, with
+# f_lock the ring's rate at vlock in the tuning run. Without a
+# multi-GHz node the largest step is 5 ps, not 2 ps. Steps of 8 to 20 ps
+# stopped the run with a timestep too small on the supply ramp or at a
+# compare, so a stop is retried with a shorter largest step. The corrector
+# and the output buffer hang off the ring and are left out. The duty
+# pump's input device still loads the bias, and a capacitor stands for
+# the gate load of the ring's vctrl footers (25 fF in an AC run of the
+# ring at tt).
+set osdi [pll::divided_osdi]
+set stop [expr {$compare + ($longest + 0.5) * $period}]
+set deck [pll::head "settling run with a behavioural ring and divider"]
+append deck [pll::supply]
+append deck [controls [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12]]
+append deck "Vpclk pclk 0 0\n"
+append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
+append deck "Xpfd vdd 0 refclk div pfd_clear up upb dn dnb pfd\n"
+append deck "Xwindow vdd 0 up dn inwin lock_window\n"
+append deck "Xbias vdd 0 ib_cp ib_dcc bias\n"
+append deck "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 pump_hold vctrl charge_pump\n"
+append deck "Xfilter vdd 0 vctrl loop_filter\n"
+append deck "Xforce vdd 0 vctrl force_centre force_low force_high vctrl_force\n"
+append deck "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-8} pdej={2*6.7e-8}\n"
+append deck "Cring vctrl 0 $ring_load\n"
+append deck "Ndivided vctrl div_source divided_clock\n"
+append deck ".model divided_clock fcpll_divided_vco flock=$ring_hz vlock=$vctrl kvco=$kvco n=$n\n"
+append deck "+ first=[expr {$compare + $lead}] vdd={vdd} slope=20e-12\n"
+append deck "Rdiv div_source div 200\nCw_div div 0 {cwire}\n"
+append deck ".ic v(vctrl)=$vctrl v(xfilter.zero)=$vctrl\n"
+append deck ".tran 2p $stop 0 @STEP@ uic\n"
+set control [pll::settle_control v(refclk) v(div) $compare $period $half $shortest $longest $tail \
+    [expr {0.95 * $spread}] $stop]
+append deck [string map [list ".control\n" ".control\npre_osdi $osdi\n"] $control]
+append deck "meas tran vctrl_before find v(vctrl) at=[expr {$release - 20e-12}]\n"
+append deck "meas tran vctrl_after find v(vctrl) at=[expr {$release + 1.2e-9}]\n"
+append deck "set wr_singlescale\nset wr_vecnames\n"
+append deck "wrdata settle.txt v(refclk) v(div) v(vctrl) v(xfilter.zero) v(lock) v(lol)\n"
+append deck "rusage all\n.endc\n.end\n"
+set started [clock milliseconds]
+set log [spice::run_steps settle $deck {5p 4p 3p}]
+puts "note: settling run [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis [analysis $log] s"
+set step_mv [expr {([spice::measure $log vctrl_after] - [spice::measure $log vctrl_before]) * 1e3}]
+puts "note: vctrl step at pump release [format %.2f $step_mv] mV (settling run)"
+
+# Phase error per reference cycle
+set settling [wave::read [file join [spice::dir] settle.txt]]
+set time [wave::column $settling time]
+set reference [pll::compared [wave::crossings $time [wave::column $settling v(refclk)] $half rise] $compare $period]
+set divider [wave::crossings $time [wave::column $settling v(div)] $half rise]
 
 # The last reference edge may have no divider edge yet when the run
 # paused, so only edges with half a period of record behind them count.
@@ -102,97 +133,167 @@ set reference [lmap edge $reference {
     set edge
 }]
 set errors [wave::phase_errors $reference $divider $period]
-puts "note: phase error per cycle (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
+puts "note: settling run phase error per cycle (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
 if {[llength $errors] < $shortest} {
-    error "only [llength $errors] compared cycles, expected at least $shortest"
+    error "only [llength $errors] compared cycles in the settling run, expected at least $shortest"
 }
 if {![pll::settled $errors $tail $spread]} {
     error "the phase error had not settled after [llength $errors] cycles (limit $longest)"
 }
 puts "note: settled after [llength $errors] compared cycles"
 
-#-----------------------------------------------------------------------
-# Divide ratio over the locked cycles
-#-----------------------------------------------------------------------
-set locked [lrange $reference end-[expr {$tail - 1}] end]
-set counts [pll::divider_counts $locked $divider $period]
-if {[lsort -unique $counts] ne "1"} {
-    error "divider edges per reference period over the last $tail cycles: $counts"
-}
-set from [expr {[lindex $locked 0] - $period / 2.0}]
-set to [expr {[lindex $locked end] + $period / 2.0}]
-set paired [lmap edge $divider {
-    if {$edge < $from || $edge >= $to} continue
-    set edge
-}]
-set cycles [pll::ring_counts $paired $ring]
-if {[lsort -unique $cycles] ne $n} {
-    error "ring cycles per divider period over the last $tail cycles: $cycles, not $n"
-}
-set locked_hz [expr {$n * ([llength $paired] - 1) / ([lindex $paired end] - [lindex $paired 0])}]
-puts "note: locked at [format %.5f [expr {$locked_hz / 1e9}]] GHz, $n ring cycles in each of [llength $cycles] divider periods"
-
-#-----------------------------------------------------------------------
 # Lock flag
-#-----------------------------------------------------------------------
 # The controller samples the window result of the compare before each
 # reference edge, so the eight cycles that raised the flag are the eight
 # compares ahead of its rising edge. The flag counts only if the
 # measured phase error stayed under 10 ps over all eight.
-set rises [wave::crossings $time [wave::column $data v(lock)] $half rise]
+set rises [wave::crossings $time [wave::column $settling v(lock)] $half rise]
 set lock_flag [pll::lock_flag $rises $reference $errors $period 8 10e-12]
 if {[llength $rises] > 0} {
-    puts "note: lock rose at [format %.2f [expr {[lindex $rises 0] * 1e9}]] ns"
+    puts "note: lock rose at [format %.2f [expr {[lindex $rises 0] * 1e9}]] ns (settling run)"
 } else {
-    puts "note: lock never rose"
+    puts "note: lock never rose (settling run)"
 }
-if {[lindex [wave::column $data v(lol)] end] > $half} {
-    puts "note: lol is set at the end of the run"
+if {[lindex [wave::column $settling v(lol)] end] > $half} {
+    puts "note: lol is set at the end of the settling run"
 }
+
+# Settled state
+set locked [lrange $reference end-[expr {$tail - 1}] end]
+set last [lrange $errors end-[expr {$tail - 1}] end]
+set settled [pll::state_at $settling {v(vctrl) v(xfilter.zero)} [lindex $reference end]]
+set settled_error [lindex $errors end]
+puts "note: settled state vctrl [format %.5f [dict get $settled v(vctrl)]] V, zero [format %.5f [dict get $settled v(xfilter.zero)]] V,\
+    phase error [format %.2f [expr {$settled_error * 1e12}]] ps"
+
+# The ring's kickback onto vctrl is not in this run, so the spur
+# holds the pump and PFD ripple alone.
+set ripple [spectrum::tone $time [wave::column $settling v(vctrl)] $pll::fref [lindex $locked 0] [expr {$tail - 1}]]
+set spur [spectrum::spur_dbc $ripple $kvco $pll::fref]
+
+#-----------------------------------------------------------------------
+# Ten transistor cycles
+#-----------------------------------------------------------------------
+# The whole deck, with the filter preset to the settled state. The ring
+# and divider are released so that the first divider edge trails the
+# reference by the settled error. The reference delay at this corner is
+# taken from the settling run, whose divider edge was placed lead after
+# the compare time. After the second compare the pad's time origin moves
+# by the phase step, so the reference leads from the third compare on.
+set reference_delay [expr {$lead - [lindex $errors 0]}]
+set offset [expr {$compare - $div_first + $reference_delay + $settled_error}]
+if {$offset + 0.6e-9 < $first + 4 * $period + 0.2e-9} {
+    error "the ring would start before the controller has set the band"
+}
+if {$release < $first + 5 * $period + 0.2e-9} {
+    error "the pump would leave hold before the controller has set the trim"
+}
+set jump [pll::low_middle [expr {$compare - 20e-12}] $period [expr {$stepped - 1}]]
+set stop [expr {$compare + ($cycles - 0.75) * $period}]
+
+set deck [pll::head "ten cycles of the whole loop with a reference phase step" 1]
+append deck [pll::supply]
+append deck [controls [pll::stepped_clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12 $jump $phase_step]]
+append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
+append deck [pll::step run run [expr {$offset + 0.6e-9}] 1] [pll::step reset div_reset [expr {$offset + 1.4e-9}] 0]
+append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
+append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
+append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
+append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
+append deck "+ pclk force_centre force_low force_high fcpll\n"
+append deck ".ic v(xpll.vctrl)=[dict get $settled v(vctrl)] v(xpll.xfilter.zero)=[dict get $settled v(xfilter.zero)]\n"
+append deck "+ v(xpll.vc)=[expr {$vdd / 2}]\n"
+append deck ".tran @STEP@ $stop uic\n"
+append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+append deck "wrdata ten.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) v(xpll.xfilter.zero) i(vdd)\n"
+append deck "rusage all\n.endc\n.end\n"
+set started [clock milliseconds]
+set log [spice::run_steps ten $deck {2p 1.8p}]
+puts "note: ten-cycle run [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis [analysis $log] s"
+
+# Phase error per reference cycle
+set data [wave::read [file join [spice::dir] ten.txt]]
+set time [wave::column $data time]
+set reference [pll::first_cycles [wave::crossings $time [wave::column $data v(refclk)] $half rise] \
+    $compare $period $cycles]
+set divider [wave::crossings $time [wave::column $data v(xpll.div)] $half rise]
+set ring [wave::crossings $time [wave::column $data v(xpll.out_div)] $half rise]
+set ten_errors [wave::phase_errors $reference $divider $period]
+puts "note: ten-cycle run phase error per cycle (ps) [lmap e $ten_errors {format %.1f [expr {$e * 1e12}]}]"
+set measured_step [expr {[lindex $ten_errors [expr {$stepped - 1}]] - [lindex $ten_errors [expr {$stepped - 2}]]}]
+puts "note: residual start error [format %.2f [expr {[lindex $ten_errors 0] * 1e12}]] ps (settled error\
+    [format %.2f [expr {$settled_error * 1e12}]] ps), phase step [format %.1f [expr {$phase_step * 1e12}]] ps at\
+    the pad after cycle [expr {$stepped - 1}], [format %.1f [expr {$measured_step * 1e12}]] ps between cycles\
+    [expr {$stepped - 1}] and $stepped at the PFD"
+
+# Divide ratio over the compared cycles
+set counts [pll::divider_counts $reference $divider $period]
+if {[lsort -unique $counts] ne "1"} {
+    error "divider edges per reference period over the $cycles compared cycles: $counts"
+}
+set from [expr {[lindex $reference 0] - $period / 2.0}]
+set to [expr {[lindex $reference end] + $period / 2.0}]
+set paired [lmap edge $divider {
+    if {$edge < $from || $edge >= $to} continue
+    set edge
+}]
+set ring_cycles [pll::ring_counts $paired $ring]
+if {[lsort -unique $ring_cycles] ne $n} {
+    error "ring cycles per divider period over the $cycles compared cycles: $ring_cycles, not $n"
+}
+set before [lrange $paired 0 [expr {$stepped - 1}]]
+set locked_hz [expr {$n * ([llength $before] - 1) / ([lindex $before end] - [lindex $before 0])}]
+puts "note: locked at [format %.5f [expr {$locked_hz / 1e9}]] GHz over the divider periods ahead of the step,\
+    $n ring cycles in each of [llength $ring_cycles] divider periods"
+
+set current [wave::average $time [wave::column $data i(vdd)] [lindex $reference 0] [lindex $reference end]]
 
 #-----------------------------------------------------------------------
 # Fitted model from the same state
 #-----------------------------------------------------------------------
 # The behavioural loop takes its pump, PFD and filter from block runs at
-# this corner and its oscillator from the band search above, and starts
-# from the preset filter voltages and the measured start error.
-set parameters [model::characterise [dict create n $n vctrl $vctrl kvco $kvco trim $trim]]
-set model_errors [model::run_model model_step $parameters \
-    [dict create vctrl $vctrl zero $vctrl error [lindex $errors 0]] [llength $errors]]
-puts "note: model phase error per cycle (ps) [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}]"
-set model_error [model::model_error_pct $errors $model_errors [lindex $errors 0]]
+# this corner, with the oscillator line through the settled vctrl of the
+# settling run, where the divided rate is the reference's. It starts
+# from the filter voltages and the measured phase error at the first
+# stepped compare.
+set start [pll::state_at $data {v(xpll.vctrl) v(xpll.xfilter.zero)} [lindex $reference [expr {$stepped - 1}]]]
+set parameters [model::characterise [dict create n $n vctrl [dict get $settled v(vctrl)] kvco $kvco trim $trim]]
+set compared [lrange $ten_errors [expr {$stepped - 1}] end]
+set model_errors [model::run_model model_step $parameters [dict create vctrl [dict get $start v(xpll.vctrl)] \
+    zero [dict get $start v(xpll.xfilter.zero)] error [lindex $compared 0]] [llength $compared]]
+puts "note: model phase error per cycle from cycle $stepped (ps) [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}]"
+set model_error [model::model_error_pct $compared $model_errors $phase_step]
 
-set last [lrange $errors end-[expr {$tail - 1}] end]
-set from [lindex $locked 0]
-set to [lindex $locked end]
-set current [wave::average $time [wave::column $data i(vdd)] $from $to]
-set ripple [spectrum::tone $time [wave::column $data v(xpll.vctrl)] $pll::fref $from [expr {$tail - 1}]]
-
+#-----------------------------------------------------------------------
+# Figures
+#-----------------------------------------------------------------------
+# settling run: lock_error_ps, start_error_ps, lock_flag, spur_dbc
+# ten-cycle run: model_error_pct against the model, power_mw
 spice::figure lock_error_ps [expr {[wave::worst $last] * 1e12}]
 spice::figure start_error_ps [expr {abs([lindex $errors 0]) * 1e12}]
 spice::figure lock_flag $lock_flag %d
 spice::figure model_error_pct $model_error
 spice::figure power_mw [expr {$current * $vdd * 1e3}]
-spice::figure spur_dbc [spectrum::spur_dbc $ripple $kvco $pll::fref]
+spice::figure spur_dbc $spur
 
 #-----------------------------------------------------------------------
-# Lock transient plot
+# Phase step plot
 #-----------------------------------------------------------------------
 if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
-    set table [spice::write lock_plot.txt [join [lmap t $reference e $errors {
-        if {$e eq ""} continue
+    set table [spice::write lock_plot.txt [join [lmap t $reference e $ten_errors {
         format "%.4f %.3f" [expr {$t * 1e9}] [expr {$e * 1e12}]
     }] \n]\n]
-    set fitted [spice::write lock_model.txt [join [lmap t $reference e $model_errors {
+    set fitted [spice::write lock_model.txt [join [lmap t [lrange $reference [expr {$stepped - 1}] end] e $model_errors {
         format "%.4f %.3f" [expr {$t * 1e9}] [expr {$e * 1e12}]
     }] \n]\n]
     set control [spice::write lock_vctrl.txt [join [lmap t $time v [wave::column $data v(xpll.vctrl)] {
+        if {$t < [lindex $reference 0] - $period} continue
         format "%.5f %.5f" [expr {$t * 1e9}] $v
     }] \n]\n]
     set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @M@ $fitted @V@ $control @C@ $env(SIGNOFF_CORNER)] {
 set terminal pngcairo size 640,400 font ",9"
 set output "@OUT@"
-set title "Lock transient, schematic loop bench at @C@"
+set title "Reference phase step, ten transistor cycles of the loop bench at @C@"
 set xlabel "time (ns)"
 set ylabel "phase error (ps)"
 set y2label "vctrl (V)"

@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 set lib [file join [file dirname [info script]] .. benches lib]
 source [file join $lib spice.tcl]
+source [file join $lib wave.tcl]
 source [file join $lib pll.tcl]
 
 # Code sources
@@ -132,6 +133,113 @@ test ring-counts-outside "divider edges outside the ring record fail" -body {
 test ring-counts-short "one divider edge is no period" -body {
     pll::ring_counts {1e-9} [ring 222e-12 10]
 } -returnCodes error -match glob -result {*at least two divider edges*}
+
+# Clock with a phase step
+# The B source evaluated in Tcl at 0.7 V, sampled every 2 ps
+proc clock_samples {line from to} {
+    regexp {V=(.*)$} [string trim $line] -> expression
+    set expression [string map {{{vdd/2}} (0.7/2) pi acos(-1) time $t} $expression]
+    set times {}
+    set values {}
+    for {set t $from} {$t <= $to} {set t [expr {$t + 2e-12}]} {
+        lappend times $t
+        lappend values [expr $expression]
+    }
+    return [list $times $values]
+}
+
+proc rounded {edges} {
+    lmap edge $edges {format %.1f [expr {$edge * 1e12}]}
+}
+
+test stepped-clock-edges "rising edges move 75 ps sooner after the step, not later or twice" -body {
+    set line [pll::stepped_clock ref ref 1e-9 4e-9 60e-12 [pll::low_middle 1e-9 4e-9 2] 75e-12]
+    lassign [clock_samples $line 0.5e-9 17.5e-9] times values
+    rounded [wave::crossings $times $values 0.35 rise]
+} -result {1000.0 5000.0 8925.0 12925.0 16925.0}
+
+test stepped-clock-delay "a negative step delays the later edges" -body {
+    set line [pll::stepped_clock ref ref 1e-9 4e-9 60e-12 [pll::low_middle 1e-9 4e-9 2] -60e-12]
+    lassign [clock_samples $line 0.5e-9 13.5e-9] times values
+    rounded [wave::crossings $times $values 0.35 rise]
+} -result {1000.0 5000.0 9060.0 13060.0}
+
+test stepped-clock-falling "the falling edge ahead of the step stays, the next one moves" -body {
+    set line [pll::stepped_clock ref ref 1e-9 4e-9 60e-12 [pll::low_middle 1e-9 4e-9 2] 75e-12]
+    lassign [clock_samples $line 0.5e-9 11.5e-9] times values
+    rounded [wave::crossings $times $values 0.35 fall]
+} -result {3000.0 7000.0 10925.0}
+
+test stepped-clock-no-runt "the low half that holds the step stays under 10 % of the supply" -body {
+    set line [pll::stepped_clock ref ref 1e-9 4e-9 60e-12 [pll::low_middle 1e-9 4e-9 2] 75e-12]
+    lassign [clock_samples $line 7.2e-9 8.7e-9] times values
+    expr {[tcl::mathfunc::max {*}$values] < 0.07}
+} -result 1
+
+test stepped-clock-edge "the edge is 60 ps from 10 to 90 %" -body {
+    set line [pll::stepped_clock ref ref 1e-9 4e-9 60e-12 20e-9 75e-12]
+    lassign [clock_samples $line 0.8e-9 1.2e-9] times values
+    set low [lindex [wave::crossings $times $values 0.07 rise] 0]
+    set high [lindex [wave::crossings $times $values 0.63 rise] 0]
+    format %.0f [expr {($high - $low) * 1e12}]
+} -result 60
+
+test stepped-clock-large "a step over an eighth of the period fails" -body {
+    pll::stepped_clock ref ref 1e-9 4e-9 60e-12 8e-9 600e-12
+} -returnCodes error -match glob -result {*more than an eighth*}
+
+test low-middle "the middle of the low half after cycle 2 lies 1.75 periods on" -body {
+    format %.3f [expr {[pll::low_middle 1e-9 4e-9 2] * 1e9}]
+} -result 8.000
+
+test low-middle-count "cycle 0 is no count" -body {
+    pll::low_middle 1e-9 4e-9 0
+} -returnCodes error -match glob -result {*not a count*}
+
+# Ten compared cycles
+test first-cycles "the ten edges from the first compare on" -body {
+    set edges {}
+    for {set k 0} {$k < 14} {incr k} { lappend edges [expr {1e-9 + $k * 4e-9}] }
+    set cycles [pll::first_cycles $edges 9e-9 4e-9 10]
+    list [llength $cycles] [format %.0f [expr {[lindex $cycles 0] * 1e9}]] [format %.0f [expr {[lindex $cycles end] * 1e9}]]
+} -result {10 9 45}
+
+test first-cycles-short "nine edges for ten cycles fail" -body {
+    set edges {}
+    for {set k 0} {$k < 11} {incr k} { lappend edges [expr {1e-9 + $k * 4e-9}] }
+    pll::first_cycles $edges 9e-9 4e-9 10
+} -returnCodes error -match glob -result {only 9 compared reference edges*}
+
+# Loop state at a compare
+proc ramps {} {
+    set times {}
+    set rising {}
+    set falling {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        lappend times $t
+        lappend rising [expr {0.3 + 1e7 * $t}]
+        lappend falling [expr {0.4 - 2e7 * $t}]
+    }
+    dict create time $times v(vctrl) $rising v(zero) $falling
+}
+
+test state-at "ramps are read 100 ps ahead of the edge" -body {
+    set state [pll::state_at [ramps] {v(vctrl) v(zero)} 5.1e-9]
+    format "%.4f %.4f" [dict get $state v(vctrl)] [dict get $state v(zero)]
+} -result {0.3500 0.3000}
+
+test state-at-between "a time between samples is interpolated" -body {
+    format %.5f [dict get [pll::state_at [ramps] {v(vctrl)} 5.175e-9] v(vctrl)]
+} -result 0.35075
+
+test state-at-outside "a compare past the record fails" -body {
+    pll::state_at [ramps] {v(vctrl)} 12e-9
+} -returnCodes error -match glob -result {*outside the record*}
+
+test state-at-missing "a missing column fails" -body {
+    pll::state_at [ramps] {v(xpll.vctrl)} 5e-9
+} -returnCodes error -match glob -result {*no column v(xpll.vctrl)*}
 
 # Lock flag
 proc compares {errors} {

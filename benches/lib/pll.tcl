@@ -72,6 +72,26 @@ proc pll::clock {name node first period edge} {
     return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*sin(2*pi*(time-$first)/$period)))\n"
 }
 
+# Clock with a phase step
+# As pll::clock, with the time origin moved earlier by shift around at,
+# so every rising edge after at comes shift sooner. The move is a tanh of
+# time constant tau. Placed in the middle of a low half, it bends the
+# waveform only where it is saturated low, so no runt pulse appears.
+proc pll::stepped_clock {name node first period edge at shift {tau 100e-12}} {
+    if {$period <= 0 || $edge <= 0 || $tau <= 0} { error "period, edge and tau must be positive" }
+    if {abs($shift) > $period / 8.0} { error "a phase step of $shift s is more than an eighth of the period" }
+    set sharp [expr {2.197 * $period / (2 * acos(-1) * $edge)}]
+    set move "$shift*0.5*(1+tanh((time-$at)/$tau))"
+    return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*sin(2*pi*(time-$first+$move)/$period)))\n"
+}
+
+# Middle of the low half after the rising edge of a compared cycle,
+# counted from 1 at the edge at first.
+proc pll::low_middle {first period cycle} {
+    if {$cycle < 1 || $cycle != int($cycle)} { error "cycle $cycle is not a count from 1" }
+    return [expr {$first + ($cycle - 1 + 0.75) * $period}]
+}
+
 # Supply ramp
 # The decks start from zero with uic instead of an operating point, which
 # failed at ff with the ring stopped. The supply rises over about 60 ps
@@ -174,6 +194,21 @@ proc pll::trim {kvco n} {
 }
 
 #-----------------------------------------------------------------------
+# Behavioural divided clock
+#-----------------------------------------------------------------------
+# Compiled into the run folder, so that the run uses the committed source.
+proc pll::divided_osdi {} {
+    variable root
+    set path [file join [spice::dir] fcpll_divided_vco.osdi]
+    if {![file exists $path]} {
+        if {[catch {exec openvaf [file join $root model fcpll_divided_vco.va] -o $path 2>@1} message]} {
+            error "openvaf failed on the divided clock model: $message"
+        }
+    }
+    return $path
+}
+
+#-----------------------------------------------------------------------
 # Loop run measurements
 #-----------------------------------------------------------------------
 
@@ -189,6 +224,54 @@ proc pll::compared {reference compare period} {
     }
     if {[llength $result] == 0} { error "no reference edge after the first compare at $compare s" }
     return $result
+}
+
+# Ten compared cycles
+# The first count reference edges from half a period ahead of the first
+# compare on. Fewer is an error, since the run has then stopped short.
+proc pll::first_cycles {reference compare period count} {
+    set edges [pll::compared $reference $compare $period]
+    if {[llength $edges] < $count} {
+        error "only [llength $edges] compared reference edges, expected $count"
+    }
+    return [lrange $edges 0 [expr {$count - 1}]]
+}
+
+# Loop state at a compare
+# Values of the named columns ahead seconds before a compared reference
+# edge, interpolated. The pump pulse of the compare starts at that edge,
+# so the filter is read while it is quiet.
+proc pll::state_at {data names edge {ahead 100e-12}} {
+    set at [expr {$edge - $ahead}]
+    set times [dict get $data time]
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "state time $at s lies outside the record"
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $data $name]} { error "the record has no column $name" }
+        set values [dict get $data $name]
+        set index [pll::bisect $times $at]
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Index of the last sample at or before at, never the last sample
+proc pll::bisect {times at} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$high < 1} { error "a record needs at least two samples" }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} { set low $middle } else { set high $middle }
+    }
+    return $low
 }
 
 # Settling
