@@ -80,7 +80,8 @@ proc analysis {log} {
 # f_lock the ring's rate at vlock in the tuning run. Without a
 # multi-GHz node the largest step is 5 ps, not 2 ps. Steps of 8 to 20 ps
 # stopped the run with a timestep too small on the supply ramp or at a
-# compare, so a stop is retried with a shorter largest step. The corrector
+# compare, and 7 ps left the phase error wobbling by half a picosecond.
+# A stop is retried with a shorter largest step. The corrector
 # and the output buffer hang off the ring and are left out. The duty
 # pump's input device still loads the bias, and a capacitor stands for
 # the gate load of the ring's vctrl footers (25 fF in an AC run of the
