@@ -188,6 +188,10 @@ test stepped-clock-large "a step over an eighth of the period fails" -body {
     pll::stepped_clock ref ref 1e-9 4e-9 60e-12 8e-9 600e-12
 } -returnCodes error -match glob -result {*more than an eighth*}
 
+test stepped-clock-period "a zero period fails" -body {
+    pll::stepped_clock ref ref 1e-9 0 60e-12 8e-9 75e-12
+} -returnCodes error -match glob -result {*must be positive*}
+
 test low-middle "the middle of the low half after cycle 2 lies 1.75 periods on" -body {
     format %.3f [expr {[pll::low_middle 1e-9 4e-9 2] * 1e9}]
 } -result 8.000
@@ -196,7 +200,7 @@ test low-middle-count "cycle 0 is no count" -body {
     pll::low_middle 1e-9 4e-9 0
 } -returnCodes error -match glob -result {*not a count*}
 
-# Ten compared cycles
+# First compared cycles
 test first-cycles "the ten edges from the first compare on" -body {
     set edges {}
     for {set k 0} {$k < 14} {incr k} { lappend edges [expr {1e-9 + $k * 4e-9}] }
@@ -236,6 +240,16 @@ test state-at-between "a time between samples is interpolated" -body {
 test state-at-outside "a compare past the record fails" -body {
     pll::state_at [ramps] {v(vctrl)} 12e-9
 } -returnCodes error -match glob -result {*outside the record*}
+
+test state-at-no-time "a record without a time column fails" -body {
+    pll::state_at [dict remove [ramps] time] {v(vctrl)} 5e-9
+} -returnCodes error -result {the record has no time column}
+
+test state-at-garbled "a value that is not a number fails" -body {
+    set data [ramps]
+    dict set data v(vctrl) [lreplace [dict get $data v(vctrl)] 49 50 x x]
+    pll::state_at $data {v(vctrl)} 5.1e-9
+} -returnCodes error -match glob -result {v(vctrl) is not a number*}
 
 test state-at-missing "a missing column fails" -body {
     pll::state_at [ramps] {v(xpll.vctrl)} 5e-9

@@ -226,7 +226,7 @@ proc pll::compared {reference compare period} {
     return $result
 }
 
-# Ten compared cycles
+# First compared cycles
 # The first count reference edges from half a period ahead of the first
 # compare on. Fewer is an error, since the run has then stopped short.
 proc pll::first_cycles {reference compare period count} {
@@ -243,6 +243,7 @@ proc pll::first_cycles {reference compare period count} {
 # so the filter is read while it is quiet.
 proc pll::state_at {data names edge {ahead 100e-12}} {
     set at [expr {$edge - $ahead}]
+    if {![dict exists $data time]} { error "the record has no time column" }
     set times [dict get $data time]
     if {$at < [lindex $times 0] || $at > [lindex $times end]} {
         error "state time $at s lies outside the record"
@@ -256,6 +257,9 @@ proc pll::state_at {data names edge {ahead 100e-12}} {
         set t1 [lindex $times [expr {$index + 1}]]
         set v0 [lindex $values $index]
         set v1 [lindex $values [expr {$index + 1}]]
+        foreach value [list $v0 $v1] {
+            if {![string is double -strict $value]} { error "$name is not a number near $at s: $value" }
+        }
         set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
         dict set result $name $value
     }
