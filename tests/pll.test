@@ -8,6 +8,7 @@ set lib [file join [file dirname [info script]] .. benches lib]
 source [file join $lib spice.tcl]
 source [file join $lib wave.tcl]
 source [file join $lib pll.tcl]
+source [file join $lib model.tcl]
 
 # Code sources
 test code-bits "code 37 sets bits 0, 2 and 5, LSB first" -body {
@@ -239,7 +240,7 @@ test state-at-between "a time between samples is interpolated" -body {
 
 test state-at-outside "a compare past the record fails" -body {
     pll::state_at [ramps] {v(vctrl)} 12e-9
-} -returnCodes error -match glob -result {*outside the record*}
+} -returnCodes error -match glob -result {*outside the waveform*}
 
 test state-at-no-time "a record without a time column fails" -body {
     pll::state_at [dict remove [ramps] time] {v(vctrl)} 5e-9
@@ -249,7 +250,7 @@ test state-at-garbled "a value that is not a number fails" -body {
     set data [ramps]
     dict set data v(vctrl) [lreplace [dict get $data v(vctrl)] 49 50 x x]
     pll::state_at $data {v(vctrl)} 5.1e-9
-} -returnCodes error -match glob -result {v(vctrl) is not a number*}
+} -returnCodes error -match glob -result {*non-numeric*}
 
 test state-at-missing "a missing column fails" -body {
     pll::state_at [ramps] {v(xpll.vctrl)} 5e-9

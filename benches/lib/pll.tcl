@@ -244,38 +244,14 @@ proc pll::first_cycles {reference compare period count} {
 proc pll::state_at {data names edge {ahead 100e-12}} {
     set at [expr {$edge - $ahead}]
     if {![dict exists $data time]} { error "the record has no time column" }
-    set times [dict get $data time]
-    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
-        error "state time $at s lies outside the record"
-    }
     set result [dict create]
     foreach name $names {
         if {![dict exists $data $name]} { error "the record has no column $name" }
-        set values [dict get $data $name]
-        set index [pll::bisect $times $at]
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        foreach value [list $v0 $v1] {
-            if {![string is double -strict $value]} { error "$name is not a number near $at s: $value" }
-        }
-        set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        set value [model::sample [dict get $data time] [dict get $data $name] $at]
+        if {![string is double -strict $value]} { error "$name is not a number near $at s: $value" }
         dict set result $name $value
     }
     return $result
-}
-
-# Index of the last sample at or before at, never the last sample
-proc pll::bisect {times at} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$high < 1} { error "a record needs at least two samples" }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $at} { set low $middle } else { set high $middle }
-    }
-    return $low
 }
 
 # Settling
