@@ -78,10 +78,11 @@ proc analysis {log} {
 # Ring, prescaler and swallow counter are one behavioural block that
 # gives the divided clock at f_lock + Kvco (vctrl - vlock) over N, with
 # f_lock the ring's rate at vlock in the tuning run. Without a
-# multi-GHz node the largest step is 5 ps, not 2 ps. Steps of 8 to 20 ps
+# multi-GHz node the largest step is 4 ps, not 2 ps. Steps of 8 to 20 ps
 # stopped the run with a timestep too small on the supply ramp or at a
-# compare, and 7 ps left the phase error wobbling by half a picosecond.
-# A stop is retried with a shorter largest step. The corrector
+# compare, 5 ps stopped late in the run at ff, and 7 ps left the phase
+# error wobbling by half a picosecond. A stop is retried with a shorter
+# largest step. The corrector
 # and the output buffer hang off the ring and are left out. The duty
 # pump's input device still loads the bias, and a capacitor stands for
 # the gate load of the ring's vctrl footers (25 fF in an AC run of the
@@ -116,7 +117,7 @@ append deck "set wr_singlescale\nset wr_vecnames\n"
 append deck "wrdata settle.txt v(refclk) v(div) v(vctrl) v(xfilter.zero) v(lock) v(lol)\n"
 append deck "rusage all\n.endc\n.end\n"
 set started [clock milliseconds]
-set log [spice::run_steps settle $deck {5p 4p 3p}]
+set log [spice::run_steps settle $deck {4p 3p}]
 puts "note: settling run [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis [analysis $log] s"
 set step_mv [expr {([spice::measure $log vctrl_after] - [spice::measure $log vctrl_before]) * 1e3}]
 puts "note: vctrl step at pump release [format %.2f $step_mv] mV (settling run)"
