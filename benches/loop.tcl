@@ -82,11 +82,10 @@ proc analysis {log} {
 # stopped the run with a timestep too small on the supply ramp or at a
 # compare, 5 ps stopped late in the run at ff, and 7 ps left the phase
 # error wobbling by half a picosecond. A stop is retried with a shorter
-# largest step. The corrector
-# and the output buffer hang off the ring and are left out. The duty
-# pump's input device still loads the bias, and a capacitor stands for
-# the gate load of the ring's vctrl footers (25 fF in an AC run of the
-# ring at tt).
+# largest step. The corrector and the output buffer hang off the ring
+# and are left out. The duty pump's input device still loads the bias,
+# and a capacitor stands for the gate load of the ring's vctrl footers
+# (25 fF in an AC run of the ring at tt).
 set osdi [pll::divided_osdi]
 set stop [expr {$compare + ($longest + 0.5) * $period}]
 set deck [pll::head "settling run with a behavioural ring and divider"]
