@@ -538,9 +538,11 @@ they are not part of sign-off.
    * - loop
      - every block
      - Band search and operating point at N = 18, the controller's
-       manual start through d_cosim, then the whole transistor deck from
-       a phase step until the phase error has settled, the divide ratio
-       check, the lock flag and the fitted model from the same state.
+       manual start through d_cosim, a settling run with a behavioural
+       ring and divider from a 75 ps phase step, then ten cycles of the
+       whole transistor deck from lock with a 75 ps reference step, the
+       divide ratio check, the lock flag and the fitted model from the
+       same state.
    * - logic
      - none
      - The self-checking controller bench in Verilator around a
@@ -549,36 +551,46 @@ they are not part of sign-off.
 6.1 Loop bench
 --------------
 
-The controller is reset and written the manual band, trim and N in the
-first reference cycles, and it drives the codes and the lock flag. The
-ring, divider, PFD and pump are released by bench controls placed so
-that the reference leads the divider's predicted first edge by 75 ps,
-which sets the phase step at the first compare. The controller's own
-release outputs are left on separate nodes, because its release on a
-reference edge would set the start error by the restart path delays,
-which the standby path is to align.
+The loop bench runs in the two-run form at every corner. Both runs start
+from the operating point that the band search finds on the transistor
+ring and divider at N = 18, and in both the controller runs through
+d_cosim from reset, is written the manual band, trim and N in the first
+reference cycles, drives the codes and raises the lock flag.
 
-The transient pauses once a reference period from the twelfth compare
-on, and ngspice reads the phase errors of the last 8 compares. It ends
-once they spread by less than 0.95 ps, or after 64 compares. The bench
-then reads the whole record again and fails unless the last 8 phase
-errors spread by less than 1 ps. lock_error_ps is the largest of them.
-Over the same 8 cycles it checks exactly one divider edge in each
-reference period and 18 ring edges in each divider period, and prints
-the locked frequency.
+The settling run keeps the reference buffer, PFD, lock window, bias,
+pump, loop filter and force switches on transistors, and replaces ring,
+prescaler and swallow counter by one behavioural block
+(model/fcpll_divided_vco.va) that gives the divided clock directly with
+20 ps edges, so that no 4.5 GHz waveform sets the time step. The
+corrector and output buffer are left out. The release is placed so that
+the reference leads the divider's first edge by 75 ps. The transient
+pauses once a reference period from the twelfth compare on and ends once
+the phase errors of the last 8 compares spread by less than 0.95 ps, or
+after 64 compares. The bench reads the record again and fails unless the
+last 8 spread by less than 1 ps. lock_error_ps (the largest of them),
+start_error_ps, lock_flag, the vctrl step at release and the spur come
+from this run.
+
+The ten-cycle run is the whole deck on transistors, with the filter
+preset to the settled state of the first run and the release placed so
+that the loop starts in lock. After the second compare the reference
+takes a 75 ps phase step, placed in its low half. Cycles 3 to 10 are
+compared with the fitted behavioural loop started from the state at the
+third compare (vctrl, filter zero node and phase error), and the largest
+difference as a share of the step is model_error_pct. Over all ten
+cycles the bench checks exactly one divider edge in each reference
+period and 18 ring edges in each divider period, prints the locked
+frequency before the step, and reads power_mw from the mean supply
+current.
 
 lock_flag is 1 when the controller's lock rose and the measured phase
-error stayed under 10 ps over the 8 compares ahead of its rise. The
-model error is the largest difference between the per-cycle phase
-errors at the PFD of the transistor loop and of the fitted behavioural
-loop started from the same state, over the settling, as a percentage of
-the start error.
+error stayed under 10 ps over the 8 compares ahead of its rise.
 
 The reference spur is an estimate. It is the narrow-band FM sideband of
 the 250 MHz component of vctrl over the last 7 locked reference periods,
-20 log10(Kvco A / (2 fref)), with Kvco from the band search. It is not
-read from an output spectrum, which the locked cycles of the run are too
-short to give.
+20 log10(Kvco A / (2 fref)), with Kvco from the band search, taken in
+the settling run, which has no ring and so no ring kickback onto vctrl.
+It is not read from an output spectrum.
 
 6.2 Model and noise
 -------------------
