@@ -520,3 +520,23 @@ node. A lower reference (16 kohm follower resistor) cut the sensitivity
 by about 25 % and a 100 nm integrator pair with degenerated loads moved
 the 65 % reading by 0.06 point. Neither was adopted, and the row's 0.2
 point of margin rests on the seed set.
+
+57 Settling run stopped on the time step
+========================================
+
+In the loop bench's two-run form the settling run stopped with "timestep
+too small" at every largest step tried from 5 to 20 ps, at a different
+compare each time. With a largest step of 4 ps, and one retry at 3 ps,
+every corner of the sign-off run of commit 2c63fd6 ran to the end. The
+cause inside ngspice was not found; the retry stays in the bench.
+
+58 Model agreement at ss
+========================
+
+In the same run the model error was 10.1 % at ss against 2.3 % at tt and
+8.1 % at ff. The ring in the ten-cycle run sat 2.6 MHz slower at the
+settled vctrl than the characterisation gave, so the transistor phase
+error drifts away from the model's over the eight compared cycles. The
+row holds with 10 points of margin; the ring's gain is characterised at
+the window centre, not at the settled vctrl, which is the fix if the
+margin shrinks.
