@@ -86,7 +86,7 @@ proc analysis {log} {
 # and are left out. The duty pump's input device still loads the bias,
 # and a capacitor stands for the gate load of the ring's vctrl footers
 # (25 fF in an AC run of the ring at tt).
-set osdi [pll::divided_osdi]
+set osdi [model::osdi fcpll_divided_vco]
 set stop [expr {$compare + ($longest + 0.5) * $period}]
 set deck [pll::head "settling run with a behavioural ring and divider"]
 append deck [pll::supply]

@@ -824,14 +824,14 @@ plot "@T@" using 1:2 with lines lw 2 title "total", \
 #-----------------------------------------------------------------------
 # Behavioural loop
 #-----------------------------------------------------------------------
-# The oscillator model is compiled into the run folder, so that the run
-# uses the committed source.
-proc model::osdi {} {
+# A behavioural model of model/ is compiled into the run folder, so that
+# the run uses the committed source.
+proc model::osdi {{name fcpll_vco}} {
     variable root
-    set path [file join [spice::dir] fcpll_vco.osdi]
+    set path [file join [spice::dir] $name.osdi]
     if {![file exists $path]} {
-        if {[catch {exec openvaf [file join $root model fcpll_vco.va] -o $path 2>@1} message]} {
-            error "openvaf failed on the oscillator model: $message"
+        if {[catch {exec openvaf [file join $root model $name.va] -o $path 2>@1} message]} {
+            error "openvaf failed on model/$name.va: $message"
         }
     }
     return $path

@@ -194,21 +194,6 @@ proc pll::trim {kvco n} {
 }
 
 #-----------------------------------------------------------------------
-# Behavioural divided clock
-#-----------------------------------------------------------------------
-# Compiled into the run folder, so that the run uses the committed source.
-proc pll::divided_osdi {} {
-    variable root
-    set path [file join [spice::dir] fcpll_divided_vco.osdi]
-    if {![file exists $path]} {
-        if {[catch {exec openvaf [file join $root model fcpll_divided_vco.va] -o $path 2>@1} message]} {
-            error "openvaf failed on the divided clock model: $message"
-        }
-    }
-    return $path
-}
-
-#-----------------------------------------------------------------------
 # Loop run measurements
 #-----------------------------------------------------------------------
 
