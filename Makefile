@@ -10,9 +10,10 @@ RTL      := rtl/synchroniser.sv rtl/frequency_counter.sv rtl/fcpll_controller.sv
 COSIM    := $(BUILD)/controller/fcpll_controller_cosim.so
 CELL     ?= vco
 CORNER   ?= tt
+JOBS     ?= $(shell nproc)
 
 .PHONY: all setup model controller controller-demo controller-calibration tests signoff test
-.PHONY: tuning-plot noise-plot model-loop block results test-logs clean
+.PHONY: tuning-plot noise-plot model-loop block results test-logs wire-study clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -92,6 +93,11 @@ block: setup
 # values.csv files of later single-bench runs named in RUNS over it
 results:
 	tclsh doc/results.tcl build/signoff/fcpll/spec/values.csv $(RUNS) README.md
+
+# Every corner bench at 0.15 and 0.30 fF of wire, JOBS runs at a time
+# It doubles the sign-off's CPU, so CI leaves it out.
+wire-study: setup
+	tclsh benches/wire_study.tcl run $(JOBS)
 
 # Captured ngspice logs of the log-check tests
 test-logs:
