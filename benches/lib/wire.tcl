@@ -202,3 +202,107 @@ proc wire::times {text} {
     lassign $words wall user system
     return [dict create wall $wall cpu [expr {$user + $system}]]
 }
+
+#-----------------------------------------------------------------------
+# Figures
+#-----------------------------------------------------------------------
+
+# Values file of one run
+# values.csv holds row, where, value, unit and netlist, and where starts
+# with the corner. The result maps row and corner to a list of values.
+proc wire::values {text} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "values file has an unknown header: [lindex $lines 0]"
+    }
+    set result [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} { error "values line not understood: $line" }
+        lassign $fields row where value
+        set corner [lindex [split $where " "] 0]
+        if {$row eq "" || $corner eq ""} { error "values line not understood: $line" }
+        dict lappend result [list $row $corner] $value
+    }
+    return $result
+}
+
+# Faults of one run
+# signoff sim prints one line per bench and point. A run that went
+# through gives name=value words, anything else is its fault.
+proc wire::faults {log bench} {
+    set faults {}
+    set points 0
+    set finished 0
+    foreach line [split $log \n] {
+        if {[string match "Not a sign-off.*" $line]} { set finished 1 }
+        if {![regexp "^[list $bench] (\[^:\]+): (.*)$" $line -> point summary]} continue
+        incr points
+        if {![regexp {^\w+=\S+(, \w+=\S+)*$} $summary]} {
+            lappend faults "$point: $summary"
+        }
+    }
+    if {!$finished} { lappend faults "signoff sim did not finish" }
+    if {$points == 0} { lappend faults "no run of bench $bench was reported" }
+    return $faults
+}
+
+# Margin to the limit
+# Positive inside the limit, negative outside, to the nearer end of a
+# two-sided limit.
+proc wire::margin {value min max} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        error "figure \"$value\" is not a number"
+    }
+    if {$min eq "" && $max eq ""} { error "the row has no limit" }
+    set sides {}
+    if {$min ne ""} { lappend sides [expr {$value - $min}] }
+    if {$max ne ""} { lappend sides [expr {$max - $value}] }
+    return [tcl::mathfunc::min {*}$sides]
+}
+
+# Worst figure of a row at one corner
+# The value with the least margin is the figure. No value at all fails.
+proc wire::worst {row values} {
+    if {[llength $values] == 0} { error "no figure" }
+    set best {}
+    foreach value $values {
+        set margin [wire::margin $value [dict get $row min] [dict get $row max]]
+        if {$best eq "" || $margin < [lindex $best 1]} { set best [list $value $margin] }
+    }
+    return $best
+}
+
+# Margin lost and the share of the first margin that it is
+proc wire::lost {single double} {
+    set lost [expr {$single - $double}]
+    if {$single > 0} {
+        return [list $lost [expr {100.0 * $lost / $single}]]
+    }
+    return [list $lost {}]
+}
+
+proc wire::limit_text {row} {
+    set unit [dict get $row unit]
+    set min [dict get $row min]
+    set max [dict get $row max]
+    if {$min ne "" && $max ne ""} { set text "$min to $max" }
+    if {$min ne "" && $max eq ""} { set text "at least $min" }
+    if {$min eq "" && $max ne ""} { set text "at most $max" }
+    if {$unit ne ""} { append text " $unit" }
+    return $text
+}
+
+# Numbers from note lines
+# Every match of the pattern in the log gives its first group, which
+# must be a number.
+proc wire::notes {log pattern} {
+    set result {}
+    foreach {line value} [regexp -all -inline -line $pattern $log] {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "note value \"$value\" is not a number: $line"
+        }
+        lappend result $value
+    }
+    return $result
+}
