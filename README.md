@@ -90,6 +90,9 @@ Other targets are listed below.
 | `make model-loop` | The behavioural loop alone |
 | `make results` | The results table above, from the last sign-off run |
 | `make test-logs` | The captured ngspice logs of the log-check tests |
+| `make wire-study JOBS=5` | Every bench with corners at 0.15 and 0.30 fF of wire on every net, JOBS runs at a time (the core count by default), with the margins in `doc/wire_study.rst` |
+
+`make wire-study` is not part of CI, because it doubles the CPU time of the sign-off.
 
 ## Layout
 
@@ -103,4 +106,4 @@ The folders are listed below.
 | `model/` | Behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) and the noise budget |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Measurement tests, logic benches in `tests/logic/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Datasheet, design review, failure log, plots and the results table script |
+| `doc/` | Datasheet, design review, failure log, wire-load study, plots and the results table script |
