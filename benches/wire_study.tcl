@@ -12,7 +12,7 @@ set limits    signoff/fcpll.limits.toml
 set study     build/wire-study
 set table     doc/wire_study.rst
 set loads     {x1 {} x2 0.30e-15}
-set nominal   0.15e-15
+set labels    {x1 {0.15 fF} x2 {0.30 fF}}
 
 lassign $argv mode jobs
 if {$mode ni {run table}} {
@@ -89,7 +89,8 @@ proc collect {channel log dir} {
     set job [dict get $running $channel]
     dict unset running $channel
     lappend finished $job
-    puts "finished [lrange $job 0 0] [lrange $job 2 3], exit $code"
+    lassign $job load cwire bench corner
+    puts "finished $load $bench $corner, exit $code"
 }
 
 if {$mode eq "run"} {
@@ -196,11 +197,11 @@ foreach row $rows {
             if {[dict get $run faults] ne ""} {
                 lappend cells failed {}
                 lappend margins {}
-                lappend failed "$load $bench $corner: [join [dict get $run faults] {; }]"
+                lappend failed "[dict get $labels $load] $bench $corner: [join [dict get $run faults] {; }]"
             } elseif {[catch {wire::worst $row $values} worst]} {
                 lappend cells failed {}
                 lappend margins {}
-                lappend failed "$load [dict get $row name] $corner: $worst"
+                lappend failed "[dict get $labels $load] [dict get $row name] $corner: $worst"
             } else {
                 lassign $worst value margin
                 lappend cells [number $value] [number $margin]
@@ -210,6 +211,9 @@ foreach row $rows {
         lassign $margins single double
         set lost {}
         set share {}
+        if {$single ne "" && $double eq "" && ![dict get $row stretch]} {
+            lappend losing "[dict get $row name] $corner has no figure at 0.30 fF"
+        }
         if {$single ne "" && $double ne ""} {
             lassign [wire::lost $single $double] lost share
             if {[dict get $row stretch]} {
@@ -251,7 +255,7 @@ foreach {bench label pattern} $gains {
             set run [dict get $results $load $bench $corner]
             if {[catch {wire::notes [dict get $run log] $pattern} found] || [llength $found] != 1} {
                 lappend cells failed
-                lappend failed "$load $bench $corner: no single note for \"$label\""
+                lappend failed "[dict get $labels $load] $bench $corner: no single note for \"$label\""
             } else {
                 lappend cells [number [lindex $found 0]]
             }
@@ -277,7 +281,7 @@ foreach pair $runs {
         set run [dict get $results $load $bench $corner]
         set state [expr {[dict get $run faults] eq "" ? "ran" : "failed"}]
         if {[dict get $run cpu] ne ""} { set cpu [expr {$cpu + [dict get $run cpu]}] }
-        lappend run_lines [list $bench $corner [dict get {x1 0.15 x2 0.30} $load] \
+        lappend run_lines [list $bench $corner [lindex [dict get $labels $load] 0] \
             [expr {[dict get $run wall] eq "" ? "" : [format %.1f [expr {[dict get $run wall] / 60.0}]]}] \
             [expr {[dict get $run cpu] eq "" ? "" : [format %.1f [expr {[dict get $run cpu] / 60.0}]]}] $state]
     }
@@ -393,14 +397,16 @@ append text [list_table $run_headings $run_lines "20 12 14 14 14 14"] \n
 
 append text "5 Summary\n=========\n\n"
 if {[llength $losing] == 0} {
-    append text "No row fails at 0.30 fF or loses half of its margin or more.\n"
+    append text [paragraph "No row fails at 0.30 fF, gives no figure there, or loses half of its
+        margin or more."]
 } else {
-    append text "The rows below fail at 0.30 fF or lose half of their margin or more.\n\n"
+    append text [paragraph "The rows below fail at 0.30 fF, give no figure there, or lose half of
+        their margin or more."]
     foreach line $losing { append text "- $line\n" }
 }
 if {$failed_count > 0} {
-    append text "\nThe figures below could not be read.\n\n"
-    foreach line $failed { append text "- $line\n" }
+    append text "\n" [paragraph "The runs and notes below gave no figure."]
+    foreach line $failed { append text "- ``$line``\n" }
 }
 
 set generated "$begin\n\n$text\n$end\n"
@@ -409,7 +415,7 @@ if {[file readable $table]} {
     set first [string first $begin $old]
     set last [string first $end $old]
     if {$first < 0 || $last < $first} { error "$table has no generated part between its markers" }
-    set document [string replace $old $first [expr {$last + [string length $end]}] [string trimright $generated \n]]
+    set document [string replace $old $first [expr {$last + [string length $end] - 1}] [string trimright $generated \n]]
 } else {
     set document "..\n   wire_study.rst    Wire-load study of the FCPLL\n\n"
     append document "=====================\nFCPLL wire-load study\n=====================\n\n"

@@ -540,3 +540,33 @@ error drifts away from the model's over the eight compared cycles. The
 row holds with 10 points of margin; the ring's gain is characterised at
 the window centre, not at the settled vctrl, which is the fix if the
 margin shrinks.
+
+59 Lock window at doubled wire load
+===================================
+
+With 0.30 fF of wire on every net the lock window's trip points moved to
+12.3 and 12.7 ps at tt and to 10.7 to 13.8 ps at ss and ff, against 6 to
+9.5 ps, and the offset bench stopped at the 11 ps end of its search. The
+late path sets its delay with Rw (50 kohm) into node s1r, whose only other
+load is one inverter gate, so the wire capacitor there sets most of the
+window. The controller then raised the lock flag with 11 to 13 ps of phase
+error, and lock_flag failed at tt and ff. The fix is a deliberate
+capacitor at s1r with Rw cut to about 7 kohm, keeping today's window.
+
+60 Static phase offset at ss and doubled wire load
+==================================================
+
+At 0.30 fF the offset bench noted 1.54 ps at ss and vctrl 0.465 V against
+1.5 ps (1.44 ps at 0.15 fF). The row has 0.06 ps of margin at 0.15 fF.
+The pump nodes whose load moves the offset were not separated, so no fix
+is proposed yet. Runs with the wire doubled on the pump alone, and then
+on its replica alone, would show which node sets it.
+
+61 Band choice at ss and doubled wire load
+==========================================
+
+At 0.30 fF and ss the model bench stopped at N = 14 because the controller
+chose band 6 and the transistor search band 7. The slower ring put 3.5 GHz
+0.6 MHz from the midpoint of the two bands, inside one count of the band
+search, and the controller's loop locked on band 6. The bench's agreement
+check should accept either neighbour within one count of the midpoint.
