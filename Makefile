@@ -12,7 +12,7 @@ CELL     ?= vco
 CORNER   ?= tt
 
 .PHONY: all setup model controller controller-demo controller-calibration tests signoff test
-.PHONY: tuning-plot noise-plot model-loop block results test-logs clean
+.PHONY: tuning-plot noise-plot model-loop block results test-logs flow flow-plot clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -83,6 +83,14 @@ model-loop: setup model
 	sed -i 's#\.\./build/model#$(CURDIR)/$(BUILD)/model#' $(BUILD)/model-loop/loop.sp
 	printf 'set num_threads=1\n' > $(BUILD)/model-loop/.spiceinit
 	cd $(BUILD)/model-loop && ngspice -b loop.sp > loop.log 2>&1
+
+# Controller through the ORFS flow, its timing and the reset test of the
+# routed netlist, about 8 CPU minutes
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
+
+flow-plot: setup
+	FCPLL_LAYOUT_PLOT=$(CURDIR)/doc/controller_layout.png signoff sim $(CONFIG) flow --corner tt
 
 # One block deck at one locked corner, for example make block CELL=vco CORNER=ss
 block: setup

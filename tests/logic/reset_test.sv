@@ -9,6 +9,16 @@ module reset_test;
 
     int unknown_outputs = 0;
 
+    // The routed netlist keeps the state register's flip-flops by name
+    // but not its nets, so the state is read from their inverted outputs.
+`ifdef ROUTED_NETLIST
+    wire [2:0] state = ~{dut.\state[2]$_DFFE_PN0P_ .QN,
+                         dut.\state[1]$_DFFE_PN0P_ .QN,
+                         dut.\state[0]$_DFFE_PN0P_ .QN};
+`else
+    wire [2:0] state = dut.state;
+`endif
+
     // Prescaler output at 1 GHz whenever the ring runs, so every count
     // window closes and the sequencer walks through calibration.
     always begin
@@ -66,7 +76,7 @@ module reset_test;
         while (!reached && cycles < limit) begin
             @(posedge refclk);
             #1;
-            reached = int'(dut.state) == target;
+            reached = int'(state) == target;
             cycles  = cycles + 1;
         end
     endtask

@@ -1,0 +1,63 @@
+#-----------------------------------------------------------------------
+# constraint.sdc    Clocks, port budgets and crossings of the controller
+#-----------------------------------------------------------------------
+# Times in ps and loads in fF, the units of the ASAP7 libraries.
+
+current_design fcpll_controller
+
+#-----------------------------------------------------------------------
+# Clocks
+#-----------------------------------------------------------------------
+set refclk_period 4000
+set pclk_period   307
+
+create_clock -name refclk -period $refclk_period [get_ports refclk]
+create_clock -name pclk   -period $pclk_period   [get_ports pclk]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+#-----------------------------------------------------------------------
+# Ports
+#-----------------------------------------------------------------------
+set port_budget [expr {0.2 * $refclk_period}]
+set inputs      [all_inputs -no_clocks]
+
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $inputs
+set_load 2.0 [all_outputs]
+
+set_input_delay  $port_budget -clock refclk $inputs
+set_output_delay $port_budget -clock refclk [all_outputs]
+
+#-----------------------------------------------------------------------
+# Clock crossings
+#-----------------------------------------------------------------------
+# The count is read only after busy has fallen through the two-flop
+# synchroniser, so it has been still for at least two reference cycles
+# when measured takes it. One reference period bounds the path.
+set count_registers [get_cells {counter.group*}]
+set count_capture   [get_cells {measured*}]
+set_max_delay -ignore_clock_latency $refclk_period -from $count_registers -to $count_capture
+set_false_path -hold -from $count_registers -to $count_capture
+
+# Synchroniser first stages, bounded by one pclk period so that the
+# wire leaves the resolution time of the stage behind it intact
+set busy_launch    [get_cells {counter.busy*}]
+set busy_capture   [get_cells {busy_synchroniser.meta*}]
+set enable_launch  [get_cells {count_enable*}]
+set enable_capture [get_cells {counter.enable_meta*}]
+set_max_delay -ignore_clock_latency $pclk_period -from $busy_launch -to $busy_capture
+set_false_path -hold -from $busy_launch -to $busy_capture
+set_max_delay -ignore_clock_latency $pclk_period -from $enable_launch -to $enable_capture
+set_false_path -hold -from $enable_launch -to $enable_capture
+
+# The counter leaves reset with pclk stopped, because div_reset is set in
+# reset and holds the prescaler until the sequencer starts the ring. Its
+# release therefore needs only to arrive within a reference cycle.
+set reset_launch [get_cells {reset_synchroniser.q*}]
+set_max_delay -ignore_clock_latency $refclk_period -from $reset_launch -to [get_clocks pclk]
+set_false_path -hold -from $reset_launch -to [get_clocks pclk]

@@ -88,6 +88,8 @@ Other targets are listed below.
 | `make tuning-plot` | Band tuning lines at tt, `doc/tuning_tt.png` |
 | `make noise-plot` | Phase noise by source at tt from the model bench, `doc/phase_noise_tt.png` |
 | `make model-loop` | The behavioural loop alone |
+| `make flow` | The controller through the ORFS flow with its slack, routing violations and the reset test of the routed netlist |
+| `make flow-plot` | The same run, which also writes the routed layout to `doc/controller_layout.png` |
 | `make results` | The results table above, from the last sign-off run |
 | `make test-logs` | The captured ngspice logs of the log-check tests |
 
@@ -99,6 +101,7 @@ The folders are listed below.
 |---|---|
 | `circuits/` | One subcircuit per analog block, and `fcpll.sp`, which only connects them |
 | `rtl/` | Controller, frequency counter and the d_cosim wrapper |
+| `flow/` | ORFS configuration, constraints and sign-off timing script of the controller |
 | `benches/` | Sign-off command benches in Tcl, their library in `benches/lib/`, and block decks in `benches/blocks/` |
 | `model/` | Behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) and the noise budget |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
