@@ -26,8 +26,9 @@ reset skips calibration, and the transistor loop bench starts that way.
 
 This release holds every analog block on transistors, the controller, the
 fitted behavioural model of the loop with its noise budget, and the
-corrector, offset and divider benches. The standby path (vc hold, restart
-alignment) and the controller's layout are not built yet.
+corrector, offset and divider benches, and the controller's layout through
+the ORFS flow. The standby path (vc hold, restart alignment) is not built
+yet.
 
 2 Pins
 ======
@@ -747,7 +748,7 @@ reason, and `make test` prints that list. The rows that are built but not
 met are the static phase offset at the worst seed and at ff, the lock
 window trip points over the seeds and the margin above the offset at tt,
 and the duty at code 0111 at the worst seed at tt. The standby path, with
-its relock, wake and glitch rows, and the controller's flow are not
-built. The model bench applies the controller's trim rule in Tcl rather
-than running the controller, the corrector draws its own mismatch, and
-the loop runs exceed their CPU allocation.
+its relock, wake and glitch rows, is not built. The model bench applies
+the controller's trim rule in Tcl rather than running the controller,
+the corrector draws its own mismatch, and the loop runs and the flow
+bench with its fault exceed their CPU allocation.

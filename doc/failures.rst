@@ -540,3 +540,24 @@ error drifts away from the model's over the eight compared cycles. The
 row holds with 10 points of margin; the ring's gain is characterised at
 the window centre, not at the settled vctrl, which is the fix if the
 margin shrinks.
+
+59 Counter increment as a half-adder ripple
+===========================================
+
+The first run of the controller through the ORFS flow missed setup by
+27 ps at the slow corner, on the pclk path from group0[1] to group0[3].
+The platform's adder map had turned the four-bit increment into a
+ripple of three half-adder cells, which ABC cannot restructure. With the
+adder map left out of the flow configuration and ABC timed at 307 ps,
+the increment maps to plain gates and the counter closed without a
+change to the RTL.
+
+60 Routed counter past its repaired slack
+=========================================
+
+With a setup margin of 5 ps in the flow's repair, the routed counter
+missed by 1 ps at the slow corner (carry1 to group2[3]) in the flow
+bench's sign-off timing, in agreement with the flow's own final report.
+The routed wires cost about 6 ps against the estimate after the clock
+tree. A 20 ps setup margin, with the cells padded by two sites, gave
+5.4 ps of slack on the same path.

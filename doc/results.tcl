@@ -97,7 +97,7 @@ proc results::table {rows values} {
     foreach row $rows {
         set name [dict get $row name]
         set bench [lindex [split [dict get $row figure] .] 0]
-        set source [expr {$bench in {model model_seeds relock} ? "model" : $bench in {logic flow} ? "RTL" : "schematic"}]
+        set source [expr {$bench in {model model_seeds relock} ? "model" : $bench eq "logic" ? "RTL" : $bench eq "flow" ? "layout" : "schematic"}]
         set entries [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
         set cells {}
         foreach corner {tt ss ff} {

@@ -44,8 +44,8 @@ set count_capture   [get_cells {measured*}]
 set_max_delay -ignore_clock_latency $refclk_period -from $count_registers -to $count_capture
 set_false_path -hold -from $count_registers -to $count_capture
 
-# Synchroniser first stages, bounded by one pclk period so that the
-# wire leaves the resolution time of the stage behind it intact
+# The synchroniser first stages are bounded by one pclk period, so that
+# the wire leaves the resolution time of the stage behind them intact.
 set busy_launch    [get_cells {counter.busy*}]
 set busy_capture   [get_cells {busy_synchroniser.meta*}]
 set enable_launch  [get_cells {count_enable*}]

@@ -19,7 +19,7 @@ proc rounded {slack} {
 # Timing reports
 test slack-known "a captured report gives its setup and hold slack in ns" -body {
     rounded [flow::slack [read_case flow_timing_slow.log]]
-} -result {-0.0271 0.0586}
+} -result {0.0054 0.0621}
 
 test slack-order "setup and hold are read by name, in either order" -body {
     set text " time 1ns\nworst slack min 0.0586\nworst slack max -0.0271\n"
@@ -80,13 +80,13 @@ test violations-clean "the router's last count is read" -body {
     flow::violations [read_case flow_route.log] ""
 } -result 0
 
-test violations-listed "a count that the DRC report lists is read" -body {
+test violations-listed "a count that the DRC report lists in full is read" -body {
     flow::violations [read_case flow_route_short.log] [read_case flow_route_short.rpt]
-} -result 3
+} -result 22
 
 test violations-disagree "a log and a report that disagree fail" -body {
     flow::violations [read_case flow_route.log] [read_case flow_route_short.rpt]
-} -returnCodes error -result {the routing log counts 0 violations and the DRC report lists 3}
+} -returnCodes error -result {the routing log counts 0 violations and the DRC report lists 22}
 
 test violations-missing "a log without a count fails" -body {
     flow::violations "\[INFO DRT-0195\] Start 0th optimization iteration.\n" ""

@@ -19,7 +19,7 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-The table below is written by `doc/results.tcl` (`make results`) from the values of the last whole `signoff run signoff/fcpll.toml`, with the figures of the single-bench runs that followed its mends over it. The datasheet, section 5, names those runs: the loop at tt and every other bench come from the sign-off run of commit 3e3b847, and the loop at ss and ff and the model bench from runs of commit 1fbc501. The loop's tt figures other than lock_typical and power were read from that run's bench output, because a row with a stopped run at another corner records no values. Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model or from the schematic (transistors, with junction areas and 0.15 fF of wire on every net). No block is drawn on ASAP7, so no figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons.
+The table below is written by `doc/results.tcl` (`make results`) from the values of the last whole `signoff run signoff/fcpll.toml`, with the figures of the single-bench runs that followed its mends over it. The datasheet, section 5, names those runs: the loop at tt and every other bench come from the sign-off run of commit 3e3b847, and the loop at ss and ff and the model bench from runs of commit 1fbc501. The loop's tt figures other than lock_typical and power were read from that run's bench output, because a row with a stopped run at another corner records no values. Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL or from the routed layout. No analog block is drawn on ASAP7. The flow rows alone come from a layout, the controller's routed through the ORFS flow with the parasitics that the flow extracts. Rows that are not met or not built stand in `signoff/pending` with their reasons.
 
 <!-- results: written by doc/results.tcl -->
 | Row | Description | Limit | tt | ss | ff | Bench | Source |

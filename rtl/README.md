@@ -99,3 +99,39 @@ The paths that cross between the domains are listed below. None of them needs a 
 ## 8 Verification
 
 The logic bench (`tclsh benches/logic.tcl`) builds the self-checking bench in tests/logic with Verilator from this RTL and runs it around a behavioural loop. It then runs the reset test in Icarus, which drives the controller into each of the eight states, asserts reset there and counts unknown outputs in reset and after release. The cases are calibration at N = 14 and 18, a one-count gain error, a saturated gain, the manual start and the start window's edges, recalibration, standby raised during calibration, two calibrations that cannot succeed, eight standby entries and exits at different phases and lengths, loss of lock, and bad register input. `signoff sim signoff/fcpll.toml logic` printed failures = 0 and unknown_outputs = 0 in about 22 s of CPU time.
+
+## 9 Layout
+
+The controller is placed and routed by the stock ORFS flow on the ASAP7 platform from `flow/config.mk` and `flow/constraint.sdc`, with the platform's RVT cells. Yosys reads the SystemVerilog through its slang front end and maps it against the slow library, with ABC timed at the pclk period. The platform's adder map is left out, because its half-adder ripple put the counter 27 ps past the pclk period at the slow corner. The core is 30.6 µm square at 30 % utilisation, placed at 40 % density with two sites of padding on each side of a cell. After the clock trees are built, the SDC is read again with propagated clocks and the timing is repaired at the slow and fast corners together, with 20 ps of setup margin and 10 ps of hold margin. The routed block holds 2666 instances and 311 µm² of cells, and its picture is `doc/controller_layout.png`.
+
+The clocks and port budgets are listed below. The SDC is in ps and fF, the units of the ASAP7 libraries.
+
+| Item | Constraint |
+|---|---|
+| refclk | 4000 ps |
+| pclk | 307 ps, the divide-by-2 of 6.5 GHz |
+| Inputs other than the clocks | 800 ps after refclk, driven by BUFx2 |
+| Outputs | 800 ps before refclk, 2 fF load |
+| Derate | 0.95 early and 1.05 late, on cells and nets, clocks included |
+
+The crossings are declared as bounded paths (set_max_delay -ignore_clock_latency, with set_false_path -hold on the same paths), as listed below. No path is false for setup and no clock group is declared. The standby pin's falling-edge stage stays timed as a half-cycle path.
+
+| From | To | Bound | Reason |
+|---|---|---|---|
+| counter.group* (pclk) | measured (refclk) | 4000 ps | The count has been still for at least two reference cycles when measured takes it |
+| counter.busy (pclk) | busy_synchroniser.meta (refclk) | 307 ps | First synchroniser stage, kept short to leave the resolution time intact |
+| count_enable (refclk) | counter.enable_meta (pclk) | 307 ps | First synchroniser stage |
+| reset_synchroniser.q (refclk) | every pclk register | 4000 ps | The counter leaves reset with pclk stopped, because div_reset holds the prescaler from reset until the sequencer starts the ring |
+
+The flow bench (`benches/flow.tcl`, `make flow`) runs the flow in its own folder, then times the routed design (6_final.odb with the parasitics that the flow extracted into 6_final.spef) in OpenROAD with `flow/timing.tcl`. Each corner has a session of its own, with the slow libraries (SS, 0.63 V, 100 C) or the fast ones (FF, 0.77 V, 25 C). The bench then compares the detailed router's last violation count with its DRC report, and runs the reset test of section 8 in Icarus on the routed netlist (6_final.v) with the platform's RVT cell models. The netlist keeps the state register's flip-flops by name but not its nets, so the test reads the state from their outputs when ROUTED_NETLIST is defined. The planted fault `tests/faults/port_budget_tenfold.patch` types the port budget as 2.0 reference periods, and the flow_setup row then reads -4.32 ns in a run of the same commit with the patch applied.
+
+The figures of `signoff sim signoff/fcpll.toml flow` on commit dffc98f are listed below. The flow_reset row was entered after that run, from the same figure.
+
+| Figure | Slow corner | Fast corner | Row |
+|---|---|---|---|
+| Worst setup slack | 5.4 ps (counter, carry1 to group2) | 166.8 ps | flow_setup, at least 0 |
+| Worst hold slack | 62.1 ps | 27.9 ps | flow_hold, at least 0 |
+| Detailed-routing violations | 0 | | flow_route, at most 0 |
+| Unknown outputs in the reset test of the routed netlist | 0 | | flow_reset, at most 0 |
+
+The run took 394 s of CPU time (366 s user, 28 s system, children included) and 6.5 minutes on one core, of which detailed routing took about 4 minutes. The fault run took 435 s. The two together take 13.8 CPU minutes against the 10 that the run-time budget allows them.
