@@ -20,13 +20,14 @@ read_db [file join $results 6_final.odb]
 set ::clock_tree_built 1
 source $::env(FCPLL_SDC)
 
-# The SPEF is read after the SDC, because set_load and the driving cells
-# change what a net's parasitics are reduced against.
+# The SPEF is read after the SDC, because a load set after the SPEF is
+# timed wrongly until the SPEF is read again.
 read_spef [file join $results 6_final.spef]
 
 #-----------------------------------------------------------------------
 # Report
 #-----------------------------------------------------------------------
+# Reports in ns. The unit changes only here, because the SDC is in ps.
 set_cmd_units -time ns
 puts "corner $::env(FCPLL_CORNER)"
 report_units

@@ -106,4 +106,13 @@ test make-value-empty "an empty or missing variable fails" -body {
          [catch {flow::make_value "FAST_LIB_FILES: a.lib\n" SLOW_LIB_FILES}]
 } -result {1 1}
 
+# Flow outputs
+test output-missing "a result that the flow did not write fails" -body {
+    flow::output [file join $cases no_such_run] results 6_final.odb
+} -returnCodes error -result {the flow wrote no results/6_final.odb}
+
+test output-folder "results sit under the platform, design and variant" -body {
+    file split [flow::folder run results]
+} -result {run results asap7 fcpll_controller base}
+
 cleanupTests

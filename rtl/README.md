@@ -102,7 +102,7 @@ The logic bench (`tclsh benches/logic.tcl`) builds the self-checking bench in te
 
 ## 9 Layout
 
-The controller is placed and routed by the stock ORFS flow on the ASAP7 platform from `flow/config.mk` and `flow/constraint.sdc`, with the platform's RVT cells. Yosys reads the SystemVerilog through its slang front end and maps it against the slow library, with ABC timed at the pclk period. The platform's adder map is left out, because its half-adder ripple put the counter 27 ps past the pclk period at the slow corner. The core is 30.6 µm square at 30 % utilisation, placed at 40 % density with two sites of padding on each side of a cell. After the clock trees are built, the SDC is read again with propagated clocks and the timing is repaired at the slow and fast corners together, with 20 ps of setup margin and 10 ps of hold margin. The routed block holds 2666 instances and 311 µm² of cells, and its picture is `doc/controller_layout.png`.
+The controller is placed and routed by the stock ORFS flow on the ASAP7 platform from `flow/config.mk` and `flow/constraint.sdc`, with the platform's RVT cells. Yosys reads the SystemVerilog through its slang front end and maps it against the slow library, with ABC timed at the pclk period. The platform's adder map is left out, because its half-adder ripple put the counter 27 ps past the pclk period at the slow corner. The core is 30.6 µm square at 30 % utilisation, placed at 40 % density with two sites of padding on each side of a cell. After the clock trees are built, the SDC is read again with propagated clocks and the timing is repaired at the slow and fast corners together, with 20 ps of setup margin and 10 ps of hold margin. The routed block holds 2666 instances and 311 µm² of cells, and `make flow-plot` writes its picture, `doc/controller_layout.png`, from the flow's own final image.
 
 The clocks and port budgets are listed below. The SDC is in ps and fF, the units of the ASAP7 libraries.
 
@@ -134,4 +134,4 @@ The figures of `signoff sim signoff/fcpll.toml flow` on commit dffc98f are liste
 | Detailed-routing violations | 0 | | flow_route, at most 0 |
 | Unknown outputs in the reset test of the routed netlist | 0 | | flow_reset, at most 0 |
 
-The run took 394 s of CPU time (366 s user, 28 s system, children included) and 6.5 minutes on one core, of which detailed routing took about 4 minutes. The fault run took 435 s. The two together take 13.8 CPU minutes against the 10 that the run-time budget allows them.
+The run took 394 s of CPU time (366 s user, 28 s system, children included) and 6.5 minutes on the one core that nproc gave the bench, of which detailed routing took about 4 minutes. The fault run took 435 s. The two together take 13.8 CPU minutes against the 10 that the run-time budget allows them.
