@@ -485,6 +485,11 @@ The logic bench gives no failure and the reset test no unknown output
 18 picks the nearest band and closes the loop about 2000 reference cycles
 after reset.
 
+Routed through the ORFS flow, the controller meets setup by 5.4 ps at the
+slow corner and hold by 27.9 ps at the fast corner with a 5 % derate, with
+no routing violation, and its routed netlist passes the reset test. The
+controller document, section 9, gives the constraints and the run.
+
 6 Verification
 ==============
 
@@ -548,6 +553,12 @@ they are not part of sign-off.
      - none
      - The self-checking controller bench in Verilator around a
        behavioural loop, and the reset test in Icarus.
+   * - flow
+     - none
+     - The controller through the ORFS flow on ASAP7, its routed timing
+       at the slow and fast corners with a 5 % derate, the router's
+       violations, and the reset test on the routed netlist with the
+       platform's cell models.
 
 6.1 Loop bench
 --------------
@@ -660,7 +671,7 @@ tests/cases/logs (`make test-logs` writes them again).
 6.5 Planted faults
 ------------------
 
-Three faults are planted. Sign-off applies each patch to a copy and
+Four faults are planted. Sign-off applies each patch to a copy and
 requires its row to fail.
 
 .. list-table::
@@ -679,6 +690,9 @@ requires its row to fail.
    * - tests/faults/lock_count_seven.patch
      - The controller raises lock after 7 good cycles instead of 8
      - logic_bench
+   * - tests/faults/port_budget_tenfold.patch
+     - The controller's port budget typed as 2.0 reference periods
+     - flow_setup
 
 
 7 Run time and crossings

@@ -125,7 +125,7 @@ The crossings are declared as bounded paths (set_max_delay -ignore_clock_latency
 
 The flow bench (`benches/flow.tcl`, `make flow`) runs the flow in its own folder, then times the routed design (6_final.odb with the parasitics that the flow extracted into 6_final.spef) in OpenROAD with `flow/timing.tcl`. Each corner has a session of its own, with the slow libraries (SS, 0.63 V, 100 C) or the fast ones (FF, 0.77 V, 25 C). The bench then compares the detailed router's last violation count with its DRC report, and runs the reset test of section 8 in Icarus on the routed netlist (6_final.v) with the platform's RVT cell models. The netlist keeps the state register's flip-flops by name but not its nets, so the test reads the state from their outputs when ROUTED_NETLIST is defined. The planted fault `tests/faults/port_budget_tenfold.patch` types the port budget as 2.0 reference periods, and the flow_setup row then reads -4.32 ns in a run of the same commit with the patch applied.
 
-The figures of `signoff sim signoff/fcpll.toml flow` on commit dffc98f are listed below. The flow_reset row was entered after that run, from the same figure.
+The figures of `signoff sim signoff/fcpll.toml flow` on commit 0d8e093 are listed below. The runs of commit dffc98f, before the flow_reset row was entered, and of `make flow-plot` gave the same figures.
 
 | Figure | Slow corner | Fast corner | Row |
 |---|---|---|---|
@@ -134,4 +134,4 @@ The figures of `signoff sim signoff/fcpll.toml flow` on commit dffc98f are liste
 | Detailed-routing violations | 0 | | flow_route, at most 0 |
 | Unknown outputs in the reset test of the routed netlist | 0 | | flow_reset, at most 0 |
 
-The run took 394 s of CPU time (366 s user, 28 s system, children included) and 6.5 minutes on the one core that nproc gave the bench, of which detailed routing took about 4 minutes. The fault run took 435 s. The two together take 13.8 CPU minutes against the 10 that the run-time budget allows them.
+The run took 403 s of CPU time (375 s user, 27 s system, children included) and 6.7 minutes on the one core that nproc gave the bench, of which detailed routing took about 4 minutes. The fault run took 435 s. The two together take 14.0 CPU minutes against the 10 that the run-time budget allows them.
