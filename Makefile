@@ -28,10 +28,11 @@ setup:
 	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing > /dev/null; \
 	fi
-	@for tool in ngspice openvaf verilator tclsh gnuplot iverilog python3 signoff; do \
+	@for tool in ngspice openvaf verilator tclsh gnuplot iverilog python3 signoff openroad yosys; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set"; exit 1; }
 
 # Behavioural oscillator
 model: $(OSDI)

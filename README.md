@@ -75,7 +75,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | `make` | Compiles the behavioural oscillator, runs the closed loop on transistors at the typical corner with the controller through d_cosim, and writes its lock plot to `doc/lock_tt.png` |
 | `make test` | Runs the measurement tests, then `signoff run signoff/fcpll.toml`, the whole sign-off at every corner with the planted faults |
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification and of the project's own configuration against the benches at the tt, ss and ff corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason. The project also needs ngspice 45 with OSDI and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6, gnuplot and Python 3 with numpy.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification and of the project's own configuration against the benches at the tt, ss and ff corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason. The project also needs ngspice 45 with OSDI and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6, gnuplot and Python 3 with numpy. The flow bench needs ORFS in `$FLOW_HOME` with OpenROAD and Yosys, and `make flow-plot` needs ImageMagick's `convert`.
 
 Other targets are listed below.
 
