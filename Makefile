@@ -13,7 +13,7 @@ CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
 .PHONY: all setup model controller controller-demo controller-calibration tests signoff test
-.PHONY: tuning-plot noise-plot model-loop block results test-logs wire-study clean
+.PHONY: tuning-plot noise-plot model-loop block results test-logs wire-study flow flow-plot clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -29,10 +29,11 @@ setup:
 	    DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing > /dev/null; \
 	fi
-	@for tool in ngspice openvaf verilator tclsh gnuplot iverilog python3 signoff; do \
+	@for tool in ngspice openvaf verilator tclsh gnuplot iverilog python3 signoff openroad yosys; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set"; exit 1; }
 
 # Behavioural oscillator
 model: $(OSDI)
@@ -84,6 +85,14 @@ model-loop: setup model
 	sed -i 's#\.\./build/model#$(CURDIR)/$(BUILD)/model#' $(BUILD)/model-loop/loop.sp
 	printf 'set num_threads=1\n' > $(BUILD)/model-loop/.spiceinit
 	cd $(BUILD)/model-loop && ngspice -b loop.sp > loop.log 2>&1
+
+# Controller through the ORFS flow, its timing and the reset test of the
+# routed netlist, about 7 CPU minutes
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
+
+flow-plot: setup
+	FCPLL_LAYOUT_PLOT=$(CURDIR)/doc/controller_layout.png signoff sim $(CONFIG) flow --corner tt
 
 # One block deck at one locked corner, for example make block CELL=vco CORNER=ss
 block: setup

@@ -570,3 +570,24 @@ chose band 6 and the transistor search band 7. The slower ring put 3.5 GHz
 0.6 MHz from the midpoint of the two bands, inside one count of the band
 search, and the controller's loop locked on band 6. The bench's agreement
 check should accept either neighbour within one count of the midpoint.
+
+62 Counter increment as a half-adder ripple
+===========================================
+
+The first run of the controller through the ORFS flow missed setup by
+27 ps at the slow corner, on the pclk path from group0[1] to group0[3].
+The platform's adder map had turned the four-bit increment into a
+ripple of three half-adder cells, which ABC cannot restructure. With the
+adder map left out of the flow configuration and ABC timed at 307 ps,
+the increment maps to plain gates and the counter closed without a
+change to the RTL.
+
+63 Routed counter past its repaired slack
+=========================================
+
+With a setup margin of 5 ps in the flow's repair, the routed counter
+missed by 1 ps at the slow corner (carry1 to group2[3]) in the flow
+bench's sign-off timing, in agreement with the flow's own final report.
+The routed wires cost about 6 ps against the estimate after the clock
+tree. A 20 ps setup margin, with the cells padded by two sites, gave
+5.4 ps of slack on the same path.

@@ -19,7 +19,7 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-The table below is written by `doc/results.tcl` (`make results`) from the values of the last whole `signoff run signoff/fcpll.toml`, with the figures of the single-bench runs that followed its mends over it. The datasheet, section 5, names those runs: the loop at tt and every other bench come from the sign-off run of commit 3e3b847, and the loop at ss and ff and the model bench from runs of commit 1fbc501. The loop's tt figures other than lock_typical and power were read from that run's bench output, because a row with a stopped run at another corner records no values. Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model or from the schematic (transistors, with junction areas and 0.15 fF of wire on every net). No block is drawn on ASAP7, so no figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons.
+The table below is written by `doc/results.tcl` (`make results`) from the values of the last whole `signoff run signoff/fcpll.toml`, with the figures of the single-bench runs that followed its mends over it. The datasheet, section 5, names those runs: the loop at tt and every other bench come from the sign-off run of commit 3e3b847, and the loop at ss and ff and the model bench from runs of commit 1fbc501. The loop's tt figures other than lock_typical and power were read from that run's bench output, because a row with a stopped run at another corner records no values. Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL or from the routed layout. No analog block is drawn on ASAP7. The flow rows alone come from a layout, the controller's routed through the ORFS flow with the parasitics that the flow extracts. Rows that are not met or not built stand in `signoff/pending` with their reasons.
 
 <!-- results: written by doc/results.tcl -->
 | Row | Description | Limit | tt | ss | ff | Bench | Source |
@@ -75,7 +75,7 @@ Two commands do all the set-up on a fresh machine of this project's kind, from t
 | `make` | Compiles the behavioural oscillator, runs the closed loop on transistors at the typical corner with the controller through d_cosim, and writes its lock plot to `doc/lock_tt.png` |
 | `make test` | Runs the measurement tests, then `signoff run signoff/fcpll.toml`, the whole sign-off at every corner with the planted faults |
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification and of the project's own configuration against the benches at the tt, ss and ff corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason. The project also needs ngspice 45 with OSDI and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6, gnuplot and Python 3 with numpy.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification and of the project's own configuration against the benches at the tt, ss and ff corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each row with its reason. The project also needs ngspice 45 with OSDI and d_cosim, OpenVAF, Verilator, Icarus Verilog, Tcl 8.6, gnuplot and Python 3 with numpy. The flow bench needs ORFS in `$FLOW_HOME` with OpenROAD and Yosys, and `make flow-plot` needs ImageMagick's `convert`.
 
 Other targets are listed below.
 
@@ -88,6 +88,8 @@ Other targets are listed below.
 | `make tuning-plot` | Band tuning lines at tt, `doc/tuning_tt.png` |
 | `make noise-plot` | Phase noise by source at tt from the model bench, `doc/phase_noise_tt.png` |
 | `make model-loop` | The behavioural loop alone |
+| `make flow` | The controller through the ORFS flow with its slack, routing violations and the reset test of the routed netlist |
+| `make flow-plot` | The same run, which also writes the routed layout to `doc/controller_layout.png` |
 | `make results` | The results table above, from the last sign-off run |
 | `make test-logs` | The captured ngspice logs of the log-check tests |
 | `make wire-study JOBS=5` | Every bench with corners at 0.15 and 0.30 fF of wire on every net, JOBS runs at a time (the core count by default), with the margins in `doc/wire_study.rst` |
@@ -102,6 +104,7 @@ The folders are listed below.
 |---|---|
 | `circuits/` | One subcircuit per analog block, and `fcpll.sp`, which only connects them |
 | `rtl/` | Controller, frequency counter and the d_cosim wrapper |
+| `flow/` | ORFS configuration, constraints and sign-off timing script of the controller |
 | `benches/` | Sign-off command benches in Tcl, their library in `benches/lib/`, and block decks in `benches/blocks/` |
 | `model/` | Behavioural loop (Verilog-A oscillator, XSPICE PFD and divider) and the noise budget |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
