@@ -13,7 +13,7 @@ set first    3.5e-9
 set trim     22
 set probe    4e-12
 set seeds    16
-set window   {2.5 3.5 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 11.0}
+set window   {2.5 3.5 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 11.0 12.5 14.0}
 
 spice::prepare
 set vdd [pll::vdd]

@@ -12,6 +12,13 @@ Np      y    a    vdd  vdd  pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={
 Cw_y    y    vss  {cwire}
 .ends lock_window_inv
 
+.subckt lock_window_driver vdd vss a y
+.param fa=1.755e-16 fp=6.7e-8
+Nn      y    a    vss  vss  nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}  $ 4 fins: stays well under Rw into the gate load
+Np      y    a    vdd  vdd  pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+Cw_y    y    vss  {cwire}
+.ends lock_window_driver
+
 .subckt lock_window_nor2 vdd vss a b y
 .param fa=1.755e-16 fp=6.7e-8
 Nna     y    a    vss  vss  nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}  $ 2 fins: output only, read late in the cycle
@@ -25,14 +32,19 @@ Cw_mid  mid  vss  {cwire}
 *-----------------------------------------------------------------------
 * Edge delays
 *-----------------------------------------------------------------------
-* The window is the resistor delay of the late path less the gate delays
-* and the flip-flop setup. Gates slow down more than the resistor at the
-* slow corner and speed up more at the fast corner, so the difference
-* moves less than either.
+* The window is the RC delay of the late path less the gate delays and
+* the flip-flop setup. Gates slow down more than the resistor at the slow
+* corner and speed up more at the fast corner, so the difference moves
+* less than either. The delay node carries a gate load of about 1.6 fF,
+* so that its wire moves the window by under 1 ps. With the inverter
+* gate alone behind a 50 kohm resistor, 0.15 fF more wire widened it by
+* 5 ps.
 .subckt lock_window_late vdd vss a y yb
 .param fa=1.755e-16 fp=6.7e-8
-Xa      vdd vss a   s1 lock_window_inv
-Rw      s1   s1r  {50k*rscale}
+Xa      vdd vss a   s1 lock_window_driver
+Rw      s1   s1r  {8.5k*rscale}
+Ncn     vss  s1r  vss  vss  nmos_lvt l=20n nfin=17 asej={17*fa} adej={17*fa} psej={17*fp} pdej={17*fp}  $ 17 fins: sets the window with Rw, n and p keep the load even over the swing
+Ncp     vdd  s1r  vdd  vdd  pmos_lvt l=20n nfin=17 asej={17*fa} adej={17*fa} psej={17*fp} pdej={17*fp}
 Xb      vdd vss s1r yb lock_window_inv
 Xc      vdd vss yb  y  lock_window_inv
 Cw_s1r  s1r  vss  {cwire}

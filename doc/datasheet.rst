@@ -138,8 +138,9 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - 72
    * - lock_window
      - Delayed copies of UP and DN clock two master-slave flip-flops that
-       sample the other signal.
-     - 64
+       sample the other signal. Each delay is 8.5 kohm into about 1.6 fF
+       of gate load, so that the wire on that node barely moves it.
+     - 68
    * - charge_pump
      - Current-steering pump, 24 fixed and 6 binary trim segments of 7 uA
        with split base and large segments, a replica of 8 separate units

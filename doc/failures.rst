@@ -550,8 +550,12 @@ With 0.30 fF of wire on every net the lock window's trip points moved to
 late path sets its delay with Rw (50 kohm) into node s1r, whose only other
 load is one inverter gate, so the wire capacitor there sets most of the
 window. The controller then raised the lock flag with 11 to 13 ps of phase
-error, and lock_flag failed at tt and ff. The fix is a deliberate
-capacitor at s1r with Rw cut to about 7 kohm, keeping today's window.
+error, and lock_flag failed at tt and ff. Rw is now 8.5 kohm into the
+gates of a 17-fin NMOS and a 17-fin PMOS at s1r, about 1.6 fF, driven by a
+4-fin inverter. The lock window block deck then moved by at most 1.2 ps
+between 0.15 and 0.30 fF at any corner, and the offset bench gave trip
+points of 7.72 to 8.29 ps at 0.15 fF and 7.25 to 8.25 ps at 0.30 fF at ss
+and ff.
 
 60 Static phase offset at ss and doubled wire load
 ==================================================

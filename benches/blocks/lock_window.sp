@@ -64,11 +64,11 @@ let sign[0] = 1
 let sign[1] = -1
 let side = 0
 while side < 2
-  let lo = 5e-12
-  let hi = 11e-12
+  let lo = 1e-12
+  let hi = 20e-12
   let s_in = 0
   let s_out = 0
-  repeat 4
+  repeat 7
     let mid = sign[side]*(lo+hi)/2
     alterparam off = $&mid
     reset
@@ -88,13 +88,15 @@ while side < 2
       let s_out = skew
     end
   end
+  let edge[side] = 1e12*(s_in+s_out)/2
   if s_in = 0
     echo edge search $&side found no inside point
+    let edge[side] = 0
   end
   if s_out = 0
     echo edge search $&side found no outside point
+    let edge[side] = 0
   end
-  let edge[side] = 1e12*(s_in+s_out)/2
   let side = side + 1
 end
 let dn_late = edge[0]
