@@ -178,6 +178,7 @@ set sources {model model model_seeds model}
 set lines {}
 set failed {}
 set losing {}
+set brief [dict create]
 foreach row $rows {
     set bench [dict get $row bench]
     if {$bench ni $benches} continue
@@ -226,6 +227,8 @@ foreach row $rows {
         }
         set name [dict get $row name]
         if {[dict get $row stretch]} { append name " (stretch)" }
+        dict set brief $name limit [wire::limit_text $row]
+        dict set brief $name $corner "[lindex $cells 0] / [lindex $cells 2]"
         lappend lines [list $name [wire::limit_text $row] $corner {*}$cells [number $lost] \
             [expr {$share eq "" ? "" : [format %.0f $share]}] $source]
     }
@@ -423,6 +426,31 @@ if {[file readable $table]} {
 }
 spill $table $document
 puts "written $table"
+
+#-----------------------------------------------------------------------
+# Datasheet table
+#-----------------------------------------------------------------------
+# One line a row with both loads at each corner, between markers in the
+# datasheet, which names the run in its own text.
+set sheet      doc/datasheet.rst
+set sheet_from ".. wire-load table: written by benches/wire_study.tcl (make wire-study), do not edit"
+set sheet_to   ".. end of the wire-load table"
+set brief_lines {}
+dict for {name entry} $brief {
+    set line [list $name [dict get $entry limit]]
+    foreach corner $corners {
+        lappend line [expr {[dict exists $entry $corner] ? [dict get $entry $corner] : ""}]
+    }
+    lappend brief_lines $line
+}
+set brief_headings [list Row Limit {*}[lmap corner $corners { format "%s, 0.15 / 0.30 fF" $corner }]]
+set old [slurp $sheet]
+set first [string first $sheet_from $old]
+set last [string first $sheet_to $old]
+if {$first < 0 || $last < $first} { error "$sheet has no wire-load table between its markers" }
+set block "$sheet_from\n\n[list_table $brief_headings $brief_lines "22 18 20 20 20"]\n$sheet_to"
+spill $sheet [string replace $old $first [expr {$last + [string length $sheet_to] - 1}] $block]
+puts "written $sheet"
 
 if {$failed_count > 0} {
     puts stderr "$failed_count figures could not be read"
