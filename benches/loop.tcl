@@ -291,10 +291,13 @@ if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
         if {$t < [lindex $reference 0] - $period} continue
         format "%.5f %.5f" [expr {$t * 1e9}] $v
     }] \n]\n]
-    set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @M@ $fitted @V@ $control @C@ $env(SIGNOFF_CORNER)] {
+    # The title names the commit, so that the committed picture says which
+    # run drew it.
+    if {[catch {exec git -C $here rev-parse --short HEAD} commit]} { set commit "an unknown commit" }
+    set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @M@ $fitted @V@ $control @C@ $env(SIGNOFF_CORNER) @R@ $commit] {
 set terminal pngcairo size 640,400 font ",9"
 set output "@OUT@"
-set title "Reference phase step, ten transistor cycles of the loop bench at @C@"
+set title "Reference phase step at @C@, loop bench of commit @R@, schematic and fitted model"
 set xlabel "time (ns)"
 set ylabel "phase error (ps)"
 set y2label "vctrl (V)"

@@ -226,19 +226,14 @@ carries a wire load of 0.15 fF.
 5 Results
 =========
 
-The figures below come from the sign-off run of commit 3e3b847 in a clean
+The figures below come from the sign-off run of commit ac52e50 in a clean
 clone (`bash .ci/run`, which runs `make test`), unless a row names
-another run. That run stopped three benches on faults that were mended
-after it: the loop bench at ss reached its limit of 50 compares before
-the phase error had settled, the loop bench at ff and the model bench at
-ff stopped on ngspice logs of operating points that gmin stepping or the
-transient operating point had rescued. Those figures come from single
-`signoff sim` runs of the mended benches of commit 1fbc501 (the loop
-bench at ss and at ff, the model bench at every corner), whose loop
-bench stopped at an ngspice spread of 0.8 ps. Schematic figures are
-transistor runs with junction areas and 0.15 fF of wire on every net,
-and model figures come from the fitted behavioural loop. The README
-gives every row with its limit in one table.
+another run. Schematic figures are transistor runs with junction areas
+and 0.15 fF of wire on every net, model figures come from the fitted
+behavioural loop, and layout figures from the controller routed by the
+ORFS flow. No analog block is drawn on ASAP7, so no analog figure comes
+from an extracted layout. The README gives every row with its limit in
+one table.
 
 5.1 Oscillator and divider
 --------------------------
@@ -274,8 +269,9 @@ temperature end (divider_count 0 in all six runs).
 5.2 Closed loop on transistors
 ------------------------------
 
-The loop bench runs the whole deck at N = 18 at each corner (schematic,
-with the controller through d_cosim). Its figures are given below.
+The loop bench runs the two-run form of section 6.1 at N = 18 at each
+corner (schematic, with the controller through d_cosim). Its figures are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -287,14 +283,14 @@ with the controller through d_cosim). Its figures are given below.
      - ff
    * - Phase error over the last 8 cycles (ps)
      - at most 10
-     - 2.518
-     - 3.851
-     - 1.039
+     - 3.271
+     - 4.331
+     - 3.257
    * - Start error (ps)
      - at least 50
-     - 74.3
-     - 59.9
-     - 83.4
+     - 74.2
+     - 73.2
+     - 76.6
    * - Lock flag
      - 1
      - 1
@@ -302,36 +298,36 @@ with the controller through d_cosim). Its figures are given below.
      - 1
    * - Model error (%)
      - at most 20
-     - 10.49
-     - 10.05
-     - 17.4
+     - 2.28
+     - 10.14
+     - 8.12
    * - Reference spur (dBc)
      - at most -35
-     - -71.1
-     - -70.3
-     - -75.1
+     - -68.3
+     - -68.3
+     - -68.3
    * - Supply power at 4.5 GHz (mW)
      - at most 20, tt
-     - 3.27
+     - 3.11
      - 
      - 
    * - Compares until settled
      - at most 64
      - 50
-     - 54
-     - 40
+     - 55
+     - 38
    * - vctrl step at pump release (mV)
      - 
-     - 0.20
-     - -0.20
-     - 0.06
+     - 0.01
+     - -0.18
+     - 0.10
 
-At every corner the divider gave exactly one edge per reference period
-and 18 ring cycles per divider period over the locked cycles, and the
-locked frequency was 4.4999 GHz. The tt run settled at the bench's
-earlier limit of 50 compares. The operating points that the loop bench
-found are given below. Kvco is the slope over 100 mV around the window
-centre in the chosen band, and the trim follows from it.
+In the ten-cycle runs the divider gave exactly one edge per reference
+period and 18 ring cycles per divider period at every corner, and the
+locked frequency at tt was 4.4991 GHz ahead of the phase step. The
+operating points that the loop bench found are given below. Kvco is the
+slope over 100 mV around the window centre in the chosen band, and the
+trim follows from it.
 
 .. list-table::
    :header-rows: 1
@@ -357,22 +353,19 @@ centre in the chosen band, and the trim follows from it.
      - 1.74
      - 6
 
-The lock transient at tt is plotted in doc/lock_tt.png with the fitted
-model from the same state (schematic and model). The plot comes from a
-loop bench run at tt of commit 4ee9f1b, before the corrector's duty pump
-was merged and with the reference 58 ps ahead, which started from 57 ps
-and settled to 2.45 ps with a model error of 12.4 %. `make` writes it
-again from the current bench. The transistor loop undershoots further
-than the model (about -14 ps at ss and -26 ps at ff against -9 and
--18 ps), so its loop gain or phase is not fully captured by the fitted
-parameters, and the model error is largest at ff.
+The lock transient at tt is plotted in doc/lock_tt.png, the ten-cycle
+run on transistors with the fitted model from the same state (schematic
+and model, `make`, run named in the plot's title). In the ten-cycle run
+at ss the transistor ring sat about 2.6 MHz below the rate that the
+characterisation gave at the settled vctrl, so the two responses drift
+apart over the compared cycles and the model error is largest there.
 
 5.3 Model
 ---------
 
 The model bench's figures are given below, as the lower and upper of the
 two values at N = 14 and 18 (model, with block characterisation at the
-corner).
+corner and the controller's own calibration).
 
 .. list-table::
    :header-rows: 1
@@ -385,24 +378,27 @@ corner).
    * - Bandwidth (MHz)
      - 8 to 12
      - 9.62, 9.69
-     - 8.29, 8.56
-     - 11.14, 11.37
+     - 8.85, 9.11
+     - 10.25, 10.50
    * - Phase margin (deg)
      - at least 55
      - 60.98, 60.98
-     - 60.72, 60.90
-     - 59.11, 59.22
+     - 60.29, 60.50
+     - 58.57, 58.75
    * - Jitter estimate, 10 kHz to 125 MHz (ps rms)
      - at most 4
      - 0.55, 0.55
-     - 0.74, 0.83
-     - 0.36, 0.37
+     - 0.72, 0.81
+     - 0.37, 0.38
 
-Over the 16 mismatch seeds at tt the bandwidth after trim spans 8.94 to
-11.01 MHz and the phase margin is at least 60.67 deg (model_seeds bench,
-model with pump currents from schematic operating points). The phase
-noise by source at tt is plotted in doc/phase_noise_tt.png (model bench
-at tt during design, `make noise-plot`).
+The controller chose band 25 with GAIN 107 at N = 14 and band 15 with
+GAIN 138 at N = 18 at tt, bands 7 and 0 (GAIN 91 and 108) at ss, and
+bands 62 and 43 (GAIN 119 and 156) at ff, and read STATUS 0xa4 (closed
+loop, calibration done) in every case. Over the 16 mismatch seeds at tt
+the bandwidth after trim spans 8.94 to 11.01 MHz and the phase margin is
+at least 60.67 deg (model_seeds bench, model with pump currents from
+schematic operating points). The phase noise by source at tt is plotted
+in doc/phase_noise_tt.png (model bench at tt, `make noise-plot`).
 
 5.4 Static phase offset and lock window
 ---------------------------------------
@@ -424,23 +420,23 @@ The offset bench's figures are given below (schematic).
      - 1.84
    * - Trip point, reference leading (ps)
      - 6 to 9.5
-     - 7.29
-     - 7.26
-     - 6.82
+     - 7.72
+     - 7.73
+     - 8.29
    * - Trip point, divider leading (ps)
      - 6 to 9.5
-     - 7.63
-     - 7.21
-     - 7.18
+     - 8.24
+     - 7.72
+     - 8.25
    * - Lowest trip point less worst offset (ps)
      - at least 4.5
-     - -4.42
-     - 5.77
-     - 4.98
+     - -4.23
+     - 6.28
+     - 6.41
 
 Over the 16 seeds at tt the worst static phase offset is 8.31 ps against
-3 ps, and the trip points span 3.88 to 10.16 ps against 6 to 9.5 ps.
-These rows are open.
+3 ps, and the trip points span 4.08 to 11.94 ps against 6 to 9.5 ps.
+These rows are open, and so is the nominal offset at ff.
 
 5.5 Duty-cycle corrector
 ------------------------
@@ -459,37 +455,68 @@ at tt the worst of 16 mismatch seeds.
      - ff
    * - Duty at code 0111 (%)
      - 48.5 to 51.5
-     - 51.93
-     - 50.66
-     - 50.73
+     - 51.30
+     - 50.65
+     - 50.84
    * - Smallest step between codes (points)
      - at least 0
-     - 1.58
-     - 1.53
      - 1.56
+     - 1.53
+     - 1.25
    * - INL over 16 codes (points)
      - at most 1.0
-     - 0.75
-     - 0.55
-     - 0.69
+     - 0.71
+     - 0.49
+     - 0.84
 
 From the pump's current ratio over the 16 seeds at tt the smallest step
-is 1.29 points and the INL 0.94 point. The worst seed at code 0111 is
-seed 15 at 65 % ring duty. The INL stretch row (0.5 point) is missed at
-every corner.
+is 1.27 points and the INL 0.60 point. The worst seed at code 0111 is
+seed 14 at 65 % ring duty, 0.20 point inside the limit. The INL stretch
+row (0.5 point) is met at ss only. At the slow-cold crossing the
+corrector_start bench gives no figure, because the duty loop does not
+settle after a start from either rail (section 7.3).
 
-5.6 Logic
----------
+5.6 Logic and layout
+--------------------
 
 The logic bench gives no failure and the reset test no unknown output
 (Verilator and Icarus, RTL). The logic bench's calibration at N = 14 and
 18 picks the nearest band and closes the loop about 2000 reference cycles
 after reset.
 
-Routed through the ORFS flow, the controller meets setup by 5.4 ps at the
-slow corner and hold by 27.9 ps at the fast corner with a 5 % derate, with
-no routing violation, and its routed netlist passes the reset test. The
-controller document, section 9, gives the constraints and the run.
+The controller routed by the ORFS flow on the ASAP7 platform (layout,
+flow bench) gives the figures below, with a 5 % derate, each corner timed
+in its own session.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack (ps)
+     - at least 0
+     - 5.4
+     - 166.8
+   * - Worst hold slack (ps)
+     - at least 0
+     - 62.1
+     - 27.9
+   * - Detailed-routing violations
+     - at most 0
+     - 0
+     - 
+   * - Unknown outputs in the reset test of the routed netlist
+     - at most 0
+     - 0
+     - 
+
+The block holds 2666 instances in a core of 30.6 um square. Its worst
+setup path is in the frequency counter at the 307 ps pclk period. The
+routed layout is pictured in doc/controller_layout.png (`make flow-plot`),
+and the controller document, section 9, gives the constraints and the
+clock crossings.
 
 6 Verification
 ==============
@@ -720,7 +747,184 @@ at tt with its 16 seeds and 10 minutes at ss and at ff, the loop bench
 under a minute at ss and ff, and the model and oscillator benches about
 2 minutes a corner, all on a machine running up to 8 benches at once.
 
-7.2 Crossings
+7.2 Wire-load study
+-------------------
+
+.. wire-load table: written by benches/wire_study.tcl (make wire-study), do not edit
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Row
+     - Limit
+     - tt, 0.15 / 0.30 fF
+     - ss, 0.15 / 0.30 fF
+     - ff, 0.15 / 0.30 fF
+   * - band_low
+     - at most 3.5 GHz
+     - 1.799 / 1.798
+     - 1.02 / 1.019
+     - 3.313 / 3.311
+   * - band_high
+     - at least 4.5 GHz
+     - 7.539 / 7.473
+     - 4.598 / 4.561
+     - 12.32 / 12.2
+   * - band_overlap
+     - at least 10 %
+     - 50.6 / 49.42
+     - 37.54 / 37.59
+     - 62.11 / 59.81
+   * - bandwidth_low
+     - at least 8 MHz
+     - 9.619 / 9.599
+     - 8.853 / failed
+     - 10.25 / 10.23
+   * - bandwidth_high
+     - at most 12 MHz
+     - 9.69 / 9.671
+     - 9.113 / failed
+     - 10.5 / 10.46
+   * - phase_margin
+     - at least 55 deg
+     - 60.98 / 60.98
+     - 60.29 / failed
+     - 58.57 / 58.55
+   * - jitter
+     - at most 4 ps
+     - 0.5492 / 0.5542
+     - 0.8146 / failed
+     - 0.3767 / 0.3808
+   * - jitter_stretch (stretch)
+     - at most 3 ps
+     - 0.5492 / 0.5542
+     - 0.8146 / failed
+     - 0.3767 / 0.3808
+   * - duty_center
+     - 48.5 to 51.5 %
+     - 51.3 / 51.37
+     - 50.65 / 50.65
+     - 50.84 / 50.76
+   * - duty_monotonic
+     - at least 0 %
+     - 1.56 / 1.556
+     - 1.525 / 1.497
+     - 1.252 / 1.192
+   * - duty_inl
+     - at most 1.0 %
+     - 0.7146 / 0.7524
+     - 0.4857 / 0.5962
+     - 0.8365 / 0.8522
+   * - duty_inl_stretch (stretch)
+     - at most 0.5 %
+     - 0.7146 / 0.7524
+     - 0.4857 / 0.5962
+     - 0.8365 / 0.8522
+   * - lock_typical
+     - at most 10 ps
+     - 3.281 / 3.662
+     - 
+     - 
+   * - lock
+     - at most 10 ps
+     - 3.281 / 3.662
+     - 4.335 / 4.391
+     - 3.259 / 2.337
+   * - lock_start
+     - at least 50 ps
+     - 74.16 / 73.67
+     - 73.17 / 73.49
+     - 76.6 / 75.99
+   * - lock_flag
+     - at least 1
+     - 1 / 0
+     - 1 / 1
+     - 1 / 0
+   * - model_agreement
+     - at most 20 %
+     - 2.295 / 2.583
+     - 10.14 / 17.63
+     - 8.111 / 8.362
+   * - spur
+     - at most -35 dBc
+     - -68.33 / -68.16
+     - -68.25 / -67.74
+     - -68.3 / -68.94
+   * - power
+     - at most 20 mW
+     - 3.108 / 3.09
+     - 
+     - 
+   * - bandwidth_seeds
+     - 8 to 12 MHz
+     - 8.939 / 8.92
+     - 
+     - 
+   * - phase_margin_seeds
+     - at least 55 deg
+     - 60.67 / 60.68
+     - 
+     - 
+   * - divider_count
+     - at most 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - offset_nominal
+     - at most 1.5 ps
+     - 0.5452 / failed
+     - 1.438 / failed
+     - 1.842 / failed
+   * - offset_seed
+     - at most 3 ps
+     - 8.309 / failed
+     - 
+     - 
+   * - window_ref_lead
+     - 6 to 9.5 ps
+     - 7.286 / failed
+     - 7.263 / failed
+     - 6.817 / failed
+   * - window_div_lead
+     - 6 to 9.5 ps
+     - 7.627 / failed
+     - 7.209 / failed
+     - 7.184 / failed
+   * - window_seed_low
+     - at least 6 ps
+     - 3.884 / failed
+     - 
+     - 
+   * - window_seed_high
+     - at most 9.5 ps
+     - 10.16 / failed
+     - 
+     - 
+   * - window_margin
+     - at least 4.5 ps
+     - -4.424 / failed
+     - 5.772 / failed
+     - 4.975 / failed
+   * - duty_monotonic_seeds
+     - at least 0 %
+     - 1.273 / 1.273
+     - 
+     - 
+   * - duty_inl_seeds
+     - at most 1.0 %
+     - 0.5955 / 0.5955
+     - 
+     - 
+   * - duty_start_cold
+     - 48.5 to 51.5 %
+     - 
+     - failed / failed
+     - 
+
+.. end of the wire-load table
+
+7.3 Crossings
 -------------
 
 Each block's shortest bench was run at the crossings of the
@@ -740,8 +944,13 @@ are given below.
        period, spur -69.4 dBc, 2.52 mW, with the pump and corrector of
        the first release and the repaired prescaler
    * - ss devices, -40 C
-     - corrector bench, schematic
-     - The duty loop oscillates between stuck outputs (open)
+     - corrector_start bench, in sign-off as the row duty_start_cold, schematic
+     - The duty loop relaxes between stuck outputs after a start from
+       either rail, with the vc clamp built (open)
+   * - passives at 1.2 against ff, at 0.8 against ss
+     - lock_window block deck, schematic
+     - Trip points 13.9 to 14.2 ps and 3.9 to 4.2 ps against 6 to 9.5 ps
+       (open)
    * - ff devices, 125 C; passives at 1.2 against ff
      - vctrl_force block deck, schematic
      - Off leakage 0.45 nA, settling to 1 mV in 320 and 676 ns
@@ -751,8 +960,7 @@ are given below.
      - Exact division by 2 and 3 at every rate
 
 The other crossings (slow-cold for the loop, passives against devices
-for the pump, PFD, lock window and oscillator) were not run in this
-release.
+for the pump, PFD and oscillator) were not run in this release.
 
 8 Open items
 ============
@@ -760,10 +968,39 @@ release.
 Every row of the specification and of the project's own configuration
 that is not met or not yet built stands in signoff/pending with its
 reason, and `make test` prints that list. The rows that are built but not
-met are the static phase offset at the worst seed and at ff, the lock
-window trip points over the seeds and the margin above the offset at tt,
-and the duty at code 0111 at the worst seed at tt. The standby path, with
-its relock, wake and glitch rows, is not built. The model bench applies
-the controller's trim rule in Tcl rather than running the controller,
-the corrector draws its own mismatch, and the loop runs and the flow
-bench with its fault exceed their CPU allocation.
+met are listed below with their best figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Row
+     - Best figure
+     - Reason
+   * - offset_nominal
+     - 1.84 ps at ff
+     - The replica amplifier's finite gain at the window end, after
+       three attempts
+   * - offset_seed
+     - 8.31 ps at tt
+     - Replica, dump follower and PFD mismatch, after three attempts
+   * - window_seed_low, window_seed_high
+     - 4.08 and 11.94 ps at tt
+     - PFD and lock window mismatch, about 3.8 ps either side of the
+       nominal trip points
+   * - window_margin
+     - -4.23 ps at tt
+     - The seed offset and trip points above
+   * - duty_start_cold
+     - no figure
+     - The duty loop does not settle at the slow-cold crossing
+   * - window_passive_crossing
+     - 3.9 and 14.2 ps
+     - The window's resistor and gates part at the passive crossings
+
+The INL stretch row (0.5 point) is missed at tt and ff and gates nothing.
+The duty at code 0111 holds at the worst of the 16 seeds by 0.20 point,
+a margin that rests on the seed set. The standby path, with its relock,
+wake and glitch rows, the vc hold and the restart alignment, is not
+built. The flow bench and its fault take 14.0 CPU minutes against the 10
+of the run-time budget (row flow_cpu).

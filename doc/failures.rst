@@ -595,3 +595,16 @@ bench's sign-off timing, in agreement with the flow's own final report.
 The routed wires cost about 6 ps against the estimate after the clock
 tree. A 20 ps setup margin, with the cells padded by two sites, gave
 5.4 ps of slack on the same path.
+
+64 Lock window at the passive crossings
+=======================================
+
+The lock window block deck, run once at the crossings of passives
+against devices, gave trip points of 13.9 to 14.2 ps with ff devices and
+passives at 1.2, and 3.9 to 4.2 ps with ss devices and passives at 0.8,
+against 6 to 9.5 ps. The window is the RC delay of the late path less
+gate delays. At the locked corners the resistor and the gates move the
+same way and the difference holds, but at the crossings they move apart.
+The window of the first release, with 50 kohm into the inverter gate,
+gave 13.1 and 2.5 ps there. A delay whose passive and device parts track
+is still to be found, and the case stands in the pending list.
