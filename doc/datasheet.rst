@@ -172,8 +172,9 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - 41
    * - slope_modifier
      - Falling-slope and rising-slope modifiers steered by vc, with a
-       25 kohm ramp floor.
-     - 6
+       25 kohm ramp floor and quarter-size replicas that clamp vc where a
+       ramp current would fall under about 0.4 uA.
+     - 10
    * - pulse_combiner
      - Static C-element combiner with keeper through both inputs,
        passgate complement, weak cross-coupled output pair.
@@ -188,7 +189,7 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
        paths, three-stage drivers into 100 fF.
      - 28
 
-The whole loop holds 935 devices, against 772 in the first release. The
+The whole loop holds 943 devices, against 772 in the first release. The
 pump, bias and duty pump grew for matching (review findings L1, L2 and
 L7), which the loop's run time pays for (section 7).
 
@@ -750,6 +751,15 @@ under a minute at ss and ff, and the model and oscillator benches about
 7.2 Wire-load study
 -------------------
 
+No analog block is drawn on ASAP7, so the layout risk of the analog
+blocks was studied by doubling the wire load on every net from 0.15 to
+0.30 fF (`make wire-study`, not part of CI). Every bench with corners ran
+at tt, ss and ff at both loads, on commit ac52e50, in 40 runs that took
+249 CPU minutes. The wire-load study document gives the margins, the
+oscillator gain and the causes. Each row's worst figure at both loads is
+given below (schematic or model as in section 5, "failed" where the run
+gave no figure).
+
 .. wire-load table: written by benches/wire_study.tcl (make wire-study), do not edit
 
 .. list-table::
@@ -823,14 +833,14 @@ under a minute at ss and ff, and the model and oscillator benches about
      - 0.8365 / 0.8522
    * - lock_typical
      - at most 10 ps
-     - 3.281 / 3.662
+     - 3.271 / 3.675
      - 
      - 
    * - lock
      - at most 10 ps
-     - 3.281 / 3.662
-     - 4.335 / 4.391
-     - 3.259 / 2.337
+     - 3.271 / 3.675
+     - 4.331 / 4.389
+     - 3.257 / 2.357
    * - lock_start
      - at least 50 ps
      - 74.16 / 73.67
@@ -838,22 +848,22 @@ under a minute at ss and ff, and the model and oscillator benches about
      - 76.6 / 75.99
    * - lock_flag
      - at least 1
-     - 1 / 0
      - 1 / 1
-     - 1 / 0
+     - 1 / 1
+     - 1 / 1
    * - model_agreement
      - at most 20 %
-     - 2.295 / 2.583
+     - 2.281 / 2.589
      - 10.14 / 17.63
-     - 8.111 / 8.362
+     - 8.12 / 8.322
    * - spur
      - at most -35 dBc
-     - -68.33 / -68.16
-     - -68.25 / -67.74
-     - -68.3 / -68.94
+     - -68.34 / -68.15
+     - -68.25 / -67.75
+     - -68.33 / -68.92
    * - power
      - at most 20 mW
-     - 3.108 / 3.09
+     - 3.109 / 3.091
      - 
      - 
    * - bandwidth_seeds
@@ -873,39 +883,39 @@ under a minute at ss and ff, and the model and oscillator benches about
      - 0 / 0
    * - offset_nominal
      - at most 1.5 ps
-     - 0.5452 / failed
-     - 1.438 / failed
-     - 1.842 / failed
+     - 0.5452 / 0.5608
+     - 1.438 / 1.542
+     - 1.842 / 0.9119
    * - offset_seed
      - at most 3 ps
-     - 8.309 / failed
+     - 8.309 / 8.639
      - 
      - 
    * - window_ref_lead
      - 6 to 9.5 ps
-     - 7.286 / failed
-     - 7.263 / failed
-     - 6.817 / failed
+     - 7.715 / 7.754
+     - 7.734 / 7.252
+     - 8.286 / 8.231
    * - window_div_lead
      - 6 to 9.5 ps
-     - 7.627 / failed
-     - 7.209 / failed
-     - 7.184 / failed
+     - 8.237 / 7.831
+     - 7.716 / 7.765
+     - 8.248 / 8.251
    * - window_seed_low
      - at least 6 ps
-     - 3.884 / failed
+     - 4.08 / 3.873
      - 
      - 
    * - window_seed_high
      - at most 9.5 ps
-     - 10.16 / failed
+     - 11.94 / 11.92
      - 
      - 
    * - window_margin
      - at least 4.5 ps
-     - -4.424 / failed
-     - 5.772 / failed
-     - 4.975 / failed
+     - -4.229 / -4.767
+     - 6.279 / 5.71
+     - 6.407 / 7.319
    * - duty_monotonic_seeds
      - at least 0 %
      - 1.273 / 1.273
@@ -923,6 +933,22 @@ under a minute at ss and ff, and the model and oscillator benches about
      - 
 
 .. end of the wire-load table
+
+Most rows move by a few percent of their margin. The oscillator's
+highest band at ss loses 38 % of its margin, because wire slows the ring
+(4.561 GHz at ss). model_agreement at ss rises from 10.1 to 17.6 %,
+because band 0 then locks near the top of the control window and the
+ring in the ten-cycle run sits 3.4 MHz below the characterised rate.
+offset_nominal at ss fails at 0.30 fF (1.54 against 1.5 ps) and is at
+risk, with the pump node that sets it not yet found. The model bench gives
+no figure at ss at 0.30 fF, because the controller chose band 6 where the
+bench's transistor search chose band 7, with 3.5 GHz 0.6 MHz from their
+midpoint, inside one count of the band search. The loop locks on band 6,
+and the bench's agreement check is the limit there. duty_center at tt
+keeps 0.13 point of margin. In the study's first run the lock window's
+trip points moved from 7.2 to 7.6 ps to 10.7 to 13.8 ps, because wire set
+most of its delay node, and lock_flag failed at tt and ff. The window was
+mended (section 3) before the run above.
 
 7.3 Crossings
 -------------
