@@ -178,7 +178,7 @@ set sources {model model model_seeds model}
 set lines {}
 set failed {}
 set losing {}
-set brief [dict create]
+set compact [dict create]
 foreach row $rows {
     set bench [dict get $row bench]
     if {$bench ni $benches} continue
@@ -227,8 +227,8 @@ foreach row $rows {
         }
         set name [dict get $row name]
         if {[dict get $row stretch]} { append name " (stretch)" }
-        dict set brief $name limit [wire::limit_text $row]
-        dict set brief $name $corner "[lindex $cells 0] / [lindex $cells 2]"
+        dict set compact $name limit [wire::limit_text $row]
+        dict set compact $name $corner "[lindex $cells 0] / [lindex $cells 2]"
         lappend lines [list $name [wire::limit_text $row] $corner {*}$cells [number $lost] \
             [expr {$share eq "" ? "" : [format %.0f $share]}] $source]
     }
@@ -435,20 +435,20 @@ puts "written $table"
 set sheet      doc/datasheet.rst
 set sheet_from ".. wire-load table: written by benches/wire_study.tcl (make wire-study), do not edit"
 set sheet_to   ".. end of the wire-load table"
-set brief_lines {}
-dict for {name entry} $brief {
+set compact_lines {}
+dict for {name entry} $compact {
     set line [list $name [dict get $entry limit]]
     foreach corner $corners {
         lappend line [expr {[dict exists $entry $corner] ? [dict get $entry $corner] : ""}]
     }
-    lappend brief_lines $line
+    lappend compact_lines $line
 }
-set brief_headings [list Row Limit {*}[lmap corner $corners { format "%s, 0.15 / 0.30 fF" $corner }]]
+set compact_headings [list Row Limit {*}[lmap corner $corners { format "%s, 0.15 / 0.30 fF" $corner }]]
 set old [slurp $sheet]
 set first [string first $sheet_from $old]
 set last [string first $sheet_to $old]
 if {$first < 0 || $last < $first} { error "$sheet has no wire-load table between its markers" }
-set block "$sheet_from\n\n[list_table $brief_headings $brief_lines "22 18 20 20 20"]\n$sheet_to"
+set block "$sheet_from\n\n[list_table $compact_headings $compact_lines "22 18 20 20 20"]\n$sheet_to"
 spill $sheet [string replace $old $first [expr {$last + [string length $sheet_to] - 1}] $block]
 puts "written $sheet"
 
