@@ -227,9 +227,9 @@ carries a wire load of 0.15 fF.
 5 Results
 =========
 
-The figures below come from the sign-off run of commit ac52e50 in a clean
+The figures below come from the sign-off run of commit 1b07a18 in a clean
 clone (`bash .ci/run`, which runs `make test`), unless a row names
-another run. Schematic figures are transistor runs with junction areas
+another run. The run of commit ac52e50 before it gave the same figures. Schematic figures are transistor runs with junction areas
 and 0.15 fF of wire on every net, model figures come from the fitted
 behavioural loop, and layout figures from the controller routed by the
 ORFS flow. No analog block is drawn on ASAP7, so no analog figure comes
@@ -730,23 +730,18 @@ requires its row to fail.
 7.1 CPU time
 ------------
 
-The sign-off run of commit 3e3b847 (`bash .ci/run` in a clean clone, 8
-cores, up to 8 runs at once) took 48 minutes of wall time and 226 CPU
-minutes for the whole `make test`, tests and builds included, against 140
-CPU minutes for this stage of the plan and 200 in all. Its loop decks
-took 2267 s (tt), 2128 s (ss, stopped unsettled at 50 compares) and
-1952 s (ff) of ngspice analysis time. The run times are set by the device
-count (935 devices, section 3) and by the settling of the slow closed-loop
-pole near the filter zero, which takes about 40 to 60 compares from a
-phase step of 60 to 75 ps. Each loop deck exceeds 30 CPU minutes on a
-loaded machine, where the plan asks for the two-run form, which is not
-built. The mended loop runs named in section 5 took
-2124 s (ss) and 1919 s (ff) of analysis time with
-two runs at once. By the times of their run folders, the corrector bench took 36 minutes
-at tt with its 16 seeds and 10 minutes at ss and at ff, the loop bench
-40 minutes at tt, the offset bench 9 minutes at tt with its seeds and
-under a minute at ss and ff, and the model and oscillator benches about
-2 minutes a corner, all on a machine running up to 8 benches at once.
+The sign-off run of commit 1b07a18 (`bash .ci/run` in a clean clone, 8
+cores, alone on the machine) took about 29 minutes of wall time and 148.9 CPU
+minutes for the whole `make test`, tests, builds and the four faults
+included, against 150 CPU minutes for this stage of the plan and 200 in
+all. The loop bench's settling runs took 204 to 255 s and its ten-cycle
+runs 487 to 589 s of ngspice analysis time a corner, the corrector bench
+1054 s at tt with its 16 seeds and 269 and 337 s at ss and ff, and the
+flow's steps 392 CPU seconds, of which detailed routing took 273. The
+flow bench with its fault exceeds the 10 CPU minutes that the plan gives
+them (pending row flow_cpu). An earlier whole run of commit ac52e50, which
+gave the same figures, shared the machine with the wire-load study and
+took 166.9 CPU minutes, because runs that share the cores run slower.
 
 7.2 Wire-load study
 -------------------
