@@ -4,6 +4,10 @@
 
 namespace eval wire {}
 
+# The README table's script runs its own main part only as a script, and
+# is sourced in a procedure so that its top-level names stay local.
+apply {{path} { source $path }} [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] doc results.tcl]
+
 #-----------------------------------------------------------------------
 # Configuration
 #-----------------------------------------------------------------------
@@ -208,21 +212,16 @@ proc wire::times {text} {
 #-----------------------------------------------------------------------
 
 # Values file of one run
-# values.csv holds row, where, value, unit and netlist, and where starts
-# with the corner. The result maps row and corner to a list of values.
+# The README table's reader parses values.csv. The result maps row and
+# corner to a list of values.
 proc wire::values {text} {
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "values file has an unknown header: [lindex $lines 0]"
-    }
     set result [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} { error "values line not understood: $line" }
-        lassign $fields row where value
-        set corner [lindex [split $where " "] 0]
-        if {$row eq "" || $corner eq ""} { error "values line not understood: $line" }
-        dict lappend result [list $row $corner] $value
+    dict for {row entries} [results::values $text] {
+        foreach entry $entries {
+            lassign $entry corner value
+            if {$row eq "" || $corner eq ""} { error "values line not understood: $row,$corner,$value" }
+            dict lappend result [list $row $corner] $value
+        }
     }
     return $result
 }
