@@ -62,6 +62,9 @@ let edge = vector(2)
 let sign = vector(2)
 let sign[0] = 1
 let sign[1] = -1
+let found = vector(2)
+let found[0] = 1
+let found[1] = 1
 let side = 0
 while side < 2
   let lo = 1e-12
@@ -91,18 +94,24 @@ while side < 2
   let edge[side] = 1e12*(s_in+s_out)/2
   if s_in = 0
     echo edge search $&side found no inside point
-    let edge[side] = 0
+    let found[side] = 0
   end
   if s_out = 0
     echo edge search $&side found no outside point
-    let edge[side] = 0
+    let found[side] = 0
   end
   let side = side + 1
 end
+
+* An edge that the search did not bracket prints no figure.
 let dn_late = edge[0]
 let up_late = edge[1]
-echo window_dn_late_ps = $&dn_late
-echo window_up_late_ps = $&up_late
+if found[0] = 1
+  echo window_dn_late_ps = $&dn_late
+end
+if found[1] = 1
+  echo window_up_late_ps = $&up_late
+end
 .endc
 
 .end
