@@ -227,9 +227,9 @@ foreach row $rows {
         }
         set name [dict get $row name]
         if {[dict get $row stretch]} { append name " (stretch)" }
-        dict set compact $name limit [wire::limit_text $row]
+        dict set compact $name limit [results::limit $row]
         dict set compact $name $corner "[lindex $cells 0] / [lindex $cells 2]"
-        lappend lines [list $name [wire::limit_text $row] $corner {*}$cells [number $lost] \
+        lappend lines [list $name [results::limit $row] $corner {*}$cells [number $lost] \
             [expr {$share eq "" ? "" : [format %.0f $share]}] $source]
     }
 }

@@ -85,9 +85,9 @@ proc results::limit {row} {
     set min [dict get $row min]
     set max [dict get $row max]
     set unit [dict get $row unit]
-    if {$min ne "" && $max ne ""} { return "$min to $max $unit" }
-    if {$max ne ""} { return "at most $max $unit" }
-    return "at least $min $unit"
+    if {$min ne "" && $max ne ""} { return [string trimright "$min to $max $unit"] }
+    if {$max ne ""} { return [string trimright "at most $max $unit"] }
+    return [string trimright "at least $min $unit"]
 }
 
 # Table

@@ -133,8 +133,8 @@ test lost-failing "a row already failing has no share" -body {
     wire::lost -0.5 -1.0
 } -result {0.5 {}}
 
-test limit-text "limits in words" -body {
-    list [wire::limit_text [row ring_low]] [wire::limit_text [row duty]] [wire::limit_text [row rules_count]]
+test limit-text "limits in words, through the README table's wording" -body {
+    list [results::limit [row ring_low]] [results::limit [row duty]] [results::limit [row rules_count]]
 } -result {{at most 3.5 GHz} {48.5 to 51.5 %} {at most 0}}
 
 test notes-read "numbers from note lines" -body {

@@ -281,17 +281,6 @@ proc wire::lost {single double} {
     return [list $lost {}]
 }
 
-proc wire::limit_text {row} {
-    set unit [dict get $row unit]
-    set min [dict get $row min]
-    set max [dict get $row max]
-    if {$min ne "" && $max ne ""} { set text "$min to $max" }
-    if {$min ne "" && $max eq ""} { set text "at least $min" }
-    if {$min eq "" && $max ne ""} { set text "at most $max" }
-    if {$unit ne ""} { append text " $unit" }
-    return $text
-}
-
 # Numbers from note lines
 # Every match of the pattern in the log gives its first group, which
 # must be a number.

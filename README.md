@@ -40,21 +40,21 @@ The table below is written by `doc/results.tcl` (`make results`) from the values
 | lock_typical | Largest phase error over the last 8 reference cycles, typical, schematic loop | at most 10 ps | 3.271 |  |  | loop | schematic |
 | lock | Largest phase error over the last 8 reference cycles, schematic loop | at most 10 ps | 3.271 | 4.331 | 3.257 | loop | schematic |
 | lock_start | Phase error that the loop run starts from, schematic loop | at least 50 ps | 74.16 | 73.17 | 76.6 | loop | schematic |
-| lock_flag | Lock flag raised by the logic during the loop run, schematic loop | at least 1  | 1 | 1 | 1 | loop | schematic |
+| lock_flag | Lock flag raised by the logic during the loop run, schematic loop | at least 1 | 1 | 1 | 1 | loop | schematic |
 | relock_transistors | Reference cycles from standby exit to lock flag, from held codes and the 10 us droop at 125 C, schematic loop | at most 48 cycles |  |  |  | wake | schematic |
 | model_agreement | Largest difference between model and transistor phase-step responses, share of the step | at most 20 % | 2.281 | 10.14 | 8.12 | loop | schematic |
 | spur | Reference spur, schematic loop | at most -35 dBc | -68.34 | -68.25 | -68.33 | loop | schematic |
 | power | Supply power in lock at 4.5 GHz with corrector and buffer, schematic loop | at most 20 mW | 3.109 |  |  | loop | schematic |
 | standby_glitch | Narrowest output pulse on standby entry and exit, share of the locked period, schematic | at least 35 % |  |  |  | standby | schematic |
 | standby_wake | Time from standby exit to the first full output cycle, schematic | at most 10 ns |  |  |  | standby | schematic |
-| logic_bench | Failed checks of the self-checking logic bench around the model | at most 0  | 0 |  |  | logic | RTL |
-| logic_reset | Outputs unknown after reset in the Icarus reset test | at most 0  | 0 |  |  | logic | RTL |
-| flow_setup | Worst setup slack of the routed logic at the slow and fast corners | at least 0  | 0.0054 |  |  | flow | layout |
-| flow_hold | Worst hold slack of the routed logic at the slow and fast corners | at least 0  | 0.0279 |  |  | flow | layout |
-| flow_route | Detailed-routing violations of the logic | at most 0  | 0 |  |  | flow | layout |
+| logic_bench | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  |  | logic | RTL |
+| logic_reset | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 |  |  | logic | RTL |
+| flow_setup | Worst setup slack of the routed logic at the slow and fast corners | at least 0 | 0.0054 |  |  | flow | layout |
+| flow_hold | Worst hold slack of the routed logic at the slow and fast corners | at least 0 | 0.0279 |  |  | flow | layout |
+| flow_route | Detailed-routing violations of the logic | at most 0 | 0 |  |  | flow | layout |
 | bandwidth_seeds | Loop bandwidth after trim at N = 14 and 18 over 16 mismatch seeds of bias and pump, model | 8 to 12 MHz | 11.01 |  |  | model_seeds | model |
 | phase_margin_seeds | Phase margin after trim at N = 14 and 18 over 16 mismatch seeds of bias and pump, model | at least 55 deg | 60.67 |  |  | model_seeds | model |
-| divider_count | Bands with a wrong count of the prescaler at divide-by-2, or of the divider at N = 14 and 18 in the bands between the two search ends, over every band that the search for 3.5 and 4.5 GHz visits at the window centre, schematic | at most 0  | 0 | 0 | 0 | divider | schematic |
+| divider_count | Bands with a wrong count of the prescaler at divide-by-2, or of the divider at N = 14 and 18 in the bands between the two search ends, over every band that the search for 3.5 and 4.5 GHz visits at the window centre, schematic | at most 0 | 0 | 0 | 0 | divider | schematic |
 | offset_nominal | Static phase offset of PFD and pump, largest over the vctrl window, schematic | at most 1.5 ps | 0.5452 | 1.438 | 1.842 | offset | schematic |
 | offset_seed | Static phase offset at the worst of 16 mismatch seeds, largest over the vctrl window, schematic | at most 3 ps | 8.309 |  |  | offset | schematic |
 | window_ref_lead | Lock window trip point with the reference leading, schematic | 6 to 9.5 ps | 7.715 | 7.734 | 8.286 | offset | schematic |
@@ -65,7 +65,7 @@ The table below is written by `doc/results.tcl` (`make results`) from the values
 | duty_monotonic_seeds | Smallest duty step between adjacent codes from the pump current ratio, worst of 16 mismatch seeds, schematic | at least 0 % | 1.273 |  |  | corrector | schematic |
 | duty_inl_seeds | Duty INL over all 16 codes from the pump current ratio, worst of 16 mismatch seeds, schematic | at most 1.0 % | 0.5955 |  |  | corrector | schematic |
 | duty_start_cold | Output duty at code 0111 and 4.5 GHz after starts with vc at ground (35 % ring duty) and at the supply (65 %), slow-cold crossing, schematic | 48.5 to 51.5 % |  |  |  | corrector_start | schematic |
-| flow_reset | Outputs unknown after reset in the reset test of the routed netlist with the platform's cell models | at most 0  | 0 |  |  | flow | layout |
+| flow_reset | Outputs unknown after reset in the reset test of the routed netlist with the platform's cell models | at most 0 | 0 |  |  | flow | layout |
 <!-- end of results -->
 
 ## Use
