@@ -969,7 +969,8 @@ are given below.
      - The duty loop relaxes between stuck outputs after a start from
        either rail, with the vc clamp built (open)
    * - passives at 1.2 against ff, at 0.8 against ss
-     - lock_window block deck, schematic
+     - lock_window block deck on the circuit of commit ac52e50, with the
+       corner's rscale and cscale changed, schematic
      - Trip points 13.9 to 14.2 ps and 3.9 to 4.2 ps against 6 to 9.5 ps
        (open)
    * - ff devices, 125 C; passives at 1.2 against ff
