@@ -8,6 +8,9 @@ foreach library {spice wave pll divider} {
 }
 
 set targets     {4.5e9 3.5e9}
+set ratios      {14 18}
+set reprogram   {15 17}
+set ratio_at    4.25e9
 set release     0.60e-9
 set start       0.65e-9
 set cycles      {6 18}
@@ -22,10 +25,12 @@ set half [expr {$vdd / 2.0}]
 #-----------------------------------------------------------------------
 # Deck
 #-----------------------------------------------------------------------
-# Divider 14 (sel = 0) runs on the oscillator's divider output and holds
-# the prescaler at divide-by-2, as the band search does. Divider 18 runs
-# on the oscillator's other output (out_dcc), which has the same buffer
-# and frequency, so that both ratios are counted in one transient.
+# Divider a runs at N = 14 (sel = 0) on the oscillator's divider output
+# and holds the prescaler at divide-by-2, as the band search does.
+# Divider b runs at N = 18 on the oscillator's other output (out_dcc),
+# which has the same buffer and frequency, so that both ratios are
+# counted in one transient. One more run reprograms them to N = 15 and 17,
+# so that every select bit is driven high in some run.
 #
 # Each run starts from zero with uic. Reset falls while the ring is still
 # stopped, and the ring starts from run low, so the first counted ring
@@ -40,36 +45,41 @@ append deck "Np y a vdd vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={
 append deck "Cw_y y vss {cwire}\n"
 append deck ".ends divider_load\n\n"
 append deck [pll::supply] "Vctrl vctrl 0 {vdd/2}\n"
-append deck [pll::code band 32 6] [pll::code sela 0 3] [pll::code selb 4 3]
+append deck [pll::code band 32 6]
+foreach name {sela selb} ratio $ratios {
+    append deck [pll::code $name [expr {$ratio - 14}] 3]
+}
 append deck [pll::step rst rst $release 0] [pll::step run run $start 1]
 append deck "Xvco vdd 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
-append deck "Xpre14 vdd 0 out_div mc14 rst pclk14 prescaler\n"
-append deck "Xcount14 vdd 0 pclk14 sela0 sela1 sela2 rst mc14 div14 swallow_counter\n"
-append deck "Xload14 vdd 0 div14 divider_load\n"
-append deck "Xpre18 vdd 0 out_dcc mc18 rst pclk18 prescaler\n"
-append deck "Xcount18 vdd 0 pclk18 selb0 selb1 selb2 rst mc18 div18 swallow_counter\n"
-append deck "Xload18 vdd 0 div18 divider_load\n\n"
+append deck "Xprea vdd 0 out_div mca rst pclka prescaler\n"
+append deck "Xcounta vdd 0 pclka sela0 sela1 sela2 rst mca diva swallow_counter\n"
+append deck "Xloada vdd 0 diva divider_load\n"
+append deck "Xpreb vdd 0 out_dcc mcb rst pclkb prescaler\n"
+append deck "Xcountb vdd 0 pclkb selb0 selb1 selb2 rst mcb divb swallow_counter\n"
+append deck "Xloadb vdd 0 divb divider_load\n\n"
 
 # One band run
 # A count run lasts long enough for both divider ratios, and a search run
 # only for a few prescaler periods. A search visit becomes a count run
 # when the band measured last predicts a frequency near the output range,
-# and a band is never run twice with the same length. The stop time comes
-# from the band measured last, scaled by its code with a slope that errs
-# towards a longer run. A run that stops with a timestep too small is
-# repeated with a shorter step, and one with too few ring edges with a
-# longer stop time. The first largest step is 3 ps. An 8 ps step ran
-# faster at 125 C, but it stopped most runs at -40 C and hid a marginal
-# false edge of the first prescaler at 4.6 GHz.
+# and a band is never run twice with the same length, except by the ratio
+# run with reprogrammed dividers. The stop time comes from the band
+# measured last, scaled by its code with a slope that errs towards a
+# longer run. A run that stops with a timestep too small is repeated
+# with a shorter step, and one with too few ring edges with a longer stop
+# time. The first largest step is 3 ps. An 8 ps step ran faster at
+# 125 C, but it stopped most runs at -40 C and hid a marginal false edge
+# of the first prescaler at 4.6 GHz.
 proc band_run {vdd half start steps cycles} {
     lassign $cycles short long
+    set saved "v(out_div) v(pclka) v(diva) v(out_dcc) v(pclkb) v(divb)"
     set text "let estimate = period*(1 + 0.055*visit)/(1 + 0.055*last)\n"
     append text "if counting = 1 or (measured > 0 and estimate > 1/4.7e9 and estimate < 1/3.35e9)\n"
     append text "  let edges = $long + 1\n"
     append text "else\n"
     append text "  let edges = $short + 1\n"
     append text "end\n"
-    append text "if freq\[\$&visit\] = 0 or (edges = $long + 1 and counted\[\$&visit\] = 0)\n"
+    append text "if freq\[\$&visit\] = 0 or (edges = $long + 1 and counted\[\$&visit\] = 0) or ratio = 1\n"
     append text "  let rest = visit\n"
     foreach bit {5 4 3 2 1 0} {
         set weight [expr {1 << $bit}]
@@ -116,13 +126,18 @@ proc band_run {vdd half start steps cycles} {
     append text "  let last = visit\n"
     append text "  let measured = freq\[\$&visit\]\n"
     append text "  set tag = \"\$&visit\"\n"
-    append text "  if edges = $long + 1\n"
-    append text "    let counted\[\$&visit\] = 1\n"
-    append text "    wrdata band{\$tag}_count.txt v(out_div) v(pclk14) v(div14) v(out_dcc) v(div18)\n"
-    append text "    echo band \$&visit count \$&measured\n"
+    append text "  if ratio = 1\n"
+    append text "    wrdata band{\$tag}_ratio.txt $saved\n"
+    append text "    echo band \$&visit ratio \$&measured\n"
     append text "  else\n"
-    append text "    wrdata band{\$tag}_search.txt v(out_div) v(pclk14) v(div14) v(out_dcc) v(div18)\n"
-    append text "    echo band \$&visit search \$&measured\n"
+    append text "    if edges = $long + 1\n"
+    append text "      let counted\[\$&visit\] = 1\n"
+    append text "      wrdata band{\$tag}_count.txt $saved\n"
+    append text "      echo band \$&visit count \$&measured\n"
+    append text "    else\n"
+    append text "      wrdata band{\$tag}_search.txt $saved\n"
+    append text "      echo band \$&visit search \$&measured\n"
+    append text "    end\n"
     append text "  end\n"
     append text "end\n"
     return $text
@@ -133,6 +148,7 @@ append deck "compose steps values [join $steps { }]\n"
 append deck "let freq = vector(64)*0\n"
 append deck "let counted = vector(64)*0\n"
 append deck "let measured = 0\n"
+append deck "let ratio = 0\n"
 append deck "let period = [expr {1.0 / $first_guess}]\n"
 append deck "let last = 32\n"
 append deck "let ends = vector(2)\n"
@@ -189,7 +205,31 @@ append deck "let visit = ends\[0\]\n"
 append deck "while visit <= ends\[1\]\n"
 append deck [string map {\n "\n  "} [string trimright [band_run $vdd $half $start $steps $cycles]]]\n
 append deck "  let visit = visit + 1\n"
+append deck "end\n\n"
+
+# N = 15 and 17 are counted once, on the visited band nearest 4.25 GHz,
+# with that band's own period as the guess for the stop time.
+append deck "* reprogrammed ratios\n"
+append deck "let nearest = -1\n"
+append deck "let gap = 0\n"
+append deck "let band = 0\n"
+append deck "while band < 64\n"
+append deck "  if freq\[\$&band\] > 0\n"
+append deck "    if nearest < 0 or abs(freq\[\$&band\] - $ratio_at) < gap\n"
+append deck "      let nearest = band\n"
+append deck "      let gap = abs(freq\[\$&band\] - $ratio_at)\n"
+append deck "    end\n"
+append deck "  end\n"
+append deck "  let band = band + 1\n"
 append deck "end\n"
+foreach name {sela selb} ratio $reprogram {
+    append deck [pll::code_alters $name [expr {$ratio - 14}] 3 $vdd]
+}
+append deck "let ratio = 1\n"
+append deck "let visit = nearest\n"
+append deck "let last = nearest\n"
+append deck "let period = 1/freq\[\$&nearest\]\n"
+append deck [string trimright [band_run $vdd $half $start $steps $cycles]]\n
 append deck ".endc\n.end\n"
 
 #-----------------------------------------------------------------------
@@ -221,13 +261,21 @@ for {set band [lindex $ends 0]} {$band <= [lindex $ends 1]} {incr band} {
     if {$band ni $counted} { error "band $band between the search ends has no count run" }
 }
 
+set ratio_runs [lmap run $runs {expr {[lindex $run 1] eq "ratio" ? [lindex $run 0] : [continue]}}]
+if {[llength $ratio_runs] != 1} { error "the log has [llength $ratio_runs] ratio runs, not 1" }
+set nearest [divider::nearest $runs $ratio_at]
+if {[lindex $ratio_runs 0] != $nearest} {
+    error "the ratio run is on band [lindex $ratio_runs 0], where band $nearest is nearest [expr {$ratio_at / 1e9}] GHz"
+}
+
 set failed {}
+set wrong_ratios {}
 foreach run $runs {
     lassign $run band kind frequency
     set data [wave::read [file join [spice::dir] band${band}_$kind.txt]]
     set time [wave::column $data time]
     set edges [dict create]
-    foreach name {out_div pclk14 div14 out_dcc div18} {
+    foreach name {out_div pclka diva out_dcc pclkb divb} {
         set list [wave::crossings $time [wave::column $data v($name)] $half rise]
         dict set edges $name [lmap edge $list {expr {$edge > $release ? $edge : [continue]}}]
     }
@@ -238,23 +286,29 @@ foreach run $runs {
         }
     }
 
-    set checks [list 2 out_div pclk14]
-    if {$kind eq "count"} {
-        lappend checks 14 out_div div14 18 out_dcc div18
+    lassign $ratios low high
+    switch -- $kind {
+        search { set checks [list $low pre out_div pclka] }
+        count  { set checks [list $low pre out_div pclka $low div out_div diva $high div out_dcc divb] }
+        ratio  {
+            lassign $reprogram low high
+            set checks [list $low pre out_div pclka $low div out_div diva \
+                             $high pre out_dcc pclkb $high div out_dcc divb]
+        }
     }
+    set result [divider::judge $edges $checks]
     set line [format "band %2d %-6s %.4f GHz:" $band $kind [expr {$frequency / 1e9}]]
-    set good 1
-    foreach {modulus ring out} $checks {
-        set result [divider::count [dict get $edges $ring] [dict get $edges $out] $modulus]
-        set periods [dict get $result counts]
-        append line " /$modulus [join $periods ,] tail [dict get $result tail]"
-        if {![dict get $result good]} { set good 0 }
-    }
-    if {!$good} {
+    append line [dict get $result text]
+    if {[llength [dict get $result wrong]] > 0} {
         append line " MISCOUNT"
-        if {$band ni $failed} { lappend failed $band }
+        if {$kind eq "ratio"} {
+            set wrong_ratios [dict get $result wrong]
+        } elseif {$band ni $failed} {
+            lappend failed $band
+        }
     }
     puts $line
 }
 
 spice::figure miscount_bands [llength $failed] %d
+spice::figure ratio_errors [llength $wrong_ratios] %d

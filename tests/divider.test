@@ -23,6 +23,21 @@ proc output {ring modulus} {
     return $result
 }
 
+# An output edge 30 ps after the ring edge that ends each period, with
+# the periods taken in turn from a list of moduli.
+proc pattern {ring moduli} {
+    set result {}
+    set k 0
+    set index 0
+    while 1 {
+        incr k [lindex $moduli [expr {$index % [llength $moduli]}]]
+        if {$k > [llength $ring]} break
+        lappend result [expr {[lindex $ring [expr {$k - 1}]] + 30e-12}]
+        incr index
+    }
+    return $result
+}
+
 # Known signals
 test count-two "one output edge per two ring edges counts 2 each time" -body {
     set r [ring 9]
@@ -106,6 +121,114 @@ test count-nan "a NaN edge fails" -body {
     divider::count [list 1e-9 NaN 3e-9] {} 1
 } -returnCodes error -match glob -result {ring edge "NaN" is not a time}
 
+# Prescaler moduli
+test prescaler-fifteen "N = 15 swallows one period" -body {
+    divider::prescaler 15
+} -result {3 2 2 2 2 2 2}
+
+test prescaler-seventeen "N = 17 swallows three periods" -body {
+    divider::prescaler 17
+} -result {3 3 3 2 2 2 2}
+
+test prescaler-ends "N = 14 and 18 sum to their ratios" -body {
+    list [divider::prescaler 14] [tcl::mathop::+ {*}[divider::prescaler 18]]
+} -result {{2 2 2 2 2 2 2} 18}
+
+test prescaler-range "N = 19 fails" -body {
+    divider::prescaler 19
+} -returnCodes error -result {divide ratio "19" is not 14 to 18}
+
+test prescaler-text "a ratio that is not a number fails" -body {
+    divider::prescaler 1x
+} -returnCodes error -match glob -result {divide ratio "1x"*}
+
+# Counts against a list of moduli
+test pattern-fifteen "a 3,2,2,2,2,2,2 prescaler passes at N = 15" -body {
+    set r [ring 40]
+    divider::count $r [pattern $r {3 2 2 2 2 2 2}] [divider::prescaler 15]
+} -result {counts {3 2 2 2 2 2 2 3 2 2 2 2 2 2 3 2 2 2} tail 1 good 1}
+
+test pattern-swapped "a prescaler that swallows last fails" -body {
+    set r [ring 40]
+    dict get [divider::count $r [pattern $r {2 2 2 2 2 2 3}] [divider::prescaler 15]] good
+} -result 0
+
+test pattern-other "the N = 17 prescaler fails the N = 15 check and the other way" -body {
+    set r [ring 40]
+    list [dict get [divider::count $r [pattern $r [divider::prescaler 17]] [divider::prescaler 15]] good] \
+         [dict get [divider::count $r [pattern $r [divider::prescaler 15]] [divider::prescaler 17]] good]
+} -result {0 0}
+
+test pattern-tail "the tail is held to the next modulus of the list" -body {
+    set r [ring 9]
+    divider::count $r [pattern [lrange $r 0 4] {3 2}] {3 2 2}
+} -result {counts {3 2} tail 4 good 0}
+
+test pattern-empty "an empty list of moduli fails" -body {
+    divider::count [ring 10] {} {}
+} -returnCodes error -result {no modulus given}
+
+test pattern-garbled "a list with a zero modulus fails" -body {
+    divider::count [ring 10] {} {3 0 2}
+} -returnCodes error -match glob -result {modulus "0" is not*}
+
+# Judging a run
+# Ring a and ring b are offset by 100 ps, and each divider is fed by its
+# own prescaler, as in the deck.
+proc run_edges {low high {low_divider {}} {high_divider {}}} {
+    set a [ring 21]
+    set b [lmap edge $a {expr {$edge + 100e-12}}]
+    if {$low_divider eq {}} { set low_divider $low }
+    if {$high_divider eq {}} { set high_divider $high }
+    dict create out_div $a pclka [pattern $a [divider::prescaler $low]] \
+        diva [pattern $a $low_divider] out_dcc $b \
+        pclkb [pattern $b [divider::prescaler $high]] divb [pattern $b $high_divider]
+}
+
+set ratio_checks {15 pre out_div pclka 15 div out_div diva 17 pre out_dcc pclkb 17 div out_dcc divb}
+
+test judge-good "a run at N = 15 and 17 has no wrong ratio" -body {
+    dict get [divider::judge [run_edges 15 17] $ratio_checks] wrong
+} -result {}
+
+test judge-text "the printed counts name each check" -body {
+    dict get [divider::judge [run_edges 15 17] $ratio_checks] text
+} -result { p15 3,2,2,2,2,2,2,3,2 tail 1 /15 15 tail 6 p17 3,3,3,2,2,2,2,3 tail 1 /17 17 tail 4}
+
+test judge-sixteen "divider a at 16 is a wrong N = 15" -body {
+    dict get [divider::judge [run_edges 15 17 16] $ratio_checks] wrong
+} -result 15
+
+test judge-swapped "dividers programmed the other way round give two wrong ratios" -body {
+    dict get [divider::judge [run_edges 17 15] $ratio_checks] wrong
+} -result {15 17}
+
+test judge-prescaler "a wrong prescaler pattern with the right N fails" -body {
+    set edges [run_edges 15 17]
+    set b [dict get $edges out_dcc]
+    dict set edges pclkb [pattern $b {2 2 2 2 3 3 3}]
+    dict get [divider::judge $edges $ratio_checks] wrong
+} -result 17
+
+test judge-half "a divider at half its ratio fails" -body {
+    set edges [run_edges 15 17]
+    dict set edges divb [pattern [dict get $edges out_dcc] {9}]
+    dict get [divider::judge $edges {17 div out_dcc divb}] wrong
+} -result 17
+
+test judge-missing "a check of a signal that was not read fails" -body {
+    set edges [dict remove [run_edges 15 17] pclkb]
+    divider::judge $edges $ratio_checks
+} -returnCodes error -result {no edges of pclkb}
+
+test judge-part "an unknown check part fails" -body {
+    divider::judge [run_edges 15 17] {15 mc out_div pclka}
+} -returnCodes error -match glob -result {check part "mc" is neither*}
+
+test judge-cut "a cut check list fails" -body {
+    divider::judge [run_edges 15 17] {15 pre out_div}
+} -returnCodes error -match glob -result {checks "15 pre out_div" are not*}
+
 # Band lines of the log
 test runs-read "band lines are read in order" -body {
     set in [open [file join $here cases divider_bands.log]]
@@ -129,5 +252,42 @@ test runs-frequency "a band line without a frequency fails" -body {
 test runs-fields "a cut band line fails" -body {
     divider::runs "band 12 count\n"
 } -returnCodes error -match glob -result {band line has 3 fields*}
+
+test runs-ratio "a ratio run is read" -body {
+    divider::runs "band 20 count 4.302E+09\nband 20 ratio 4.301E+09\n"
+} -result {{20 count 4.302E+09} {20 ratio 4.301E+09}}
+
+test runs-kind "an unknown run kind fails" -body {
+    divider::runs "band 20 ratios 4.3E+09\n"
+} -returnCodes error -match glob -result {band line has no run kind*}
+
+# Band nearest a frequency
+test nearest-known "the band nearest 4.25 GHz is chosen" -body {
+    set in [open [file join $here cases divider_ratio.log]]
+    set log [read $in]
+    close $in
+    divider::nearest [divider::runs $log] 4.25e9
+} -result 21
+
+test nearest-order "the nearer band wins in either order" -body {
+    list [divider::nearest {{20 count 4.30e9} {21 count 4.19e9}} 4.25e9] \
+         [divider::nearest {{21 count 4.19e9} {20 count 4.30e9}} 4.25e9]
+} -result {20 20}
+
+test nearest-latest "a band's latest run sets its frequency" -body {
+    divider::nearest {{20 search 4.26e9} {21 count 4.21e9} {20 count 4.15e9}} 4.25e9
+} -result 21
+
+test nearest-tie "a tie goes to the lower code" -body {
+    divider::nearest {{21 count 4.2e9} {20 count 4.3e9}} 4.25e9
+} -result 20
+
+test nearest-ratio "ratio runs are not chosen from" -body {
+    divider::nearest {{20 count 4.0e9} {21 ratio 4.25e9}} 4.25e9
+} -result 20
+
+test nearest-none "no search or count run fails" -body {
+    divider::nearest {{21 ratio 4.25e9}} 4.25e9
+} -returnCodes error -result {no search or count run to choose a band from}
 
 cleanupTests

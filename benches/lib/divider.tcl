@@ -21,17 +21,22 @@ proc divider::edges {name times} {
 # Ring cycles per output period
 # Both lists hold rising-edge times from the same start. The first period
 # is counted from the first ring edge, so an output that should follow
-# ring edge m gives m. The tail is the count of ring edges after the last
-# output edge. It may equal the modulus when the record ends just before
-# an output edge, and anything more is a missing edge.
+# ring edge m gives m. The modulus may be a list, taken in turn from the
+# first period on, for a prescaler whose modulus changes within the
+# divider period. The tail is the count of ring edges after the last
+# output edge. It may equal the next modulus when the record ends just
+# before an output edge, and anything more is a missing edge.
 proc divider::count {ring out modulus} {
-    if {![string is integer -strict $modulus] || $modulus < 1} {
-        error "modulus \"$modulus\" is not a positive whole number"
+    if {[llength $modulus] == 0} { error "no modulus given" }
+    foreach value $modulus {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "modulus \"$value\" is not a positive whole number"
+        }
     }
     divider::edges ring $ring
     divider::edges output $out
-    if {[llength $ring] < $modulus + 1} {
-        error "[llength $ring] ring edges cannot show a period of $modulus"
+    if {[llength $ring] < [lindex $modulus 0] + 1} {
+        error "[llength $ring] ring edges cannot show a period of [lindex $modulus 0]"
     }
     set counts {}
     set index 0
@@ -43,16 +48,57 @@ proc divider::count {ring out modulus} {
         lappend counts [expr {$index - $start}]
     }
     set tail [expr {$total - $index}]
-    set good [expr {$tail <= $modulus}]
+    set length [llength $modulus]
+    set good [expr {$tail <= [lindex $modulus [expr {[llength $counts] % $length}]]}]
+    set period 0
     foreach value $counts {
-        if {$value != $modulus} { set good 0 }
+        if {$value != [lindex $modulus [expr {$period % $length}]]} { set good 0 }
+        incr period
     }
     return [dict create counts $counts tail $tail good $good]
 }
 
+# Prescaler moduli over one divider period
+# The swallow counter holds mc high for the first N - 14 of its seven
+# prescaler periods, so those divide by 3 and the rest by 2.
+proc divider::prescaler {ratio} {
+    if {![string is integer -strict $ratio] || $ratio < 14 || $ratio > 18} {
+        error "divide ratio \"$ratio\" is not 14 to 18"
+    }
+    set swallowed [expr {$ratio - 14}]
+    return [concat [lrepeat $swallowed 3] [lrepeat [expr {7 - $swallowed}] 2]]
+}
+
+# Counts of one run
+# Each check is a ratio, a part (pre for the prescaler output, div for
+# the divider output), and the ring and output names in the edge table.
+# Returns the printed counts and the ratios with a wrong count.
+proc divider::judge {edges checks} {
+    if {[llength $checks] == 0 || [llength $checks] % 4 != 0} {
+        error "checks \"$checks\" are not groups of ratio, part, ring and output"
+    }
+    set text {}
+    set wrong {}
+    foreach {ratio part ring out} $checks {
+        switch -- $part {
+            pre     { set modulus [divider::prescaler $ratio] }
+            div     { set modulus [tcl::mathop::+ {*}[divider::prescaler $ratio]] }
+            default { error "check part \"$part\" is neither pre nor div" }
+        }
+        foreach name [list $ring $out] {
+            if {![dict exists $edges $name]} { error "no edges of $name" }
+        }
+        set result [divider::count [dict get $edges $ring] [dict get $edges $out] $modulus]
+        append text [format " %s%d %s tail %d" [expr {$part eq "pre" ? "p" : "/"}] $ratio \
+                         [join [dict get $result counts] ,] [dict get $result tail]]
+        if {![dict get $result good] && $ratio ni $wrong} { lappend wrong $ratio }
+    }
+    return [dict create text $text wrong $wrong]
+}
+
 # Band table from the run log
 # The deck echoes one line per run, "band CODE KIND FREQUENCY", where kind
-# is search or count.
+# is search, count or ratio.
 proc divider::runs {log} {
     set result {}
     foreach line [split $log \n] {
@@ -62,7 +108,7 @@ proc divider::runs {log} {
         if {![string is integer -strict $code] || $code < 0 || $code > 63} {
             error "band line has no band code: $line"
         }
-        if {$kind ni {search count}} { error "band line has no run kind: $line" }
+        if {$kind ni {search count ratio}} { error "band line has no run kind: $line" }
         if {![string is double -strict $frequency] || $frequency <= 0} {
             error "band line has no frequency: $line"
         }
@@ -70,4 +116,26 @@ proc divider::runs {log} {
     }
     if {[llength $result] == 0} { error "the log has no band runs" }
     return $result
+}
+
+# Visited band nearest a frequency
+# A band's frequency is the one its latest search or count run measured,
+# as the deck keeps it, and a tie goes to the lower code, as in the deck.
+# Ratio runs are left out.
+proc divider::nearest {runs target} {
+    set latest [dict create]
+    foreach run $runs {
+        lassign $run band kind frequency
+        if {$kind in {search count}} { dict set latest $band $frequency }
+    }
+    if {[dict size $latest] == 0} { error "no search or count run to choose a band from" }
+    set best {}
+    foreach band [lsort -integer [dict keys $latest]] {
+        set gap [expr {abs([dict get $latest $band] - $target)}]
+        if {$best eq {} || $gap < $closest} {
+            set best $band
+            set closest $gap
+        }
+    }
+    return $best
 }
