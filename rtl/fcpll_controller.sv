@@ -23,9 +23,7 @@ module fcpll_controller (
     output logic       pump_hold,
     output logic       duty_hold,
     output logic       gate,
-    output logic       force_centre,
-    output logic       force_low,
-    output logic       force_high,
+    output logic [2:0] force_tap,
     output logic       lock,
     output logic       lol,
     output logic [7:0] reg_rdata
@@ -34,27 +32,39 @@ module fcpll_controller (
     //-------------------------------------------------------------------
     // Constants
     //-------------------------------------------------------------------
+    // A gain count of 1024 cycles reaches 13,312 at the 3.25 GHz top of
+    // pclk. Fourteen bits hold up to 4.0 GHz.
     localparam int COUNT_WIDTH  = 14;
     localparam int WAIT_CYCLES  = 4;
     localparam int WINDOW_BAND  = 128;
-    localparam int WINDOW_GAIN  = 256;
+    localparam int WINDOW_GAIN  = 1024;
     localparam int LOCK_COUNT   = 8;
     localparam int UNLOCK_COUNT = 4;
+    localparam int DRAIN_LIMIT  = 15;
+
+    // In the closed loop the prescaler gives 7 pclk cycles per divider
+    // period for every N, so a lock window of 8 cycles counts 56.
+    localparam int PCLK_PER_CYCLE = 7;
+    localparam int LOCK_TARGET    = PCLK_PER_CYCLE * LOCK_COUNT;
 
     // Settling before a count, in reference cycles. vctrl follows a forced
-    // step through the filter zero (about 110 ns at tt and 160 ns at ss), so
-    // a 0.2 V step needs 512 ns to leave under 0.35 % of error in the gain
-    // count. The first force pulls vctrl up from the supply ramp and waits
-    // twice as long. A band step leaves vctrl where it was.
+    // step through the filter zero (about 110 ns at tt and 160 ns at ss),
+    // so 512 ns leave about 1 % of a 25 mV tap step in a gain count. The
+    // first force pulls vctrl up from the supply ramp and waits twice as
+    // long. A band step leaves vctrl where it was.
     localparam int SETTLE_START = 256;
     localparam int SETTLE_FORCE = 128;
     localparam int SETTLE_BAND  = 4;
 
-    // Trim arithmetic: (24 + trim) x 7 uA = 292.6 x N / GAIN units, so
-    // trim = round(2926 N / (10 GAIN)) - 24 = (5852 N + 10 GAIN) / (20 GAIN) - 24.
-    localparam int TRIM_SCALE    = 5852;
+    // Trim arithmetic: (24 + trim) x 5 uA = 2048 N / GAIN uA, so
+    // trim = round(409.6 N / GAIN) - 24 = (4096 N + 5 GAIN) / (10 GAIN) - 24.
+    localparam int TRIM_SCALE    = 4096;
     localparam int TRIM_OFFSET   = 24;
     localparam int QUOTIENT_BITS = 17;
+
+    // Ladder taps of the force switches, code 3 at the window centre
+    localparam logic [2:0] TAP_OFF    = 3'd0;
+    localparam logic [2:0] TAP_CENTRE = 3'd3;
 
     localparam logic [2:0] ADDR_CTRL   = 3'd0;
     localparam logic [2:0] ADDR_BAND   = 3'd1;
@@ -119,6 +129,16 @@ module fcpll_controller (
         .q       (busy_sync)
     );
 
+    // inwin settles a few hundred ps after the compare that it reports
+    // and may change again near the next rising edge, so it is taken on
+    // the falling edge between them.
+    logic inwin_sample;
+
+    always_ff @(negedge refclk or negedge rst_n) begin
+        if (!rst_n) inwin_sample <= 1'b0;
+        else        inwin_sample <= inwin;
+    end
+
     //-------------------------------------------------------------------
     // Frequency counter
     //-------------------------------------------------------------------
@@ -132,70 +152,6 @@ module fcpll_controller (
         .busy    (counter_busy),
         .count   (counter_value)
     );
-
-    //-------------------------------------------------------------------
-    // Count window
-    //-------------------------------------------------------------------
-    // A window whose busy never rose saw no prescaler edge, so it reads 0.
-    // The drain wait is bounded in case the ring stops inside a window.
-    measure_t               measure_phase;
-    logic                   measure_start;
-    logic [8:0]             measure_settle;
-    logic [8:0]             measure_window;
-    logic                   measure_done;
-    logic [COUNT_WIDTH-1:0] measured;
-    logic [8:0]             measure_timer;
-    logic                   seen_busy;
-
-    always_ff @(posedge refclk or negedge rst_n) begin
-        if (!rst_n) begin
-            measure_phase <= MEASURE_IDLE;
-            measure_timer <= '0;
-            measure_done  <= 1'b0;
-            measured      <= '0;
-            count_enable  <= 1'b0;
-            seen_busy     <= 1'b0;
-        end else begin
-            measure_done <= 1'b0;
-            case (measure_phase)
-                MEASURE_IDLE: begin
-                    if (measure_start) begin
-                        measure_timer <= measure_settle;
-                        measure_phase <= MEASURE_SETTLE;
-                    end
-                end
-                MEASURE_SETTLE: begin
-                    if (measure_timer == 9'd0) begin
-                        count_enable  <= 1'b1;
-                        seen_busy     <= 1'b0;
-                        measure_timer <= measure_window - 9'd1;
-                        measure_phase <= MEASURE_COUNT;
-                    end else begin
-                        measure_timer <= measure_timer - 9'd1;
-                    end
-                end
-                MEASURE_COUNT: begin
-                    if (busy_sync) seen_busy <= 1'b1;
-                    if (measure_timer == 9'd0) begin
-                        count_enable  <= 1'b0;
-                        measure_timer <= 9'd15;
-                        measure_phase <= MEASURE_DRAIN;
-                    end else begin
-                        measure_timer <= measure_timer - 9'd1;
-                    end
-                end
-                MEASURE_DRAIN: begin
-                    if (!busy_sync || measure_timer == 9'd0) begin
-                        measured      <= seen_busy ? counter_value : '0;
-                        measure_done  <= 1'b1;
-                        measure_phase <= MEASURE_IDLE;
-                    end else begin
-                        measure_timer <= measure_timer - 9'd1;
-                    end
-                end
-            endcase
-        end
-    end
 
     //-------------------------------------------------------------------
     // Sequencer state and registers
@@ -212,6 +168,17 @@ module fcpll_controller (
     logic [7:0]             gain;
     logic [8:0]             wait_timer;
 
+    // count requests
+    measure_t               measure_phase;
+    logic                   measure_start;
+    logic [8:0]             measure_settle;
+    logic [10:0]            measure_window;
+    logic                   measure_done;
+    logic [COUNT_WIDTH-1:0] measured;
+    logic [10:0]            measure_timer;
+    logic                   seen_busy;
+    logic                   window_loop;
+
     // band search
     logic [2:0]             search_bit;
     logic [5:0]             search_kept;
@@ -222,7 +189,11 @@ module fcpll_controller (
     logic                   slow_valid;
     logic [5:0]             slow_band;
     logic [COUNT_WIDTH-1:0] slow_count;
+
+    // gain measurement
+    logic [COUNT_WIDTH-1:0] centre_count;
     logic [COUNT_WIDTH-1:0] count_low;
+    logic [2:0]             gain_high_tap;
 
     // trim division
     logic [16:0]            dividend;
@@ -234,6 +205,7 @@ module fcpll_controller (
     // lock detection
     logic [3:0]             in_count;
     logic [2:0]             out_count;
+    logic [3:0]             window_age;
     logic                   clear_last;
 
     // duty pin
@@ -250,14 +222,32 @@ module fcpll_controller (
     logic [COUNT_WIDTH-1:0] slow_error;
     logic                   choose_fast;
     logic [COUNT_WIDTH:0]   difference;
+    logic                   centre_slow;
+    logic [COUNT_WIDTH-1:0] lock_distance;
+    logic [COUNT_WIDTH-1:0] locate_step;
+    logic                   locate_sign;
+    logic                   lock_far;
+    logic [2:0]             gain_low_tap;
     logic [13:0]            shifted;
     logic [16:0]            numerator;
     logic                   standby_active;
-    logic                   config_open;
     logic                   write;
+    logic                   write_open;
+    logic                   write_valid;
+    logic                   write_taken;
+    logic                   write_refused;
     logic                   divide_valid;
-    logic                   detect;
+    logic                   loop_release;
+    logic                   loop_running;
+    logic                   loop_leave;
     logic                   sample_valid;
+    logic                   sample_in_window;
+    logic                   window_start;
+    logic                   window_opening;
+    logic                   window_restart;
+    logic                   window_abort;
+    logic                   window_end;
+    logic                   frequency_pass;
 
     // Count of the divide-by-2 prescaler over 128 cycles at N x 250 MHz
     // is N x 64. The search accepts a band within 1/32 of that, about
@@ -269,68 +259,253 @@ module fcpll_controller (
     assign slow_error    = target - slow_count;
     assign choose_fast   = fast_valid && (!slow_valid || fast_error <= slow_error);
     assign difference    = {1'b0, measured} - {1'b0, count_low};
-    assign shifted       = {remainder, dividend[16]};
-    assign numerator     = 17'(TRIM_SCALE * int'(divide)) + 17'(10 * int'(gain));
 
+    // The neighbour tap's count gives the lock point in tap steps. Half a
+    // step or more from the centre, the pair straddles the neighbour tap,
+    // otherwise taps 2 and 4, so that the pair's centre lies within
+    // 12.5 mV of the lock point. A neighbour count that moved the wrong
+    // way or not at all also gives taps 2 and 4.
+    assign centre_slow   = centre_count < target;
+    assign lock_distance = centre_slow ? target - centre_count : centre_count - target;
+    assign locate_step   = centre_slow ? measured - centre_count : centre_count - measured;
+    assign locate_sign   = centre_slow ? measured > centre_count : measured < centre_count;
+    assign lock_far      = locate_sign && {1'b0, lock_distance} << 1 >= {1'b0, locate_step};
+    assign gain_low_tap  = !lock_far ? 3'd2 : centre_slow ? 3'd3 : 3'd1;
+
+    assign shifted       = {remainder, dividend[16]};
+    assign numerator     = 17'(TRIM_SCALE * int'(divide)) + 17'(5 * int'(gain));
+
+    //-------------------------------------------------------------------
+    // Register write rules
+    //-------------------------------------------------------------------
+    // Writes are taken in the start window and in the closed loop. Every
+    // other write is refused whole and sets cfg_err.
     assign standby_active = standby_sync || state == STATE_STANDBY || state == STATE_WAKE;
-    assign config_open    = ((state == STATE_WAIT && step != 3'(WAIT_CYCLES)) || state == STATE_LOOP)
-                            && !standby_active;
-    assign write          = reg_en && reg_we && !standby_active;
+    assign write          = reg_en && reg_we;
+    assign write_open     = !standby_active
+                            && ((state == STATE_WAIT && step != 3'(WAIT_CYCLES))
+                                || (state == STATE_LOOP && !recalibrate));
     assign divide_valid   = reg_wdata[4:0] >= 5'd14 && reg_wdata[4:0] <= 5'd18;
-    assign detect         = state == STATE_LOOP || state == STATE_WAKE;
-    assign sample_valid   = !pfd_clear && !clear_last;
+
+    always_comb begin
+        case (reg_addr)
+            ADDR_CTRL:  write_valid = divide_valid && (state != STATE_LOOP || reg_wdata[7]);
+            ADDR_BAND:  write_valid = band_manual;
+            ADDR_TRIM:  write_valid = trim_manual;
+            ADDR_CLEAR: write_valid = 1'b1;
+            default:    write_valid = 1'b0;
+        endcase
+    end
+
+    assign write_taken   = write && write_open && write_valid;
+    assign write_refused = write && !(write_open && write_valid);
+
+    //-------------------------------------------------------------------
+    // Lock windows
+    //-------------------------------------------------------------------
+    // In the closed loop the counter counts pclk over the reference cycles
+    // whose compares the lock count takes. A window starting on edge S
+    // covers the compares of edges S+1 to S+8, whose inwin samples reach
+    // the rising edges S+2 to S+9 (window ages 1 to 8). Out of lock a
+    // sample outside restarts the window. A window opened or cut short
+    // by standby entry or recalibration is dropped without a verdict.
+    assign loop_release     = (state == STATE_CLOSE && step != 3'd0)
+                              || (state == STATE_STANDBY && !standby_sync);
+    assign loop_running     = state == STATE_LOOP || state == STATE_WAKE;
+    assign loop_leave       = state == STATE_LOOP && (standby_sync || recalibrate);
+    assign sample_valid     = !pfd_clear && !clear_last;
+    assign sample_in_window = window_loop && measure_phase != MEASURE_IDLE
+                              && window_age >= 4'd1 && window_age <= 4'(LOCK_COUNT);
+
+    assign window_start   = loop_release || (loop_running && !loop_leave);
+    assign window_opening = measure_phase == MEASURE_IDLE && window_start;
+    assign window_restart = loop_running && sample_valid && !inwin_sample
+                            && (lock ? out_count == 3'(UNLOCK_COUNT - 1) : sample_in_window);
+    assign window_abort   = window_loop && measure_phase != MEASURE_IDLE && (loop_leave || window_restart);
+    assign window_end     = measure_phase == MEASURE_DRAIN && (!busy_sync || measure_timer == '0);
+
+    // The count is read only once busy has been seen low, with the count
+    // still. A window in which busy never rose saw no prescaler edge.
+    assign frequency_pass = seen_busy && !busy_sync
+                            && counter_value >= COUNT_WIDTH'(LOCK_TARGET - 1)
+                            && counter_value <= COUNT_WIDTH'(LOCK_TARGET + 1);
+
+    //-------------------------------------------------------------------
+    // Count window
+    //-------------------------------------------------------------------
+    // Calibration counts settle, count and drain on request. Lock windows
+    // start without settling and go back to idle for one cycle after a
+    // restart, so the counter sees its enable low before the next start.
+    // The drain wait is bounded in case the ring stops inside a window.
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            measure_phase <= MEASURE_IDLE;
+            measure_timer <= '0;
+            measure_done  <= 1'b0;
+            measured      <= '0;
+            count_enable  <= 1'b0;
+            seen_busy     <= 1'b0;
+            window_loop   <= 1'b0;
+        end else begin
+            measure_done <= 1'b0;
+            if (window_abort) begin
+                count_enable  <= 1'b0;
+                measure_phase <= MEASURE_IDLE;
+            end else begin
+                case (measure_phase)
+                    MEASURE_IDLE: begin
+                        if (measure_start) begin
+                            window_loop   <= 1'b0;
+                            measure_timer <= 11'(measure_settle);
+                            measure_phase <= MEASURE_SETTLE;
+                        end else if (window_start) begin
+                            window_loop   <= 1'b1;
+                            count_enable  <= 1'b1;
+                            seen_busy     <= 1'b0;
+                            measure_timer <= 11'(LOCK_COUNT - 1);
+                            measure_phase <= MEASURE_COUNT;
+                        end
+                    end
+                    MEASURE_SETTLE: begin
+                        if (measure_timer == '0) begin
+                            count_enable  <= 1'b1;
+                            seen_busy     <= 1'b0;
+                            measure_timer <= measure_window - 11'd1;
+                            measure_phase <= MEASURE_COUNT;
+                        end else begin
+                            measure_timer <= measure_timer - 11'd1;
+                        end
+                    end
+                    MEASURE_COUNT: begin
+                        if (busy_sync) seen_busy <= 1'b1;
+                        if (measure_timer == '0) begin
+                            count_enable  <= 1'b0;
+                            measure_timer <= 11'(DRAIN_LIMIT);
+                            measure_phase <= MEASURE_DRAIN;
+                        end else begin
+                            measure_timer <= measure_timer - 11'd1;
+                        end
+                    end
+                    MEASURE_DRAIN: begin
+                        if (window_end) begin
+                            if (!window_loop) begin
+                                measured     <= seen_busy ? counter_value : '0;
+                                measure_done <= 1'b1;
+                            end
+                            measure_phase <= MEASURE_IDLE;
+                        end else begin
+                            measure_timer <= measure_timer - 11'd1;
+                        end
+                    end
+                endcase
+            end
+        end
+    end
+
+    //-------------------------------------------------------------------
+    // Lock detection
+    //-------------------------------------------------------------------
+    // Out of lock, lock rises at the end of a window whose eight samples
+    // were all inside and whose count passed. In lock, four samples
+    // outside in a row or a window count outside 56 +/- 1 drop lock and
+    // set lol. Standby entry and recalibration clear lock and set nothing.
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            lock       <= 1'b0;
+            lol        <= 1'b0;
+            in_count   <= '0;
+            out_count  <= '0;
+            window_age <= '0;
+        end else begin
+            if (write_taken && reg_addr == ADDR_CLEAR && reg_wdata[1]) lol <= 1'b0;
+
+            if (window_opening)           window_age <= '0;
+            else if (window_age != 4'd15) window_age <= window_age + 4'd1;
+
+            if (loop_leave || !(loop_running || loop_release)) begin
+                lock      <= 1'b0;
+                in_count  <= '0;
+                out_count <= '0;
+            end else if (!lock) begin
+                out_count <= '0;
+                if (window_opening || window_restart) begin
+                    in_count <= '0;
+                end else if (sample_in_window && sample_valid && inwin_sample) begin
+                    in_count <= in_count + 4'd1;
+                end
+                if (window_end && window_loop) begin
+                    if (in_count == 4'(LOCK_COUNT) && frequency_pass) lock <= 1'b1;
+                    in_count <= '0;
+                end
+            end else begin
+                if (sample_valid) begin
+                    if (inwin_sample) begin
+                        out_count <= '0;
+                    end else if (out_count == 3'(UNLOCK_COUNT - 1)) begin
+                        lock      <= 1'b0;
+                        lol       <= 1'b1;
+                        out_count <= '0;
+                    end else begin
+                        out_count <= out_count + 3'd1;
+                    end
+                end
+                if (window_end && window_loop && !frequency_pass) begin
+                    lock      <= 1'b0;
+                    lol       <= 1'b1;
+                    out_count <= '0;
+                end
+                in_count <= '0;
+            end
+        end
+    end
 
     //-------------------------------------------------------------------
     // Sequencer
     //-------------------------------------------------------------------
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= STATE_WAIT;
-            step          <= '0;
-            divide        <= 5'd16;
-            band_manual   <= 1'b0;
-            trim_manual   <= 1'b0;
-            recalibrate   <= 1'b0;
-            cal_done      <= 1'b0;
-            cal_fail      <= 1'b0;
-            cfg_err       <= 1'b0;
-            gain          <= '0;
-            wait_timer    <= '0;
-            band          <= 6'd32;
-            trim          <= 6'd32;
-            sel           <= 3'd2;
-            run           <= 1'b0;
-            div_reset     <= 1'b1;
-            pfd_clear     <= 1'b1;
-            pump_hold     <= 1'b1;
-            duty_hold     <= 1'b1;
-            gate          <= 1'b0;
-            force_centre  <= 1'b0;
-            force_low     <= 1'b0;
-            force_high    <= 1'b0;
-            lock          <= 1'b0;
-            lol           <= 1'b0;
-            measure_start <= 1'b0;
+            state          <= STATE_WAIT;
+            step           <= '0;
+            divide         <= 5'd16;
+            band_manual    <= 1'b0;
+            trim_manual    <= 1'b0;
+            recalibrate    <= 1'b0;
+            cal_done       <= 1'b0;
+            cal_fail       <= 1'b0;
+            cfg_err        <= 1'b0;
+            gain           <= '0;
+            wait_timer     <= '0;
+            band           <= 6'd32;
+            trim           <= 6'd32;
+            sel            <= 3'd2;
+            run            <= 1'b0;
+            div_reset      <= 1'b1;
+            pfd_clear      <= 1'b1;
+            pump_hold      <= 1'b1;
+            duty_hold      <= 1'b1;
+            gate           <= 1'b0;
+            force_tap      <= TAP_OFF;
+            measure_start  <= 1'b0;
             measure_settle <= '0;
             measure_window <= '0;
-            search_bit    <= '0;
-            search_kept   <= '0;
-            search_extra  <= 1'b0;
-            fast_valid    <= 1'b0;
-            fast_band     <= '0;
-            fast_count    <= '0;
-            slow_valid    <= 1'b0;
-            slow_band     <= '0;
-            slow_count    <= '0;
-            count_low     <= '0;
-            dividend      <= '0;
-            remainder     <= '0;
-            divisor       <= '0;
-            quotient      <= '0;
-            divide_count  <= '0;
-            in_count      <= '0;
-            out_count     <= '0;
-            clear_last    <= 1'b1;
+            search_bit     <= '0;
+            search_kept    <= '0;
+            search_extra   <= 1'b0;
+            fast_valid     <= 1'b0;
+            fast_band      <= '0;
+            fast_count     <= '0;
+            slow_valid     <= 1'b0;
+            slow_band      <= '0;
+            slow_count     <= '0;
+            centre_count   <= '0;
+            count_low      <= '0;
+            gain_high_tap  <= '0;
+            dividend       <= '0;
+            remainder      <= '0;
+            divisor        <= '0;
+            quotient       <= '0;
+            divide_count   <= '0;
+            clear_last     <= 1'b1;
         end else begin
             measure_start <= 1'b0;
             clear_last    <= pfd_clear;
@@ -338,58 +513,23 @@ module fcpll_controller (
             //-----------------------------------------------------------
             // Register writes
             //-----------------------------------------------------------
-            if (write) begin
+            // N taken in the closed loop waits for the recalibration to
+            // close the loop before it reaches sel.
+            if (write_refused) cfg_err <= 1'b1;
+            if (write_taken) begin
                 case (reg_addr)
                     ADDR_CTRL: begin
-                        if (!divide_valid) begin
-                            cfg_err <= 1'b1;
-                        end else if (config_open) begin
-                            divide      <= reg_wdata[4:0];
-                            band_manual <= reg_wdata[5];
-                            trim_manual <= reg_wdata[6];
-                            recalibrate <= reg_wdata[7] && state == STATE_LOOP;
-                            sel         <= 3'(reg_wdata[4:0] - 5'd14);
-                        end
+                        divide      <= reg_wdata[4:0];
+                        band_manual <= reg_wdata[5];
+                        trim_manual <= reg_wdata[6];
+                        if (state == STATE_LOOP) recalibrate <= 1'b1;
+                        else                     sel         <= 3'(reg_wdata[4:0] - 5'd14);
                     end
-                    ADDR_BAND: if (config_open && band_manual) band <= reg_wdata[5:0];
-                    ADDR_TRIM: if (config_open && trim_manual) trim <= reg_wdata[5:0];
-                    ADDR_CLEAR: begin
-                        if (reg_wdata[1]) lol     <= 1'b0;
-                        if (reg_wdata[4]) cfg_err <= 1'b0;
-                    end
+                    ADDR_BAND:  band <= reg_wdata[5:0];
+                    ADDR_TRIM:  trim <= reg_wdata[5:0];
+                    ADDR_CLEAR: if (reg_wdata[4]) cfg_err <= 1'b0;
                     default: ;
                 endcase
-            end
-
-            //-----------------------------------------------------------
-            // Lock detection
-            //-----------------------------------------------------------
-            // A sample counts only when the PFD was free at the compare
-            // it reports, so a window result left from before a clear is
-            // never counted.
-            if (!detect) begin
-                lock      <= 1'b0;
-                in_count  <= '0;
-                out_count <= '0;
-            end else if (sample_valid) begin
-                if (inwin) begin
-                    out_count <= '0;
-                    if (!lock) begin
-                        if (in_count == 4'(LOCK_COUNT - 1)) lock <= 1'b1;
-                        in_count <= in_count + 4'd1;
-                    end
-                end else begin
-                    in_count <= '0;
-                    if (lock) begin
-                        if (out_count == 3'(UNLOCK_COUNT - 1)) begin
-                            lock      <= 1'b0;
-                            lol       <= 1'b1;
-                            out_count <= '0;
-                        end else begin
-                            out_count <= out_count + 3'd1;
-                        end
-                    end
-                end
             end
 
             //-----------------------------------------------------------
@@ -439,14 +579,14 @@ module fcpll_controller (
                                 run            <= 1'b1;
                                 div_reset      <= 1'b0;
                                 sel            <= 3'd0;
-                                force_centre   <= 1'b1;
+                                force_tap      <= TAP_CENTRE;
                                 search_bit     <= 3'd5;
                                 search_kept    <= '0;
                                 search_extra   <= 1'b0;
                                 fast_valid     <= 1'b0;
                                 slow_valid     <= 1'b0;
                                 measure_settle <= 9'(SETTLE_START);
-                                measure_window <= 9'(WINDOW_BAND);
+                                measure_window <= 11'(WINDOW_BAND);
                                 if (band_manual) begin
                                     state <= STATE_GAIN;
                                 end else begin
@@ -491,7 +631,8 @@ module fcpll_controller (
 
                         // nearest band
                         3'd5: begin
-                            band <= choose_fast ? fast_band : slow_band;
+                            band         <= choose_fast ? fast_band : slow_band;
+                            centre_count <= choose_fast ? fast_count : slow_count;
                             if ((choose_fast ? fast_error : slow_error) > tolerance) cal_fail <= 1'b1;
                             step <= '0;
                             if (trim_manual) begin
@@ -499,6 +640,7 @@ module fcpll_controller (
                                 state    <= STATE_CLOSE;
                             end else begin
                                 state    <= STATE_GAIN;
+                                step     <= 3'd2;
                             end
                         end
 
@@ -508,25 +650,46 @@ module fcpll_controller (
 
                 STATE_GAIN: begin
                     case (step)
+                        // centre count of a band written by hand
                         3'd0: begin
-                            force_centre   <= 1'b0;
-                            force_low      <= 1'b1;
-                            measure_settle <= 9'(band_manual ? SETTLE_START : SETTLE_FORCE);
-                            measure_window <= 9'(WINDOW_GAIN);
-                            measure_start  <= 1'b1;
-                            step           <= 3'd1;
+                            measure_start <= 1'b1;
+                            step          <= 3'd1;
                         end
                         3'd1: begin
                             if (measure_done) begin
-                                count_low      <= measured;
-                                force_low      <= 1'b0;
-                                force_high     <= 1'b1;
-                                measure_settle <= 9'(SETTLE_FORCE);
-                                measure_start  <= 1'b1;
-                                step           <= 3'd2;
+                                centre_count <= measured;
+                                step         <= 3'd2;
                             end
                         end
+
+                        // one tap towards the lock point
                         3'd2: begin
+                            force_tap      <= centre_slow ? TAP_CENTRE + 3'd1 : TAP_CENTRE - 3'd1;
+                            measure_settle <= 9'(SETTLE_FORCE);
+                            measure_window <= 11'(WINDOW_BAND);
+                            measure_start  <= 1'b1;
+                            step           <= 3'd3;
+                        end
+
+                        // gain pair, low tap first
+                        3'd3: begin
+                            if (measure_done) begin
+                                force_tap      <= gain_low_tap;
+                                gain_high_tap  <= gain_low_tap + 3'd2;
+                                measure_window <= 11'(WINDOW_GAIN);
+                                measure_start  <= 1'b1;
+                                step           <= 3'd4;
+                            end
+                        end
+                        3'd4: begin
+                            if (measure_done) begin
+                                count_low     <= measured;
+                                force_tap     <= gain_high_tap;
+                                measure_start <= 1'b1;
+                                step          <= 3'd5;
+                            end
+                        end
+                        3'd5: begin
                             if (measure_done) begin
                                 if (difference[COUNT_WIDTH] || difference == '0) begin
                                     gain     <= '0;
@@ -537,10 +700,9 @@ module fcpll_controller (
                                 end else begin
                                     gain <= difference[7:0];
                                 end
-                                force_high   <= 1'b0;
-                                force_centre <= 1'b1;
-                                state        <= STATE_TRIM;
-                                step         <= '0;
+                                force_tap <= TAP_CENTRE;
+                                state     <= STATE_TRIM;
+                                step      <= '0;
                             end
                         end
                         default: step <= '0;
@@ -554,7 +716,7 @@ module fcpll_controller (
                             wait_timer   <= 9'(SETTLE_FORCE);
                             dividend     <= numerator;
                             remainder    <= '0;
-                            divisor      <= 13'(20 * int'(gain));
+                            divisor      <= 13'(10 * int'(gain));
                             quotient     <= '0;
                             divide_count <= 5'(QUOTIENT_BITS);
                             if (gain == '0) begin
@@ -607,13 +769,11 @@ module fcpll_controller (
                 STATE_CLOSE: begin
                     case (step)
                         3'd0: begin
-                            force_centre <= 1'b0;
-                            force_low    <= 1'b0;
-                            force_high   <= 1'b0;
-                            sel          <= 3'(divide - 5'd14);
-                            run          <= 1'b0;
-                            div_reset    <= 1'b1;
-                            step         <= 3'd1;
+                            force_tap <= TAP_OFF;
+                            sel       <= 3'(divide - 5'd14);
+                            run       <= 1'b0;
+                            div_reset <= 1'b1;
+                            step      <= 3'd1;
                         end
                         default: begin
                             run       <= 1'b1;
@@ -631,9 +791,6 @@ module fcpll_controller (
                     if (standby_sync) begin
                         pfd_clear   <= 1'b1;
                         pump_hold   <= 1'b1;
-                        lock        <= 1'b0;
-                        in_count    <= '0;
-                        out_count   <= '0;
                         recalibrate <= 1'b0;
                         state       <= STATE_STANDBY;
                         step        <= 3'd1;

@@ -34,9 +34,7 @@ module fcpll_controller_cosim (
         .pump_hold    (outputs[7]),
         .duty_hold    (outputs[6]),
         .gate         (outputs[5]),
-        .force_centre (outputs[4]),
-        .force_low    (outputs[3]),
-        .force_high   (outputs[2]),
+        .force_tap    (outputs[4:2]),
         .lock         (outputs[1]),
         .lol          (outputs[0]),
         .reg_rdata    ()

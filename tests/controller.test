@@ -61,6 +61,12 @@ test deck-order "inputs and outputs are listed most significant bit first" -body
          [llength $outputs] [lindex $outputs 0] [lindex $outputs 5] [lindex $outputs 15] [lindex $outputs end]
 } -result {22 refclk duty_pin3 pclk 30 band5 band0 duty3 lol}
 
+test deck-force "the force code reaches the pins force2, force1 and force0 in the old switch places" -body {
+    set text [controller::deck [file join $cases logic_bench_fail.txt]]
+    regexp {Actl_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
+    list [lrange $outputs 25 27] [lsearch -all -inline $outputs force_*]
+} -result {{force2 force1 force0} {}}
+
 test deck-map "a node map renames ports" -body {
     set text [controller::deck [file join $cases logic_bench_fail.txt] {refclk xpll.refclk lock lock_flag}]
     list [regexp {Actl_in \[xpll.refclk } $text] [regexp { lock_flag lol\]} $text]

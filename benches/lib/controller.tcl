@@ -18,14 +18,14 @@ namespace eval controller {
         trim5 trim4 trim3 trim2 trim1 trim0
         sel2 sel1 sel0 duty_code3 duty_code2 duty_code1 duty_code0
         run div_reset pfd_clear pump_hold duty_hold gate
-        force_centre force_low force_high lock lol
+        force_tap2 force_tap1 force_tap0 lock lol
     }
     variable readout_outputs {
         band5 band4 band3 band2 band1 band0
         trim5 trim4 trim3 trim2 trim1 trim0
         reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4 reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0
         run div_reset pfd_clear pump_hold duty_hold gate
-        force_centre force_low force_high lock lol
+        force_tap2 force_tap1 force_tap0 lock lol
     }
 
     # Wrapper choices: source, build folder and output list
@@ -34,10 +34,13 @@ namespace eval controller {
         readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs}
     }
 
-    # Default nodes where a port name would clash with the top level
+    # Default nodes where a port name would clash with the top level or
+    # differs from its pin. The force code cannot be a port named force,
+    # a Verilog keyword.
     variable nodes {
         duty3 duty_pin3 duty2 duty_pin2 duty1 duty_pin1 duty0 duty_pin0
         duty_code3 duty3 duty_code2 duty2 duty_code1 duty1 duty_code0 duty0
+        force_tap2 force2 force_tap1 force1 force_tap0 force0
     }
 }
 

@@ -24,9 +24,7 @@
     logic       pump_hold;
     logic       duty_hold;
     logic       gate;
-    logic       force_centre;
-    logic       force_low;
-    logic       force_high;
+    logic [2:0] force_tap;
     logic       lock;
     logic       lol;
     logic [7:0] reg_rdata;
@@ -52,9 +50,7 @@
         .pump_hold    (pump_hold),
         .duty_hold    (duty_hold),
         .gate         (gate),
-        .force_centre (force_centre),
-        .force_low    (force_low),
-        .force_high   (force_high),
+        .force_tap    (force_tap),
         .lock         (lock),
         .lol          (lol),
         .reg_rdata    (reg_rdata)

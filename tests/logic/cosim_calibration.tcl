@@ -20,7 +20,7 @@ set vdd     0.70
 set f_fast  6.6e9
 set f_slow  2.3e9
 set slope   0.40
-set stop    9.2e-6
+set stop    16.2e-6
 
 #-----------------------------------------------------------------------
 # Typical corner
@@ -63,7 +63,7 @@ append deck [controller::drive inwin inwin 0 {}]
 append deck [controller::deck $library]
 append deck "Bphase 0 phase I=$ring*7/(14+$sel_code)\nCphase phase 0 1\n"
 append deck "Bpclk pclk 0 V={vdd}/2*(1+tanh(12*sin(2*pi*v(phase))))\n"
-append deck "Xforce vdd 0 vctrl force_centre force_low force_high vctrl_force\n"
+append deck "Xforce vdd 0 vctrl force2 force1 force0 vctrl_force\n"
 append deck "Xfilter vdd 0 vctrl loop_filter\n"
 append deck ".tran 10p $stop uic\n"
 foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 run pfd_clear} {
@@ -97,8 +97,10 @@ for {set b 0} {$b < 64} {incr b} {
 }
 set band [code $log {band5 band4 band3 band2 band1 band0}]
 set trim [code $log {trim5 trim4 trim3 trim2 trim1 trim0}]
-set gain [expr {[band_hz $band] * $slope * 0.2 / 2 * 256 * $period}]
-set expected [expr {max(0, min(63, round(292.6 * $n / $gain) - 24))}]
+# The ring is straight, so every gain pair (two taps, vdd/14 apart)
+# reads the same slope.
+set gain [expr {[band_hz $band] * $slope * $vdd / 14 / 2 * 1024 * $period}]
+set expected [expr {max(0, min(63, round(409.6 * $n / $gain) - 24))}]
 set close [spice::measure $log close_at]
 puts "band = $band (nearest $best)"
 puts "trim = $trim (model gain [format %.1f $gain] gives $expected)"

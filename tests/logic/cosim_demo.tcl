@@ -23,18 +23,21 @@ set release [expr {$first + 8 * $period}]
 #-----------------------------------------------------------------------
 # Deck
 #-----------------------------------------------------------------------
-# The reference drives refclk directly and pclk stays low. inwin is
-# high throughout, so lock must rise on the eighth compare after the
-# release and ignore the window result from before it.
+# The reference drives refclk directly and pclk runs at 7 cycles a
+# reference period, as the locked prescaler gives. inwin is high
+# throughout, so the lock window that starts on the release passes, and
+# lock must rise when its count has been read, eleven edges after the
+# release, ignoring the window result from before it.
 set deck "* controller manual start through d_cosim\n.param vdd=0.7\n"
 append deck [pll::clock ref refclk $first $period 60e-12]
+append deck [pll::clock prescaler pclk [expr {$first + $period / 14}] [expr {$period / 7}] 30e-12]
 append deck [controller::manual_start $first $period $n $band $trim]
-append deck [controller::drive inwin inwin 1 {}] [controller::drive pclk pclk 0 {}]
+append deck [controller::drive inwin inwin 1 {}]
 append deck [controller::deck $library]
-append deck ".tran 5p [expr {$release + 11 * $period}]\n"
+append deck ".tran 5p [expr {$release + 13 * $period}]\n"
 set at [expr {$release + 2.5 * $period}]
 foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 sel2 sel1 sel0
-              run gate pfd_clear pump_hold duty_hold div_reset force_centre} {
+              run gate pfd_clear pump_hold duty_hold div_reset force2 force1 force0} {
     append deck ".meas tran $port find v($port) at=$at\n"
 }
 append deck ".meas tran run_rise when v(run)=0.35 rise=1\n"
@@ -66,13 +69,13 @@ dict for {name value} $found {
         incr failures
     }
 }
-foreach {port level} {run 1 gate 1 pfd_clear 0 pump_hold 0 duty_hold 0 div_reset 0 force_centre 0} {
+foreach {port level} {run 1 gate 1 pfd_clear 0 pump_hold 0 duty_hold 0 div_reset 0 force2 0 force1 0 force0 0} {
     if {([spice::measure $log $port] > 0.35) != $level} {
         puts "FAIL $port is not $level after the manual start"
         incr failures
     }
 }
-foreach {name edge} {run_rise 8 clear_fall 8 hold_fall 9 lock_rise 17} {
+foreach {name edge} {run_rise 8 clear_fall 8 hold_fall 9 lock_rise 19} {
     set time [spice::measure $log $name]
     set expected [expr {$first + $edge * $period}]
     puts "$name = [format %.3f [expr {$time * 1e9}]] ns"

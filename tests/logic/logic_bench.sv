@@ -8,16 +8,22 @@ module logic_bench;
     //-------------------------------------------------------------------
     // Model constants
     //-------------------------------------------------------------------
-    localparam real FREF        = 250.0e6;
-    localparam real VDD         = 0.70;
-    localparam real F_FAST      = 6.6e9;
-    localparam real F_SLOW      = 2.3e9;
-    localparam real WINDOW_EDGE = 0.20;
-    localparam real FORCE_TAU   = 160.0e-9;
-    localparam real FORCE_SHARE = 0.4;
-    localparam real LOOP_TAU    = 40.0e-9;
-    localparam real LOCK_WINDOW = 8.0;
-    localparam real TIME_LIMIT  = 2.0e9;
+    localparam real FREF         = 250.0e6;
+    localparam real VDD          = 0.70;
+    localparam real F_FAST       = 6.6e9;
+    localparam real F_SLOW       = 2.3e9;
+    localparam real CURVE_SQUARE = 1.2;
+    localparam real CURVE_CUBE   = 3.0;
+    localparam real WINDOW_EDGE  = 0.20;
+    localparam real FORCE_TAU    = 110.0e-9;
+    localparam real FORCE_SHARE  = 0.4;
+    localparam real LOOP_TAU     = 40.0e-9;
+    localparam real LOCK_WINDOW  = 8.0;
+    localparam real PUMP_UNIT    = 5.0e-6;
+    localparam real LOOP_DESIGN  = 320.0e-6 * 1.0e9 / 16.0;
+    localparam real TIME_LIMIT   = 2.0e9;
+    localparam int  CAL_LIMIT    = 5000;
+    localparam int  LOCK_EDGE    = 11;
 
     //-------------------------------------------------------------------
     // Controller
@@ -28,8 +34,10 @@ module logic_bench;
     // Loop model
     //-------------------------------------------------------------------
     // The ring frequency falls as the band code rises and rises with
-    // vctrl. The closed loop pulls vctrl towards the value that gives
-    // N x 250 MHz and shrinks the phase error by a fixed factor a cycle,
+    // vctrl along a bent curve, steeper above the centre than below, so
+    // that the gain read depends on the taps that measure it. The closed
+    // loop pulls vctrl towards the value that gives N x 250 MHz and
+    // shrinks the phase error a cycle in proportion to Icp x Kvco / N,
     // or slips when that value lies outside the vctrl window.
     real   scale          = 1.0;
     real   slope          = 0.40;
@@ -41,21 +49,58 @@ module logic_bench;
     bit    next_inwin     = 1'b0;
     bit    override       = 1'b0;
     bit    override_value = 1'b0;
+    bit    freeze         = 1'b0;
     bit    inject         = 1'b0;
     bit    inject_now     = 1'b0;
     int    failures       = 0;
+    int    cases          = 0;
     string case_name      = "start";
 
     function automatic real band_hz(int code);
         return scale * F_FAST * $pow(F_SLOW / F_FAST, real'(code) / 63.0);
     endfunction
 
-    function automatic real ring_hz(int code, real v);
-        return band_hz(code) * (1.0 + slope * (v - VDD / 2.0));
+    function automatic real shape(real offset);
+        /* verilator no_inline_task */
+        return offset + CURVE_SQUARE * offset * offset - CURVE_CUBE * offset * offset * offset;
     endfunction
 
+    function automatic real shape_slope(real offset);
+        /* verilator no_inline_task */
+        return 1.0 + 2.0 * CURVE_SQUARE * offset - 3.0 * CURVE_CUBE * offset * offset;
+    endfunction
+
+    function automatic real ring_hz(int code, real v);
+        return band_hz(code) * (1.0 + slope * shape(v - VDD / 2.0));
+    endfunction
+
+    function automatic real kvco(int code, real v);
+        return band_hz(code) * slope * shape_slope(v - VDD / 2.0);
+    endfunction
+
+    function automatic real tap_voltage(int tap);
+        /* verilator no_inline_task */
+        return VDD * real'(11 + tap) / 28.0;
+    endfunction
+
+    // The curve rises monotonically from 0.124 to 0.57 V, which covers
+    // the vctrl window and the loop's reach beyond it.
     function automatic real lock_voltage(int code, int n);
-        return VDD / 2.0 + (real'(n) * FREF / band_hz(code) - 1.0) / slope;
+        real goal;
+        real low;
+        real high;
+        real middle;
+        goal = (real'(n) * FREF / band_hz(code) - 1.0) / slope;
+        low  = -0.22;
+        high = 0.22;
+        if (goal <= shape(low))  return VDD / 2.0 + low;
+        if (goal >= shape(high)) return VDD / 2.0 + high;
+        repeat (40) begin
+            middle = (low + high) / 2.0;
+            if (shape(middle) < goal) low = middle;
+            else                      high = middle;
+        end
+        return VDD / 2.0 + (low + high) / 2.0;
     endfunction
 
     function automatic bit lockable(int code, int n);
@@ -64,25 +109,37 @@ module logic_bench;
         return v >= WINDOW_EDGE && v <= VDD - WINDOW_EDGE;
     endfunction
 
+    // Icp x Kvco / N against its design value
+    function automatic real loop_gain(int code, real v, int n, int trim_code);
+        return real'(24 + trim_code) * PUMP_UNIT * kvco(code, v) / real'(n) / LOOP_DESIGN;
+    endfunction
+
     // The model reads the controller's outputs as they stood during the
     // cycle that this edge ends.
     always @(posedge refclk) begin
         real force_step;
         real loop_step;
         real goal;
+        real ratio;
+        real shrink;
+        // The loop's gain is taken at the point that it settles to, so a
+        // start from vctrl = 0 still pulls in.
+        goal = lock_voltage(int'(band), 14 + int'(sel));
+        if (goal < WINDOW_EDGE - 0.05) goal = WINDOW_EDGE - 0.05;
+        if (goal > VDD - WINDOW_EDGE + 0.05) goal = VDD - WINDOW_EDGE + 0.05;
         force_step = 1.0 - $exp(-PERIOD * 1.0e-12 / FORCE_TAU);
-        loop_step  = 1.0 - $exp(-PERIOD * 1.0e-12 / LOOP_TAU);
+        ratio      = loop_gain(int'(band), goal, 14 + int'(sel), int'(trim));
+        if (ratio < 0.0) ratio = 0.0;
+        loop_step  = 1.0 - $exp(-PERIOD * 1.0e-12 / LOOP_TAU * ratio);
+        shrink     = 1.0 - 0.2 * ratio;
+        if (shrink < 0.05) shrink = 0.05;
 
         // A forced vctrl sits between the tap and the filter zero, which
         // charges through the filter resistor.
-        if (force_centre || force_low || force_high) begin
-            goal  = force_centre ? VDD / 2.0 : force_low ? VDD * 0.25 / 0.70 : VDD * 0.45 / 0.70;
-            zero  = zero + (goal - zero) * force_step;
-            vctrl = goal + FORCE_SHARE * (zero - goal);
-        end else if (!pump_hold && run) begin
-            goal = lock_voltage(int'(band), 14 + int'(sel));
-            if (goal < WINDOW_EDGE - 0.05) goal = WINDOW_EDGE - 0.05;
-            if (goal > VDD - WINDOW_EDGE + 0.05) goal = VDD - WINDOW_EDGE + 0.05;
+        if (force_tap >= 3'd1 && force_tap <= 3'd5) begin
+            zero  = zero + (tap_voltage(int'(force_tap)) - zero) * force_step;
+            vctrl = tap_voltage(int'(force_tap)) + FORCE_SHARE * (zero - tap_voltage(int'(force_tap)));
+        end else if (!pump_hold && run && !freeze) begin
             vctrl = vctrl + (goal - vctrl) * loop_step;
             zero  = vctrl;
         end
@@ -90,8 +147,8 @@ module logic_bench;
         if (!pfd_clear && run && !div_reset) begin
             if (!compared) begin
                 error_ps = start_error;
-            end else if (lockable(int'(band), 14 + int'(sel))) begin
-                error_ps = error_ps * 0.8;
+            end else if (lockable(int'(band), 14 + int'(sel)) && !freeze) begin
+                error_ps = error_ps * shrink;
             end else begin
                 error_ps = error_ps + 150.0;
                 if (error_ps > 2000.0) error_ps = error_ps - 4000.0;
@@ -104,14 +161,22 @@ module logic_bench;
     end
 
     // The window result follows the compare by 150 ps and is left as it
-    // was while the PFD is held clear.
+    // was while the PFD is held clear. From 100 ps before a compare until
+    // its result it is unsettled, modelled as the wrong value, so only a
+    // sample away from the rising edge reads it right.
     always @(posedge refclk) begin
         #150.0;
         if (compared) inwin = next_inwin;
     end
 
+    always @(negedge refclk) begin
+        #(PERIOD / 2.0 - 100.0);
+        if (!pfd_clear && run && !div_reset) inwin = ~inwin;
+    end
+
     // Prescaler output. At sel = 0 it divides the ring by 2, otherwise
-    // it averages N/7 ring cycles a period.
+    // it averages N/7 ring cycles a period, so the closed loop gives 7
+    // cycles per divider period.
     always begin
         real half;
         if (run && !div_reset) begin
@@ -130,15 +195,36 @@ module logic_bench;
         end
     end
 
-    // One extra prescaler pulse in the middle of the next high count
-    always begin
-        @(posedge force_high);
-        if (inject) begin
-            repeat (128 + 128) @(posedge refclk);
-            inject     = 1'b0;
-            inject_now = 1'b1;
+    // Tap of each count in the gain state: neighbour, then the gain pair.
+    // The record restarts with each band search.
+    int         gain_counts = 0;
+    logic [2:0] gain_taps [4];
+
+    bit         inject_armed = 1'b0;
+
+    always @(posedge dut.count_enable) begin
+        if (dut.state == 3'd1) begin
+            gain_counts = 0;
+        end else if (dut.state == 3'd2) begin
+            if (gain_counts < 4) gain_taps[gain_counts] = force_tap;
+            gain_counts = gain_counts + 1;
+            if (inject && gain_counts == 3) inject_armed = 1'b1;
         end
     end
+
+    // One extra prescaler pulse in the middle of the high gain count
+    always begin
+        wait (inject_armed);
+        repeat (512) @(posedge refclk);
+        inject       = 1'b0;
+        inject_armed = 1'b0;
+        inject_now   = 1'b1;
+    end
+
+    // Counter enable as it stood before each rising edge
+    logic enable_before = 1'b0;
+
+    always @(negedge refclk) enable_before = dut.count_enable;
 
     //-------------------------------------------------------------------
     // Checks
@@ -150,13 +236,16 @@ module logic_bench;
         end
     endtask
 
+    task automatic begin_case(input string name);
+        case_name = name;
+        cases     = cases + 1;
+    endtask
+
     // Rules that hold in every case
     always @(negedge refclk) begin
         if (reset_n) begin
-            if (int'(force_centre) + int'(force_low) + int'(force_high) > 1)
-                check(1'b0, "two force switches on at once");
-            if ((force_centre || force_low || force_high)
-                && (sel != 3'd0 || !run || div_reset || !pfd_clear || !pump_hold))
+            if (force_tap > 3'd5) check(1'b0, $sformatf("force code %0d driven", force_tap));
+            if (force_tap != 3'd0 && (sel != 3'd0 || !run || div_reset || !pfd_clear || !pump_hold))
                 check(1'b0, "vctrl forced without the counting set-up");
             if (pfd_clear && lock) check(1'b0, "lock high with the PFD held clear");
         end
@@ -176,6 +265,20 @@ module logic_bench;
         data = reg_rdata;
     endtask
 
+    task automatic read_all(output logic [7:0] values [6]);
+        for (int address = 0; address < 6; address++) begin
+            read_register(3'(address), values[address]);
+        end
+    endtask
+
+    task automatic clear_flags();
+        write_register(3'd4, 8'h12);
+    endtask
+
+    function automatic bit cfg_err_of(logic [7:0] status);
+        return status[4];
+    endfunction
+
     //-------------------------------------------------------------------
     // Sequences
     //-------------------------------------------------------------------
@@ -185,6 +288,7 @@ module logic_bench;
         reset_n  = 1'b0;
         standby  = 1'b0;
         override = 1'b0;
+        freeze   = 1'b0;
         duty     = 4'd7;
         scale    = new_scale;
         slope    = new_slope;
@@ -198,8 +302,7 @@ module logic_bench;
     endtask
 
     function automatic bit loop_closed();
-        return run && gate && !div_reset && !pfd_clear && !pump_hold && !duty_hold
-               && !force_centre && !force_low && !force_high;
+        return run && gate && !div_reset && !pfd_clear && !pump_hold && !duty_hold && force_tap == 3'd0;
     endfunction
 
     task automatic wait_closed(input int limit, output bit closed);
@@ -228,28 +331,34 @@ module logic_bench;
         write_register(3'd2, 8'(trim_code));
     endtask
 
+    task automatic manual_lock(input int n);
+        bit closed;
+        int cycles;
+        start_reset(1.0, 0.40);
+        manual_start(n, nearest_band(n), 11);
+        wait_closed(12, closed);
+        wait_lock(40, cycles);
+    endtask
+
+    // inwin is driven by pattern here, one value a compare
+    task automatic drive_inwin(input bit value, input int count);
+        override       = 1'b1;
+        override_value = value;
+        inwin          = value;
+        repeat (count) @(posedge refclk);
+        #300.0;
+    endtask
+
     //-------------------------------------------------------------------
     // Expected calibration
     //-------------------------------------------------------------------
-    function automatic real band_count(int code);
-        return band_hz(code) / 2.0 * 128.0 * PERIOD * 1.0e-12;
+    // Counts of the divide-by-2 prescaler with vctrl at a tap
+    function automatic real tap_count(int code, int tap, int cycles);
+        return ring_hz(code, tap_voltage(tap)) / 2.0 * real'(cycles) * PERIOD * 1.0e-12;
     endfunction
 
-    function automatic int nearest_band(int n);
-        int  best;
-        real error;
-        real best_error;
-        best       = 0;
-        best_error = 1.0e9;
-        for (int code = 0; code < 64; code++) begin
-            error = band_count(code) - real'(n) * 64.0;
-            if (error < 0.0) error = -error;
-            if (error < best_error) begin
-                best       = code;
-                best_error = error;
-            end
-        end
-        return best;
+    function automatic real band_count(int code);
+        return tap_count(code, 3, 128);
     endfunction
 
     function automatic real band_error(int code, int n);
@@ -258,14 +367,73 @@ module logic_bench;
         return error < 0.0 ? -error : error;
     endfunction
 
-    function automatic real expected_gain(int code);
-        return band_hz(code) * slope * 0.20 / 2.0 * 256.0 * PERIOD * 1.0e-12;
+    function automatic int nearest_band(int n);
+        int best;
+        best = 0;
+        for (int code = 1; code < 64; code++) begin
+            if (band_error(code, n) < band_error(best, n)) best = code;
+        end
+        return best;
     endfunction
 
-    function automatic int trim_for(real gain, int n);
+    // Low tap of the gain pair from the model's own counts and a
+    // neighbour tap. Whole counts move a decision by up to two.
+    function automatic int pair_from(int code, int n, int locate, output bit doubtful);
+        real target;
+        real centre;
+        real distance;
+        real step;
+        target   = real'(n) * 64.0;
+        centre   = tap_count(code, 3, 128);
+        distance = centre < target ? target - centre : centre - target;
+        step     = locate == 4 ? tap_count(code, 4, 128) - centre : centre - tap_count(code, 2, 128);
+        doubtful = 2.0 * distance - step < 2.5 && step - 2.0 * distance < 2.5;
+        if (step <= 0.0) return 2;
+        if (2.0 * distance >= step) return locate == 4 ? 3 : 1;
+        return 2;
+    endfunction
+
+    // The neighbour tap is in doubt within a count and a half of the
+    // target, and the pair then when the two neighbours disagree.
+    function automatic int expected_low_tap(int code, int n, output bit doubtful);
+        int low;
+        int other;
+        bit other_doubtful;
+        low = pair_from(code, n, expected_locate(code, n), doubtful);
+        if (locate_doubtful(code, n)) begin
+            other    = pair_from(code, n, 6 - expected_locate(code, n), other_doubtful);
+            doubtful = doubtful || other_doubtful || other != low;
+        end
+        return low;
+    endfunction
+
+    function automatic int expected_locate(int code, int n);
+        return band_count(code) < real'(n) * 64.0 ? 4 : 2;
+    endfunction
+
+    function automatic bit locate_doubtful(int code, int n);
+        return band_error(code, n) < 1.5;
+    endfunction
+
+    function automatic real expected_gain(int code, int low_tap);
+        return tap_count(code, low_tap + 2, 1024) - tap_count(code, low_tap, 1024);
+    endfunction
+
+    // trim = round(409.6 N / GAIN) - 24 in whole numbers, clamped
+    function automatic int trim_for(int gain_value, int n);
+        /* verilator no_inline_task */
         int value;
-        if (gain <= 0.0) return 63;
-        value = int'($floor(292.6 * real'(n) / gain + 0.5)) - 24;
+        if (gain_value <= 0) return 63;
+        value = (4096 * n + 5 * gain_value) / (10 * gain_value) - 24;
+        if (value < 0) value = 0;
+        if (value > 63) value = 63;
+        return value;
+    endfunction
+
+    function automatic int trim_for_real(real gain_value, int n);
+        /* verilator no_inline_task */
+        int value;
+        value = int'($floor(409.6 * real'(n) / gain_value + 0.5)) - 24;
         if (value < 0) value = 0;
         if (value > 63) value = 63;
         return value;
@@ -282,7 +450,7 @@ module logic_bench;
         start_reset(new_scale, new_slope);
         started = $realtime;
         write_register(3'd0, 8'(n));
-        wait_closed(3200, closed);
+        wait_closed(CAL_LIMIT, closed);
         calibration_cycles = int'(($realtime - started) / PERIOD);
         repeat (2) @(negedge refclk);
         read_register(3'd1, band_read);
@@ -293,35 +461,42 @@ module logic_bench;
         check(status_read[7:5] == 3'd5, $sformatf("state %0d after calibration", status_read[7:5]));
     endtask
 
-    task automatic normal_calibration(input int n);
-        logic [7:0] band_read;
-        logic [7:0] trim_read;
-        logic [7:0] gain_read;
-        logic [7:0] status_read;
-        int         best;
-        int         cycles;
-        real        gain_model;
-        case_name = $sformatf("calibration N = %0d", n);
-        calibrate(n, 1.0, 0.40, band_read, trim_read, gain_read, status_read);
+    // Checks the band, the gain pair, GAIN and TRIM of a calibration that
+    // should succeed, against the model. Returns the low tap chosen.
+    task automatic check_calibration(input int n, input logic [7:0] band_read, input logic [7:0] trim_read,
+                                     input logic [7:0] gain_read, input logic [7:0] status_read,
+                                     output int low_tap);
+        int    best;
+        int    expected_low;
+        bit    doubtful;
+        real   gain_model;
+        real   ratio;
+        string remark;
         best = nearest_band(n);
         check(band_error(int'(band_read), n) <= band_error(best, n) + 2.0,
               $sformatf("band %0d chosen, nearest is %0d", band_read, best));
-        gain_model = expected_gain(int'(band_read));
-        check(real'(gain_read) >= gain_model - 2.0 && real'(gain_read) <= gain_model + 2.0,
+        expected_low = expected_low_tap(int'(band_read), n, doubtful);
+        low_tap      = int'(gain_taps[1]);
+        check(gain_counts == 3, $sformatf("%0d counts in the gain state, not 3", gain_counts));
+        check(int'(gain_taps[0]) == expected_locate(int'(band_read), n) || locate_doubtful(int'(band_read), n),
+              $sformatf("neighbour tap %0d", gain_taps[0]));
+        check(int'(gain_taps[2]) == low_tap + 2, $sformatf("gain taps %0d and %0d", gain_taps[1], gain_taps[2]));
+        check(low_tap == expected_low || doubtful,
+              $sformatf("gain pair from tap %0d, the model gives %0d", low_tap, expected_low));
+        gain_model = expected_gain(int'(band_read), low_tap);
+        check(real'(gain_read) >= gain_model - 3.0 && real'(gain_read) <= gain_model + 3.0,
               $sformatf("GAIN %0d against %0.1f", gain_read, gain_model));
-        check(int'(trim_read) == trim_for(real'(gain_read), n),
-              $sformatf("TRIM %0d, GAIN %0d gives %0d", trim_read, gain_read, trim_for(real'(gain_read), n)));
+        check(int'(trim_read) == trim_for(int'(gain_read), n),
+              $sformatf("TRIM %0d, GAIN %0d gives %0d", trim_read, gain_read, trim_for(int'(gain_read), n)));
+        check(int'(trim_read) - trim_for_real(gain_model, n) <= 1 && trim_for_real(gain_model, n) - int'(trim_read) <= 1,
+              $sformatf("TRIM %0d, the model's gain gives %0d", trim_read, trim_for_real(gain_model, n)));
         check(status_read[2] && !status_read[3], $sformatf("cal_done %0d cal_fail %0d", status_read[2], status_read[3]));
-        $display("note: N = %0d, band %0d (nearest %0d), GAIN %0d (model %0.1f), TRIM %0d, loop closed %0d cycles after reset",
-                 n, band_read, best, gain_read, gain_model, trim_read, calibration_cycles + 2);
-        wait_lock(60, cycles);
-        check(!lol, "lol set by a normal lock");
-
-        // BAND is read only without band_manual
-        write_register(3'd1, 8'd5);
-        read_register(3'd1, band_read);
-        check(int'(band_read) == int'(band), "BAND readback differs from the band code");
-        check(int'(band_read) != 5, "BAND write taken without band_manual");
+        ratio = loop_gain(int'(band_read), lock_voltage(int'(band_read), n), n, int'(trim_read));
+        check(ratio > 0.9 && ratio < 1.1, $sformatf("Icp x Kvco / N at %0.3f of its design value", ratio));
+        remark = doubtful ? " (near a decision)" : "";
+        $display("note: N = %0d, band %0d (nearest %0d), lock point %0.1f mV from the centre, taps %0d and %0d%s, GAIN %0d (model %0.1f), TRIM %0d, loop gain %0.3f of design, loop closed %0d cycles after reset",
+                 n, band_read, best, 1000.0 * (lock_voltage(int'(band_read), n) - VDD / 2.0), low_tap, low_tap + 2,
+                 remark, gain_read, gain_model, trim_read, ratio, calibration_cycles + 2);
     endtask
 
     //-------------------------------------------------------------------
@@ -329,7 +504,7 @@ module logic_bench;
     //-------------------------------------------------------------------
     real t_standby_rise, t_standby_fall;
     real t_clear_rise, t_hold_rise, t_duty_rise, t_gate_fall, t_run_fall, t_reset_rise;
-    real t_clear_fall, t_hold_fall, t_duty_fall, t_gate_rise, t_run_rise, t_reset_fall, t_lock_rise;
+    real t_clear_fall, t_hold_fall, t_duty_fall, t_gate_rise, t_run_rise, t_reset_fall, t_lock_rise, t_lol_rise;
 
     always @(posedge pfd_clear) t_clear_rise = $realtime;
     always @(posedge pump_hold) t_hold_rise  = $realtime;
@@ -344,12 +519,13 @@ module logic_bench;
     always @(posedge run)       t_run_rise   = $realtime;
     always @(negedge div_reset) t_reset_fall = $realtime;
     always @(posedge lock)      t_lock_rise  = $realtime;
+    always @(posedge lol)       t_lol_rise   = $realtime;
 
     task automatic clear_times();
         t_clear_rise = -1.0; t_hold_rise = -1.0; t_duty_rise = -1.0; t_gate_fall = -1.0;
         t_run_fall   = -1.0; t_reset_rise = -1.0; t_clear_fall = -1.0; t_hold_fall = -1.0;
         t_duty_fall  = -1.0; t_gate_rise = -1.0; t_run_rise = -1.0; t_reset_fall = -1.0;
-        t_lock_rise  = -1.0;
+        t_lock_rise  = -1.0; t_lol_rise = -1.0;
     endtask
 
     function automatic bit near(real a, real b);
@@ -357,8 +533,57 @@ module logic_bench;
     endfunction
 
     //-------------------------------------------------------------------
-    // Cases
+    // Calibration cases
     //-------------------------------------------------------------------
+    task automatic normal_calibration(input int n);
+        logic [7:0] band_read;
+        logic [7:0] trim_read;
+        logic [7:0] gain_read;
+        logic [7:0] status_read;
+        logic [7:0] value;
+        int         low_tap;
+        int         cycles;
+        begin_case($sformatf("calibration N = %0d", n));
+        calibrate(n, 1.0, 0.40, band_read, trim_read, gain_read, status_read);
+        check_calibration(n, band_read, trim_read, gain_read, status_read, low_tap);
+        wait_lock(60, cycles);
+        check(!lol, "lol set by a normal lock");
+
+        // BAND is read only without band_manual
+        write_register(3'd1, 8'd5);
+        read_register(3'd1, band_read);
+        read_register(3'd3, value);
+        check(int'(band_read) == int'(band), "BAND readback differs from the band code");
+        check(int'(band_read) != 5, "BAND write taken without band_manual");
+        check(cfg_err_of(value), "BAND write without band_manual not refused with cfg_err");
+    endtask
+
+    // The scale puts the lock point of band 30 at N = 16 an offset from
+    // the window centre, so that the search picks band 30 and the gain
+    // pair falls on the side given.
+    task automatic gain_pair_case(input real offset, input int low_expected);
+        logic [7:0] band_read;
+        logic [7:0] trim_read;
+        logic [7:0] gain_read;
+        logic [7:0] status_read;
+        real        new_scale;
+        int         low_tap;
+        int         model_low;
+        bit         doubtful;
+        begin_case($sformatf("gain pair, lock point %0.0f mV from the centre", offset * 1000.0));
+        slope     = 0.40;
+        scale     = 1.0;
+        new_scale = 16.0 * FREF / (band_hz(30) * (1.0 + slope * shape(offset)));
+        scale     = new_scale;
+        model_low = expected_low_tap(30, 16, doubtful);
+        check(nearest_band(16) == 30 && model_low == low_expected && !doubtful,
+              $sformatf("case set up wrongly: nearest band %0d, model pair from tap %0d", nearest_band(16), model_low));
+        calibrate(16, new_scale, 0.40, band_read, trim_read, gain_read, status_read);
+        check(band_read == 8'd30, $sformatf("band %0d chosen, not 30", band_read));
+        check_calibration(16, band_read, trim_read, gain_read, status_read, low_tap);
+        check(low_tap == low_expected, $sformatf("gain pair from tap %0d, not %0d", low_tap, low_expected));
+    endtask
+
     task automatic gain_error_case();
         logic [7:0] band_a;
         logic [7:0] trim_a;
@@ -369,7 +594,7 @@ module logic_bench;
         logic [7:0] gain_b;
         logic [7:0] status_b;
         int         step;
-        case_name = "one-count gain error";
+        begin_case("one-count gain error");
         calibrate(16, 1.0, 0.40, band_a, trim_a, gain_a, status_a);
         inject = 1'b1;
         calibrate(16, 1.0, 0.40, band_b, trim_b, gain_b, status_b);
@@ -386,45 +611,64 @@ module logic_bench;
         logic [7:0] trim_read;
         logic [7:0] gain_read;
         logic [7:0] status_read;
-        case_name = "saturated gain";
+        begin_case("saturated gain");
         calibrate(16, 1.0, 1.6, band_read, trim_read, gain_read, status_read);
-        check(gain_read == 8'd255, $sformatf("GAIN %0d, model gives %0.0f", gain_read, expected_gain(int'(band_read))));
+        check(gain_read == 8'd255, $sformatf("GAIN %0d, model gives %0.0f", gain_read, expected_gain(int'(band_read), 2)));
         check(status_read[3], "cal_fail not set");
-        check(trim_read == 8'd0, $sformatf("TRIM %0d", trim_read));
+        check(int'(trim_read) == trim_for(255, 16), $sformatf("TRIM %0d, GAIN 255 gives %0d", trim_read, trim_for(255, 16)));
         check(loop_closed(), "loop not closed");
     endtask
 
+    // With no band in range the loop closes on the nearest band anyway.
+    // The lock window is then held inside throughout, as a stuck window
+    // would be, and the frequency count alone must keep lock low.
     task automatic failing_calibration_case(input int n, input real new_scale, input int code);
         logic [7:0] band_read;
         logic [7:0] trim_read;
         logic [7:0] gain_read;
         logic [7:0] status_read;
-        case_name = $sformatf("calibration that cannot succeed, N = %0d, scale %0.1f", n, new_scale);
+        real        count;
+        begin_case($sformatf("calibration that cannot succeed, N = %0d, scale %0.1f", n, new_scale));
         calibrate(n, new_scale, 0.40, band_read, trim_read, gain_read, status_read);
         check(int'(band_read) == code, $sformatf("band %0d kept, nearest is %0d", band_read, code));
         check(status_read[3], "cal_fail not set");
         repeat (20) @(negedge refclk);
         check(loop_closed(), "loop not closed");
         check(!lock, "lock with no band in range");
+
+        begin_case($sformatf("inwin stuck high after a failed calibration, N = %0d", n));
+        clear_times();
+        @(posedge refclk);
+        #300.0;
+        drive_inwin(1'b1, 200);
+        count = 8.0 * 7.0 * ring_hz(code, vctrl) / real'(n) / FREF;
+        $display("note: N = %0d, band %0d, lock window count about %0.1f against 56 +/- 1", n, code, count);
+        check(t_lock_rise < 0.0 && !lock, "lock rose with the frequency off");
+        check(!lol, "lol set without a lock");
+        override = 1'b0;
     endtask
 
+    //-------------------------------------------------------------------
+    // Start and recalibration cases
+    //-------------------------------------------------------------------
     task automatic manual_start_case();
         real        released;
         bit         closed;
         int         cycles;
         int         code;
         logic [7:0] value;
-        case_name = "manual start";
+        begin_case("manual start");
         start_reset(1.0, 0.40);
         released = $realtime;
         code = nearest_band(16);
+        clear_times();
         fork
             manual_start(16, code, 11);
             begin
                 cycles = 0;
                 while (!loop_closed() && cycles < 12) begin
                     @(negedge refclk);
-                    check(!force_centre && !force_low && !force_high, "vctrl forced in a manual start");
+                    check(force_tap == 3'd0, "vctrl forced in a manual start");
                     cycles = cycles + 1;
                 end
             end
@@ -437,7 +681,7 @@ module logic_bench;
         check(band == 6'(code) && trim == 6'd11 && sel == 3'd2,
               $sformatf("codes %0d %0d %0d after a manual start", band, trim, sel));
         read_register(3'd3, value);
-        check(!value[2] && !value[3], "cal_done or cal_fail set by a manual start");
+        check(!value[2] && !value[3] && !value[4], "cal_done, cal_fail or cfg_err set by a manual start");
         wait_lock(40, cycles);
         check(!lol, "lol set by the manual start");
         read_register(3'd0, value);
@@ -445,77 +689,112 @@ module logic_bench;
 
         // the window holds four edges, and a write on the fifth is late
         for (int delay = 3; delay <= 4; delay++) begin
-            case_name = $sformatf("manual write on window edge %0d", delay + 1);
+            begin_case($sformatf("manual write on window edge %0d", delay + 1));
             start_reset(1.0, 0.40);
             repeat (delay) @(negedge refclk);
             write_register(3'd0, 8'h70);
             cycles = 0;
-            while (!force_centre && !loop_closed() && cycles < 20) begin
+            while (force_tap == 3'd0 && !loop_closed() && cycles < 20) begin
                 @(negedge refclk);
                 cycles = cycles + 1;
             end
-            if (delay == 3) check(loop_closed() && !force_centre, "a write on the fourth edge did not skip calibration");
-            else            check(force_centre, "a write on the fifth edge skipped calibration");
+            read_register(3'd3, value);
+            if (delay == 3) begin
+                check(loop_closed() && force_tap == 3'd0, "a write on the fourth edge did not skip calibration");
+                check(!cfg_err_of(value), "a write on the fourth edge set cfg_err");
+            end else begin
+                check(force_tap == 3'd3, "a write on the fifth edge skipped calibration");
+                check(cfg_err_of(value), "a write on the fifth edge not refused with cfg_err");
+            end
         end
     endtask
 
+    // N written with recalibrate in the closed loop reaches sel only when
+    // the loop closes again. sel reads 0 while the search counts.
     task automatic recalibration_case();
         logic [7:0] band_read;
         logic [7:0] trim_read;
         logic [7:0] gain_read;
         logic [7:0] status_read;
+        logic [7:0] value;
         bit         closed;
+        bit         early;
         int         cycles;
-        case_name = "recalibration";
+        int         low_tap;
+        begin_case("recalibration with N");
         calibrate(16, 1.0, 0.40, band_read, trim_read, gain_read, status_read);
         wait_lock(60, cycles);
         clear_times();
         write_register(3'd0, 8'h8f);
+        read_register(3'd0, value);
+        check(value == 8'h0f, $sformatf("CTRL reads %02h after N = 15 with recalibrate", value));
         cycles = 0;
-        while (!force_centre && cycles < 10) begin
+        while (force_tap == 3'd0 && cycles < 10) begin
+            check(sel == 3'd2, $sformatf("sel %0d before the loop opened", sel));
             @(negedge refclk);
             cycles = cycles + 1;
         end
-        check(force_centre, "recalibrate did not start the band search");
+        check(force_tap == 3'd3, "recalibrate did not start the band search");
         check(!lock && !lol, "lock not dropped, or lol set, by recalibrate");
         check(t_clear_rise > 0.0 && near(t_hold_rise, t_clear_rise) && near(t_duty_rise, t_clear_rise + PERIOD)
               && near(t_gate_fall, t_duty_rise + PERIOD), "loop not quieted in the standby entry order");
-        wait_closed(3200, closed);
+        // the close sets sel with the ring stopped and the divider held
+        early  = 1'b0;
+        cycles = 0;
+        while (!loop_closed() && cycles < CAL_LIMIT) begin
+            if (sel == 3'd1 && pfd_clear && !(div_reset && !run)) early = 1'b1;
+            @(negedge refclk);
+            cycles = cycles + 1;
+        end
+        check(!early, "sel took the new N before the loop closed");
+        check(loop_closed(), "loop not closed after recalibrating");
+        calibration_cycles = cycles;
         repeat (2) @(negedge refclk);
         read_register(3'd1, band_read);
+        read_register(3'd2, trim_read);
+        read_register(3'd5, gain_read);
         read_register(3'd3, status_read);
-        check(int'(band_read) == nearest_band(15) && sel == 3'd1,
-              $sformatf("band %0d and sel %0d after recalibrating for N = 15", band_read, sel));
-        check(status_read[2] && !status_read[3], "cal_done not set after recalibrating");
+        check(sel == 3'd1, $sformatf("sel %0d after recalibrating for N = 15", sel));
+        check_calibration(15, band_read, trim_read, gain_read, status_read, low_tap);
         wait_lock(60, cycles);
         check(!lol, "lol set by recalibrating");
 
-        // with both codes manual, recalibrate closes on them at once
-        write_register(3'd0, 8'h60 | 8'd15);
-        write_register(3'd1, 8'(nearest_band(15)));
-        write_register(3'd2, 8'd9);
-        write_register(3'd0, 8'he0 | 8'd15);
+        // with both codes manual, recalibrate closes on the codes held,
+        // which can then be written in the closed loop
+        begin_case("manual recalibration");
+        clear_times();
+        write_register(3'd0, 8'he0 | 8'd16);
+        early  = 1'b0;
         cycles = 0;
         while (cycles < 12) begin
+            check(force_tap == 3'd0, "vctrl forced by a manual recalibrate");
+            if (sel == 3'd2 && !(pfd_clear ? div_reset && !run : t_clear_rise > 0.0)) early = 1'b1;
             @(negedge refclk);
-            check(!force_centre && !force_low && !force_high, "vctrl forced by a manual recalibrate");
             cycles = cycles + 1;
         end
-        check(loop_closed() && trim == 6'd9, "manual recalibrate did not close on the written codes");
+        check(!early, "sel took the new N before the close");
+        check(loop_closed() && sel == 3'd2 && band == band_read[5:0],
+              "manual recalibrate did not close on the codes held with the new N");
+        write_register(3'd1, 8'(nearest_band(16)));
+        write_register(3'd2, 8'd9);
+        read_register(3'd3, status_read);
+        check(band == 6'(nearest_band(16)) && trim == 6'd9 && !cfg_err_of(status_read),
+              "BAND and TRIM not taken in the closed loop with both codes manual");
+        wait_lock(60, cycles);
     endtask
 
     // Standby raised during calibration waits for the closed loop.
     task automatic standby_in_calibration_case();
         bit closed;
         int cycles;
-        case_name = "standby during calibration";
+        begin_case("standby during calibration");
         start_reset(1.0, 0.40);
         write_register(3'd0, 8'd16);
         repeat (600) @(negedge refclk);
-        check(force_centre, "band search not running");
+        check(force_tap == 3'd3, "band search not running");
         standby = 1'b1;
         cycles  = 0;
-        while (!(run && gate && !pfd_clear) && cycles < 3200) begin
+        while (!(run && gate && !pfd_clear) && cycles < CAL_LIMIT) begin
             @(negedge refclk);
             cycles = cycles + 1;
         end
@@ -530,6 +809,9 @@ module logic_bench;
         check(band == 6'(nearest_band(16)) && !lol, "band lost or lol set by standby during calibration");
     endtask
 
+    //-------------------------------------------------------------------
+    // Standby cases
+    //-------------------------------------------------------------------
     // Each trial runs from lock. The pin is raised at a phase of the
     // reference and held for a length, some ending inside the entry.
     task automatic standby_trial(input real phase, input real length);
@@ -539,7 +821,7 @@ module logic_bench;
         logic [3:0] duty_before;
         int         cycles;
         bit         full_entry;
-        case_name = $sformatf("standby at %0.0f ps for %0.1f ns", phase, length / 1000.0);
+        begin_case($sformatf("standby at %0.0f ps for %0.1f ns", phase, length / 1000.0));
         wait_lock(60, cycles);
         band_before = band;
         trim_before = trim;
@@ -593,10 +875,11 @@ module logic_bench;
 
         // relock and held codes
         wait_lock(40, cycles);
-        // The first compare comes one cycle after release and its result is
-        // taken on the next edge, so eight cycles inside end nine after exit.
-        check(near(t_lock_rise, t_clear_fall + 9.0 * PERIOD),
-              $sformatf("lock %0.2f cycles after exit, not 9", (t_lock_rise - t_clear_fall) / PERIOD));
+        // The first compare comes one cycle after release and its sample
+        // reaches the next rising edge, so the eighth is taken nine edges
+        // after the release. The count is read two edges later.
+        check(near(t_lock_rise, t_clear_fall + real'(LOCK_EDGE) * PERIOD),
+              $sformatf("lock %0.2f cycles after exit, not %0d", (t_lock_rise - t_clear_fall) / PERIOD, LOCK_EDGE));
         check(!lol, "lol set by standby");
         check(band == band_before && trim == trim_before && sel == sel_before, "codes not held through standby");
         if (full_entry) begin
@@ -609,13 +892,7 @@ module logic_bench;
     endtask
 
     task automatic standby_case();
-        bit closed;
-        int cycles;
-        case_name = "standby";
-        start_reset(1.0, 0.40);
-        manual_start(16, nearest_band(16), 11);
-        wait_closed(12, closed);
-        wait_lock(40, cycles);
+        manual_lock(16);
         standby_trial(300.0, 40.0 * PERIOD + 1300.0);
         standby_trial(1990.0, 7.0 * PERIOD + 700.0);
         standby_trial(2010.0, 7.0 * PERIOD + 2500.0);
@@ -626,25 +903,53 @@ module logic_bench;
         standby_trial(500.0, 2.0 * PERIOD + 900.0);
     endtask
 
-    // inwin is driven by pattern here, one value a compare
-    task automatic drive_inwin(input bit value, input int count);
-        override       = 1'b1;
-        override_value = value;
-        inwin          = value;
-        repeat (count) @(posedge refclk);
-        #300.0;
+    // Standby entered at every edge of a lock window, each trial a short
+    // pulse that leaves the ring running and a long one that stops it.
+    // The window cut short must be dropped: no lol, and the next lock
+    // exactly as after any release.
+    task automatic standby_window_case();
+        int  cycles;
+        int  counting;
+        real start;
+        begin_case("standby inside a lock window");
+        manual_lock(16);
+        counting = 0;
+        for (int trial = 0; trial < 24; trial++) begin
+            wait_lock(60, cycles);
+            start_error = 4.0;
+            @(posedge refclk);
+            repeat (trial % 12) @(posedge refclk);
+            #100.0;
+            clear_times();
+            standby = 1'b1;
+            start   = $realtime;
+            @(posedge pfd_clear);
+            if (enable_before) counting = counting + 1;
+            #(trial < 12 ? 100.0 : 6.0 * PERIOD);
+            standby = 1'b0;
+            @(negedge pfd_clear);
+            wait_lock(40, cycles);
+            check(!lol, $sformatf("lol set by standby %0d edges into a window", trial % 12));
+            check(near(t_lock_rise, t_clear_fall + real'(LOCK_EDGE) * PERIOD),
+                  $sformatf("lock %0.2f cycles after exit, standby %0d edges into a window",
+                            (t_lock_rise - t_clear_fall) / PERIOD, trial % 12));
+        end
+        check(counting >= 12, $sformatf("only %0d of 24 entries inside a counting window", counting));
+        start_error = 40.0;
     endtask
 
+    //-------------------------------------------------------------------
+    // Lock cases
+    //-------------------------------------------------------------------
     task automatic loss_of_lock_case();
-        bit         closed;
         int         cycles;
         logic [7:0] value;
-        case_name = "loss of lock";
-        start_reset(1.0, 0.40);
-        manual_start(16, nearest_band(16), 11);
-        wait_closed(12, closed);
-        wait_lock(40, cycles);
-
+        real        outside;
+        begin_case("loss of lock");
+        manual_lock(16);
+        clear_times();
+        @(posedge refclk);
+        #300.0;
         drive_inwin(1'b1, 2);
         drive_inwin(1'b0, 3);
         check(lock && !lol, "lock dropped after three cycles outside");
@@ -653,13 +958,22 @@ module logic_bench;
         check(lock && !lol, "outside count not restarted by a cycle inside");
         drive_inwin(1'b0, 1);
         check(!lock && lol, "lock not dropped with lol after four cycles outside");
-        drive_inwin(1'b1, 7);
-        check(!lock, "lock after seven cycles inside");
+
+        // After a compare outside, the window restarts a cycle later and
+        // the two compares under way are skipped, so lock takes ten
+        // compares inside and rises thirteen edges after the last outside.
+        begin_case("lock count");
+        drive_inwin(1'b1, 9);
         drive_inwin(1'b0, 1);
-        drive_inwin(1'b1, 7);
-        check(!lock, "inside count not restarted by a cycle outside");
-        drive_inwin(1'b1, 1);
-        check(lock, "no lock after eight cycles inside");
+        check(!lock, "lock after nine compares inside");
+        outside = $realtime - 300.0 - PERIOD;
+        clear_times();
+        drive_inwin(1'b1, 9);
+        check(!lock, "lock after nine compares inside following an outside one");
+        drive_inwin(1'b1, 3);
+        check(lock, "no lock after twelve compares inside");
+        check(near(t_lock_rise, outside + 13.0 * PERIOD),
+              $sformatf("lock %0.2f cycles after the last compare outside, not 13", (t_lock_rise - outside) / PERIOD));
         check(lol, "lol not sticky");
         override = 1'b0;
 
@@ -670,7 +984,7 @@ module logic_bench;
         check(value[0], "lock lost by CLEAR");
 
         // a phase disturbance drops lock and the loop pulls back in
-        case_name = "loss of lock by a phase step";
+        begin_case("loss of lock by a phase step");
         error_ps = error_ps + 60.0;
         cycles = 0;
         while (lock && cycles < 20) begin
@@ -681,9 +995,69 @@ module logic_bench;
         wait_lock(40, cycles);
     endtask
 
-    task automatic read_all(output logic [7:0] values [6]);
-        for (int address = 0; address < 6; address++) begin
-            read_register(3'(address), values[address]);
+    // inwin stuck low in lock drops it with lol after four compares and
+    // lock stays low.
+    task automatic stuck_low_case();
+        begin_case("inwin stuck low in lock");
+        manual_lock(16);
+        clear_times();
+        @(posedge refclk);
+        #300.0;
+        drive_inwin(1'b0, 4);
+        check(!lock && lol, "lock not dropped with lol after four compares outside");
+        drive_inwin(1'b0, 100);
+        check(!lock && t_lock_rise < 0.0, "lock rose with inwin stuck low");
+        override = 1'b0;
+    endtask
+
+    // A ring held 4 % off frequency with inwin stuck high must drop lock
+    // with lol at the end of the next window.
+    task automatic frequency_miss_case();
+        int cycles;
+        begin_case("frequency outside in lock");
+        manual_lock(16);
+        clear_times();
+        @(posedge refclk);
+        #300.0;
+        override       = 1'b1;
+        override_value = 1'b1;
+        freeze         = 1'b1;
+        scale          = scale * 1.04;
+        cycles = 0;
+        while (lock && cycles < 30) begin
+            @(negedge refclk);
+            cycles = cycles + 1;
+        end
+        check(!lock && lol, $sformatf("lock %0d and lol %0d with the count 4 %% high", lock, lol));
+        repeat (60) @(negedge refclk);
+        check(!lock, "lock rose again with the count 4 % high");
+        $display("note: lock dropped %0d cycles after a 4 %% frequency step with inwin stuck high", cycles);
+        override = 1'b0;
+        freeze   = 1'b0;
+        scale    = 1.0;
+    endtask
+
+    //-------------------------------------------------------------------
+    // Register cases
+    //-------------------------------------------------------------------
+    // Each CTRL field value pairs a bad N with the upper bits in turn.
+    task automatic bad_divide_writes(input string where, input logic [7:0] ctrl, input logic [2:0] sel_held);
+        logic [7:0] value;
+        logic [7:0] upper [4];
+        upper = '{8'h00, 8'h60, 8'h80, 8'he0};
+        for (int n = 0; n < 32; n++) begin
+            if (n >= 14 && n <= 18) continue;
+            for (int bits = 0; bits < 4; bits++) begin
+                if (n % 4 != bits && n != 13 && n != 19) continue;
+                write_register(3'd0, upper[bits] | 8'(n));
+                read_register(3'd3, value);
+                check(value[4], $sformatf("CTRL %02h not refused with cfg_err %s", upper[bits] | 8'(n), where));
+                read_register(3'd0, value);
+                check(value == ctrl, $sformatf("CTRL %02h after writing %02h %s", value, upper[bits] | 8'(n), where));
+                check(sel == sel_held && force_tap == 3'd0,
+                      $sformatf("sel %0d or a force after writing %02h %s", sel, upper[bits] | 8'(n), where));
+                write_register(3'd4, 8'h10);
+            end
         end
     endtask
 
@@ -693,46 +1067,78 @@ module logic_bench;
         logic [7:0] earlier [6];
         logic [7:0] later [6];
         logic [7:0] value;
-        case_name = "register input";
+
+        // bad N in the start window leaves the calibration to run
+        begin_case("bad N in the start window");
         start_reset(1.0, 0.40);
-        manual_start(16, nearest_band(16), 11);
-        wait_closed(12, closed);
-        wait_lock(40, cycles);
+        write_register(3'd0, 8'h6d);
+        write_register(3'd0, 8'he0 | 8'd19);
+        repeat (8) @(negedge refclk);
+        read_register(3'd3, value);
+        check(value[4], "bad N in the start window not refused with cfg_err");
+        read_register(3'd0, value);
+        check(value == 8'h10, $sformatf("CTRL %02h after bad N in the start window", value));
+        check(force_tap == 3'd3, "bad N with manual bits skipped calibration");
+
+        begin_case("bad N in the closed loop");
+        manual_lock(16);
         @(negedge refclk);
         read_all(earlier);
-
-        for (int n = 0; n < 32; n++) begin
-            if (n >= 14 && n <= 18) continue;
-            write_register(3'd0, 8'h60 | 8'(n));
-            read_register(3'd3, value);
-            check(value[4], $sformatf("N = %0d not refused with cfg_err", n));
-            read_register(3'd0, value);
-            check(value == earlier[0], $sformatf("CTRL %02h after N = %0d", value, n));
-            check(sel == 3'd2, $sformatf("sel %0d after N = %0d", sel, n));
-            write_register(3'd4, 8'h10);
-        end
+        bad_divide_writes("in the closed loop", earlier[0], 3'd2);
+        repeat (4) @(negedge refclk);
+        check(lock && loop_closed(), "lock lost or loop opened by bad N");
         read_register(3'd3, value);
         check(!value[4], "cfg_err not cleared by CLEAR");
 
+        // N without recalibrate in the closed loop
+        begin_case("N without recalibrate in the closed loop");
+        for (int bits = 0; bits < 4; bits++) begin
+            write_register(3'd0, 8'(bits << 5) | 8'd17);
+            read_register(3'd3, value);
+            check(value[4], $sformatf("CTRL %02h without recalibrate not refused", 8'(bits << 5) | 8'd17));
+            read_register(3'd0, value);
+            check(value == earlier[0], $sformatf("CTRL %02h after N = 17 without recalibrate", value));
+            repeat (3) @(negedge refclk);
+            check(sel == 3'd2 && loop_closed() && lock, "sel changed or loop opened by N without recalibrate");
+            write_register(3'd4, 8'h10);
+        end
+
+        // read-only and unused addresses, with lol and cfg_err set first
+        begin_case("read-only writes");
+        @(posedge refclk);
+        #300.0;
+        drive_inwin(1'b0, 4);
+        override = 1'b0;
+        wait_lock(60, cycles);
+        write_register(3'd0, 8'h0d);
+        @(negedge refclk);
+        read_all(earlier);
+        check(earlier[3][1] && earlier[3][4], "lol and cfg_err not both set before the read-only writes");
+        write_register(3'd3, 8'h00);
         write_register(3'd3, 8'hff);
         write_register(3'd5, 8'haa);
-        write_register(3'd6, 8'hff);
+        write_register(3'd6, 8'h12);
         write_register(3'd7, 8'hff);
         read_all(later);
         for (int address = 0; address < 6; address++) begin
             check(later[address] == earlier[address],
                   $sformatf("register %0d reads %02h after read-only writes, was %02h", address, later[address], earlier[address]));
         end
+        write_register(3'd4, 8'h12);
+        read_register(3'd3, value);
+        check(!value[1] && !value[4], "lol and cfg_err not cleared by CLEAR after read-only writes");
+        write_register(3'd7, 8'h00);
+        read_register(3'd3, value);
+        check(value[4], "a write to address 7 not refused with cfg_err");
+        write_register(3'd4, 8'h10);
 
         // writes during standby
-        case_name = "register writes in standby";
+        begin_case("register writes in standby");
         write_register(3'd0, 8'h0d);
-        read_register(3'd3, value);
-        check(value[4], "cfg_err not set before standby");
         read_all(earlier);
         standby = 1'b1;
         repeat (8) @(negedge refclk);
-        write_register(3'd0, 8'h72);
+        write_register(3'd0, 8'h92);
         write_register(3'd1, 8'h03);
         write_register(3'd2, 8'h05);
         write_register(3'd4, 8'h12);
@@ -747,16 +1153,65 @@ module logic_bench;
         check(later[3][4:1] == earlier[3][4:1], "STATUS flags changed by writes during standby");
         check(band == earlier[1][5:0] && trim == earlier[2][5:0] && sel == 3'd2, "codes changed by writes during standby");
 
-        // a refused N during standby sets nothing
+        // a good N during standby is refused with cfg_err
+        begin_case("N written in standby");
         write_register(3'd4, 8'h10);
         standby = 1'b1;
         repeat (8) @(negedge refclk);
-        write_register(3'd0, 8'h0d);
+        write_register(3'd0, 8'h92);
         repeat (2) @(negedge refclk);
         standby = 1'b0;
         wait_closed(6, closed);
         read_register(3'd3, value);
-        check(!value[4], "cfg_err set by a write during standby");
+        check(value[4], "N during standby not refused with cfg_err");
+        read_register(3'd0, value);
+        check(value == earlier[0] && sel == 3'd2, $sformatf("CTRL %02h, sel %0d after N during standby", value, sel));
+        repeat (12) @(negedge refclk);
+        check(loop_closed() && force_tap == 3'd0, "N with recalibrate during standby started a calibration");
+        write_register(3'd4, 8'h10);
+    endtask
+
+    // N and CLEAR written while the band search and the gain count run are
+    // refused with cfg_err, and the calibration ends on the first N.
+    task automatic calibration_write_case();
+        bit         closed;
+        logic [7:0] value;
+        logic [7:0] band_read;
+        logic [7:0] trim_read;
+        logic [7:0] gain_read;
+        logic [7:0] status_read;
+        int         low_tap;
+        begin_case("N written during calibration");
+        start_reset(1.0, 0.40);
+        write_register(3'd0, 8'd16);
+        repeat (600) @(negedge refclk);
+        read_register(3'd3, value);
+        check(value[7:5] == 3'd1, $sformatf("state %0d, not the band search", value[7:5]));
+        write_register(3'd0, 8'd18);
+        read_register(3'd3, value);
+        check(value[4], "N during the band search not refused with cfg_err");
+        read_register(3'd0, value);
+        check(value == 8'h10, $sformatf("CTRL %02h after N during the band search", value));
+        write_register(3'd4, 8'h10);
+        read_register(3'd3, value);
+        check(value[4], "CLEAR during the band search taken");
+        wait (gain_counts == 2);
+        @(negedge refclk);
+        read_register(3'd3, value);
+        check(value[7:5] == 3'd2, $sformatf("state %0d, not the gain count", value[7:5]));
+        write_register(3'd0, 8'h80 | 8'd14);
+        write_register(3'd1, 8'd7);
+        wait_closed(CAL_LIMIT, closed);
+        repeat (2) @(negedge refclk);
+        read_register(3'd1, band_read);
+        read_register(3'd2, trim_read);
+        read_register(3'd5, gain_read);
+        read_register(3'd3, status_read);
+        read_register(3'd0, value);
+        check(value == 8'h10 && sel == 3'd2, $sformatf("CTRL %02h, sel %0d after writes during calibration", value, sel));
+        check(status_read[4], "cfg_err lost by the end of calibration");
+        check_calibration(16, band_read, trim_read, gain_read, status_read, low_tap);
+        write_register(3'd4, 8'h10);
     endtask
 
     //-------------------------------------------------------------------
@@ -765,16 +1220,24 @@ module logic_bench;
     initial begin
         normal_calibration(14);
         normal_calibration(18);
+        gain_pair_case(-0.017, 1);
+        gain_pair_case(0.0, 2);
+        gain_pair_case(0.017, 3);
         gain_error_case();
         saturated_gain_case();
         manual_start_case();
         recalibration_case();
+        calibration_write_case();
         standby_in_calibration_case();
         failing_calibration_case(18, 0.6, 0);
         failing_calibration_case(14, 2.2, 63);
         standby_case();
+        standby_window_case();
         loss_of_lock_case();
+        stuck_low_case();
+        frequency_miss_case();
         register_case();
+        $display("note: %0d cases", cases);
         $display("failures = %0d", failures);
         $finish;
     end
