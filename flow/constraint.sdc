@@ -33,16 +33,24 @@ set_load 2.0 [all_outputs]
 set_input_delay  $port_budget -clock refclk $inputs
 set_output_delay $port_budget -clock refclk [all_outputs]
 
+# inwin changes after the compare on the rising edge and is taken on the
+# falling edge. A one-off run of the lock window block deck's circuit
+# (PFD and lock window, schematic, divider within 5 ps of the reference)
+# put its edge 95 ps after the reference edge at ff and 187 ps at ss. The
+# bounds leave about 200 ps for the reference buffer's skew and the wire.
+set_input_delay -max 400 -clock refclk [get_ports inwin]
+set_input_delay -min 50  -clock refclk [get_ports inwin]
+
 #-----------------------------------------------------------------------
 # Clock crossings
 #-----------------------------------------------------------------------
-# The count is read only after busy has fallen through the two-flop
-# synchroniser, so it has been still for at least two reference cycles
-# when measured takes it. One reference period bounds the path.
+# The count is read, into measured or the lock verdict, only after busy
+# has fallen through the two-flop synchroniser, so it has been still for
+# at least two reference cycles by then. One reference period bounds the
+# path to every reference register.
 set count_registers [get_cells {counter.group*}]
-set count_capture   [get_cells {measured*}]
-set_max_delay -ignore_clock_latency $refclk_period -from $count_registers -to $count_capture
-set_false_path -hold -from $count_registers -to $count_capture
+set_max_delay -ignore_clock_latency $refclk_period -from $count_registers -to [get_clocks refclk]
+set_false_path -hold -from $count_registers -to [get_clocks refclk]
 
 # The synchroniser first stages are bounded by one pclk period, so that
 # the wire leaves the resolution time of the stage behind them intact.
