@@ -33,6 +33,8 @@ def read_table(path):
         columns.setdefault(name.lower(), values[:, index])
     if "frequency" not in columns:
         raise ValueError(f"{path}: no frequency column")
+    if numpy.any(numpy.diff(columns["frequency"]) <= 0) or columns["frequency"][0] <= 0:
+        raise ValueError(f"{path}: frequency does not rise from above zero")
     return columns
 
 
@@ -71,6 +73,9 @@ def integrate(values, frequency):
 
 def on_grid(frequency, values, grid):
     """Log-log interpolation of a positive spectrum onto grid."""
+    if numpy.min(grid) < frequency[0] * (1 - 1e-9) or numpy.max(grid) > frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"noise table spans {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         f"short of {numpy.min(grid):.3g} to {numpy.max(grid):.3g} Hz")
     floor = 1e-60
     return numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency),
                                   numpy.log(numpy.maximum(values, floor))))
@@ -135,6 +140,8 @@ def reference_phase(grid, columns, slew, edge_band, fref):
     """Reference buffer jitter from its input-referred noise at the trip
     point over the pad edge's band, over the input slew rate. Sampled
     once a reference cycle, it is white up to fref/2."""
+    if "inoise_spectrum" not in columns:
+        raise ValueError("reference noise table has no inoise_spectrum column")
     frequency = columns["frequency"]
     density = columns["inoise_spectrum"] ** 2
     inside = frequency <= edge_band
@@ -146,8 +153,81 @@ def reference_phase(grid, columns, slew, edge_band, fref):
 
 
 #-----------------------------------------------------------------------
+# Inputs
+#-----------------------------------------------------------------------
+SCALARS = ("n", "fref", "f0", "stages", "kvco", "icp", "pump_duty", "reference_slew",
+           "reference_band", "ring_power_w")
+LISTS = ("frequency", "gain_real", "gain_imag", "band", "phase", "sensitivity", "bias_tables")
+FILES = ("pump_on", "pump_off", "filter", "reference")
+
+
+def reject_constant(name):
+    raise ValueError(f"{name} is not a finite number")
+
+
+def load_inputs(path):
+    """The budget's JSON object, each value checked before any use."""
+    with open(path) as handle:
+        inputs = json.load(handle, parse_constant=reject_constant)
+    check_inputs(inputs)
+    return inputs
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_inputs(inputs):
+    if not isinstance(inputs, dict):
+        raise ValueError("inputs are not a JSON object")
+    missing = [key for key in SCALARS + LISTS + FILES if key not in inputs]
+    if missing:
+        raise ValueError("inputs lack " + ", ".join(missing))
+
+    for key in SCALARS:
+        if not is_number(inputs[key]) or inputs[key] <= 0:
+            raise ValueError(f"{key} = {inputs[key]!r} is not a positive number")
+    for key in ("n", "stages"):
+        if inputs[key] != int(inputs[key]):
+            raise ValueError(f"{key} = {inputs[key]!r} is not a whole number")
+
+    for key in LISTS:
+        value = inputs[key]
+        if not isinstance(value, list) or not value:
+            raise ValueError(f"{key} is not a list")
+        if key != "bias_tables" and not all(is_number(item) for item in value):
+            raise ValueError(f"{key} holds a value that is not a finite number")
+    for key in FILES:
+        if not isinstance(inputs[key], str) or not inputs[key]:
+            raise ValueError(f"{key} is not a file name")
+    if not all(isinstance(item, str) and item for item in inputs["bias_tables"]):
+        raise ValueError("bias_tables holds a value that is not a file name")
+
+    frequency = inputs["frequency"]
+    if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise ValueError("frequency does not rise from above zero")
+    for key in ("gain_real", "gain_imag"):
+        if len(inputs[key]) != len(frequency):
+            raise ValueError(f"{key} has {len(inputs[key])} values for {len(frequency)} frequencies")
+    band = inputs["band"]
+    if len(band) != 2 or not 0 < band[0] < band[1]:
+        raise ValueError(f"band {band} is not a rising pair of frequencies")
+
+
+#-----------------------------------------------------------------------
 # Closed loop
 #-----------------------------------------------------------------------
+SOURCES = {
+    "ring":      "the ring stage devices",
+    "pump":      "the charge pump with its bias",
+    "filter":    "the loop filter",
+    "reference": "the reference pad and buffer",
+}
+LEFT_OUT = ("the band switches with their plate resistors", "the ring's tap buffers", "the divider",
+            "the PFD", "the vctrl force switches", "the duty corrector", "the output buffer",
+            "the supply and ground")
+
+
 def budget(inputs, tables):
     """Output phase noise of each source in rad^2/Hz on the loop grid."""
     grid = numpy.asarray(inputs["frequency"], dtype=float)
@@ -184,14 +264,38 @@ def jitter(grid, spectrum, f_out, low, high):
 
 
 #-----------------------------------------------------------------------
+# Free-running ring figure of merit
+#-----------------------------------------------------------------------
+FOM_OFFSET = 10e6
+
+
+def ring_level(inputs, tables, offset=FOM_OFFSET):
+    """Free-running ring phase noise L(offset) in dBc/Hz, half the
+    single-sided phase spectrum."""
+    spectrum = ring_open(numpy.array([offset]), inputs["f0"], inputs["stages"], inputs["phase"],
+                         inputs["sensitivity"], tables["bias"])
+    return 10 * math.log10(spectrum[0] / 2)
+
+
+def figure_of_merit(level, f0, power, offset=FOM_OFFSET):
+    """L(offset) - 20 log10(f0 / offset) + 10 log10(P / 1 mW), in dB."""
+    if not power > 0 or not f0 > 0:
+        raise ValueError(f"figure of merit needs a positive carrier and power, not {f0} Hz and {power} W")
+    return level - 20 * math.log10(f0 / offset) + 10 * math.log10(power / 1e-3)
+
+
+#-----------------------------------------------------------------------
 # Command
 #-----------------------------------------------------------------------
+def listing(items):
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
 def main(arguments):
     if len(arguments) not in (2, 3):
         print("usage: noise_budget.py INPUTS.json [PLOT_TABLE]", file=sys.stderr)
         return 2
-    with open(arguments[1]) as handle:
-        inputs = json.load(handle)
+    inputs = load_inputs(arguments[1])
     tables = {
         "bias": [read_table(path) for path in inputs["bias_tables"]],
         "pump_on": read_table(inputs["pump_on"]),
@@ -199,14 +303,27 @@ def main(arguments):
         "filter": read_table(inputs["filter"]),
         "reference": read_table(inputs["reference"]),
     }
+
+    # every figure before the first line, so a failure prints none
     grid, sources, sigma = budget(inputs, tables)
     f_out = inputs["n"] * inputs["fref"]
     low, high = inputs["band"]
     total = sum(sources.values())
+    parts = {name: jitter(grid, spectrum, f_out, low, high) for name, spectrum in sources.items()}
+    whole = jitter(grid, total, f_out, low, high)
+    level = ring_level(inputs, tables)
+    power = inputs["ring_power_w"]
+    merit = figure_of_merit(level, inputs["f0"], power)
+
     print(f"note: reference buffer {sigma * 1e15:.1f} fs rms at its trip point")
-    for name, spectrum in sources.items():
-        print(f"note: {name} {jitter(grid, spectrum, f_out, low, high) * 1e12:.3f} ps rms")
-    print(f"jitter_ps = {jitter(grid, total, f_out, low, high) * 1e12:.4g}")
+    for name, value in parts.items():
+        print(f"note: {name} {value * 1e12:.3f} ps rms")
+    print(f"note: free-running ring L(10 MHz) = {level:.1f} dBc/Hz, f0 = {inputs['f0'] / 1e9:.3f} GHz, "
+          f"P = {power * 1e3:.3f} mW")
+    print(f"note: ring figure of merit L(10 MHz) - 20 log10(f0 / 10 MHz) + 10 log10(P / 1 mW) = {merit:.1f} dB")
+    print("note: sources included are " + listing([SOURCES[name] for name in sources]))
+    print("note: sources left out are " + listing(LEFT_OUT) + ", each of which would add to the jitter")
+    print(f"jitter_ps = {whole * 1e12:.4g}")
 
     if len(arguments) == 3:
         with open(arguments[2], "w") as handle:
@@ -219,4 +336,8 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        sys.exit(main(sys.argv))
+    except (ValueError, KeyError, OSError) as problem:
+        print(f"noise_budget.py: {problem}", file=sys.stderr)
+        sys.exit(1)
