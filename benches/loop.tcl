@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave spectrum pll controller model} {
+foreach library {spice wave spectrum pll controller tuning blocks loop_model calibration} {
     source [file join $here lib $library.tcl]
 }
 

@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll mismatch controller model} {
+foreach library {spice wave pll mismatch controller tuning blocks loop_model calibration noise} {
     source [file join $here lib $library.tcl]
 }
 
@@ -24,41 +24,20 @@ set started [clock milliseconds]
 set corner [spice::env CORNER]
 
 #-----------------------------------------------------------------------
-# Band search and tuning curves
+# Operating points through the controller
 #-----------------------------------------------------------------------
+puts "note: at each N the transistor ring gives the band (search at the centre tap), the tuning"
+puts "note: curve at the five force taps and the lock point with its local Kvco from a run at the"
+puts "note: lock point and 25 mV either side. The controller (RTL through d_cosim) then calibrates"
+puts "note: the behavioural loop from reset: band search at tap 3, locate count, gain counts at a"
+puts "note: tap pair over 1024 cycles, trim, loop closed. The oscillator follows the transistor"
+puts "note: runs of the bands the search visits and the chosen band's tap curve. BAND, STATUS and"
+puts "note: GAIN are read through the register port after the loop has closed."
 set fit [dict create]
 foreach n $cases {
-    dict set fit $n [model::tune $n]
+    dict set fit $n [model::controller_point $n]
 }
-set filter [model::filter_values filter]
-puts "note: loop filter R [format %.0f [dict get $filter r]] ohm, C1 [format %.2f [expr {[dict get $filter c1] * 1e12}]] pF, C2 [format %.3f [expr {[dict get $filter c2] * 1e12}]] pF"
-
-#-----------------------------------------------------------------------
-# Calibration through the controller
-#-----------------------------------------------------------------------
-# The reset pulse of the calibration decks is taken at the controller's
-# reset trim, since the trim is what the run finds. It acts only once
-# the loop has closed.
-set library [controller::library [spice::dir] readout]
-set reset_pulse [model::reset_pulse pfd_reset 32 [lindex [model::levels [pll::vdd]] 2]]
-puts "note: the controller (RTL through d_cosim) calibrates the behavioural loop from reset at each N:"
-puts "note: band search at the window centre, gain counts at the ladder's low and high taps, trim,"
-puts "note: loop closed. The oscillator takes each band's centre frequency from the transistor ring"
-puts "note: runs of the bands the search visits, and the tuning curve of the chosen band."
-puts "note: BAND, STATUS and GAIN are read through the register port after the loop has closed."
-foreach n $cases {
-    set result [model::calibrate calibration$n $library [dict get $fit $n] $filter $reset_pulse]
-    set faults [model::calibration_faults $result [dict get $fit $n]]
-    dict with result {}
-    puts "note: N = $n, controller band $band, trim $trim, registers BAND $band_read, STATUS [format 0x%02x $status], GAIN $gain"
-    puts "note: N = $n, oscillator [format %.4f [expr {$f_chosen / 1e9}]] GHz on band $band at the window centre, count difference [format %.1f $oscillator_gain] over the 256-cycle windows"
-    puts "note: N = $n, loop closed at [format %.3f [expr {$close_at * 1e6}]] us, ring at the end [format %.4f [expr {$f_end / 1e9}]] GHz, last compares (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
-    if {[llength $faults] > 0} {
-        puts stderr "N = $n: [join $faults "; "]"
-        exit 1
-    }
-    dict set fit $n trim $trim
-}
+set filter [dict get $fit $upper filter]
 
 #-----------------------------------------------------------------------
 # Bandwidth over mismatch seeds
@@ -98,11 +77,11 @@ puts "note: PFD reset pulse [format %.1f [expr {$pulse * 1e12}]] ps at N = $uppe
 # Linear loop after trim
 #-----------------------------------------------------------------------
 puts "note: bandwidth and phase margin come from the fitted linear loop, Icp Kvco Z(s) / (N s)"
-puts "note: with Icp the mean of the measured up and down currents, Kvco the slope of the fitted"
-puts "note: tuning curve at the lock point and the filter fitted from the loop_filter cell. The pump's"
-puts "note: narrow pulses sample the phase error, which is taken in by summing the gain over 40"
-puts "note: aliases either side. The reset pulse adds equal up and down charge and enters only"
-puts "note: through the current offset, as a static phase offset."
+puts "note: with Icp the mean of the measured up and down currents at the controller's trim, Kvco"
+puts "note: the local slope at the lock point from the lock run, and the filter fitted from the"
+puts "note: loop_filter cell. The pump's narrow pulses sample the phase error, which is taken in"
+puts "note: by summing the gain over 40 aliases either side. The reset pulse adds equal up and down"
+puts "note: charge and enters only through the current offset, as a static phase offset."
 set loops [dict create]
 foreach n $cases {
     lassign [dict get $pump n$n] up down
@@ -139,12 +118,16 @@ puts "note: silent in transient. The ring's impulse sensitivity comes from $kick
 puts "note: [format %.0f [expr {$charge * 1e15}]] fC into one node over one cycle of a ring transient at the lock band and"
 puts "note: vctrl, and its device noise from .noise of one stage held at the bias points of that"
 puts "note: cycle. Pump, filter and reference buffer noise come from .noise too, and every source"
-puts "note: is shaped by the linear loop above. Divider, PFD, corrector and output buffer noise"
-puts "note: are not included."
+puts "note: is shaped by the linear loop above. The stage deck holds the stage's own six devices"
+puts "note: only: the band capacitors with their switches and resistors, the ring's output buffers,"
+puts "note: the supply, divider, PFD, corrector and output buffer add no noise here. The ring power"
+puts "note: for the figure of merit is the vco cell's mean supply current at the middle level of the"
+puts "note: lock run times vdd, output buffers of the cell included."
 set filter_table [model::filter_noise filter_noise]
 set reference_table [model::reference_noise reference_noise]
 foreach n $cases {
     dict with fit $n {}
+    set ring_power [dict get $tuning ring_power]
     set period [expr {1.0 / ($n * $model::fref)}]
     lassign [model::sensitivity isf$n $band $vctrl $period $kicks $spacing $charge $kick_start] isf points
     set sensitivity [lmap point $isf {lindex $point 1}]
@@ -156,7 +139,8 @@ foreach n $cases {
     set scalars [dict create n $n fref $model::fref f0 [expr {$n * $model::fref}] stages 3 \
         kvco $kvco icp [dict get $loops $n icp] pump_duty [expr {$pulse * $model::fref}] \
         reference_slew [expr {0.8 * [pll::vdd] / $edge}] reference_band [expr {0.35 / $edge}] \
-        pump_on $pump_on pump_off $pump_off filter $filter_table reference $reference_table]
+        pump_on $pump_on pump_off $pump_off filter $filter_table reference $reference_table \
+        ring_power_w $ring_power]
     set lists [dict create band {1e4 125e6} frequency $grid \
         gain_real [lmap g $gain {lindex $g 0}] gain_imag [lmap g $gain {lindex $g 1}] \
         phase [lmap point $isf {lindex $point 0}] sensitivity $sensitivity bias_tables $bias_tables]

@@ -5,10 +5,10 @@
 * The model bench rewrites the values of these .param lines with the
 * fitted ones, so keep one name=value pair for each name. It also writes
 * calibration_parts.sp beside the deck, with the controller's readout
-* view, its pin stimuli (the CTRL write and the closing register reads)
-* and the band table.
-.param vdd=0.7 n=18 vcentre=0.35 slope=1.4e9 curve=-2e9
-.param treset=42p r=3.25k c1=20p c2=1.33p first=2n tstop=10u
+* view, its pin stimuli (the CTRL write and the closing register reads),
+* the band table and the tap curve.
+.param vdd=0.7 n=18 vcentre=0.35
+.param treset=42p r=3.25k c1=20p c2=1.33p first=2n tstop=20u
 
 .include calibration_parts.sp
 
@@ -23,12 +23,12 @@ Aref    [refclk] [refd]  tosignal
 * Oscillator
 *-----------------------------------------------------------------------
 * The ring is an XSPICE controlled oscillator whose frequency (GHz at
-* fring) is the band's centre frequency from the table plus the fitted
-* tuning curve about the window centre. It runs throughout and ignores
-* the controller's run output. A ring with analog edges needed about
-* three times the CPU time for the 8 us calibration.
+* fring) is the band's centre frequency from the table plus the chosen
+* band's tap curve. It runs throughout and ignores the controller's run
+* output. A ring with analog edges needed about three times the CPU time
+* for an 8 us calibration.
 Bcode   code   0  V=(v(band0)+2*v(band1)+4*v(band2)+8*v(band3)+16*v(band4)+32*v(band5))/{vdd}
-Bring   fring  0  V=v(fcentre)+({slope}*(v(vctrl)-{vcentre})+{curve}*(v(vctrl)-{vcentre})^2)/1e9
+Bring   fring  0  V=v(fcentre)+v(fcurve)
 Aring   fring  ringd  ring
 .model ring d_osc(cntl_array=[0 20] freq_array=[0 20e9] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-14 fall_delay=1e-14)
@@ -65,22 +65,59 @@ Aana    [up dn divd refd pclkd] [upa dna diva refm pclk] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=5e-12 t_fall=5e-12)
 
 *-----------------------------------------------------------------------
-* Pump, force switches and filter
+* Pump
 *-----------------------------------------------------------------------
 * The pump takes the plan's current for the controller's trim,
-* (24 + trim) x 7 uA, and is off while pump_hold is high.
+* (24 + trim) x 5 uA, and is off while pump_hold is high.
 Btrim   trimcode 0  V=(v(trim0)+2*v(trim1)+4*v(trim2)+8*v(trim3)+16*v(trim4)+32*v(trim5))/{vdd}
-Bpump   0  vctrl  I=(1-v(pump_hold)/{vdd})*(24+v(trimcode))*7u*(v(upa)-v(dna))/{vdd}
+Bpump   0  vctrl  I=(1-v(pump_hold)/{vdd})*(24+v(trimcode))*5u*(v(upa)-v(dna))/{vdd}
 
-* The ladder taps of the force switches are 5/14, 7/14 and 9/14 of vdd.
-Scentre vctrl  tap_centre  force_centre  0  force
-Slow    vctrl  tap_low     force_low     0  force
-Shigh   vctrl  tap_high    force_high    0  force
-.model force sw(vt={vdd/2} vh=0 ron=100 roff=1e12)
-Vcentre tap_centre  0  {vdd*7/14}
-Vlow    tap_low     0  {vdd*5/14}
-Vhigh   tap_high    0  {vdd*9/14}
+*-----------------------------------------------------------------------
+* Force switches
+*-----------------------------------------------------------------------
+* The 3-bit code force[2:0] closes one ladder tap, codes 1 to 5 at 12 to
+* 16 28ths of vdd. Each switch control is the product of its code's bit
+* levels (0 to 1), so it is smooth through the bridges' edges and half
+* open at most while bits change together.
+Bbit2   bit2   0  V=v(force2)/{vdd}
+Bbit1   bit1   0  V=v(force1)/{vdd}
+Bbit0   bit0   0  V=v(force0)/{vdd}
+Bsel1   sel1   0  V=(1-v(bit2))*(1-v(bit1))*v(bit0)
+Bsel2   sel2   0  V=(1-v(bit2))*v(bit1)*(1-v(bit0))
+Bsel3   sel3   0  V=(1-v(bit2))*v(bit1)*v(bit0)
+Bsel4   sel4   0  V=v(bit2)*(1-v(bit1))*(1-v(bit0))
+Bsel5   sel5   0  V=v(bit2)*(1-v(bit1))*v(bit0)
+S1      vctrl  tap1  sel1  0  force
+S2      vctrl  tap2  sel2  0  force
+S3      vctrl  tap3  sel3  0  force
+S4      vctrl  tap4  sel4  0  force
+S5      vctrl  tap5  sel5  0  force
+.model force sw(vt=0.5 vh=0 ron=100 roff=1e12)
+Vtap1   tap1   0  {vdd*12/28}
+Vtap2   tap2   0  {vdd*13/28}
+Vtap3   tap3   0  {vdd*14/28}
+Vtap4   tap4   0  {vdd*15/28}
+Vtap5   tap5   0  {vdd*16/28}
 
+* Marks for the measures: mark carries a pulse at 0.1 to 0.2 ns and
+* first a step 1 ns before the stop, so that every tap has a fall and a
+* rise to measure whether or not the code reached it.
+Bstart  sentinel_start 0  V=0.5*(tanh((time-0.1n)/5p)-tanh((time-0.2n)/5p))
+Bstop   sentinel_stop  0  V=0.5*(1+tanh((time-{tstop-1n})/5p))
+Bmark1  mark1  0  V=max(v(sel1),v(sentinel_start))
+Bmark2  mark2  0  V=max(v(sel2),v(sentinel_start))
+Bmark3  mark3  0  V=max(v(sel3),v(sentinel_start))
+Bmark4  mark4  0  V=max(v(sel4),v(sentinel_start))
+Bmark5  mark5  0  V=max(v(sel5),v(sentinel_start))
+Bfirst1 first1 0  V=max(v(sel1),v(sentinel_stop))
+Bfirst2 first2 0  V=max(v(sel2),v(sentinel_stop))
+Bfirst3 first3 0  V=max(v(sel3),v(sentinel_stop))
+Bfirst4 first4 0  V=max(v(sel4),v(sentinel_stop))
+Bfirst5 first5 0  V=max(v(sel5),v(sentinel_stop))
+
+*-----------------------------------------------------------------------
+* Filter
+*-----------------------------------------------------------------------
 R1      vctrl  zero  {r}
 C1      zero   0     {c1}
 C2      vctrl  0     {c2}

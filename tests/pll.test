@@ -8,7 +8,7 @@ set lib [file join [file dirname [info script]] .. benches lib]
 source [file join $lib spice.tcl]
 source [file join $lib wave.tcl]
 source [file join $lib pll.tcl]
-source [file join $lib model.tcl]
+source [file join $lib tuning.tcl]
 
 # Code sources
 test code-bits "code 37 sets bits 0, 2 and 5, LSB first" -body {
