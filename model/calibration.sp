@@ -103,7 +103,7 @@ Vtap5   tap5   0  {vdd*16/28}
 * first a step 1 ns before the stop, so that every tap has a fall and a
 * rise to measure whether or not the code reached it.
 Bstart  sentinel_start 0  V=0.5*(tanh((time-0.1n)/5p)-tanh((time-0.2n)/5p))
-Bstop   sentinel_stop  0  V=0.5*(1+tanh((time-{tstop-1n})/5p))
+Bstop   sentinel_stop  0  V=0.5*(1+tanh((time-(tstop-1n))/5p))
 Bmark1  mark1  0  V=max(v(sel1),v(sentinel_start))
 Bmark2  mark2  0  V=max(v(sel2),v(sentinel_start))
 Bmark3  mark3  0  V=max(v(sel3),v(sentinel_start))
