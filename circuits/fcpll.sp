@@ -9,7 +9,7 @@
 + trim0 trim1 trim2 trim3 trim4 trim5
 + sel0 sel1 sel2 duty0 duty1 duty2 duty3
 + run div_reset pfd_clear pump_hold duty_hold gate refclk inwin
-+ pclk force_centre force_low force_high
++ pclk force2 force1 force0
 
 * reference and phase detector
 Xrefbuf  vdd vss ref refclk                                  reference_buffer
@@ -21,7 +21,7 @@ Xbias    vdd vss ib_cp ib_dcc                                bias
 Xpump    vdd vss up upb dn dnb ib_cp
 +        trim0 trim1 trim2 trim3 trim4 trim5 pump_hold vctrl charge_pump
 Xfilter  vdd vss vctrl                                       loop_filter
-Xforce   vdd vss vctrl force_centre force_low force_high      vctrl_force
+Xforce   vdd vss vctrl force2 force1 force0                   vctrl_force
 
 * oscillator and divider
 Xvco     vdd vss vctrl band0 band1 band2 band3 band4 band5

@@ -1,6 +1,6 @@
 vctrl_force block bench
 *-----------------------------------------------------------------------
-* vctrl_force.sp    Forced levels, settling and off leakage of vctrl
+* vctrl_force.sp    Tap levels, settling, leakage and power of vctrl
 *-----------------------------------------------------------------------
 .include header.spice
 .include ../../circuits/vctrl_force.sp
@@ -11,27 +11,29 @@ vctrl_force block bench
 *-----------------------------------------------------------------------
 * Settings
 *-----------------------------------------------------------------------
-* Each force is held as the controller holds it: the centre for 1 us
-* from a discharged filter, then 0.25 V and 0.45 V for a settling wait
-* and a 256-cycle count each. The control block sets the static forces
-* with alterparam and opens the drive for the transient.
-.param on_centre=0 on_low=0 on_high=0 stepped=0
-.param rdrive=1m
-.param t_low=1.01u t_high=2.546u t_stop=4.082u settle=512n count=1.024u
-.param tau=9.1p
+* The static code is set with alterparam. The stepped code runs the tap
+* sequence 3 1 2 3 4 5 4 3 2 1 3 5 3 2 4 2 with 2 us on each tap; each
+* step is read 512 ns (128 reference cycles) after the code changes
+* against the level at the end of its 2 us.
+.param code2=0 code1=0 code0=0 stepped=0
+.param hi={stepped*vdd}
+.param rdrive=1e9
 
 *-----------------------------------------------------------------------
-* Supply and forces
+* Supply and code
 *-----------------------------------------------------------------------
-Vdd      vdd           0  {vdd}
-Bcentre  force_centre  0  V={vdd*(on_centre + stepped*0.5*((1+tanh((time-10n)/tau)) - (1+tanh((time-t_low)/tau))))}
-Blow     force_low     0  V={vdd*(on_low + stepped*0.5*((1+tanh((time-t_low)/tau)) - (1+tanh((time-t_high)/tau))))}
-Bhigh    force_high    0  V={vdd*(on_high + stepped*0.5*(1+tanh((time-t_high)/tau)))}
+Vdd      vdd     0       {vdd}
+Vcode2   force2  step2   {code2*vdd}
+Vcode1   force1  step1   {code1*vdd}
+Vcode0   force0  step0   {code0*vdd}
+Vstep2   step2   0       pwl(0 0 8u 0 8.00002u {hi} 14u {hi} 14.00002u 0 22u 0 22.00002u {hi} 24u {hi} 24.00002u 0 28u 0 28.00002u {hi} 30u {hi} 30.00002u 0)
+Vstep1   step1   0       pwl(0 {hi} 2u {hi} 2.00002u 0 4u 0 4.00002u {hi} 8u {hi} 8.00002u 0 14u 0 14.00002u {hi} 18u {hi} 18.00002u 0 20u 0 20.00002u {hi} 22u {hi} 22.00002u 0 24u 0 24.00002u {hi} 28u {hi} 28.00002u 0 30u 0 30.00002u {hi})
+Vstep0   step0   0       pwl(0 {hi} 4u {hi} 4.00002u 0 6u 0 6.00002u {hi} 8u {hi} 8.00002u 0 10u 0 10.00002u {hi} 12u {hi} 12.00002u 0 14u 0 14.00002u {hi} 16u {hi} 16.00002u 0 18u 0 18.00002u {hi} 26u {hi} 26.00002u 0)
 
 *-----------------------------------------------------------------------
 * Block, filter and drive
 *-----------------------------------------------------------------------
-Xforce   vdd  0  vctrl  force_centre  force_low  force_high  vctrl_force
+Xforce   vdd  0  vctrl  force2  force1  force0  vctrl_force
 Xfilter  vdd  0  vctrl  loop_filter
 Vdrive   drive  0      0.35
 Vsense   drive  sense  0
@@ -41,72 +43,115 @@ Rdrive   sense  vctrl  {rdrive}
 set noaskquit
 
 *-----------------------------------------------------------------------
-* Forced levels
+* Tap levels, codes 1 to 5
 *-----------------------------------------------------------------------
-* Each error is against the ratio-metric level of the ideal ladder.
-alterparam rdrive=1e15
-alterparam on_low=1
-reset
-op
-let error_low_mv = 1e3 * (v(vctrl) - vsup * 5 / 14)
-echo "error_low_mv = $&error_low_mv"
-alterparam on_low=0
-alterparam on_centre=1
-reset
-op
-let error_centre_mv = 1e3 * (v(vctrl) - vsup / 2)
-echo "error_centre_mv = $&error_centre_mv"
-alterparam on_centre=0
-alterparam on_high=1
-reset
-op
-let error_high_mv = 1e3 * (v(vctrl) - vsup * 9 / 14)
-echo "error_high_mv = $&error_high_mv"
-alterparam on_high=0
+* Each error is against the ideal ratio of the supply, k/28 for code
+* k - 11 (12/28 to 16/28).
+let code = 1
+let tap_worst_mv = 0
+while code <= 5
+  let bit2 = floor(code / 4)
+  let bit1 = floor(code / 2) - 2 * bit2
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam code2=$&bit2
+  alterparam code1=$&bit1
+  alterparam code0=$&bit0
+  reset
+  op
+  let error_mv = 1e3 * (v(vctrl) - vsup * (code + 11) / 28)
+  set tap = "$&code"
+  echo tap{$tap}_error_mv = $&error_mv
+  if abs(error_mv) > tap_worst_mv
+    let tap_worst_mv = abs(error_mv)
+  end
+  if code = 3
+    let ladder_uw = -1e6 * vsup * i(vdd)
+    echo "ladder_uw = $&ladder_uw"
+  end
+  let code = code + 1
+end
+echo "tap_worst_mv = $&tap_worst_mv"
 
 *-----------------------------------------------------------------------
-* Off leakage over the vctrl window
+* Off leakage, code 0 over the vctrl window
 *-----------------------------------------------------------------------
+alterparam code2=0
+alterparam code1=0
+alterparam code0=0
 alterparam rdrive=1m
 reset
 let vtop = vsup - 0.2
-let vstep = (vtop - 0.2) / 6
+let vstep = (vtop - 0.2) / 12
 let vstop = vtop + vstep / 100
-dc vdrive 0.2 $&vstop $&vstep
+set sweep = "0.2 $&vstop $&vstep"
+dc vdrive $sweep
 let leak_pa = 1e12 * i(vsense)
 print v(vctrl) leak_pa
-let leak_worst_na = 1e-3 * vecmax(abs(leak_pa))
-echo "leak_na = $&leak_worst_na"
+let leak_na = 1e-3 * vecmax(abs(leak_pa))
+echo "leak_na = $&leak_na"
 
 *-----------------------------------------------------------------------
-* Settling as the controller steps the forces
+* Codes 6 and 7 close nothing
 *-----------------------------------------------------------------------
-* Settling is timed to 1 mV of the final level. The count error is the
-* vctrl error integrated over each count window after the settling wait,
-* as a share of the 0.2 V step times the window. Both windows' errors
-* shrink the measured gain.
-alterparam rdrive=1e15
+* Their current at either end of the window stays at the leakage level.
+alterparam code2=1
+alterparam code1=1
+alterparam code0=0
+reset
+dc vdrive $sweep
+let leak6_pa = 1e12 * i(vsense)
+let leak6_na = 1e-3 * vecmax(abs(leak6_pa))
+echo "code6_na = $&leak6_na"
+alterparam code0=1
+reset
+dc vdrive $sweep
+let leak7_pa = 1e12 * i(vsense)
+let leak7_na = 1e-3 * vecmax(abs(leak7_pa))
+echo "code7_na = $&leak7_na"
+
+*-----------------------------------------------------------------------
+* Settling through the filter
+*-----------------------------------------------------------------------
+* The run starts settled on tap 3. The steps fall into three groups:
+* neighbours, centre to taps 1 and 5, and two taps apart.
+alterparam code2=0
+alterparam code1=0
+alterparam code0=0
+alterparam rdrive=1e9
 alterparam stepped=1
 reset
-tran 0.2n 4.082u uic
-meas tran final_centre find v(vctrl) at=1.0u
-meas tran final_low find v(vctrl) at=2.54u
-meas tran final_high find v(vctrl) at=4.08u
-let target_centre = final_centre - 1e-3
-let target_low = final_low + 1e-3
-let target_high = final_high - 1e-3
-meas tran centre_at when v(vctrl)=$&target_centre rise=1
-meas tran low_at when v(vctrl)=$&target_low fall=1 from=1.01u
-meas tran high_at when v(vctrl)=$&target_high rise=1 from=2.546u
-let settle_centre_ns = 1e9 * (centre_at - 10e-9)
-let settle_low_ns = 1e9 * (low_at - 1.01e-6)
-let settle_high_ns = 1e9 * (high_at - 2.546e-6)
-echo "settle_centre_ns = $&settle_centre_ns"
-echo "settle_low_ns = $&settle_low_ns"
-echo "settle_high_ns = $&settle_high_ns"
-meas tran low_area integ v(vctrl) from=1.522u to=2.546u
-meas tran high_area integ v(vctrl) from=3.058u to=4.082u
-let count_error_pct = 100 * ((low_area - final_low * 1.024e-6) - (high_area - final_high * 1.024e-6)) / (0.2 * 1.024e-6)
-echo "count_error_pct = $&count_error_pct"
+tran 1n 32u
+let step = 1
+let neighbour_mv = 0
+let centre_mv = 0
+let double_mv = 0
+while step <= 15
+  let at_read = step * 2u + 512n
+  let at_final = step * 2u + 1990n
+  meas tran level_read find v(vctrl) at=$&at_read
+  meas tran level_final find v(vctrl) at=$&at_final
+  let error_mv = 1e3 * abs(level_read - level_final)
+  set number = "$&step"
+  echo step{$number}_mv = $&error_mv
+  if step = 1 | step = 11
+    if error_mv > centre_mv
+      let centre_mv = error_mv
+    end
+  else
+    if step = 10 | step = 12 | step = 14 | step = 15
+      if error_mv > double_mv
+        let double_mv = error_mv
+      end
+    else
+      if error_mv > neighbour_mv
+        let neighbour_mv = error_mv
+      end
+    end
+  end
+  let step = step + 1
+end
+echo "settle_neighbour_mv = $&neighbour_mv"
+echo "settle_centre_mv = $&centre_mv"
+echo "settle_two_taps_mv = $&double_mv"
 .endc
 .end
