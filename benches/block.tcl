@@ -56,10 +56,45 @@ proc block::header {corner pdk} {
     return $text
 }
 
+# Crossing
+# Applies name=value settings over a corner: vdd and temp replace the
+# corner's own, and any other name sets a deck parameter.
+proc block::cross {corner settings} {
+    foreach setting $settings {
+        if {![regexp {^(\w+)=(\S+)$} $setting -> key value]
+                || ![string is double -strict $value]} {
+            error "cannot read setting \"$setting\""
+        }
+        if {$key in {vdd temp}} {
+            dict set corner $key $value
+        } elseif {$key in {name process}} {
+            error "setting $key cannot be changed"
+        } else {
+            dict set corner params $key $value
+        }
+    }
+    return $corner
+}
+
+# Run directory name
+proc block::directory {cell corner settings} {
+    set name block_${cell}_$corner
+    foreach setting $settings {
+        append name _[string map {= {}} $setting]
+    }
+    return $name
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv cell corner
+    # Settings come after the corner or in AT, which make passes on, for
+    # example make block CELL=vctrl_force CORNER=ss AT="temp=-40".
+    set settings [lassign $argv cell corner]
+    if {[info exists ::env(AT)]} {
+        lappend settings {*}[split [string trim $::env(AT)] " ,"]
+    }
+    set settings [lsearch -all -inline -not -exact $settings {}]
     if {$cell eq "" || $corner eq ""} {
-        puts stderr "usage: tclsh benches/block.tcl CELL CORNER"
+        puts stderr "usage: tclsh benches/block.tcl CELL CORNER ?NAME=VALUE ...?"
         exit 2
     }
     set deck [file join $root benches blocks $cell.sp]
@@ -70,10 +105,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {![dict exists $corners $corner]} { error "no corner $corner (have [dict keys $corners])" }
 
     # The decks include ../../circuits, so they run two levels below the root.
-    set dir [file join $root build block_${cell}_$corner]
+    set dir [file join $root build [block::directory $cell $corner $settings]]
     file mkdir $dir
     set out [open [file join $dir header.spice] w]
-    puts -nonewline $out [block::header [dict get $corners $corner] $::env(PDK_ROOT)]
+    puts -nonewline $out [block::header [block::cross [dict get $corners $corner] $settings] $::env(PDK_ROOT)]
     close $out
     set out [open [file join $dir .spiceinit] w]
     puts $out "set num_threads=1\nset ng_nomodcheck\nosdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
