@@ -64,20 +64,16 @@ Cw_dcc_s   dcc_s   vss   {cwire}
 Cw_ib_dcc  ib_dcc  vss   {cwire}
 
 * Charge pump output
-N_cp_0      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 14 uA, two pump units, in seven instances
+N_cp_0      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 10 uA, two 5 uA pump units, in five instances like the reference branch
 N_cp_1      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 N_cp_2      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 N_cp_3      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 N_cp_4      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_cp_5      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_cp_6      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 N_cp_cas_0  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ output resistance
 N_cp_cas_1  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 N_cp_cas_2  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 N_cp_cas_3  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 N_cp_cas_4  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-N_cp_cas_5  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-N_cp_cas_6  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 Cw_cp_s    cp_s    vss   {cwire}
 Cw_ib_cp   ib_cp   vss   {cwire}
 .ends bias

@@ -23,7 +23,7 @@ Cw_y              y             vss           {cwire}
 
 * NMOS input half
 N_n_tail          tail_n        vbn           vss       vss  nmos_lvt l=40n nfin={2*units} asej={2*units*fa} adej={2*units*fa} psej={2*units*fp} pdej={2*units*fp} $ two units of tail
-N_n_inp           n_a           inp           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ weak inversion at 7 uA
+N_n_inp           n_a           inp           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ weak inversion at 5 uA
 N_n_inn           n_b           inn           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ matches N_n_inp
 N_n_a_diode       n_a           n_a           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ mirror input
 N_n_a_out         out           n_a           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ sources the inp current
@@ -34,7 +34,7 @@ N_n_c_out         out           n_c           vss       vss  nmos_lvt l=40n nfin
 
 * PMOS input half
 N_p_tail          tail_p        vbpt          vdd       vdd  pmos_lvt l=40n nfin={8*units} asej={8*units*fa} adej={8*units*fa} psej={8*units*fp} pdej={8*units*fp} $ two units of tail
-N_p_inp           p_a           inp           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ weak inversion at 7 uA
+N_p_inp           p_a           inp           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ weak inversion at 5 uA
 N_p_inn           p_b           inn           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ matches N_p_inp
 N_p_a_diode       p_a           p_a           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ mirror input
 N_p_a_out         out           p_a           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ sinks the inp current
@@ -70,7 +70,7 @@ Cw_out            out           vss           {cwire}
 X_stage1_0        vdd vss out in mid vbn vbpt charge_pump_amp units=1
 X_stage1_1        vdd vss out in mid vbn vbpt charge_pump_amp units=1
 N_sink            out           mid           vss       vss  nmos_lvt l=40n nfin=112 asej={112*fa} adej={112*fa} psej={112*fp} pdej={112*fp} $ sinks the pull-up and a full up current
-N_source          out           vbpt          vdd       vdd  pmos_lvt l=40n nfin=224 asej={224*fa} adej={224*fa} psej={224*fp} pdej={224*fp} $ 56 units, about 390 uA
+N_source          out           vbpt          vdd       vdd  pmos_lvt l=40n nfin=224 asej={224*fa} adej={224*fa} psej={224*fp} pdej={224*fp} $ 56 units, about 280 uA
 C_miller          mid           zero          {100f*cscale} $ Miller compensation, no ringing in the release run
 R_zero            zero          out           {1k*rscale} $ near 1/gm of N_sink, cancels the Miller zero
 Cw_mid            mid           vss           {cwire}
@@ -101,9 +101,9 @@ Cw_trim5_b        trim5_b       vss           {cwire}
 Cw_hold_b         hold_b        vss           {cwire}
 
 * Bias mirrors
-* Down devices carry a unit of 7 uA per fin and up devices 3.5 uA per fin,
-* which keeps them out of weak inversion, so one threshold offset moves a
-* unit by about 10 % rather than 17 %.
+* Down devices carry a unit of 5 uA per fin and up devices 2.5 uA per fin.
+* That is moderate inversion, where a 10 mV threshold offset moves a down
+* unit by about 13 % (gm/Id 12.6 /V at tt) and an up unit by about 14 %.
 N_ib_0            ib            ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
 N_ib_1            ib            ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
 N_tail_sink       vbpt          ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit

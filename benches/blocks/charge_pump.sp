@@ -82,76 +82,68 @@ let vstep = (vhigh - 0.2) / 6
 let vstop = vhigh + vstep / 100
 
 *-----------------------------------------------------------------------
-* Static currents over the vctrl window
+* Static currents against (24 + trim) x 5 uA
 *-----------------------------------------------------------------------
-* Up alone, dn alone and both together. The net current with both on is
-* the mismatch that sets the static phase offset.
-foreach code 0 22 63
-  if $code = 0
-    alterparam t0=0
-    alterparam t1=0
-    alterparam t2=0
-    alterparam t3=0
-    alterparam t4=0
-    alterparam t5=0
-  end
-  if $code = 22
-    alterparam t0=0
-    alterparam t1=1
-    alterparam t2=1
-    alterparam t3=0
-    alterparam t4=1
-    alterparam t5=0
-  end
-  if $code = 63
-    alterparam t0=1
-    alterparam t1=1
-    alterparam t2=1
-    alterparam t3=1
-    alterparam t4=1
-    alterparam t5=1
+* Up alone, dn alone and both together at the ends and the middle of the
+* vctrl window. The net current with both on is the mismatch that sets
+* the static phase offset.
+foreach code 0 9 24 63
+  let trim = $code
+  let bit = 0
+  while bit < 6
+    let level = floor(trim / 2^bit) - 2 * floor(trim / 2^(bit + 1))
+    set name = t{$&bit}
+    alterparam $name=$&level
+    let bit = bit + 1
   end
   alterparam rforce=1m
   alterparam hold_on=0
   reset
-
-  alter vup_level = $&vsup
-  alter vupb_level = -$&vsup
-  dc vforce 0.2 $&vstop $&vstep
-  let i_up = i(vsense)
-  set plot_up = $curplot
-
-  alter vup_level = 0
-  alter vupb_level = 0
-  alter vdn_level = $&vsup
-  alter vdnb_level = -$&vsup
-  dc vforce 0.2 $&vstop $&vstep
-  let i_dn = -i(vsense)
-  set plot_dn = $curplot
-
-  alter vup_level = $&vsup
-  alter vupb_level = -$&vsup
-  dc vforce 0.2 $&vstop $&vstep
-  let i_net = i(vsense)
-  let i_up = {$plot_up}.i_up
-  let i_dn = {$plot_dn}.i_dn
-  let mismatch_pct = 100 * i_net / ((i_up + i_dn) / 2)
-  echo "trim $code"
-  print v(vctrl) i_up i_dn i_net mismatch_pct
-  let icp_mid = 1e6 * (i_up[3] + i_dn[3]) / 2
-  let up_min = 1e6 * vecmin(i_up)
-  let up_max = 1e6 * vecmax(i_up)
-  let dn_min = 1e6 * vecmin(i_dn)
-  let dn_max = 1e6 * vecmax(i_dn)
-  let worst_mismatch_pct = vecmax(abs(mismatch_pct))
-  echo "icp_mid_ua_$code = $&icp_mid"
-  echo "up_range_ua_$code = $&up_min $&up_max"
-  echo "dn_range_ua_$code = $&dn_min $&dn_max"
-  echo "mismatch_pct_$code = $&worst_mismatch_pct"
-  alter vup_level = 0
-  alter vupb_level = 0
-  alter vdn_level = 0
-  alter vdnb_level = 0
+  let ideal = 5 * (24 + trim)
+  set ideal_ua = "$&ideal"
+  let up_worst = 0
+  let dn_worst = 0
+  let net_worst = 0
+  foreach vrun 0.2 0.35 $&vhigh
+    alter vforce = $vrun
+    alter vup_level = $&vsup
+    alter vupb_level = -$&vsup
+    op
+    let up_ua = 1e6 * i(vsense)
+    set up_text = "$&up_ua"
+    alter vup_level = 0
+    alter vupb_level = 0
+    alter vdn_level = $&vsup
+    alter vdnb_level = -$&vsup
+    op
+    let dn_ua = -1e6 * i(vsense)
+    set dn_text = "$&dn_ua"
+    alter vup_level = $&vsup
+    alter vupb_level = -$&vsup
+    op
+    let net_ua = 1e6 * i(vsense)
+    set net_text = "$&net_ua"
+    alter vup_level = 0
+    alter vupb_level = 0
+    alter vdn_level = 0
+    alter vdnb_level = 0
+    echo "trim $code at $vrun: up $up_text dn $dn_text net $net_text uA, ideal $ideal_ua"
+    let up_error = 100 * abs($up_text / $ideal_ua - 1)
+    let dn_error = 100 * abs($dn_text / $ideal_ua - 1)
+    let net_error = 100 * abs($net_text) / $ideal_ua
+    if up_error > up_worst
+      let up_worst = up_error
+    end
+    if dn_error > dn_worst
+      let dn_worst = dn_error
+    end
+    if net_error > net_worst
+      let net_worst = net_error
+    end
+  end
+  echo "up_error_pct_$code = $&up_worst"
+  echo "dn_error_pct_$code = $&dn_worst"
+  echo "mismatch_pct_$code = $&net_worst"
 end
 
 *-----------------------------------------------------------------------
