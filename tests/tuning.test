@@ -53,6 +53,17 @@ test lock-point-unreached "a target the curve never meets fails" -body {
 #-----------------------------------------------------------------------
 # Ring edges and band choice
 #-----------------------------------------------------------------------
+test ring-deck-supply "the vco cell runs from its own sensed supply, and the run writes that current" -body {
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice SIGNOFF_VDD 0.7}
+    set status [catch {model::ring_deck 15 {0.3 0.325} 1.2e-9} result]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} { unset -nocomplain ::env($name) }
+    array set ::env $saved
+    lassign $result deck first
+    list $status [regexp -line {^Vring vdd vdd_ring 0$} $deck] [regexp -line {^Xvco vdd_ring 0 vctrl } $deck] \
+        [regexp -line {^wrdata \S+ v\(out_div\) i\(vring\)$} $deck] [format %.2g $first]
+} -result {0 1 1 1 2.2e-09}
+
 test edge-frequency "edges 250 ps apart read 4 GHz, outside edges ignored" -body {
     set edges {0.1e-9 1.0e-9 1.25e-9 1.5e-9 1.75e-9 3.0e-9}
     format %.4f [expr {[model::edge_frequency $edges 0.9e-9 2.0e-9] / 1e9}]
