@@ -10,7 +10,6 @@ foreach library {spice wave pll mismatch offset} {
 set period   1e-9
 set fast     0.4e-9
 set first    3.5e-9
-set trim     22
 set probe    4e-12
 set seeds    16
 set window   {2.5 3.5 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 11.0 12.5 14.0}
@@ -73,7 +72,7 @@ append pump_circuit "Ndcc ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2\n"
 append pump_circuit "Xwin_up vdd 0 up up_load lock_window_inv\nXwin_dn vdd 0 dn dn_load lock_window_inv\n"
 
 set pump_sources [inputs $first $period $delays]
-append pump_sources [pll::code trim $trim 6]
+append pump_sources @TRIM@
 append pump_sources [pll::step hold hold [expr {$first - 1e-9}] 0]
 set text "{[lindex $levels 0]}"
 foreach index {1 2} {
@@ -83,10 +82,13 @@ foreach index {1 2} {
 }
 append pump_sources "Bctrl held 0 V=$text\nVctrl vctrl held 0\n"
 
-proc offsets {name circuit} {
+# One deck per trim. Each level gives a record of its signed offset
+# (ps, divider lag at lock), and the deck the input skew at zero delay.
+proc offsets {name circuit sample trim} {
     global pump_sources first period plan levels vdd
+    set sources [string map [list @TRIM@ [pll::code trim $trim 6]] $pump_sources]
     set stop [expr {$first + ([llength $plan] - 0.05) * $period}]
-    set data [simulate ${name}_pump $circuit $pump_sources $stop "v(refclk) v(div) i(vctrl) v(up)" {4p 3p 2p}]
+    set data [simulate ${name}_pump$trim $circuit $sources $stop "v(refclk) v(div) i(vctrl) v(up)" {4p 3p 2p}]
     set time [wave::column $data time]
     set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
         [wave::column $data i(vctrl)] [wave::column $data v(up)] $period [expr {$vdd / 2}] \
@@ -94,7 +96,7 @@ proc offsets {name circuit} {
     if {[llength $rows] != [llength $plan]} {
         error "$name: [llength $rows] compared cycles, expected [llength $plan]"
     }
-    set result {}
+    set records {}
     set aligned {}
     set gains {}
     foreach level $levels {
@@ -107,12 +109,13 @@ proc offsets {name circuit} {
             }
         }
         lappend aligned [lindex $phases 1]
-        lappend result [offset::zero_phase $phases $charges]
+        set offset [expr {[offset::zero_phase $phases $charges] * 1e12}]
+        lappend records [dict create sample $sample vctrl $level trim $trim offset $offset]
         lappend gains [expr {([lindex $charges 2] - [lindex $charges 0]) / ([lindex $phases 2] - [lindex $phases 0])}]
     }
-    puts "note: $name offsets (ps) [lmap o $result {format %.2f [expr {$o * 1e12}]}] at vctrl [lmap l $levels {format %.3f $l}] V"
-    puts "note: $name pump current from the charge slope (uA) [lmap g $gains {format %.1f [expr {$g * 1e6}]}]"
-    return [list [expr {[wave::worst $result] * 1e12}] [expr {([tcl::mathop::+ {*}$aligned] / 3.0)}]]
+    puts "note: $name trim $trim offsets (ps) [lmap r $records {format %+.2f [dict get $r offset]}] at vctrl [lmap l $levels {format %.3f $l}] V"
+    puts "note: $name trim $trim pump current from the charge slope (uA) [lmap g $gains {format %.1f [expr {$g * 1e6}]}]"
+    return [list $records [expr {[tcl::mathop::+ {*}$aligned] / 3.0}]]
 }
 
 #-----------------------------------------------------------------------
@@ -145,46 +148,59 @@ proc trips {name circuit skew} {
     set time [wave::column $data time]
     set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
         [wave::column $data v(up)] [wave::column $data v(inwin)] $fast [expr {$vdd / 2}] [expr {$start - $fast / 2}]]
-    if {[llength $rows] != [llength $delays]} {
-        error "$name: [llength $rows] window cycles, expected [llength $delays]"
-    }
-    set result {}
+    set points [offset::side_points $rows $sides]
+    set result [dict create]
     foreach side {ref div} {
-        set magnitudes {}
-        set flags {}
-        foreach row $rows which $sides {
-            if {$which eq $side} {
-                lappend magnitudes [expr {abs([dict get $row phase]) * 1e12}]
-                lappend flags [dict get $row inside]
-            }
-        }
-        lappend result [offset::trip $magnitudes $flags]
+        dict set result $side [offset::trip [dict get $points $side magnitudes] [dict get $points $side flags]]
     }
-    puts "note: $name trip points (ps) [lmap t $result {format %.2f $t}] with the reference and the divider leading"
+    puts "note: $name trip points (ps) [format %.2f [dict get $result ref]] with the reference leading, [format %.2f [dict get $result div]] with the divider leading"
     return $result
 }
 
-proc measure_run {name seed netlist} {
-    global pump_circuit window_circuit
-    if {$netlist eq ""} {
-        lassign [offsets $name ".include [spice::env NETLIST]\n$pump_circuit"] offset skew
-        set trips [trips $name ".include [spice::env NETLIST]\n$window_circuit" $skew]
-    } else {
-        lassign [offsets $name [mismatch::apply $netlist $pump_circuit $seed]] offset skew
-        set trips [trips $name [mismatch::apply $netlist $window_circuit $seed] $skew]
+# The pump deck runs once for each trim the controller chooses, and the
+# window deck once, with the same draws on the devices that both hold.
+proc measure_run {name sample seed cells} {
+    global pump_circuit window_circuit trims
+    set pump ".include [spice::env NETLIST]\n$pump_circuit"
+    set window ".include [spice::env NETLIST]\n$window_circuit"
+    if {$cells ne ""} {
+        set pump [mismatch::apply $cells $pump_circuit $seed]
+        set window [mismatch::apply $cells $window_circuit $seed]
     }
-    return [list $offset {*}$trips]
+    set records {}
+    set skews {}
+    foreach trim [lsort -unique -integer [dict values $trims]] {
+        lassign [offsets $name $pump $sample $trim] found skew
+        lappend records {*}$found
+        lappend skews $skew
+    }
+    set trips [trips $name $window [lindex $skews 0]]
+    return [list $records $trips]
 }
+
+proc describe {record} {
+    return "[format %+.2f [dict get $record offset]] ps ([dict get $record sample], vctrl [format %.3f [dict get $record vctrl]] V, trim [dict get $record trim])"
+}
+
+#-----------------------------------------------------------------------
+# Controller trims
+#-----------------------------------------------------------------------
+# The offset is read at the trim that the controller's calibration
+# chooses at this corner for the lowest and highest N.
+set trims [dict create 14 22 18 22]
+puts "note: pump trims [join [lmap {n trim} $trims {format "%d at N = %d" $trim $n}] ", "]"
 
 #-----------------------------------------------------------------------
 # Nominal run
 #-----------------------------------------------------------------------
-lassign [measure_run nominal 0 ""] offset trip_ref trip_div
-spice::figure offset_ps $offset
-spice::figure trip_ref_lead_ps $trip_ref
-spice::figure trip_div_lead_ps $trip_div
-set worst_offset $offset
-set lowest [expr {min($trip_ref, $trip_div)}]
+lassign [measure_run nominal nominal 0 ""] records trips
+set all_records $records
+set all_trips [dict create nominal $trips]
+set worst [offset::largest $records]
+puts "note: largest nominal static offset [describe $worst]"
+spice::figure offset_ps [expr {abs([dict get $worst offset])}]
+spice::figure trip_ref_lead_ps [dict get $trips ref]
+spice::figure trip_div_lead_ps [dict get $trips div]
 
 #-----------------------------------------------------------------------
 # Mismatch seeds at the typical corner
@@ -193,20 +209,26 @@ if {[spice::env CORNER] eq "tt"} {
     set in [open [spice::env NETLIST]]
     set cells [read $in]
     close $in
-    set seed_offsets {}
+    set seed_records {}
     set seed_trips {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
-        lassign [measure_run seed$seed $seed $cells] offset trip_ref trip_div
-        lappend seed_offsets $offset
-        lappend seed_trips $trip_ref $trip_div
+        lassign [measure_run seed$seed "seed $seed" $seed $cells] records trips
+        lappend seed_records {*}$records
+        lappend seed_trips [dict get $trips ref] [dict get $trips div]
+        dict set all_trips "seed $seed" $trips
     }
-    set seed_worst [tcl::mathfunc::max {*}$seed_offsets]
-    set seed_low [tcl::mathfunc::min {*}$seed_trips]
-    spice::figure offset_seed_ps $seed_worst
-    spice::figure trip_seed_low_ps $seed_low
+    lappend all_records {*}$seed_records
+    set worst [offset::largest $seed_records]
+    puts "note: largest static offset over the $seeds seeds [describe $worst]"
+    spice::figure offset_seed_ps [expr {abs([dict get $worst offset])}]
+    spice::figure trip_seed_low_ps [tcl::mathfunc::min {*}$seed_trips]
     spice::figure trip_seed_high_ps [tcl::mathfunc::max {*}$seed_trips]
-    set worst_offset [expr {max($worst_offset, $seed_worst)}]
-    set lowest [expr {min($lowest, $seed_low)}]
 }
 
-spice::figure margin_ps [expr {$lowest - $worst_offset}]
+#-----------------------------------------------------------------------
+# Lock window margin
+#-----------------------------------------------------------------------
+set margin [offset::margin $all_trips $all_records]
+set side [dict get {ref "the reference leading" div "the divider leading"} [dict get $margin side]]
+puts "note: smallest lock window margin [format %.2f [dict get $margin margin]] ps: [dict get $margin sample], trip point [format %.2f [dict get $margin trip]] ps with $side, offset [describe $margin]"
+spice::figure margin_ps [dict get $margin margin]

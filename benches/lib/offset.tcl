@@ -128,3 +128,94 @@ proc offset::trip {magnitudes flags} {
     }
     error "no point outside the window up to [format %.3g $inside]"
 }
+
+#-----------------------------------------------------------------------
+# Trip point inputs per side
+#-----------------------------------------------------------------------
+# Phases are divider edge less reference edge, so every point stepped
+# with the reference leading must read positive and every point with the
+# divider leading negative. A point of the wrong sign means a swapped
+# edge or a lost step, and fails.
+proc offset::side_points {rows sides} {
+    if {[llength $rows] != [llength $sides]} {
+        error "[llength $rows] window cycles for [llength $sides] planned steps"
+    }
+    set result [dict create ref {magnitudes {} flags {}} div {magnitudes {} flags {}}]
+    foreach row $rows side $sides {
+        if {$side ni {ref div}} { error "side is not ref or div: $side" }
+        set phase [dict get $row phase]
+        if {($side eq "ref") != ($phase > 0)} {
+            error "a step with the $side leading reads a phase of [format %.3g $phase] s"
+        }
+        dict with result $side {
+            lappend magnitudes [expr {abs($phase) * 1e12}]
+            lappend flags [dict get $row inside]
+        }
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------
+# Worst static offset
+#-----------------------------------------------------------------------
+# Records are dicts holding a signed offset in ps and whatever names
+# them (sample, vctrl, trim). The record of largest magnitude is
+# returned whole, so its sign and origin can be printed.
+proc offset::largest {records} {
+    if {[llength $records] == 0} { error "no offsets to judge" }
+    set worst {}
+    foreach record $records {
+        set value [offset::value $record offset]
+        if {$worst eq "" || abs($value) > abs([dict get $worst offset])} {
+            set worst $record
+        }
+    }
+    return $worst
+}
+
+proc offset::value {record key {number 1}} {
+    if {[catch {dict exists $record $key} present] || !$present} {
+        error "record has no $key: $record"
+    }
+    set value [dict get $record $key]
+    if {$number && ![string is double -strict $value]} { error "$key is not a number: $value" }
+    return $value
+}
+
+#-----------------------------------------------------------------------
+# Lock window margin
+#-----------------------------------------------------------------------
+# The loop settles where the divider lags by the offset. A positive
+# offset therefore leaves the reference leading and uses up the trip
+# point with the reference leading, and a negative one uses up the trip
+# point with the divider leading:
+#   margin(ref) = trip(ref) - offset
+#   margin(div) = trip(div) + offset
+# trips maps each sample to its own ref and div trip points (ps), and
+# each offset record is set against the trip points of its own sample
+# only, since a sample locks only within its own window. The smallest
+# margin is returned with its record, side and trip point.
+proc offset::margin {trips records} {
+    if {[llength $records] == 0} { error "no offsets to set against the window" }
+    if {[catch {dict size $trips}]} { error "trip points are not a dict: $trips" }
+    set worst {}
+    set used [dict create]
+    foreach record $records {
+        set sample [offset::value $record sample 0]
+        set offset [offset::value $record offset]
+        if {![dict exists $trips $sample]} { error "no trip points for sample $sample" }
+        dict set used $sample 1
+        foreach side {ref div} toward [list $offset [expr {-$offset}]] {
+            set trip [offset::value [dict get $trips $sample] $side]
+            if {$trip <= 0} { error "trip point of sample $sample with the $side leading is not positive: $trip" }
+            set margin [expr {$trip - $toward}]
+            if {$worst eq "" || $margin < [dict get $worst margin]} {
+                set worst [dict merge $record [dict create side $side trip $trip margin $margin]]
+            }
+        }
+    }
+    foreach sample [dict keys $trips] {
+        if {![dict exists $used $sample]} { error "sample $sample has trip points but no offset" }
+    }
+    return $worst
+}
