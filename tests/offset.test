@@ -144,4 +144,136 @@ test trip-lengths "lists of different length fail" -body {
     offset::trip {5.5 6.0 6.5} {1 0}
 } -returnCodes error -match glob -result {a trip point needs*}
 
+# Trip point sides
+test sides-sorted "phases go to their side as magnitudes in ps" -body {
+    set rows [lmap p {3e-12 -4e-12 7e-12 -9e-12} f {1 1 0 0} {dict create phase $p inside $f}]
+    set points [offset::side_points $rows {ref div ref div}]
+    list [lmap m [dict get $points ref magnitudes] {format %.1f $m}] [dict get $points ref flags] \
+        [lmap m [dict get $points div magnitudes] {format %.1f $m}] [dict get $points div flags]
+} -result {{3.0 7.0} {1 0} {4.0 9.0} {1 0}}
+
+test sides-swapped "a reference-leading step that reads the divider leading fails" -body {
+    set rows [lmap p {3e-12 -4e-12} {dict create phase $p inside 1}]
+    offset::side_points $rows {div ref}
+} -returnCodes error -match glob -result {a step with the div leading reads*}
+
+test sides-zero "a step that reads no phase fails" -body {
+    offset::side_points [list [dict create phase 0.0 inside 1]] {ref}
+} -returnCodes error -match glob -result {a step with the ref leading reads*}
+
+test sides-count "fewer cycles than steps fail" -body {
+    offset::side_points [list [dict create phase 3e-12 inside 1]] {ref div}
+} -returnCodes error -match glob -result {1 window cycles for 2 planned steps}
+
+test sides-name "an unknown side fails" -body {
+    offset::side_points [list [dict create phase 3e-12 inside 1]] {up}
+} -returnCodes error -result {side is not ref or div: up}
+
+# Worst offset
+proc records {sample offsets} {
+    lmap o $offsets v {0.2 0.35 0.5} { dict create sample $sample vctrl $v trim 14 offset $o }
+}
+
+test largest-negative "a negative offset of larger magnitude wins, with its sign and level" -body {
+    set worst [offset::largest [records "seed 8" {1.2 -7.0 4.5}]]
+    list [dict get $worst offset] [dict get $worst sample] [dict get $worst vctrl]
+} -result {-7.0 {seed 8} 0.35}
+
+test largest-positive "a positive offset of larger magnitude wins" -body {
+    dict get [offset::largest [records nominal {-1.2 7.0 -4.5}]] offset
+} -result 7.0
+
+test largest-order "both orders give the same worst" -body {
+    set a [offset::largest [concat [records "seed 2" {-4.51 0.3 0.2}] [records "seed 3" {3.18 1.0 -0.9}]]]
+    set b [offset::largest [concat [records "seed 3" {3.18 1.0 -0.9}] [records "seed 2" {-4.51 0.3 0.2}]]]
+    list [dict get $a offset] [dict get $a sample] [dict get $b offset] [dict get $b sample]
+} -result {-4.51 {seed 2} -4.51 {seed 2}}
+
+test largest-nominal "a nominal -1.84 ps reads 1.84 ps against a 1.5 ps bar" -body {
+    expr {abs([dict get [offset::largest [records nominal {0.5 -1.84 1.2}]] offset])}
+} -result 1.84
+
+test largest-empty "no records fail" -body {
+    offset::largest {}
+} -returnCodes error -result {no offsets to judge}
+
+test largest-garbled "an offset that is not a number fails" -body {
+    offset::largest [records nominal {0.5 nan? 1.2}]
+} -returnCodes error -result {offset is not a number: nan?}
+
+test largest-missing "a record without an offset fails" -body {
+    offset::largest [list [dict create sample nominal vctrl 0.35]]
+} -returnCodes error -match glob -result {record has no offset*}
+
+# Lock window margin
+test margin-ref-side "a positive offset uses up the reference-leading trip point" -body {
+    set worst [offset::margin {nominal {ref 8.0 div 6.0}} [records nominal {2.0 0.0 0.0}]]
+    list [dict get $worst margin] [dict get $worst side] [dict get $worst vctrl] [dict get $worst trip]
+} -result {6.0 ref 0.2 8.0}
+
+test margin-div-side "a negative offset uses up the divider-leading trip point" -body {
+    set worst [offset::margin {nominal {ref 8.0 div 6.0}} [records nominal {0.0 0.0 -2.0}]]
+    list [dict get $worst margin] [dict get $worst side] [dict get $worst vctrl]
+} -result {4.0 div 0.5}
+
+test margin-level "the level with the smallest margin is named" -body {
+    set worst [offset::margin {nominal {ref 9.0 div 9.0}} [records nominal {1.0 -3.0 2.0}]]
+    list [dict get $worst margin] [dict get $worst side] [dict get $worst vctrl]
+} -result {6.0 div 0.35}
+
+# Seed 10 locks at +7.31 ps with its own reference-leading trip point at
+# 6.33 ps. Set against the 11.94 ps of another sample it would read
+# 4.63 ps and pass the 4.5 ps bar.
+set own_trips {"seed 10" {ref 6.33 div 9.0} "seed 11" {ref 11.94 div 10.0}}
+set own_records [concat [records "seed 10" {7.31 5.0 6.0}] [records "seed 11" {-2.0 0.4 1.0}]]
+
+test margin-own-sample "an offset is set against its own sample's trip point" -body {
+    set worst [offset::margin $own_trips $own_records]
+    list [format %.2f [dict get $worst margin]] [dict get $worst sample] [dict get $worst side] [dict get $worst vctrl]
+} -result {-0.98 {seed 10} ref 0.2}
+
+test margin-order "both orders of samples and records give the same margin" -body {
+    set reversed {"seed 11" {ref 11.94 div 10.0} "seed 10" {ref 6.33 div 9.0}}
+    set worst [offset::margin $reversed [lreverse $own_records]]
+    list [format %.2f [dict get $worst margin]] [dict get $worst sample] [dict get $worst side]
+} -result {-0.98 {seed 10} ref}
+
+test margin-not-mixed "the lowest trip point of one sample is not set against another's offset" -body {
+    set worst [offset::margin {"seed 1" {ref 5.0 div 9.0} "seed 2" {ref 12.5 div 9.0}} \
+        [concat [records "seed 1" {0.0 0.5 -0.5}] [records "seed 2" {7.0 6.5 6.0}]]]
+    list [dict get $worst margin] [dict get $worst sample] [dict get $worst side] [dict get $worst vctrl]
+} -result {4.5 {seed 1} ref 0.35}
+
+test margin-no-trips "an offset of a sample without trip points fails" -body {
+    offset::margin {nominal {ref 8.0 div 8.0}} [records "seed 1" {1.0 1.0 1.0}]
+} -returnCodes error -result {no trip points for sample seed 1}
+
+test margin-no-offset "a sample with trip points and no offset fails" -body {
+    offset::margin {nominal {ref 8.0 div 8.0} "seed 1" {ref 7.0 div 7.0}} [records nominal {1.0 1.0 1.0}]
+} -returnCodes error -result {sample seed 1 has trip points but no offset}
+
+test margin-one-side "a sample with one side only fails" -body {
+    offset::margin {nominal {ref 8.0}} [records nominal {1.0 1.0 1.0}]
+} -returnCodes error -match glob -result {record has no div*}
+
+test margin-garbled-trip "a trip point that is not a number fails" -body {
+    offset::margin {nominal {ref 8.0 div x}} [records nominal {1.0 1.0 1.0}]
+} -returnCodes error -result {div is not a number: x}
+
+test margin-negative-trip "a trip point that is not positive fails" -body {
+    offset::margin {nominal {ref 8.0 div -6.0}} [records nominal {1.0 1.0 1.0}]
+} -returnCodes error -match glob -result {trip point of sample nominal with the div leading is not positive*}
+
+test margin-garbled-trips "trip points that are not a dict fail" -body {
+    offset::margin {nominal {ref 8.0 div 6.0} extra} [records nominal {1.0 1.0 1.0}]
+} -returnCodes error -match glob -result {trip points are not a dict*}
+
+test margin-empty "no records fail" -body {
+    offset::margin {nominal {ref 8.0 div 6.0}} {}
+} -returnCodes error -result {no offsets to set against the window}
+
+test margin-garbled-offset "an offset that is not a number fails" -body {
+    offset::margin {nominal {ref 8.0 div 6.0}} [records nominal {1.0 {} 1.0}]
+} -returnCodes error -result {offset is not a number: }
+
 cleanupTests
