@@ -158,7 +158,8 @@ proc trips {name circuit skew} {
 }
 
 # The pump deck runs once for each trim the controller chooses, and the
-# window deck once, with the same draws on the devices that both hold.
+# window deck once. The reference buffers and the PFD come first in both
+# decks, so a seed gives them the same draws in each.
 proc measure_run {name sample seed cells} {
     global pump_circuit window_circuit trims
     set pump ".include [spice::env NETLIST]\n$pump_circuit"
@@ -247,6 +248,8 @@ if {[spice::env CORNER] eq "tt"} {
 #-----------------------------------------------------------------------
 # Lock window margin
 #-----------------------------------------------------------------------
+# Every offset against its own sample's trip points, a positive offset
+# (reference leading at lock) against the reference-leading side.
 set margin [offset::margin $all_trips $all_records]
 set side [dict get {ref "the reference leading" div "the divider leading"} [dict get $margin side]]
 puts "note: smallest lock window margin [format %.2f [dict get $margin margin]] ps: [dict get $margin sample], trip point [format %.2f [dict get $margin trip]] ps with $side, offset [describe $margin]"
