@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll mismatch offset} {
+foreach library {spice wave pll mismatch controller tuning blocks loop_model calibration offset} {
     source [file join $here lib $library.tcl]
 }
 
@@ -200,7 +200,7 @@ proc describe {record} {
 # The offset is read at the trim that the controller's calibration
 # chooses at this corner for the lowest and highest N.
 proc controller_trim {n} {
-    return 22
+    return [dict get [model::controller_point $n] trim]
 }
 
 set calibration_start [cpu_seconds]
