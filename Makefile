@@ -56,7 +56,7 @@ $(COSIM): rtl/fcpll_controller_cosim.v $(RTL)
 controller-demo: controller
 	tclsh tests/logic/cosim_demo.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/demo
 
-# Calibration at tt with the force switches, about 2 CPU minutes
+# Calibration at tt with the force switches, about 16 us of simulated time
 controller-calibration: controller
 	tclsh tests/logic/cosim_calibration.tcl $(CURDIR)/$(COSIM) $(CURDIR)/$(BUILD)/controller/calibration
 

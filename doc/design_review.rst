@@ -81,12 +81,14 @@ yet is marked pending, and its row stands in the sign-off pending list.
      - Lock and relock in one transistor bench took about 44 minutes a
        corner, past the 30 minute aim of CI.
      - Margin risk
-     - Lock and relock are separate benches (loop and wake), each under
-       20 CPU minutes a corner, or the two-run form.
-     - CPU time of the loop bench, in the datasheet, section 7: 33 to
-       38 minutes of analysis a corner in the sign-off run, over 30, and
-       the two-run form is not built, so the item stays in the pending
-       list (loop_two_run_form). The wake bench is not built.
+     - Lock and relock are separate benches (loop and wake). The loop
+       bench runs the two-run form at every corner, because the whole
+       deck until settled would take 30 to 54 CPU minutes a corner on
+       the faster machine and twice that on the slower (38 to 55
+       compares at 12 to 15 CPU seconds per simulated ns).
+     - Loop bench at tt, ss and ff in the two-run form, with the CPU
+       time of the sign-off run in the datasheet, section 7. The wake
+       bench is not built.
 
 2 Second plan review
 ====================
@@ -271,10 +273,15 @@ with what was built here.
      - The two-run form was planned from 20 minutes, and a two-run model
        comparison would compare the model with itself.
      - Falsely met row (model_agreement)
-     - The whole deck runs at every corner, and the model is started
-       from the transistor run's own start state and compared cycle by
-       cycle.
-     - Loop bench, model_error_pct.
+     - The two-run form is used at every corner, justified by the whole
+       deck's cost (R7). The comparison is made on the ten transistor
+       cycles, never on the settling run: the model is started from the
+       transistor run's own state, its ring rate is taken from the
+       transistor cycles ahead of the step, and its loop gain is set
+       against the gain fitted to the transistor response (T3).
+     - Loop bench, model_error_pct, and the measurement test of the
+       recorded transistor response against models with the pump
+       current scaled by 1.3 and 0.7.
    * - P3
      - The model's relock bench needs the start error of the restart
        path, built only with the standby path.

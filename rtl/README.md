@@ -125,7 +125,7 @@ The paths that cross between the domains are listed below. None of them needs a 
 
 ## 7 Co-simulation
 
-`rtl/fcpll_controller_cosim.v` presents the controller to d_cosim as one 22-bit input vector and one 30-bit output vector, and `make controller` builds it with vlnggen into build/controller/fcpll_controller_cosim.so. d_cosim maps its node lists most significant bit first. force_tap[2:0] takes output bits 4 to 2 and reaches the nodes force2, force1 and force0, because force is a Verilog keyword and cannot name the port. reg_rdata is left out, because the ngspice 45 shim loses every output bit above 31. `rtl/fcpll_controller_readout.v` is a second view of the same controller with the same input vector and a 31-bit output vector that carries reg_rdata in place of sel and duty_code. The model bench builds it with `controller::library DIR readout` and reads BAND, STATUS and GAIN through the register port after the loop has closed. `benches/lib/controller.tcl` gives the deck lines (`controller::deck`) and the stimuli of a manual start (`controller::manual_start`), and `make controller-demo` runs a manual start through d_cosim with pclk at 7 cycles a reference period and checks the codes, the release edges and the lock edge (reference edge 19). `make controller-calibration` runs a whole calibration at tt through d_cosim, with the transistor force switches and loop filter and a behavioural ring, and checks the band and trim against the ring model. It needs the force switches with the three-bit tap code and has not been run since the change to that code. Its last run, on the three-switch controller, chose band 30 (the nearest) and trim 5 and closed the loop at 8.02 us in 115 s of CPU time, and the longer calibration now needs about 16 us of simulated time.
+`rtl/fcpll_controller_cosim.v` presents the controller to d_cosim as one 22-bit input vector and one 30-bit output vector, and `make controller` builds it with vlnggen into build/controller/fcpll_controller_cosim.so. d_cosim maps its node lists most significant bit first. force_tap[2:0] takes output bits 4 to 2 and reaches the nodes force2, force1 and force0, because force is a Verilog keyword and cannot name the port. reg_rdata is left out, because the ngspice 45 shim loses every output bit above 31. `rtl/fcpll_controller_readout.v` is a second view of the same controller with the same input vector and a 31-bit output vector that carries reg_rdata in place of sel and duty_code. The model bench builds it with `controller::library DIR readout` and reads BAND, STATUS and GAIN through the register port after the loop has closed. `benches/lib/controller.tcl` gives the deck lines (`controller::deck`) and the stimuli of a manual start (`controller::manual_start`), and `make controller-demo` runs a manual start through d_cosim with pclk at 7 cycles a reference period and checks the codes, the release edges and the lock edge (reference edge 19). `make controller-calibration` runs a whole calibration at tt through d_cosim, with the transistor force switches and loop filter and a behavioural ring, and checks the band and trim against the ring model. Its run on commit 8cd3b1d, with the five-tap force switches, chose band 30 (the nearest) and trim 16, which the ring model's gain of 163.6 counts also gives, and closed the loop at 15.21 us with no failed check. Its CPU time was not recorded.
 
 ## 8 Verification
 
