@@ -58,7 +58,7 @@ they are pins of this level.
      - Oscillator band, frequency falls as the code rises
    * - trim0 to trim5
      - code
-     - Pump current (24 + trim) x 7 uA nominal
+     - Pump current (24 + trim) x 5 uA nominal
    * - sel0 to sel2
      - code
      - Swallow count, N = 14 + sel, and divide-by-2 at sel = 0
@@ -69,16 +69,18 @@ they are pins of this level.
      - control
      - Ring run, divider reset, PFD clear, pump isolation, duty pump
        hold and clock gate, from the controller's sequencer
-   * - force_centre, force_low, force_high
-     - control
-     - vctrl forced to vdd/2, 0.25 V and 0.45 V (at 0.70 V) for the
-       band search and the gain measurement
+   * - force2 to force0
+     - code
+     - Force tap, 0 for none, 1 to 5 for vctrl at 12/28 to 16/28 of
+       vdd (0.300 to 0.400 V in 25 mV steps at 0.70 V), 6 and 7 unused,
+       for the band search and the gain measurement
    * - refclk
      - output
      - Buffered reference, the controller's clock
    * - pclk
      - output
      - Prescaler output, counted by the controller during calibration
+       and, in the closed loop, over each 8-cycle lock window
    * - inwin
      - output
      - Lock window result of the last compare
@@ -95,8 +97,9 @@ controller, sections 2 to 4. Its register map is repeated below.
      - Bits
    * - 0
      - CTRL
-     - N[4:0] (14 to 18, others refused with cfg_err), band_manual[5],
-       trim_manual[6], recalibrate[7]
+     - N[4:0] (14 to 18, others refused with cfg_err; in the closed loop
+       taken only with recalibrate), band_manual[5], trim_manual[6],
+       recalibrate[7]
    * - 1
      - BAND
      - band[5:0], written with band_manual set
@@ -112,8 +115,18 @@ controller, sections 2 to 4. Its register map is repeated below.
      - writing 1 clears lol[1] and cfg_err[4]
    * - 5
      - GAIN
-     - count difference of the gain step over 256 reference cycles, 255
+     - count difference of the gain step over 1024 reference cycles, 255
        when saturated, read only
+
+A write that the controller refuses, for its value, for its address
+(STATUS, GAIN, 6 and 7) or for the state in which it arrives (calibration
+or standby), sets cfg_err and changes nothing held. Lock rises after 8
+reference cycles in which every inwin sample lies inside the window and
+the pclk count over the same 8 cycles is 55 to 57 (7 pclk cycles a
+divider period), so a stuck inwin or a wrong frequency never raises it.
+In lock, 4 samples outside or one count out of range drop lock and set
+lol. A counting window cut short by standby entry or recalibration is
+discarded.
 
 3 Blocks
 ========
