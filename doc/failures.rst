@@ -608,3 +608,97 @@ same way and the difference holds, but at the crossings they move apart.
 The window of the first release, with 50 kohm into the inverter gate,
 gave 13.1 and 2.5 ps there. A delay whose passive and device parts track
 is still to be found, and the case stands in the pending list.
+
+65 Controller bench loop that never locked
+==========================================
+
+The logic bench's behavioural loop took its gain at the present vctrl,
+which is 0 V at a manual start, so the loop had no gain and never locked.
+The bench now takes the gain at the lock point of its tuning curve.
+
+66 Force taps recorded by change of value
+=========================================
+
+The logic bench recorded the force taps that the controller visited when
+the code changed, and missed the case in which the locate tap is also the
+low tap of the gain pair. Taps are now recorded at the start of each
+count.
+
+67 Slow Verilator build of the logic bench
+==========================================
+
+The logic bench's build went from about 15 s to 47 s, because the nested
+functions of the tuning curve were inlined into a loop over 64 bands. The
+pure functions are marked no_inline.
+
+68 Standby write fault that changed nothing
+===========================================
+
+A first planted change that let writes through in standby failed no case,
+because the state condition already refused those writes before it. A
+change that opens the writes in standby made the cases fail, so the cases
+do cover the rule.
+
+69 Force switches against settling, leakage and power
+=====================================================
+
+The five-tap force block cannot meet a 0.2 mV settling error 512 ns after
+a 50 mV step at ss with the passives at 1.2, a small off leakage at ff and
+125 C, and the old ladder power together. The whole source resistance must
+stay under about 1.24 kohm for that settling, the ladder alone is 1.6 kohm
+at 90 uW, and the product of on resistance at ss and -40 C and leakage at
+ff and 125 C is about fixed for a given switch. The ladder was made
+273 uW, which meets the settling for neighbouring taps everywhere and
+leaves 0.25 to 0.34 mV after two-tap steps at ss, about 3 % of that
+residual in a 1024-cycle count. The off leakage is 0.65 nA at ff and
+125 C against 0.45 nA before.
+
+70 OSDI device names in a block deck
+====================================
+
+Devices named with a P prefix in the force block failed with a missing
+model definition, because OSDI device instances must start with N.
+
+71 Operating point under a large drive resistor
+===============================================
+
+The force block deck read its tap voltages through a 1e15 ohm drive
+resistor and returned 2.3e19 mV at ff with the passives at 1.2, with no
+warning. The resistor is 1e9 ohm, which loads the tap by under 0.1 uV.
+
+72 Pump matching at the 5 uA unit
+=================================
+
+Cutting the pump unit from 7 to 5 uA through the bias current alone left
+the pump's unit mirrors at 5 uA per fin at l = 40 nm and the bias output
+in five instances instead of seven. The gm/Id of the units rose from
+about 10.3 to 12.6 /V, and the pump current over the 16 seeds at tt
+spread 0.784 to 1.241 of nominal, which put bandwidth_seeds at 7.66 MHz
+against 8. @PUMPFIX@
+
+73 End sentinel of the calibration deck at zero
+===============================================
+
+The calibration deck's end sentinel was written with braces inside a
+B-source expression ({tstop-1n}), which ngspice left at zero, so every
+measure that waited for it failed. The sentinel takes the bare parameter.
+
+74 Gain pair at the end of the ladder
+=====================================
+
+At ss, N = 14 the lock point lies 46 mV above the window centre. The
+outer pair of taps is centred 22 mV below it, and on the curved tuning
+line the gain count reads 0.986 GHz/V where the local gain is 0.899, so
+the trim is about 10 % low and the bandwidth 8.57 MHz. The five-tap
+ladder reaches a lock point only within 37.5 mV of the centre with the
+12.5 mV placement. The row is met, but the error is over the
+architecture's 1.6 % for the gain measurement, and the case stands in the
+pending list.
+
+75 Offset bench without the ring's cells
+========================================
+
+The offset bench's first calibration through the controller failed,
+because the bench's netlist held only the reference buffer, PFD, lock
+window, pump and bias. The bench now lists the loop's cells, which the
+calibration needs.
