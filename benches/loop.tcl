@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave spectrum pll controller model} {
+foreach library {spice wave spectrum pll controller model fit} {
     source [file join $here lib $library.tcl]
 }
 
@@ -17,31 +17,47 @@ set spread     1e-12
 set cycles     10
 set stepped    3
 set ring_load  25e-15
+set meet_limit 3e-12
+set open_count 2
 
 spice::prepare
 set vdd [pll::vdd]
 set period [expr {1.0 / $pll::fref}]
 set half [expr {$vdd / 2}]
+# CPU seconds of each part of the bench
+set parts [dict create]
+proc lap {name} {
+    global parts
+    set now [pll::cpu_seconds]
+    set before [tcl::mathop::+ 0.0 {*}[dict values $parts]]
+    dict set parts $name [expr {$now - $before}]
+}
+
 puts "note: two-run form, a settling run with a behavioural ring and divider and $cycles cycles of the whole deck on transistors"
 
 #-----------------------------------------------------------------------
 # Operating point at this corner
 #-----------------------------------------------------------------------
-set tuning [pll::tune $n]
-dict with tuning {}
-set trim [pll::trim $kvco $n]
-puts "note: band $band, vctrl [format %.4f $vctrl] V, Kvco [format %.3f [expr {$kvco / 1e9}]] GHz/V, trim $trim"
-puts "note: ring [format %.4f [expr {$ring_hz / 1e9}]] GHz, first divider edge [format %.1f [expr {$div_first * 1e12}]] ps"
+# Band and trim as the calibration chooses them, and the slope of the
+# ring and divider alone in that band.
+set point [pll::tune $n]
+set band [dict get $point band]
+set trim [dict get $point trim]
+set line [pll::slope $band $n]
+set kvco [dict get $line kvco]
+set vlock [dict get $line vctrl]
+puts "note: band $band, trim $trim (stand-in search), Kvco [format %.3f [expr {$kvco / 1e9}]] GHz/V,\
+    ring and divider alone at N x fref with vctrl [format %.4f $vlock] V"
 
 #-----------------------------------------------------------------------
-# Timing of both runs
+# Timing of the runs
 #-----------------------------------------------------------------------
 # The controller is reset and written the manual band, trim and N in the
 # first reference cycles, as the plan's manual start, and drives the
 # codes and the lock flag. The start of the loop itself is the bench's:
-# PFD and pump (and in the ten-cycle run ring and divider) are released
-# by bench controls, and the controller's own release outputs are left
-# on separate nodes. The first compare is the sixth reference edge after
+# PFD and pump (and on transistors ring and divider) are released by
+# bench controls, and the controller's own release outputs are left on
+# separate nodes. The first compare is the sixth reference edge after
 # the first, the earliest at which the band (edge 4) is set before the
 # ring starts and the trim (edge 5) before the pump leaves hold.
 set first [expr {1e-9}]
@@ -50,13 +66,15 @@ set release [expr {$compare - 1.5e-9}]
 set library [controller::library [spice::dir]]
 set ports [dict create run controller_run div_reset controller_div_reset pfd_clear controller_pfd_clear \
     pump_hold controller_pump_hold duty_hold controller_duty_hold gate controller_gate]
+for {set bit 0} {$bit < 6} {incr bit} { dict set ports band$bit controller_band$bit }
+lap tuning
 
 # Pad, controller and releases
 # The pad source runs from time zero, and its edges before the first
 # compare fall while the PFD is held clear. It crosses half supply 20 ps
 # ahead of the compare time, about one pad RC and the buffer delay.
-proc controls {reference} {
-    global first period n band trim ports library release
+proc controls {reference release} {
+    global first period n band trim ports library
     set text $reference
     append text "Rref ref_source ref 50\nCpin ref 0 100f\n"
     append text [controller::manual_start $first $period $n $band $trim $ports]
@@ -66,6 +84,58 @@ proc controls {reference} {
     return $text
 }
 
+# Whole deck on transistors
+# The ring starts at run_at and the divider leaves reset 0.8 ns later,
+# the order of the standby exit. The filter is preset to a state.
+# The band is a bench code from time zero, and the controller's band
+# outputs are read at the first compare instead. Written by the
+# controller at edge 4, 3 ns before the ring starts, the band opens
+# switches whose plates sit at ground and settle through the bank's
+# resistors over tens of ns, which slows the ring by 2.4 MHz at the
+# first compares at tt and speeds it up over the ten cycles. In the part
+# the band is set during calibration, microseconds before the loop
+# closes, so its plates have settled.
+proc whole_deck {title reference release run_at preset stop records} {
+    global vdd band compare
+    set deck [pll::head $title 1]
+    append deck [pll::supply]
+    append deck [controls $reference $release]
+    append deck [pll::code band $band 6]
+    append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
+    append deck [pll::step run run $run_at 1] [pll::step reset div_reset [expr {$run_at + 0.8e-9}] 0]
+    append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
+    append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
+    append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
+    append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
+    append deck "+ pclk force_centre force_low force_high fcpll\n"
+    append deck ".ic v(xpll.vctrl)=[dict get $preset vctrl] v(xpll.xfilter.zero)=[dict get $preset zero]\n"
+    append deck "+ v(xpll.vc)=[expr {$vdd / 2}]\n"
+    append deck ".tran @STEP@ $stop uic\n"
+    append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append deck "meas tran controller_band$bit find v(controller_band$bit) at=$compare\n"
+    }
+    append deck "wrdata $records\n"
+    append deck "rusage all\n.endc\n.end\n"
+    return $deck
+}
+
+# The controller's band at the first compare must be the bench's.
+proc controller_band {log} {
+    global band vdd
+    set value 0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [spice::measure $log controller_band$bit]
+        if {$level > 0.9 * $vdd} {
+            incr value [expr {1 << $bit}]
+        } elseif {$level > 0.1 * $vdd} {
+            error "controller band bit $bit at [format %.3f $level] V at the first compare"
+        }
+    }
+    if {$value != $band} { error "the controller drives band $value at the first compare, the bench band $band" }
+    return $value
+}
+
 proc analysis {log} {
     set seconds [lindex [regexp -inline -line {Total analysis time \(seconds\) = (\S+)} $log] 1]
     if {![string is double -strict $seconds]} { error "the log gives no analysis time" }
@@ -73,11 +143,41 @@ proc analysis {log} {
 }
 
 #-----------------------------------------------------------------------
+# Open run on transistors
+#-----------------------------------------------------------------------
+# The ring's rate at a held vctrl is not quite the same in the whole
+# deck as alone, so the whole deck is run with the PFD held clear, the
+# pump held and the filter at the lock point of the ring alone, with the
+# ring released as in the ten-cycle run. The divider edges of the first
+# compared cycles give the rate at the lock point and the delay from the
+# ring's release to the first divider edge.
+set guess [expr {0.8e-9 + $period}]
+set open_run [expr {$compare - $guess}]
+set stop [expr {$compare + ($open_count + 0.4) * $period}]
+set deck [whole_deck "whole deck with the loop held open" [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12] \
+    [expr {$stop + 1e-9}] $open_run [dict create vctrl $vlock zero $vlock] $stop "open.txt v(xpll.div) v(xpll.vctrl)"]
+set log [spice::run_steps open $deck {2p 1.8p}]
+puts "note: open run analysis [analysis $log] s"
+controller_band $log
+set data [wave::read [file join [spice::dir] open.txt]]
+set time [wave::column $data time]
+set open [pll::divided_rate [wave::crossings $time [wave::column $data v(xpll.div)] $half rise] \
+    [expr {$open_run + 0.8e-9}] $open_count $n]
+set ring_hz [dict get $open ring_hz]
+set ring_vctrl [wave::average $time [wave::column $data v(xpll.vctrl)] [dict get $open first] [dict get $open last]]
+set delay_open [expr {[dict get $open first] - $open_run}]
+puts "note: open run ring [format %.5f [expr {$ring_hz / 1e9}]] GHz at vctrl [format %.5f $ring_vctrl] V over the first\
+    $open_count divider periods, first divider edge [format %.1f [expr {$delay_open * 1e12}]] ps after the ring's release"
+puts "note: the ring and divider alone give N x fref at [format %.5f $vlock] V, the whole deck\
+    [format %.2f [expr {($ring_hz - $n * $pll::fref) / 1e6}]] MHz from it there"
+lap open
+
+#-----------------------------------------------------------------------
 # Settling run
 #-----------------------------------------------------------------------
 # Ring, prescaler and swallow counter are one behavioural block that
-# gives the divided clock at f_lock + Kvco (vctrl - vlock) over N, with
-# f_lock the ring's rate at vlock in the tuning run. Without a
+# gives the divided clock and the prescaler clock, at the open run's
+# rate plus Kvco (vctrl - vctrl of the open run), over N. Without a
 # multi-GHz node the largest step is 4 ps, not 2 ps. Steps of 8 to 20 ps
 # stopped the run with a timestep too small on the supply ramp or at a
 # compare, 5 ps stopped late in the run at ff, and 7 ps left the phase
@@ -90,8 +190,7 @@ set osdi [model::osdi fcpll_divided_vco]
 set stop [expr {$compare + ($longest + 0.5) * $period}]
 set deck [pll::head "settling run with a behavioural ring and divider"]
 append deck [pll::supply]
-append deck [controls [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12]]
-append deck "Vpclk pclk 0 0\n"
+append deck [controls [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12] $release]
 append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
 append deck "Xpfd vdd 0 refclk div pfd_clear up upb dn dnb pfd\n"
 append deck "Xwindow vdd 0 up dn inwin lock_window\n"
@@ -101,11 +200,12 @@ append deck "Xfilter vdd 0 vctrl loop_filter\n"
 append deck "Xforce vdd 0 vctrl force_centre force_low force_high vctrl_force\n"
 append deck "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-8} pdej={2*6.7e-8}\n"
 append deck "Cring vctrl 0 $ring_load\n"
-append deck "Ndivided vctrl div_source divided_clock\n"
-append deck ".model divided_clock fcpll_divided_vco flock=$ring_hz vlock=$vctrl kvco=$kvco n=$n\n"
+append deck "Ndivided vctrl div_source pclk_source divided_clock\n"
+append deck ".model divided_clock fcpll_divided_vco flock=$ring_hz vlock=$ring_vctrl kvco=$kvco n=$n\n"
 append deck "+ first=[expr {$compare + $lead}] vdd={vdd} slope=20e-12\n"
 append deck "Rdiv div_source div 200\nCw_div div 0 {cwire}\n"
-append deck ".ic v(vctrl)=$vctrl v(xfilter.zero)=$vctrl\n"
+append deck "Rpclk pclk_source pclk 200\nCw_pclk pclk 0 {cwire}\n"
+append deck ".ic v(vctrl)=$ring_vctrl v(xfilter.zero)=$ring_vctrl\n"
 append deck ".tran 2p $stop 0 @STEP@ uic\n"
 set control [pll::settle_control v(refclk) v(div) $compare $period $half $shortest $longest $tail \
     [expr {0.95 * $spread}] $stop]
@@ -113,11 +213,10 @@ append deck [string map [list ".control\n" ".control\npre_osdi $osdi\n"] $contro
 append deck "meas tran vctrl_before find v(vctrl) at=[expr {$release - 20e-12}]\n"
 append deck "meas tran vctrl_after find v(vctrl) at=[expr {$release + 1.2e-9}]\n"
 append deck "set wr_singlescale\nset wr_vecnames\n"
-append deck "wrdata settle.txt v(refclk) v(div) v(vctrl) v(xfilter.zero) v(lock) v(lol)\n"
+append deck "wrdata settle.txt v(refclk) v(div) v(pclk) v(vctrl) v(xfilter.zero) v(lock) v(lol)\n"
 append deck "rusage all\n.endc\n.end\n"
-set started [clock milliseconds]
 set log [spice::run_steps settle $deck {4p 3p}]
-puts "note: settling run [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis [analysis $log] s"
+puts "note: settling run analysis [analysis $log] s"
 set step_mv [expr {([spice::measure $log vctrl_after] - [spice::measure $log vctrl_before]) * 1e3}]
 puts "note: vctrl step at pump release [format %.2f $step_mv] mV (settling run)"
 
@@ -143,6 +242,20 @@ if {![pll::settled $errors $tail $spread]} {
 }
 puts "note: settled after [llength $errors] compared cycles"
 
+# Prescaler clock
+# The controller qualifies lock by counting pclk, so the block's pclk
+# must give 7 rising edges in each divider period.
+set locked [lrange $reference end-[expr {$tail - 1}] end]
+set pclk [wave::crossings $time [wave::column $settling v(pclk)] $half rise]
+set paired [lmap edge $divider {
+    if {$edge < [lindex $locked 0] - $period / 2.0 || $edge > [lindex $locked end] + $period / 2.0} continue
+    set edge
+}]
+set pclk_cycles [lsort -unique [pll::ring_counts $paired $pclk]]
+if {$pclk_cycles ne "7"} {
+    error "pclk cycles per divider period over the last $tail cycles of the settling run: $pclk_cycles, not 7"
+}
+
 # Lock flag
 # The controller samples the window result of the compare before each
 # reference edge, so the eight cycles that raised the flag are the eight
@@ -160,7 +273,6 @@ if {[lindex [wave::column $settling v(lol)] end] > $half} {
 }
 
 # Settled state
-set locked [lrange $reference end-[expr {$tail - 1}] end]
 set last [lrange $errors end-[expr {$tail - 1}] end]
 set settled [pll::state_at $settling {v(vctrl) v(xfilter.zero)} [lindex $reference end]]
 set settled_error [lindex $errors end]
@@ -171,6 +283,7 @@ puts "note: settled state vctrl [format %.5f [dict get $settled v(vctrl)]] V, ze
 # holds the pump and PFD ripple alone.
 set ripple [spectrum::tone $time [wave::column $settling v(vctrl)] $pll::fref [lindex $locked 0] [expr {$tail - 1}]]
 set spur [spectrum::spur_dbc $ripple $kvco $pll::fref]
+lap settling
 
 #-----------------------------------------------------------------------
 # Ten transistor cycles
@@ -179,38 +292,30 @@ set spur [spectrum::spur_dbc $ripple $kvco $pll::fref]
 # and divider are released so that the first divider edge trails the
 # reference by the settled error. The reference delay at this corner is
 # taken from the settling run, whose divider edge was placed lead after
-# the compare time. After the second compare the pad's time origin moves
-# by the phase step, so the reference leads from the third compare on.
+# the compare time. The open run's delay from release to the first
+# divider edge is scaled to the locked rate after the divider leaves
+# reset. After the second compare the pad's time origin moves by the
+# phase step, so the reference leads from the third compare on.
 set reference_delay [expr {$lead - [lindex $errors 0]}]
-set offset [expr {$compare - $div_first + $reference_delay + $settled_error}]
-if {$offset + 0.6e-9 < $first + 4 * $period + 0.2e-9} {
+set delay [expr {0.8e-9 + ($delay_open - 0.8e-9) * $ring_hz / ($n * $pll::fref)}]
+set ring_run [expr {$compare + $reference_delay + $settled_error - $delay}]
+if {$ring_run < $first + 4 * $period + 0.2e-9} {
     error "the ring would start before the controller has set the band"
 }
 if {$release < $first + 5 * $period + 0.2e-9} {
     error "the pump would leave hold before the controller has set the trim"
 }
+puts "note: ten-cycle run releases the ring at [format %.4f [expr {$ring_run * 1e9}]] ns, the open run at\
+    [format %.4f [expr {$open_run * 1e9}]] ns"
 set jump [pll::low_middle [expr {$compare - 20e-12}] $period [expr {$stepped - 1}]]
 set stop [expr {$compare + ($cycles - 0.75) * $period}]
-
-set deck [pll::head "ten cycles of the whole loop with a reference phase step" 1]
-append deck [pll::supply]
-append deck [controls [pll::stepped_clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12 $jump $phase_step]]
-append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-append deck [pll::step run run [expr {$offset + 0.6e-9}] 1] [pll::step reset div_reset [expr {$offset + 1.4e-9}] 0]
-append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
-append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
-append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
-append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
-append deck "+ pclk force_centre force_low force_high fcpll\n"
-append deck ".ic v(xpll.vctrl)=[dict get $settled v(vctrl)] v(xpll.xfilter.zero)=[dict get $settled v(xfilter.zero)]\n"
-append deck "+ v(xpll.vc)=[expr {$vdd / 2}]\n"
-append deck ".tran @STEP@ $stop uic\n"
-append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-append deck "wrdata ten.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) v(xpll.xfilter.zero) i(vdd)\n"
-append deck "rusage all\n.endc\n.end\n"
-set started [clock milliseconds]
+set deck [whole_deck "ten cycles of the whole loop with a reference phase step" \
+    [pll::stepped_clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12 $jump $phase_step] \
+    $release $ring_run [dict create vctrl [dict get $settled v(vctrl)] zero [dict get $settled v(xfilter.zero)]] $stop \
+    "ten.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) v(xpll.xfilter.zero) i(vdd)"]
 set log [spice::run_steps ten $deck {2p 1.8p}]
-puts "note: ten-cycle run [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s wall, analysis [analysis $log] s"
+puts "note: ten-cycle run analysis [analysis $log] s"
+controller_band $log
 
 # Phase error per reference cycle
 set data [wave::read [file join [spice::dir] ten.txt]]
@@ -222,10 +327,13 @@ set ring [wave::crossings $time [wave::column $data v(xpll.out_div)] $half rise]
 set ten_errors [wave::phase_errors $reference $divider $period]
 puts "note: ten-cycle run phase error per cycle (ps) [lmap e $ten_errors {format %.1f [expr {$e * 1e12}]}]"
 set measured_step [expr {[lindex $ten_errors [expr {$stepped - 1}]] - [lindex $ten_errors [expr {$stepped - 2}]]}]
-puts "note: residual start error [format %.2f [expr {[lindex $ten_errors 0] * 1e12}]] ps (settled error\
-    [format %.2f [expr {$settled_error * 1e12}]] ps), phase step [format %.1f [expr {$phase_step * 1e12}]] ps at\
-    the pad after cycle [expr {$stepped - 1}], [format %.1f [expr {$measured_step * 1e12}]] ps between cycles\
-    [expr {$stepped - 1}] and $stepped at the PFD"
+puts "note: phase step [format %.1f [expr {$phase_step * 1e12}]] ps at the pad after cycle [expr {$stepped - 1}],\
+    [format %.1f [expr {$measured_step * 1e12}]] ps between cycles [expr {$stepped - 1}] and $stepped at the PFD"
+
+# The two runs meet
+set meeting [pll::meeting $settled_error $ten_errors [expr {$stepped - 1}]]
+puts "note: first transistor cycles less the settling run's final error (ps) [lmap d $meeting {format %.2f [expr {$d * 1e12}]}]\
+    (settled error [format %.2f [expr {$settled_error * 1e12}]] ps, limit [format %.0f [expr {$meet_limit * 1e12}]] ps)"
 
 # Divide ratio over the compared cycles
 set counts [pll::divider_counts $reference $divider $period]
@@ -244,36 +352,63 @@ if {[lsort -unique $ring_cycles] ne $n} {
 }
 set before [lrange $paired 0 [expr {$stepped - 1}]]
 set locked_hz [expr {$n * ([llength $before] - 1) / ([lindex $before end] - [lindex $before 0])}]
-puts "note: locked at [format %.5f [expr {$locked_hz / 1e9}]] GHz over the divider periods ahead of the step,\
-    $n ring cycles in each of [llength $ring_cycles] divider periods"
+set locked_vctrl [wave::average $time [wave::column $data v(xpll.vctrl)] [lindex $before 0] [lindex $before end]]
+puts "note: locked at [format %.5f [expr {$locked_hz / 1e9}]] GHz and vctrl [format %.5f $locked_vctrl] V over the divider\
+    periods ahead of the step, $n ring cycles in each of [llength $ring_cycles] divider periods"
 
 set current [wave::average $time [wave::column $data i(vdd)] [lindex $reference 0] [lindex $reference end]]
+lap ten
 
 #-----------------------------------------------------------------------
-# Fitted model from the same state
+# Loop gain fitted to the transistor step
 #-----------------------------------------------------------------------
 # The behavioural loop takes its pump, PFD and filter from block runs at
-# this corner, with the oscillator line through the settled vctrl of the
-# settling run, where the divided rate is the reference's. It starts
-# from the filter voltages and the measured phase error at the first
-# stepped compare.
+# this corner. Its oscillator line passes through the vctrl and the rate
+# of the locked cycles ahead of the step, with the slope of the ring
+# alone. It starts from the filter voltages and the measured phase
+# error at the first stepped compare. The pump currents are then scaled
+# until the model's phase errors over the compared cycles match the
+# transistors' in the least-squares sense, and the model error is the
+# model's gain against that fitted gain. The zero is not fitted, since
+# ten cycles hardly see the integral path.
 set start [pll::state_at $data {v(xpll.vctrl) v(xpll.xfilter.zero)} [lindex $reference [expr {$stepped - 1}]]]
-set parameters [model::characterise [dict create n $n vctrl [dict get $settled v(vctrl)] kvco $kvco trim $trim]]
+set parameters [model::characterise [dict create n $n vctrl $locked_vctrl kvco $kvco trim $trim]]
+dict set parameters f0 $locked_hz
+dict set parameters v0 $locked_vctrl
+lap characterisation
 set compared [lrange $ten_errors [expr {$stepped - 1}] end]
-set model_errors [model::run_model model_step $parameters [dict create vctrl [dict get $start v(xpll.vctrl)] \
-    zero [dict get $start v(xpll.xfilter.zero)] error [lindex $compared 0]] [llength $compared]]
+set state [dict create vctrl [dict get $start v(xpll.vctrl)] zero [dict get $start v(xpll.xfilter.zero)] error [lindex $compared 0]]
+set model_errors [fit::response model_step $parameters $state [llength $compared] 1.0]
 puts "note: model phase error per cycle from cycle $stepped (ps) [lmap e $model_errors {format %.1f [expr {$e * 1e12}]}]"
-set model_error [model::model_error_pct $compared $model_errors $phase_step]
+set fitted [fit::loop_gain model_fit $parameters $state $compared]
+puts "note: fitted loop gain [format %.4f [dict get $fitted scale]] times the model's, rms residual\
+    [format %.2f [expr {[dict get $fitted residual] * 1e12}]] ps, from [dict size [dict get $fitted tried]] model runs"
+puts "note: fitted model phase error per cycle from cycle $stepped (ps) [lmap e [dict get $fitted errors] {format %.1f [expr {$e * 1e12}]}]"
+puts "note: largest difference of the unfitted model as a share of the step\
+    [format %.2f [model::model_error_pct $compared $model_errors $phase_step]] %"
+lap model
+
+# Recorded step
+# A named file receives the transistor step, its start and the model
+# parameters for the measurement tests.
+if {[info exists env(FCPLL_LOOP_CASE)] && $env(FCPLL_LOOP_CASE) ne ""} {
+    if {[catch {exec git -C $here rev-parse --short HEAD} commit]} { set commit "an unknown commit" }
+    fit::write_case $env(FCPLL_LOOP_CASE) \
+        "Generated by benches/loop.tcl (FCPLL_LOOP_CASE) from its ten-cycle run at [spice::env CORNER], commit $commit" \
+        [dict create corner [spice::env CORNER] vdd $vdd step $phase_step errors $compared state $state parameters $parameters]
+    puts "note: recorded the step in $env(FCPLL_LOOP_CASE)"
+}
 
 #-----------------------------------------------------------------------
 # Figures
 #-----------------------------------------------------------------------
 # settling run: lock_error_ps, start_error_ps, lock_flag, spur_dbc
-# ten-cycle run: model_error_pct against the model, power_mw
+# ten-cycle run: model_error_pct from the fitted gain, power_mw
+puts "note: CPU time (s) [join [lmap {name seconds} $parts {format "%s %.0f" $name $seconds}] {, }]"
 spice::figure lock_error_ps [expr {[wave::worst $last] * 1e12}]
 spice::figure start_error_ps [expr {abs([lindex $errors 0]) * 1e12}]
 spice::figure lock_flag $lock_flag %d
-spice::figure model_error_pct $model_error
+spice::figure model_error_pct [dict get $fitted error_pct]
 spice::figure power_mw [expr {$current * $vdd * 1e3}]
 spice::figure spur_dbc $spur
 
@@ -284,7 +419,7 @@ if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
     set table [spice::write lock_plot.txt [join [lmap t $reference e $ten_errors {
         format "%.4f %.3f" [expr {$t * 1e9}] [expr {$e * 1e12}]
     }] \n]\n]
-    set fitted [spice::write lock_model.txt [join [lmap t [lrange $reference [expr {$stepped - 1}] end] e $model_errors {
+    set modelled [spice::write lock_model.txt [join [lmap t [lrange $reference [expr {$stepped - 1}] end] e $model_errors {
         format "%.4f %.3f" [expr {$t * 1e9}] [expr {$e * 1e12}]
     }] \n]\n]
     set control [spice::write lock_vctrl.txt [join [lmap t $time v [wave::column $data v(xpll.vctrl)] {
@@ -294,10 +429,10 @@ if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
     # The title names the commit, so that the committed picture says which
     # run drew it.
     if {[catch {exec git -C $here rev-parse --short HEAD} commit]} { set commit "an unknown commit" }
-    set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @M@ $fitted @V@ $control @C@ $env(SIGNOFF_CORNER) @R@ $commit] {
+    set script [spice::write lock_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @E@ $table @M@ $modelled @V@ $control @C@ $env(SIGNOFF_CORNER) @R@ $commit] {
 set terminal pngcairo size 640,400 font ",9"
 set output "@OUT@"
-set title "Reference phase step at @C@, loop bench of commit @R@, schematic and fitted model"
+set title "Reference phase step at @C@, loop bench of commit @R@, schematic and model"
 set xlabel "time (ns)"
 set ylabel "phase error (ps)"
 set y2label "vctrl (V)"
@@ -305,8 +440,16 @@ set ytics nomirror
 set y2tics
 set grid
 plot "@E@" using 1:2 with linespoints pt 7 ps 0.5 title "phase error at the PFD, schematic", \
-     "@M@" using 1:2 with lines dt 2 title "fitted model from the same state", \
+     "@M@" using 1:2 with lines dt 2 title "model from the same state", \
      "@V@" using 1:2 axes x1y2 with lines title "vctrl, schematic"
 }]]
     exec gnuplot $script
+}
+
+# The two runs must meet within the limit, checked last so that the
+# figures above are printed either way.
+set worst [pll::largest $meeting]
+if {abs($worst) > $meet_limit} {
+    puts stderr "the ten-cycle run starts [format %.2f [expr {$worst * 1e12}]] ps from the settling run's final error, over [format %.0f [expr {$meet_limit * 1e12}]] ps"
+    exit 1
 }

@@ -296,4 +296,52 @@ test lock-flag-lengths "unequal edge and error lists fail" -body {
     pll::lock_flag {1e-9} {0 4e-9} {1e-12} 4e-9 8 10e-12
 } -returnCodes error -match glob -result {*reference edges for 1 phase errors*}
 
+# Open run rate
+test divided-rate "two periods of 3.9992 ns at N = 18 read 4.5009 GHz from the first edge after reset" -body {
+    set rate [pll::divided_rate {0.2e-9 5.0e-9 8.9992e-9 12.9984e-9 16.9976e-9} 1.0e-9 2 18]
+    list [format %.4f [expr {[dict get $rate ring_hz] / 1e9}]] [format %.1f [expr {[dict get $rate first] * 1e9}]] \
+        [format %.4f [expr {[dict get $rate last] * 1e9}]]
+} -result {4.5009 5.0 12.9984}
+
+test divided-rate-count "one period at N = 14 reads 14 ring cycles in it" -body {
+    format %.4f [expr {[dict get [pll::divided_rate {1e-9 5e-9} 0 1 14] ring_hz] / 1e9}]
+} -result 3.5000
+
+test divided-rate-short "too few edges after the reset fail" -body {
+    pll::divided_rate {0.2e-9 5e-9 9e-9} 1e-9 2 18
+} -returnCodes error -match glob -result {2 divider edges after*3*}
+
+test divided-rate-count-zero "a count of zero periods fails" -body {
+    pll::divided_rate {1e-9 5e-9} 0 0 18
+} -returnCodes error -match glob -result {*not a whole number*}
+
+# The two runs meet
+test meeting-sign "differences carry the sign of the transistor error less the settled one" -body {
+    lmap d [pll::meeting -2.4e-12 {4.3e-12 -5.7e-12 80e-12} 2] {format %.1f [expr {$d * 1e12}]}
+} -result {6.7 -3.3}
+
+test meeting-short "fewer transistor cycles than asked fail" -body {
+    pll::meeting 0 {1e-12} 2
+} -returnCodes error -match glob -result {1 transistor cycles, 2 needed}
+
+test meeting-garbled "a settled error that is not a number fails" -body {
+    pll::meeting x {1e-12 2e-12} 2
+} -returnCodes error -match glob -result {settled phase error is not a number*}
+
+test largest-order "the largest magnitude wins in either order, with its sign" -body {
+    list [pll::largest {1.0 -3.5 2.0}] [pll::largest {2.0 -3.5 1.0}] [pll::largest {-1.0 3.5}]
+} -result {-3.5 -3.5 3.5}
+
+test largest-empty "no values fail" -body {
+    pll::largest {}
+} -returnCodes error -result {no values}
+
+# CPU time of child processes
+test cpu-child "a child that spins for half a second adds about half a second" -body {
+    set before [pll::cpu_seconds]
+    exec [info nameofexecutable] << {set t [clock milliseconds]; while {[clock milliseconds] - $t < 500} {}}
+    set spent [expr {[pll::cpu_seconds] - $before}]
+    expr {$spent > 0.3 && $spent < 0.9}
+} -result 1
+
 cleanupTests

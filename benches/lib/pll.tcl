@@ -112,9 +112,8 @@ proc pll::window {} {
 # divider leaves reset at 1.4 ns, the order the standby exit uses. The
 # ring frequency is taken over ten cycles from the fifth rising edge. The
 # slowest bands do not reach that within the run, but the bands that the
-# search visits at tt, ss and ff do. With edges set, the first two divider edges are taken
-# too, which needs the ring near its target.
-proc pll::divider_run {name band vctrl n {edges 1}} {
+# search visits at tt, ss and ff do.
+proc pll::divider_run {name band vctrl n} {
     set sel [expr {$n - 14}]
     set deck [pll::head "oscillator and divider, band $band"]
     append deck [pll::supply] "Vctrl vctrl 0 $vctrl\n"
@@ -127,27 +126,18 @@ proc pll::divider_run {name band vctrl n {edges 1}} {
     append deck ".subckt pll_load vdd vss a y\n"
     append deck "Nn y a vss vss nmos_lvt l=20n nfin=4\nNp y a vdd vdd pmos_lvt l=20n nfin=4\n"
     append deck ".ends pll_load\n"
-    append deck ".tran @STEP@ [expr {$edges ? "11.4n" : "8.4n"}] uic\n"
+    append deck ".tran @STEP@ 8.4n uic\n"
     append deck ".meas tran ta when v(out_div)={vdd/2} rise=5\n"
     append deck ".meas tran tb when v(out_div)={vdd/2} rise=15\n"
     append deck ".meas tran ring_ghz param='10/(tb-ta)/1e9'\n"
-    if {$edges} {
-        append deck ".meas tran div_first when v(div)={vdd/2} rise=1 from=1.4n\n"
-        append deck ".meas tran div_second when v(div)={vdd/2} rise=2 from=1.4n\n"
-    }
     append deck ".end\n"
     set log [spice::run_steps $name $deck {2p 1.8p 1.5p}]
-    set result [dict create ring_hz [expr {[spice::measure $log ring_ghz] * 1e9}]]
-    if {$edges} {
-        dict set result div_first [spice::measure $log div_first]
-        dict set result div_second [spice::measure $log div_second]
-    }
-    return $result
+    return [dict create ring_hz [expr {[spice::measure $log ring_ghz] * 1e9}]]
 }
 
-# Band choice and operating point
-# A binary search on the band at the window centre, as the controller
-# will do, then a secant through the chosen band for vctrl and Kvco.
+# Band choice and trim
+# A binary search on the band at the window centre and the trim from
+# the slope there. This stands in for the controller's own calibration.
 proc pll::tune {n} {
     variable fref
     set target [expr {$n * $fref}]
@@ -159,29 +149,18 @@ proc pll::tune {n} {
     set seen [dict create]
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi) / 2}]
-        set f [dict get [pll::divider_run tune_band$mid $mid $centre $n 0] ring_hz]
+        set f [dict get [pll::divider_run tune_band$mid $mid $centre $n] ring_hz]
         dict set seen $mid $f
         if {$f > $target} { set lo $mid } else { set hi $mid }
     }
     foreach band [list $lo $hi] {
         if {![dict exists $seen $band]} {
-            dict set seen $band [dict get [pll::divider_run tune_band$band $band $centre $n 0] ring_hz]
+            dict set seen $band [dict get [pll::divider_run tune_band$band $band $centre $n] ring_hz]
         }
     }
     set band [expr {abs([dict get $seen $lo] - $target) < abs([dict get $seen $hi] - $target) ? $lo : $hi}]
-
-    set v1 [expr {$centre - 0.05}]
-    set v2 [expr {$centre + 0.05}]
-    set f1 [dict get [pll::divider_run tune_low $band $v1 $n 0] ring_hz]
-    set f2 [dict get [pll::divider_run tune_high $band $v2 $n 0] ring_hz]
-    set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
-    if {$kvco <= 0} { error "oscillator gain is not positive in band $band: $kvco Hz/V" }
-    set vlock [expr {$v1 + ($target - $f1) / $kvco}]
-    if {$vlock < $low || $vlock > $high} {
-        error "band $band needs vctrl = $vlock V, outside the window"
-    }
-    set run [pll::divider_run tune_lock $band $vlock $n]
-    return [dict merge $run [dict create band $band kvco $kvco vctrl $vlock target $target]]
+    set slope [pll::slope $band $n]
+    return [dict create band $band trim [pll::trim [dict get $slope kvco] $n]]
 }
 
 # Pump trim
@@ -191,6 +170,28 @@ proc pll::trim {kvco n} {
     set icp [expr {320e-6 * 1e9 / $kvco * $n / 16.0}]
     set trim [expr {round($icp / 7e-6) - 24}]
     return [expr {max(0, min(63, $trim))}]
+}
+
+# Oscillator slope in a band
+# A secant through the ring rates 50 mV either side of the window
+# centre gives Kvco and the vctrl at which the ring and divider alone
+# reach N x fref.
+proc pll::slope {band n} {
+    variable fref
+    set target [expr {$n * $fref}]
+    lassign [pll::window] low high
+    set centre [expr {($low + $high) / 2.0}]
+    set v1 [expr {$centre - 0.05}]
+    set v2 [expr {$centre + 0.05}]
+    set f1 [dict get [pll::divider_run slope_low $band $v1 $n] ring_hz]
+    set f2 [dict get [pll::divider_run slope_high $band $v2 $n] ring_hz]
+    set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
+    if {$kvco <= 0} { error "oscillator gain is not positive in band $band: $kvco Hz/V" }
+    set vlock [expr {$v1 + ($target - $f1) / $kvco}]
+    if {$vlock < $low || $vlock > $high} {
+        error "band $band needs vctrl = $vlock V, outside the window"
+    }
+    return [dict create kvco $kvco vctrl $vlock]
 }
 
 #-----------------------------------------------------------------------
@@ -341,4 +342,62 @@ proc pll::lock_flag {rises reference errors period count limit} {
         if {abs($error) >= $limit} { return 0 }
     }
     return 1
+}
+
+# Open run
+# The first divider edge after a time and the ring rate over the count
+# divider periods that follow it, N ring cycles in each.
+proc pll::divided_rate {divider after count n} {
+    if {$count < 1 || $count != int($count)} { error "count $count is not a whole number of periods" }
+    set edges [lmap edge $divider {
+        if {$edge <= $after} continue
+        set edge
+    }]
+    if {[llength $edges] < $count + 1} {
+        error "[llength $edges] divider edges after [format %.4g $after] s, $count periods need [expr {$count + 1}]"
+    }
+    set span [expr {[lindex $edges $count] - [lindex $edges 0]}]
+    if {$span <= 0} { error "divider edges are not in time order" }
+    return [dict create first [lindex $edges 0] last [lindex $edges $count] ring_hz [expr {$n * $count / $span}]]
+}
+
+# The two runs meet
+# Differences between each of the first count transistor phase errors
+# and the settling run's final error.
+proc pll::meeting {settled errors count} {
+    if {![string is double -strict $settled]} { error "settled phase error is not a number: $settled" }
+    if {[llength $errors] < $count} { error "[llength $errors] transistor cycles, $count needed" }
+    return [lmap error [lrange $errors 0 [expr {$count - 1}]] {
+        if {![string is double -strict $error]} { error "phase error is not a number: $error" }
+        expr {$error - $settled}
+    }]
+}
+
+# Largest of the differences by magnitude, with its sign
+proc pll::largest {values} {
+    if {[llength $values] == 0} { error "no values" }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# CPU time
+# User and system seconds of the child processes that have ended, from
+# /proc, so a bench can time each part of its ngspice runs.
+proc pll::cpu_seconds {} {
+    set in [open /proc/[pid]/stat]
+    set line [read $in]
+    close $in
+    set fields [split [string trim [string range $line [string last ")" $line] end]]]
+    set children [expr {[lindex $fields 14] + [lindex $fields 15]}]
+    if {![string is double -strict $children]} { error "cannot read child CPU time from /proc/[pid]/stat" }
+    variable tick
+    if {![info exists tick]} {
+        if {[catch {exec getconf CLK_TCK} tick] || ![string is integer -strict $tick]} {
+            error "cannot read the clock tick: $tick"
+        }
+    }
+    return [expr {double($children) / $tick}]
 }
