@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave spectrum pll controller model fit} {
+foreach library {spice wave spectrum pll controller tuning blocks loop_model calibration fit} {
     source [file join $here lib $library.tcl]
 }
 
@@ -38,15 +38,12 @@ puts "note: two-run form, a settling run with a behavioural ring and divider and
 #-----------------------------------------------------------------------
 # Operating point at this corner
 #-----------------------------------------------------------------------
-# Band and trim as the calibration chooses them, and the slope of the
-# ring and divider alone in that band.
+# Band and trim as the calibration chooses them, with the lock point
+# and slope of the ring and divider alone in that band.
 set point [pll::tune $n]
-set band [dict get $point band]
-set trim [dict get $point trim]
-set line [pll::slope $band $n]
-set kvco [dict get $line kvco]
-set vlock [dict get $line vctrl]
-puts "note: band $band, trim $trim (stand-in search), Kvco [format %.3f [expr {$kvco / 1e9}]] GHz/V,\
+dict with point {}
+set vlock $vctrl
+puts "note: band $band, trim $trim, Kvco [format %.3f [expr {$kvco / 1e9}]] GHz/V,\
     ring and divider alone at N x fref with vctrl [format %.4f $vlock] V"
 
 #-----------------------------------------------------------------------
@@ -168,8 +165,8 @@ set ring_vctrl [wave::average $time [wave::column $data v(xpll.vctrl)] [dict get
 set delay_open [expr {[dict get $open first] - $open_run}]
 puts "note: open run ring [format %.5f [expr {$ring_hz / 1e9}]] GHz at vctrl [format %.5f $ring_vctrl] V over the first\
     $open_count divider periods, first divider edge [format %.1f [expr {$delay_open * 1e12}]] ps after the ring's release"
-puts "note: the ring and divider alone give N x fref at [format %.5f $vlock] V, the whole deck\
-    [format %.2f [expr {($ring_hz - $n * $pll::fref) / 1e6}]] MHz from it there"
+puts "note: the tuning of the ring and divider alone puts N x fref at [format %.5f $vlock] V, the whole deck\
+    runs [format %.2f [expr {($ring_hz - $n * $pll::fref - $kvco * ($ring_vctrl - $vlock)) / 1e6}]] MHz from that line"
 lap open
 
 #-----------------------------------------------------------------------

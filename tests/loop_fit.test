@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set lib [file join $here .. benches lib]
-foreach library {spice wave pll model fit} {
+foreach library {spice wave pll tuning loop_model fit} {
     source [file join $lib $library.tcl]
 }
 

@@ -8,7 +8,7 @@ set lib [file join [file dirname [info script]] .. benches lib]
 source [file join $lib spice.tcl]
 source [file join $lib wave.tcl]
 source [file join $lib pll.tcl]
-source [file join $lib model.tcl]
+source [file join $lib tuning.tcl]
 
 # Code sources
 test code-bits "code 37 sets bits 0, 2 and 5, LSB first" -body {
@@ -32,13 +32,13 @@ test code-alters-range "an altered code wider than its bits fails" -body {
 } -returnCodes error -match glob -result {*does not fit*}
 
 # Trim
-test trim-design "1 GHz/V at N = 16 gives 320 uA, trim 22" -body {
+test trim-design "1 GHz/V at N = 16 gives 320 uA, trim 40" -body {
     pll::trim 1e9 16
-} -result 22
+} -result 40
 
-test trim-gain "half the gain asks for twice the current" -body {
-    pll::trim 0.5e9 16
-} -result 63
+test trim-gain "half the gain asks for twice the current, clamped at 63" -body {
+    list [pll::trim 0.5e9 16] [pll::trim 1.6e9 16]
+} -result {63 16}
 
 test trim-order "a larger N needs more current, a larger gain less" -body {
     list [expr {[pll::trim 1e9 18] > [pll::trim 1e9 14]}] [expr {[pll::trim 1.2e9 16] < [pll::trim 0.8e9 16]}]

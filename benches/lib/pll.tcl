@@ -136,8 +136,9 @@ proc pll::divider_run {name band vctrl n} {
 }
 
 # Band choice and trim
-# A binary search on the band at the window centre and the trim from
-# the slope there. This stands in for the controller's own calibration.
+# A binary search on the band at the window centre, the lock point and
+# slope in that band, and the trim from the slope. This stands in for
+# the controller's own calibration and returns the same keys.
 proc pll::tune {n} {
     variable fref
     set target [expr {$n * $fref}]
@@ -160,15 +161,15 @@ proc pll::tune {n} {
     }
     set band [expr {abs([dict get $seen $lo] - $target) < abs([dict get $seen $hi] - $target) ? $lo : $hi}]
     set slope [pll::slope $band $n]
-    return [dict create band $band trim [pll::trim [dict get $slope kvco] $n]]
+    return [dict merge $slope [dict create n $n band $band trim [pll::trim [dict get $slope kvco] $n]]]
 }
 
 # Pump trim
 # Icp x Kvco / N held at its design value of 320 uA x 1 GHz/V / 16,
-# with the pump's 7 uA unit above a fixed 24 units.
+# with the pump's 5 uA unit above a fixed 24 units.
 proc pll::trim {kvco n} {
     set icp [expr {320e-6 * 1e9 / $kvco * $n / 16.0}]
-    set trim [expr {round($icp / 7e-6) - 24}]
+    set trim [expr {round($icp / 5e-6) - 24}]
     return [expr {max(0, min(63, $trim))}]
 }
 
