@@ -38,12 +38,14 @@ puts "note: two-run form, a settling run with a behavioural ring and divider and
 #-----------------------------------------------------------------------
 # Operating point at this corner
 #-----------------------------------------------------------------------
-# Band and trim as the calibration chooses them, with the lock point
-# and slope of the ring and divider alone in that band.
-set point [pll::tune $n]
-dict with point {}
-set vlock $vctrl
-puts "note: band $band, trim $trim, Kvco [format %.3f [expr {$kvco / 1e9}]] GHz/V,\
+# Band and trim as the controller's own calibration chooses them in the
+# behavioural loop, with the lock point and slope of the ring and
+# divider alone in that band.
+set point [model::controller_point $n]
+foreach {name key} {band band trim trim vlock vctrl kvco kvco} {
+    set $name [dict get $point $key]
+}
+puts "note: controller band $band, trim $trim (GAIN [dict get $point gain]), Kvco [format %.3f [expr {$kvco / 1e9}]] GHz/V,\
     ring and divider alone at N x fref with vctrl [format %.4f $vlock] V"
 
 #-----------------------------------------------------------------------
@@ -104,7 +106,7 @@ proc whole_deck {title reference release run_at preset stop records} {
     append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
     append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
     append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
-    append deck "+ pclk force_centre force_low force_high fcpll\n"
+    append deck "+ pclk force2 force1 force0 fcpll\n"
     append deck ".ic v(xpll.vctrl)=[dict get $preset vctrl] v(xpll.xfilter.zero)=[dict get $preset zero]\n"
     append deck "+ v(xpll.vc)=[expr {$vdd / 2}]\n"
     append deck ".tran @STEP@ $stop uic\n"
@@ -194,7 +196,7 @@ append deck "Xwindow vdd 0 up dn inwin lock_window\n"
 append deck "Xbias vdd 0 ib_cp ib_dcc bias\n"
 append deck "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 pump_hold vctrl charge_pump\n"
 append deck "Xfilter vdd 0 vctrl loop_filter\n"
-append deck "Xforce vdd 0 vctrl force_centre force_low force_high vctrl_force\n"
+append deck "Xforce vdd 0 vctrl force2 force1 force0 vctrl_force\n"
 append deck "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} adej={2*1.755e-16} psej={2*6.7e-8} pdej={2*6.7e-8}\n"
 append deck "Cring vctrl 0 $ring_load\n"
 append deck "Ndivided vctrl div_source pclk_source divided_clock\n"

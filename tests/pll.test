@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# pll.test    Tests of the loop bench's code and trim helpers
+# pll.test    Tests of the loop bench helpers
 #-----------------------------------------------------------------------
 
 package require tcltest
@@ -30,23 +30,6 @@ test code-alters "alters set code 5 on bits 0 and 2 to the supply" -body {
 test code-alters-range "an altered code wider than its bits fails" -body {
     pll::code_alters band 64 6 0.7
 } -returnCodes error -match glob -result {*does not fit*}
-
-# Trim
-test trim-design "1 GHz/V at N = 16 gives 320 uA, trim 40" -body {
-    pll::trim 1e9 16
-} -result 40
-
-test trim-gain "half the gain asks for twice the current, clamped at 63" -body {
-    list [pll::trim 0.5e9 16] [pll::trim 1.6e9 16]
-} -result {63 16}
-
-test trim-order "a larger N needs more current, a larger gain less" -body {
-    list [expr {[pll::trim 1e9 18] > [pll::trim 1e9 14]}] [expr {[pll::trim 1.2e9 16] < [pll::trim 0.8e9 16]}]
-} -result {1 1}
-
-test trim-floor "a very high gain clamps at zero" -body {
-    pll::trim 5e9 14
-} -result 0
 
 # Environment
 test env-missing "an unset sign-off variable fails" -body {

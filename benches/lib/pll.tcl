@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# pll.tcl    Deck pieces and tuning shared by the loop benches
+# pll.tcl    Deck pieces and measurements of the loop benches
 #-----------------------------------------------------------------------
 
 namespace eval pll {
@@ -105,94 +105,6 @@ proc pll::window {} {
     variable window
     set vdd [pll::vdd]
     return [list $window [expr {$vdd - $window}]]
-}
-
-# Oscillator and divider run
-# After the supply ramp, the ring starts from run low at 0.6 ns and the
-# divider leaves reset at 1.4 ns, the order the standby exit uses. The
-# ring frequency is taken over ten cycles from the fifth rising edge. The
-# slowest bands do not reach that within the run, but the bands that the
-# search visits at tt, ss and ff do.
-proc pll::divider_run {name band vctrl n} {
-    set sel [expr {$n - 14}]
-    set deck [pll::head "oscillator and divider, band $band"]
-    append deck [pll::supply] "Vctrl vctrl 0 $vctrl\n"
-    append deck [pll::code band $band 6] [pll::code sel $sel 3]
-    append deck [pll::step run run 0.6e-9 1] [pll::step rst rst 1.4e-9 0]
-    append deck "Xvco vdd 0 vctrl band0 band1 band2 band3 band4 band5 run out_div out_dcc vco\n"
-    append deck "Xpre vdd 0 out_div mc rst pclk prescaler\n"
-    append deck "Xcount vdd 0 pclk sel0 sel1 sel2 rst mc div swallow_counter\n"
-    append deck "Xload vdd 0 div div_load pll_load\n"
-    append deck ".subckt pll_load vdd vss a y\n"
-    append deck "Nn y a vss vss nmos_lvt l=20n nfin=4\nNp y a vdd vdd pmos_lvt l=20n nfin=4\n"
-    append deck ".ends pll_load\n"
-    append deck ".tran @STEP@ 8.4n uic\n"
-    append deck ".meas tran ta when v(out_div)={vdd/2} rise=5\n"
-    append deck ".meas tran tb when v(out_div)={vdd/2} rise=15\n"
-    append deck ".meas tran ring_ghz param='10/(tb-ta)/1e9'\n"
-    append deck ".end\n"
-    set log [spice::run_steps $name $deck {2p 1.8p 1.5p}]
-    return [dict create ring_hz [expr {[spice::measure $log ring_ghz] * 1e9}]]
-}
-
-# Band choice and trim
-# A binary search on the band at the window centre, the lock point and
-# slope in that band, and the trim from the slope. This stands in for
-# the controller's own calibration and returns the same keys.
-proc pll::tune {n} {
-    variable fref
-    set target [expr {$n * $fref}]
-    lassign [pll::window] low high
-    set centre [expr {($low + $high) / 2.0}]
-
-    set lo 0
-    set hi 63
-    set seen [dict create]
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        set f [dict get [pll::divider_run tune_band$mid $mid $centre $n] ring_hz]
-        dict set seen $mid $f
-        if {$f > $target} { set lo $mid } else { set hi $mid }
-    }
-    foreach band [list $lo $hi] {
-        if {![dict exists $seen $band]} {
-            dict set seen $band [dict get [pll::divider_run tune_band$band $band $centre $n] ring_hz]
-        }
-    }
-    set band [expr {abs([dict get $seen $lo] - $target) < abs([dict get $seen $hi] - $target) ? $lo : $hi}]
-    set slope [pll::slope $band $n]
-    return [dict merge $slope [dict create n $n band $band trim [pll::trim [dict get $slope kvco] $n]]]
-}
-
-# Pump trim
-# Icp x Kvco / N held at its design value of 320 uA x 1 GHz/V / 16,
-# with the pump's 5 uA unit above a fixed 24 units.
-proc pll::trim {kvco n} {
-    set icp [expr {320e-6 * 1e9 / $kvco * $n / 16.0}]
-    set trim [expr {round($icp / 5e-6) - 24}]
-    return [expr {max(0, min(63, $trim))}]
-}
-
-# Oscillator slope in a band
-# A secant through the ring rates 50 mV either side of the window
-# centre gives Kvco and the vctrl at which the ring and divider alone
-# reach N x fref.
-proc pll::slope {band n} {
-    variable fref
-    set target [expr {$n * $fref}]
-    lassign [pll::window] low high
-    set centre [expr {($low + $high) / 2.0}]
-    set v1 [expr {$centre - 0.05}]
-    set v2 [expr {$centre + 0.05}]
-    set f1 [dict get [pll::divider_run slope_low $band $v1 $n] ring_hz]
-    set f2 [dict get [pll::divider_run slope_high $band $v2 $n] ring_hz]
-    set kvco [expr {($f2 - $f1) / ($v2 - $v1)}]
-    if {$kvco <= 0} { error "oscillator gain is not positive in band $band: $kvco Hz/V" }
-    set vlock [expr {$v1 + ($target - $f1) / $kvco}]
-    if {$vlock < $low || $vlock > $high} {
-        error "band $band needs vctrl = $vlock V, outside the window"
-    }
-    return [dict create kvco $kvco vctrl $vlock]
 }
 
 #-----------------------------------------------------------------------
