@@ -290,12 +290,14 @@ lap settling
 # The whole deck, with the filter preset to the settled state. The ring
 # and divider are released so that the first divider edge trails the
 # reference by the settled error. The reference delay at this corner is
-# taken from the settling run, whose divider edge was placed lead after
-# the compare time. The open run's delay from release to the first
-# divider edge is scaled to the locked rate after the divider leaves
-# reset. After the second compare the pad's time origin moves by the
-# phase step, so the reference leads from the third compare on.
-set reference_delay [expr {$lead - [lindex $errors 0]}]
+# read at the PFD in the settling run. It is not the lead less the first
+# error there, because the block's first edge also moves by the vctrl
+# excursions of the supply ramp and the ring's start, 6 ps at tt. The
+# open run's delay from release to the first divider edge is scaled to
+# the locked rate after the divider leaves reset. After the second
+# compare the pad's time origin moves by the phase step, so the
+# reference leads from the third compare on.
+set reference_delay [expr {[lindex $reference 0] - $compare}]
 set delay [expr {0.8e-9 + ($delay_open - 0.8e-9) * $ring_hz / ($n * $pll::fref)}]
 set ring_run [expr {$compare + $reference_delay + $settled_error - $delay}]
 if {$ring_run < $first + 4 * $period + 0.2e-9} {
