@@ -7,6 +7,7 @@ bias block bench
 
 .param fa=1.755e-16 fp=6.7e-8
 .csparam vsup={vdd}
+.csparam passive_scale={rscale}
 
 *-----------------------------------------------------------------------
 * Supply
@@ -50,6 +51,14 @@ let i_cp   = i(vsense_cp)
 let i_dcc  = i(vsense_dcc)
 let p_bias = vsup * i(vdd)
 print v(cp_in) v(dcc_in) i_cp i_dcc p_bias
+* The pump wants 10 uA (two 5 uA units) times 1/rscale, so the product
+* with rscale is the figure that must not move between corners.
+let ib_cp_ua = 1e6 * i_cp
+let ib_cp_scaled_ua = ib_cp_ua * passive_scale
+let ib_dcc_ua = 1e6 * i_dcc
+echo "ib_cp_ua = $&ib_cp_ua"
+echo "ib_cp_times_rscale_ua = $&ib_cp_scaled_ua"
+echo "ib_dcc_ua = $&ib_dcc_ua"
 
 * Duty output over its node range
 alter rforce = 1m
