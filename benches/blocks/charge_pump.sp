@@ -9,6 +9,7 @@ charge_pump block bench
 
 .param fa=1.755e-16 fp=6.7e-8
 .csparam vsup={vdd}
+.csparam passive_scale={rscale}
 
 *-----------------------------------------------------------------------
 * Settings
@@ -86,7 +87,8 @@ let vstop = vhigh + vstep / 100
 *-----------------------------------------------------------------------
 * Up alone, dn alone and both together at the ends and the middle of the
 * vctrl window. The net current with both on is the mismatch that sets
-* the static phase offset.
+* the static phase offset. The bias follows the filter resistor, so the
+* ideal current is divided by rscale.
 foreach code 0 9 24 63
   let trim = $code
   let bit = 0
@@ -99,7 +101,7 @@ foreach code 0 9 24 63
   alterparam rforce=1m
   alterparam hold_on=0
   reset
-  let ideal = 5 * (24 + trim)
+  let ideal = 5 * (24 + trim) / passive_scale
   set ideal_ua = "$&ideal"
   let up_worst = 0
   let dn_worst = 0
