@@ -43,37 +43,45 @@ Cw_mdiode  mdiode vss    {cwire}
 Cw_gate    gate   vss    {cwire}
 
 * V/R branch
-N_pass_0     pass_s  gate  vdd     vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 10 uA in five instances
-N_pass_1     pass_s  gate  vdd     vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_pass_2     pass_s  gate  vdd     vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_pass_3     pass_s  gate  vdd     vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_pass_4     pass_s  gate  vdd     vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+N_pass_0     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 10 uA in seven instances, 64 nm for the gm/Id of 2 uA per fin at 40 nm
+N_pass_1     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+N_pass_2     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+N_pass_3     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+N_pass_4     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+N_pass_5     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
+N_pass_6     pass_s  gate  vdd     vdd  pmos_lvt l=64n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
 N_pass_cas_0 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ sets the same drain bias as the outputs
 N_pass_cas_1 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 N_pass_cas_2 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 N_pass_cas_3 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 N_pass_cas_4 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_pass_cas_5 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_pass_cas_6 vfb     vcas  pass_s  vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
 R_set       vfb     vss   {20k*rscale}
 Cw_pass_s   pass_s  vss   {cwire}
 Cw_vfb      vfb     vss   {cwire}
 
 * Duty pump output
-N_dcc      dcc_s   gate  vdd    vdd  pmos_lvt l=40n nfin=5 asej={5*fa} adej={5*fa} psej={5*fp} pdej={5*fp} $ 10 uA, equal to the reference branch
-N_dcc_cas  ib_dcc  vcas  dcc_s  vdd  pmos_lvt l=40n nfin=10 asej={10*fa} adej={10*fa} psej={10*fp} pdej={10*fp} $ output resistance over 0.2 V to vdd - 0.2 V
+N_dcc      dcc_s   gate  vdd    vdd  pmos_lvt l=64n nfin=7 asej={7*fa} adej={7*fa} psej={7*fp} pdej={7*fp} $ 10 uA, equal to the reference branch
+N_dcc_cas  ib_dcc  vcas  dcc_s  vdd  pmos_lvt l=40n nfin=14 asej={14*fa} adej={14*fa} psej={14*fp} pdej={14*fp} $ output resistance over 0.2 V to vdd - 0.2 V
 Cw_dcc_s   dcc_s   vss   {cwire}
 Cw_ib_dcc  ib_dcc  vss   {cwire}
 
 * Charge pump output
-N_cp_0      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 10 uA, two 5 uA pump units, in five instances like the reference branch
-N_cp_1      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_cp_2      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_cp_3      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_cp_4      cp_s    gate  vdd    vdd  pmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp}
-N_cp_cas_0  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ output resistance
-N_cp_cas_1  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-N_cp_cas_2  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-N_cp_cas_3  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
-N_cp_cas_4  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_0      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 20 uA, four pump units, in seven instances like the reference branch
+N_cp_1      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_2      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_3      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_4      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_5      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_6      cp_s    gate  vdd    vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp}
+N_cp_cas_0  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ output resistance
+N_cp_cas_1  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+N_cp_cas_2  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+N_cp_cas_3  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+N_cp_cas_4  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+N_cp_cas_5  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
+N_cp_cas_6  ib_cp   vcas  cp_s   vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp}
 Cw_cp_s    cp_s    vss   {cwire}
 Cw_ib_cp   ib_cp   vss   {cwire}
 .ends bias

@@ -18,11 +18,12 @@ Cw_y              y             vss           {cwire}
 * Two symmetrical halves share one output, so that the input range covers
 * the whole vctrl window at 0.665 V. The input pairs see equal drain
 * voltages, so a half near the end of its range adds no offset.
+* The tails are as long as the bias diodes that drive them.
 .subckt charge_pump_amp vdd vss inp inn out vbn vbpt units=1
 .param fa=1.755e-16 fp=6.7e-8
 
 * NMOS input half
-N_n_tail          tail_n        vbn           vss       vss  nmos_lvt l=40n nfin={2*units} asej={2*units*fa} adej={2*units*fa} psej={2*units*fp} pdej={2*units*fp} $ two units of tail
+N_n_tail          tail_n        vbn           vss       vss  nmos_lvt l=80n nfin={2*units} asej={2*units*fa} adej={2*units*fa} psej={2*units*fp} pdej={2*units*fp} $ two units of tail
 N_n_inp           n_a           inp           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ weak inversion at 5 uA
 N_n_inn           n_b           inn           tail_n    vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ matches N_n_inp
 N_n_a_diode       n_a           n_a           vdd       vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ mirror input
@@ -33,7 +34,7 @@ N_n_c_diode       n_c           n_c           vss       vss  nmos_lvt l=40n nfin
 N_n_c_out         out           n_c           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ sinks the inn current
 
 * PMOS input half
-N_p_tail          tail_p        vbpt          vdd       vdd  pmos_lvt l=40n nfin={8*units} asej={8*units*fa} adej={8*units*fa} psej={8*units*fp} pdej={8*units*fp} $ two units of tail
+N_p_tail          tail_p        vbpt          vdd       vdd  pmos_lvt l=64n nfin={8*units} asej={8*units*fa} adej={8*units*fa} psej={8*units*fp} pdej={8*units*fp} $ two units of tail
 N_p_inp           p_a           inp           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ weak inversion at 5 uA
 N_p_inn           p_b           inn           tail_p    vdd  pmos_lvt l=40n nfin={6*units} asej={6*units*fa} adej={6*units*fa} psej={6*units*fp} pdej={6*units*fp} $ matches N_p_inp
 N_p_a_diode       p_a           p_a           vss       vss  nmos_lvt l=40n nfin={4*units} asej={4*units*fa} adej={4*units*fa} psej={4*units*fp} pdej={4*units*fp} $ mirror input
@@ -70,7 +71,7 @@ Cw_out            out           vss           {cwire}
 X_stage1_0        vdd vss out in mid vbn vbpt charge_pump_amp units=1
 X_stage1_1        vdd vss out in mid vbn vbpt charge_pump_amp units=1
 N_sink            out           mid           vss       vss  nmos_lvt l=40n nfin=112 asej={112*fa} adej={112*fa} psej={112*fp} pdej={112*fp} $ sinks the pull-up and a full up current
-N_source          out           vbpt          vdd       vdd  pmos_lvt l=40n nfin=224 asej={224*fa} adej={224*fa} psej={224*fp} pdej={224*fp} $ 56 units, about 280 uA
+N_source          out           vbpt          vdd       vdd  pmos_lvt l=64n nfin=224 asej={224*fa} adej={224*fa} psej={224*fp} pdej={224*fp} $ 56 units, about 280 uA
 C_miller          mid           zero          {100f*cscale} $ Miller compensation, no ringing in the release run
 R_zero            zero          out           {1k*rscale} $ near 1/gm of N_sink, cancels the Miller zero
 Cw_mid            mid           vss           {cwire}
@@ -101,15 +102,19 @@ Cw_trim5_b        trim5_b       vss           {cwire}
 Cw_hold_b         hold_b        vss           {cwire}
 
 * Bias mirrors
-* Down devices carry a unit of 5 uA per fin and up devices 2.5 uA per fin.
-* That is moderate inversion, where a 10 mV threshold offset moves a down
-* unit by about 13 % (gm/Id 12.6 /V at tt) and an up unit by about 14 %.
-N_ib_0            ib            ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
-N_ib_1            ib            ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
-N_tail_sink       vbpt          ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
-N_tail_diode      vbpt          vbpt          vdd       vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ PMOS tail bias, one unit
-N_up_sink         vbp           ib            vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ nominal up bias, four units
-N_up_diode        vbp           vbp           vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ four units push the bias pole past the loop crossover
+* Down devices carry a unit of 5 uA per fin at 80 nm and up devices 2.5 uA
+* per fin at 64 nm, the overdrive of a 7 uA unit at 40 nm. A 10 mV threshold
+* offset then moves a down unit by about 11 % (gm/Id 10.6 /V at tt) and an
+* up unit by about 12 %. Every device on ib, vbpt and vbp has the length of
+* its diode, so that the ratios hold. The switches stay at 20 nm.
+N_ib_0            ib            ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit each, four instances for the 20 uA input
+N_ib_1            ib            ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
+N_ib_2            ib            ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
+N_ib_3            ib            ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
+N_tail_sink       vbpt          ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one unit
+N_tail_diode      vbpt          vbpt          vdd       vdd  pmos_lvt l=64n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ PMOS tail bias, one unit
+N_up_sink         vbp           ib            vss       vss  nmos_lvt l=80n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ nominal up bias, four units
+N_up_diode        vbp           vbp           vdd       vdd  pmos_lvt l=64n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ four units push the bias pole past the loop crossover
 C_vbp             vbp           vdd           {20f*cscale} $ small, so the bias pole stays above the loop crossover
 Cw_vbpt           vbpt          vss           {cwire}
 Cw_vbp            vbp           vss           {cwire}
@@ -119,24 +124,24 @@ Cw_vbp            vbp           vss           {cwire}
 * node sits at vctrl, which makes the up and down units equal there. The
 * replica is eight units, each a separate instance, because its offsets
 * reach the whole up current.
-N_rep_p_0         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit each, eight instances
-N_rep_p_1         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
-N_rep_p_2         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
-N_rep_p_3         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
-N_rep_p_4         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
-N_rep_p_5         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
-N_rep_p_6         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
-N_rep_p_7         rep_p         vbp           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_0         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit each, eight instances
+N_rep_p_1         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_2         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_3         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_4         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_5         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_6         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
+N_rep_p_7         rep_p         vbp           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ one up unit
 N_rep_p_sw        rep           vss           rep_p     vdd  pmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ on switch of eight units
 N_rep_n_sw        rep           vdd           rep_n     vss  nmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ on switch of eight units
-N_rep_n_0         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit each, eight instances
-N_rep_n_1         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-N_rep_n_2         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-N_rep_n_3         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-N_rep_n_4         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-N_rep_n_5         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-N_rep_n_6         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
-N_rep_n_7         rep_n         ib            vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_0         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit each, eight instances
+N_rep_n_1         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_2         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_3         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_4         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_5         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_6         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
+N_rep_n_7         rep_n         ib            vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ one down unit
 C_rep             rep           vss           {320f*cscale} $ dominant pole, settled before hold release at 3.8 ns
 X_rep_amp         vdd vss rep vctrl vbp ib vbpt charge_pump_amp units=6
 Cw_rep_p          rep_p         vss           {cwire}
@@ -224,92 +229,92 @@ Cw_gate_dn_out    gate_dn_out   vss           {cwire}
 * the replica, so the replica sees the drop of every trim setting. The base
 * and the two largest segments are split into separate instances so that
 * their offsets average.
-N_up_base_0       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units, eight instances for 24
-N_up_base_1       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
-N_up_base_2       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
-N_up_base_3       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
-N_up_base_4       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
-N_up_base_5       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
-N_up_base_6       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
-N_up_base_7       up_base       vbp           vdd       vdd  pmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_0       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units, eight instances for 24
+N_up_base_1       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_2       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_3       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_4       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_5       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_6       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
+N_up_base_7       up_base       vbp           vdd       vdd  pmos_lvt l=64n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ 3 units
 N_up_out_base     up_base       gate_up_out   out       vdd  pmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ replica fins per unit
 N_up_dump_base    up_base       gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ replica fins per unit
 N_dn_out_base     dn_base       gate_dn_out   out       vss  nmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ replica fins per unit
 N_dn_dump_base    dn_base       gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa} psej={48*fp} pdej={48*fp} $ replica fins per unit
-N_dn_base_0       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units, eight instances for 24
-N_dn_base_1       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
-N_dn_base_2       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
-N_dn_base_3       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
-N_dn_base_4       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
-N_dn_base_5       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
-N_dn_base_6       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
-N_dn_base_7       dn_base       ib            vss       vss  nmos_lvt l=40n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_0       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units, eight instances for 24
+N_dn_base_1       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_2       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_3       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_4       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_5       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_6       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
+N_dn_base_7       dn_base       ib            vss       vss  nmos_lvt l=80n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ 3 units
 Cw_up_base        up_base       vss           {cwire}
 Cw_dn_base        dn_base       vss           {cwire}
 
-N_up_0            up_0          gp0           vdd       vdd  pmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 1 unit
+N_up_0            up_0          gp0           vdd       vdd  pmos_lvt l=64n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 1 unit
 N_up_out_0        up_0          gate_up_out   out       vdd  pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ replica fins per unit
 N_up_dump_0       up_0          gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ replica fins per unit
 N_dn_out_0        dn_0          gate_dn_out   out       vss  nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ replica fins per unit
 N_dn_dump_0       dn_0          gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ replica fins per unit
-N_dn_0            dn_0          gn0           vss       vss  nmos_lvt l=40n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 unit
+N_dn_0            dn_0          gn0           vss       vss  nmos_lvt l=80n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ 1 unit
 Cw_up_0           up_0          vss           {cwire}
 Cw_dn_0           dn_0          vss           {cwire}
 
-N_up_1            up_1          gp1           vdd       vdd  pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 2 units
+N_up_1            up_1          gp1           vdd       vdd  pmos_lvt l=64n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 2 units
 N_up_out_1        up_1          gate_up_out   out       vdd  pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ replica fins per unit
 N_up_dump_1       up_1          gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ replica fins per unit
 N_dn_out_1        dn_1          gate_dn_out   out       vss  nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ replica fins per unit
 N_dn_dump_1       dn_1          gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ replica fins per unit
-N_dn_1            dn_1          gn1           vss       vss  nmos_lvt l=40n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 units
+N_dn_1            dn_1          gn1           vss       vss  nmos_lvt l=80n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 units
 Cw_up_1           up_1          vss           {cwire}
 Cw_dn_1           dn_1          vss           {cwire}
 
-N_up_2            up_2          gp2           vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
+N_up_2            up_2          gp2           vdd       vdd  pmos_lvt l=64n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
 N_up_out_2        up_2          gate_up_out   out       vdd  pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ replica fins per unit
 N_up_dump_2       up_2          gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ replica fins per unit
 N_dn_out_2        dn_2          gate_dn_out   out       vss  nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ replica fins per unit
 N_dn_dump_2       dn_2          gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ replica fins per unit
-N_dn_2            dn_2          gn2           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
+N_dn_2            dn_2          gn2           vss       vss  nmos_lvt l=80n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
 Cw_up_2           up_2          vss           {cwire}
 Cw_dn_2           dn_2          vss           {cwire}
 
-N_up_3            up_3          gp3           vdd       vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
+N_up_3            up_3          gp3           vdd       vdd  pmos_lvt l=64n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
 N_up_out_3        up_3          gate_up_out   out       vdd  pmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ replica fins per unit
 N_up_dump_3       up_3          gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ replica fins per unit
 N_dn_out_3        dn_3          gate_dn_out   out       vss  nmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ replica fins per unit
 N_dn_dump_3       dn_3          gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ replica fins per unit
-N_dn_3            dn_3          gn3           vss       vss  nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
+N_dn_3            dn_3          gn3           vss       vss  nmos_lvt l=80n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
 Cw_up_3           up_3          vss           {cwire}
 Cw_dn_3           dn_3          vss           {cwire}
 
-N_up_4_0          up_4          gp4           vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 16 units in four instances
-N_up_4_1          up_4          gp4           vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
-N_up_4_2          up_4          gp4           vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
-N_up_4_3          up_4          gp4           vdd       vdd  pmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
+N_up_4_0          up_4          gp4           vdd       vdd  pmos_lvt l=64n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 16 units in four instances
+N_up_4_1          up_4          gp4           vdd       vdd  pmos_lvt l=64n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
+N_up_4_2          up_4          gp4           vdd       vdd  pmos_lvt l=64n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
+N_up_4_3          up_4          gp4           vdd       vdd  pmos_lvt l=64n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 4 units
 N_up_out_4        up_4          gate_up_out   out       vdd  pmos_lvt l=20n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ replica fins per unit
 N_up_dump_4       up_4          gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ replica fins per unit
 N_dn_out_4        dn_4          gate_dn_out   out       vss  nmos_lvt l=20n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ replica fins per unit
 N_dn_dump_4       dn_4          gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=32 asej={32*fa} adej={32*fa} psej={32*fp} pdej={32*fp} $ replica fins per unit
-N_dn_4_0          dn_4          gn4           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 16 units in four instances
-N_dn_4_1          dn_4          gn4           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
-N_dn_4_2          dn_4          gn4           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
-N_dn_4_3          dn_4          gn4           vss       vss  nmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
+N_dn_4_0          dn_4          gn4           vss       vss  nmos_lvt l=80n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 16 units in four instances
+N_dn_4_1          dn_4          gn4           vss       vss  nmos_lvt l=80n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
+N_dn_4_2          dn_4          gn4           vss       vss  nmos_lvt l=80n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
+N_dn_4_3          dn_4          gn4           vss       vss  nmos_lvt l=80n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 units
 Cw_up_4           up_4          vss           {cwire}
 Cw_dn_4           dn_4          vss           {cwire}
 
-N_up_5_0          up_5          gp5           vdd       vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 32 units in four instances
-N_up_5_1          up_5          gp5           vdd       vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
-N_up_5_2          up_5          gp5           vdd       vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
-N_up_5_3          up_5          gp5           vdd       vdd  pmos_lvt l=40n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
+N_up_5_0          up_5          gp5           vdd       vdd  pmos_lvt l=64n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 32 units in four instances
+N_up_5_1          up_5          gp5           vdd       vdd  pmos_lvt l=64n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
+N_up_5_2          up_5          gp5           vdd       vdd  pmos_lvt l=64n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
+N_up_5_3          up_5          gp5           vdd       vdd  pmos_lvt l=64n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ 8 units
 N_up_out_5        up_5          gate_up_out   out       vdd  pmos_lvt l=20n nfin=64 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ replica fins per unit
 N_up_dump_5       up_5          gate_up_dump  dump      vdd  pmos_lvt l=20n nfin=64 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ replica fins per unit
 N_dn_out_5        dn_5          gate_dn_out   out       vss  nmos_lvt l=20n nfin=64 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ replica fins per unit
 N_dn_dump_5       dn_5          gate_dn_dump  dump      vss  nmos_lvt l=20n nfin=64 asej={64*fa} adej={64*fa} psej={64*fp} pdej={64*fp} $ replica fins per unit
-N_dn_5_0          dn_5          gn5           vss       vss  nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 32 units in four instances
-N_dn_5_1          dn_5          gn5           vss       vss  nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
-N_dn_5_2          dn_5          gn5           vss       vss  nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
-N_dn_5_3          dn_5          gn5           vss       vss  nmos_lvt l=40n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
+N_dn_5_0          dn_5          gn5           vss       vss  nmos_lvt l=80n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 32 units in four instances
+N_dn_5_1          dn_5          gn5           vss       vss  nmos_lvt l=80n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
+N_dn_5_2          dn_5          gn5           vss       vss  nmos_lvt l=80n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
+N_dn_5_3          dn_5          gn5           vss       vss  nmos_lvt l=80n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 units
 Cw_up_5           up_5          vss           {cwire}
 Cw_dn_5           dn_5          vss           {cwire}
 

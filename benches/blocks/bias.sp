@@ -24,9 +24,12 @@ Xbias vdd 0 cp_pin dcc_pin bias
 *-----------------------------------------------------------------------
 * Loads
 *-----------------------------------------------------------------------
-* Charge pump input, six fins at 40 nm
+* Charge pump input, four 1-fin diodes at 80 nm
 Vsense_cp   cp_pin   cp_in   0
-Ncp_input   cp_in    cp_in   0       0   nmos_lvt l=40n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp}
+Ncp_input_0 cp_in    cp_in   0       0   nmos_lvt l=80n nfin=1 asej={fa} adej={fa} psej={fp} pdej={fp}
+Ncp_input_1 cp_in    cp_in   0       0   nmos_lvt l=80n nfin=1 asej={fa} adej={fa} psej={fp} pdej={fp}
+Ncp_input_2 cp_in    cp_in   0       0   nmos_lvt l=80n nfin=1 asej={fa} adej={fa} psej={fp} pdej={fp}
+Ncp_input_3 cp_in    cp_in   0       0   nmos_lvt l=80n nfin=1 asej={fa} adej={fa} psej={fp} pdej={fp}
 
 * Duty pump input, two diode cells with their series switches
 Vsense_dcc  dcc_pin  dcc_in  0
@@ -51,7 +54,7 @@ let i_cp   = i(vsense_cp)
 let i_dcc  = i(vsense_dcc)
 let p_bias = vsup * i(vdd)
 print v(cp_in) v(dcc_in) i_cp i_dcc p_bias
-* The pump wants 10 uA (two 5 uA units) times 1/rscale, so the product
+* The pump wants 20 uA (four 5 uA units) times 1/rscale, so the product
 * with rscale is the figure that must not move between corners.
 let ib_cp_ua = 1e6 * i_cp
 let ib_cp_scaled_ua = ib_cp_ua * passive_scale
