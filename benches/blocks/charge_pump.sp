@@ -89,6 +89,9 @@ let vstop = vhigh + vstep / 100
 * vctrl window. The net current with both on is the mismatch that sets
 * the static phase offset. The bias follows the filter resistor, so the
 * ideal current is divided by rscale.
+* Each level is reached by a DC sweep from the window centre, because a
+* cold operating point at the window edge can fail to converge (trim 63
+* at 0.2 V at ss).
 foreach code 0 9 24 63
   let trim = $code
   let bit = 0
@@ -107,23 +110,34 @@ foreach code 0 9 24 63
   let dn_worst = 0
   let net_worst = 0
   foreach vrun 0.2 0.35 $&vhigh
-    alter vforce = $vrun
+    let vbegin = 0.35
+    let vstep_run = ($vrun - 0.35) / 10
+    if $vrun = 0.35
+      let vbegin = 0.36
+      let vstep_run = -0.01
+    end
     alter vup_level = $&vsup
     alter vupb_level = -$&vsup
-    op
-    let up_ua = 1e6 * i(vsense)
+    dc vforce $&vbegin $vrun $&vstep_run
+    let current = i(vsense)
+    let last = length(current) - 1
+    let up_ua = 1e6 * current[last]
     set up_text = "$&up_ua"
     alter vup_level = 0
     alter vupb_level = 0
     alter vdn_level = $&vsup
     alter vdnb_level = -$&vsup
-    op
-    let dn_ua = -1e6 * i(vsense)
+    dc vforce $&vbegin $vrun $&vstep_run
+    let current = i(vsense)
+    let last = length(current) - 1
+    let dn_ua = -1e6 * current[last]
     set dn_text = "$&dn_ua"
     alter vup_level = $&vsup
     alter vupb_level = -$&vsup
-    op
-    let net_ua = 1e6 * i(vsense)
+    dc vforce $&vbegin $vrun $&vstep_run
+    let current = i(vsense)
+    let last = length(current) - 1
+    let net_ua = 1e6 * current[last]
     set net_text = "$&net_ua"
     alter vup_level = 0
     alter vupb_level = 0
