@@ -155,18 +155,22 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
        of gate load, so that the wire on that node barely moves it.
      - 68
    * - charge_pump
-     - Current-steering pump, 24 fixed and 6 binary trim segments of 7 uA
+     - Current-steering pump, 24 fixed and 6 binary trim segments of 5 uA
        with split base and large segments, a replica of 8 separate units
        with a doubled-gain amplifier, one dump follower with a 390 uA
-       pull-up, hold switch.
-     - 210
+       pull-up, hold switch. The unit mirrors are 80 nm (NMOS) and 64 nm
+       (PMOS) long, so that 5 uA units keep the overdrive of the earlier
+       7 uA units at 40 nm.
+     - 212
    * - loop_filter
      - R = 3.25 kohm in series with C1 = 20 pF, C2 = 1.33 pF.
      - 0
    * - vctrl_force
-     - Always-on ladder of 5.6 kohm with taps at 0.25, 0.35 and 0.45 V
-       (at 0.70 V) and three force switches onto vctrl.
-     - 5
+     - Always-on ladder of 28 units of 64 ohm with five taps at 12/28 to
+       16/28 of vdd, each reached through a stack of three switches
+       gated by the tap code and its complement (NMOS for the lower
+       three taps, PMOS for the upper two).
+     - 17
    * - vco
      - Three-stage ring, 128-fin stages at l = 40 nm, fixed and vctrl
        footers, 6-bit binary band capacitors with plate resistors.
@@ -181,8 +185,9 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - 120
    * - bias
      - V/R reference, 2/7 vdd across 20 kohm x rscale, current-setting
-       devices split into 1-fin instances.
-     - 41
+       devices split into seven 1-fin instances at 64 nm, 20 uA to the
+       pump (four 5 uA units) and 10 uA to the duty pump.
+     - 45
    * - slope_modifier
      - Falling-slope and rising-slope modifiers steered by vc, with a
        25 kohm ramp floor and quarter-size replicas that clamp vc where a
@@ -202,9 +207,11 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
        paths, three-stage drivers into 100 fF.
      - 28
 
-The whole loop holds 943 devices, against 772 in the first release. The
-pump, bias and duty pump grew for matching (review findings L1, L2 and
-L7), which the loop's run time pays for (section 7).
+The whole loop holds 961 devices, against 943 in the previous release
+and 772 in the first. The pump, bias and duty pump grew for matching
+(review findings L1, L2 and L7), and the force switches for the five
+taps of the gain measurement, which the loop's run time pays for
+(section 7).
 
 4 Operating corners
 ===================
@@ -605,71 +612,110 @@ they are not part of sign-off.
 6.1 Loop bench
 --------------
 
-The loop bench runs in the two-run form at every corner. Both runs start
-from the operating point that the band search finds on the transistor
-ring and divider at N = 18, and in both the controller runs through
-d_cosim from reset, is written the manual band, trim and N in the first
+The loop bench runs in the two-run form at every corner, at N = 18. It
+starts from the band and trim that the controller's own calibration
+chooses at its corner: the controller runs through d_cosim in the
+behavioural loop of section 6.2 and calibrates it from reset, and the
+bench prints the codes and GAIN that it read back. In both runs the
+controller is reset and written the manual band, trim and N in the first
 reference cycles, drives the codes and raises the lock flag.
+
+The ring's rate at a held vctrl is not the same in the whole deck as in
+the ring and divider alone. The largest part came from the band code:
+written by the controller 3 ns before the ring starts, it opens switches
+whose capacitor plates sit at ground and settle through the bank's
+resistors over tens of ns, which slowed the ring by 2.4 MHz over the
+first compares at tt. In the part the band is set microseconds before
+the loop closes, so the bench sets the band from time zero. An open run
+of the whole deck on transistors (PFD held clear, pump held, filter at
+the lock point of the ring alone, the ring released as in the ten-cycle
+run) then gives the ring's rate at that vctrl and the delay from the
+ring's release to its first divider edge.
 
 The settling run keeps the reference buffer, PFD, lock window, bias,
 pump, loop filter and force switches on transistors, and replaces ring,
 prescaler and swallow counter by one behavioural block
-(model/fcpll_divided_vco.va) that gives the divided clock directly with
-20 ps edges, so that no 4.5 GHz waveform sets the time step. The
-corrector and output buffer are left out. The release is placed so that
-the reference leads the divider's first edge by 75 ps. The transient
-pauses once a reference period from the twelfth compare on and ends once
-the phase errors of the last 8 compares spread by less than 0.95 ps, or
-after 64 compares. The bench reads the record again and fails unless the
-last 8 spread by less than 1 ps. lock_error_ps (the largest of them),
-start_error_ps, lock_flag, the vctrl step at release and the spur come
-from this run.
+(model/fcpll_divided_vco.va) that gives the divided clock at the open
+run's rate plus Kvco times the change of vctrl, and the prescaler clock
+with 7 cycles a divider period, both with 20 ps edges, so that no
+4.5 GHz waveform sets the time step. The controller counts that
+prescaler clock to qualify lock. The corrector and output buffer are
+left out. The release is placed so that the reference leads the
+divider's first edge by 75 ps. The transient pauses once a reference
+period from the twelfth compare on and ends once the phase errors of the
+last 8 compares spread by less than 0.95 ps, or after 64 compares. The
+bench reads the record again and fails unless the last 8 spread by less
+than 1 ps. lock_error_ps (the largest of them), start_error_ps,
+lock_flag, the vctrl step at release and the spur come from this run.
 
 The ten-cycle run is the whole deck on transistors, with the filter
-preset to the settled state of the first run and the release placed so
-that the loop starts in lock. After the second compare the reference
-takes a 75 ps phase step, placed in its low half. Cycles 3 to 10 are
-compared with the fitted behavioural loop started from the state at the
-third compare (vctrl, filter zero node and phase error), and the largest
-difference as a share of the step is model_error_pct. Over all ten
+preset to the settled state of the first run and the ring released so
+that, with the open run's delay to the first divider edge, the loop
+starts at the settled phase error. The bench prints the difference
+between the settling run's final error and each of the first two
+transistor cycles, and fails above 3 ps. After the second compare the
+reference takes a 75 ps phase step, placed in its low half. Over all ten
 cycles the bench checks exactly one divider edge in each reference
 period and 18 ring edges in each divider period, prints the locked
 frequency before the step, and reads power_mw from the mean supply
 current.
+
+The fitted behavioural loop is started from the state at the third
+compare (vctrl, filter zero node and phase error), with its oscillator
+line through the vctrl and rate of the transistor cycles ahead of the
+step. Its pump currents are scaled until its phase errors over cycles 3
+to 10 match the transistors' in the least-squares sense, and
+model_error_pct is the model's loop gain against that fitted gain,
+|1 / scale - 1| in percent. The largest difference of the two responses
+as a share of the step, the earlier measure, is printed beside it. It
+could not fail, because a loop gain 30 % off either way moves the
+phase-step response of this loop by at most about 18 % of the step,
+however long the run. The filter zero is not fitted, because ten cycles
+see little of the integral path. A measurement test holds the recorded
+tt response (tests/cases/loop_step_tt.txt, written by the loop bench)
+against the model with its pump current scaled by 1.3 and by 0.7, which
+must give over 20 %, and against the unscaled model, which must not.
 
 lock_flag is 1 when the controller's lock rose and the measured phase
 error stayed under 10 ps over the 8 compares ahead of its rise.
 
 The reference spur is an estimate. It is the narrow-band FM sideband of
 the 250 MHz component of vctrl over the last 7 locked reference periods,
-20 log10(Kvco A / (2 fref)), with Kvco from the band search, taken in
-the settling run, which has no ring and so no ring kickback onto vctrl.
-It is not read from an output spectrum.
+20 log10(Kvco A / (2 fref)), with Kvco at the lock point, taken in the
+settling run, which has no ring and so no ring kickback onto vctrl. It
+is not read from an output spectrum.
 
 6.2 Model and noise
 -------------------
 
 Bandwidth and phase margin come from the fitted linear loop,
 Icp Kvco Z(s) / (N s), with Icp the mean of the measured up and down
-currents at the corner, Kvco the slope of the fitted tuning curve at the
-lock point and the filter fitted from the loop_filter cell. The pump's
+currents at the corner and the controller's trim, and the filter fitted
+from the loop_filter cell. Kvco is the small-signal gain at the lock
+point: ring runs at the five force taps give the tuning curve of the
+chosen band, the lock point is found on it, and a second ring run at the
+lock point and 25 mV either side gives the quadratic whose slope and
+root are taken there. A measurement test holds the S-shaped curve of the
+review (at ff, N = 18), on which a quadratic over the whole window and a
+secant over 0.25 to 0.45 V both read more than 15 % low. The pump's
 narrow pulses sample the phase error, which is taken in by summing the
 gain over 40 aliases either side.
 
 The band and trim are the controller's own. The controller runs through
 d_cosim (the readout view, which carries the register read data) in a
-behavioural loop and calibrates it from reset: band search at the window
-centre, gain count over 256 reference cycles at the force taps, trim,
-loop closed. The oscillator of that loop takes the centre frequency of
-each band the search can visit from ring runs at the corner (a band
-outside that table fails the run) and the tuning curve of the chosen
-band through the two gain levels and the centre. After the loop has
-closed, the bench reads BAND, STATUS and GAIN through the register port.
-It fails if cal_fail or cfg_err is set, if the loop is not closed, if
-the band differs from the transistor search, or if GAIN lies two counts
-or more from the oscillator's count difference. Bandwidth and phase
-margin are computed with the pump currents measured at the controller's
-trim.
+behavioural loop (model/calibration.sp) and calibrates it from reset:
+band search at the centre tap, one locate count at the neighbouring tap,
+two gain counts over 1024 reference cycles at the tap pair around the
+lock point, trim, loop closed. The oscillator of that loop takes the
+centre frequency of each band the search can visit from ring runs at the
+corner (a band outside that table fails the run) and the chosen band's
+curve through the five taps. After the loop has closed, the bench reads
+BAND, STATUS and GAIN through the register port. It fails if cal_fail or
+cfg_err is set, if the loop is not closed, if the band differs from the
+transistor search, if the taps visited are not a locate tap and a pair
+allowed by the curve's counts, if GAIN lies two counts or more from the
+oscillator's count difference, or if the trim is not
+round(409.6 N / GAIN) - 24.
 
 Jitter is an estimate, not a simulated random jitter, because ngspice
 devices are silent in transient. The ring's impulse sensitivity comes
@@ -677,9 +723,16 @@ from 24 alternating charge kicks of 4 fC over one cycle of a ring
 transient at the lock band and vctrl, and its device noise from .noise
 of one stage held at the bias points of that cycle. Pump, filter and
 reference buffer noise come from .noise too, and every source is shaped
-by the linear loop in model/noise_budget.py. Divider, PFD, corrector and
-output buffer noise are not included. doc/phase_noise_tt.png plots the
-phase noise by source at tt (model bench, `make noise-plot`).
+by the linear loop in model/noise_budget.py. The band switches with
+their plate resistors, the ring's output buffers, the divider, PFD,
+force switches, corrector, output buffer and supply are not included.
+The budget prints the free-running ring's figure of merit,
+L(10 MHz) - 20 log10(f0 / 10 MHz) + 10 log10(P / 1 mW), with the ring
+cell's supply power at the lock point. At about -165 dB it sits at the
+thermal limit of ring oscillators, where published rings reach -155 to
+-160 dB, so the ring's share of the jitter is optimistic by the noise
+of the sources left out. doc/phase_noise_tt.png plots the phase noise by
+source at tt (model bench, `make noise-plot`).
 
 6.3 Mismatch
 ------------

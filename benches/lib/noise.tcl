@@ -244,10 +244,14 @@ proc model::run_budget {inputs {table {}}} {
 # Phase noise plot
 #-----------------------------------------------------------------------
 proc model::plot_noise {table output corner n} {
-    set script [spice::write phase_noise.gp [string map [list @T@ $table @O@ $output @C@ $corner @N@ $n] {
+    # The title names the commit, so that the committed picture says which
+    # run drew it.
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { set commit "an unknown commit" }
+    set script [spice::write phase_noise.gp [string map [list @T@ $table @O@ $output @C@ $corner @N@ $n @R@ $commit] {
 set terminal pngcairo size 640,400 font ",9"
 set output "@O@"
-set title "Output phase noise by source, model bench at @C@, N = @N@ (estimate)"
+set title "Output phase noise by source, model bench at @C@ of commit @R@, N = @N@ (estimate)"
 set xlabel "offset frequency (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set logscale x
