@@ -316,3 +316,218 @@ with what was built here.
      - Under 3 ps at the worst seed and 1.5 ps nominal, with the lowest
        trip point 4.5 ps above the worst offset.
      - Offset bench rows; the seed rows are unmet and pending.
+
+5 Review of the calibrated loop, the controller and the run time
+=================================================================
+
+The second and third landings were reviewed by reading the netlists,
+benches, model and controller, by small decks, and by a whole sign-off
+run, as recorded in the FCPLL plan review, section 6. The table below
+gives each finding with what was built here and the run that covers it.
+Findings whose fix belongs to the standby path or to a later redesign of
+a block are marked not built, and each stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - Kvco came from a quadratic over the whole vctrl window, which
+       reads 15 to 20 % low on the S-shaped tuning curve (1.518 against
+       about 1.8 GHz/V at ff, N = 18), and the controller's gain was a
+       0.25 to 0.45 V secant. The bandwidth at ff was about 12.4 MHz,
+       not the 10.5 MHz reported.
+     - Falsely met row (bandwidth_high, bandwidth_seeds)
+     - The model takes Kvco from a ring run at the lock point and 25 mV
+       either side. The controller counts 1024 reference cycles at two
+       force taps 50 mV apart, whose centre it places within 12.5 mV of
+       the lock point from one extra count, on a five-tap ladder. The
+       pump unit is 5 uA, so the trim reaches 120 uA.
+     - Model bench at every corner and model_seeds at tt; the tuning
+       test of the review's S-shaped curve, on which a whole-window
+       quadratic and a secant fail.
+   * - T2
+     - The loop bench set its own trim from a formula (9, 18 and 6)
+       where the controller chose 14, 25 and 10.
+     - Falsely met rows (lock, model_agreement)
+     - The loop bench starts from the band and trim of the controller's
+       own calibration at its corner, through the RTL in the behavioural
+       loop.
+     - Loop bench at every corner, which prints the controller's codes.
+   * - T3
+     - model_agreement passed with the model's pump current scaled by
+       1.3 or 0.7.
+     - Falsely met row (model_agreement)
+     - The model's ring rate is seeded from the transistor cycles ahead
+       of the step, and the figure is the model's loop gain against the
+       gain fitted to the transistor response. The largest difference
+       of the two responses cannot tell a 30 % gain error, because it
+       stays under about 18 % of the step for any length of run.
+     - Loop bench; measurement test of a recorded transistor response
+       against the model scaled by 1.3 and 0.7, each over 20 %.
+   * - T4
+     - The offset bench's window margin mixed samples and sides, and the
+       offset was read at trim 22 instead of the controller's trim.
+     - Falsely met rows (offset_nominal, window_margin)
+     - The margin is taken per sample, per side and per vctrl level, and
+       the offset is read at the trims that the controller's calibration
+       chooses at N = 14 and 18. The worst offset is the largest
+       magnitude and is printed with its sign, sample and level.
+     - Offset bench; measurement tests with both signs, both orders and
+       a sample whose own trip point is the low one.
+   * - T5
+     - Lock rested on inwin alone, so a stuck-high inwin raised lock
+       after a failed calibration.
+     - Falsely met lock flag on a faulty part
+     - The frequency counter counts pclk over the same 8 reference
+       cycles as the window count, and lock needs 55 to 57 counts as
+       well as 8 samples inside. A bad count in lock drops lock and sets
+       lol.
+     - Logic bench cases with inwin stuck high after both failed
+       calibrations, stuck low in lock, and a 4 % frequency step.
+   * - T6
+     - inwin was sampled on the compare edge, and the constraints gave it
+       one input delay.
+     - Risks lock_flag on silicon
+     - inwin is sampled on the falling refclk edge, with input delays of
+       50 ps minimum and 400 ps maximum.
+     - Flow bench (setup and hold at both corners); logic bench.
+   * - T7
+     - A write refused for the state it arrived in was silent.
+     - Wrong frequency with no error
+     - Every refused write sets cfg_err and changes nothing held.
+     - Logic bench cases of writes during the band search, the gain
+       count and standby, bad N, and read-only addresses.
+   * - T8
+     - N written in the closed loop changed the swallow count at once.
+     - Loss of lock, no relock
+     - N is taken in the closed loop only with recalibrate, and reaches
+       sel at the close.
+     - Logic bench cases with and without recalibrate.
+   * - T9
+     - pfd_clear and pump_hold switch on the compare edge.
+     - Misses relock and relock_transistors
+     - Not built. Belongs to the standby path.
+     - Pending (standby path rows).
+   * - T10
+     - A close with standby pending opens the gate for 4 cycles.
+     - Misses standby_glitch in use
+     - Not built. Belongs to the standby path.
+     - Pending (standby path rows).
+   * - T11
+     - duty_hold is one bit, and the output vector has one spare bit.
+     - Blocks the standby path
+     - Not built. Belongs to the standby path.
+     - Pending (duty_hold).
+   * - T12
+     - The sign-off CPU time differs by about 2 between machines, and
+       the standby benches would take it past CI's limit on 2 cores.
+     - Blocks CI on a 2-core machine
+     - The CPU total is printed by .ci/run and compared in the
+       datasheet with commit adbae1e's on the same machine. The cuts are
+       not made here.
+     - CPU total of the sign-off run; pending (signoff_cpu).
+   * - T13
+     - The duty loop at the slow-cold crossing has a per-cycle gain
+       near 2.
+     - Misses duty rows at a crossing
+     - Not built. Redesign of the duty loop.
+     - Pending (duty_start_cold).
+   * - T14
+     - The lock window is a difference of unlike delays.
+     - Misses the lock definition on seeds and at crossings
+     - Not built. Redesign of the lock window.
+     - Pending (window rows, window_passive_crossing).
+   * - T15
+     - The pump's up/down ratio sigma is about 6.9 %, and the ff nominal
+       offset comes from switch timing or charge injection.
+     - Misses offset_seed and the window margin
+     - Not built. Redesign of the pump. The pending reason of the ff
+       nominal offset now names switch timing and charge injection.
+     - Pending (offset_seed, offset_nominal, window_margin).
+   * - T16
+     - The ring's figure of merit was not printed, and the phase-noise
+       plot came from an earlier pump.
+     - Optimistic jitter figure
+     - The noise budget prints the free-running ring's figure of merit
+       with its level, carrier and power, and says which sources it
+       includes and which it leaves out. The plot is drawn again from
+       the model bench of this release, its commit in the title.
+     - Model bench; noise budget test with closed-form answers.
+   * - T17
+     - The two runs of the loop bench did not meet, because the
+       behavioural ring's rate was not the transistor ring's in the
+       whole deck.
+     - Falsely met rows (lock, lock_flag)
+     - The band code, written 3 ns before the ring started, left the
+       band capacitors' plates settling for tens of ns and slowed the
+       ring by 2.4 MHz at tt. The bench sets the band from time zero, as
+       the calibration does in the part, and an open run of the whole
+       deck gives the ring's rate and first divider edge for the
+       behavioural block and the ten-cycle run's release.
+     - Loop bench at every corner, which fails when the first two
+       transistor cycles lie more than 3 ps from the settling run's end.
+   * - T18
+     - duty_center met on the project's seeds but not on a second set.
+     - Misses duty_center on real samples
+     - Not built. Redesign of the duty loop.
+     - Pending (duty_center_margin).
+
+6 Review of the plan revised after the third review
+===================================================
+
+One reviewer read the specification and the revised plan and worked the
+numbers by hand, as recorded in the FCPLL plan review, section 7. The
+table below gives each finding with what was built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - A frequency check over 128 cycles either lets a stuck inwin raise
+       lock between counts or holds every relock past 128 cycles.
+     - Falsely met lock flag, or blocks relock
+     - The count runs over the lock count's own 8 cycles, and a window
+       cut short by standby or recalibration is discarded.
+     - Logic bench cases of a stuck inwin, 24 standby entries across a
+       counting window, and the count after a miss.
+   * - V2
+     - The gain levels were forced at 0.25 and 0.45 V, and the trim
+       floor held the design value only to 1.67 GHz/V at N = 14.
+     - Falsely met row (bandwidth_high), budget that fails
+     - As T1. The trim floor is 120 uA, which holds the design value to
+       2.33 GHz/V at N = 14.
+     - Model bench at every corner and model_seeds.
+   * - V3
+     - The standby exit's synchroniser would put the first full cycle
+       past 10 ns.
+     - Blocks standby_wake, relock
+     - Not built. Belongs to the standby path.
+     - Pending (standby path rows).
+   * - V4
+     - The wake bench's allocation holds only about 12 cycles a corner.
+     - Blocks CI
+     - Not built. Belongs to the wake bench.
+     - Pending (relock_transistors).
+   * - V5
+     - A pump redesign that drops the follower raises the standby
+       leakage about 7 times.
+     - Risks relock
+     - Kept as a rule for the pump redesign.
+     - Pending (offset rows).
+   * - T19
+     - The duty pump senses ck alone, so ckb is not corrected.
+     - Misses the duty of the complement
+     - Not built. Redesign of the duty loop.
+     - Pending (complement_duty).

@@ -674,7 +674,22 @@ the pump's unit mirrors at 5 uA per fin at l = 40 nm and the bias output
 in five instances instead of seven. The gm/Id of the units rose from
 about 10.3 to 12.6 /V, and the pump current over the 16 seeds at tt
 spread 0.784 to 1.241 of nominal, which put bandwidth_seeds at 7.66 MHz
-against 8. @PUMPFIX@
+against 8. The unit mirrors were lengthened to 80 nm
+(NMOS) and 64 nm (PMOS), which brings their gm/Id back to about 10.6 /V,
+and the bias gives the pump 20 uA from seven instances into a pump input
+of four instances. Lengths alone left 7.76 MHz at the worst seed, because
+the two-instance pump input and the bias amplifier set most of the
+spread. The pump current over the seeds then spreads 0.913 to 1.196 and
+the bandwidth 8.69 to 11.18 MHz (model_seeds at tt on commit ca0db86).
+The worst seed's static offset is 12.0 ps, against 14.6 ps before the
+repair and 8.3 ps with the 7 uA unit, and its cause was not found.
+
+76 Loop bench runs in one output folder
+=======================================
+
+Two loop bench runs started together in one worktree stopped the second
+with "another run is using build/signoff/fcpll.sim.loop". Runs that go
+together need their own --out folder.
 
 73 End sentinel of the calibration deck at zero
 ===============================================
@@ -702,3 +717,30 @@ The offset bench's first calibration through the controller failed,
 because the bench's netlist held only the reference buffer, PFD, lock
 window, pump and bias. The bench now lists the loop's cells, which the
 calibration needs.
+
+77 Ring rate of the whole deck against the ring alone
+=====================================================
+
+The ten transistor cycles of the loop bench started 4 to 10 ps from the
+settling run's final error and drifted 2 to 3 ps a cycle. Ring and
+divider runs at a held vctrl at tt gave 4.49996 GHz with band 15 set from
+time zero and 4.49759 GHz, rising to 4.49961 GHz over 30 ns, with the
+band written 3 ns before the ring started, as the controller did in the
+whole deck. The write opens band switches whose capacitor plates sit at
+ground and settle through the bank's resistors, which slows the ring for
+tens of ns. A slope modifier load on out_dcc changed nothing. The
+whole-deck runs set the band from time zero, as the calibration does in
+the part, and an open run of the whole deck gives the rate and the first
+divider edge. A first run with the plates still settling had met within
+0.8 ps but fitted a loop gain of 1.16.
+
+78 Reference delay taken from the first error
+=============================================
+
+With the open run in place the first two transistor cycles still came
+out at -5.25 and -3.72 ps from the settled error at tt. The bench took
+the reference delay as the lead less the settling run's first error,
+which also holds 6.3 ps of drift of the behavioural block during the
+supply ramp and the ring's start. The delay is now read at the PFD in
+the settling run (0.89 ps at tt), and the cycles meet within 1.6 ps at
+every corner.
