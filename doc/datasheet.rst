@@ -247,9 +247,9 @@ carries a wire load of 0.15 fF.
 5 Results
 =========
 
-The figures below come from the sign-off run of commit 1b07a18 in a clean
+The figures below come from the sign-off run of commit 31fb4d9 in a clean
 clone (`bash .ci/run`, which runs `make test`), unless a row names
-another run. The run of commit ac52e50 before it gave the same figures. Schematic figures are transistor runs with junction areas
+another run. Schematic figures are transistor runs with junction areas
 and 0.15 fF of wire on every net, model figures come from the fitted
 behavioural loop, and layout figures from the controller routed by the
 ORFS flow. No analog block is drawn on ASAP7, so no analog figure comes
@@ -261,7 +261,9 @@ one table.
 
 The band set at each corner is given below (oscillator bench,
 schematic). The divider bench found no miscounting band at any corner or
-temperature end (divider_count 0 in all six runs).
+temperature end (divider_count 0 in all six runs), and counted N = 15 and
+17 right at the visited band nearest 4.25 GHz in every run
+(divider_ratios 0).
 
 .. list-table::
    :header-rows: 1
@@ -304,89 +306,93 @@ given below.
      - ff
    * - Phase error over the last 8 cycles (ps)
      - at most 10
-     - 3.271
-     - 4.331
-     - 3.257
+     - 3.28
+     - 4.94
+     - 3.43
    * - Start error (ps)
      - at least 50
-     - 74.2
-     - 73.2
-     - 76.6
+     - 80.4
+     - 80.5
+     - 82.7
    * - Lock flag
      - 1
      - 1
      - 1
      - 1
-   * - Model error (%)
+   * - Model error, loop gain against the fitted gain (%)
      - at most 20
-     - 2.28
-     - 10.14
-     - 8.12
+     - 1.80
+     - 6.67
+     - 1.75
    * - Reference spur (dBc)
      - at most -35
-     - -68.3
-     - -68.3
-     - -68.3
+     - -67.9
+     - -68.0
+     - -67.5
    * - Supply power at 4.5 GHz (mW)
      - at most 20, tt
-     - 3.11
+     - 3.15
      - 
      - 
    * - Compares until settled
      - at most 64
-     - 50
-     - 55
+     - 48
+     - 42
      - 38
    * - vctrl step at pump release (mV)
      - 
      - 0.01
-     - -0.18
-     - 0.10
+     - -0.17
+     - 0.11
 
-In the ten-cycle runs the divider gave exactly one edge per reference
-period and 18 ring cycles per divider period at every corner, and the
-locked frequency at tt was 4.4991 GHz ahead of the phase step. The
-operating points that the loop bench found are given below. Kvco is the
-slope over 100 mV around the window centre in the chosen band, and the
-trim follows from it.
+In the ten-cycle runs the first two transistor cycles lay within 1.7 ps
+of the settling run's final error at every corner (limit 3 ps), the
+divider gave exactly one edge per reference period and 18 ring cycles
+per divider period, and the whole deck's ring ran within 0.42 MHz of the
+ring and divider alone at the same vctrl. The operating points come from
+the controller's own calibration at each corner, as given below, with
+Kvco the local gain at the lock point.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Band
+     - GAIN
+     - Trim
      - vctrl (V)
      - Kvco (GHz/V)
-     - Trim
    * - tt
      - 15
-     - 0.342
-     - 1.56
-     - 9
+     - 167
+     - 20
+     - 0.340
+     - 1.65
    * - ss
      - 0
-     - 0.362
-     - 1.22
-     - 18
+     - 117
+     - 39
+     - 0.360
+     - 1.18
    * - ff
      - 43
-     - 0.358
-     - 1.74
-     - 6
+     - 196
+     - 14
+     - 0.356
+     - 1.85
 
 The lock transient at tt is plotted in doc/lock_tt.png, the ten-cycle
 run on transistors with the fitted model from the same state (schematic
-and model, `make`, run named in the plot's title). In the ten-cycle run
-at ss the transistor ring sat about 2.6 MHz below the rate that the
-characterisation gave at the settled vctrl, so the two responses drift
-apart over the compared cycles and the model error is largest there.
+and model, loop bench at tt with FCPLL_PLOT set, run named in the
+plot's title, run beside the sign-off run of commit 31fb4d9 on the same
+bench code).
 
 5.3 Model
 ---------
 
-The model bench's figures are given below, as the lower and upper of the
-two values at N = 14 and 18 (model, with block characterisation at the
-corner and the controller's own calibration).
+The model bench's figures are given below, as the values at N = 14 and
+18 (model, with block characterisation at the corner and the
+controller's own calibration).
 
 .. list-table::
    :header-rows: 1
@@ -398,33 +404,94 @@ corner and the controller's own calibration).
      - ff
    * - Bandwidth (MHz)
      - 8 to 12
-     - 9.62, 9.69
-     - 8.85, 9.11
-     - 10.25, 10.50
+     - 9.43, 9.52
+     - 8.45, 8.92
+     - 9.81, 10.31
    * - Phase margin (deg)
      - at least 55
-     - 60.98, 60.98
-     - 60.29, 60.50
-     - 58.57, 58.75
+     - 60.99, 60.99
+     - 60.80, 60.45
+     - 58.21, 58.61
    * - Jitter estimate, 10 kHz to 125 MHz (ps rms)
      - at most 4
-     - 0.55, 0.55
-     - 0.72, 0.81
-     - 0.37, 0.38
+     - 0.57, 0.57
+     - 0.85, 0.75
+     - 0.39, 0.39
+   * - Ring figure of merit (dB)
+     - 
+     - -165.5, -165.4
+     - -164.4, -165.6
+     - -166.7, -166.4
 
-The controller chose band 25 with GAIN 107 at N = 14 and band 15 with
-GAIN 138 at N = 18 at tt, bands 7 and 0 (GAIN 91 and 108) at ss, and
-bands 62 and 43 (GAIN 119 and 156) at ff, and read STATUS 0xa4 (closed
-loop, calibration done) in every case. Over the 16 mismatch seeds at tt
-the bandwidth after trim spans 8.94 to 11.01 MHz and the phase margin is
-at least 60.67 deg (model_seeds bench, model with pump currents from
+The controller's codes and the lock points are given below, per corner
+and N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, N
+     - Band
+     - GAIN
+     - Trim
+     - Lock point (V)
+     - Kvco (GHz/V)
+   * - tt, 14
+     - 25
+     - 130
+     - 20
+     - 0.349
+     - 1.27
+   * - tt, 18
+     - 15
+     - 167
+     - 20
+     - 0.340
+     - 1.65
+   * - ss, 14
+     - 7
+     - 96
+     - 36
+     - 0.378
+     - 0.90
+   * - ss, 18
+     - 0
+     - 117
+     - 39
+     - 0.360
+     - 1.18
+   * - ff, 14
+     - 62
+     - 149
+     - 14
+     - 0.377
+     - 1.35
+   * - ff, 18
+     - 43
+     - 196
+     - 14
+     - 0.356
+     - 1.85
+
+Every calibration read STATUS 0xa4 (closed loop, calibration done). At
+ss, N = 14 the lock point lies 46 mV above the window centre, past the
+reach of the five taps, and the gain pair centred 22 mV below it reads
+GAIN about 10 % high, which gives the lowest bandwidth of the table
+(pending item gain_pair_reach). Over the 16 mismatch seeds at tt the
+bandwidth after trim spans 8.69 to 11.18 MHz and the phase margin is at
+least 60.6 deg (model_seeds bench, model with pump currents from
 schematic operating points). The phase noise by source at tt is plotted
-in doc/phase_noise_tt.png (model bench at tt, `make noise-plot`).
+in doc/phase_noise_tt.png (model bench at tt with FCPLL_NOISE_PLOT set,
+run named in the plot's title, on the bench code of commit 31fb4d9).
 
 5.4 Static phase offset and lock window
 ---------------------------------------
 
-The offset bench's figures are given below (schematic).
+The offset bench's figures are given below (schematic). Offsets are read
+at the trims that the controller's calibration chooses at N = 14 and 18
+(20 and 20 at tt, 36 and 39 at ss, 14 and 14 at ff), and judged by
+magnitude. The margin is the smallest, over every sample, side and vctrl
+level, of the sample's own trip point on a side less its offset toward
+that side.
 
 .. list-table::
    :header-rows: 1
@@ -436,9 +503,9 @@ The offset bench's figures are given below (schematic).
      - ff
    * - Static phase offset, nominal (ps)
      - at most 1.5
-     - 0.55
-     - 1.44
-     - 1.84
+     - 0.97
+     - 1.17
+     - 2.86
    * - Trip point, reference leading (ps)
      - 6 to 9.5
      - 7.72
@@ -449,15 +516,18 @@ The offset bench's figures are given below (schematic).
      - 8.24
      - 7.72
      - 8.25
-   * - Lowest trip point less worst offset (ps)
+   * - Smallest window margin (ps)
      - at least 4.5
-     - -4.23
-     - 6.28
-     - 6.41
+     - -2.26
+     - 6.57
+     - 5.42
 
-Over the 16 seeds at tt the worst static phase offset is 8.31 ps against
-3 ps, and the trip points span 4.08 to 11.94 ps against 6 to 9.5 ps.
-These rows are open, and so is the nominal offset at ff.
+Over the 16 seeds at tt the worst static phase offset is -12.0 ps (seed
+8 at vctrl 0.50 V) against 3 ps, and the trip points span 4.08 to 11.94
+ps against 6 to 9.5 ps. The smallest margin is seed 8's, its own trip
+point of 9.74 ps with the divider leading against its offset of
+-12.0 ps. These rows are open, and so is the nominal offset at ff (at
+vctrl 0.20 V).
 
 5.5 Duty-cycle corrector
 ------------------------
@@ -476,23 +546,24 @@ at tt the worst of 16 mismatch seeds.
      - ff
    * - Duty at code 0111 (%)
      - 48.5 to 51.5
-     - 51.30
+     - 51.42
      - 50.65
-     - 50.84
+     - 50.83
    * - Smallest step between codes (points)
      - at least 0
-     - 1.56
-     - 1.53
-     - 1.25
+     - 1.57
+     - 1.52
+     - 1.27
    * - INL over 16 codes (points)
      - at most 1.0
-     - 0.71
+     - 0.72
      - 0.49
-     - 0.84
+     - 0.85
 
 From the pump's current ratio over the 16 seeds at tt the smallest step
-is 1.27 points and the INL 0.60 point. The worst seed at code 0111 is
-seed 14 at 65 % ring duty, 0.20 point inside the limit. The INL stretch
+is 1.18 points and the INL 0.73 point. The worst seed at code 0111 is
+seed 14 at 65 % ring duty, 0.08 point inside the limit. It was 51.30 %
+before the bias's duty output was rebuilt at 64 nm in this release. The INL stretch
 row (0.5 point) is met at ss only. At the slow-cold crossing the
 corrector_start bench gives no figure, because the duty loop does not
 settle after a start from either rail (section 7.3).
@@ -500,10 +571,13 @@ settle after a start from either rail (section 7.3).
 5.6 Logic and layout
 --------------------
 
-The logic bench gives no failure and the reset test no unknown output
-(Verilator and Icarus, RTL). The logic bench's calibration at N = 14 and
-18 picks the nearest band and closes the loop about 2000 reference cycles
-after reset.
+The logic bench gives no failure over its 38 cases and the reset test no
+unknown output (Verilator and Icarus, RTL). The logic bench's
+calibration at N = 14, 16 and 18 picks the nearest band and closes the
+loop 3804 reference cycles (15.2 us) after reset. Lock rises 11
+reference edges after the release of the PFD, two more than before,
+because the pclk count of the window is read through the counter's
+handshake.
 
 The controller routed by the ORFS flow on the ASAP7 platform (layout,
 flow bench) gives the figures below, with a 5 % derate, each corner timed
@@ -518,12 +592,12 @@ in its own session.
      - Fast corner
    * - Worst setup slack (ps)
      - at least 0
-     - 5.4
-     - 166.8
+     - 8.0
+     - 166.4
    * - Worst hold slack (ps)
      - at least 0
-     - 62.1
-     - 27.9
+     - 64.7
+     - 29.5
    * - Detailed-routing violations
      - at most 0
      - 0
@@ -533,7 +607,7 @@ in its own session.
      - 0
      - 
 
-The block holds 2666 instances in a core of 30.6 um square. Its worst
+The block holds 2963 instances in a core of 32.5 um square. Its worst
 setup path is in the frequency counter at the 307 ps pclk period. The
 routed layout is pictured in doc/controller_layout.png (`make flow-plot`),
 and the controller document, section 9, gives the constraints and the
@@ -746,8 +820,9 @@ offsets that set the static phase offset. The corrector bench draws the
 bias and the pump first, so a seed has the same offsets in its pump
 operating points and its transient. Each bench reports its worst sample.
 The corrector's own writer drew other offsets until this release, and
-with those the worst seed at code 0111 gave 51.93 % at tt against the
-51.30 % of section 5.5.
+with those the worst seed at code 0111 gave 51.93 % at tt, against
+51.30 % with the shared draws in the previous release and 51.42 % in
+section 5.5.
 
 6.4 Measurement tests
 ---------------------
@@ -755,8 +830,12 @@ with those the worst seed at code 0111 gave 51.93 % at tt against the
 The measurements that the benches write (threshold crossings, periods,
 phase error per cycle, settling, divide ratio counts, lock flag, averages,
 tone amplitude, spur estimate, band overlaps, divider edge counts, static
-offset and trip points, duty, INL and steps, model error, noise budget,
-mismatch draws, the ngspice log check and the README table) have tests in
+offset and trip points with the window margin per sample and side,
+duty, INL and steps, the local oscillator gain at the lock point, the
+loop gain fitted to a phase step and the model error, the divider's
+ratio and prescaler counts, the controller's tap and trim rules, noise
+budget and figure of merit, mismatch draws, the ngspice log check and
+the README table) have tests in
 tests/, run by `make tests`. Each has a signal with a known answer tight
 enough to catch a factor of 2 or a swapped edge or sign, both orders
 where a worst value is picked, and missing or garbled input, which must
@@ -796,18 +875,41 @@ requires its row to fail.
 7.1 CPU time
 ------------
 
-The sign-off run of commit 1b07a18 (`bash .ci/run` in a clean clone, 8
-cores, alone on the machine) took about 29 minutes of wall time and 148.9 CPU
-minutes for the whole `make test`, tests, builds and the four faults
-included, against 150 CPU minutes for this stage of the plan and 200 in
-all. The loop bench's settling runs took 204 to 255 s and its ten-cycle
-runs 487 to 589 s of ngspice analysis time a corner, the corrector bench
-1054 s at tt with its 16 seeds and 269 and 337 s at ss and ff, and the
-flow's steps 392 CPU seconds, of which detailed routing took 273. The
-flow bench with its fault exceeds the 10 CPU minutes that the plan gives
-them (pending row flow_cpu). An earlier whole run of commit ac52e50, which
-gave the same figures, shared the machine with the wire-load study and
-took 166.9 CPU minutes, because runs that share the cores run slower.
+CPU time is budgeted as a share of the sign-off of commit adbae1e on the
+same machine, because machines of this kind differ in speed by about 2.
+Both figures below were taken on the machine of this release, each by
+`bash .ci/run` in a clean clone on 8 cores, and they include the whole
+`make test` (tests, builds, every bench and the four faults).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (min)
+     - Wall (min)
+     - Load beside it
+   * - Commit adbae1e
+     - 145.7
+     - 31.8
+     - other simulations, 8 to 12 runnable processes in all
+   * - Commit 31fb4d9 (this release)
+     - 162.2
+     - 31.8
+     - one loop and one model bench run for the plots in its first half
+
+This release's sign-off is 111 % of adbae1e's, against the 75 % that the
+plan allows with the standby, relock and wake benches included (pending
+item signoff_cpu). Both runs shared the cores with other work, which
+slows every run, so neither figure is a quiet-machine figure. The growth
+comes from the loop bench, whose calibration through the controller (a
+20 us behavioural run with 1024-cycle gain counts) and open run of the
+whole deck add about 5 CPU minutes a corner (tuning and calibration 72
+to 75 s, open run 215 to 238 s, settling run 192 to 225 s and ten-cycle
+run 460 to 511 s at tt, ss and ff), and from the offset bench, which
+calibrates at N = 14 and 18 at each corner (113 to 118 CPU s) and took
+670, 179 and 153 s at tt, ss and ff. The model bench took about 3.5
+minutes of wall time a corner. The flow bench with its fault exceeds the 10 CPU
+minutes that the plan gives them (pending row flow_cpu).
 
 7.2 Wire-load study
 -------------------
@@ -1041,7 +1143,11 @@ are given below.
        (open)
    * - ff devices, 125 C; passives at 1.2 against ff
      - vctrl_force block deck, schematic
-     - Off leakage 0.45 nA, settling to 1 mV in 320 and 676 ns
+     - Five-tap block: off leakage 0.65 nA (0.45 nA for the earlier
+       three-switch block); after a 50 mV step 0.002 mV from the final
+       value after 512 ns at ff and 125 C, 0.15 to 0.17 mV with the
+       passives at 1.2, and 0.25 to 0.34 mV at ss and at ss and -40 C
+       (block deck, make block)
    * - prescaler at ss and -40 C, ff and 125 C at 0.735 V, and the
        fast-hot crossing
      - prescaler block deck and a sweep from 0.8 to 6.5 GHz, schematic
@@ -1066,29 +1172,40 @@ met are listed below with their best figures.
      - Best figure
      - Reason
    * - offset_nominal
-     - 1.84 ps at ff
-     - The replica amplifier's finite gain at the window end, after
-       three attempts
+     - 2.86 ps at ff
+     - Switch timing or charge injection at the bottom of the window
+       (the DC up/down mismatch there is about 0.1 %), after three
+       attempts
    * - offset_seed
-     - 8.31 ps at tt
-     - Replica, dump follower and PFD mismatch, after three attempts
+     - 12.0 ps at tt
+     - Replica, dump follower and PFD mismatch, after three attempts;
+       8.3 ps with the 7 uA pump unit
    * - window_seed_low, window_seed_high
      - 4.08 and 11.94 ps at tt
      - PFD and lock window mismatch, about 3.8 ps either side of the
        nominal trip points
    * - window_margin
-     - -4.23 ps at tt
-     - The seed offset and trip points above
+     - -2.26 ps at tt
+     - The seed offsets and trip points above, per sample and side
    * - duty_start_cold
      - no figure
      - The duty loop does not settle at the slow-cold crossing
    * - window_passive_crossing
      - 3.9 and 14.2 ps
      - The window's resistor and gates part at the passive crossings
+   * - gain_pair_reach
+     - GAIN 10 % high at ss, N = 14
+     - The lock point lies past the reach of the five force taps
+   * - signoff_cpu
+     - 111 % of adbae1e's
+     - Calibration and open runs added to the loop and offset benches;
+       the cuts are not made yet
 
 The INL stretch row (0.5 point) is missed at tt and ff and gates nothing.
-The duty at code 0111 holds at the worst of the 16 seeds by 0.20 point,
-a margin that rests on the seed set. The standby path, with its relock,
-wake and glitch rows, the vc hold and the restart alignment, is not
-built. The flow bench and its fault take 14.0 CPU minutes against the 10
-of the run-time budget (row flow_cpu).
+The duty at code 0111 holds at the worst of the 16 seeds by 0.08 point,
+a margin that rests on the seed set (pending item duty_center_margin),
+and the complement's duty is not corrected (complement_duty). The
+standby path, with its relock, wake and glitch rows, the vc hold and the
+restart alignment, is not built. The flow bench took 414 CPU seconds in
+its run of commit 30328f9, and with its fault the two exceed the 10 CPU
+minutes of the run-time budget (row flow_cpu).

@@ -302,8 +302,9 @@ with what was built here.
        125 C C1 is 16 pF and Kvco up to 1.74 GHz/V.
      - Risks relock
      - Droop under 1.15 mV (about 1.8 nA of net leakage at ff, 125 C).
-     - Wake bench (pending). The force switches leak at most 0.45 nA in
-       their block deck at ff, 125 C.
+     - Wake bench (pending). The five-tap force switches leak at most
+       0.65 nA in their block deck at ff, 125 C (0.45 nA for the earlier
+       three switches).
    * - P6
      - The gain count passed an 8-bit register at the measured Kvco.
      - Misses bandwidth (trim wraps)
