@@ -15,7 +15,7 @@
 Np      out  in     vdd   vdd  pmos_lvt l=40n nfin=128 asej={128*fa} adej={128*fa} psej={128*fp} pdej={128*fp}  $ 2x length against flicker noise, drive sets power near 1.2 mW
 Nn      out  in     tail  vss  nmos_lvt l=40n nfin=128 asej={128*fa} adej={128*fa} psej={128*fp} pdej={128*fp}  $ matches the pull-up so the ring duty stays near 50 %
 Nfix    tail en     vss   vss  nmos_lvt l=40n nfin=128 asej={128*fa} adej={128*fa} psej={128*fp} pdej={128*fp}  $ fixed footer, light starving
-Ntune   tail vctrl  mid   vss  nmos_lvt l=40n nfin=108 asej={108*fa} adej={108*fa} psej={108*fp} pdej={108*fp}  $ vctrl footer, 7 to 8 % tuning, Kvco near 1.1 GHz/V at 4.5 GHz
+Ntune   tail vctrl  mid   vss  nmos_lvt l=40n nfin=108 asej={108*fa} adej={108*fa} psej={108*fp} pdej={108*fp}  $ vctrl footer, 7 to 8 % tuning, Kvco 0.9 to 1.85 GHz/V at the lock points
 Nenable mid  en     vss   vss  nmos_lvt l=20n nfin=128 asej={128*fa} adej={128*fa} psej={128*fp} pdej={128*fp}  $ wide so the vctrl footer keeps its gain
 Nclamp  out  en     vdd   vdd  pmos_lvt l=20n nfin=8   asej={8*fa}   adej={8*fa}   psej={8*fp}   pdej={8*fp}    $ only holds the stopped node high
 Cw_tail tail vss    {cwire}
