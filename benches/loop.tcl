@@ -290,7 +290,7 @@ lap settling
 # The whole deck, with the filter preset to the settled state. The ring
 # and divider are released so that the first divider edge trails the
 # reference by the settled error. The reference delay at this corner is
-# read at the PFD in the settling run. It is not the lead less the first
+# read at the PFD in the settling run. It is not the 75 ps lead less the first
 # error there, because the block's first edge also moves by the vctrl
 # excursions of the supply ramp and the ring's start, 6 ps at tt. The
 # open run's delay from release to the first divider edge is scaled to

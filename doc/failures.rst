@@ -739,7 +739,7 @@ divider edge. A first run with the plates still settling had met within
 
 With the open run in place the first two transistor cycles still came
 out at -5.25 and -3.72 ps from the settled error at tt. The bench took
-the reference delay as the lead less the settling run's first error,
+the reference delay as the 75 ps lead less the settling run's first error,
 which also holds 6.3 ps of drift of the behavioural block during the
 supply ramp and the ring's start. The delay is now read at the PFD in
 the settling run (0.89 ps at tt), and the cycles meet within 1.6 ps at
