@@ -607,7 +607,8 @@ in its own session.
      - 0
      - 
 
-The block holds 2963 instances in a core of 32.5 um square. Its worst
+The block holds 2963 instances in a core of 32.5 um square (flow bench
+run of commit 30328f9, whose slack is that of the table). Its worst
 setup path is in the frequency counter at the 307 ps pclk period. The
 routed layout is pictured in doc/controller_layout.png (`make flow-plot`),
 and the controller document, section 9, gives the constraints and the
@@ -1147,7 +1148,7 @@ are given below.
        three-switch block); after a 50 mV step 0.002 mV from the final
        value after 512 ns at ff and 125 C, 0.15 to 0.17 mV with the
        passives at 1.2, and 0.25 to 0.34 mV at ss and at ss and -40 C
-       (block deck, make block)
+       (vctrl_force block deck with `make block`, commit c49dc6a)
    * - prescaler at ss and -40 C, ff and 125 C at 0.735 V, and the
        fast-hot crossing
      - prescaler block deck and a sweep from 0.8 to 6.5 GHz, schematic
