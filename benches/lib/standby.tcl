@@ -1,0 +1,399 @@
+#-----------------------------------------------------------------------
+# standby.tcl    Standby droop and relock deck pieces
+#-----------------------------------------------------------------------
+
+namespace eval standby {
+    variable root         [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # held standby, 10 us at the lock point
+    variable standby_time 10e-6
+
+    # Pin levels of the held state, as the controller leaves them, and
+    # the pins that the top level drives itself. Codes are added by
+    # standby::pin_sources.
+    variable held_levels {
+        ref 0 run 0 div_reset 1 pfd_clear 1 pump_hold 1 duty_hold 1 gate 0
+        force2 0 force1 0 force0 0 hold_up 0 hold_down 0
+    }
+    variable outputs      {ck ckb refclk inwin pclk hold_above}
+    variable codes        {band 6 trim 6 sel 3 duty 4 hold_code 7}
+}
+
+#-----------------------------------------------------------------------
+# Top-level pins
+#-----------------------------------------------------------------------
+# Pin list of the fcpll subcircuit, continuation lines included
+proc standby::top_pins {{path {}}} {
+    variable root
+    if {$path eq {}} { set path [file join $root circuits fcpll.sp] }
+    if {![file readable $path]} { error "cannot read the top level $path" }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set pins {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase {^\.subckt\s+fcpll\s+(.*)$} $line -> rest]} {
+            set inside 1
+            lappend pins {*}[regexp -all -inline {\S+} $rest]
+        } elseif {$inside && [regexp {^\+\s*(.*)$} $line -> rest]} {
+            lappend pins {*}[regexp -all -inline {\S+} $rest]
+        } elseif {$inside} {
+            break
+        }
+    }
+    if {[llength $pins] == 0} { error "$path holds no fcpll subcircuit" }
+    return $pins
+}
+
+# A bench source for every input pin of the top level in the held state.
+# A pin that is neither a supply, a code bit, a held level nor a known
+# output is an error, because a pin left open by mistake would float in
+# the operating point.
+proc standby::pin_sources {pins values} {
+    variable held_levels
+    variable outputs
+    variable codes
+    set text ""
+    set driven {}
+    foreach pin $pins {
+        if {$pin in {vdd vss}} continue
+        if {$pin in $outputs} continue
+        if {[dict exists $held_levels $pin]} {
+            set level [expr {[dict get $held_levels $pin] ? "{vdd}" : "0"}]
+            append text "V$pin $pin 0 $level\n"
+            continue
+        }
+        set found 0
+        foreach {prefix width} $codes {
+            if {[regexp "^${prefix}(\\d+)\$" $pin -> bit] && $bit < $width} {
+                if {![dict exists $values $prefix]} { error "no $prefix code for pin $pin" }
+                set code [dict get $values $prefix]
+                if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $width)} {
+                    error "$prefix code $code does not fit $width bits"
+                }
+                set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+                append text "V$pin $pin 0 $level\n"
+                set found 1
+                break
+            }
+        }
+        if {!$found} { error "top-level pin $pin has no standby level" }
+    }
+    return $text
+}
+
+#-----------------------------------------------------------------------
+# Standby droop
+#-----------------------------------------------------------------------
+# Operating point of the whole top level in the held state, with vctrl
+# held by a source at the lock point. Every block is transistors. In
+# standby nothing switches but the reference buffer and the controller,
+# and their coupling onto the filter averages to nothing, so the droop
+# is the DC leakage, which an operating point gives directly. A slope
+# read from a transient would be about 2 uV over 20 ns, below the
+# integration error. At DC the zero node sits at vctrl, and every
+# leakage path onto the filter ends at vctrl, so the source current is
+# the net leakage onto both nodes.
+proc standby::droop_deck {values vctrl} {
+    set pins [standby::top_pins]
+    set deck [pll::head "standby droop" 1]
+    append deck "Vdd vdd 0 {vdd}\n"
+    append deck [standby::pin_sources $pins $values]
+    append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
+    set line "Xpll"
+    foreach pin $pins {
+        append line " " [expr {$pin eq "vss" ? 0 : $pin}]
+    }
+    append deck $line " fcpll\n"
+    append deck "Vfilter xpll.vctrl 0 [format %.6g $vctrl]\n"
+
+    # vc floats in hold, which leaves a singular matrix without a shunt.
+    # 1 Tohm at vctrl adds 0.35 pA, under 0.1 % of the budget.
+    append deck ".option rshunt=1e12\n.options noopiter\n"
+    append deck ".control\nop\nlet leak = i(vfilter)\necho leakage = \$&leak\n.endc\n.end\n"
+    return $deck
+}
+
+# Net leakage onto the filter (A, positive when it charges vctrl up)
+# and the droop of vctrl after the standby time on the filter's own
+# capacitors (V, with the sign of the leakage). values holds the band,
+# trim, sel and duty codes.
+proc standby::droop {name values vctrl filter} {
+    variable standby_time
+    foreach key {c1 c2} {
+        if {![dict exists $filter $key] || ![string is double -strict [dict get $filter $key]] || [dict get $filter $key] <= 0} {
+            error "filter has no positive $key"
+        }
+    }
+    foreach key {band trim sel duty} {
+        if {![dict exists $values $key]} { error "standby codes have no $key" }
+    }
+    if {![dict exists $values hold_code]} { dict set values hold_code 0 }
+    set log [spice::run [spice::write $name.sp [standby::droop_deck $values $vctrl]]]
+    set current [spice::measure $log leakage]
+    set capacitance [expr {[dict get $filter c1] + [dict get $filter c2]}]
+    return [dict create current $current droop [standby::droop_volts $current $capacitance $standby_time]]
+}
+
+proc standby::droop_volts {current capacitance seconds} {
+    foreach value [list $current $capacitance $seconds] {
+        if {![string is double -strict $value]} { error "droop input is not a number: $value" }
+    }
+    if {$capacitance <= 0 || $seconds <= 0} { error "droop needs a positive capacitance and time" }
+    return [expr {$current * $seconds / $capacitance}]
+}
+
+#-----------------------------------------------------------------------
+# Lock window trip points
+#-----------------------------------------------------------------------
+# The offset bench's window circuit (both PFD inputs through a reference
+# buffer, the PFD, the lock window with its flag inverter and the pump's
+# switch drivers as load), stepped over a fixed grid of phases that
+# alternate between the sides. Phases are read at the PFD inputs, so
+# the buffers' own skew does not enter. The trip point of each side is
+# halfway between its last inside point and the first outside point.
+namespace eval standby {
+    variable window_grid   {3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 13.0 14.0}
+    variable window_period 0.4e-9
+    variable window_first  1.2e-9
+}
+
+proc standby::window_deck {delays} {
+    variable window_period
+    variable window_first
+    set deck "* lock window trip points\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
+    append deck [pll::supply]
+    append deck [pll::clock ref ref_source [expr {$window_first - 20e-12}] $window_period 60e-12]
+    append deck [offset::clock div div_source [expr {$window_first - 20e-12}] $window_period 60e-12 $delays]
+    append deck "Rref ref_source ref 50\nCpin ref 0 100f\nRdiv div_source div_pad 50\nCdiv div_pad 0 100f\n"
+    append deck [pll::step clear clear 0.4e-9 0]
+    append deck "Xrefbuf vdd 0 ref refclk reference_buffer\nXdivbuf vdd 0 div_pad div reference_buffer\n"
+    append deck "Xpfd vdd 0 refclk div clear up upb dn dnb pfd\n"
+    append deck "Xwindow vdd 0 up dn inwin lock_window\nXflag vdd 0 inwin flag_b lock_window_inv\n"
+    foreach net {up upb dn dnb} {
+        append deck "N${net}_n ${net}_load $net 0 0 nmos_lvt l=20n nfin=12\nN${net}_p ${net}_load $net vdd vdd pmos_lvt l=20n nfin=16\n"
+    }
+    set stop [expr {$window_first + ([llength $delays] - 1 + 0.85) * $window_period}]
+    append deck ".tran @STEP@ [format %.6g $stop] uic\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata window.txt v(refclk) v(div) v(inwin) v(up)\n.endc\n.end\n"
+    return $deck
+}
+
+# Delays of the divider edges (s) and the side of each stepped compare.
+# Two aligned compares lead, so the first stepped one is settled.
+proc standby::window_plan {} {
+    variable window_grid
+    set delays {0 0}
+    set sides {}
+    foreach point $window_grid {
+        lappend delays [expr {$point * 1e-12}] [expr {-$point * 1e-12}]
+        lappend sides ref div
+    }
+    return [list $delays $sides]
+}
+
+# Trip points (ps) with the reference leading and the divider leading
+proc standby::window_trips {name} {
+    variable window_period
+    variable window_first
+    lassign [standby::window_plan] delays sides
+    spice::run_steps $name [standby::window_deck $delays] {2.5p 2p 1.5p}
+    set data [wave::read [file join [spice::dir] window.txt]]
+    file rename -force [file join [spice::dir] window.txt] [file join [spice::dir] $name.txt]
+    set time [wave::column $data time]
+    set half [expr {[pll::vdd] / 2.0}]
+    set rows [offset::cycles $time [wave::column $data v(refclk)] [wave::column $data v(div)] \
+        [wave::column $data v(up)] [wave::column $data v(inwin)] $window_period $half \
+        [expr {$window_first - $window_period / 2}]]
+    return [standby::trips_from_rows $rows $sides]
+}
+
+proc standby::trips_from_rows {rows sides} {
+    set lead 2
+    if {[llength $rows] != [llength $sides] + $lead} {
+        error "the window deck ran [llength $rows] compares, its plan holds [expr {[llength $sides] + $lead}]"
+    }
+    set points [offset::side_points [lrange $rows $lead end] $sides]
+    set result [dict create]
+    foreach side {ref div} {
+        dict set result $side [offset::trip [dict get $points $side magnitudes] [dict get $points $side flags]]
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------
+# Relock deck
+#-----------------------------------------------------------------------
+namespace eval standby {
+    # the controller's pin, in reference edges from the deck's first
+    variable exit_edge     20
+    variable pin_after     0.1e-9
+    variable longest       60
+
+    # time step: fine about each rising reference edge after exit
+    variable pace_before   -120e-12
+    variable pace_after    120e-12
+    variable pace_spacing  0.5e-12
+    variable largest_step  10e-12
+}
+
+# Times of the run: the pin's fall, the end of the filter preset (one
+# period and a quarter before the pin, with the controller stopped) and
+# the stop.
+proc standby::times {first period} {
+    variable exit_edge
+    variable pin_after
+    variable longest
+    set exit [expr {$first + $exit_edge * $period + $pin_after}]
+    return [dict create exit $exit preset_end [expr {$exit - 1.25 * $period}] \
+        stop [expr {$exit + ($longest + 1) * $period}]]
+}
+
+# Controller, its pins and the pacer. The manual start writes N, band
+# and trim, with the standby pin high from reset, so the loop closes
+# into standby. Controller inputs that no part of the deck drives are
+# an error, except hold_above, which follows the duty hold that this
+# deck leaves out.
+proc standby::relock_parts {library first period n band trim} {
+    variable pace_before
+    variable pace_after
+    variable pace_spacing
+    variable exit_edge
+    set times [standby::times $first $period]
+    set text [controller::deck $library]
+    set start [controller::manual_start $first $period $n $band $trim]
+    set pin [controller::drive standby [controller::node standby {}] 1 [list [dict get $times exit] 0]]
+    if {![regsub -line {^Bstandby .*$} $start [string trimright $pin \n] start]} {
+        error "the manual start has no standby pin"
+    }
+    append text $start
+    set driven {refclk reset_n standby duty3 duty2 duty1 duty0 reg_en reg_we reg_addr2 reg_addr1 reg_addr0
+        reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0 inwin pclk}
+    foreach port $controller::inputs {
+        if {$port in $driven} continue
+        if {$port eq "hold_above"} {
+            set node [controller::node hold_above {}]
+            if {$node ni {0 gnd}} { append text "Vhold_above $node 0 0\n" }
+            continue
+        }
+        error "the controller input $port has no source in the relock deck"
+    }
+    set windows [pll::edge_windows [expr {$first + ($exit_edge + 1) * $period}] $period \
+        [dict get $times stop] [list $pace_before $pace_after $pace_spacing] {0 0 1}]
+
+    # The pacer's resistor and wire load are written for the corner
+    # header, which this deck does not read.
+    set pacer [pll::pacer pace $windows]
+    if {![regsub -line {^Cw_pace .*\n} $pacer {} pacer] || ![regsub {\{1meg\*rscale\}} $pacer 1meg pacer]} {
+        error "the pacer lines have changed"
+    }
+    append text $pacer
+    return $text
+}
+
+# Relock deck from model/relock.sp. values holds every .param of the
+# template but first, preset_end and tstop.
+proc standby::relock_deck {name values osdi first} {
+    variable largest_step
+    set period [expr {1.0 / $model::fref}]
+    set times [standby::times $first $period]
+    set half [format %.6g [expr {[pll::vdd] / 2.0}]]
+    set stop [dict get $times stop]
+    set values [dict merge $values [dict create first $first \
+        preset_end [format %.9g [dict get $times preset_end]] tstop [format %.9g $stop]]]
+    set control "stop when v(lock) > $half\nrun\nif time\[length(time)-1\] < [format %.9g [expr {$stop - 1e-12}]]\n  echo pause\nend\n"
+    return [model::template_deck relock.sp $values [list \
+        "pre_osdi ../build/model/fcpll_restart_vco.osdi" "pre_osdi $osdi" \
+        ".include relock_parts.sp" ".include ${name}_parts.sp" \
+        ".tran 10p \{tstop\} uic" ".tran [format %.6g $largest_step] \{tstop\} uic" \
+        "stop when v(lock) > \{vdd/2\}\nrun\n" $control \
+        "wrdata relock.txt" "wrdata $name.txt"]]
+}
+
+#-----------------------------------------------------------------------
+# Relock count
+#-----------------------------------------------------------------------
+# From the edges of a relock run: the reference edges after the pin
+# (s), the divider edges, the rising edges of the lock flag, the fall of
+# pfd_clear after the pin, and the lock level at the pin (V). cycles
+# counts the reference edges after the pin up to the one that raised
+# lock, which leads the flag by the controller's clock-to-output delay.
+# The compares are the reference edges after the PFD's release. The
+# controller counts eight compares and raises lock two edges after the
+# last of them, so the error must stay under limit over the ten compares
+# ahead of the flag's edge.
+namespace eval standby {
+    variable counted   8
+    variable handshake 2
+}
+
+proc standby::relock_count {reference divider rises release lock_level vdd period {limit 10e-12}} {
+    variable counted
+    variable handshake
+    foreach value [list $release $lock_level $vdd $period] {
+        if {![string is double -strict $value]} { error "relock input is not a number: $value" }
+    }
+    if {$lock_level > $vdd / 2} { error "lock was high at standby exit" }
+    if {[llength $rises] == 0} { error "lock never rose" }
+    set rise [lindex $rises 0]
+    if {$rise <= $release} { error "lock rose at [format %.4g $rise] s, before the PFD was released" }
+    set cycles 0
+    foreach edge $reference {
+        if {$edge <= $rise} { incr cycles }
+    }
+    set compared [lmap edge $reference {
+        if {$edge <= $release || $edge >= $rise - $period / 4.0} continue
+        set edge
+    }]
+    set span [expr {$counted + $handshake}]
+    if {[llength $compared] < $span} {
+        error "lock rose after [llength $compared] compares, the controller counts $counted and takes $handshake more"
+    }
+    set errors [wave::phase_errors $compared $divider $period]
+    set window 1
+    foreach error [lrange $errors end-[expr {$span - 1}] end] {
+        if {abs($error) >= $limit} { set window 0 }
+    }
+    return [dict create cycles $cycles errors $errors window $window first_error [lindex $errors 0]]
+}
+
+# One relock case: the deck, its run and its count. The record's
+# controller outputs must show the held state from the end of the preset
+# to the pin, since the preset only stands for a held filter.
+proc standby::relock_run {name values osdi first parts} {
+    set period [expr {1.0 / $model::fref}]
+    set vdd [pll::vdd]
+    set half [expr {$vdd / 2.0}]
+    set times [standby::times $first $period]
+    spice::write ${name}_parts.sp $parts
+    spice::run [spice::write $name.sp [standby::relock_deck $name $values $osdi $first]]
+    set data [wave::read [file join [spice::dir] $name.txt]]
+    set time [wave::column $data time]
+    set exit [dict get $times exit]
+    foreach {signal level} {pump_hold 1 pfd_clear 1 run 0 div_reset 1} {
+        foreach at [list [dict get $times preset_end] $exit] {
+            set value [offset::sample $time [wave::column $data v($signal)] $at]
+            if {($value > $half) != $level} {
+                error "$name: $signal reads [format %.3f $value] V at [format %.4g $at] s, not the held state"
+            }
+        }
+    }
+    set releases [lmap edge [wave::crossings $time [wave::column $data v(pfd_clear)] $half fall] {
+        if {$edge <= $exit} continue
+        set edge
+    }]
+    if {[llength $releases] == 0} { error "$name: the PFD was never released after the pin" }
+    set reference [lmap edge [wave::crossings $time [wave::column $data v(refm)] $half rise] {
+        if {$edge <= $exit} continue
+        set edge
+    }]
+    set divider [wave::crossings $time [wave::column $data v(diva)] $half rise]
+    set rises [wave::crossings $time [wave::column $data v(lock)] $half rise]
+    set lock_level [offset::sample $time [wave::column $data v(lock)] $exit]
+    set result [standby::relock_count $reference $divider $rises [lindex $releases 0] $lock_level $vdd $period]
+    set starts [wave::crossings $time [wave::column $data v(ring_start)] $half rise]
+    dict set result ring_start [lindex $starts 0]
+    dict set result exit $exit
+    return $result
+}

@@ -1,0 +1,12 @@
+*-----------------------------------------------------------------------
+* standby_top.sp    Top level with pins on continuation lines
+*-----------------------------------------------------------------------
+.subckt other a b
+R1 a b 1k
+.ends other
+.subckt fcpll vdd vss ref ck ckb
++ band0 band1 band2 trim0 trim1
++ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin
+* pins end at the first line that is not a continuation
+R1 ref refclk 1k
+.ends fcpll

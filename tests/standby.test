@@ -1,0 +1,139 @@
+#-----------------------------------------------------------------------
+# standby.test    Tests of the standby droop and lock window pieces
+#-----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+foreach library {spice wave pll offset standby} {
+    source [file join $here .. benches lib $library.tcl]
+}
+set cases [file join $here cases]
+
+#-----------------------------------------------------------------------
+# Top-level pins
+#-----------------------------------------------------------------------
+test pins-continued "pins on continuation lines are read, the body is not" -body {
+    standby::top_pins [file join $cases standby_top.sp]
+} -result {vdd vss ref ck ckb band0 band1 band2 trim0 trim1 run div_reset pfd_clear pump_hold duty_hold gate refclk inwin}
+
+test pins-project "the project's top level has the pins that the droop deck drives" -body {
+    set pins [standby::top_pins]
+    list [lrange $pins 0 4] [expr {"pump_hold" in $pins}] [expr {"force0" in $pins}]
+} -result {{vdd vss ref ck ckb} 1 1}
+
+test pins-none "a netlist without the fcpll subcircuit fails" -body {
+    standby::top_pins [file join $cases standby_top_none.sp]
+} -returnCodes error -match glob -result {*holds no fcpll subcircuit}
+
+test pins-missing "a missing top level fails" -body {
+    standby::top_pins [file join $cases standby_top_absent.sp]
+} -returnCodes error -match glob -result {cannot read the top level *}
+
+#-----------------------------------------------------------------------
+# Held-state sources
+#-----------------------------------------------------------------------
+set codes [dict create band 5 trim 2 sel 4 duty 7]
+
+test sources-levels "held levels and code bits land on their own pins" -body {
+    set text [standby::pin_sources [standby::top_pins [file join $cases standby_top.sp]] $codes]
+    regexp -all -inline -line {^V\S+ \S+ 0 \S+$} $text
+} -result {{Vref ref 0 0} {Vband0 band0 0 {vdd}} {Vband1 band1 0 0} {Vband2 band2 0 {vdd}} {Vtrim0 trim0 0 0} {Vtrim1 trim1 0 {vdd}} {Vrun run 0 0} {Vdiv_reset div_reset 0 {vdd}} {Vpfd_clear pfd_clear 0 {vdd}} {Vpump_hold pump_hold 0 {vdd}} {Vduty_hold duty_hold 0 {vdd}} {Vgate gate 0 0}}
+
+test sources-outputs "outputs of the top level get no source" -body {
+    set text [standby::pin_sources {vdd vss ck ckb refclk inwin pclk hold_above} $codes]
+    string length $text
+} -result 0
+
+test sources-new-pins "the duty hold pins take code 0 and low servo inputs" -body {
+    set text [standby::pin_sources {hold_code0 hold_code6 hold_up hold_down} [dict merge $codes {hold_code 0}]]
+    string trim $text
+} -result "Vhold_code0 hold_code0 0 0\nVhold_code6 hold_code6 0 0\nVhold_up hold_up 0 0\nVhold_down hold_down 0 0"
+
+test sources-unknown "a pin with no standby level fails" -body {
+    standby::pin_sources [standby::top_pins [file join $cases standby_top_unknown.sp]] $codes
+} -returnCodes error -result {top-level pin spare_enable has no standby level}
+
+test sources-wide "a code wider than its pins fails" -body {
+    standby::pin_sources {band0 band1} [dict replace $codes band 64]
+} -returnCodes error -result {band code 64 does not fit 6 bits}
+
+test sources-no-code "a code pin without its code fails" -body {
+    standby::pin_sources {trim0} [dict remove $codes trim]
+} -returnCodes error -result {no trim code for pin trim0}
+
+#-----------------------------------------------------------------------
+# Droop
+#-----------------------------------------------------------------------
+test droop-budget "1.8 nA over 10 us on 16 pF and 1.064 pF is 1.055 mV" -body {
+    format %.4f [expr {[standby::droop_volts 1.8e-9 17.064e-12 10e-6] * 1e3}]
+} -result 1.0549
+
+test droop-sign "a leakage out of the filter gives a negative droop of the same size" -body {
+    set up [standby::droop_volts 0.9e-9 21.33e-12 10e-6]
+    set down [standby::droop_volts -0.9e-9 21.33e-12 10e-6]
+    list [format %.4f [expr {$up * 1e3}]] [format %.4f [expr {$down * 1e3}]]
+} -result {0.4219 -0.4219}
+
+test droop-garbled "a garbled current fails" -body {
+    standby::droop_volts 1.8nA 21.33e-12 10e-6
+} -returnCodes error -result {droop input is not a number: 1.8nA}
+
+test droop-no-capacitance "a zero capacitance fails" -body {
+    standby::droop_volts 1.8e-9 0 10e-6
+} -returnCodes error -match glob -result {*positive capacitance*}
+
+test droop-filter "a filter without C1 fails before any run" -body {
+    standby::droop droop {band 1 trim 1 sel 0 duty 7} 0.35 {r 3250 c2 1.33e-12}
+} -returnCodes error -result {filter has no positive c1}
+
+#-----------------------------------------------------------------------
+# Lock window trip points
+#-----------------------------------------------------------------------
+# Rows as offset::cycles gives them, for a window that is inside below
+# its trip points. Phases are divider less reference, in s.
+proc window_rows {ref_trip div_trip} {
+    lassign [standby::window_plan] delays sides
+    set rows {}
+    foreach delay $delays {
+        set ps [expr {$delay * 1e12}]
+        set trip [expr {$ps >= 0 ? $ref_trip : $div_trip}]
+        lappend rows [dict create phase $delay inside [expr {abs($ps) < $trip}]]
+    }
+    return [list $rows $sides]
+}
+
+test trips-sides "unequal trip points come back on their own sides" -body {
+    lassign [window_rows 7.2 8.7] rows sides
+    set trips [standby::trips_from_rows $rows $sides]
+    list [dict get $trips ref] [dict get $trips div]
+} -result {7.25 8.75}
+
+test trips-swapped "swapped trip points come back swapped" -body {
+    lassign [window_rows 8.7 7.2] rows sides
+    set trips [standby::trips_from_rows $rows $sides]
+    list [dict get $trips ref] [dict get $trips div]
+} -result {8.75 7.25}
+
+test trips-plan "the plan leads with two aligned compares, then the reference side" -body {
+    lassign [standby::window_plan] delays sides
+    list [lrange $delays 0 3] [lrange $sides 0 1] [llength $delays] [llength $sides]
+} -result {{0 0 3e-12 -3e-12} {ref div} 44 42}
+
+test trips-swapped-edge "a stepped phase of the wrong sign fails" -body {
+    lassign [window_rows 7.2 8.7] rows sides
+    set rows [lreplace $rows 2 2 [dict create phase -3e-12 inside 1]]
+    standby::trips_from_rows $rows $sides
+} -returnCodes error -match glob -result {a step with the ref leading reads a phase of *}
+
+test trips-short "a record with a compare missing fails" -body {
+    lassign [window_rows 7.2 8.7] rows sides
+    standby::trips_from_rows [lrange $rows 0 end-1] $sides
+} -returnCodes error -result {the window deck ran 43 compares, its plan holds 44}
+
+test trips-never-out "a window that never opens out over the grid fails" -body {
+    lassign [window_rows 20 8.7] rows sides
+    standby::trips_from_rows $rows $sides
+} -returnCodes error -match glob -result {no point outside the window up to *}
+
+cleanupTests
