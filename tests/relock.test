@@ -113,7 +113,7 @@ test count-garbled "a garbled release time fails" -body {
 test times-order "the preset ends ahead of the pin, the stop 61 periods after it" -body {
     set times [standby::times 2e-9 4e-9]
     lmap key {preset_end exit stop} { format %.2f [expr {[dict get $times $key] * 1e9}] }
-} -result {77.10 82.10 326.10}
+} -result {61.10 66.10 310.10}
 
 set env(SIGNOFF_VDD) 0.735
 set values [dict create vdd 0.735 n 14 f0 3.5e9 v0 0.35 kvco 1.2e9 icp_up 200e-6 icp_dn 201e-6 \
@@ -124,12 +124,12 @@ test deck-changes "the deck stops at the lock flag at half the corner supply and
     set deck [standby::relock_deck case14 $values /run/fcpll_restart_vco.osdi 2e-9]
     list [regexp -line {^stop when v\(lock\) > 0.3675$} $deck] [regexp -line {^\.include case14_parts\.sp$} $deck] \
         [regexp -line {^pre_osdi /run/fcpll_restart_vco\.osdi$} $deck] [regexp -line {^wrdata case14\.txt } $deck] \
-        [regexp -line {^\.tran 1e-11 \{tstop\} uic$} $deck] [regexp -line {^\.param .*\mpreset_end=7\.71e-08\M} $deck]
+        [regexp -line {^\.tran 4e-11 \{tstop\} uic$} $deck] [regexp -line {^\.param .*\mpreset_end=6\.11e-08\M} $deck]
 } -result {1 1 1 1 1 1}
 
 test deck-pause "a run that stops short of tstop announces its pause" -body {
     set deck [standby::relock_deck case14 $values /run/fcpll_restart_vco.osdi 2e-9]
-    regexp {run\nif time\[length\(time\)-1\] < 3\.26099e-07\n  echo pause\nend\n} $deck
+    regexp {run\nif time\[length\(time\)-1\] < 3\.10099e-07\n  echo pause\nend\n} $deck
 } -result 1
 
 test deck-missing "a value the template does not hold fails" -body {

@@ -118,7 +118,7 @@ test trips-swapped "swapped trip points come back swapped" -body {
 test trips-plan "the plan leads with two aligned compares, then the reference side" -body {
     lassign [standby::window_plan] delays sides
     list [lrange $delays 0 3] [lrange $sides 0 1] [llength $delays] [llength $sides]
-} -result {{0 0 3e-12 -3e-12} {ref div} 44 42}
+} -result {{0 0 4e-12 -4e-12} {ref div} 36 34}
 
 test trips-swapped-edge "a stepped phase of the wrong sign fails" -body {
     lassign [window_rows 7.2 8.7] rows sides
@@ -129,7 +129,7 @@ test trips-swapped-edge "a stepped phase of the wrong sign fails" -body {
 test trips-short "a record with a compare missing fails" -body {
     lassign [window_rows 7.2 8.7] rows sides
     standby::trips_from_rows [lrange $rows 0 end-1] $sides
-} -returnCodes error -result {the window deck ran 43 compares, its plan holds 44}
+} -returnCodes error -result {the window deck ran 35 compares, its plan holds 36}
 
 test trips-never-out "a window that never opens out over the grid fails" -body {
     lassign [window_rows 20 8.7] rows sides

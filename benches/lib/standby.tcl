@@ -154,7 +154,7 @@ proc standby::droop_volts {current capacitance seconds} {
 # the buffers' own skew does not enter. The trip point of each side is
 # halfway between its last inside point and the first outside point.
 namespace eval standby {
-    variable window_grid   {3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0 13.0 14.0}
+    variable window_grid   {4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 10.5 11.0 11.5 12.0}
     variable window_period 0.4e-9
     variable window_first  1.2e-9
 }
@@ -198,7 +198,7 @@ proc standby::window_trips {name} {
     variable window_period
     variable window_first
     lassign [standby::window_plan] delays sides
-    spice::run_steps $name [standby::window_deck $delays] {2.5p 2p 1.5p}
+    spice::run_steps $name [standby::window_deck $delays] {3p 2.5p 2p}
     set data [wave::read [file join [spice::dir] window.txt]]
     file rename -force [file join [spice::dir] window.txt] [file join [spice::dir] $name.txt]
     set time [wave::column $data time]
@@ -227,15 +227,15 @@ proc standby::trips_from_rows {rows sides} {
 #-----------------------------------------------------------------------
 namespace eval standby {
     # the controller's pin, in reference edges from the deck's first
-    variable exit_edge     20
+    variable exit_edge     16
     variable pin_after     0.1e-9
     variable longest       60
 
     # time step: fine about each rising reference edge after exit
-    variable pace_before   -120e-12
-    variable pace_after    120e-12
+    variable pace_before   -80e-12
+    variable pace_after    80e-12
     variable pace_spacing  0.5e-12
-    variable largest_step  10e-12
+    variable largest_step  40e-12
 }
 
 # Times of the run: the pin's fall, the end of the filter preset (one
