@@ -87,6 +87,15 @@ test droop-filter "a filter without C1 fails before any run" -body {
     standby::droop droop {band 1 trim 1 sel 0 duty 7} 0.35 {r 3250 c2 1.33e-12}
 } -returnCodes error -result {filter has no positive c1}
 
+test droop-deck "the droop deck holds vctrl by a source and wires every top-level pin" -body {
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set deck [standby::droop_deck [dict merge $codes {hold_code 0}] 0.3404]
+    regexp -line {^Xpll (.*) fcpll$} $deck -> wired
+    list [regexp -line {^Vfilter xpll\.vctrl 0 0\.3404$} $deck] [regexp -line {^\.op|^op$} $deck] \
+        [string equal $wired [string map {" vss " " 0 "} [join [standby::top_pins]]]]
+} -result {1 1 1}
+
 #-----------------------------------------------------------------------
 # Lock window trip points
 #-----------------------------------------------------------------------
