@@ -13,6 +13,7 @@ module fcpll_controller (
     input  logic [7:0] reg_wdata,
     input  logic       inwin,
     input  logic       pclk,
+    input  logic       hold_above,
     output logic [5:0] band,
     output logic [5:0] trim,
     output logic [2:0] sel,
@@ -23,6 +24,9 @@ module fcpll_controller (
     output logic       pump_hold,
     output logic       duty_hold,
     output logic       gate,
+    output logic [6:0] hold_code,
+    output logic       hold_up,
+    output logic       hold_down,
     output logic [2:0] force_tap,
     output logic       lock,
     output logic       lol,
@@ -66,6 +70,17 @@ module fcpll_controller (
     localparam logic [2:0] TAP_OFF    = 3'd0;
     localparam logic [2:0] TAP_CENTRE = 3'd3;
 
+    // Standby entry steps: PFD and pump held, duty pump held, gate closed,
+    // divider held, ring stopped
+    localparam logic [2:0] STEP_DUTY    = 3'd1;
+    localparam logic [2:0] STEP_GATE    = 3'd2;
+    localparam logic [2:0] STEP_DIVIDER = 3'd3;
+    localparam logic [2:0] STEP_RING    = 3'd4;
+    localparam logic [2:0] STEP_STOPPED = 3'd5;
+
+    // First trial of the vc conversion
+    localparam logic [6:0] HOLD_FIRST = 7'b1000000;
+
     localparam logic [2:0] ADDR_CTRL   = 3'd0;
     localparam logic [2:0] ADDR_BAND   = 3'd1;
     localparam logic [2:0] ADDR_TRIM   = 3'd2;
@@ -91,6 +106,12 @@ module fcpll_controller (
         MEASURE_DRAIN  = 2'd3
     } measure_t;
 
+    typedef enum logic [1:0] {
+        HOLD_IDLE    = 2'd0,
+        HOLD_CONVERT = 2'd1,
+        HOLD_SERVO   = 2'd2
+    } hold_t;
+
     //-------------------------------------------------------------------
     // Reset and input synchronisers
     //-------------------------------------------------------------------
@@ -106,10 +127,11 @@ module fcpll_controller (
         .q       (rst_n)
     );
 
-    // The standby pin's second stage takes the falling edge, so an exit
-    // reaches run within two reference cycles of the pin with half a cycle
-    // to resolve. Two rising-edge stages would take up to 12 ns, past the
-    // 10 ns wake time.
+    // The standby pin's second stage takes the falling edge, and the exit
+    // raises run from the first stage on that same edge, so the start flop
+    // restarts the ring within two reference cycles of the pin. The first
+    // stage then has half a cycle less the exit logic to resolve. Two
+    // rising-edge stages would take up to 12 ns, past the 10 ns wake time.
     logic standby_meta;
 
     always_ff @(posedge refclk or negedge rst_n) begin
@@ -167,6 +189,19 @@ module fcpll_controller (
     logic                   cfg_err;
     logic [7:0]             gain;
     logic [8:0]             wait_timer;
+
+    // control outputs as the sequencer sets them, half a cycle ahead
+    logic                   run_request;
+    logic                   div_reset_request;
+    logic                   pfd_clear_request;
+    logic                   pump_hold_request;
+    logic                   duty_hold_request;
+    logic                   gate_request;
+    logic                   standby_exit;
+
+    // vc hold
+    hold_t                  hold_phase;
+    logic [6:0]             hold_trial;
 
     // count requests
     measure_t               measure_phase;
@@ -309,7 +344,7 @@ module fcpll_controller (
     // the rising edges S+2 to S+9 (window ages 1 to 8). Out of lock a
     // sample outside restarts the window. A window opened or cut short
     // by standby entry or recalibration is dropped without a verdict.
-    assign loop_release     = (state == STATE_CLOSE && step != 3'd0)
+    assign loop_release     = (state == STATE_CLOSE && step == 3'd2 && !standby_sync)
                               || (state == STATE_STANDBY && !standby_sync);
     assign loop_running     = state == STATE_LOOP || state == STATE_WAKE;
     assign loop_leave       = state == STATE_LOOP && (standby_sync || recalibrate);
@@ -478,12 +513,12 @@ module fcpll_controller (
             band           <= 6'd32;
             trim           <= 6'd32;
             sel            <= 3'd2;
-            run            <= 1'b0;
-            div_reset      <= 1'b1;
-            pfd_clear      <= 1'b1;
-            pump_hold      <= 1'b1;
-            duty_hold      <= 1'b1;
-            gate           <= 1'b0;
+            run_request       <= 1'b0;
+            div_reset_request <= 1'b1;
+            pfd_clear_request <= 1'b1;
+            pump_hold_request <= 1'b1;
+            duty_hold_request <= 1'b1;
+            gate_request      <= 1'b0;
             force_tap      <= TAP_OFF;
             measure_start  <= 1'b0;
             measure_settle <= '0;
@@ -543,8 +578,16 @@ module fcpll_controller (
                         step <= '0;
                         if (band_manual && trim_manual) begin
                             // ring already stopped and divider held since reset
-                            state <= STATE_CLOSE;
-                            step  <= 3'd1;
+                            if (standby_sync) begin
+                                state <= STATE_STANDBY;
+                                step  <= STEP_STOPPED;
+                            end else begin
+                                run_request       <= 1'b1;
+                                div_reset_request <= 1'b0;
+                                gate_request      <= 1'b1;
+                                state             <= STATE_CLOSE;
+                                step              <= 3'd2;
+                            end
                         end else begin
                             state <= STATE_SEARCH;
                         end
@@ -555,20 +598,28 @@ module fcpll_controller (
                     case (step)
                         // quiet the loop as on standby entry
                         3'd0: begin
-                            pfd_clear <= 1'b1;
-                            pump_hold <= 1'b1;
-                            step      <= 3'd1;
+                            pfd_clear_request <= 1'b1;
+                            pump_hold_request <= 1'b1;
+                            step              <= 3'd1;
                         end
                         3'd1: begin
-                            duty_hold <= 1'b1;
-                            step      <= 3'd2;
+                            duty_hold_request <= 1'b1;
+                            step              <= 3'd2;
                         end
+
+                        // The ring starts with the gate closing, a cycle
+                        // before vctrl is forced, so that the force never
+                        // meets a stopped ring or a held divider.
                         3'd2: begin
-                            gate <= 1'b0;
+                            gate_request <= 1'b0;
+                            if (!(band_manual && trim_manual)) begin
+                                run_request       <= 1'b1;
+                                div_reset_request <= 1'b0;
+                            end
                             step <= 3'd3;
                         end
 
-                        // ring on at the window centre
+                        // vctrl forced to the window centre
                         3'd3: begin
                             cal_done <= 1'b0;
                             cal_fail <= 1'b0;
@@ -576,8 +627,6 @@ module fcpll_controller (
                             if (band_manual && trim_manual) begin
                                 state <= STATE_CLOSE;
                             end else begin
-                                run            <= 1'b1;
-                                div_reset      <= 1'b0;
                                 sel            <= 3'd0;
                                 force_tap      <= TAP_CENTRE;
                                 search_bit     <= 3'd5;
@@ -765,35 +814,51 @@ module fcpll_controller (
                 end
 
                 // Closing stops the ring and holds the divider for one
-                // cycle, then releases everything as a standby exit does.
+                // cycle, then restarts them and releases the PFD, the pump
+                // and the duty pump a cycle later, as a standby exit does.
+                // A close with standby already requested stops there.
                 STATE_CLOSE: begin
                     case (step)
                         3'd0: begin
-                            force_tap <= TAP_OFF;
-                            sel       <= 3'(divide - 5'd14);
-                            run       <= 1'b0;
-                            div_reset <= 1'b1;
-                            step      <= 3'd1;
+                            force_tap         <= TAP_OFF;
+                            run_request       <= 1'b0;
+                            div_reset_request <= 1'b1;
+                            step              <= 3'd1;
+                        end
+                        3'd1: begin
+                            sel <= 3'(divide - 5'd14);
+                            if (standby_sync) begin
+                                state <= STATE_STANDBY;
+                                step  <= STEP_STOPPED;
+                            end else begin
+                                run_request       <= 1'b1;
+                                div_reset_request <= 1'b0;
+                                gate_request      <= 1'b1;
+                                step              <= 3'd2;
+                            end
                         end
                         default: begin
-                            run       <= 1'b1;
-                            gate      <= 1'b1;
-                            div_reset <= 1'b0;
-                            pfd_clear <= 1'b0;
-                            pump_hold <= 1'b0;
-                            state     <= STATE_WAKE;
-                            step      <= '0;
+                            if (standby_sync) begin
+                                state <= STATE_STANDBY;
+                                step  <= STEP_GATE;
+                            end else begin
+                                pfd_clear_request <= 1'b0;
+                                pump_hold_request <= 1'b0;
+                                duty_hold_request <= 1'b0;
+                                state             <= STATE_WAKE;
+                                step              <= '0;
+                            end
                         end
                     endcase
                 end
 
                 STATE_LOOP: begin
                     if (standby_sync) begin
-                        pfd_clear   <= 1'b1;
-                        pump_hold   <= 1'b1;
-                        recalibrate <= 1'b0;
-                        state       <= STATE_STANDBY;
-                        step        <= 3'd1;
+                        pfd_clear_request <= 1'b1;
+                        pump_hold_request <= 1'b1;
+                        recalibrate       <= 1'b0;
+                        state             <= STATE_STANDBY;
+                        step              <= STEP_DUTY;
                     end else if (recalibrate) begin
                         recalibrate <= 1'b0;
                         state       <= STATE_SEARCH;
@@ -801,42 +866,118 @@ module fcpll_controller (
                     end
                 end
 
-                // Exit is taken from any step of the entry.
+                // Exit is taken from any step of the entry. The ring, the
+                // divider and the gate were released half a cycle earlier
+                // by the falling-edge stage.
                 STATE_STANDBY: begin
                     if (!standby_sync) begin
-                        run       <= 1'b1;
-                        gate      <= 1'b1;
-                        div_reset <= 1'b0;
-                        pfd_clear <= 1'b0;
-                        pump_hold <= 1'b0;
-                        state     <= STATE_WAKE;
-                        step      <= '0;
+                        run_request       <= 1'b1;
+                        gate_request      <= 1'b1;
+                        div_reset_request <= 1'b0;
+                        pfd_clear_request <= 1'b0;
+                        pump_hold_request <= 1'b0;
+                        duty_hold_request <= 1'b0;
+                        state             <= STATE_WAKE;
+                        step              <= '0;
                     end else begin
                         case (step)
-                            3'd1: begin
-                                duty_hold <= 1'b1;
-                                step      <= 3'd2;
+                            STEP_DUTY: begin
+                                duty_hold_request <= 1'b1;
+                                step              <= STEP_GATE;
                             end
-                            3'd2: begin
-                                gate <= 1'b0;
-                                step <= 3'd3;
+                            STEP_GATE: begin
+                                gate_request <= 1'b0;
+                                step         <= STEP_DIVIDER;
                             end
-                            3'd3: begin
-                                run       <= 1'b0;
-                                div_reset <= 1'b1;
-                                step      <= 3'd4;
+                            STEP_DIVIDER: begin
+                                div_reset_request <= 1'b1;
+                                step              <= STEP_RING;
+                            end
+                            STEP_RING: begin
+                                run_request <= 1'b0;
+                                step        <= STEP_STOPPED;
                             end
                             default: ;
                         endcase
                     end
                 end
 
-                STATE_WAKE: begin
-                    duty_hold <= 1'b0;
-                    state     <= STATE_LOOP;
-                end
+                // the PFD, pump and duty pump leave hold on this cycle's
+                // falling edge, ahead of the first compare
+                STATE_WAKE: state <= STATE_LOOP;
 
                 default: state <= STATE_WAIT;
+            endcase
+        end
+    end
+
+    //-------------------------------------------------------------------
+    // Control outputs
+    //-------------------------------------------------------------------
+    // Every control that the analog path sees changes on the falling
+    // edge, never on the rising edge on which the PFD compares. The exit
+    // releases the ring, the divider and the gate on the falling edge on
+    // which standby_sync falls, from the first stage, so that the start
+    // flop restarts the ring on the next rising edge.
+    assign standby_exit = state == STATE_STANDBY && standby_sync && !standby_meta;
+
+    always_ff @(negedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            run       <= 1'b0;
+            div_reset <= 1'b1;
+            pfd_clear <= 1'b1;
+            pump_hold <= 1'b1;
+            duty_hold <= 1'b1;
+            gate      <= 1'b0;
+        end else begin
+            run       <= run_request || standby_exit;
+            div_reset <= div_reset_request && !standby_exit;
+            pfd_clear <= pfd_clear_request;
+            pump_hold <= pump_hold_request;
+            duty_hold <= duty_hold_request;
+            gate      <= gate_request || standby_exit;
+        end
+    end
+
+    //-------------------------------------------------------------------
+    // vc hold
+    //-------------------------------------------------------------------
+    // On the falling edge after duty_hold rises in standby, a successive
+    // approximation sets one trial code a cycle, MSB first. The duty hold
+    // comparator decides on the rising edge between, and hold_above is
+    // taken here. The servo then moves vc one packet a cycle towards the
+    // level of the final code. Outside standby the DAC carries code 0.
+    always_ff @(negedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            hold_phase <= HOLD_IDLE;
+            hold_trial <= '0;
+            hold_code  <= '0;
+            hold_up    <= 1'b0;
+            hold_down  <= 1'b0;
+        end else if (state != STATE_STANDBY || standby_exit) begin
+            hold_phase <= HOLD_IDLE;
+            hold_trial <= '0;
+            hold_code  <= '0;
+            hold_up    <= 1'b0;
+            hold_down  <= 1'b0;
+        end else begin
+            case (hold_phase)
+                HOLD_IDLE: begin
+                    if (duty_hold) begin
+                        hold_trial <= HOLD_FIRST;
+                        hold_code  <= HOLD_FIRST;
+                        hold_phase <= HOLD_CONVERT;
+                    end
+                end
+                HOLD_CONVERT: begin
+                    hold_code  <= (hold_above ? hold_code : hold_code & ~hold_trial) | (hold_trial >> 1);
+                    hold_trial <= hold_trial >> 1;
+                    if (hold_trial[0]) hold_phase <= HOLD_SERVO;
+                end
+                default: begin
+                    hold_up   <= !hold_above;
+                    hold_down <= hold_above;
+                end
             endcase
         end
     end

@@ -7,21 +7,22 @@
 // low eleven output bits match fcpll_controller_cosim.
 
 module fcpll_controller_readout (
-    input  wire [21:0] inputs,
+    input  wire [22:0] inputs,
     output wire [30:0] outputs
 );
 
     fcpll_controller controller (
-        .refclk       (inputs[21]),
-        .reset_n      (inputs[20]),
-        .standby      (inputs[19]),
-        .duty         (inputs[18:15]),
-        .reg_en       (inputs[14]),
-        .reg_we       (inputs[13]),
-        .reg_addr     (inputs[12:10]),
-        .reg_wdata    (inputs[9:2]),
-        .inwin        (inputs[1]),
-        .pclk         (inputs[0]),
+        .refclk       (inputs[22]),
+        .reset_n      (inputs[21]),
+        .standby      (inputs[20]),
+        .duty         (inputs[19:16]),
+        .reg_en       (inputs[15]),
+        .reg_we       (inputs[14]),
+        .reg_addr     (inputs[13:11]),
+        .reg_wdata    (inputs[10:3]),
+        .inwin        (inputs[2]),
+        .pclk         (inputs[1]),
+        .hold_above   (inputs[0]),
         .band         (outputs[30:25]),
         .trim         (outputs[24:19]),
         .sel          (),
@@ -33,6 +34,9 @@ module fcpll_controller_readout (
         .pump_hold    (outputs[7]),
         .duty_hold    (outputs[6]),
         .gate         (outputs[5]),
+        .hold_code    (),
+        .hold_up      (),
+        .hold_down    (),
         .force_tap    (outputs[4:2]),
         .lock         (outputs[1]),
         .lol          (outputs[0])

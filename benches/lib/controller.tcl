@@ -11,7 +11,7 @@ namespace eval controller {
         refclk reset_n standby duty3 duty2 duty1 duty0 reg_en reg_we
         reg_addr2 reg_addr1 reg_addr0
         reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0
-        inwin pclk
+        inwin pclk hold_above
     }
     variable outputs {
         band5 band4 band3 band2 band1 band0
@@ -27,20 +27,29 @@ namespace eval controller {
         run div_reset pfd_clear pump_hold duty_hold gate
         force_tap2 force_tap1 force_tap0 lock lol
     }
+    variable hold_outputs {
+        hold_code6 hold_code5 hold_code4 hold_code3 hold_code2 hold_code1 hold_code0
+        hold_up hold_down
+    }
 
-    # Wrapper choices: source, build folder and output list
+    # Wrapper choices: source, build folder, output list, and the prefixes
+    # of its deck instances and models. cosim and readout drive the same
+    # nodes and never share a deck, while hold can sit beside either.
     variable wrappers {
-        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs}
-        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs}
+        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs         ctl  controller}
+        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs ctl  controller}
+        hold    {rtl/fcpll_controller_hold.v    controller_hold    hold_outputs    hold controller_hold}
     }
 
     # Default nodes where a port name would clash with the top level or
     # differs from its pin. The force code cannot be a port named force,
-    # a Verilog keyword.
+    # a Verilog keyword. hold_above reads ground in a deck without the
+    # duty hold block, and a deck with it maps the port to its node.
     variable nodes {
         duty3 duty_pin3 duty2 duty_pin2 duty1 duty_pin1 duty0 duty_pin0
         duty_code3 duty3 duty_code2 duty2 duty_code1 duty1 duty_code0 duty0
         force_tap2 force2 force_tap1 force1 force_tap0 force0
+        hold_above 0
     }
 }
 
@@ -174,22 +183,24 @@ proc controller::node {port map} {
 # The controller between adc_bridge inputs and dac_bridge outputs. Every
 # XSPICE delay is set here because each defaults to 1 ns. The 30 ps
 # output delay stands for a flip-flop and its buffer. The output list
-# follows the wrapper choice that built the library.
+# and the instance names follow the wrapper choice that built the
+# library, so a deck can hold the hold view beside the main one.
 proc controller::deck {library {map {}} {choice cosim}} {
     variable inputs
-    set ports [set ::controller::[lindex [controller::wrapper $choice] 2]]
+    lassign [controller::wrapper $choice] - - list instance model
+    set ports [set ::controller::$list]
     if {![file readable $library]} { error "cannot read the controller library $library" }
     set analog_in  [lmap port $inputs {controller::node $port $map}]
-    set digital_in [lmap port $inputs {string cat ctl_in_ $port}]
-    set digital_out [lmap port $ports {string cat ctl_out_ $port}]
+    set digital_in [lmap port $inputs {string cat ${instance}_in_ $port}]
+    set digital_out [lmap port $ports {string cat ${instance}_out_ $port}]
     set analog_out [lmap port $ports {controller::node $port $map}]
-    set text "* controller through d_cosim\n"
-    append text "Actl_in \[$analog_in\] \[$digital_in\] controller_adc\n"
-    append text "Actl \[$digital_in\] \[$digital_out\] controller_cosim\n"
-    append text "Actl_out \[$digital_out\] \[$analog_out\] controller_dac\n"
-    append text ".model controller_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12\n"
-    append text ".model controller_cosim d_cosim simulation=\"$library\" delay=30e-12\n"
-    append text ".model controller_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}\n"
+    set text "* controller view $choice through d_cosim\n"
+    append text "A${instance}_in \[$analog_in\] \[$digital_in\] ${model}_adc\n"
+    append text "A$instance \[$digital_in\] \[$digital_out\] ${model}_cosim\n"
+    append text "A${instance}_out \[$digital_out\] \[$analog_out\] ${model}_dac\n"
+    append text ".model ${model}_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12\n"
+    append text ".model ${model}_cosim d_cosim simulation=\"$library\" delay=30e-12\n"
+    append text ".model ${model}_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}\n"
     append text "+ input_load=1e-15 t_rise=20e-12 t_fall=20e-12\n"
     return $text
 }

@@ -4,16 +4,17 @@
 
     localparam real PERIOD = 4000.0;
 
-    logic       refclk    = 1'b0;
-    logic       reset_n   = 1'b1;
-    logic       standby   = 1'b0;
-    logic [3:0] duty      = 4'd7;
-    logic       reg_en    = 1'b0;
-    logic       reg_we    = 1'b0;
-    logic [2:0] reg_addr  = 3'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic       inwin     = 1'b0;
-    logic       pclk      = 1'b0;
+    logic       refclk     = 1'b0;
+    logic       reset_n    = 1'b1;
+    logic       standby    = 1'b0;
+    logic [3:0] duty       = 4'd7;
+    logic       reg_en     = 1'b0;
+    logic       reg_we     = 1'b0;
+    logic [2:0] reg_addr   = 3'd0;
+    logic [7:0] reg_wdata  = 8'd0;
+    logic       inwin      = 1'b0;
+    logic       pclk       = 1'b0;
+    logic       hold_above = 1'b0;
     logic [5:0] band;
     logic [5:0] trim;
     logic [2:0] sel;
@@ -24,6 +25,9 @@
     logic       pump_hold;
     logic       duty_hold;
     logic       gate;
+    logic [6:0] hold_code;
+    logic       hold_up;
+    logic       hold_down;
     logic [2:0] force_tap;
     logic       lock;
     logic       lol;
@@ -40,6 +44,7 @@
         .reg_wdata    (reg_wdata),
         .inwin        (inwin),
         .pclk         (pclk),
+        .hold_above   (hold_above),
         .band         (band),
         .trim         (trim),
         .sel          (sel),
@@ -50,6 +55,9 @@
         .pump_hold    (pump_hold),
         .duty_hold    (duty_hold),
         .gate         (gate),
+        .hold_code    (hold_code),
+        .hold_up      (hold_up),
+        .hold_down    (hold_down),
         .force_tap    (force_tap),
         .lock         (lock),
         .lol          (lol),

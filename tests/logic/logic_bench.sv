@@ -23,7 +23,15 @@ module logic_bench;
     localparam real LOOP_DESIGN  = 320.0e-6 * 1.0e9 / 16.0;
     localparam real TIME_LIMIT   = 2.0e9;
     localparam int  CAL_LIMIT    = 5000;
-    localparam int  LOCK_EDGE    = 11;
+    localparam real HOLD_BOTTOM  = 0.15;
+    localparam real HOLD_STEP    = 3.0e-3;
+    localparam real PACKET       = 1.0e-3;
+    localparam real VC_SETTLED   = 0.3456;
+
+    // The PFD leaves clear on a falling edge, the first compare follows
+    // half a cycle later, and lock rises two edges after the eighth
+    // sample, 10.5 cycles after the release.
+    localparam real LOCK_AFTER   = 10.5;
 
     //-------------------------------------------------------------------
     // Controller
@@ -221,10 +229,55 @@ module logic_bench;
         inject_now   = 1'b1;
     end
 
-    // Counter enable as it stood before each rising edge
+    // Counter enable as it stood before the last rising edge, read on the
+    // falling edge after it
+    logic enable_now    = 1'b0;
     logic enable_before = 1'b0;
 
-    always @(negedge refclk) enable_before = dut.count_enable;
+    always @(negedge refclk) begin
+        enable_before = enable_now;
+        enable_now    = dut.count_enable;
+    end
+
+    //-------------------------------------------------------------------
+    // Duty hold model
+    //-------------------------------------------------------------------
+    // The DAC rises from HOLD_BOTTOM in HOLD_STEP steps. The duty loop
+    // keeps vc at its settled value while the duty pump runs. In hold, vc
+    // moves by the leak and by the servo packet that the falling edge
+    // before asked for, and the comparator then decides, 50 ps after the
+    // rising edge, on the code set at that falling edge.
+    real vc         = VC_SETTLED;
+    real vc_settled = VC_SETTLED;
+    real vc_leak    = 0.0;
+
+    function automatic real hold_level(int code);
+        /* verilator no_inline_task */
+        return HOLD_BOTTOM + real'(code) * HOLD_STEP;
+    endfunction
+
+    always @(posedge refclk) begin
+        #50.0;
+        if (!duty_hold) begin
+            vc = vc_settled;
+        end else begin
+            vc = vc + vc_leak;
+            if (hold_up)   vc = vc + PACKET;
+            if (hold_down) vc = vc - PACKET;
+        end
+        hold_above = vc > hold_level(int'(hold_code));
+    end
+
+    // Final code of the conversion: the number of levels above code 0
+    // that lie below vc
+    function automatic int hold_expected(real value);
+        int count;
+        count = 0;
+        for (int code = 1; code < 128; code++) begin
+            if (value > hold_level(code)) count = count + 1;
+        end
+        return count;
+    endfunction
 
     //-------------------------------------------------------------------
     // Checks
@@ -250,6 +303,54 @@ module logic_bench;
             if (pfd_clear && lock) check(1'b0, "lock high with the PFD held clear");
         end
     end
+
+    // The hold outputs, read just after each falling edge, are silent
+    // outside standby and never drive vc while the duty pump runs.
+    always @(negedge refclk) begin
+        #1.0;
+        if (reset_n && dut.rst_n) begin
+            if (dut.state != 3'd6 && (hold_code != '0 || hold_up || hold_down))
+                check(1'b0, $sformatf("hold code %0d, up %0d, down %0d outside standby", hold_code, hold_up, hold_down));
+            if (!duty_hold && (hold_code != '0 || hold_up || hold_down))
+                check(1'b0, "hold outputs active with the duty pump running");
+            if (hold_up && hold_down) check(1'b0, "hold_up and hold_down high together");
+        end
+    end
+
+    // Every control of the analog path changes on a falling edge alone,
+    // outside the asynchronous reset.
+    localparam int CONTROLS = 9;
+    int    control_changes [CONTROLS];
+    string control_names [CONTROLS] = '{"run", "div_reset", "pfd_clear", "pump_hold", "duty_hold",
+                                        "gate", "hold_code", "hold_up", "hold_down"};
+
+    task automatic falling_edge_rule(input int index);
+        real offset;
+        if (reset_n && dut.rst_n) begin
+            control_changes[index] = control_changes[index] + 1;
+            offset = $realtime - PERIOD * $floor($realtime / PERIOD);
+            if (offset != 0.0)
+                check(1'b0, $sformatf("%s changed %0.1f ps after a falling edge", control_names[index], offset));
+        end
+    endtask
+
+    always @(run)       falling_edge_rule(0);
+    always @(div_reset) falling_edge_rule(1);
+    always @(pfd_clear) falling_edge_rule(2);
+    always @(pump_hold) falling_edge_rule(3);
+    always @(duty_hold) falling_edge_rule(4);
+    always @(gate)      falling_edge_rule(5);
+    always @(hold_code) falling_edge_rule(6);
+    always @(hold_up)   falling_edge_rule(7);
+    always @(hold_down) falling_edge_rule(8);
+
+    task automatic control_edge_case();
+        begin_case("control outputs on falling edges");
+        for (int index = 0; index < CONTROLS; index++) begin
+            check(control_changes[index] > 0, $sformatf("%s never changed in the run", control_names[index]));
+            $display("note: %s changed %0d times, on falling edges", control_names[index], control_changes[index]);
+        end
+    endtask
 
     //-------------------------------------------------------------------
     // Register access
@@ -284,9 +385,11 @@ module logic_bench;
     //-------------------------------------------------------------------
     // Returns on the falling edge before the first rising edge that the
     // register window takes.
+    bit standby_at_reset = 1'b0;
+
     task automatic start_reset(input real new_scale, input real new_slope);
         reset_n  = 1'b0;
-        standby  = 1'b0;
+        standby  = standby_at_reset;
         override = 1'b0;
         freeze   = 1'b0;
         duty     = 4'd7;
@@ -505,6 +608,7 @@ module logic_bench;
     real t_standby_rise, t_standby_fall;
     real t_clear_rise, t_hold_rise, t_duty_rise, t_gate_fall, t_run_fall, t_reset_rise;
     real t_clear_fall, t_hold_fall, t_duty_fall, t_gate_rise, t_run_rise, t_reset_fall, t_lock_rise, t_lol_rise;
+    real t_code_start, t_code_zero, t_servo_fall;
 
     always @(posedge pfd_clear) t_clear_rise = $realtime;
     always @(posedge pump_hold) t_hold_rise  = $realtime;
@@ -521,11 +625,82 @@ module logic_bench;
     always @(posedge lock)      t_lock_rise  = $realtime;
     always @(posedge lol)       t_lol_rise   = $realtime;
 
+    always @(hold_code) begin
+        if (hold_code != '0 && t_code_start < 0.0) t_code_start = $realtime;
+        if (hold_code == '0) t_code_zero = $realtime;
+    end
+
+    // Read just after each falling edge, so that a swap of the two
+    // servo lines is never taken for a stop
+    bit servo_was = 1'b0;
+
+    always @(negedge refclk) begin
+        #1.0;
+        if (servo_was && !hold_up && !hold_down) t_servo_fall = $realtime - 1.0;
+        servo_was = hold_up || hold_down;
+    end
+
     task automatic clear_times();
         t_clear_rise = -1.0; t_hold_rise = -1.0; t_duty_rise = -1.0; t_gate_fall = -1.0;
         t_run_fall   = -1.0; t_reset_rise = -1.0; t_clear_fall = -1.0; t_hold_fall = -1.0;
         t_duty_fall  = -1.0; t_gate_rise = -1.0; t_run_rise = -1.0; t_reset_fall = -1.0;
-        t_lock_rise  = -1.0; t_lol_rise = -1.0;
+        t_lock_rise  = -1.0; t_lol_rise = -1.0; t_code_start = -1.0; t_code_zero = -1.0;
+        t_servo_fall = -1.0;
+    endtask
+
+    // First rising edge after a time, and the falling edge after that:
+    // the edge on which the pin's second synchroniser stage changes.
+    function automatic real next_rise(real at);
+        return PERIOD / 2.0 + PERIOD * ($floor((at - PERIOD / 2.0) / PERIOD) + 1.0);
+    endfunction
+
+    function automatic real second_stage(real at);
+        return next_rise(at) + PERIOD / 2.0;
+    endfunction
+
+    // Reference edges, rising and falling, after a time up to another
+    function automatic int edges_between(real from, real to);
+        return int'($floor(to / (PERIOD / 2.0)) - $floor(from / (PERIOD / 2.0)));
+    endfunction
+
+    // An event expected at a time, or not at all
+    task automatic expect_at(input real actual, input real expected, input bit happens, input string name);
+        if (happens) begin
+            check(near(actual, expected),
+                  $sformatf("%s at %0.1f ns, expected at %0.1f ns", name, actual / 1000.0, expected / 1000.0));
+        end else begin
+            check(actual < 0.0, $sformatf("%s at %0.1f ns, expected none", name, actual / 1000.0));
+        end
+    endtask
+
+    // Entry steps from the falling edge F0 on which the pin's second stage
+    // rises, and the exit from the edge X0 on which it falls. A step that
+    // falls on X0 itself is taken for the PFD, pump and duty pump, which the
+    // exit releases a cycle later, but not for the gate, divider and ring,
+    // which the exit releases on that edge.
+    task automatic check_standby_edges(input real pin_rise, input real pin_fall);
+        real entry;
+        real leave;
+        entry = second_stage(pin_rise);
+        leave = second_stage(pin_fall);
+        expect_at(t_clear_rise, entry + PERIOD,       entry + PERIOD <= leave,       "PFD clear");
+        expect_at(t_hold_rise,  entry + PERIOD,       entry + PERIOD <= leave,       "pump hold");
+        expect_at(t_duty_rise,  entry + 2.0 * PERIOD, entry + 2.0 * PERIOD <= leave, "duty hold");
+        expect_at(t_gate_fall,  entry + 3.0 * PERIOD, entry + 3.0 * PERIOD < leave,  "gate close");
+        expect_at(t_reset_rise, entry + 4.0 * PERIOD, entry + 4.0 * PERIOD < leave,  "divider reset");
+        expect_at(t_run_fall,   entry + 5.0 * PERIOD, entry + 5.0 * PERIOD < leave,  "ring stop");
+        expect_at(t_code_start, entry + 3.0 * PERIOD, entry + 3.0 * PERIOD < leave,  "first trial code");
+
+        expect_at(t_gate_rise,  leave, t_gate_fall > 0.0,  "gate open");
+        expect_at(t_reset_fall, leave, t_reset_rise > 0.0, "divider release");
+        expect_at(t_run_rise,   leave, t_run_fall > 0.0,   "ring start");
+        expect_at(t_code_zero,  leave, t_code_start > 0.0, "hold code cleared");
+        expect_at(t_servo_fall, leave, entry + 11.0 * PERIOD < leave, "servo stop");
+        expect_at(t_clear_fall, leave + PERIOD, 1'b1,               "PFD release");
+        expect_at(t_hold_fall,  leave + PERIOD, 1'b1,               "pump release");
+        expect_at(t_duty_fall,  leave + PERIOD, t_duty_rise > 0.0,  "duty pump release");
+        check(leave + PERIOD / 2.0 - pin_fall <= 8000.0,
+              $sformatf("start edge %0.2f ns after the pin", (leave + PERIOD / 2.0 - pin_fall) / 1000.0));
     endtask
 
     function automatic bit near(real a, real b);
@@ -675,9 +850,12 @@ module logic_bench;
         join
         wait_closed(12, closed);
 
-        // the transistor benches place their reference against this edge
-        check(near(t_clear_fall, released + 5.5 * PERIOD) && near(t_run_rise, t_clear_fall),
-              $sformatf("manual start released %0.2f cycles after the window opened", (t_clear_fall - released) / PERIOD));
+        // the transistor benches place their reference against these edges
+        check(near(t_run_rise, released + 5.0 * PERIOD) && near(t_gate_rise, t_run_rise) && near(t_reset_fall, t_run_rise),
+              $sformatf("ring started %0.2f cycles after the window opened, not 5", (t_run_rise - released) / PERIOD));
+        check(near(t_clear_fall, t_run_rise + PERIOD) && near(t_hold_fall, t_clear_fall) && near(t_duty_fall, t_clear_fall),
+              $sformatf("PFD, pump and duty pump released %0.2f cycles after the ring start, not 1",
+                        (t_clear_fall - t_run_rise) / PERIOD));
         check(band == 6'(code) && trim == 6'd11 && sel == 3'd2,
               $sformatf("codes %0d %0d %0d after a manual start", band, trim, sel));
         read_register(3'd3, value);
@@ -721,6 +899,7 @@ module logic_bench;
         bit         early;
         int         cycles;
         int         low_tap;
+        logic [2:0] sel_seen;
         begin_case("recalibration with N");
         calibrate(16, 1.0, 0.40, band_read, trim_read, gain_read, status_read);
         wait_lock(60, cycles);
@@ -739,10 +918,12 @@ module logic_bench;
         check(t_clear_rise > 0.0 && near(t_hold_rise, t_clear_rise) && near(t_duty_rise, t_clear_rise + PERIOD)
               && near(t_gate_fall, t_duty_rise + PERIOD), "loop not quieted in the standby entry order");
         // the close sets sel with the ring stopped and the divider held
-        early  = 1'b0;
-        cycles = 0;
+        early    = 1'b0;
+        cycles   = 0;
+        sel_seen = sel;
         while (!loop_closed() && cycles < CAL_LIMIT) begin
-            if (sel == 3'd1 && pfd_clear && !(div_reset && !run)) early = 1'b1;
+            if (sel == 3'd1 && sel_seen != 3'd1 && !(div_reset && !run)) early = 1'b1;
+            sel_seen = sel;
             @(negedge refclk);
             cycles = cycles + 1;
         end
@@ -764,11 +945,13 @@ module logic_bench;
         begin_case("manual recalibration");
         clear_times();
         write_register(3'd0, 8'he0 | 8'd16);
-        early  = 1'b0;
-        cycles = 0;
+        early    = 1'b0;
+        cycles   = 0;
+        sel_seen = sel;
         while (cycles < 12) begin
             check(force_tap == 3'd0, "vctrl forced by a manual recalibrate");
-            if (sel == 3'd2 && !(pfd_clear ? div_reset && !run : t_clear_rise > 0.0)) early = 1'b1;
+            if (sel == 3'd2 && sel_seen != 3'd2 && !(div_reset && !run)) early = 1'b1;
+            sel_seen = sel;
             @(negedge refclk);
             cycles = cycles + 1;
         end
@@ -783,7 +966,9 @@ module logic_bench;
         wait_lock(60, cycles);
     endtask
 
-    // Standby raised during calibration waits for the closed loop.
+    // Standby raised during calibration holds the loop open at the close:
+    // the gate never opens, the PFD, pump and duty pump stay held, and vc
+    // is converted as on entry.
     task automatic standby_in_calibration_case();
         bit closed;
         int cycles;
@@ -792,21 +977,63 @@ module logic_bench;
         write_register(3'd0, 8'd16);
         repeat (600) @(negedge refclk);
         check(force_tap == 3'd3, "band search not running");
+        clear_times();
         standby = 1'b1;
         cycles  = 0;
-        while (!(run && gate && !pfd_clear) && cycles < CAL_LIMIT) begin
+        while (dut.state != 3'd6 && cycles < CAL_LIMIT) begin
             @(negedge refclk);
             cycles = cycles + 1;
         end
-        check(run && gate && !pfd_clear, "loop never closed with standby high");
-        clear_times();
-        repeat (8) @(negedge refclk);
-        check(t_clear_rise > 0.0 && !run && !gate && duty_hold && pfd_clear, "standby not entered once the loop closed");
+        check(dut.state == 3'd6, "standby not entered at the close");
+        repeat (12) @(negedge refclk);
+        check(t_gate_rise < 0.0 && !gate, "gate opened with standby requested");
+        check(t_clear_fall < 0.0 && t_hold_fall < 0.0 && t_duty_fall < 0.0,
+              "PFD, pump or duty pump released with standby requested");
+        check(!run && div_reset && pfd_clear && pump_hold && duty_hold, "loop not held in standby after the close");
+        check(int'(hold_code) == hold_expected(vc_settled),
+              $sformatf("hold code %0d after the close, vc gives %0d", hold_code, hold_expected(vc_settled)));
         check(!lock && !lol, "lock or lol after entering standby from calibration");
         standby = 1'b0;
         wait_closed(6, closed);
         wait_lock(40, cycles);
         check(band == 6'(nearest_band(16)) && !lol, "band lost or lol set by standby during calibration");
+    endtask
+
+    // Standby high from reset through a manual start: the loop never
+    // closes until the pin falls, and the exit then runs as from lock.
+    task automatic standby_from_reset_case();
+        bit  closed;
+        int  cycles;
+        real pin_fall;
+        begin_case("standby high from reset");
+        standby_at_reset = 1'b1;
+        vc_settled       = 0.3012;
+        start_reset(1.0, 0.40);
+        standby_at_reset = 1'b0;
+        clear_times();
+        manual_start(16, nearest_band(16), 11);
+        repeat (40) @(negedge refclk);
+        check(dut.state == 3'd6, $sformatf("state %0d with standby high from reset", dut.state));
+        check(t_gate_rise < 0.0 && t_run_rise < 0.0 && t_reset_fall < 0.0, "gate opened or ring started");
+        check(t_clear_fall < 0.0 && t_hold_fall < 0.0 && t_duty_fall < 0.0, "PFD, pump or duty pump released");
+        check(int'(hold_code) == hold_expected(vc),
+              $sformatf("hold code %0d, vc %0.4f V gives %0d", hold_code, vc, hold_expected(vc)));
+        check(hold_up || hold_down, "servo silent in standby");
+        check(!lock && !lol, "lock or lol in standby from reset");
+
+        @(posedge refclk);
+        #10.0;
+        standby  = 1'b0;
+        pin_fall = $realtime;
+        wait_closed(6, closed);
+        expect_at(t_run_rise, second_stage(pin_fall), 1'b1, "ring start");
+        expect_at(t_gate_rise, second_stage(pin_fall), 1'b1, "gate open");
+        expect_at(t_clear_fall, second_stage(pin_fall) + PERIOD, 1'b1, "PFD release");
+        expect_at(t_duty_fall, second_stage(pin_fall) + PERIOD, 1'b1, "duty pump release");
+        // the loop model pulls in from vctrl = 0 here, so lock takes longer
+        wait_lock(60, cycles);
+        check(!lol, "lol set by the exit from standby held since reset");
+        vc_settled = VC_SETTLED;
     endtask
 
     //-------------------------------------------------------------------
@@ -821,6 +1048,7 @@ module logic_bench;
         logic [3:0] duty_before;
         int         cycles;
         bit         full_entry;
+        bit         lock_at_exit;
         begin_case($sformatf("standby at %0.0f ps for %0.1f ns", phase, length / 1000.0));
         wait_lock(60, cycles);
         band_before = band;
@@ -847,39 +1075,22 @@ module logic_bench;
         standby        = 1'b0;
         t_standby_fall = $realtime;
 
-        cycles = 0;
+        // lock is read from the exit edge on
+        cycles       = 0;
+        lock_at_exit = 1'b0;
         while (!(loop_closed() && t_clear_fall > t_standby_rise) && cycles < 6) begin
             @(negedge refclk);
+            if ($realtime >= second_stage(t_standby_fall)) lock_at_exit = lock_at_exit || lock;
             cycles = cycles + 1;
         end
         check(loop_closed() && t_clear_fall > t_standby_rise, "loop not closed after exit");
-
-        // entry order
-        check(t_clear_rise > 0.0 && near(t_clear_rise, t_hold_rise), "PFD clear and pump hold not together");
-        check(t_clear_rise - t_standby_rise <= 2.0 * PERIOD + 1.0, "entry later than two cycles after the pin");
-        if (full_entry) begin
-            check(near(t_duty_rise, t_clear_rise + PERIOD), "duty pump not held one cycle after the PFD clear");
-            check(near(t_gate_fall, t_duty_rise + PERIOD), "gate not closed one cycle after the duty hold");
-            check(near(t_run_fall, t_gate_fall + PERIOD) && near(t_reset_rise, t_run_fall),
-                  "ring stop and divider reset not together after the gate");
-            check(near(t_run_rise, t_gate_rise) && near(t_run_rise, t_reset_fall), "run, gate and divider not released together");
-        end
-
-        // exit order
-        check(near(t_clear_fall, t_hold_fall), "PFD and pump not released together");
-        if (full_entry) check(near(t_clear_fall, t_run_rise), "PFD released apart from the ring start");
-        if (t_duty_rise > 0.0) check(near(t_duty_fall, t_clear_fall + PERIOD), "duty pump not released one cycle after exit");
-        check(t_clear_fall - t_standby_fall <= 2.0 * PERIOD + 1.0,
-              $sformatf("exit %0.2f ns after the pin", (t_clear_fall - t_standby_fall) / 1000.0));
-        check(t_lock_rise < 0.0, "lock high at exit");
+        check_standby_edges(t_standby_rise, t_standby_fall);
+        check(t_lock_rise < 0.0 && !lock_at_exit, "lock high at exit");
 
         // relock and held codes
         wait_lock(40, cycles);
-        // The first compare comes one cycle after release and its sample
-        // reaches the next rising edge, so the eighth is taken nine edges
-        // after the release. The count is read two edges later.
-        check(near(t_lock_rise, t_clear_fall + real'(LOCK_EDGE) * PERIOD),
-              $sformatf("lock %0.2f cycles after exit, not %0d", (t_lock_rise - t_clear_fall) / PERIOD, LOCK_EDGE));
+        check(near(t_lock_rise, t_clear_fall + LOCK_AFTER * PERIOD),
+              $sformatf("lock %0.2f cycles after the release, not %0.1f", (t_lock_rise - t_clear_fall) / PERIOD, LOCK_AFTER));
         check(!lol, "lol set by standby");
         check(band == band_before && trim == trim_before && sel == sel_before, "codes not held through standby");
         if (full_entry) begin
@@ -901,6 +1112,72 @@ module logic_bench;
         standby_trial(3500.0, 1500.0);
         standby_trial(2900.0, 1.0 * PERIOD + 500.0);
         standby_trial(500.0, 2.0 * PERIOD + 900.0);
+    endtask
+
+    // Exit with the pin falling just after a rising edge and just before
+    // one, counted in reference edges (rising and falling) from the pin.
+    // The ring starts on the fourth edge at the latest, 8 ns after the pin.
+    task automatic exit_timing_trial(input real offset, input int leave_edge);
+        int  cycles;
+        real pin_fall;
+        real start_edge;
+        begin_case($sformatf("exit with the pin %0.0f ps from a rising edge", offset));
+        wait_lock(60, cycles);
+        start_error = 4.0;
+        standby = 1'b1;
+        repeat (20) @(negedge refclk);
+        clear_times();
+        @(posedge refclk);
+        if (offset > 0.0) begin
+            #(offset);
+        end else begin
+            #(PERIOD + offset);
+        end
+        standby  = 1'b0;
+        pin_fall = $realtime;
+        repeat (6) @(negedge refclk);
+        start_edge = t_run_rise + PERIOD / 2.0;
+        check(edges_between(pin_fall, t_run_rise) == leave_edge && near(t_gate_rise, t_run_rise)
+              && near(t_reset_fall, t_run_rise) && near(t_servo_fall, t_run_rise) && near(t_code_zero, t_run_rise),
+              $sformatf("ring, gate, divider and hold released on edge %0d, not %0d", edges_between(pin_fall, t_run_rise), leave_edge));
+        check(edges_between(pin_fall, t_clear_fall) == leave_edge + 2 && near(t_hold_fall, t_clear_fall)
+              && near(t_duty_fall, t_clear_fall),
+              $sformatf("PFD, pump and duty pump released on edge %0d, not %0d", edges_between(pin_fall, t_clear_fall), leave_edge + 2));
+        check(start_edge - pin_fall <= 8000.0, $sformatf("start edge %0.3f ns after the pin", (start_edge - pin_fall) / 1000.0));
+        $display("note: pin %0.0f ps from a rising edge, ring start flop edge %0.3f ns and PFD release %0.3f ns after it",
+                 offset, (start_edge - pin_fall) / 1000.0, (t_clear_fall - pin_fall) / 1000.0);
+        wait_lock(40, cycles);
+        check(near(t_lock_rise, t_clear_fall + LOCK_AFTER * PERIOD),
+              $sformatf("lock %0.2f cycles after the release, not %0.1f", (t_lock_rise - t_clear_fall) / PERIOD, LOCK_AFTER));
+        start_error = 40.0;
+    endtask
+
+    // After an exit the lock count starts again: a compare outside among
+    // the first eight delays lock to thirteen edges after it.
+    task automatic relock_count_case();
+        int  cycles;
+        real outside;
+        begin_case("relock counts eight new compares");
+        wait_lock(60, cycles);
+        standby = 1'b1;
+        repeat (20) @(negedge refclk);
+        clear_times();
+        standby = 1'b0;
+        @(negedge pfd_clear);
+        check(!lock, "lock high at exit");
+        @(posedge refclk);
+        #300.0;
+        drive_inwin(1'b1, 3);
+        drive_inwin(1'b0, 1);
+        outside = $realtime - 300.0 - PERIOD;
+        drive_inwin(1'b1, 11);
+        check(!lock, "lock before thirteen edges after the compare outside");
+        drive_inwin(1'b1, 2);
+        check(lock, "no lock after the relock count");
+        check(near(t_lock_rise, outside + 13.0 * PERIOD),
+              $sformatf("lock %0.2f cycles after the compare outside, not 13", (t_lock_rise - outside) / PERIOD));
+        check(!lol, "lol set in the relock");
+        override = 1'b0;
     endtask
 
     // Standby entered at every edge of a lock window, each trial a short
@@ -930,12 +1207,149 @@ module logic_bench;
             @(negedge pfd_clear);
             wait_lock(40, cycles);
             check(!lol, $sformatf("lol set by standby %0d edges into a window", trial % 12));
-            check(near(t_lock_rise, t_clear_fall + real'(LOCK_EDGE) * PERIOD),
-                  $sformatf("lock %0.2f cycles after exit, standby %0d edges into a window",
+            check(near(t_lock_rise, t_clear_fall + LOCK_AFTER * PERIOD),
+                  $sformatf("lock %0.2f cycles after the release, standby %0d edges into a window",
                             (t_lock_rise - t_clear_fall) / PERIOD, trial % 12));
         end
         check(counting >= 12, $sformatf("only %0d of 24 entries inside a counting window", counting));
         start_error = 40.0;
+    endtask
+
+    //-------------------------------------------------------------------
+    // vc hold cases
+    //-------------------------------------------------------------------
+    // From lock with vc settled at a value, standby runs the conversion:
+    // seven trial codes on falling edges from the one after duty_hold
+    // rises, MSB first, then the final code, then the servo.
+    task automatic hold_case(input real value, input string label);
+        int         cycles;
+        int         kept;
+        int         trial;
+        int         expected [9];
+        logic [6:0] codes [9];
+        bit         ups [9];
+        bit         downs [9];
+        real        duty_at;
+        real        level;
+        bit         above;
+        begin_case($sformatf("vc conversion at %0.5f V, %s", value, label));
+        wait_lock(60, cycles);
+        vc_settled = value;
+        repeat (2) @(negedge refclk);
+        clear_times();
+        @(posedge refclk);
+        #300.0;
+        standby = 1'b1;
+        @(posedge duty_hold);
+        duty_at = $realtime;
+        for (int index = 0; index < 9; index++) begin
+            @(negedge refclk);
+            #1.0;
+            codes[index] = hold_code;
+            ups[index]   = hold_up;
+            downs[index] = hold_down;
+        end
+
+        kept = 0;
+        for (int bit_index = 6; bit_index >= 0; bit_index--) begin
+            trial = kept | (1 << bit_index);
+            expected[6 - bit_index] = trial;
+            if (value > hold_level(trial)) kept = trial;
+        end
+        expected[7] = kept;
+        expected[8] = kept;
+        check(kept == hold_expected(value), $sformatf("bench conversion %0d against %0d levels below vc", kept, hold_expected(value)));
+        check(near(t_code_start, duty_at + PERIOD), "first trial not on the falling edge after duty_hold rose");
+        for (int index = 0; index < 9; index++) begin
+            check(int'(codes[index]) == expected[index],
+                  $sformatf("code %0d on falling edge %0d after duty_hold, expected %0d", codes[index], index + 1, expected[index]));
+            if (index < 8) check(!ups[index] && !downs[index], $sformatf("servo active on falling edge %0d", index + 1));
+        end
+        level = hold_level(kept);
+        above = value > level;
+        check(downs[8] == above && ups[8] == !above,
+              $sformatf("servo up %0d down %0d with vc %0.1f mV from the level", ups[8], downs[8], 1000.0 * (value - level)));
+
+        // The servo pulls vc to the level of the final code and dithers
+        // there by a packet.
+        cycles = int'($ceil((value > level ? value - level : level - value) / PACKET)) + 4;
+        repeat (cycles) @(negedge refclk);
+        check(vc - level <= PACKET + 1.0e-9 && level - vc <= PACKET + 1.0e-9,
+              $sformatf("vc %0.2f mV from the level after %0d servo cycles", 1000.0 * (vc - level), cycles));
+        check(int'(hold_code) == kept, "hold code changed during the servo");
+        $display("note: vc %0.5f V (%s) converted to code %0d, level %0.4f V, vc held at %0.4f V",
+                 value, label, kept, level, vc);
+        standby = 1'b0;
+        @(negedge pfd_clear);
+        vc_settled = VC_SETTLED;
+    endtask
+
+    task automatic conversion_case();
+        manual_lock(16);
+        hold_case(VC_SETTLED, "settled value");
+        hold_case(0.10, "below the range");
+        hold_case(0.60, "above the range");
+        hold_case(hold_level(1), "on the first step");
+        hold_case(hold_level(64), "on a step");
+        hold_case(hold_level(64) + 0.5e-3, "just above a step");
+        hold_case(hold_level(127), "on the last step");
+        hold_case(hold_level(127) + 0.5e-3, "at the top code");
+        hold_case(hold_level(0), "at the bottom level");
+    endtask
+
+    // The servo moves vc towards the level, up when vc lies below it, and
+    // holds it against a leak through a long standby.
+    task automatic servo_case();
+        int  cycles;
+        real level;
+        real start;
+        begin_case("servo direction");
+        wait_lock(60, cycles);
+        vc_settled = VC_SETTLED;
+        standby    = 1'b1;
+        repeat (24) @(negedge refclk);
+        level = hold_level(int'(hold_code));
+        check(int'(hold_code) == hold_expected(VC_SETTLED), "conversion not finished");
+
+        #100.0;
+        vc = level - 10.0e-3;
+        @(negedge refclk);
+        #1.0;
+        check(hold_up && !hold_down, "servo not pulling up with vc below the level");
+        repeat (14) @(negedge refclk);
+        check(vc - level <= PACKET + 1.0e-9 && level - vc <= PACKET + 1.0e-9,
+              $sformatf("vc %0.2f mV from the level after pulling up", 1000.0 * (vc - level)));
+
+        #100.0;
+        vc = level + 10.0e-3;
+        @(negedge refclk);
+        #1.0;
+        check(hold_down && !hold_up, "servo not pulling down with vc above the level");
+        repeat (14) @(negedge refclk);
+        check(vc - level <= PACKET + 1.0e-9 && level - vc <= PACKET + 1.0e-9,
+              $sformatf("vc %0.2f mV from the level after pulling down", 1000.0 * (vc - level)));
+        standby = 1'b0;
+        @(negedge pfd_clear);
+
+        for (int sign = -1; sign <= 1; sign += 2) begin
+            begin_case($sformatf("servo against a leak of %0.1f mV a cycle", real'(sign) * 0.3));
+            wait_lock(60, cycles);
+            start   = vc;
+            standby = 1'b1;
+            repeat (16) @(negedge refclk);
+            vc_leak = real'(sign) * 0.3e-3;
+            repeat (400) @(negedge refclk);
+            level = hold_level(int'(hold_code));
+            check(vc - level <= PACKET + 1.0e-9 && level - vc <= PACKET + 1.0e-9,
+                  $sformatf("vc %0.2f mV from the level after 400 cycles of leak", 1000.0 * (vc - level)));
+            check(start - vc <= HOLD_STEP + PACKET && vc - start <= HOLD_STEP + PACKET,
+                  $sformatf("vc moved %0.2f mV from its settled value in standby", 1000.0 * (vc - start)));
+            $display("note: leak %0.1f mV a cycle for 400 cycles, vc held %0.2f mV from its settled value",
+                     real'(sign) * 0.3, 1000.0 * (vc - start));
+            vc_leak = 0.0;
+            standby = 1'b0;
+            @(negedge pfd_clear);
+        end
     endtask
 
     //-------------------------------------------------------------------
@@ -1231,12 +1645,19 @@ module logic_bench;
         standby_in_calibration_case();
         failing_calibration_case(18, 0.6, 0);
         failing_calibration_case(14, 2.2, 63);
+        standby_from_reset_case();
         standby_case();
+        exit_timing_trial(10.0, 3);
+        exit_timing_trial(-10.0, 2);
+        relock_count_case();
         standby_window_case();
+        conversion_case();
+        servo_case();
         loss_of_lock_case();
         stuck_low_case();
         frequency_miss_case();
         register_case();
+        control_edge_case();
         $display("note: %0d cases", cases);
         $display("failures = %0d", failures);
         $finish;

@@ -30,6 +30,10 @@ module reset_test;
         end
     end
 
+    // The duty hold comparator, deciding on each rising edge against a
+    // fixed vc, so that the conversion and the servo both run in standby.
+    always @(posedge refclk) hold_above <= hold_code < 7'd77;
+
     //-------------------------------------------------------------------
     // Output check
     //-------------------------------------------------------------------
@@ -51,6 +55,9 @@ module reset_test;
         unknown($isunknown(pump_hold),    "pump_hold",    where);
         unknown($isunknown(duty_hold),    "duty_hold",    where);
         unknown($isunknown(gate),         "gate",         where);
+        unknown($isunknown(hold_code),    "hold_code",    where);
+        unknown($isunknown(hold_up),      "hold_up",      where);
+        unknown($isunknown(hold_down),    "hold_down",    where);
         unknown($isunknown(force_tap),    "force_tap",    where);
         unknown($isunknown(lock),         "lock",         where);
         unknown($isunknown(lol),          "lol",          where);
