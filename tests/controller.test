@@ -57,9 +57,18 @@ test deck-order "inputs and outputs are listed most significant bit first" -body
     set text [controller::deck $library]
     regexp {Actl_in \[([^\]]*)\]} $text -> inputs
     regexp {Actl_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
-    list [llength $inputs] [lindex $inputs 0] [lindex $inputs 3] [lindex $inputs end] \
+    list [llength $inputs] [lindex $inputs 0] [lindex $inputs 3] [lindex $inputs end-1] [lindex $inputs end] \
          [llength $outputs] [lindex $outputs 0] [lindex $outputs 5] [lindex $outputs 15] [lindex $outputs end]
-} -result {22 refclk duty_pin3 pclk 30 band5 band0 duty3 lol}
+} -result {23 refclk duty_pin3 pclk 0 30 band5 band0 duty3 lol}
+
+test deck-hold-above "hold_above reads ground unless a map gives its node" -body {
+    set library [file join $cases logic_bench_fail.txt]
+    set plain [controller::deck $library]
+    set mapped [controller::deck $library {hold_above xhold.above}]
+    regexp {Actl_in \[([^\]]*)\]} $plain -> first
+    regexp {Actl_in \[([^\]]*)\]} $mapped -> second
+    list [lindex $first end] [lindex $second end] [lindex $second end-1]
+} -result {0 xhold.above pclk}
 
 test deck-force "the force code reaches the pins force2, force1 and force0 in the old switch places" -body {
     set text [controller::deck [file join $cases logic_bench_fail.txt]]
@@ -71,6 +80,14 @@ test deck-map "a node map renames ports" -body {
     set text [controller::deck [file join $cases logic_bench_fail.txt] {refclk xpll.refclk lock lock_flag}]
     list [regexp {Actl_in \[xpll.refclk } $text] [regexp { lock_flag lol\]} $text]
 } -result {1 1}
+
+test deck-irreversible "the hold view declares an irreversible index of its own" -body {
+    set library [file join $cases logic_bench_fail.txt]
+    lmap choice {cosim readout hold} {
+        regexp { d_cosim .* irreversible=(\d+)} [controller::deck $library {} $choice] -> index
+        set index
+    }
+} -result {1 1 2}
 
 test deck-delays "every XSPICE delay is set" -body {
     set text [controller::deck [file join $cases logic_bench_fail.txt]]
@@ -90,7 +107,43 @@ test deck-readout "the readout wrapper lists reg_rdata in place of sel and duty_
 
 test deck-choice-unknown "an unknown wrapper choice fails" -body {
     controller::deck [file join $cases logic_bench_fail.txt] {} nokit
-} -returnCodes error -result {no controller wrapper nokit (choices: cosim, readout)}
+} -returnCodes error -result {no controller wrapper nokit (choices: cosim, readout, hold)}
+
+test deck-hold "the hold view drives the hold code and servo, most significant first" -body {
+    set text [controller::deck [file join $cases logic_bench_fail.txt] {} hold]
+    regexp {Ahold_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
+    regexp {Ahold_in \[([^\]]*)\]} $text -> inputs
+    list [llength $outputs] [lindex $outputs 0] [lindex $outputs 6] [lindex $outputs 7] [lindex $outputs end] \
+         [llength $inputs] [lindex $inputs end]
+} -result {9 hold_code6 hold_code0 hold_up hold_down 23 0}
+
+# Instance, model and digital node names of a deck's lines
+proc deck_names {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^(A\S+) \[([^\]]*)\] \[([^\]]*)\] (\S+)$} $line -> instance first second -]} {
+            lappend names $instance
+            foreach node [concat $first $second] {
+                if {[string match *_in_* $node] || [string match *_out_* $node]} { lappend names $node }
+            }
+        } elseif {[regexp {^\.model (\S+) } $line -> model]} {
+            lappend names $model
+        }
+    }
+    return [lsort -unique $names]
+}
+
+test deck-both "the hold view and the main view share no instance, model or digital node" -body {
+    set library [file join $cases logic_bench_fail.txt]
+    set main [deck_names [controller::deck $library]]
+    set hold [deck_names [controller::deck $library {} hold]]
+    set readout [deck_names [controller::deck $library {} readout]]
+    set shared {}
+    foreach name $hold {
+        if {$name in $main || $name in $readout} { lappend shared $name }
+    }
+    list [llength $main] [llength $hold] $shared
+} -result {59 38 {}}
 
 # Output bits of a wrapper, most significant first, as its port map
 # assigns them
@@ -112,20 +165,47 @@ proc wrapper_outputs {source} {
 }
 
 test wrapper-lists "each output list matches its wrapper's port map bit for bit" -body {
-    lmap choice {cosim readout} {
+    lmap choice {cosim readout hold} {
         lassign [controller::wrapper $choice] source - list
         expr {[join [wrapper_outputs $source]] eq [join [set controller::$list]]}
     }
-} -result {1 1}
+} -result {1 1 1}
 
 test wrapper-width "the readout vector stays within the 31 bits the shim keeps" -body {
-    list [llength $controller::readout_outputs] [llength $controller::outputs] [llength $controller::inputs]
-} -result {31 30 22}
+    list [llength $controller::readout_outputs] [llength $controller::outputs] [llength $controller::hold_outputs] \
+         [llength $controller::inputs]
+} -result {31 30 9 23}
+
+# Input bits of a wrapper, most significant first, as its port map
+# assigns them
+proc wrapper_inputs {source} {
+    set in [open [file join $controller::root $source]]
+    set text [read $in]
+    close $in
+    set bits {}
+    foreach {- port high low} [regexp -all -inline -line {\.(\w+)\s*\(inputs\[(\d+)(?::(\d+))?\]\)} $text] {
+        if {$low eq {}} {
+            dict set bits $high $port
+            continue
+        }
+        for {set bit $high} {$bit >= $low} {incr bit -1} {
+            dict set bits $bit $port[expr {$bit - $low}]
+        }
+    }
+    return [lmap bit [lsort -integer -decreasing [dict keys $bits]] {dict get $bits $bit}]
+}
+
+test wrapper-inputs "every wrapper takes the input list bit for bit, hold_above last" -body {
+    lmap choice {cosim readout hold} {
+        lassign [controller::wrapper $choice] source
+        expr {[join [wrapper_inputs $source]] eq [join $controller::inputs]}
+    }
+} -result {1 1 1}
 
 test library-unknown "an unknown wrapper choice builds nothing" -body {
     set folder [makeDirectory library_unknown]
     list [catch {controller::library $folder nokit} message] $message [glob -nocomplain -directory $folder *]
-} -result {1 {no controller wrapper nokit (choices: cosim, readout)} {}}
+} -result {1 {no controller wrapper nokit (choices: cosim, readout, hold)} {}}
 
 # Build cache keys
 test build-key "the key follows the command and every byte of every input" -body {

@@ -32,13 +32,15 @@ namespace eval controller {
         hold_up hold_down
     }
 
-    # Wrapper choices: source, build folder, output list, and the prefixes
-    # of its deck instances and models. cosim and readout drive the same
-    # nodes and never share a deck, while hold can sit beside either.
+    # Wrapper choices: source, build folder, output list, the prefixes of
+    # its deck instances and models, and its irreversible index. cosim and
+    # readout drive the same nodes and never share a deck, while hold can
+    # sit beside either. ngspice crashes when two d_cosim instances of one
+    # deck declare the same irreversible index.
     variable wrappers {
-        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs         ctl  controller}
-        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs ctl  controller}
-        hold    {rtl/fcpll_controller_hold.v    controller_hold    hold_outputs    hold controller_hold}
+        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs         ctl  controller      1}
+        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs ctl  controller      1}
+        hold    {rtl/fcpll_controller_hold.v    controller_hold    hold_outputs    hold controller_hold 2}
     }
 
     # Default nodes where a port name would clash with the top level or
@@ -90,8 +92,9 @@ proc controller::wrapper {choice} {
 }
 
 # Co-simulation library
-# Built from the RTL as the make target builds it. vlnggen names the
-# library after its first .v argument, so the wrapper goes first. A
+# Built from the RTL as the make target builds it, then linked again with
+# its symbols bound inside it. vlnggen names the library after its first
+# .v argument, so the wrapper goes first. A
 # finished build is kept under build/controller_cache by the SHA-1 of
 # its command and every input file, and benches that find their key
 # there load that copy instead of building again. Any change of source,
@@ -117,7 +120,7 @@ proc controller::library {dir {choice cosim}} {
     set wrapper [file join $root $source]
     if {![file readable $wrapper]} { error "cannot read $wrapper" }
     set inputs [list $wrapper {*}[controller::sources]]
-    set command "ngspice vlnggen [join [lmap path $inputs {file tail $path}]]"
+    set command "ngspice vlnggen [join [lmap path $inputs {file tail $path}]]; g++ --shared -Wl,-Bsymbolic"
     set file [file rootname [file tail $wrapper]].so
     set cache [file join $root build controller_cache $name-[controller::build_key $command $inputs]]
     set folder [file join $dir $name]
@@ -138,6 +141,19 @@ proc controller::library {dir {choice cosim}} {
     if {$status || ![file exists $library]} {
         error "vlnggen did not build $library: $message (see $log)"
     }
+
+    # d_cosim opens every library with RTLD_GLOBAL, and vlnggen gives each
+    # one the same class names, so a second view in a deck would call into
+    # the first. The library is linked again from the same objects with
+    # its own references bound inside it.
+    set objects [file join $folder [file rootname $file]_obj_dir]
+    set parts [concat [lsort [glob -nocomplain -directory $objects verilator_shim.o verilated*.o]] \
+        [glob -nocomplain -directory $objects Vlng__ALL.a]]
+    if {[llength $parts] < 3} { error "vlnggen left no objects to link in $objects" }
+    file delete $library
+    controller::run [file join $folder link.log] \
+        g++ --shared -Wl,-Bsymbolic {*}$parts -pthread -lpthread -o $library
+    if {![file exists $library]} { error "g++ did not link $library (see [file join $folder link.log])" }
 
     # Another bench may store the same key at the same time, so the copy
     # is renamed into place and a lost race keeps the first one.
@@ -187,7 +203,7 @@ proc controller::node {port map} {
 # library, so a deck can hold the hold view beside the main one.
 proc controller::deck {library {map {}} {choice cosim}} {
     variable inputs
-    lassign [controller::wrapper $choice] - - list instance model
+    lassign [controller::wrapper $choice] - - list instance model irreversible
     set ports [set ::controller::$list]
     if {![file readable $library]} { error "cannot read the controller library $library" }
     set analog_in  [lmap port $inputs {controller::node $port $map}]
@@ -199,7 +215,7 @@ proc controller::deck {library {map {}} {choice cosim}} {
     append text "A$instance \[$digital_in\] \[$digital_out\] ${model}_cosim\n"
     append text "A${instance}_out \[$digital_out\] \[$analog_out\] ${model}_dac\n"
     append text ".model ${model}_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12\n"
-    append text ".model ${model}_cosim d_cosim simulation=\"$library\" delay=30e-12\n"
+    append text ".model ${model}_cosim d_cosim simulation=\"$library\" delay=30e-12 irreversible=$irreversible\n"
     append text ".model ${model}_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}\n"
     append text "+ input_load=1e-15 t_rise=20e-12 t_fall=20e-12\n"
     return $text

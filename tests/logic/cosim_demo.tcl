@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# cosim_demo.tcl    Manual start of the controller through d_cosim
+# cosim_demo.tcl    Manual start and standby of the controller through d_cosim
 #-----------------------------------------------------------------------
 
 if {$argc != 2} {
@@ -18,7 +18,15 @@ set period  4e-9
 set n       17
 set band    45
 set trim    19
-set release [expr {$first + 8 * $period}]
+set vc      0.3456
+set stop    [expr {$first + 59 * $period}]
+
+# Standby pin, just after rising edges 24 and 44
+set pin_rise [expr {$first + 24 * $period + 0.3e-9}]
+set pin_fall [expr {$first + 44 * $period + 0.1e-9}]
+
+# The hold view runs as a second d_cosim instance on the same inputs.
+set hold_library [controller::library $folder hold]
 
 #-----------------------------------------------------------------------
 # Deck
@@ -26,30 +34,47 @@ set release [expr {$first + 8 * $period}]
 # The reference drives refclk directly and pclk runs at 7 cycles a
 # reference period, as the locked prescaler gives. inwin is high
 # throughout, so the lock window that starts on the release passes, and
-# lock must rise when its count has been read, eleven edges after the
-# release, ignoring the window result from before it.
-set deck "* controller manual start through d_cosim\n.param vdd=0.7\n"
+# lock must rise when its count has been read, ignoring the window
+# result from before it. The duty hold comparator is a steep function of
+# a fixed vc against a DAC of 3 mV steps from 0.15 V.
+set code "(v(hold_code0)+2*v(hold_code1)+4*v(hold_code2)+8*v(hold_code3)+16*v(hold_code4)+32*v(hold_code5)+64*v(hold_code6))/{vdd}"
+set map [dict create hold_above hold_above]
+set deck "* controller manual start and standby through d_cosim\n.param vdd=0.7\n"
 append deck [pll::clock ref refclk $first $period 60e-12]
 append deck [pll::clock prescaler pclk [expr {$first + $period / 14}] [expr {$period / 7}] 30e-12]
-append deck [controller::manual_start $first $period $n $band $trim]
+append deck [controller::manual_start $first $period $n $band $trim {standby standby_idle}]
+append deck [controller::drive standby_pin standby 0 [list $pin_rise 1 $pin_fall 0]]
 append deck [controller::drive inwin inwin 1 {}]
-append deck [controller::deck $library]
-append deck ".tran 5p [expr {$release + 13 * $period}]\n"
-set at [expr {$release + 2.5 * $period}]
+append deck "Bcompare hold_above 0 V={vdd}*(0.5+0.5*tanh(($vc-0.15-0.003*$code)/2e-4))\n"
+append deck [controller::deck $library $map]
+append deck [controller::deck $hold_library $map hold]
+append deck ".tran 5p $stop\n"
+
+set at [expr {$first + 10.5 * $period}]
 foreach port {band5 band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 sel2 sel1 sel0
               run gate pfd_clear pump_hold duty_hold div_reset force2 force1 force0} {
     append deck ".meas tran $port find v($port) at=$at\n"
 }
-append deck ".meas tran run_rise when v(run)=0.35 rise=1\n"
-append deck ".meas tran clear_fall when v(pfd_clear)=0.35 fall=1\n"
-append deck ".meas tran hold_fall when v(duty_hold)=0.35 fall=1\n"
-append deck ".meas tran lock_rise when v(lock)=0.35 rise=1\n"
+set held [expr {$first + 40.5 * $period}]
+foreach port {hold_code6 hold_code5 hold_code4 hold_code3 hold_code2 hold_code1 hold_code0} {
+    append deck ".meas tran held_$port find v($port) at=$held\n"
+}
+foreach {name wave direction count} {
+    run_rise run rise 1  clear_fall pfd_clear fall 1  duty_fall duty_hold fall 1  lock_rise lock rise 1
+    clear_rise pfd_clear rise 2  duty_rise duty_hold rise 2  gate_fall gate fall 1  reset_rise div_reset rise 2
+    run_fall run fall 1  trial_rise hold_code6 rise 1  servo_rise hold_down rise 1
+    exit_run run rise 2  exit_gate gate rise 2  exit_clear pfd_clear fall 2  exit_duty duty_hold fall 2
+    relock lock rise 2
+} {
+    append deck ".meas tran $name when v($wave)=0.35 $direction=$count\n"
+}
+append deck ".meas tran servo_fall when v(hold_down)=0.35 fall=1 td=[expr {$pin_fall}]\n"
 append deck ".end\n"
 file mkdir $folder
 set log [spice::run [spice::write demo.sp $deck]]
 
 #-----------------------------------------------------------------------
-# Codes and release times
+# Codes and edge times
 #-----------------------------------------------------------------------
 proc code {log prefix bits} {
     set value 0
@@ -59,13 +84,19 @@ proc code {log prefix bits} {
     return $value
 }
 
+set expected_hold 0
+for {set level 1} {$level < 128} {incr level} {
+    if {$vc > 0.15 + 0.003 * $level} { set expected_hold $level }
+}
+
 set failures 0
-set found [dict create band [code $log band {5 4 3 2 1 0}] trim [code $log trim {5 4 3 2 1 0}] sel [code $log sel {2 1 0}]]
-set wanted [dict create band $band trim $trim sel [expr {$n - 14}]]
+set found [dict create band [code $log band {5 4 3 2 1 0}] trim [code $log trim {5 4 3 2 1 0}] sel [code $log sel {2 1 0}] \
+    hold_code [code $log held_hold_code {6 5 4 3 2 1 0}]]
+set wanted [dict create band $band trim $trim sel [expr {$n - 14}] hold_code $expected_hold]
 dict for {name value} $found {
     puts "$name = $value"
     if {$value != [dict get $wanted $name]} {
-        puts "FAIL $name code $value, written [dict get $wanted $name]"
+        puts "FAIL $name code $value, expected [dict get $wanted $name]"
         incr failures
     }
 }
@@ -75,7 +106,16 @@ foreach {port level} {run 1 gate 1 pfd_clear 0 pump_hold 0 duty_hold 0 div_reset
         incr failures
     }
 }
-foreach {name edge} {run_rise 8 clear_fall 8 hold_fall 9 lock_rise 19} {
+
+# Edges counted from reference edge 0, halves for falling edges. The
+# outputs read 0 until the controller's first evaluation, so the second
+# rise of a control held in reset is the standby entry. The standby pin's
+# second stage rises on edge 25.5 and falls on 45.5.
+foreach {name edge} {
+    run_rise 7.5 clear_fall 8.5 duty_fall 8.5 lock_rise 19
+    clear_rise 26.5 duty_rise 27.5 gate_fall 28.5 trial_rise 28.5 reset_rise 29.5 run_fall 30.5 servo_rise 36.5
+    exit_run 45.5 exit_gate 45.5 servo_fall 45.5 exit_clear 46.5 exit_duty 46.5 relock 57
+} {
     set time [spice::measure $log $name]
     set expected [expr {$first + $edge * $period}]
     puts "$name = [format %.3f [expr {$time * 1e9}]] ns"
