@@ -41,6 +41,23 @@ set_output_delay $port_budget -clock refclk [all_outputs]
 set_input_delay -max 400 -clock refclk [get_ports inwin]
 set_input_delay -min 50  -clock refclk [get_ports inwin]
 
+# The duty hold comparator decides on the rising edge and holds its
+# output until the next one, and the vc conversion takes it on the falling
+# edge. The 1000 ps maximum is the comparator's budget for a decision on
+# an input of a fraction of a DAC step, with its latch delay of about
+# 50 ps at ff as the minimum.
+set_input_delay -max 1000 -clock refclk [get_ports hold_above]
+set_input_delay -min 50   -clock refclk [get_ports hold_above]
+
+# The control outputs leave falling-edge registers, and the start flop,
+# the PFD, the pumps and the duty hold act on the rising edge after. Each
+# must settle the port budget before that edge, and must not change
+# within 200 ps after a rising edge, which covers the start flop's hold
+# time and the skew of the buffered reference.
+set control_outputs [get_ports {run div_reset pfd_clear pump_hold duty_hold gate hold_code* hold_up hold_down}]
+set_output_delay -max $port_budget -clock refclk $control_outputs
+set_output_delay -min -200         -clock refclk $control_outputs
+
 #-----------------------------------------------------------------------
 # Clock crossings
 #-----------------------------------------------------------------------
