@@ -111,8 +111,8 @@ test deck-choice-unknown "an unknown wrapper choice fails" -body {
 
 test deck-hold "the hold view drives the hold code and servo, most significant first" -body {
     set text [controller::deck [file join $cases logic_bench_fail.txt] {} hold]
-    regexp {Ahold_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
-    regexp {Ahold_in \[([^\]]*)\]} $text -> inputs
+    regexp {Actl_hold_out \[[^\]]*\] \[([^\]]*)\]} $text -> outputs
+    regexp {Actl_hold_in \[([^\]]*)\]} $text -> inputs
     list [llength $outputs] [lindex $outputs 0] [lindex $outputs 6] [lindex $outputs 7] [lindex $outputs end] \
          [llength $inputs] [lindex $inputs end]
 } -result {9 hold_code6 hold_code0 hold_up hold_down 23 0}

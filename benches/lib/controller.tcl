@@ -38,9 +38,9 @@ namespace eval controller {
     # sit beside either. ngspice crashes when two d_cosim instances of one
     # deck declare the same irreversible index.
     variable wrappers {
-        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs         ctl  controller      1}
-        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs ctl  controller      1}
-        hold    {rtl/fcpll_controller_hold.v    controller_hold    hold_outputs    hold controller_hold 2}
+        cosim   {rtl/fcpll_controller_cosim.v   controller         outputs         ctl      controller      1}
+        readout {rtl/fcpll_controller_readout.v controller_readout readout_outputs ctl      controller      1}
+        hold    {rtl/fcpll_controller_hold.v    controller_hold    hold_outputs    ctl_hold controller_hold 2}
     }
 
     # Default nodes where a port name would clash with the top level or
