@@ -1344,8 +1344,8 @@ module logic_bench;
                   $sformatf("vc %0.2f mV from the level after 400 cycles of leak", 1000.0 * (vc - level)));
             check(start - vc <= HOLD_STEP + PACKET && vc - start <= HOLD_STEP + PACKET,
                   $sformatf("vc moved %0.2f mV from its settled value in standby", 1000.0 * (vc - start)));
-            $display("note: leak %0.1f mV a cycle for 400 cycles, vc held %0.2f mV from its settled value",
-                     real'(sign) * 0.3, 1000.0 * (vc - start));
+            $display("note: leak %0.1f mV a cycle for 400 cycles, vc %0.4f V from a settled %0.4f V, level %0.4f V",
+                     real'(sign) * 0.3, vc, start, level);
             vc_leak = 0.0;
             standby = 1'b0;
             @(negedge pfd_clear);
