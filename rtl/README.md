@@ -181,7 +181,7 @@ Each case that guards a feature added with the lock windows, the tap code or the
 | Control outputs registered on the rising edge | 858 |
 | Hold outputs left running outside standby | 58710 |
 
-`signoff sim signoff/fcpll.toml logic --corner tt` on commit 6c4bca7 printed failures = 0 and unknown_outputs = 0, with a CPU time of 24.7 s.
+`signoff sim signoff/fcpll.toml logic --corner tt` on commit 08c99fc printed failures = 0 and unknown_outputs = 0, with a CPU time of 23.1 s.
 
 ## 9 Layout
 
