@@ -51,9 +51,12 @@ close $in
 set analysis 0.0
 
 # Bias, pump and their load come first, so that a seed draws the same
-# offsets for them in the pump deck and in the transient.
+# offsets for them in the pump deck and in the transient. The standby
+# hold loads vc and the summing node as in the product, idle with code
+# 0, the servo off and refclk low, where it passes no current.
 set pump_circuit "Xbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
-append pump_circuit "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc duty_pump\n"
+append pump_circuit "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc summing duty_pump\n"
+append pump_circuit "Xhold vdd 0 0 vc summing 0 0 0 0 0 0 0 0 0 hold_above duty_hold\n"
 set corrector_circuit $pump_circuit
 append corrector_circuit "Xslope vdd 0 ck_in vc ck_hd ck_ld slope_modifier\n"
 append corrector_circuit "Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob pulse_combiner\n"
@@ -101,7 +104,7 @@ proc pump_currents {name body} {
             set levels [lmap point $points {expr {([lindex $point 0] >> $bit) & 1}}]
             append deck "Bduty$bit duty$bit 0 V={vdd}*([corrector::sweep_level sweep $levels $width])\n"
         }
-        append deck "Ehold held 0 xduty.reference 0 1\nVsum held xduty.summing 0\nVdump held xduty.dump 0\n"
+        append deck "Ehold held 0 xduty.reference 0 1\nVsum held summing 0\nVdump held xduty.dump 0\n"
         append deck ".options $options\n.dc Vsweep 0 [expr {[llength $points] - 0.5}] $step\n.control\nrun\n"
         set index 0
         foreach point $points {
@@ -162,7 +165,7 @@ proc corrector_run {name body period cases vc reference} {
     append deck [corrector::code_bits duty $codes]
     append deck "Vhold hold 0 0\nVgate gate 0 {vdd}\n"
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-    append deck ".ic v(vc)=$vc v(xduty.summing)=$reference\n.options rshunt=1e12\n"
+    append deck ".ic v(vc)=$vc v(summing)=$reference\n.options rshunt=1e12\n"
     append deck ".tran @STEP@ $at\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt v(ck) v(vc)\nrusage all\n.endc\n.end\n"

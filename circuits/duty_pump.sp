@@ -33,20 +33,49 @@ Np   y a vdd vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej=
 Cw_y y vss {cwire}
 .ends duty_pump_inv
 
-.subckt duty_pump_nline vdd vss bias on onb line
+.subckt duty_pump_driver vdd vss a y
 .param fa=1.755e-16 fp=6.7e-8
-Npass   line on  bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Nppass  line onb bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Noff    line onb vss  vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pull-down
+Nn   y a vss vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: turns 60 fins of fixed-group switches within 40 ps
+Np   y a vdd vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: turns 60 fins of fixed-group switches within 40 ps
+Cw_y y vss {cwire}
+.ends duty_pump_driver
+
+.subckt duty_pump_nand vdd vss a b y
+.param fa=1.755e-16 fp=6.7e-8
+Nna  y     a vss1  vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Nnb  vss1  b vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Npa  y     a vdd   vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Npb  y     b vdd   vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Cw_y    y    vss {cwire}
+Cw_vss1 vss1 vss {cwire}
+.ends duty_pump_nand
+
+.subckt duty_pump_nor vdd vss a b y
+.param fa=1.755e-16 fp=6.7e-8
+Nna  y     a vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Nnb  y     b vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Npa  y     a vdd1  vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Npb  vdd1  b vdd   vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static control
+Cw_y    y    vss {cwire}
+Cw_vdd1 vdd1 vss {cwire}
+.ends duty_pump_nor
+
+* Bias lines
+* The pass pair and the line capacitor keep the sources' gate kick off
+* ib and vbp. The sources run through hold, so that release finds every
+* gate and drain at its operating point.
+.subckt duty_pump_nline vdd vss bias line
+.param fa=1.755e-16 fp=6.7e-8
+Npass   line vdd bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
+Nppass  line vss bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
 Cline   line vss {200f*cscale}
 Cw_line line vss {cwire}
 .ends duty_pump_nline
 
-.subckt duty_pump_pline vdd vss bias on onb line
+.subckt duty_pump_pline vdd vss bias line
 .param fa=1.755e-16 fp=6.7e-8
-Npass   line on  bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Nppass  line onb bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
-Noff    line on  vdd  vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pull-up
+Npass   line vdd bias vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
+Nppass  line vss bias vdd pmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ static pass
 Cline   line vdd {200f*cscale}
 Cw_line line vss {cwire}
 .ends duty_pump_pline
@@ -55,7 +84,7 @@ Cw_line line vss {cwire}
 * Duty pump
 *-----------------------------------------------------------------------
 
-.subckt duty_pump vdd vss ck ckb duty0 duty1 duty2 duty3 hold ib vc
+.subckt duty_pump vdd vss ck ckb duty0 duty1 duty2 duty3 hold ib vc summing
 .param fa=1.755e-16 fp=6.7e-8
 
 * unit bias
@@ -201,21 +230,52 @@ Cw_mirror   mirror   vss {cwire}
 Cw_summing  summing  vss {cwire}
 Cw_vc       vc       vss {cwire}
 
-* controls
-Xholdb vdd vss hold  holdb  duty_pump_inv
-Xbitb0 vdd vss duty0 duty0b duty_pump_inv
-Xbitb1 vdd vss duty1 duty1b duty_pump_inv
-Xbitb2 vdd vss duty2 duty2b duty_pump_inv
-Xbitb3 vdd vss duty3 duty3b duty_pump_inv
+* hold and code steering
+* Hold steers every group to the dump at its code switches, never at
+* the clock switches, so the sensing path keeps its timing and load.
+* An up group passes to the summing node while upsel is high and a down
+* group while downsel is low. The keep lines hold the other groups on
+* the dump.
+Xholdb  vdd vss hold  holdb  duty_pump_driver
+Xholdd  vdd vss holdb holdd  duty_pump_driver
 Cw_holdb  holdb  vss {cwire}
-Cw_duty0b duty0b vss {cwire}
-Cw_duty1b duty1b vss {cwire}
-Cw_duty2b duty2b vss {cwire}
-Cw_duty3b duty3b vss {cwire}
+Cw_holdd  holdd  vss {cwire}
+Xupkeep0    vdd vss duty0 holdb upkeep0   duty_pump_nand
+Xupsel0     vdd vss upkeep0     upsel0    duty_pump_inv
+Xdownkeep0  vdd vss duty0 hold  downkeep0 duty_pump_nor
+Xdownsel0   vdd vss downkeep0   downsel0  duty_pump_inv
+Cw_upkeep0   upkeep0   vss {cwire}
+Cw_upsel0    upsel0    vss {cwire}
+Cw_downkeep0 downkeep0 vss {cwire}
+Cw_downsel0  downsel0  vss {cwire}
+Xupkeep1    vdd vss duty1 holdb upkeep1   duty_pump_nand
+Xupsel1     vdd vss upkeep1     upsel1    duty_pump_inv
+Xdownkeep1  vdd vss duty1 hold  downkeep1 duty_pump_nor
+Xdownsel1   vdd vss downkeep1   downsel1  duty_pump_inv
+Cw_upkeep1   upkeep1   vss {cwire}
+Cw_upsel1    upsel1    vss {cwire}
+Cw_downkeep1 downkeep1 vss {cwire}
+Cw_downsel1  downsel1  vss {cwire}
+Xupkeep2    vdd vss duty2 holdb upkeep2   duty_pump_nand
+Xupsel2     vdd vss upkeep2     upsel2    duty_pump_inv
+Xdownkeep2  vdd vss duty2 hold  downkeep2 duty_pump_nor
+Xdownsel2   vdd vss downkeep2   downsel2  duty_pump_inv
+Cw_upkeep2   upkeep2   vss {cwire}
+Cw_upsel2    upsel2    vss {cwire}
+Cw_downkeep2 downkeep2 vss {cwire}
+Cw_downsel2  downsel2  vss {cwire}
+Xupkeep3    vdd vss duty3 holdb upkeep3   duty_pump_nand
+Xupsel3     vdd vss upkeep3     upsel3    duty_pump_inv
+Xdownkeep3  vdd vss duty3 hold  downkeep3 duty_pump_nor
+Xdownsel3   vdd vss downkeep3   downsel3  duty_pump_inv
+Cw_upkeep3   upkeep3   vss {cwire}
+Cw_upsel3    upsel3    vss {cwire}
+Cw_downkeep3 downkeep3 vss {cwire}
+Cw_downsel3  downsel3  vss {cwire}
 
 * gate lines
-Xuprun   vdd vss ib  holdb hold uprun   duty_pump_nline
-Xdownrun vdd vss vbp holdb hold downrun duty_pump_pline
+Xuprun   vdd vss ib  uprun   duty_pump_nline
+Xdownrun vdd vss vbp downrun duty_pump_pline
 
 * up sources
 * Every unit runs at all times. A group whose bit is set is steered to
@@ -248,18 +308,19 @@ Xupfixed_23 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_24 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_25 vdd vss upfixed uprun duty_pump_up_source
 Nupfixeda    upfixeds   local     upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 24 fins at 2.5 uA a fin, to the summing node while ck is low
-Nupfixede    summing    vdd       upfixeds   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the drop of a code switch
+Nupfixede    summing    holdb     upfixeds   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ on outside hold, the drop of a code switch
 Nupfixedb    upfixedd   ck        upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ equal to the summing side
+Nupfixedc    upfixedd   holdd     upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ holds the group on the dump in hold
 Nupfixedf    dump       vdd       upfixedd   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the same drop as the summing side
 Cw_upfixed  upfixed  vss {cwire}
 Cw_upfixeds upfixeds vss {cwire}
 Cw_upfixedd upfixedd vss {cwire}
 Xupbit0_1 vdd vss upbit0 uprun duty_pump_up_source
 Nupbit0a     upbit0s    local     upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
-Nupbit0e     summing    duty0     upbit0s    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Nupbit0e     summing    upsel0    upbit0s    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
 Rupbit0s upbit0s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Nupbit0b     upbit0d    ck        upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
-Nupbit0c     upbit0d    duty0b    upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Nupbit0c     upbit0d    upkeep0   upbit0     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
 Nupbit0f     dump       vdd       upbit0d    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
 Cw_upbit0  upbit0  vss {cwire}
 Cw_upbit0s upbit0s vss {cwire}
@@ -267,10 +328,10 @@ Cw_upbit0d upbit0d vss {cwire}
 Xupbit1_1 vdd vss upbit1 uprun duty_pump_up_source
 Xupbit1_2 vdd vss upbit1 uprun duty_pump_up_source
 Nupbit1a     upbit1s    local     upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
-Nupbit1e     summing    duty1     upbit1s    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Nupbit1e     summing    upsel1    upbit1s    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
 Rupbit1s upbit1s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Nupbit1b     upbit1d    ck        upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
-Nupbit1c     upbit1d    duty1b    upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Nupbit1c     upbit1d    upkeep1   upbit1     vss nmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
 Nupbit1f     dump       vdd       upbit1d    vss nmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
 Cw_upbit1  upbit1  vss {cwire}
 Cw_upbit1s upbit1s vss {cwire}
@@ -280,10 +341,10 @@ Xupbit2_2 vdd vss upbit2 uprun duty_pump_up_source
 Xupbit2_3 vdd vss upbit2 uprun duty_pump_up_source
 Xupbit2_4 vdd vss upbit2 uprun duty_pump_up_source
 Nupbit2a     upbit2s    local     upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins at 2.5 uA a fin, to the summing node while ck is low
-Nupbit2e     summing    duty2     upbit2s    vss nmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ one and a half times the steering fins, passes the group while selected
+Nupbit2e     summing    upsel2    upbit2s    vss nmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ one and a half times the steering fins, passes the group while selected
 Rupbit2s upbit2s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Nupbit2b     upbit2d    ck        upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ equal to the summing side
-Nupbit2c     upbit2d    duty2b    upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds an unselected group on the dump
+Nupbit2c     upbit2d    upkeep2   upbit2     vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds an unselected group on the dump
 Nupbit2f     dump       vdd       upbit2d    vss nmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ always on, the same drop as the summing side
 Cw_upbit2  upbit2  vss {cwire}
 Cw_upbit2s upbit2s vss {cwire}
@@ -297,10 +358,10 @@ Xupbit3_6 vdd vss upbit3 uprun duty_pump_up_source
 Xupbit3_7 vdd vss upbit3 uprun duty_pump_up_source
 Xupbit3_8 vdd vss upbit3 uprun duty_pump_up_source
 Nupbit3a     upbit3s    local     upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins at 2.5 uA a fin, to the summing node while ck is low
-Nupbit3e     summing    duty3     upbit3s    vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ one and a half times the steering fins, passes the group while selected
+Nupbit3e     summing    upsel3    upbit3s    vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ one and a half times the steering fins, passes the group while selected
 Rupbit3s upbit3s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Nupbit3b     upbit3d    ck        upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ equal to the summing side
-Nupbit3c     upbit3d    duty3b    upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ holds an unselected group on the dump
+Nupbit3c     upbit3d    upkeep3   upbit3     vss nmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ holds an unselected group on the dump
 Nupbit3f     dump       vdd       upbit3d    vss nmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ always on, the same drop as the summing side
 Cw_upbit3  upbit3  vss {cwire}
 Cw_upbit3s upbit3s vss {cwire}
@@ -334,18 +395,19 @@ Xdownfixed_22 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_23 vdd vss downfixed downrun duty_pump_down_source
 Xdownfixed_24 vdd vss downfixed downrun duty_pump_down_source
 Ndownfixeda  downfixeds local     downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 24 fins at 2.5 uA a fin, to the summing node while ck is low
-Ndownfixede  summing    vss       downfixeds vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the drop of a code switch
+Ndownfixede  summing    holdd     downfixeds vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ on outside hold, the drop of a code switch
 Ndownfixedb  downfixedd ck        downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ equal to the summing side
+Ndownfixedc  downfixedd holdb     downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ holds the group on the dump in hold
 Ndownfixedf  dump       vss       downfixedd vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the same drop as the summing side
 Cw_downfixed  downfixed  vss {cwire}
 Cw_downfixeds downfixeds vss {cwire}
 Cw_downfixedd downfixedd vss {cwire}
 Xdownbit0_1 vdd vss downbit0 downrun duty_pump_down_source
 Ndownbit0a   downbit0s  local     downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
-Ndownbit0e   summing    duty0     downbit0s  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Ndownbit0e   summing    downsel0  downbit0s  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
 Rdownbit0s downbit0s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Ndownbit0b   downbit0d  ck        downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
-Ndownbit0c   downbit0d  duty0b    downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Ndownbit0c   downbit0d  downkeep0 downbit0   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
 Ndownbit0f   dump       vss       downbit0d  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
 Cw_downbit0  downbit0  vss {cwire}
 Cw_downbit0s downbit0s vss {cwire}
@@ -353,10 +415,10 @@ Cw_downbit0d downbit0d vss {cwire}
 Xdownbit1_1 vdd vss downbit1 downrun duty_pump_down_source
 Xdownbit1_2 vdd vss downbit1 downrun duty_pump_down_source
 Ndownbit1a   downbit1s  local     downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ 2 fins at 2.5 uA a fin, to the summing node while ck is low
-Ndownbit1e   summing    duty1     downbit1s  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
+Ndownbit1e   summing    downsel1  downbit1s  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ one and a half times the steering fins, passes the group while selected
 Rdownbit1s downbit1s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Ndownbit1b   downbit1d  ck        downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ equal to the summing side
-Ndownbit1c   downbit1d  duty1b    downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
+Ndownbit1c   downbit1d  downkeep1 downbit1   vdd pmos_lvt l=20n nfin=2 asej={2*fa} adej={2*fa} psej={2*fp} pdej={2*fp} $ holds an unselected group on the dump
 Ndownbit1f   dump       vss       downbit1d  vdd pmos_lvt l=20n nfin=3 asej={3*fa} adej={3*fa} psej={3*fp} pdej={3*fp} $ always on, the same drop as the summing side
 Cw_downbit1  downbit1  vss {cwire}
 Cw_downbit1s downbit1s vss {cwire}
@@ -366,10 +428,10 @@ Xdownbit2_2 vdd vss downbit2 downrun duty_pump_down_source
 Xdownbit2_3 vdd vss downbit2 downrun duty_pump_down_source
 Xdownbit2_4 vdd vss downbit2 downrun duty_pump_down_source
 Ndownbit2a   downbit2s  local     downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins at 2.5 uA a fin, to the summing node while ck is low
-Ndownbit2e   summing    duty2     downbit2s  vdd pmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ one and a half times the steering fins, passes the group while selected
+Ndownbit2e   summing    downsel2  downbit2s  vdd pmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ one and a half times the steering fins, passes the group while selected
 Rdownbit2s downbit2s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Ndownbit2b   downbit2d  ck        downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ equal to the summing side
-Ndownbit2c   downbit2d  duty2b    downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds an unselected group on the dump
+Ndownbit2c   downbit2d  downkeep2 downbit2   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds an unselected group on the dump
 Ndownbit2f   dump       vss       downbit2d  vdd pmos_lvt l=20n nfin=6 asej={6*fa} adej={6*fa} psej={6*fp} pdej={6*fp} $ always on, the same drop as the summing side
 Cw_downbit2  downbit2  vss {cwire}
 Cw_downbit2s downbit2s vss {cwire}
@@ -383,10 +445,10 @@ Xdownbit3_6 vdd vss downbit3 downrun duty_pump_down_source
 Xdownbit3_7 vdd vss downbit3 downrun duty_pump_down_source
 Xdownbit3_8 vdd vss downbit3 downrun duty_pump_down_source
 Ndownbit3a   downbit3s  local     downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ 8 fins at 2.5 uA a fin, to the summing node while ck is low
-Ndownbit3e   summing    duty3     downbit3s  vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ one and a half times the steering fins, passes the group while selected
+Ndownbit3e   summing    downsel3  downbit3s  vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ one and a half times the steering fins, passes the group while selected
 Rdownbit3s downbit3s dump {1meg*rscale} $ keeps the node between two open switches of an unselected group near the dump
 Ndownbit3b   downbit3d  ck        downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ equal to the summing side
-Ndownbit3c   downbit3d  duty3b    downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ holds an unselected group on the dump
+Ndownbit3c   downbit3d  downkeep3 downbit3   vdd pmos_lvt l=20n nfin=8 asej={8*fa} adej={8*fa} psej={8*fp} pdej={8*fp} $ holds an unselected group on the dump
 Ndownbit3f   dump       vss       downbit3d  vdd pmos_lvt l=20n nfin=12 asej={12*fa} adej={12*fa} psej={12*fp} pdej={12*fp} $ always on, the same drop as the summing side
 Cw_downbit3  downbit3  vss {cwire}
 Cw_downbit3s downbit3s vss {cwire}

@@ -10,6 +10,8 @@
 + sel0 sel1 sel2 duty0 duty1 duty2 duty3
 + run div_reset pfd_clear pump_hold duty_hold gate refclk inwin
 + pclk force2 force1 force0
++ hold_code0 hold_code1 hold_code2 hold_code3 hold_code4 hold_code5 hold_code6
++ hold_up hold_down hold_above
 
 * reference and phase detector
 Xrefbuf  vdd vss ref refclk                                  reference_buffer
@@ -34,5 +36,8 @@ Xslope   vdd vss out_dcc vc ck_hd ck_ld                      slope_modifier
 Xcombine vdd vss ck_hd ck_ld ck_o ck_ob                      pulse_combiner
 Xout     vdd vss ck_o ck_ob gate ck ckb                      output_buffer
 Xduty    vdd vss ck ckb duty0 duty1 duty2 duty3 duty_hold
-+        ib_dcc vc                                           duty_pump
++        ib_dcc vc summing                                   duty_pump
+Xhold    vdd vss refclk vc summing
++        hold_code0 hold_code1 hold_code2 hold_code3 hold_code4 hold_code5 hold_code6
++        hold_up hold_down hold_above                        duty_hold
 .ends fcpll
