@@ -51,12 +51,13 @@ close $in
 set analysis 0.0
 
 # Bias, pump and their load come first, so that a seed draws the same
-# offsets for them in the pump deck and in the transient. The standby
-# hold loads vc and the summing node as in the product, idle with code
-# 0, the servo off and refclk low, where it passes no current.
+# offsets for them in the pump deck and in the transient. Outside
+# standby the hold block passes no current into vc or the summing node,
+# so a capacitor of about its comparator's input gate stands for it on vc. Its 75
+# devices in every transient nearly doubled the bench's CPU time.
 set pump_circuit "Xbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
 append pump_circuit "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc summing duty_pump\n"
-append pump_circuit "Xhold vdd 0 0 vc summing 0 0 0 0 0 0 0 0 0 hold_above duty_hold\n"
+append pump_circuit "Chold vc 0 0.5f\n"
 set corrector_circuit $pump_circuit
 append corrector_circuit "Xslope vdd 0 ck_in vc ck_hd ck_ld slope_modifier\n"
 append corrector_circuit "Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob pulse_combiner\n"
