@@ -95,9 +95,13 @@ Xbank2   vdd vss ring2 band0 band1 band2 band3 band4 band5            vco_bank
 Xbank3   vdd vss ring3 band0 band1 band2 band3 band4 band5            vco_bank
 
 * outputs, with a spare buffer so the three nodes see the same load
-Xdiv     vdd vss ring1 out_div                                        vco_buffer
+* The divider taps ring3. A start lets ring1 fall first, and ring3 first
+* rises five sixths of a period later, so the first divider edge comes a
+* sixth of a ring period short of N periods after the start where ring1
+* would leave half a period, which no count preset can remove.
+Xdiv     vdd vss ring3 out_div                                        vco_buffer
 Xdcc     vdd vss ring2 out_dcc                                        vco_buffer
-Xspare   vdd vss ring3 spare                                          vco_buffer
+Xspare   vdd vss ring1 spare                                          vco_buffer
 
 Cw_ring1   ring1   vss {cwire}
 Cw_ring2   ring2   vss {cwire}
