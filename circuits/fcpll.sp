@@ -10,10 +10,13 @@
 + sel0 sel1 sel2 duty0 duty1 duty2 duty3
 + run div_reset pfd_clear pump_hold duty_hold gate refclk inwin
 + pclk force2 force1 force0
++ hold_code0 hold_code1 hold_code2 hold_code3 hold_code4 hold_code5 hold_code6
++ hold_up hold_down hold_above
 
 * reference and phase detector
 Xrefbuf  vdd vss ref refclk                                  reference_buffer
-Xpfd     vdd vss refclk div pfd_clear up upb dn dnb          pfd
+Xreplica vdd vss refclk ref_pfd                             restart_replica
+Xpfd     vdd vss ref_pfd div pfd_clear up upb dn dnb         pfd
 Xwindow  vdd vss up dn inwin                                 lock_window
 
 * pump and filter
@@ -24,8 +27,9 @@ Xfilter  vdd vss vctrl                                       loop_filter
 Xforce   vdd vss vctrl force2 force1 force0                   vctrl_force
 
 * oscillator and divider
+Xstart   vdd vss refclk run ring_run                         start_flop
 Xvco     vdd vss vctrl band0 band1 band2 band3 band4 band5
-+        run out_div out_dcc                                 vco
++        ring_run out_div out_dcc                            vco
 Xpre     vdd vss out_div mc div_reset pclk                   prescaler
 Xcount   vdd vss pclk sel0 sel1 sel2 div_reset mc div        swallow_counter
 
