@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave spectrum pll controller tuning blocks loop_model calibration fit} {
+foreach library {spice wave spectrum pll controller tuning blocks loop_model calibration fit restart} {
     source [file join $here lib $library.tcl]
 }
 
@@ -19,8 +19,8 @@ set stepped    3
 set ring_load  25e-15
 set meet_limit 3e-12
 set open_count 1
-set ring_at    1e-9
-set divider_at 0.8e-9
+set ring_at    1.5e-9
+set run_at     0.8e-9
 
 spice::prepare
 set vdd [pll::vdd]
@@ -93,15 +93,18 @@ proc controls {reference release} {
 set codes [list band $band 6 trim $trim 6 sel [expr {$n - 14}] 3 force 0 3 duty 7 4]
 
 # Whole deck on transistors
-# The ring starts at ring_at, 0.85 ns after the supply ramp, and the
-# divider leaves reset 0.8 ns later, the order of the standby exit. The
-# filter is preset to a state. The band is set from time zero: written
+# run rises and div_reset falls at run_at with the ring still stopped,
+# and the start flop starts the ring on the refclk edge of the pad's
+# rising edge at ring_at, the order of the standby exit. The standby
+# hold pins are held at code 0 with the servo off, and hold_above is
+# left to its wire load. The filter is preset to a state. The band is
+# set from time zero: written
 # 3 ns before the ring starts, it opened switches whose plates then
 # settled through the bank's resistors over tens of ns and slowed the
 # ring by 2.4 MHz at tt, where in the part the band is set microseconds
 # before the loop closes.
 proc whole_deck {title reference release preset stop records measures} {
-    global vdd codes ring_at divider_at
+    global vdd codes run_at
     set deck [pll::head $title 1]
     append deck [pll::supply]
     append deck $reference "Rref ref_source ref 50\nCpin ref 0 100f\n"
@@ -110,12 +113,15 @@ proc whole_deck {title reference release preset stop records measures} {
         append deck [pll::code $prefix $value $width]
     }
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-    append deck [pll::step run run $ring_at 1] [pll::step reset div_reset [expr {$ring_at + $divider_at}] 0]
+    append deck [pll::step run run $run_at 1] [pll::step reset div_reset $run_at 0]
     append deck "Vduty duty_hold 0 0\nVgate gate 0 {vdd}\n"
+    append deck [pll::code hold_code 0 7] "Vhold_up hold_up 0 0\nVhold_down hold_down 0 0\nCw_hold_above hold_above 0 {cwire}\n"
     append deck "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
     append deck "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
     append deck "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
-    append deck "+ pclk force2 force1 force0 fcpll\n"
+    append deck "+ pclk force2 force1 force0\n"
+    append deck "+ hold_code0 hold_code1 hold_code2 hold_code3 hold_code4 hold_code5 hold_code6\n"
+    append deck "+ hold_up hold_down hold_above fcpll\n"
     append deck ".ic v(xpll.vctrl)=[dict get $preset vctrl] v(xpll.xfilter.zero)=[dict get $preset zero]\n"
     append deck "+ v(xpll.vc)=[expr {$vdd / 2}]\n"
     append deck ".tran @STEP@ $stop uic\n"
@@ -124,6 +130,32 @@ proc whole_deck {title reference release preset stop records measures} {
     append deck "wrdata $records\n"
     append deck "rusage all\n.endc\n.end\n"
     return $deck
+}
+
+# Pad clock whose time origin moves by each shift of moves around its
+# time, each placed in the middle of a low half as pll::stepped_clock
+# places its step.
+proc moved_clock {name node first period edge moves {tau 100e-12}} {
+    set sharp [expr {2.197 * $period / (2 * acos(-1) * $edge)}]
+    set move 0
+    foreach {at shift} $moves {
+        if {abs($shift) > $period / 8.0} { error "a phase move of $shift s is more than an eighth of the period" }
+        append move "+$shift*0.5*(1+tanh((time-$at)/$tau))"
+    }
+    return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*sin(2*pi*(time-$first+$move)/$period)))\n"
+}
+
+# Start edge of a whole-deck run
+# The refclk edge of the pad's start edge, which ring_run must follow
+# within a quarter period, and the ring's start from it.
+proc start_edge {time data} {
+    global ring_at period half
+    set edges [restart::inside [wave::crossings $time [wave::column $data v(refclk)] $half rise] \
+        [expr {$ring_at - $period / 4.0}] [expr {$ring_at + $period / 4.0}]]
+    if {[llength $edges] != 1} { error "[llength $edges] refclk edges at the start edge, not 1" }
+    set start [lindex $edges 0]
+    set launched [restart::ring_start [wave::crossings $time [wave::column $data v(xpll.ring_run)] $half rise] $start $period]
+    return [list $start [expr {$launched - $start}]]
 }
 
 proc analysis {log} {
@@ -138,31 +170,41 @@ proc analysis {log} {
 # The ring's rate at a held vctrl is not quite the same in the whole
 # deck as alone, so the whole deck is run with the PFD held clear, the
 # pump held and the filter at the lock point of the ring alone, with the
-# ring released as in the ten-cycle run. The first divider period gives
-# the rate, which is the period over which the two runs must meet, and
-# the first divider edge the delay from the ring's release.
+# ring started as in the ten-cycle run. The first divider period gives
+# the rate, which is the period over which the two runs must meet. The
+# first divider edge gives the start error against the replica-delayed
+# reference edge one period after the start edge, where the ten-cycle
+# run compares first, and the replica's delay at this corner.
 # The supply ramp kicks vctrl and the zero node by about 2 mV, which
 # relaxes over the 4 ns of R x C2 and would slow the ring over the first
 # compares. The kick is read here just before the ring starts, and the
 # ten-cycle run's preset is moved by it.
-set guess [expr {$divider_at + $period}]
-set stop [expr {$ring_at + $guess + ($open_count + 0.1) * $period}]
+set stop [expr {$ring_at + ($open_count + 1.1) * $period + 0.3e-9}]
 set kick_at [expr {$ring_at - 20e-12}]
 set measures "meas tran vctrl_kick find v(xpll.vctrl) at=$kick_at\nmeas tran zero_kick find v(xpll.xfilter.zero) at=$kick_at\n"
-set deck [whole_deck "whole deck with the loop held open" [pll::clock ref ref_source [expr {$ring_at + $guess - 20e-12}] $period 60e-12] \
-    [expr {$stop + 1e-9}] [dict create vctrl $vlock zero $vlock] $stop "open.txt v(xpll.div) v(xpll.vctrl)" $measures]
+set deck [whole_deck "whole deck with the loop held open" [pll::clock ref ref_source $ring_at $period 60e-12] \
+    [expr {$stop + 1e-9}] [dict create vctrl $vlock zero $vlock] $stop \
+    "open.txt v(refclk) v(xpll.ref_pfd) v(xpll.div) v(xpll.ring_run) v(xpll.vctrl)" $measures]
 set log [spice::run_steps open $deck {2p 1.8p}]
 puts "note: open run analysis [analysis $log] s"
 set kick [dict create vctrl [expr {[spice::measure $log vctrl_kick] - $vlock}] zero [expr {[spice::measure $log zero_kick] - $vlock}]]
 set data [wave::read [file join [spice::dir] open.txt]]
 set time [wave::column $data time]
-set open [pll::divided_rate [wave::crossings $time [wave::column $data v(xpll.div)] $half rise] \
-    [expr {$ring_at + $divider_at}] $open_count $n]
+lassign [start_edge $time $data] start_open flop_open
+set divider [wave::crossings $time [wave::column $data v(xpll.div)] $half rise]
+set delayed [wave::crossings $time [wave::column $data v(xpll.ref_pfd)] $half rise]
+set open [pll::divided_rate $divider $start_open $open_count $n]
 set ring_hz [dict get $open ring_hz]
 set ring_vctrl [wave::average $time [wave::column $data v(xpll.vctrl)] [dict get $open first] [dict get $open last]]
-set delay_open [expr {[dict get $open first] - $ring_at}]
+set delay_open [expr {[dict get $open first] - $start_open}]
+set error_open [restart::start_error_of $delayed $divider $start_open [expr {$start_open + $period / 2.0}] \
+    [expr {$start_open + $period}] $period]
+set replica_delay [expr {[lindex [restart::inside $delayed $start_open [expr {$start_open + $period / 2.0}]] 0] - $start_open}]
 puts "note: open run ring [format %.5f [expr {$ring_hz / 1e9}]] GHz at vctrl [format %.5f $ring_vctrl] V over the first\
-    $open_count divider period, first divider edge [format %.1f [expr {$delay_open * 1e12}]] ps after the ring's release"
+    $open_count divider period, ring_run [format %.1f [expr {$flop_open * 1e12}]] ps and first divider edge\
+    [format %.1f [expr {$delay_open * 1e12}]] ps after the start edge"
+puts "note: open run start error [format %.2f [expr {$error_open * 1e12}]] ps at the first compare after the start,\
+    replica delay [format %.1f [expr {$replica_delay * 1e12}]] ps"
 puts "note: the tuning of the ring and divider alone puts N x fref at [format %.5f $vlock] V, the whole deck\
     runs [format %.2f [expr {($ring_hz - $n * $pll::fref - $kvco * ($ring_vctrl - $vlock)) / 1e6}]] MHz from that line"
 puts "note: supply ramp kick before the ring starts [format %.3f [expr {[dict get $kick vctrl] * 1e3}]] mV on vctrl,\
@@ -178,7 +220,9 @@ lap open
 # and the output buffer hang off the ring and are left out. The duty
 # pump's input device still loads the bias, and a capacitor stands for
 # the gate load of the ring's vctrl footers (25 fF in an AC run of the
-# ring at tt).
+# ring at tt). The reference reaches the PFD through the replica, as in
+# the whole deck, and the block's first edge trails the replica's by
+# the lead.
 # The filter is preset to the point of the block's line at N x fref. The
 # open run's own vctrl sits below the lock point by the supply ramp's
 # kick, so presetting to it would start the loop 0.8 MHz off at tt.
@@ -189,7 +233,8 @@ set deck [pll::head "settling run with a behavioural ring and divider"]
 append deck [pll::supply]
 append deck [controls [pll::clock ref ref_source [expr {$compare - 20e-12}] $period 60e-12] $release]
 append deck "Xrefbuf vdd 0 ref refclk reference_buffer\n"
-append deck "Xpfd vdd 0 refclk div pfd_clear up upb dn dnb pfd\n"
+append deck "Xreplica vdd 0 refclk ref_pfd restart_replica\n"
+append deck "Xpfd vdd 0 ref_pfd div pfd_clear up upb dn dnb pfd\n"
 append deck "Xwindow vdd 0 up dn inwin lock_window\n"
 append deck "Xbias vdd 0 ib_cp ib_dcc bias\n"
 append deck "Xpump vdd 0 up upb dn dnb ib_cp trim0 trim1 trim2 trim3 trim4 trim5 pump_hold vctrl charge_pump\n"
@@ -199,13 +244,13 @@ append deck "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} ad
 append deck "Cring vctrl 0 $ring_load\n"
 append deck "Ndivided vctrl div_source pclk_source divided_clock\n"
 append deck ".model divided_clock fcpll_divided_vco flock=$ring_hz vlock=$ring_vctrl kvco=$kvco n=$n\n"
-append deck "+ first=[expr {$compare + $lead}] vdd={vdd} slope=20e-12\n"
+append deck "+ first=[expr {$compare + $replica_delay + $lead}] vdd={vdd} slope=20e-12\n"
 append deck "Rdiv div_source div 200\nCw_div div 0 {cwire}\n"
 append deck "Rpclk pclk_source pclk 200\nCw_pclk pclk 0 {cwire}\n"
 append deck "@PACER@"
 append deck ".ic v(vctrl)=$line_lock v(xfilter.zero)=$line_lock\n"
 append deck ".tran 2p $stop 0 @STEP@ uic\n"
-set control [pll::settle_control v(refclk) v(div) $compare $period $half $shortest $longest $tail \
+set control [pll::settle_control v(ref_pfd) v(div) $compare $period $half $shortest $longest $tail \
     [expr {0.95 * $spread}] $stop]
 append deck [string map [list ".control\n" ".control\npre_osdi $osdi\n"] $control]
 append deck "meas tran vctrl_before find v(vctrl) at=[expr {$release - 20e-12}]\n"
@@ -217,7 +262,7 @@ foreach {prefix value width} $codes {
     }
 }
 append deck "set wr_singlescale\nset wr_vecnames\n"
-append deck "wrdata settle.txt v(refclk) v(div) v(pclk) v(vctrl) v(xfilter.zero) v(lock) v(lol)\n"
+append deck "wrdata settle.txt v(ref_pfd) v(div) v(pclk) v(vctrl) v(xfilter.zero) v(lock) v(lol)\n"
 append deck "rusage all\n.endc\n.end\n"
 
 # Step set by the edges
@@ -233,9 +278,11 @@ append deck "rusage all\n.endc\n.end\n"
 # so lock_error_ps moves by under 1 ps against its 6.7 ps margin. A
 # corner spacing of 16 ps on the rising edges moved the early compares
 # by up to 1.5 ps. A stop is rerun without the pacer at 4 ps and then
-# 3 ps.
+# 3 ps. The rising-edge windows run on to 550 ps after the pad edge,
+# since the replica places the PFD's reference edge about 150 ps after
+# it.
 set pad_first [expr {$compare - 20e-12 - floor(($compare - 20e-12) / $period) * $period}]
-set windows [pll::edge_windows $pad_first $period $stop {-60e-12 400e-12 8e-12} {-60e-12 200e-12 16e-12}]
+set windows [pll::edge_windows $pad_first $period $stop {-60e-12 550e-12 8e-12} {-60e-12 200e-12 16e-12}]
 lappend windows {0 600e-12 8e-12} [list [expr {$release - 100e-12}] [expr {$release + 100e-12}] 16e-12]
 if {[catch {spice::run_steps settle [string map [list @PACER@ [pll::pacer pace $windows]] $deck] {200p}} log]} {
     if {![string match "*stopped at every largest step*" $log]} { error $log }
@@ -258,7 +305,7 @@ puts "note: the controller drives band $band, trim $trim, sel [expr {$n - 14}], 
 # Phase error per reference cycle
 set settling [wave::read [file join [spice::dir] settle.txt]]
 set time [wave::column $settling time]
-set reference [pll::compared [wave::crossings $time [wave::column $settling v(refclk)] $half rise] $compare $period]
+set reference [pll::compared [wave::crossings $time [wave::column $settling v(ref_pfd)] $half rise] $compare $period]
 set divider [wave::crossings $time [wave::column $settling v(div)] $half rise]
 
 # The last reference edge may have no divider edge yet when the run
@@ -324,40 +371,41 @@ lap settling
 # Ten transistor cycles
 #-----------------------------------------------------------------------
 # The whole deck, with the filter preset to the settled state less the
-# supply ramp's kick. The ring starts at the same time as in the open
-# run, and the reference is placed so that it leads the first divider
-# edge by the settled error. The reference delay at this corner is read
-# at the PFD in the settling run. It is not the 75 ps lead less the
-# first error there, because the block's first edge also moves by the
-# vctrl excursions of the supply ramp and the release, 6 ps at tt. The
-# open run's delay from release to the first divider edge is scaled to
-# the locked rate after the divider leaves reset. After the second
-# compare the pad's time origin moves by the phase step, so the
+# supply ramp's kick. The ring starts on the same pad edge as in the
+# open run, and PFD and pump leave hold on the falling edge after it.
+# The first compare is one period after the start edge, as at a standby
+# exit, where the open run's start error scaled to the locked rate would
+# put the first phase error. The pad's time origin therefore moves in
+# the low half before that compare, while refclk is saturated low, so
+# that the reference leads the first divider edge by the settled error.
+# After the second compare it moves again by the phase step, so the
 # reference leads from the third compare on.
-set reference_delay [expr {[lindex $reference 0] - $compare}]
-set delay [expr {$divider_at + ($delay_open - $divider_at) * $ring_hz / ($n * $pll::fref)}]
-set ten_compare [expr {$ring_at + $delay - $settled_error - $reference_delay}]
-set ten_release [expr {$ten_compare - 1.5e-9}]
-if {$ten_release < $ring_at + $divider_at} {
-    error "the PFD and pump would leave hold before the divider leaves reset"
-}
-puts "note: ten-cycle run compares first at [format %.4f [expr {$ten_compare * 1e9}]] ns, [format %.1f [expr {$delay * 1e12}]] ps\
-    after the ring's release"
+set delay [expr {$delay_open * $ring_hz / ($n * $pll::fref)}]
+set error_ten [expr {$error_open + $delay - $delay_open}]
+set ten_compare [expr {$ring_at + $period}]
+set ten_release [expr {$ring_at + $period / 2.0 + 50e-12}]
+set align [expr {$settled_error - $error_ten}]
+puts "note: ten-cycle run compares first at [format %.4f [expr {$ten_compare * 1e9}]] ns, one period after the start edge,\
+    with the pad moved [format %.2f [expr {$align * 1e12}]] ps from a start error of [format %.2f [expr {$error_ten * 1e12}]] ps\
+    at the locked rate to the settled error"
 set preset [dict create vctrl [expr {[dict get $settled v(vctrl)] - [dict get $kick vctrl]}] \
     zero [expr {[dict get $settled v(xfilter.zero)] - [dict get $kick zero]}]]
-set jump [pll::low_middle [expr {$ten_compare - 20e-12}] $period [expr {$stepped - 1}]]
+set moves [list [pll::low_middle $ring_at $period 1] $align \
+    [pll::low_middle $ten_compare $period [expr {$stepped - 1}]] $phase_step]
 # The run ends 0.3 ns after the last compare, once its divider edge is in.
 set stop [expr {$ten_compare + ($cycles - 1) * $period + 0.3e-9}]
 set deck [whole_deck "ten cycles of the whole loop with a reference phase step" \
-    [pll::stepped_clock ref ref_source [expr {$ten_compare - 20e-12}] $period 60e-12 $jump $phase_step] \
-    $ten_release $preset $stop "ten.txt v(refclk) v(xpll.div) v(xpll.out_div) v(xpll.vctrl) v(xpll.xfilter.zero) i(vdd)" {}]
+    [moved_clock ref ref_source $ring_at $period 60e-12 $moves] $ten_release $preset $stop \
+    "ten.txt v(refclk) v(xpll.ref_pfd) v(xpll.div) v(xpll.out_div) v(xpll.ring_run) v(xpll.vctrl) v(xpll.xfilter.zero) i(vdd)" {}]
 set log [spice::run_steps ten $deck {2p 1.8p}]
 puts "note: ten-cycle run analysis [analysis $log] s"
 
 # Phase error per reference cycle
 set data [wave::read [file join [spice::dir] ten.txt]]
 set time [wave::column $data time]
-set reference [pll::first_cycles [wave::crossings $time [wave::column $data v(refclk)] $half rise] \
+lassign [start_edge $time $data] start_ten flop_ten
+puts "note: ten-cycle run ring_run [format %.1f [expr {$flop_ten * 1e12}]] ps after the start edge"
+set reference [pll::first_cycles [wave::crossings $time [wave::column $data v(xpll.ref_pfd)] $half rise] \
     $ten_compare $period $cycles]
 set divider [wave::crossings $time [wave::column $data v(xpll.div)] $half rise]
 set ring [wave::crossings $time [wave::column $data v(xpll.out_div)] $half rise]
