@@ -278,11 +278,13 @@ append deck "rusage all\n.endc\n.end\n"
 # so lock_error_ps moves by under 1 ps against its 6.7 ps margin. A
 # corner spacing of 16 ps on the rising edges moved the early compares
 # by up to 1.5 ps. A stop is rerun without the pacer at 4 ps and then
-# 3 ps. The rising-edge windows run on to 550 ps after the pad edge,
-# since the replica places the PFD's reference edge about 150 ps after
-# it.
+# 3 ps. The windows run on to 550 ps after a rising pad edge and 400 ps
+# after a falling one, since the replica places the PFD's reference
+# edges about 150 ps after the pad's. With the former 200 ps after the
+# falling edges the paced run stopped at tt with a timestep too small on
+# inwin, 230 ps after a falling pad edge.
 set pad_first [expr {$compare - 20e-12 - floor(($compare - 20e-12) / $period) * $period}]
-set windows [pll::edge_windows $pad_first $period $stop {-60e-12 550e-12 8e-12} {-60e-12 200e-12 16e-12}]
+set windows [pll::edge_windows $pad_first $period $stop {-60e-12 550e-12 8e-12} {-60e-12 400e-12 16e-12}]
 lappend windows {0 600e-12 8e-12} [list [expr {$release - 100e-12}] [expr {$release + 100e-12}] 16e-12]
 if {[catch {spice::run_steps settle [string map [list @PACER@ [pll::pacer pace $windows]] $deck] {200p}} log]} {
     if {![string match "*stopped at every largest step*" $log]} { error $log }
