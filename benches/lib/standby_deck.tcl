@@ -1,0 +1,161 @@
+#-----------------------------------------------------------------------
+# standby_deck.tcl    Whole deck with the controller across standby
+#-----------------------------------------------------------------------
+
+namespace eval standby_deck {
+    # Pad reference: rising edges at first + k x period
+    variable first 1e-9
+}
+
+# Nodes of the controller's ports in these decks
+# The duty pins are bench inputs and the duty code drives the top
+# level's duty pins. The standby and duty pins are driven here, so the
+# manual start writes its own levels for them onto nodes that nothing
+# reads.
+proc standby_deck::map {} {
+    return [dict create standby standby_pin hold_above hold_above]
+}
+
+# Top level with every pin of the controller
+proc standby_deck::instance {} {
+    set text "Xpll vdd 0 ref ck ckb band0 band1 band2 band3 band4 band5\n"
+    append text "+ trim0 trim1 trim2 trim3 trim4 trim5 sel0 sel1 sel2 duty0 duty1 duty2 duty3\n"
+    append text "+ run div_reset pfd_clear pump_hold duty_hold gate refclk inwin\n"
+    append text "+ pclk force2 force1 force0\n"
+    append text "+ hold_code0 hold_code1 hold_code2 hold_code3 hold_code4 hold_code5 hold_code6\n"
+    append text "+ hold_up hold_down hold_above fcpll\n"
+    return $text
+}
+
+# Pacer windows
+# Where the ring runs, the step is held near spacing, as the loop
+# bench's whole deck holds it at 2 ps. Elsewhere only the reference
+# edges and the controller's outputs switch, so the step is free
+# between windows around each reference edge.
+proc standby_deck::windows {first period stop running spacing} {
+    set windows [pll::edge_windows $first $period $stop {-60e-12 300e-12 10e-12} {-60e-12 300e-12 10e-12}]
+    foreach span $running {
+        lassign $span from to
+        set to [expr {min($to, $stop)}]
+        if {$to > $from} { lappend windows [list $from $to $spacing] }
+    }
+    return $windows
+}
+
+# Deck
+# settings holds n, band, trim, duty (the code at the duty pins),
+# standby (pin changes as time and level pairs, high from reset when
+# the first level is 1), vctrl, zero and vc (the presets), running
+# (spans where the ring runs), stop, records and, optionally, control
+# lines that replace a plain run.
+proc standby_deck::deck {title library hold_library settings} {
+    variable first
+    set period [expr {1.0 / $pll::fref}]
+    foreach key {n band trim duty standby vctrl zero vc running stop records} {
+        if {![dict exists $settings $key]} { error "standby deck setting $key is missing" }
+    }
+    set n [dict get $settings n]
+    set duty [dict get $settings duty]
+    if {$duty < 0 || $duty > 15 || $duty != int($duty)} { error "duty code $duty is outside 0 to 15" }
+    set map [standby_deck::map]
+    set stop [dict get $settings stop]
+
+    set deck [pll::head $title 1]
+    append deck [pll::supply]
+    append deck [pll::clock ref ref_source $first $period 60e-12]
+    append deck "Rref ref_source ref 50\nCpin ref 0 100f\n"
+
+    # controller, both output vectors
+    set idle [dict create standby standby_idle]
+    foreach bit {3 2 1 0} { dict set idle duty$bit duty_idle$bit }
+    append deck [controller::manual_start $first $period $n [dict get $settings band] [dict get $settings trim] $idle]
+    set pin [dict get $settings standby]
+    set initial [lindex $pin 1]
+    if {$initial ne "0" && $initial ne "1"} { error "the standby pin's first level is not 0 or 1: $initial" }
+    if {[lindex $pin 0] != 0} { error "the standby pin's first change must be its level at time zero" }
+    append deck [controller::drive standby_pin standby_pin $initial [lrange $pin 2 end]]
+    foreach bit {3 2 1 0} {
+        append deck [controller::drive duty_pin$bit duty_pin$bit [expr {($duty >> $bit) & 1}] {}]
+    }
+    append deck [controller::deck $library $map cosim]
+    append deck [controller::deck $hold_library $map hold]
+
+    # loads and the top level
+    append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
+    append deck [standby_deck::instance]
+    append deck ".ic v(xpll.vctrl)=[dict get $settings vctrl] v(xpll.xfilter.zero)=[dict get $settings zero]\n"
+    append deck "+ v(xpll.vc)=[dict get $settings vc]\n"
+
+    append deck [pll::pacer pace [standby_deck::windows $first $period $stop [dict get $settings running] 2e-12]]
+    append deck ".tran 2p $stop 0 @STEP@ uic\n"
+    append deck ".control\n"
+    if {[dict exists $settings control]} {
+        append deck [dict get $settings control]
+    } else {
+        append deck "run\n"
+    }
+    append deck "set wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata [dict get $settings records]\n"
+    append deck "rusage all\n.endc\n.end\n"
+    return $deck
+}
+
+#-----------------------------------------------------------------------
+# Standby pin over a reference period
+#-----------------------------------------------------------------------
+# The controller alone, on the pad clock, through one exit for each pin
+# phase. Each exit is followed by a few closed-loop cycles and a new
+# entry. Returns, for each phase, the delay from the pin's fall to the
+# rising edge of run and to the next rising clock edge, on which the
+# start flop starts the ring.
+proc standby_deck::pin_sweep {library phases n} {
+    variable first
+    set period [expr {1.0 / $pll::fref}]
+    set stay 14
+    set away 5
+    set start_edge [expr {8 + 1 + 7 + $stay}]
+    set changes [list 0 1]
+    set falls {}
+    set edge $start_edge
+    foreach phase $phases {
+        if {$phase < 0 || $phase >= 1} { error "pin phase $phase is outside one reference period" }
+        set at [expr {$first + ($edge + $phase) * $period}]
+        lappend changes $at 0 [expr {$at + $away * $period}] 1
+        lappend falls $at
+        set edge [expr {$edge + $away + $stay}]
+    }
+    set stop [expr {$first + $edge * $period}]
+
+    set deck "* controller alone across standby exits\n"
+    append deck "Vdd vdd 0 {vdd}\n"
+    append deck [pll::clock ref ref_clock $first $period 60e-12]
+    set idle [dict create standby standby_idle refclk ref_clock]
+    foreach bit {3 2 1 0} { dict set idle duty$bit duty_idle$bit }
+    append deck [controller::manual_start $first $period $n 15 20 $idle]
+    append deck [controller::drive standby_pin standby_pin 1 [lrange $changes 2 end]]
+    foreach bit {3 2 1 0} { append deck [controller::drive duty_pin$bit duty_pin$bit [expr {(7 >> $bit) & 1}] {}] }
+    append deck [controller::drive inwin_low inwin 0 {}]
+    append deck [controller::drive pclk_low pclk 0 {}]
+    append deck [controller::deck $library [dict create standby standby_pin refclk ref_clock] cosim]
+    append deck ".param vdd=[pll::vdd]\n"
+    append deck ".tran 10p $stop 0 20p\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "wrdata sweep.txt v(ref_clock) v(run) v(standby_pin)\n.endc\n.end\n"
+    spice::run [spice::write sweep.sp $deck]
+
+    set data [wave::read [file join [spice::dir] sweep.txt]]
+    set time [wave::column $data time]
+    set half [expr {[pll::vdd] / 2}]
+    set runs [wave::crossings $time [wave::column $data v(run)] $half rise]
+    set clocks [wave::crossings $time [wave::column $data v(ref_clock)] $half rise]
+    set result {}
+    foreach phase $phases at $falls {
+        set run {}
+        foreach edge $runs { if {$edge > $at} { set run $edge ; break } }
+        if {$run eq ""} { error "run did not rise after the pin fell at phase $phase" }
+        set start {}
+        foreach edge $clocks { if {$edge > $run} { set start $edge ; break } }
+        if {$start eq ""} { error "no clock edge after run rose at phase $phase" }
+        lappend result [list $phase [expr {$run - $at}] [expr {$start - $at}]]
+    }
+    return $result
+}

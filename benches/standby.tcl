@@ -1,0 +1,148 @@
+#-----------------------------------------------------------------------
+# standby.tcl    Standby entry and exit of the whole deck
+#-----------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach library {spice wave pll controller tuning blocks loop_model calibration glitch standby_deck} {
+    source [file join $here lib $library.tcl]
+}
+
+set n          18
+set codes      {0 7 15}
+set loop_cycles 3
+set hold_cycles 24
+set after_exit 4
+set step_limit 1e-3
+
+spice::prepare
+set vdd [pll::vdd]
+set half [expr {$vdd / 2}]
+set period [expr {1.0 / $pll::fref}]
+set first $standby_deck::first
+
+#-----------------------------------------------------------------------
+# Codes and lock point at this corner
+#-----------------------------------------------------------------------
+set point [model::controller_point $n]
+foreach name {band trim vctrl} { set $name [dict get $point $name] }
+set locked_period [expr {1.0 / ($n * $pll::fref)}]
+puts "note: controller band $band, trim $trim at N = $n, vctrl preset [format %.4f $vctrl] V"
+set library [controller::library [spice::dir] cosim]
+set hold_library [controller::library [spice::dir] hold]
+
+#-----------------------------------------------------------------------
+# Sequence
+#-----------------------------------------------------------------------
+# The manual start closes the loop on pad edge 8 with the standby pin
+# low, from vctrl at the lock point and vc at half supply, and that
+# first start is not judged. After a few closed-loop cycles the pin
+# rises, which the controller takes into the stopped state and holds vc.
+# The pin falls again 100 ps after a rising pad edge, the latest phase
+# in a reference period, so the start edge comes two reference periods
+# later. The run ends a few cycles after the restart, once the duty
+# pump has run again.
+set close_edge 8
+set rise_at [expr {$first + ($close_edge + $loop_cycles) * $period + 0.5 * $period}]
+set fall_edge [expr {$close_edge + $loop_cycles + $hold_cycles}]
+set fall_at [expr {$first + $fall_edge * $period + 100e-12}]
+set stop [expr {$first + ($fall_edge + 2 + $after_exit) * $period}]
+set running [list [list [expr {$first + ($close_edge - 0.5) * $period}] [expr {$rise_at + 8 * $period}]] \
+    [list [expr {$first + ($fall_edge + 1.5) * $period}] $stop]]
+set records "standby.txt v(ck) v(ckb) v(refclk) v(xpll.vctrl) v(xpll.vc) v(run) v(gate) v(pfd_clear) v(pump_hold)\
+ v(duty_hold) v(div_reset) v(hold_up) v(hold_down) v(standby_pin)"
+for {set bit 0} {$bit < 7} {incr bit} { append records " v(hold_code$bit)" }
+
+#-----------------------------------------------------------------------
+# Edges of a record
+#-----------------------------------------------------------------------
+proc rises {data name} {
+    global half
+    return [wave::crossings [wave::column $data time] [wave::column $data $name] $half rise]
+}
+proc falls {data name} {
+    global half
+    return [wave::crossings [wave::column $data time] [wave::column $data $name] $half fall]
+}
+proc first_after {edges at what} {
+    foreach edge $edges {
+        if {$edge > $at} { return $edge }
+    }
+    error "no $what after [format %.3f [expr {$at * 1e9}]] ns"
+}
+proc level {data name at} {
+    return [model::sample [wave::column $data time] [wave::column $data $name] $at]
+}
+
+#-----------------------------------------------------------------------
+# Runs
+#-----------------------------------------------------------------------
+set shortest {}
+set wakes {}
+foreach code $codes {
+    set label [format %04b $code]
+    set settings [dict create n $n band $band trim $trim duty $code \
+        standby [list 0 0 $rise_at 1 $fall_at 0] vctrl $vctrl zero $vctrl vc $half \
+        running $running stop $stop records $records]
+    set deck [standby_deck::deck "standby entry and exit at duty code $label" $library $hold_library $settings]
+    set log [spice::run_steps standby$label $deck {50p 20p}]
+    set data [wave::read [file join [spice::dir] standby.txt]]
+    file rename -force [file join [spice::dir] standby.txt] [file join [spice::dir] standby$label.txt]
+
+    # entry: the controller's steps after the pin
+    set clear_at [first_after [rises $data v(pfd_clear)] $rise_at "rising pfd_clear"]
+    set hold_at [first_after [rises $data v(duty_hold)] $rise_at "rising duty_hold"]
+    set gate_off [first_after [falls $data v(gate)] $rise_at "falling gate"]
+    set run_off [first_after [falls $data v(run)] $rise_at "falling run"]
+    if {!($clear_at <= $hold_at && $hold_at < $gate_off && $gate_off < $run_off)} {
+        error "entry order at code $label: clear [format %.2f [expr {$clear_at * 1e9}]], duty hold\
+            [format %.2f [expr {$hold_at * 1e9}]], gate [format %.2f [expr {$gate_off * 1e9}]], run\
+            [format %.2f [expr {$run_off * 1e9}]] ns"
+    }
+    set entry_step [expr {[level $data v(xpll.vctrl) [expr {$clear_at + 1.5e-9}]] - [level $data v(xpll.vctrl) [expr {$clear_at - 1.4e-9}]]}]
+
+    # exit
+    set run_on [first_after [rises $data v(run)] $fall_at "rising run"]
+    set release [first_after [falls $data v(pfd_clear)] $fall_at "falling pfd_clear"]
+    set exit_step [expr {[level $data v(xpll.vctrl) [expr {$release + 1.0e-9}]] - [level $data v(xpll.vctrl) [expr {$release - 0.2e-9}]]}]
+    set held [level $data v(xpll.vc) [expr {$fall_at - 50e-12}]]
+    set entered [level $data v(xpll.vc) [expr {$hold_at - 50e-12}]]
+    set levels {}
+    for {set bit 0} {$bit < 7} {incr bit} { lappend levels [level $data v(hold_code$bit) [expr {$fall_at - 50e-12}]] }
+    set held_code [pll::code_value $levels $vdd]
+    puts "note: code $label, entry order pfd_clear [format %.2f [expr {$clear_at * 1e9}]], duty_hold\
+        [format %.2f [expr {$hold_at * 1e9}]], gate [format %.2f [expr {$gate_off * 1e9}]], run [format %.2f [expr {$run_off * 1e9}]] ns;\
+        exit run [format %.2f [expr {$run_on * 1e9}]], release [format %.2f [expr {$release * 1e9}]] ns"
+    puts "note: code $label, vc [format %.4f $entered] V at duty hold, [format %.4f $held] V held at exit (hold code $held_code),\
+        vctrl step [format %.3f [expr {$entry_step * 1e3}]] mV across entry and [format %.3f [expr {$exit_step * 1e3}]] mV across the release"
+    foreach {what step} [list entry $entry_step exit $exit_step] {
+        if {abs($step) > $step_limit} {
+            puts "note: code $label, the vctrl step across $what exceeds [format %.1f [expr {$step_limit * 1e3}]] mV"
+        }
+    }
+
+    # pulses on ck and ckb from entry to the end
+    set window_from [expr {$clear_at - 0.5 * $period}]
+    set pulses {}
+    foreach output {v(ck) v(ckb)} {
+        lappend pulses {*}[glitch::pulses [rises $data $output] [falls $data $output] $window_from $stop]
+    }
+    set narrow [glitch::shortest $pulses]
+    set percent [expr {100.0 * [lindex $narrow 2] / $locked_period}]
+    set wake [expr {[glitch::first_full_cycle [rises $data v(ck)] [falls $data v(ck)] $fall_at] - $fall_at}]
+    puts "note: code $label, narrowest pulse [lindex $narrow 0] at [format %.3f [expr {[lindex $narrow 1] * 1e9}]] ns,\
+        [format %.2f [expr {[lindex $narrow 2] * 1e12}]] ps, of [llength $pulses] pulses from entry on; first full cycle\
+        [format %.3f [expr {$wake * 1e9}]] ns after the pin"
+    lappend shortest $percent
+    lappend wakes $wake
+}
+
+#-----------------------------------------------------------------------
+# Figures
+#-----------------------------------------------------------------------
+foreach code $codes percent $shortest wake $wakes {
+    puts "note: code [format %04b $code] min_pulse_pct [format %.2f $percent], wake_ns [format %.3f [expr {$wake * 1e9}]]"
+}
+spice::figure min_pulse_pct [tcl::mathfunc::min {*}$shortest]
+spice::figure wake_ns [expr {[tcl::mathfunc::max {*}$wakes] * 1e9}]
+
+pll::cpu_note standby
