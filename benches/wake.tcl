@@ -7,27 +7,54 @@ foreach library {spice wave pll controller tuning blocks loop_model calibration 
     source [file join $here lib $library.tcl]
 }
 
-set n          18
+set cases      {14 18}
 set hold_cycles 12
 set limit      48
-set count      8
-set error_limit 10e-12
+
+# Start error of the restart path, positive with the divider late, as
+# the relock bench takes it
+set start_error 20e-12
 
 spice::prepare
 set vdd [pll::vdd]
 set half [expr {$vdd / 2}]
 set period [expr {1.0 / $pll::fref}]
 set first $standby_deck::first
+set laps [dict create]
+proc lap {name} {
+    global laps
+    set before [tcl::mathop::+ 0.0 {*}[dict values $laps]]
+    dict set laps $name [expr {[pll::bench_seconds] - $before}]
+}
+
+#-----------------------------------------------------------------------
+# Worst case on the model
+#-----------------------------------------------------------------------
+# The relock cases of the model at this corner, at one ring phase
+# before exit since the count does not move with it, give the N and the
+# droop sign of the transistor run.
+set inputs [standby::model_inputs $cases]
+dict with inputs {}
+set start_errors [dict create]
+foreach n $cases { dict set start_errors $n $start_error }
+lassign [standby::relock_cases $fit $filter $pump $pulse $trips $droops $start_errors {0} \
+    [controller::library [spice::dir] cosim] [model::osdi fcpll_restart_vco] 2e-9] modelled failures
+if {[llength $failures] > 0} { error "relock cases on the model failed: [join $failures {; }]" }
+set worst [standby::worst_case $modelled]
+set n [dict get $worst n]
+puts "note: worst case on the model [dict get $worst label], [dict get $worst cycles] cycles"
+lap model
 
 #-----------------------------------------------------------------------
 # Held state at this corner
 #-----------------------------------------------------------------------
 # Band and trim as the controller's calibration chooses them here, and
-# the filter at the lock point moved by the droop of 10 us of standby.
-set point [model::controller_point $n]
+# the filter at the lock point moved by the droop of 10 us of standby
+# with the worst case's sign.
+set point [dict get $fit $n]
 foreach name {band trim vctrl} { set $name [dict get $point $name] }
-set droop 0.0
-puts "note: controller band $band, trim $trim at N = $n, lock point [format %.4f $vctrl] V, droop [format %.3f [expr {$droop * 1e3}]] mV"
+set droop [expr {[dict get $worst sign] * abs([dict get $droops $n droop])}]
+puts "note: controller band $band, trim $trim at N = $n, lock point [format %.4f $vctrl] V, droop [format %+.3f [expr {$droop * 1e3}]] mV"
 set held [expr {$vctrl + $droop}]
 set library [controller::library [spice::dir] cosim]
 set hold_library [controller::library [spice::dir] hold]
@@ -56,43 +83,37 @@ set log [spice::run_steps wake $deck {50p 20p}]
 #-----------------------------------------------------------------------
 # Phase error and lock
 #-----------------------------------------------------------------------
+# The count runs over the buffered reference's rising edges after the
+# pin, up to the one that raised lock, and the phase error is read at
+# the PFD, on the reference branch's replica output.
 set data [wave::read [file join [spice::dir] wake.txt]]
 set time [wave::column $data time]
-set lock_level [model::sample $time [wave::column $data v(lock)] $fall_at]
-if {$lock_level > $half} { error "lock is high at the standby exit" }
-set release {}
-foreach edge [wave::crossings $time [wave::column $data v(pfd_clear)] $half fall] {
-    if {$edge > $fall_at} { set release $edge ; break }
+proc after {edges at} {
+    return [lmap edge $edges {
+        if {$edge <= $at} continue
+        set edge
+    }]
 }
-if {$release eq ""} { error "the PFD was not released after the exit" }
-set compare {}
-foreach edge [wave::crossings $time [wave::column $data v(xpll.ref_pfd)] $half rise] {
-    if {$edge > $release} { lappend compare $edge }
-}
-set divider [wave::crossings $time [wave::column $data v(xpll.div)] $half rise]
+set releases [after [wave::crossings $time [wave::column $data v(pfd_clear)] $half fall] $fall_at]
+if {[llength $releases] == 0} { error "the PFD was not released after the exit" }
 set rises [wave::crossings $time [wave::column $data v(lock)] $half rise]
-if {[llength $rises] == 0} {
-    puts stderr "lock did not rise within $limit reference cycles of the exit"
-    exit 1
-}
+set lock_level [model::sample $time [wave::column $data v(lock)] $fall_at]
+lap transistors
+puts "note: CPU time (s) [join [lmap {name seconds} $laps {format "%s %.0f" $name $seconds}] {, }]"
+pll::cpu_note wake
+set result [standby::relock_count [after [wave::crossings $time [wave::column $data v(xpll.ref_pfd)] $half rise] $fall_at] \
+    [wave::crossings $time [wave::column $data v(xpll.div)] $half rise] $rises [lindex $releases 0] $lock_level $vdd $period]
 set lock_at [lindex $rises 0]
-set compare [lmap edge $compare {
-    if {$edge > $lock_at} continue
-    set edge
-}]
-set errors [wave::phase_errors $compare $divider $period]
-puts "note: phase error per cycle from the first compare (ps) [lmap e $errors {format %.1f [expr {$e * 1e12}]}]"
-puts "note: start error [format %.2f [expr {[lindex $errors 0] * 1e12}]] ps at the first compare, [format %.3f [expr {$release * 1e9}]] ns"
-set flag [pll::lock_flag $rises $compare $errors $period $count $error_limit]
 set cycles 0
-foreach edge [wave::crossings $time [wave::column $data v(refclk)] $half rise] {
-    if {$edge > $fall_at && $edge <= $lock_at} { incr cycles }
+foreach edge [after [wave::crossings $time [wave::column $data v(refclk)] $half rise] $fall_at] {
+    if {$edge <= $lock_at} { incr cycles }
 }
+puts "note: phase error per cycle from the first compare (ps) [lmap e [dict get $result errors] {format %.1f [expr {$e * 1e12}]}]"
+puts "note: start error [format %+.2f [expr {[dict get $result first_error] * 1e12}]] ps at the first compare,\
+    PFD released at [format %.3f [expr {[lindex $releases 0] * 1e9}]] ns"
 puts "note: lock rose at [format %.3f [expr {$lock_at * 1e9}]] ns, [format %.1f [expr {($lock_at - $fall_at) * 1e9}]] ns after the pin fell"
-if {!$flag} {
-    puts stderr "the phase error was not under [format %.0f [expr {$error_limit * 1e12}]] ps over the $count compares before lock rose"
+if {![dict get $result window]} {
+    puts stderr "the phase error reached 10 ps over the compares that raised lock"
     exit 1
 }
 spice::figure relock_cycles $cycles %d
-
-pll::cpu_note wake

@@ -397,3 +397,115 @@ proc standby::relock_run {name values osdi first parts} {
     dict set result exit $exit
     return $result
 }
+
+#-----------------------------------------------------------------------
+# Relock cases on the model
+#-----------------------------------------------------------------------
+# Every N of fit, both droop signs and every ring phase before exit.
+# Each N first runs from the lock point with no start error, which
+# gives the model's own start lag, and every case of that N takes it off
+# its own start. Returns the cases, each a dict with n, sign, phase,
+# label and the count's result, and the failures, each a line.
+proc standby::relock_cases {fit filter pump pulse trips droops start_errors phases library osdi first} {
+    set vdd [pll::vdd]
+    set cases {}
+    set failures {}
+    dict for {n point} $fit {
+        lassign [dict get $pump n$n] up down
+        set parameters [model::parameters $point $filter $up $down $pulse]
+        dict with parameters {}
+        set values [dict create vdd $vdd n $n f0 $f0 v0 $v0 kvco $kvco icp_up $up icp_dn $down \
+            treset $treset r $r c1 $c1 c2 $c2 trip_ref [expr {[dict get $trips ref] * 1e-12}] \
+            trip_div [expr {[dict get $trips div] * 1e-12}]]
+        set parts [standby::relock_parts $library $first [expr {1.0 / $model::fref}] $n \
+            [dict get $point band] [dict get $point trim]]
+        set aligned [standby::relock_run aligned$n [dict merge $values \
+            [dict create vstart $v0 vzero $v0 rest 0 phase0 0]] $osdi $first $parts]
+        set lag [dict get $aligned first_error]
+        puts "note: N = $n, the model's own start lag is [format %.2f [expr {$lag * 1e12}]] ps"
+
+        set start_error [dict get $start_errors $n]
+        set droop [expr {abs([dict get $droops $n droop])}]
+        foreach sign {1 -1} {
+            set counts {}
+            foreach phase $phases {
+                set held [expr {$v0 + $sign * $droop}]
+                set name relock${n}_[expr {$sign > 0 ? "up" : "down"}]_[expr {round($phase * 100)}]
+                set case [dict merge $values [dict create vstart $held vzero $held \
+                    rest [expr {-($start_error - $lag) * $model::fref}] phase0 [expr {$phase / $n}]]]
+                set label "N = $n, droop [format %+.3f [expr {$sign * $droop * 1e3}]] mV, ring phase $phase"
+                if {[catch {standby::relock_run $name $case $osdi $first $parts} result]} {
+                    puts "note: $label: $result"
+                    lappend failures "$label: $result"
+                    continue
+                }
+                puts "note: $label: first compare [format %+.2f [expr {[dict get $result first_error] * 1e12}]] ps,\
+                    lock after [dict get $result cycles] cycles, phase error (ps)\
+                    [lmap e [dict get $result errors] {format %.1f [expr {$e * 1e12}]}]"
+                if {![dict get $result window]} {
+                    lappend failures "$label: the phase error reached 10 ps over the compares that raised lock"
+                }
+                lappend counts [dict get $result cycles]
+                lappend cases [dict merge $result [dict create n $n sign $sign phase $phase label $label]]
+            }
+            if {[llength [lsort -unique $counts]] > 1} {
+                lappend failures "N = $n, droop sign $sign: the count moves with the ring's phase before exit ([join $counts {, }])"
+            }
+        }
+    }
+    return [list $cases $failures]
+}
+
+# Worst case: the most cycles, and of equal counts the first
+proc standby::worst_case {cases} {
+    if {[llength $cases] == 0} { error "no relock case" }
+    set worst [lindex $cases 0]
+    foreach case [lrange $cases 1 end] {
+        if {[dict get $case cycles] > [dict get $worst cycles]} { set worst $case }
+    }
+    return $worst
+}
+
+#-----------------------------------------------------------------------
+# Model inputs of the relock cases
+#-----------------------------------------------------------------------
+# The controller's calibration at each N, the pump currents and reset
+# pulse there, the lock window's trip points and the droop of each N,
+# all at the bench's corner and temperature. Returns a dict of fit,
+# filter, pump, pulse, trips and droops.
+proc standby::model_inputs {cases} {
+    variable standby_time
+    puts "note: the band, lock point and local Kvco come from the transistor ring at this corner and"
+    puts "note: temperature, and the trim from the controller's own calibration of the behavioural"
+    puts "note: loop from reset, as in the model bench"
+    set fit [dict create]
+    foreach n $cases {
+        dict set fit $n [model::controller_point $n]
+    }
+    set filter [dict get $fit [lindex $cases 0] filter]
+    set pump [model::pump_currents pump [lmap n $cases {
+        list n$n [dict get $fit $n trim] [dict get $fit $n vctrl]
+    }]]
+    set upper [lindex $cases end]
+    set pulse [model::reset_pulse pfd [dict get $fit $upper trim] [dict get $fit $upper vctrl]]
+    puts "note: PFD reset pulse [format %.1f [expr {$pulse * 1e12}]] ps at N = $upper"
+
+    puts "note: inwin in the model comes from its own phase error against the trip points of the"
+    puts "note: transistor PFD and lock window at this corner, stepped over a fixed grid of phases in"
+    puts "note: the offset bench's window circuit"
+    set trips [standby::window_trips window]
+    puts "note: trip points [format %.2f [dict get $trips ref]] ps with the reference leading, [format %.2f [dict get $trips div]] ps with the divider leading"
+
+    puts "note: droop from an operating point of the whole top level on transistors in the held"
+    puts "note: state (PFD clear, pump held, ring stopped, divider in reset, gate low, duty hold high,"
+    puts "note: force off, the controller's band and trim), vctrl held at the lock point, over"
+    puts "note: [format %.0f [expr {$standby_time * 1e6}]] us on C1 + C2 of the filter fit"
+    set droops [dict create]
+    foreach n $cases {
+        dict with fit $n {}
+        set held [standby::droop droop$n [dict create band $band trim $trim sel [expr {$n - 14}] duty 7] $vctrl $filter]
+        dict set droops $n $held
+        puts "note: N = $n, leakage onto the filter [format %+.3f [expr {[dict get $held current] * 1e9}]] nA, droop [format %+.3f [expr {[dict get $held droop] * 1e3}]] mV at vctrl [format %.4f $vctrl] V"
+    }
+    return [dict create fit $fit filter $filter pump $pump pulse $pulse trips $trips droops $droops]
+}
