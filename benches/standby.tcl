@@ -31,6 +31,24 @@ set library [controller::library [spice::dir] cosim]
 set hold_library [controller::library [spice::dir] hold]
 
 #-----------------------------------------------------------------------
+# Standby pin over a reference period
+#-----------------------------------------------------------------------
+# The controller retimes the pin, so every phase of the pin within a
+# reference period starts the ring on the same rising edge, and the
+# transistor runs below take the latest phase. This run of the
+# controller alone shows that, with the pin falling at ten phases.
+set phases {0.01 0.025 0.125 0.25 0.375 0.5 0.625 0.75 0.875 0.99}
+set sweep [standby_deck::pin_sweep $library $phases $n]
+set latest 0
+foreach row $sweep {
+    lassign $row phase run start
+    set latest [expr {max($latest, $start)}]
+}
+puts "note: pin to start edge over a reference period (ns) [join [lmap row $sweep {
+    format "%.3f at %.3f" [expr {[lindex $row 2] * 1e9}] [lindex $row 0]
+}] {, }]"
+
+#-----------------------------------------------------------------------
 # Sequence
 #-----------------------------------------------------------------------
 # The manual start closes the loop on pad edge 8 with the standby pin
@@ -49,7 +67,7 @@ set stop [expr {$first + ($fall_edge + 2 + $after_exit) * $period}]
 set running [list [list [expr {$first + ($close_edge - 0.5) * $period}] [expr {$rise_at + 8 * $period}]] \
     [list [expr {$first + ($fall_edge + 1.5) * $period}] $stop]]
 set records "standby.txt v(ck) v(ckb) v(refclk) v(xpll.vctrl) v(xpll.vc) v(run) v(gate) v(pfd_clear) v(pump_hold)\
- v(duty_hold) v(div_reset) v(hold_up) v(hold_down) v(standby_pin)"
+ v(duty_hold) v(div_reset) v(hold_up) v(hold_down) v(standby_pin) v(xpll.ring_run)"
 for {set bit 0} {$bit < 7} {incr bit} { append records " v(hold_code$bit)" }
 
 #-----------------------------------------------------------------------
@@ -134,6 +152,13 @@ foreach code $codes {
         [format %.3f [expr {$wake * 1e9}]] ns after the pin"
     lappend shortest $percent
     lappend wakes $wake
+
+    # The transistor run's pin phase must be the latest of the sweep.
+    set start_edge [first_after [rises $data v(xpll.ring_run)] $fall_at "ring start"]
+    if {$start_edge - $fall_at < $latest} {
+        error "code $label: the pin starts the ring [format %.3f [expr {($start_edge - $fall_at) * 1e9}]] ns after it falls,\
+            earlier than the latest phase of the sweep ([format %.3f [expr {$latest * 1e9}]] ns)"
+    }
 }
 
 #-----------------------------------------------------------------------
