@@ -31,9 +31,11 @@ proc standby_deck::instance {} {
 # Where the ring runs, the step is held near spacing, as the loop
 # bench's whole deck holds it at 2 ps. Elsewhere only the reference
 # edges and the controller's outputs switch, so the step is free
-# between windows around each reference edge.
+# between windows around each reference edge. The supply ramp takes a
+# window of its own, since a large first step stops the run there.
 proc standby_deck::windows {first period stop running spacing} {
     set windows [pll::edge_windows $first $period $stop {-60e-12 300e-12 10e-12} {-60e-12 300e-12 10e-12}]
+    lappend windows {0 600e-12 4e-12}
     foreach span $running {
         lassign $span from to
         set to [expr {min($to, $stop)}]
