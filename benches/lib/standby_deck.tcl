@@ -27,33 +27,53 @@ proc standby_deck::instance {} {
     return $text
 }
 
-# Pacer windows
-# Where the ring runs, the step is held near spacing, as the loop
-# bench's whole deck holds it at 2 ps. Elsewhere only the reference
-# edges and the controller's outputs switch, so the step is free
-# between windows around each reference edge. The supply ramp takes a
-# window of its own, since a large first step stops the run there.
-proc standby_deck::windows {first period stop running spacing} {
+# Step control
+# Outside the spans where the ring runs only the reference edges and the
+# controller's outputs switch, so pacer corners around each reference
+# edge and over the supply ramp leave the step free between them. Where
+# the ring runs, the step must stay near the loop bench's 2 ps. Pacer
+# corners every 2 ps would cut each step to a tenth after every corner,
+# four times the time points, so a guard node carries a sine of period
+# guard_period there instead, whose charge on a capacitor holds the
+# truncation error control to about that step. The node connects to
+# nothing else, and its large amplitude keeps the control on the sine
+# rather than on the charge tolerance.
+namespace eval standby_deck {
+    variable guard_period 32e-12
+}
+
+proc standby_deck::windows {first period stop} {
     set windows [pll::edge_windows $first $period $stop {-60e-12 300e-12 10e-12} {-60e-12 300e-12 10e-12}]
     lappend windows {0 600e-12 4e-12}
+    return $windows
+}
+
+proc standby_deck::guard {running stop} {
+    variable guard_period
+    set terms {}
     foreach span $running {
         lassign $span from to
         set to [expr {min($to, $stop)}]
-        if {$to > $from} { lappend windows [list $from $to $spacing] }
+        if {$to <= $from} continue
+        lappend terms "0.25*(1+tanh((time-[format %.6g $from])/50e-12))*(1-tanh((time-[format %.6g $to])/50e-12))"
     }
-    return $windows
+    if {[llength $terms] == 0} { error "no span where the ring runs" }
+    set text "Bguard guard 0 V=700*([join $terms +])*sin(2*pi*time/[format %.6g $guard_period])\n"
+    append text "Cguard guard 0 1p\n"
+    return $text
 }
 
 # Deck
 # settings holds n, band, trim, duty (the code at the duty pins),
 # standby (pin changes as time and level pairs, high from reset when
-# the first level is 1), vctrl, zero and vc (the presets), running
+# the first level is 1), vctrl, zero, vc and reference (the presets, the
+# last for the duty integrator's summing node), running
 # (spans where the ring runs), stop, records and, optionally, control
 # lines that replace a plain run.
 proc standby_deck::deck {title library hold_library settings} {
     variable first
     set period [expr {1.0 / $pll::fref}]
-    foreach key {n band trim duty standby vctrl zero vc running stop records} {
+    foreach key {n band trim duty standby vctrl zero vc reference running stop records} {
         if {![dict exists $settings $key]} { error "standby deck setting $key is missing" }
     }
     set n [dict get $settings n]
@@ -86,9 +106,10 @@ proc standby_deck::deck {title library hold_library settings} {
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
     append deck [standby_deck::instance]
     append deck ".ic v(xpll.vctrl)=[dict get $settings vctrl] v(xpll.xfilter.zero)=[dict get $settings zero]\n"
-    append deck "+ v(xpll.vc)=[dict get $settings vc]\n"
+    append deck "+ v(xpll.vc)=[dict get $settings vc] v(xpll.summing)=[dict get $settings reference]\n"
 
-    append deck [pll::pacer pace [standby_deck::windows $first $period $stop [dict get $settings running] 2e-12]]
+    append deck [pll::pacer pace [standby_deck::windows $first $period $stop]]
+    append deck [standby_deck::guard [dict get $settings running] $stop]
     append deck ".tran 2p $stop 0 @STEP@ uic\n"
     append deck ".control\n"
     if {[dict exists $settings control]} {
@@ -160,4 +181,25 @@ proc standby_deck::pin_sweep {library phases n} {
         lappend result [list $phase [expr {$run - $at}] [expr {$start - $at}]]
     }
     return $result
+}
+
+#-----------------------------------------------------------------------
+# Start value of the duty integrator
+#-----------------------------------------------------------------------
+# The decks start from zero with uic, and the integrator keeps the
+# difference of vc and its summing node on its capacitor, so the
+# summing node is preset to the level at which the amplifier holds it,
+# the duty pump's reference. An operating point of the bias and the
+# duty pump, with vc held by a source, gives it.
+proc standby_deck::reference {} {
+    set deck "* duty pump reference\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
+    append deck "Vdd vdd 0 {vdd}\nXbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
+    append deck "Xduty vdd 0 ck ckb on on on 0 hold ib_dcc vc summing duty_pump\n"
+    append deck "Vck ck 0 0\nVckb ckb 0 {vdd}\nVhold hold 0 {vdd}\nVvc vc 0 {vdd/2}\n"
+    append deck "Von on 0 {vdd}\n"
+    append deck ".options rshunt=1e12\n.op\n.control\nrun\n"
+    append deck "let level = v(xduty.reference)\necho reference = \$&level\n"
+    append deck "rusage all\n.endc\n.end\n"
+    set log [spice::run [spice::write reference.sp $deck]]
+    return [spice::measure $log reference]
 }
