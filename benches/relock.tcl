@@ -3,23 +3,13 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll mismatch controller tuning blocks loop_model calibration offset standby} {
+foreach library {spice wave pll mismatch controller tuning blocks loop_model calibration offset standby restart} {
     source [file join $here lib $library.tcl]
 }
 
 set cases       {14 18}
 set phases      {0 0.25 0.5 0.75}
 set first       2e-9
-
-# Start error of the restart path, positive with the divider late. The
-# restart path has no figure of its own yet, so the budget stands in. A
-# first argument in ps replaces it.
-set start_error 20e-12
-if {[llength $argv] > 0} {
-    set value [lindex $argv 0]
-    if {![string is double -strict $value]} { error "start error is not a number of ps: $value" }
-    set start_error [expr {$value * 1e-12}]
-}
 
 spice::prepare
 set started [clock milliseconds]
@@ -49,16 +39,14 @@ puts "note: its N, with both signs. The controller (RTL through d_cosim) closes 
 puts "note: standby from a manual start with the standby pin high, and its pin falls"
 puts "note: [format %.1f [expr {$standby::pin_after * 1e9}]] ns after a rising reference edge. An XSPICE flop in place of the start flop"
 puts "note: takes run on the reference, and the ring restarts from rest with the first divider edge"
-puts "note: [format %.1f [expr {$start_error * 1e12}]] ps late (stand-in start error). The ring stands at phases [join $phases {, }]"
+puts "note: late by the start error of the transistor restart path at its N. The ring stands at phases [join $phases {, }]"
 puts "note: of a ring cycle before exit. cycles counts reference edges from the pin's fall to the"
 puts "note: one that raises lock. Each run stops at the lock flag."
 set library [controller::library [spice::dir] cosim]
 set osdi [model::osdi fcpll_restart_vco]
-set start_errors [dict create]
-foreach n $cases { dict set start_errors $n $start_error }
 set points [dict create]
 foreach n $cases { dict set points $n [dict get $fit $n] }
-lassign [standby::relock_cases $points $filter $pump $pulse $trips $droops $start_errors $phases $library $osdi $first] \
+lassign [standby::relock_cases $points $filter $pump $pulse $trips $droops $starts $phases $library $osdi $first] \
     results failures
 foreach result $results {
     spice::figure cycles [dict get $result cycles] %d

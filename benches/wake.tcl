@@ -3,17 +3,13 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll controller tuning blocks loop_model calibration standby_deck} {
+foreach library {spice wave pll mismatch controller tuning blocks loop_model calibration offset standby standby_deck restart} {
     source [file join $here lib $library.tcl]
 }
 
 set cases      {14 18}
 set hold_cycles 12
 set limit      48
-
-# Start error of the restart path, positive with the divider late, as
-# the relock bench takes it
-set start_error 20e-12
 
 spice::prepare
 set vdd [pll::vdd]
@@ -35,9 +31,7 @@ proc lap {name} {
 # droop sign of the transistor run.
 set inputs [standby::model_inputs $cases]
 dict with inputs {}
-set start_errors [dict create]
-foreach n $cases { dict set start_errors $n $start_error }
-lassign [standby::relock_cases $fit $filter $pump $pulse $trips $droops $start_errors {0} \
+lassign [standby::relock_cases $fit $filter $pump $pulse $trips $droops $starts {0} \
     [controller::library [spice::dir] cosim] [model::osdi fcpll_restart_vco] 2e-9] modelled failures
 if {[llength $failures] > 0} { error "relock cases on the model failed: [join $failures {; }]" }
 set worst [standby::worst_case $modelled]

@@ -70,11 +70,8 @@ module fcpll_controller (
     localparam logic [2:0] TAP_OFF    = 3'd0;
     localparam logic [2:0] TAP_CENTRE = 3'd3;
 
-    // Standby entry steps: PFD and pump held, duty pump held, gate closed,
-    // divider held, ring stopped
-    localparam logic [2:0] STEP_DUTY    = 3'd1;
+    // Standby entry steps: gate closed and divider held, ring stopped
     localparam logic [2:0] STEP_GATE    = 3'd2;
-    localparam logic [2:0] STEP_DIVIDER = 3'd3;
     localparam logic [2:0] STEP_RING    = 3'd4;
     localparam logic [2:0] STEP_STOPPED = 3'd5;
 
@@ -852,13 +849,18 @@ module fcpll_controller (
                     endcase
                 end
 
+                // The duty pump is held with the PFD and the pump, a
+                // reference cycle before the gate closes, and the divider
+                // with the gate, so the ring stops three cycles after the
+                // pin's second stage.
                 STATE_LOOP: begin
                     if (standby_sync) begin
                         pfd_clear_request <= 1'b1;
                         pump_hold_request <= 1'b1;
+                        duty_hold_request <= 1'b1;
                         recalibrate       <= 1'b0;
                         state             <= STATE_STANDBY;
-                        step              <= STEP_DUTY;
+                        step              <= STEP_GATE;
                     end else if (recalibrate) begin
                         recalibrate <= 1'b0;
                         state       <= STATE_SEARCH;
@@ -881,15 +883,8 @@ module fcpll_controller (
                         step              <= '0;
                     end else begin
                         case (step)
-                            STEP_DUTY: begin
-                                duty_hold_request <= 1'b1;
-                                step              <= STEP_GATE;
-                            end
                             STEP_GATE: begin
-                                gate_request <= 1'b0;
-                                step         <= STEP_DIVIDER;
-                            end
-                            STEP_DIVIDER: begin
+                                gate_request      <= 1'b0;
                                 div_reset_request <= 1'b1;
                                 step              <= STEP_RING;
                             end

@@ -471,8 +471,9 @@ proc standby::worst_case {cases} {
 #-----------------------------------------------------------------------
 # The controller's calibration at each N, the pump currents and reset
 # pulse there, the lock window's trip points and the droop of each N,
-# all at the bench's corner and temperature. Returns a dict of fit,
-# filter, pump, pulse, trips and droops.
+# all at the bench's corner and temperature, and the start error of the
+# restart path on the transistors at each N. Returns a dict of fit,
+# filter, pump, pulse, trips, droops and starts.
 proc standby::model_inputs {cases} {
     variable standby_time
     puts "note: the band, lock point and local Kvco come from the transistor ring at this corner and"
@@ -507,5 +508,9 @@ proc standby::model_inputs {cases} {
         dict set droops $n $held
         puts "note: N = $n, leakage onto the filter [format %+.3f [expr {[dict get $held current] * 1e9}]] nA, droop [format %+.3f [expr {[dict get $held droop] * 1e3}]] mV at vctrl [format %.4f $vctrl] V"
     }
-    return [dict create fit $fit filter $filter pump $pump pulse $pulse trips $trips droops $droops]
+    set starts [dict create]
+    foreach n $cases {
+        dict set starts $n [restart::start_error $n [dict get $fit $n]]
+    }
+    return [dict create fit $fit filter $filter pump $pump pulse $pulse trips $trips droops $droops starts $starts]
 }

@@ -685,17 +685,17 @@ module logic_bench;
         leave = second_stage(pin_fall);
         expect_at(t_clear_rise, entry + PERIOD,       entry + PERIOD <= leave,       "PFD clear");
         expect_at(t_hold_rise,  entry + PERIOD,       entry + PERIOD <= leave,       "pump hold");
-        expect_at(t_duty_rise,  entry + 2.0 * PERIOD, entry + 2.0 * PERIOD <= leave, "duty hold");
-        expect_at(t_gate_fall,  entry + 3.0 * PERIOD, entry + 3.0 * PERIOD < leave,  "gate close");
-        expect_at(t_reset_rise, entry + 4.0 * PERIOD, entry + 4.0 * PERIOD < leave,  "divider reset");
-        expect_at(t_run_fall,   entry + 5.0 * PERIOD, entry + 5.0 * PERIOD < leave,  "ring stop");
-        expect_at(t_code_start, entry + 3.0 * PERIOD, entry + 3.0 * PERIOD < leave,  "first trial code");
+        expect_at(t_duty_rise,  entry + PERIOD,       entry + PERIOD <= leave,       "duty hold");
+        expect_at(t_gate_fall,  entry + 2.0 * PERIOD, entry + 2.0 * PERIOD < leave,  "gate close");
+        expect_at(t_reset_rise, entry + 2.0 * PERIOD, entry + 2.0 * PERIOD < leave,  "divider reset");
+        expect_at(t_run_fall,   entry + 3.0 * PERIOD, entry + 3.0 * PERIOD < leave,  "ring stop");
+        expect_at(t_code_start, entry + 2.0 * PERIOD, entry + 2.0 * PERIOD < leave,  "first trial code");
 
         expect_at(t_gate_rise,  leave, t_gate_fall > 0.0,  "gate open");
         expect_at(t_reset_fall, leave, t_reset_rise > 0.0, "divider release");
         expect_at(t_run_rise,   leave, t_run_fall > 0.0,   "ring start");
         expect_at(t_code_zero,  leave, t_code_start > 0.0, "hold code cleared");
-        expect_at(t_servo_fall, leave, entry + 11.0 * PERIOD < leave, "servo stop");
+        expect_at(t_servo_fall, leave, entry + 9.0 * PERIOD < leave, "servo stop");
         expect_at(t_clear_fall, leave + PERIOD, 1'b1,               "PFD release");
         expect_at(t_hold_fall,  leave + PERIOD, 1'b1,               "pump release");
         expect_at(t_duty_fall,  leave + PERIOD, t_duty_rise > 0.0,  "duty pump release");
@@ -916,7 +916,7 @@ module logic_bench;
         check(force_tap == 3'd3, "recalibrate did not start the band search");
         check(!lock && !lol, "lock not dropped, or lol set, by recalibrate");
         check(t_clear_rise > 0.0 && near(t_hold_rise, t_clear_rise) && near(t_duty_rise, t_clear_rise + PERIOD)
-              && near(t_gate_fall, t_duty_rise + PERIOD), "loop not quieted in the standby entry order");
+              && near(t_gate_fall, t_duty_rise + PERIOD), "loop not quieted in order before the band search");
         // the close sets sel with the ring stopped and the divider held
         early    = 1'b0;
         cycles   = 0;
