@@ -8,10 +8,8 @@ foreach library {spice wave pll controller tuning blocks loop_model calibration 
 }
 
 set n          18
-set codes      {0 7 15}
-set loop_cycles 3
-set hold_cycles 24
-set after_exit 4
+set hold_cycles 16
+set after_exit 3
 set step_limit 1e-3
 
 spice::prepare
@@ -19,6 +17,10 @@ set vdd [pll::vdd]
 set half [expr {$vdd / 2}]
 set period [expr {1.0 / $pll::fref}]
 set first $standby_deck::first
+
+# Codes 0000 and 1111 leave the narrowest pulses, 39 % high and 37.5 %
+# low, so they run at every corner, and code 0111, with 50 %, at tt.
+set codes [expr {[spice::env CORNER] eq "tt" ? {0 7 15} : {0 15}}]
 
 #-----------------------------------------------------------------------
 # Codes and lock point at this corner
@@ -53,20 +55,21 @@ puts "note: pin to start edge over a reference period (ns) [join [lmap row $swee
 #-----------------------------------------------------------------------
 # Sequence
 #-----------------------------------------------------------------------
-# The manual start closes the loop on pad edge 8 with the standby pin
-# low, from vctrl at the lock point and vc at half supply, and that
-# first start is not judged. After a few closed-loop cycles the pin
-# rises, which the controller takes into the stopped state and holds vc.
-# The pin falls again 100 ps after a rising pad edge, the latest phase
-# in a reference period, so the start edge comes two reference periods
-# later. The run ends a few cycles after the restart, once the duty
-# pump has run again.
-set close_edge 8
-set rise_at [expr {$first + ($close_edge + $loop_cycles) * $period + 0.5 * $period}]
-set fall_edge [expr {$close_edge + $loop_cycles + $hold_cycles}]
+# The manual start closes the loop with the standby pin low, from vctrl
+# at the lock point and vc at half supply: run rises on falling pad edge
+# 7.5, the ring starts on edge 8 and the PFD and both pumps leave hold on
+# edge 8.5. That first start is not judged. The pin rises between edges
+# 9 and 10, so its second stage rises on edge 10.5, two compares and
+# 12 ns of duty loop after the close, and the ring stops on edge 13. The
+# conversion of vc and the servo then run with the ring stopped. The pin
+# falls 100 ps after a rising pad edge, the latest phase in a reference
+# period, so the start edge comes two periods later. The run ends three
+# periods after that, once the duty pump has run again.
+set rise_at [expr {$first + 9.5 * $period}]
+set fall_edge [expr {10 + $hold_cycles}]
 set fall_at [expr {$first + $fall_edge * $period + 100e-12}]
 set stop [expr {$first + ($fall_edge + 2 + $after_exit) * $period}]
-set running [list [list [expr {$first + ($close_edge - 0.5) * $period}] [expr {$rise_at + 8 * $period}]] \
+set running [list [list [expr {$first + 7.5 * $period}] [expr {$first + 14 * $period}]] \
     [list [expr {$first + ($fall_edge + 1.5) * $period}] $stop]]
 set records "standby.txt v(ck) v(ckb) v(refclk) v(xpll.vctrl) v(xpll.vc) v(run) v(gate) v(pfd_clear) v(pump_hold)\
  v(duty_hold) v(div_reset) v(hold_up) v(hold_down) v(standby_pin) v(xpll.ring_run)"

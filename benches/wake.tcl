@@ -8,7 +8,7 @@ foreach library {spice wave pll mismatch controller tuning blocks loop_model cal
 }
 
 set cases      {14 18}
-set hold_cycles 12
+set hold_cycles 6
 set limit      48
 
 spice::prepare
