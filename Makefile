@@ -13,7 +13,7 @@ CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 
 .PHONY: all setup model controller controller-demo controller-calibration tests signoff test
-.PHONY: tuning-plot noise-plot model-loop block results test-logs wire-study flow flow-plot clean
+.PHONY: tuning-plot standby-plot noise-plot model-loop block results test-logs wire-study flow flow-plot clean
 
 # Main job: the locked loop at typical with its plot
 all: setup model
@@ -73,6 +73,10 @@ test: tests signoff
 # Plots and the behavioural loop
 tuning-plot: setup
 	FCPLL_PLOT=$(CURDIR)/doc/tuning_tt.png signoff sim $(CONFIG) oscillator --corner tt
+
+# Standby entry and exit at code 1111, tt
+standby-plot: setup
+	FCPLL_PLOT=$(CURDIR)/doc/standby_tt.png signoff sim $(CONFIG) standby --corner tt
 
 # Phase noise by source at tt, an estimate from .noise and the ring's
 # impulse sensitivity, plotted by gnuplot

@@ -175,4 +175,44 @@ foreach code $codes percent $shortest wake $wakes {
 spice::figure min_pulse_pct [tcl::mathfunc::min {*}$shortest]
 spice::figure wake_ns [expr {[tcl::mathfunc::max {*}$wakes] * 1e9}]
 
+#-----------------------------------------------------------------------
+# Standby waveform plot
+#-----------------------------------------------------------------------
+# Written only when FCPLL_PLOT names a file, from the last code's run:
+# ck, ckb and vc around entry and around exit, in two panels.
+if {[info exists env(FCPLL_PLOT)] && $env(FCPLL_PLOT) ne ""} {
+    set time [wave::column $data time]
+    set spans [list [expr {$clear_at - 2e-9}] [expr {$run_off + 3e-9}] [expr {$fall_at - 1e-9}] $stop]
+    set tables {}
+    foreach {from to} $spans part {entry exit} {
+        lappend tables [spice::write standby_$part.txt [join [lmap t $time ck [wave::column $data v(ck)] \
+            ckb [wave::column $data v(ckb)] vc [wave::column $data v(xpll.vc)] pin [wave::column $data v(standby_pin)] {
+            if {$t < $from || $t > $to} continue
+            format "%.5f %.4f %.4f %.5f %.4f" [expr {$t * 1e9}] $ck $ckb $vc $pin
+        }] \n]\n]
+    }
+    if {[catch {exec git -C $here rev-parse --short HEAD} commit]} { set commit "an unknown commit" }
+    set script [spice::write standby_plot.gp [string map [list @OUT@ $env(FCPLL_PLOT) @A@ [lindex $tables 0] \
+        @B@ [lindex $tables 1] @C@ [spice::env CORNER] @R@ $commit @D@ $label] {
+set terminal pngcairo size 800,420 font ",9"
+set output "@OUT@"
+set multiplot layout 1,2 title "Standby entry and exit at code @D@, @C@, standby bench of commit @R@, schematic"
+set xlabel "time (ns)"
+set ylabel "V"
+set y2label "vc (V)"
+set ytics nomirror
+set y2tics
+set grid
+set key bottom left
+set title "entry"
+plot "@A@" using 1:2 with lines title "ck", "@A@" using 1:3 with lines title "ckb", \
+     "@A@" using 1:5 with lines dt 2 title "standby pin", "@A@" using 1:4 axes x1y2 with lines title "vc"
+set title "exit"
+plot "@B@" using 1:2 with lines title "ck", "@B@" using 1:3 with lines title "ckb", \
+     "@B@" using 1:5 with lines dt 2 title "standby pin", "@B@" using 1:4 axes x1y2 with lines title "vc"
+unset multiplot
+}]]
+    exec gnuplot $script
+}
+
 pll::cpu_note standby
