@@ -26,7 +26,7 @@ set codes [expr {[spice::env CORNER] eq "tt" ? {0 7 15} : {0 15}}]
 # Codes and lock point at this corner
 #-----------------------------------------------------------------------
 set point [model::controller_point $n]
-foreach name {band trim vctrl} { set $name [dict get $point $name] }
+foreach name {band trim vctrl filter} { set $name [dict get $point $name] }
 set locked_period [expr {1.0 / ($n * $pll::fref)}]
 puts "note: controller band $band, trim $trim at N = $n, vctrl preset [format %.4f $vctrl] V"
 set library [controller::library [spice::dir] cosim]
@@ -71,7 +71,7 @@ set fall_at [expr {$first + $fall_edge * $period + 100e-12}]
 set stop [expr {$first + ($fall_edge + 2 + $after_exit) * $period}]
 set running [list [list [expr {$first + 7.5 * $period}] [expr {$first + 14 * $period}]] \
     [list [expr {$first + ($fall_edge + 1.5) * $period}] $stop]]
-set records "standby.txt v(ck) v(ckb) v(refclk) v(xpll.vctrl) v(xpll.vc) v(run) v(gate) v(pfd_clear) v(pump_hold)\
+set records "standby.txt v(ck) v(ckb) v(refclk) v(xpll.vctrl) v(xpll.xfilter.zero) v(xpll.vc) v(run) v(gate) v(pfd_clear) v(pump_hold)\
  v(duty_hold) v(div_reset) v(hold_up) v(hold_down) v(standby_pin) v(xpll.ring_run)"
 for {set bit 0} {$bit < 7} {incr bit} { append records " v(hold_code$bit)" }
 
@@ -94,6 +94,17 @@ proc first_after {edges at what} {
 }
 proc level {data name at} {
     return [model::sample [wave::column $data time] [wave::column $data $name] $at]
+}
+
+# Filter charge as a vctrl level
+# The filter's own relaxation through R moves vctrl for nanoseconds
+# after every compare, so a step across entry or exit is read on the
+# charge of C1 and C2 together, which only the pump and leakage move.
+proc held_charge {data at} {
+    global filter
+    set c1 [dict get $filter c1]
+    set c2 [dict get $filter c2]
+    return [expr {($c1 * [level $data v(xpll.xfilter.zero) $at] + $c2 * [level $data v(xpll.vctrl) $at]) / ($c1 + $c2)}]
 }
 
 #-----------------------------------------------------------------------
@@ -121,12 +132,12 @@ foreach code $codes {
             [format %.2f [expr {$hold_at * 1e9}]], gate [format %.2f [expr {$gate_off * 1e9}]], run\
             [format %.2f [expr {$run_off * 1e9}]] ns"
     }
-    set entry_step [expr {[level $data v(xpll.vctrl) [expr {$clear_at + 1.5e-9}]] - [level $data v(xpll.vctrl) [expr {$clear_at - 1.4e-9}]]}]
+    set entry_step [expr {[held_charge $data [expr {$run_off + 2.5e-9}]] - [held_charge $data [expr {$clear_at - 1.4e-9}]]}]
 
     # exit
     set run_on [first_after [rises $data v(run)] $fall_at "rising run"]
     set release [first_after [falls $data v(pfd_clear)] $fall_at "falling pfd_clear"]
-    set exit_step [expr {[level $data v(xpll.vctrl) [expr {$release + 1.0e-9}]] - [level $data v(xpll.vctrl) [expr {$release - 0.2e-9}]]}]
+    set exit_step [expr {[held_charge $data [expr {$release + 1.8e-9}]] - [held_charge $data [expr {$release - 0.2e-9}]]}]
     set held [level $data v(xpll.vc) [expr {$fall_at - 50e-12}]]
     set entered [level $data v(xpll.vc) [expr {$hold_at - 50e-12}]]
     set levels {}
@@ -136,10 +147,11 @@ foreach code $codes {
         [format %.2f [expr {$hold_at * 1e9}]], gate [format %.2f [expr {$gate_off * 1e9}]], run [format %.2f [expr {$run_off * 1e9}]] ns;\
         exit run [format %.2f [expr {$run_on * 1e9}]], release [format %.2f [expr {$release * 1e9}]] ns"
     puts "note: code $label, vc [format %.4f $entered] V at duty hold, [format %.4f $held] V held at exit (hold code $held_code),\
-        vctrl step [format %.3f [expr {$entry_step * 1e3}]] mV across entry and [format %.3f [expr {$exit_step * 1e3}]] mV across the release"
+        filter charge step [format %.3f [expr {$entry_step * 1e3}]] mV of vctrl across entry (last compare to the stopped ring)\
+        and [format %.3f [expr {$exit_step * 1e3}]] mV across the release (to just before the first compare)"
     foreach {what step} [list entry $entry_step exit $exit_step] {
         if {abs($step) > $step_limit} {
-            puts "note: code $label, the vctrl step across $what exceeds [format %.1f [expr {$step_limit * 1e3}]] mV"
+            puts "note: code $label, the filter charge step across $what exceeds [format %.1f [expr {$step_limit * 1e3}]] mV of vctrl"
         }
     }
 
