@@ -37,9 +37,11 @@ proc standby_deck::instance {} {
 # guard_period there instead, whose charge on a capacitor holds the
 # truncation error control to about that step. The node connects to
 # nothing else, and its large amplitude keeps the control on the sine
-# rather than on the charge tolerance.
+# rather than on the charge tolerance. On 9 ns of the whole deck at tt a
+# period of 48 ps took 19 % less CPU time than 32 ps and moved the ck
+# pulse widths by under 0.2 ps, and 64 ps stopped the run.
 namespace eval standby_deck {
-    variable guard_period 32e-12
+    variable guard_period 48e-12
 }
 
 proc standby_deck::windows {first period stop} {
