@@ -58,9 +58,9 @@ puts "note: duty pump reference [format %.4f $reference] V, the summing node's p
 #-----------------------------------------------------------------------
 # Run
 #-----------------------------------------------------------------------
-# The standby pin is high from reset, so the manual start closes the
-# loop straight into the stopped state, the controller holds vc, and
-# the ring has not run. The pin falls 100 ps after a rising pad edge,
+# The standby pin rises after the manual start's last write and before
+# the close, so the loop closes straight into the stopped state, the
+# controller holds vc, and the ring has not run. The pin falls 100 ps after a rising pad edge,
 # the latest phase in a reference period. The run stops once the lock
 # flag rises, or after the row's count of reference cycles.
 set close_edge 8
@@ -70,7 +70,8 @@ set stop [expr {$fall_at + ($limit + 0.5) * $period}]
 set running [list [list [expr {$first + ($fall_edge + 1.5) * $period}] $stop]]
 set control "let stopat = $stop\nstop when v(lock) > $half\nrun\n"
 append control "let tnow = time\[length(time)-1\]\nif tnow < stopat - 1p\n  echo pause\nend\n"
-set settings [dict create n $n band $band trim $trim duty 7 standby [list 0 1 $fall_at 0] \
+set settings [dict create n $n band $band trim $trim duty 7 \
+    standby [list 0 0 [expr {$first + $standby::pin_rise * $period}] 1 $fall_at 0] \
     vctrl $held zero $held vc $half reference $reference running $running stop $stop control $control \
     records "wake.txt v(refclk) v(xpll.ref_pfd) v(xpll.div) v(xpll.vctrl) v(lock) v(lol) v(pfd_clear) v(run) v(ck)"]
 set deck [standby_deck::deck "relock from the held standby state" $library $hold_library $settings]
@@ -94,6 +95,10 @@ set releases [after [wave::crossings $time [wave::column $data v(pfd_clear)] $ha
 if {[llength $releases] == 0} { error "the PFD was not released after the exit" }
 set rises [wave::crossings $time [wave::column $data v(lock)] $half rise]
 set lock_level [model::sample $time [wave::column $data v(lock)] $fall_at]
+set starts [wave::crossings $time [wave::column $data v(run)] $half rise]
+if {[llength $starts] == 0 || [lindex $starts 0] < $fall_at} {
+    error "the ring did not stay stopped until the exit"
+}
 lap transistors
 puts "note: CPU time (s) [join [lmap {name seconds} $laps {format "%s %.0f" $name $seconds}] {, }]"
 pll::cpu_note wake

@@ -882,3 +882,111 @@ the unevenly spaced time points, which let the 0.34 V mean leak in at
 the window ends. The component is now integrated exactly over straight
 lines between samples with interpolated window ends, and the old 4 ps
 record at tt gives -72.96 dBc instead of -67.95 dBc.
+
+91 Half a ring period left at the restart
+=========================================
+
+A stopped ring holds ring1 high and ring1 falls first at the start, so
+with the divider tapping ring1 its first rising edge came half a ring
+period after the start, and every divider edge after a restart sat half
+a period off a whole count (74.6 ps from the compare at tt, N = 18, with
+no replica). No count preset can remove half a period, and a replica on
+refclk cannot follow a delay that moves with N. The divider now taps
+ring3, which first rises five sixths of a period after the start, so the
+ring's part of the restart path comes within 2.4 to 5.4 ps of a whole
+period, and the spare buffer moved to ring1 so that the three nodes keep
+the same load.
+
+92 Restart replica too fast
+===========================
+
+The first replica in the PFD's reference branch delayed the reference by
+99.7 ps against 148.7 ps of the restart path at tt, because it left out
+the start flop's power-up capacitor and several of the real stages'
+loads. The copy now carries that capacitor, the tap buffer and dummy
+gate loads sized as the real nodes, and tracks the path within 4.7 ps at
+every corner and both temperature ends.
+
+93 Paced settling run stopped behind the replica
+================================================
+
+With the replica's 145 ps in the reference branch, the loop bench's paced
+settling run stopped with a timestep too small on inwin 230 ps after a
+falling pad edge, outside its forced windows, and the fixed-step fallback
+cost 274 s. The windows now run to 550 ps after each rising edge and
+400 ps after each falling edge.
+
+94 Two controller libraries in one deck
+=======================================
+
+A deck with the controller's main view and its hold view ran both d_cosim
+instances, but the hold view's outputs stayed at 0. d_cosim opens every
+library with RTLD_GLOBAL and vlnggen gives every library the same class
+names, so the second instance called into the first. Each library is now
+linked again with -Bsymbolic. Two instances that declare the same
+irreversible index also crashed ngspice, so the hold view declares 2.
+
+95 Whole-deck start left the duty integrator at a rail
+======================================================
+
+The first standby run at tt held ck high from the restart on. The decks
+start from zero with uic, and the duty integrator keeps vc less its
+summing node on its capacitor, so with vc preset and the summing node at
+0 V the amplifier pulled vc up by the whole reference level and the
+slope modifiers stopped toggling. The summing node is now preset to the
+duty pump's reference, from an operating point of the bias and the duty
+pump.
+
+96 Pacer corners every 2 ps
+===========================
+
+The first standby deck held the step near 2 ps where the ring runs by
+pacer corners every 2 ps, and ran at about 37 CPU seconds a simulated
+nanosecond against 12 for the loop bench's whole deck. ngspice cuts the
+step to a tenth after every breakpoint, so each 2 ps took about four
+time points. A sine on a capacitor of a node that connects to nothing
+else now holds the truncation error control near that step where the
+ring runs, and pacer corners are kept only around the reference edges
+and the supply ramp, where the step is otherwise free.
+
+97 Standby entry of five cycles
+===============================
+
+The first standby sequence took a falling reference edge for each of
+its five steps, so the ring ran for six reference cycles after the pin's
+second stage, all of them whole-deck time in every standby run. The duty
+pump is now held with the PFD and the pump, a cycle before the gate
+closes, and the divider with the gate, and the ring stops three cycles
+after the pin's second stage.
+
+98 Corrector bench with the idle hold block
+===========================================
+
+The corrector decks carried the duty hold block, idle with code 0, as
+vc's load, and the bench's CPU time at tt rose from 838 s to 1580 s. Outside
+standby the block passes no current into vc or the summing node, so a
+0.5 fF capacitor for its comparator's input gate now stands for it there.
+The duty pump's own new hold devices still leave the bench at 1271 s.
+
+99 vc drifts in hold
+====================
+
+In the standby bench at tt, code 1111, vc fell from 0.353 V at the duty
+pump's hold to 0.310 V at the exit, with a time constant of about 30 ns,
+although the held duty pump steers every group to the dump. The servo's
+packets of about 0.3 mV a cycle cannot hold it, so the held vc is the
+drift's end point and the first cycles after the exit run at the wrong
+duty until the duty loop recovers (the narrowest pulse, 36.5 % at tt,
+comes there). The cause is not found yet.
+
+100 Manual start in standby kept the reset codes
+================================================
+
+The first wake run at tt and 125 C ran the ring at 2.92 GHz with vctrl at
+the rail and never locked. Its standby pin was high from reset, so the
+controller refused the BAND and TRIM writes of the manual start, as it
+refuses every write in standby, and the loop closed on band 32 and trim
+32. The behavioural relock deck ignores the band code and did not show it.
+The relock and wake decks now raise the pin after the manual start's
+last write and before the close, and the wake bench fails if the ring
+runs before the exit.

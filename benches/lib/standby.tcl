@@ -228,6 +228,9 @@ proc standby::trips_from_rows {rows sides} {
 namespace eval standby {
     # the controller's pin, in reference edges from the deck's first
     variable exit_edge     16
+    # pin rise in periods after the first edge, after the manual start's
+    # last write on edge 5.5 and before the close on edge 7
+    variable pin_rise      5.75
     variable pin_after     0.1e-9
     variable longest       60
 
@@ -251,8 +254,10 @@ proc standby::times {first period} {
 }
 
 # Controller, its pins and the pacer. The manual start writes N, band
-# and trim, with the standby pin high from reset, so the loop closes
-# into standby. Controller inputs that no part of the deck drives are
+# and trim, and the standby pin rises after the last write and before
+# the close, so the loop closes into standby. Writes are refused in
+# standby, so a pin high from reset would leave band and trim at their
+# reset codes. Controller inputs that no part of the deck drives are
 # an error, except hold_above, which follows the duty hold that this
 # deck leaves out.
 proc standby::relock_parts {library first period n band trim} {
@@ -263,7 +268,8 @@ proc standby::relock_parts {library first period n band trim} {
     set times [standby::times $first $period]
     set text [controller::deck $library]
     set start [controller::manual_start $first $period $n $band $trim]
-    set pin [controller::drive standby [controller::node standby {}] 1 [list [dict get $times exit] 0]]
+    set pin [controller::drive standby [controller::node standby {}] 0 \
+        [list [expr {$first + $standby::pin_rise * $period}] 1 [dict get $times exit] 0]]
     if {![regsub -line {^Bstandby .*$} $start [string trimright $pin \n] start]} {
         error "the manual start has no standby pin"
     }

@@ -6,15 +6,16 @@ The design is pre-layout. Every analog block is a transistor subcircuit in SPICE
 
 ## Block diagram
 
-The reference is compared with the divided ring clock, and the ring's output is duty-corrected before it drives the link. The controller runs in the reference domain and counts the prescaler output during calibration.
+The reference is compared with the divided ring clock, and the ring's output is duty-corrected before it drives the link. The controller runs in the reference domain and counts the prescaler output during calibration. In standby the start flop stops the ring on a reference edge and restarts it on one, the restart replica delays the reference at the PFD as the restart path delays the first divider edge, and duty_hold converts vc at entry and holds it with the controller.
 
 ```
- ref ─► reference_buffer ─┬─► pfd ─► charge_pump ─► loop_filter ─► vco ─┬─► slope_modifier ─► pulse_combiner ─► output_buffer ─► ck, ckb
-                          │    ▲  └─► lock_window     ▲ bias      ▲       │          ▲ vc                                 │
-                          │    │          │ inwin               vctrl_force          └──────────── duty_pump ◄────────────┘
-                          │    └── swallow_counter ◄── prescaler ◄────────┘
-                          │                               │ pclk
-                          └────────► controller (rtl/) ◄──┘   band, trim, N, duty code, standby and force controls, lock, lol
+ ref ─► reference_buffer ─┬─► restart_replica ─► pfd ─► charge_pump ─► loop_filter ─► vco ─┬─► slope_modifier ─► pulse_combiner ─► output_buffer ─► ck, ckb
+                          │                       ▲  └─► lock_window     ▲ bias      ▲   ▲   │          ▲ vc                                 │
+                          │                       │          │ inwin               vctrl_force │          ├──────────── duty_pump ◄────────────┘
+                          │                       └── swallow_counter ◄── prescaler ◄──────┼──┘          │
+                          ├─► start_flop ─────────────────────────────────── ring_run ─────┘             duty_hold (vc hold in standby)
+                          │                                      │ pclk                                   │ hold code, servo, comparator
+                          └────────► controller (rtl/) ◄─────────┘────────────────────────────────────────┘   band, trim, N, duty code, standby controls, lock, lol
 ```
 
 ## Results
