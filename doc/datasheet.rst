@@ -24,11 +24,19 @@ holds the register block. It is co-simulated with the transistors through
 d_cosim and Verilator. A manual start written in the first cycles after
 reset skips calibration, and the transistor loop bench starts that way.
 
-This release holds every analog block on transistors, the controller, the
-fitted behavioural model of the loop with its noise budget, and the
-corrector, offset and divider benches, and the controller's layout through
-the ORFS flow. The standby path (vc hold, restart alignment) is not built
-yet.
+In standby the clock stops low (ckb high) after a complete high pulse,
+the ring stops on a reference edge with band, trim, N and the duty code
+held and the filter isolated, and the duty integrator's vc is converted
+to a 7-bit code and held by a servo for as long as standby lasts. Exit
+restarts the ring on a reference edge through a start flop whose delay a
+replica in the PFD's reference branch copies, so the first compare
+starts within a few picoseconds of lock.
+
+This release holds every analog block on transistors, the controller,
+the fitted behavioural model of the loop with its noise budget, the
+corrector, offset, divider, standby, relock and wake benches, and the
+controller's layout through the ORFS flow. Section 8 lists what is not
+met.
 
 2 Pins
 ======
@@ -67,8 +75,20 @@ they are pins of this level.
      - Duty code, duty (25 + code)/64
    * - run, div_reset, pfd_clear, pump_hold, duty_hold, gate
      - control
-     - Ring run, divider reset, PFD clear, pump isolation, duty pump
-       hold and clock gate, from the controller's sequencer
+     - Ring run (retimed by the start flop on refclk), divider reset,
+       PFD clear, pump isolation, duty pump hold and clock gate, from
+       the controller's sequencer, each changed on a falling refclk edge
+   * - hold_code0 to hold_code6
+     - code
+     - DAC code of the vc hold, 0 outside standby
+   * - hold_up, hold_down
+     - control
+     - Servo packets of the vc hold, one a reference cycle, low outside
+       standby
+   * - hold_above
+     - output
+     - Comparator result of the vc hold, 1 when vc is above the DAC
+       level, decided on each rising refclk edge
    * - force2 to force0
      - code
      - Force tap, 0 for none, 1 to 5 for vctrl at 12/28 to 16/28 of
@@ -173,7 +193,9 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - 17
    * - vco
      - Three-stage ring, 128-fin stages at l = 40 nm, fixed and vctrl
-       footers, 6-bit binary band capacitors with plate resistors.
+       footers, 6-bit binary band capacitors with plate resistors. The
+       divider taps ring3, which first rises five sixths of a period
+       after a start.
      - 48
    * - prescaler
      - TSPC divide-by-2/3 with static reset, mc device next to the
@@ -200,18 +222,35 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
    * - duty_pump
      - 64 always-running units steered by group to the summing node or a
        held dump, replica of 5 groups of 8 units a side, integrator of
-       0.5 pF with split amplifier pairs, ck sensed alone.
-     - 280
+       0.5 pF with split amplifier pairs, ck sensed alone. In hold the code
+       switches steer every group to the dump.
+     - 322
    * - output_buffer
      - Enable latch transparent while the clock is low, NAND and NOR
        paths, three-stage drivers into 100 fF.
      - 28
+   * - start_flop
+     - Static master-slave flop on refclk that drives the ring's enable
+       from the controller's run, powering up with the ring stopped.
+     - 26
+   * - restart_replica
+     - Copies of the start flop's output path, the divider tap buffer, the
+       prescaler's evaluate stage and the counter's output stage in the
+       PFD's reference branch (145 ps at tt, 200 ps at ss, 109 ps at ff).
+     - 42
+   * - duty_hold
+     - 7-bit R-2R DAC of 2.5 mV steps from 0.16 to 0.48 V with half a
+       step added while the servo runs, pmos-input clocked comparator
+       with NOR latch, resistor charge-packet servo into the summing
+       node. No current at code 0 with the servo off.
+     - 75
 
-The whole loop holds 961 devices, against 943 in the previous release
-and 772 in the first. The pump, bias and duty pump grew for matching
-(review findings L1, L2 and L7), and the force switches for the five
-taps of the gain measurement, which the loop's run time pays for
-(section 7).
+The whole loop holds 1146 devices, against 961 in the previous release
+and 772 in the first. The standby path added 185 of them: the start flop,
+the replica, the vc hold and the duty pump's hold switches. The pump,
+bias and duty pump grew earlier for matching (review findings L1, L2 and
+L7), and the force switches for the five taps of the gain measurement,
+which the loop's run time pays for (section 7).
 
 4 Operating corners
 ===================
