@@ -7,6 +7,7 @@
 .include ../../circuits/duty_hold.sp
 .include ../../circuits/duty_pump.sp
 .include ../../circuits/bias.sp
+.include ../../circuits/slope_modifier.sp
 
 *-----------------------------------------------------------------------
 * Settings
@@ -31,14 +32,31 @@ Ncp      ib_cp    ib_cp 0 0 nmos_lvt l=40n nfin=6
 Bref     ref_src  0   V={vdd/2}*(1+tanh(30*(-cos(2*pi*250e6*time))))
 Rref     ref_src  refclk 100
 Cref     refclk   0   20f
-Vck      ck       0   0
-Vckb     ckb      0   {vdd}
-Vduty0   duty0    0   {vdd}
-Vduty1   duty1    0   {vdd}
-Vduty2   duty2    0   {vdd}
-Vduty3   duty3    0   0
-Vhold    hold     0   {vdd}
+Vduty0   duty0    0   {vdd*(pump-2*floor(pump/2))}
+Vduty1   duty1    0   {vdd*(floor(pump/2)-2*floor(pump/4))}
+Vduty2   duty2    0   {vdd*(floor(pump/4)-2*floor(pump/8))}
+Vduty3   duty3    0   {vdd*floor(pump/8)}
 Xduty    vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc summing duty_pump
+Xslope   vdd 0 ck vc ck_hd ck_ld slope_modifier
+Chd      ck_hd    0   1f
+Cld      ck_ld    0   1f
+
+* running pump
+* With clocked set, ck runs at 4.5 GHz at the pump code's target duty
+* and hold rises at th, 40 periods in. ck stops low at the first low
+* centre 4 ns later and refclk keeps running. Otherwise ck sits low and
+* hold high from the start.
+.param pump=7 clocked=0
+.param period={1/4.5e9}
+.param th={40*period}
+.param tstop={ceil((th+4e-9)/period)*period}
+Bck      ck_src   0   V={clocked*vdd/2}*(1+tanh(6*(-cos(2*pi*time/period)-cos(pi*(25+pump)/64))))*(1-0.5*(1+tanh((time-tstop)/10p)))
+Bckb     ckb_src  0   V={vdd}-v(ck_src)
+Rck      ck_src   ck  100
+Rckb     ckb_src  ckb 100
+Cck      ck       0   100f
+Cckb     ckb      0   100f
+Bhold    hold     0   V={vdd}*(1-{clocked}*0.5*(1-tanh((time-th)/10p)))
 
 *-----------------------------------------------------------------------
 * Code and servo lines
@@ -46,7 +64,7 @@ Xduty    vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc summing duty_pump
 * With stepping, the code counts up by one on each falling refclk edge
 * from 3 ns, for the DAC levels.
 .param stepping=0
-Bcount   count 0 V={code}+{stepping}*min(floor(max(time-3e-9,0)/4e-9+1e-6),127)
+Bcount   count 0 V={1-converting}*({code}+{stepping}*min(floor(max(time-3e-9,0)/4e-9+1e-6),127)) + {converting}*v(sar_count)
 Bcode0   hold_code0 0 V={vdd}*(floor(v(count)+0.5)-2*floor((v(count)+0.5)/2))
 Bcode1   hold_code1 0 V={vdd}*(floor((v(count)+0.5)/2)-2*floor((v(count)+0.5)/4))
 Bcode2   hold_code2 0 V={vdd}*(floor((v(count)+0.5)/4)-2*floor((v(count)+0.5)/8))
@@ -67,8 +85,67 @@ Aout     [down_d up_d] [down_l up_l] toline
 .model flop     d_dff(clk_delay=200e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)
 .model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model toline   dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
-Bup      hold_up   0  V={vdd*upforce} + {servo}*v(up_l)
-Bdown    hold_down 0  V={vdd*downforce} + {servo}*v(down_l)
+Bup      hold_up   0  V={vdd*upforce} + {servo}*v(up_l) + {converting}*v(sar_up)
+Bdown    hold_down 0  V={vdd*downforce} + {servo}*v(down_l) + {converting}*v(sar_down)
+
+* controller model
+* With converting set, the successive approximation and the servo of
+* the controller run from the first falling refclk edge after hold
+* rises, one edge later than the controller, whose first edge only
+* loads the first trial. The code changes on falling edges and the
+* comparator decides on the rising edges between.
+.param converting=0
+Ahold    [hold]  [hold_d] tosignal
+Aarm     hold_d  clock_n null null armed armed_n flop
+Aarm2    armed   clock_n null null armed2 armed2_n flop
+Afirst   [armed armed2_n] trial7 and2
+Adisarm  armed   unarmed inverter
+Abelow   above_d below_d inverter
+Atrial6  trial7 clock_n null unarmed trial6 trial6_n flop
+Akeep6   [above_d trial6_n] keep6 or2
+Akept6   [sar6 keep6] kept6 and2
+Anext6   [kept6 trial7] next6 or2
+Asar6    next6 clock_n null unarmed sar6 sar6_n flop
+Atrial5  trial6 clock_n null unarmed trial5 trial5_n flop
+Akeep5   [above_d trial5_n] keep5 or2
+Akept5   [sar5 keep5] kept5 and2
+Anext5   [kept5 trial6] next5 or2
+Asar5    next5 clock_n null unarmed sar5 sar5_n flop
+Atrial4  trial5 clock_n null unarmed trial4 trial4_n flop
+Akeep4   [above_d trial4_n] keep4 or2
+Akept4   [sar4 keep4] kept4 and2
+Anext4   [kept4 trial5] next4 or2
+Asar4    next4 clock_n null unarmed sar4 sar4_n flop
+Atrial3  trial4 clock_n null unarmed trial3 trial3_n flop
+Akeep3   [above_d trial3_n] keep3 or2
+Akept3   [sar3 keep3] kept3 and2
+Anext3   [kept3 trial4] next3 or2
+Asar3    next3 clock_n null unarmed sar3 sar3_n flop
+Atrial2  trial3 clock_n null unarmed trial2 trial2_n flop
+Akeep2   [above_d trial2_n] keep2 or2
+Akept2   [sar2 keep2] kept2 and2
+Anext2   [kept2 trial3] next2 or2
+Asar2    next2 clock_n null unarmed sar2 sar2_n flop
+Atrial1  trial2 clock_n null unarmed trial1 trial1_n flop
+Akeep1   [above_d trial1_n] keep1 or2
+Akept1   [sar1 keep1] kept1 and2
+Anext1   [kept1 trial2] next1 or2
+Asar1    next1 clock_n null unarmed sar1 sar1_n flop
+Atrial0  trial1 clock_n null unarmed trial0 trial0_n flop
+Akeep0   [above_d trial0_n] keep0 or2
+Akept0   [sar0 keep0] kept0 and2
+Anext0   [kept0 trial1] next0 or2
+Asar0    next0 clock_n null unarmed sar0 sar0_n flop
+Aphased  [phase trial0] phase_d or2
+Aphase   phase_d clock_n null unarmed phase phase_n flop
+Aupd     [phase below_d] up_next and2
+Adownd   [phase above_d] down_next and2
+Aup      up_next   clock_n null unarmed up_q   up_qn   flop
+Adown    down_next clock_n null unarmed down_q down_qn flop
+Asar     [sar0 sar1 sar2 sar3 sar4 sar5 sar6 up_q down_q] [sar_l0 sar_l1 sar_l2 sar_l3 sar_l4 sar_l5 sar_l6 sar_up sar_down] toline
+Bsar     sar_count 0 V=(v(sar_l0)+2*v(sar_l1)+4*v(sar_l2)+8*v(sar_l3)+16*v(sar_l4)+32*v(sar_l5)+64*v(sar_l6))/{vdd}
+.model and2     d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model or2      d_or(rise_delay=1e-12 fall_delay=1e-12)
 
 Vhdd     hdd 0 {vdd}
 Xhold    hdd 0 refclk vc summing
@@ -279,6 +356,49 @@ let drift = 1000*(vb - va)
 let ripple = 1000*(vmax - vmin)
 echo "drift   on $&va $&vb $&drift $&ripple"
 destroy all
+*-----------------------------------------------------------------------
+* Drift through hold entry
+*-----------------------------------------------------------------------
+* The pump runs at code 1111 with vc and the summing node preset to the
+* reference, then holds. vc is read 1 ns after ck stops and 150 ns
+* later, with the hold block idle, with a static code and with the
+* controller model converting and running the servo. The held figures
+* are the largest moves from the first reading over those 150 ns, in
+* mV, against the DAC step.
+echo "entry   case vc_entry_v move_150ns_mv low_mv high_mv"
+let per = 1/4.5e9
+let tstop = ceil((40*per + 4e-9)/per)*per
+let tfirst = tstop + 1e-9
+let tlast = tfirst + 150e-9
+let tend = tlast + 1e-9
+alterparam clocked=1
+alterparam pump=15
+alterparam vstart=$sumstart
+alterparam upforce=0
+alterparam downforce=0
+alterparam servo=0
+set names = ( idle code convert )
+foreach run 1 2 3
+  alterparam code=0
+  alterparam converting=0
+  if $run = 2
+    alterparam code=96
+  end
+  if $run = 3
+    alterparam converting=1
+  end
+  reset
+  tran 5p $&tend 0 5p
+  meas tran ve find v(vc) at=$&tfirst
+  meas tran vl find v(vc) at=$&tlast
+  meas tran vmin min v(vc) from=$&tfirst to=$&tlast
+  meas tran vmax max v(vc) from=$&tfirst to=$&tlast
+  let move = 1000*(vl - ve)
+  let low = 1000*(vmin - ve)
+  let high = 1000*(vmax - ve)
+  echo "entry   $names[$run] $&ve $&move $&low $&high"
+  destroy all
+end
 .endc
 
 .end
