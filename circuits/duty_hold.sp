@@ -134,10 +134,13 @@ Cw_reset  reset vss {cwire}
 
 * comparator
 * A pmos-input StrongARM, which works down to the bottom of the DAC
-* range. It evaluates while refclk is high and resets low, and the NOR
+* range. It evaluates while refclk is high and resets low, and the NAND
 * latch keeps the decision until the next rising edge. The conversion
 * and the servo use the same comparator, so its offset cancels in the
-* held vc and only narrows the DAC range.
+* held vc and only narrows the DAC range. An inverter on each latch
+* output isolates the keeping latch, whose load on above and below
+* follows the last decision and gave the comparator about 5 mV of
+* hysteresis. Both inverters start every evaluation from the same reset.
 Ntail     tail  reset vdd   vdd pmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 4 fins: fast decision at the top of the DAC range at ss
 Ninvc     sidev vc    tail  vdd pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 40 nm: lower kick onto vc per unit of gain
 Ninlevel  sidel level tail  vdd pmos_lvt l=40n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ equal to the vc side
@@ -149,13 +152,17 @@ Nresv     sidev reset vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} ps
 Nresl     sidel reset vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ reset
 Nresbelow below reset vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ reset
 Nresabove above reset vss   vss nmos_lvt l=20n nfin=1 asej={1*fa} adej={1*fa} psej={1*fp} pdej={1*fp} $ reset
-Xkeep     vdd vss below hold_aboveb hold_above  duty_hold_nor
-Xkeepb    vdd vss above hold_above  hold_aboveb duty_hold_nor
+Xbelow    vdd vss below  belowb                  duty_hold_inv
+Xabove    vdd vss above  aboveb                  duty_hold_inv
+Xkeep     vdd vss aboveb hold_aboveb hold_above  duty_hold_nand
+Xkeepb    vdd vss belowb hold_above  hold_aboveb duty_hold_nand
 Cw_tail   tail   vss {cwire}
 Cw_sidev  sidev  vss {cwire}
 Cw_sidel  sidel  vss {cwire}
 Cw_below  below  vss {cwire}
 Cw_above  above  vss {cwire}
+Cw_belowb belowb vss {cwire}
+Cw_aboveb aboveb vss {cwire}
 Cw_hold_aboveb hold_aboveb vss {cwire}
 Cw_hold_above  hold_above  vss {cwire}
 
