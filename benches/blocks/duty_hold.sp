@@ -50,13 +50,13 @@ Cld      ck_ld    0   1f
 .param period={1/4.5e9}
 .param th={40*period}
 .param tstop={ceil((th+4e-9)/period)*period}
-Bck      ck_src   0   V={clocked*vdd/2}*(1+tanh(6*(-cos(2*pi*time/period)-cos(pi*(25+pump)/64))))*(1-0.5*(1+tanh((time-tstop)/10p)))
+Bck      ck_src   0   V={clocked*vdd/2}*(1+tanh(6*(-cos({2*pi/period}*time)-{cos(pi*(25+pump)/64)})))*(1-0.5*(1+tanh((time-{tstop})/10p)))
 Bckb     ckb_src  0   V={vdd}-v(ck_src)
 Rck      ck_src   ck  100
 Rckb     ckb_src  ckb 100
 Cck      ck       0   100f
 Cckb     ckb      0   100f
-Bhold    hold     0   V={vdd}*(1-{clocked}*0.5*(1-tanh((time-th)/10p)))
+Vhold    hold     0   pwl(0 {vdd*(1-clocked)} {th-10p} {vdd*(1-clocked)} {th+10p} {vdd})
 
 *-----------------------------------------------------------------------
 * Code and servo lines
@@ -153,6 +153,9 @@ Xhold    hdd 0 refclk vc summing
 +        hold_up hold_down hold_above duty_hold
 
 .ic v(vc)={vstart} v(summing)={sumstart} v(hold_above)={above*vdd}
+* The keeping latch holds either state with refclk low, so the operating
+* point is told which.
+.nodeset v(hold_above)=0
 .options rshunt=1e12
 .tran 2p 2n
 
@@ -361,8 +364,8 @@ destroy all
 *-----------------------------------------------------------------------
 * The pump runs at code 1111 with vc and the summing node preset to the
 * reference, then holds. vc is read 1 ns after ck stops and 150 ns
-* later, with the hold block idle, with a static code and with the
-* controller model converting and running the servo. The held figures
+* later, with the hold block idle (case 0), at code 96 and with the
+* controller model converting and running the servo (case 128). The held figures
 * are the largest moves from the first reading over those 150 ns, in
 * mV, against the DAC step.
 echo "entry   case vc_entry_v move_150ns_mv low_mv high_mv"
@@ -377,14 +380,11 @@ alterparam vstart=$sumstart
 alterparam upforce=0
 alterparam downforce=0
 alterparam servo=0
-set names = ( idle code convert )
-foreach run 1 2 3
-  alterparam code=0
+foreach run 0 96 128
+  alterparam code=$run
   alterparam converting=0
-  if $run = 2
-    alterparam code=96
-  end
-  if $run = 3
+  if $run = 128
+    alterparam code=0
     alterparam converting=1
   end
   reset
@@ -396,7 +396,7 @@ foreach run 1 2 3
   let move = 1000*(vl - ve)
   let low = 1000*(vmin - ve)
   let high = 1000*(vmax - ve)
-  echo "entry   $names[$run] $&ve $&move $&low $&high"
+  echo "entry   $run $&ve $&move $&low $&high"
   destroy all
 end
 .endc
