@@ -53,7 +53,7 @@ set analysis 0.0
 # Bias, pump and their load come first, so that a seed draws the same
 # offsets for them in the pump deck and in the transient. Outside
 # standby the hold block passes no current into vc or the summing node,
-# so a capacitor of about its comparator's input gate stands for it on vc. Its 75
+# so a capacitor of about its comparator's input gate stands for it on vc. Its 79
 # devices in every transient nearly doubled the bench's CPU time.
 set pump_circuit "Xbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
 append pump_circuit "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 hold ib_dcc vc summing duty_pump\n"

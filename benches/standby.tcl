@@ -31,8 +31,8 @@ set locked_period [expr {1.0 / ($n * $pll::fref)}]
 puts "note: controller band $band, trim $trim at N = $n, vctrl preset [format %.4f $vctrl] V"
 set library [controller::library [spice::dir] cosim]
 set hold_library [controller::library [spice::dir] hold]
-set reference [standby_deck::reference]
-puts "note: duty pump reference [format %.4f $reference] V, the summing node's preset"
+set start [standby_deck::duty_start]
+puts "note: duty pump bias [format %.4f [dict get $start xpll.ib_dcc]] V and reference [format %.4f [dict get $start xpll.xduty.reference]] V, the presets of its bias, reference, dump and summing nodes"
 
 #-----------------------------------------------------------------------
 # Standby pin over a reference period
@@ -115,7 +115,7 @@ set wakes {}
 foreach code $codes {
     set label [format %04b $code]
     set settings [dict create n $n band $band trim $trim duty $code \
-        standby [list 0 0 $rise_at 1 $fall_at 0] vctrl $vctrl zero $vctrl vc $half reference $reference \
+        standby [list 0 0 $rise_at 1 $fall_at 0] vctrl $vctrl zero $vctrl vc $half start $start \
         running $running stop $stop records $records]
     set deck [standby_deck::deck "standby entry and exit at duty code $label" $library $hold_library $settings]
     set log [spice::run_steps standby$label $deck {50p 20p}]

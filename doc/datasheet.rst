@@ -727,6 +727,37 @@ they are not part of sign-off.
        whole transistor deck on the controller's codes from lock with a
        75 ps reference step, the divide ratio check, the lock flag and
        the fitted model from the same state.
+   * - standby
+     - every block
+     - The whole deck on transistors with the controller through
+       d_cosim (both output vectors): a manual start, two compares, the
+       standby pin high, the vc conversion and servo with the ring
+       stopped, and an exit with the pin 100 ps after a rising pad edge,
+       at codes 0000 and 1111 at every corner and 0111 at tt. Prints the
+       narrowest high or low pulse on ck and ckb from entry on and the
+       time from the pin to the end of the first full ck cycle, and in
+       its log the entry order, the held code and vc and the filter
+       charge step across entry and exit. The controller alone is run
+       with the pin at ten phases over a reference period.
+   * - relock
+     - every block
+     - At 125 C: the controller's calibration, the pump and the lock
+       window's trip points at N = 14 and 18, the droop of 10 us of
+       standby from an operating point of the whole held deck, and the
+       start error of the restart path from a transistor deck of the
+       ring, divider, start flop and replica. The fitted loop with the
+       controller then restarts from standby at both N, both droop signs
+       and four ring phases, and each case prints its reference cycles
+       from the pin to the lock flag.
+   * - wake
+     - every block
+     - At 125 C: the relock cases of the model at one ring phase pick
+       the worst N and droop sign, and the whole deck on transistors
+       closes into standby from the manual start at the controller's
+       band and trim, with the filter at the lock point moved by the
+       droop, and exits. Prints the reference cycles from the pin to the
+       lock flag, after checking that lock was low at exit and that the
+       phase error stayed under 10 ps over the compares that raised it.
    * - logic
      - none
      - The self-checking controller bench in Verilator around a

@@ -68,14 +68,14 @@ proc standby_deck::guard {running stop} {
 # Deck
 # settings holds n, band, trim, duty (the code at the duty pins),
 # standby (pin changes as time and level pairs, high from reset when
-# the first level is 1), vctrl, zero, vc and reference (the presets, the
-# last for the duty integrator's summing node), running
+# the first level is 1), vctrl, zero and vc (the presets), start (more
+# presets, node and value, from standby_deck::duty_start), running
 # (spans where the ring runs), stop, records and, optionally, control
 # lines that replace a plain run.
 proc standby_deck::deck {title library hold_library settings} {
     variable first
     set period [expr {1.0 / $pll::fref}]
-    foreach key {n band trim duty standby vctrl zero vc reference running stop records} {
+    foreach key {n band trim duty standby vctrl zero vc start running stop records} {
         if {![dict exists $settings $key]} { error "standby deck setting $key is missing" }
     }
     set n [dict get $settings n]
@@ -108,7 +108,11 @@ proc standby_deck::deck {title library hold_library settings} {
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
     append deck [standby_deck::instance]
     append deck ".ic v(xpll.vctrl)=[dict get $settings vctrl] v(xpll.xfilter.zero)=[dict get $settings zero]\n"
-    append deck "+ v(xpll.vc)=[dict get $settings vc] v(xpll.summing)=[dict get $settings reference]\n"
+    append deck "+ v(xpll.vc)=[dict get $settings vc]"
+    dict for {node value} [dict get $settings start] {
+        append deck " v($node)=$value"
+    }
+    append deck "\n"
 
     append deck [pll::pacer pace [standby_deck::windows $first $period $stop]]
     append deck [standby_deck::guard [dict get $settings running] $stop]
@@ -186,22 +190,33 @@ proc standby_deck::pin_sweep {library phases n} {
 }
 
 #-----------------------------------------------------------------------
-# Start value of the duty integrator
+# Start values of the duty integrator and its bias
 #-----------------------------------------------------------------------
-# The decks start from zero with uic, and the integrator keeps the
+# The decks start from zero with uic. The integrator keeps the
 # difference of vc and its summing node on its capacitor, so the
 # summing node is preset to the level at which the amplifier holds it,
-# the duty pump's reference. An operating point of the bias and the
-# duty pump, with vc held by a source, gives it.
-proc standby_deck::reference {} {
-    set deck "* duty pump reference\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
+# the duty pump's reference. The duty pump's bias node carries 1 pF fed
+# by about 8 uA and would settle over about 150 ns, dragging the
+# reference and with it a held vc, so it and the reference and dump
+# nodes are preset too. An operating point of the bias and the duty
+# pump, with vc held by a source, gives every value. Returns a dict of
+# the nodes of the top level and their values.
+proc standby_deck::duty_start {} {
+    set deck "* duty pump start values\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
     append deck "Vdd vdd 0 {vdd}\nXbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
     append deck "Xduty vdd 0 ck ckb on on on 0 hold ib_dcc vc summing duty_pump\n"
-    append deck "Vck ck 0 0\nVckb ckb 0 {vdd}\nVhold hold 0 {vdd}\nVvc vc 0 {vdd/2}\n"
-    append deck "Von on 0 {vdd}\n"
+    append deck "Vck ck 0 0\nVckb ckb 0 {vdd}\nVhold hold 0 {vdd}\nVvc vc 0 {vdd/2}\nVon on 0 {vdd}\n"
     append deck ".options rshunt=1e12\n.op\n.control\nrun\n"
-    append deck "let level = v(xduty.reference)\necho reference = \$&level\n"
+    set nodes [dict create ib_dcc ib_dcc reference xduty.reference dump xduty.dump vbp xduty.vbp]
+    dict for {name node} $nodes {
+        append deck "let value = v($node)\necho $name = \$&value\n"
+    }
     append deck "rusage all\n.endc\n.end\n"
-    set log [spice::run [spice::write reference.sp $deck]]
-    return [spice::measure $log reference]
+    set log [spice::run [spice::write duty_start.sp $deck]]
+    set values [dict create]
+    dict for {name node} $nodes {
+        dict set values xpll.$node [spice::measure $log $name]
+    }
+    dict set values xpll.summing [dict get $values xpll.xduty.reference]
+    return $values
 }
