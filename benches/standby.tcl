@@ -3,7 +3,7 @@
 #-----------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice wave pll controller tuning blocks loop_model calibration glitch standby_deck} {
+foreach library {spice wave pll controller tuning blocks loop_model calibration glitch standby standby_deck} {
     source [file join $here lib $library.tcl]
 }
 

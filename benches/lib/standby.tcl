@@ -95,7 +95,7 @@ proc standby::pin_sources {pins values} {
 # integration error. At DC the zero node sits at vctrl, and every
 # leakage path onto the filter ends at vctrl, so the source current is
 # the net leakage onto both nodes.
-proc standby::droop_deck {values vctrl} {
+proc standby::droop_deck {values vctrl {options "rshunt=1e12"}} {
     set pins [standby::top_pins]
     set deck [pll::head "standby droop" 1]
     append deck "Vdd vdd 0 {vdd}\n"
@@ -110,7 +110,7 @@ proc standby::droop_deck {values vctrl} {
 
     # vc floats in hold, which leaves a singular matrix without a shunt.
     # 1 Tohm at vctrl adds 0.35 pA, under 0.1 % of the budget.
-    append deck ".option rshunt=1e12\n.options noopiter\n"
+    append deck ".option $options\n.options noopiter\n"
     append deck ".control\nop\nlet leak = i(vfilter)\necho leakage = \$&leak\n.endc\n.end\n"
     return $deck
 }
@@ -119,6 +119,25 @@ proc standby::droop_deck {values vctrl} {
 # and the droop of vctrl after the standby time on the filter's own
 # capacitors (V, with the sign of the leakage). values holds the band,
 # trim, sel and duty codes.
+# Operating point with fallbacks
+# Gmin and source stepping now and then end on a singular matrix or a
+# stopped transient operating point at an internal device node, so the
+# deck is run again with a larger shunt or gmin. 10 Gohm at vctrl adds
+# 35 pA, 2 % of the droop budget. builder is a command that takes the
+# options as its last argument.
+proc standby::operating_point {name builder} {
+    set failures {}
+    foreach options {"rshunt=1e12" "rshunt=1e12 gmin=1e-10" "rshunt=1e10"} {
+        if {![catch {spice::run [spice::write $name.sp [{*}$builder $options]]} log]} {
+            if {$options ne "rshunt=1e12"} { puts "note: $name ran with .options $options" }
+            return $log
+        }
+        if {![regexp -nocase {singular matrix|timestep too small|stepping failed} $log]} { error $log }
+        lappend failures "$options: [lindex [split $log \n] 0]"
+    }
+    error "$name failed with every set of options: [join $failures {; }]"
+}
+
 proc standby::droop {name values vctrl filter} {
     variable standby_time
     foreach key {c1 c2} {
@@ -130,7 +149,7 @@ proc standby::droop {name values vctrl filter} {
         if {![dict exists $values $key]} { error "standby codes have no $key" }
     }
     if {![dict exists $values hold_code]} { dict set values hold_code 0 }
-    set log [spice::run [spice::write $name.sp [standby::droop_deck $values $vctrl]]]
+    set log [standby::operating_point $name [list standby::droop_deck $values $vctrl]]
     set current [spice::measure $log leakage]
     set capacitance [expr {[dict get $filter c1] + [dict get $filter c2]}]
     return [dict create current $current droop [standby::droop_volts $current $capacitance $standby_time]]

@@ -202,21 +202,25 @@ proc standby_deck::pin_sweep {library phases n} {
 # pump, with vc held by a source, gives every value. Returns a dict of
 # the nodes of the top level and their values.
 proc standby_deck::duty_start {} {
-    set deck "* duty pump start values\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
-    append deck "Vdd vdd 0 {vdd}\nXbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
-    append deck "Xduty vdd 0 ck ckb on on on 0 hold ib_dcc vc summing duty_pump\n"
-    append deck "Vck ck 0 0\nVckb ckb 0 {vdd}\nVhold hold 0 {vdd}\nVvc vc 0 {vdd/2}\nVon on 0 {vdd}\n"
-    append deck ".options rshunt=1e12\n.op\n.control\nrun\n"
     set nodes [dict create ib_dcc ib_dcc reference xduty.reference dump xduty.dump vbp xduty.vbp]
-    dict for {name node} $nodes {
-        append deck "let value = v($node)\necho $name = \$&value\n"
-    }
-    append deck "rusage all\n.endc\n.end\n"
-    set log [spice::run [spice::write duty_start.sp $deck]]
+    set log [standby::operating_point duty_start [list standby_deck::duty_start_deck $nodes]]
     set values [dict create]
     dict for {name node} $nodes {
         dict set values xpll.$node [spice::measure $log $name]
     }
     dict set values xpll.summing [dict get $values xpll.xduty.reference]
     return $values
+}
+
+proc standby_deck::duty_start_deck {nodes options} {
+    set deck "* duty pump start values\n.include [spice::env HEADER]\n.include [spice::env NETLIST]\n"
+    append deck "Vdd vdd 0 {vdd}\nXbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
+    append deck "Xduty vdd 0 ck ckb on on on 0 hold ib_dcc vc summing duty_pump\n"
+    append deck "Vck ck 0 0\nVckb ckb 0 {vdd}\nVhold hold 0 {vdd}\nVvc vc 0 {vdd/2}\nVon on 0 {vdd}\n"
+    append deck ".options $options\n.op\n.control\nrun\n"
+    dict for {name node} $nodes {
+        append deck "let value = v($node)\necho $name = \$&value\n"
+    }
+    append deck "rusage all\n.endc\n.end\n"
+    return $deck
 }
