@@ -240,11 +240,11 @@ test manual-data "write data carries N, band and trim on consecutive cycles" -bo
     set steps
 } -result {{+0.5*(1+tanh((time-1.2e-08 -0.5*(1+tanh((time-2e-08} {+0.5*(1+tanh((time-1.2e-08 -0.5*(1+tanh((time-1.6e-08 +0.5*(1+tanh((time-2e-08 -0.5*(1+tanh((time-2.4e-08} {+0.5*(1+tanh((time-1.2e-08 -0.5*(1+tanh((time-2.4e-08}}
 
-test manual-reset "reset is released on the falling edge after the first reference edge" -body {
-    regexp -line {^Breset_n reset_n 0 V=\{vdd\}\*\(0\+0\.5\*\(1\+tanh\(\(time-([0-9.e-]+)\)} \
-        [controller::manual_start 2e-9 4e-9 17 45 19] -> at
-    set at
-} -result {4e-09}
+test manual-reset "reset falls ahead of the supply ramp and is released on the falling edge after the first reference edge" -body {
+    regexp -line {^Breset_n reset_n 0 V=\{vdd\}\*\(1-0\.5\*\(1\+tanh\(\(time-([0-9.e-]+)\)/[0-9.e-]+\)\)\+0\.5\*\(1\+tanh\(\(time-([0-9.e-]+)\)} \
+        [controller::manual_start 2e-9 4e-9 17 45 19] -> fall release
+    list $fall $release
+} -result {2e-11 4e-09}
 
 test manual-range "N outside 14 to 18 fails" -body {
     controller::manual_start 2e-9 4e-9 19 45 19

@@ -237,7 +237,11 @@ proc controller::drive {name node initial changes {edge 20e-12}} {
 }
 
 # Reset release and the three register writes of a manual start (band
-# and trim manual, with N, BAND and TRIM). Rising reference edges at the
+# and trim manual, with N, BAND and TRIM). The reset pin falls 20 ps
+# after time zero, ahead of the supply ramp, because the co-simulated
+# flops take their asynchronous reset only on its falling edge, and
+# until then pump_hold and pfd_clear read low and let the pump dump
+# charge into the filter as the supply comes up. Rising reference edges at the
 # pad fall at first + k x period. Lines change on falling edges, so the
 # reference buffer's delay does not matter. The loop closes on edge 8.
 proc controller::manual_start {first period n band trim {map {}}} {
@@ -249,7 +253,7 @@ proc controller::manual_start {first period n band trim {map {}}} {
     set start [expr {$first + 2 * $period + $half}]
     set end [expr {$start + 3 * $period}]
 
-    set text [controller::drive reset_n [controller::node reset_n $map] 0 [list $release 1]]
+    set text [controller::drive reset_n [controller::node reset_n $map] 1 [list 20e-12 0 $release 1]]
     append text [controller::drive standby [controller::node standby $map] 0 {}]
     foreach bit {3 2 1 0} {
         append text [controller::drive duty$bit [controller::node duty$bit $map] [expr {(7 >> $bit) & 1}] {}]
