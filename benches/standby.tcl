@@ -31,8 +31,8 @@ set locked_period [expr {1.0 / ($n * $pll::fref)}]
 puts "note: controller band $band, trim $trim at N = $n, vctrl preset [format %.4f $vctrl] V"
 set library [controller::library [spice::dir] cosim]
 set hold_library [controller::library [spice::dir] hold]
-set start [standby_deck::duty_start]
-puts "note: duty pump bias [format %.4f [dict get $start xpll.ib_dcc]] V and reference [format %.4f [dict get $start xpll.xduty.reference]] V, the presets of its bias, reference, dump and summing nodes"
+set presets [standby_deck::duty_start]
+puts "note: duty pump bias [format %.4f [dict get $presets xpll.ib_dcc]] V and reference [format %.4f [dict get $presets xpll.xduty.reference]] V, the presets of its bias, reference, dump and summing nodes"
 
 #-----------------------------------------------------------------------
 # Standby pin over a reference period
@@ -115,7 +115,7 @@ set wakes {}
 foreach code $codes {
     set label [format %04b $code]
     set settings [dict create n $n band $band trim $trim duty $code \
-        standby [list 0 0 $rise_at 1 $fall_at 0] vctrl $vctrl zero $vctrl vc $half start $start \
+        standby [list 0 0 $rise_at 1 $fall_at 0] vctrl $vctrl zero $vctrl vc $half start $presets \
         running $running stop $stop records $records]
     set deck [standby_deck::deck "standby entry and exit at duty code $label" $library $hold_library $settings]
     set log [spice::run_steps standby$label $deck {50p 20p}]

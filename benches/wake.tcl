@@ -52,8 +52,8 @@ puts "note: controller band $band, trim $trim at N = $n, lock point [format %.4f
 set held [expr {$vctrl + $droop}]
 set library [controller::library [spice::dir] cosim]
 set hold_library [controller::library [spice::dir] hold]
-set start [standby_deck::duty_start]
-puts "note: duty pump bias [format %.4f [dict get $start xpll.ib_dcc]] V and reference [format %.4f [dict get $start xpll.xduty.reference]] V, the presets of its bias, reference, dump and summing nodes"
+set presets [standby_deck::duty_start]
+puts "note: duty pump bias [format %.4f [dict get $presets xpll.ib_dcc]] V and reference [format %.4f [dict get $presets xpll.xduty.reference]] V, the presets of its bias, reference, dump and summing nodes"
 
 #-----------------------------------------------------------------------
 # Run
@@ -72,7 +72,7 @@ set control "let stopat = $stop\nstop when v(lock) > $half\nrun\n"
 append control "let tnow = time\[length(time)-1\]\nif tnow < stopat - 1p\n  echo pause\nend\n"
 set settings [dict create n $n band $band trim $trim duty 7 \
     standby [list 0 0 [expr {$first + $standby::pin_rise * $period}] 1 $fall_at 0] \
-    vctrl $held zero $held vc $half start $start running $running stop $stop control $control \
+    vctrl $held zero $held vc $half start $presets running $running stop $stop control $control \
     records "wake.txt v(refclk) v(xpll.ref_pfd) v(xpll.div) v(xpll.vctrl) v(lock) v(lol) v(pfd_clear) v(run) v(ck)"]
 set deck [standby_deck::deck "relock from the held standby state" $library $hold_library $settings]
 set log [spice::run_steps wake $deck {50p 20p}]
