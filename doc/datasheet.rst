@@ -664,6 +664,80 @@ routed layout is pictured in doc/controller_layout.png (`make flow-plot`),
 and the controller document, section 9, gives the constraints and the
 clock crossings.
 
+5.7 Standby and relock
+----------------------
+
+The figures of this section come from single bench runs made while the
+standby path was built, each named below, and not from a whole sign-off
+run. They are schematic figures unless marked as the model's.
+
+The controller changes every control on a falling reference edge. On
+entry the PFD is cleared, the pump isolated and the duty pump held on
+the first falling edge after the pin's second stage, the gate closes and
+the divider is held a cycle later, and the start flop stops the ring a
+cycle after that. On exit run, the divider reset and the gate are
+released on the edge on which the pin's second stage falls, the start
+flop starts the ring on the next rising edge, and the PFD, pump and duty
+pump leave hold on the falling edge after it. With the controller alone
+and the pin at ten phases over a reference period, the start edge comes
+4.04 to 7.96 ns after the pin (standby bench of commit 157e96a).
+
+The table below gives the start error of the restart path, the first
+divider edge at the PFD less the replica-delayed reference edge, from
+the restart deck of benches/lib/restart.tcl (runs of commit 7df08c8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - N = 14
+     - N = 18
+     - Replica delay
+   * - tt, 25 C
+     - -0.05 ps
+     - 2.22 ps
+     - 145.9 ps
+   * - tt, 125 C
+     - 1.93 ps
+     - 3.38 ps
+     - 157.2 ps
+   * - ss, 125 C
+     - 4.65 ps
+     - 4.22 ps
+     - 201.1 ps
+   * - ff, -40 C
+     - -4.07 ps
+     - -1.09 ps
+     - 109.3 ps
+   * - ff, 125 C
+     - -1.56 ps
+     - 0.87 ps
+     - 126.9 ps
+
+The leakage onto the filter in the held state, from an operating point
+of the whole top level at 125 C, is 0.12 to 0.25 nA, a droop of 0.05 to
+0.13 mV over 10 us against the 1.15 mV budget (relock bench runs before
+the merge of the standby blocks). On the model the relock takes 13
+reference cycles at tt and 125 C for both N, both droop signs and four
+ring phases (relock bench of commit 7c8d6f9, model).
+
+On the whole deck the results are not yet those of a working standby
+path. At tt, code 1111, the narrowest pulse from entry to the settled
+exit was 36.51 % of the period and the first full cycle ended 8.40 ns
+after the pin (standby bench of commit 157e96a). At ss, code 0000, the
+first ring cycle after the restart gave a 40.8 ps low pulse, 18.37 %,
+with the first full cycle 8.50 ns after the pin (standby bench of commit
+82dbe87), and at ff the deck stopped with a timestep too small. The
+filter charge moved by 0.08 mV of vctrl across entry and by 0.02 mV
+across the release at ss. The wake bench at tt and 125 C did not see
+lock rise within 48 reference cycles of the exit (wake bench of commit
+7c8d6f9). Section 8 lists these rows.
+
+The standby waveform is not drawn yet: doc/standby_tt.png is written
+by `make standby-plot` from the standby bench at tt, which was not run
+for this release. The duty transfer curve can be drawn from a corrector log with
+doc/duty_plot.tcl.
+
 6 Verification
 ==============
 
@@ -1376,21 +1450,33 @@ met are listed below with their best figures.
    * - Row
      - Best figure
      - Reason
+   * - standby_glitch
+     - 36.51 % at tt, 18.37 % at ss
+     - The first ring cycle after the restart is short at ss, and the
+       ff deck stops with a timestep too small (section 5.7)
+   * - standby_wake
+     - 8.40 ns at tt, 8.50 ns at ss
+     - No figure at ff, where the deck stops
+   * - relock_transistors
+     - no figure
+     - Lock did not rise within 48 cycles at tt and 125 C on the whole
+       deck, cause not found
+   * - duty_center
+     - 52.16 % at tt
+     - The new draws after the duty pump's hold switches, and the
+       sensing-path offsets of review finding T18
    * - offset_nominal
-     - 2.86 ps at ff
-     - Switch timing or charge injection at the bottom of the window
-       (the DC up/down mismatch there is about 0.1 %), after three
-       attempts
+     - 2.39 ps at ff
+     - Switch timing or charge injection at the bottom of the window,
+       after three attempts
    * - offset_seed
-     - 12.0 ps at tt
-     - Replica, dump follower and PFD mismatch, after three attempts;
-       8.3 ps with the 7 uA pump unit
+     - 12.42 ps at tt
+     - Replica, dump follower and PFD mismatch, after three attempts
    * - window_seed_low, window_seed_high
-     - 4.08 and 11.94 ps at tt
-     - PFD and lock window mismatch, about 3.8 ps either side of the
-       nominal trip points
+     - 4.10 and 11.85 ps at tt
+     - PFD and lock window mismatch
    * - window_margin
-     - -2.26 ps at tt
+     - -2.13 ps at tt
      - The seed offsets and trip points above, per sample and side
    * - duty_start_cold
      - no figure
@@ -1402,15 +1488,12 @@ met are listed below with their best figures.
      - GAIN 10 % high at ss, N = 14
      - The lock point lies past the reach of the five force taps
    * - signoff_cpu
-     - 88.9 % of adbae1e's
-     - The loop's ten-cycle run, the corrector's fixed lengths, detailed
-       routing and the divider's band windows (section 7.1)
+     - 88.9 % of adbae1e's before the standby benches
+     - The standby, relock and wake benches add to it (section 7.1)
 
 The INL stretch row (0.5 point) is missed at tt and ff and gates nothing.
-The duty at code 0111 holds at the worst of the 16 seeds by 0.08 point,
-a margin that rests on the seed set (pending item duty_center_margin),
-and the complement's duty is not corrected (complement_duty). The
-standby path, with its relock, wake and glitch rows, the vc hold and the
-restart alignment, is not built. The flow bench took 485 CPU seconds in
-the sign-off of commit b2c2b2a, and with its fault the two take 16.8 CPU
-minutes against the 8 of the run-time budget (row flow_cpu).
+The complement's duty is not corrected (complement_duty), the duty hold
+block's own deck is incomplete (duty_hold_block), and the flow with its
+fault takes more than its run-time line (flow_cpu). The release run
+(`signoff run signoff/fcpll.toml --release`) was not made for this
+release, because rows above stand open.

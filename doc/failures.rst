@@ -990,3 +990,31 @@ refuses every write in standby, and the loop closed on band 32 and trim
 The relock and wake decks now raise the pin after the manual start's
 last write and before the close, and the wake bench fails if the ring
 runs before the exit.
+
+101 Short first cycle after the restart at ss
+=============================================
+
+At ss, code 0000, the first ring cycle after the restart gave a 40.8 ps
+low pulse on the output, 18.37 % of the period against 35 %, while the
+entry and the held cycles were clean. The gate opens with the ring still
+stopped and passes its first edge, so the ring's start shapes the first
+output cycle. Not mended.
+
+102 No relock on the whole deck at tt and 125 C
+===============================================
+
+From the held state at N = 14 (band 22, trim 31), with the start error
+of the restart path at 1.93 ps and the droop at 0.07 mV, the whole deck
+did not raise lock within 48 reference cycles of the exit, where the
+model relocks in 13. The run's record was not kept, so the cause is not
+known yet.
+
+103 duty_center on the new draws
+================================
+
+The duty pump's hold switches changed the order in which offsets are
+drawn, so every later device of the corrector deck took a new offset.
+On these draws the worst of the 16 seeds at tt gives 52.16 % at code
+0111 against 51.5 %, seed 14 again, where the former draws gave 51.42 %.
+Not mended; the sensing-path offsets of review finding T18 are the
+known cause.
