@@ -32,8 +32,9 @@ yet is marked pending, and its row stands in the sign-off pending list.
      - Entry clears the PFD and isolates the pump right after a compared
        divider edge. Exit releases divider, PFD and pump on one
        reference edge.
-     - Standby bench with vctrl probed at 8 reference phases (pending,
-       the standby bench is not built)
+     - Standby bench: filter charge step across entry and release in its
+       log (0.08 and -0.02 mV at ss, code 0000), and the logic bench's
+       entry and exit timing cases
    * - R2
      - The duty pump was held only after the clock gate closed, so it
        integrated 0 % duty for at least 4 ns, and after exit at code 1111
@@ -41,7 +42,8 @@ yet is marked pending, and its row stands in the sign-off pending list.
      - Misses standby_glitch
      - The duty pump is held one ck cycle before the gate closes and
        released one cycle after it opens.
-     - Standby bench at codes 0000 and 1111 (pending)
+     - Standby bench at codes 0000 and 1111 (row standby_glitch,
+       pending: 18.37 % at ss on the first cycle after the restart)
    * - R3
      - Relock ignored the slow closed-loop pole near the filter zero, the
        asynchronous ring restart and a 4 ps lock window with a 3 ps pump
@@ -116,10 +118,10 @@ rules for that path and stay in the pending list until it is built.
      - The standby path copies vc at entry and drives it until exit
        (duty_hold), so a standby of any length exits with the settled
        duty.
-     - Not built. The standby bench must start its exit from the worst
-       vc that an unlimited standby at 125 C leaves without the hold, at
-       codes 0000 and 1111. Listed as standby_duty_hold in the pending
-       list.
+     - duty_hold converts vc to a 7-bit code and a servo holds it, with
+       no time limit. Standby bench, exit from the held vc at codes 0000
+       and 1111; the hold block's own deck is incomplete
+       (duty_hold_block, pending).
    * - S2
      - The ring restarts on a reference edge, but the first divider edge
        reaches the PFD later by the start gate, prescaler and counter
@@ -129,8 +131,9 @@ rules for that path and stay in the pending list until it is built.
      - A replica of the restart path in the PFD's reference branch, and
        the residual start error measured at every corner before the
        standby path is designed.
-     - Not built. Listed as restart_alignment in the pending list; the
-       wake bench will print the start error at every corner.
+     - Start flop and restart replica built; start error -4.07 to
+       4.65 ps at every corner and both temperature ends (restart deck),
+       printed by the relock and wake benches at 125 C.
    * - S3
      - No bench printed the lock window, and a window built from gate
        delay can grow past 10 ps at a slow corner, which raises lock
@@ -218,8 +221,9 @@ the run that covers it.
      - The duty pump's hold discharged its bias lines through 1-fin
        devices, so vc moved 35 to 43 mV after the gate closed.
      - Misses standby_glitch
-     - Belongs to the standby path, not built.
-     - Standby bench with vc probed (pending).
+     - The hold steers every group to the dump at the code switches.
+     - Duty pump block deck (under 1.5 mV over 10 ns of hold at tt) and
+       the standby bench's held vc.
    * - L7
      - The duty pump's up/down ratio sigma was about 2.2 % against
        1.4 %, two thirds of it from the shared down-unit bias.
@@ -302,7 +306,8 @@ with what was built here.
        125 C C1 is 16 pF and Kvco up to 1.74 GHz/V.
      - Risks relock
      - Droop under 1.15 mV (about 1.8 nA of net leakage at ff, 125 C).
-     - Wake bench (pending). The five-tap force switches leak at most
+     - Relock bench: 0.12 to 0.25 nA at 125 C on the whole held deck,
+       0.13 mV at most over 10 us. The five-tap force switches leak at most
        0.65 nA in their block deck at ff, 125 C (0.45 nA for the earlier
        three switches).
    * - P6
@@ -413,18 +418,21 @@ a block are marked not built, and each stands in the pending list.
    * - T9
      - pfd_clear and pump_hold switch on the compare edge.
      - Misses relock and relock_transistors
-     - Not built. Belongs to the standby path.
-     - Pending (standby path rows).
+     - Every control changes on a falling refclk edge; a transistor
+       start flop on refclk drives the ring and a replica copies it.
+     - Logic bench case over a whole run; standby bench entry order.
    * - T10
      - A close with standby pending opens the gate for 4 cycles.
      - Misses standby_glitch in use
-     - Not built. Belongs to the standby path.
-     - Pending (standby path rows).
+     - A close with standby pending goes to the stopped state.
+     - Logic bench cases of standby high from reset and during
+       calibration; wake bench closes into standby.
    * - T11
      - duty_hold is one bit, and the output vector has one spare bit.
      - Blocks the standby path
-     - Not built. Belongs to the standby path.
-     - Pending (duty_hold).
+     - A second wrapper view carries hold_code, hold_up and
+       hold_down; both views run in one deck.
+     - Standby and wake benches, controller demo deck.
    * - T12
      - The sign-off CPU time differs by about 2 between machines, and
        the standby benches would take it past CI's limit on 2 cores.
@@ -517,13 +525,17 @@ table below gives each finding with what was built here.
      - The standby exit's synchroniser would put the first full cycle
        past 10 ns.
      - Blocks standby_wake, relock
-     - Not built. Belongs to the standby path.
-     - Pending (standby path rows).
+     - First stage rising, second falling with run from the first
+       stage, start flop rising: start edge at most 7.96 ns after the
+       pin.
+     - Standby bench pin sweep and its wake_ns (8.40 ns at tt,
+       8.50 ns at ss).
    * - V4
      - The wake bench's allocation holds only about 12 cycles a corner.
      - Blocks CI
-     - Not built. Belongs to the wake bench.
-     - Pending (relock_transistors).
+     - Wake from the held state, stopped at the lock flag.
+     - Wake bench (pending: no lock within 48 cycles at tt, 36
+       CPU minutes).
    * - V5
      - A pump redesign that drops the follower raises the standby
        leakage about 7 times.
