@@ -22,6 +22,8 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit b2c2b2a (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
 
+The standby path was built after that run. Its rows (relock, relock_transistors, standby_glitch, standby_wake) are empty in the table because that run had no standby bench. Their figures so far come from single bench runs and are given in the datasheet, section 5.7, and the open ones stand in `signoff/pending`; duty_center now misses on the corrector's new mismatch draws (52.16 % at tt).
+
 <!-- results: written by doc/results.tcl -->
 | Row | Description | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|---|
