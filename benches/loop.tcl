@@ -8,7 +8,7 @@ foreach library {spice wave spectrum pll controller tuning blocks loop_model cal
 }
 
 set n          18
-set lead       75e-12
+set phase_lead 75e-12
 set phase_step 75e-12
 set tail       8
 set shortest   12
@@ -222,7 +222,7 @@ lap open
 # the gate load of the ring's vctrl footers (25 fF in an AC run of the
 # ring at tt). The reference reaches the PFD through the replica, as in
 # the whole deck, and the block's first edge trails the replica's by
-# the lead.
+# the phase lead.
 # The filter is preset to the point of the block's line at N x fref. The
 # open run's own vctrl sits below the lock point by the supply ramp's
 # kick, so presetting to it would start the loop 0.8 MHz off at tt.
@@ -244,7 +244,7 @@ append deck "Nduty ib_dcc ib_dcc 0 0 nmos_lvt l=40n nfin=2 asej={2*1.755e-16} ad
 append deck "Cring vctrl 0 $ring_load\n"
 append deck "Ndivided vctrl div_source pclk_source divided_clock\n"
 append deck ".model divided_clock fcpll_divided_vco flock=$ring_hz vlock=$ring_vctrl kvco=$kvco n=$n\n"
-append deck "+ first=[expr {$compare + $replica_delay + $lead}] vdd={vdd} slope=20e-12\n"
+append deck "+ first=[expr {$compare + $replica_delay + $phase_lead}] vdd={vdd} slope=20e-12\n"
 append deck "Rdiv div_source div 200\nCw_div div 0 {cwire}\n"
 append deck "Rpclk pclk_source pclk 200\nCw_pclk pclk 0 {cwire}\n"
 append deck "@PACER@"
