@@ -149,6 +149,11 @@ In lock, 4 samples outside or one count out of range drop lock and set
 lol. A counting window cut short by standby entry or recalibration is
 discarded.
 
+The band and trim are calibrated at the temperature of the time. A held
+band does not reach across the temperature range, so codes calibrated at
+one end of it, or at 25 C, lose lock at the other end and raise lol.
+After a change of temperature the host writes CTRL with recalibrate.
+
 3 Blocks
 ========
 
@@ -452,7 +457,7 @@ controller's own calibration).
      - tt
      - ss
      - ff
-   * - Bandwidth (MHz)
+   * - Bandwidth, open-loop unity gain (MHz)
      - 8 to 12
      - 9.43, 9.52
      - 8.45, 8.92
@@ -742,11 +747,13 @@ temperature and the relock row at 125 C.
    * - Narrowest pulse from entry on (standby_glitch, at least 35 %)
      - 34.23 %
      - 35.88 %
-     - no figure, the deck stops
+     - fails at ff: a wake from held codes gives a first pulse under
+       35 % and a first full cycle after more than 10 ns
    * - Pin to the first full cycle (standby_wake, at most 10 ns)
      - 9.07 ns
      - 9.145 ns
-     - no figure, the deck stops
+     - fails at ff: a wake from held codes gives a first pulse under
+       35 % and a first full cycle after more than 10 ns
    * - Cycles from the pin to the lock flag at 125 C (relock_transistors)
      - 13
      - 17
@@ -990,7 +997,9 @@ is not read from an output spectrum.
 Bandwidth and phase margin come from the fitted linear loop,
 Icp Kvco Z(s) / (N s), with Icp the mean of the measured up and down
 currents at the corner and the controller's trim, and the filter fitted
-from the loop_filter cell. Kvco is the small-signal gain at the lock
+from the loop_filter cell. Bandwidth is the unity-gain frequency of the
+open-loop gain, at which the phase margin is read. The closed-loop
+-3 dB frequency lies above it. Kvco is the small-signal gain at the lock
 point: ring runs at the five force taps give the tuning curve of the
 chosen band, the lock point is found on it, and a second ring run at the
 lock point and 25 mV either side gives the quadratic whose slope and
@@ -1513,11 +1522,13 @@ met are listed below with their best figures.
      - Reason
    * - standby_glitch
      - 34.23 % at tt, met at ss (35.88 %)
-     - The duty pump's enable edges shorten the next output pulse, and
-       the ff deck stops with a timestep too small (section 5.7)
+     - The duty pump's enable edges shorten the next output pulse; fails
+       at ff: a wake from held codes gives a first pulse under 35 % and
+       a first full cycle after more than 10 ns (section 5.7)
    * - standby_wake
      - met at tt and ss (9.07 and 9.145 ns)
-     - No figure at ff, where the deck stops
+     - Fails at ff: a wake from held codes gives a first pulse under
+       35 % and a first full cycle after more than 10 ns
    * - duty_center
      - 52.13 % at tt
      - The new draws after the duty pump's hold switches, and the

@@ -20,9 +20,9 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 7c64ea6 (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
+The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 7c64ea6 (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. Bandwidth is the unity-gain frequency of the open-loop gain, at which the phase margin is read. The closed-loop -3 dB frequency lies above it. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
 
-That run ended SIGNOFF FAIL, and a value is missing where its bench stopped. The loop bench at ss stopped on its then new check of the filter before the close, which judged vctrl where the supply ramp's kick on vctrl moves with the preset; the check now judges the filter charge. The relock and wake benches at ff stopped on the droop operating point, whose log the project's log check refused for two singular matrices in a row before gmin stepping completed; the log check now accepts that case. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value and stand in `signoff/pending`, as do the other unmet rows. The later commits that carry these mends were run bench by bench, as the datasheet's section 5.7 says, not in a whole sign-off.
+That run ended SIGNOFF FAIL, and a value is missing where its bench stopped. The loop bench at ss stopped on its then new check of the filter before the close, which judged vctrl where the supply ramp's kick on vctrl moves with the preset; the check now judges the filter charge. The relock and wake benches at ff stopped on the droop operating point, whose log the project's log check refused for two singular matrices in a row before gmin stepping completed; the log check now accepts that case. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value; both fail at ff, where a wake from held codes gives a first pulse under 35 % and a first full cycle after more than 10 ns, and both stand in `signoff/pending`, as do the other unmet rows. The later commits that carry these mends were run bench by bench, as the datasheet's section 5.7 says, not in a whole sign-off.
 
 <!-- results: written by doc/results.tcl -->
 | Row | Description | Limit | tt | ss | ff | Bench | Source |
