@@ -8,7 +8,7 @@ foreach library {spice wave pll corrector mismatch} {
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {"" start}} { error "unknown mode \"$mode\", expected none or start" }
+if {$mode ni {"" start power_up}} { error "unknown mode \"$mode\", expected none, start or power_up" }
 
 # Run lengths
 # At tt the duty loop settles within 3 ns of a code step, 6 ns of a seed
@@ -34,12 +34,42 @@ set edge        15e-12
 # time points. Steps of 8 ps read 0.6 point low, and a step that divides
 # the period reads 0.16 point low. So the step slips a quarter step a
 # period and every window of a multiple of four periods averages four
-# phases of the time grid. A stop is retried at 4 and 2 ps.
+# phases of the time grid. A stop is retried at 4 and 2 ps. At ff the
+# 5 ps step can leave a numerical swing of 0.3 point from period to
+# period that a 2.5 ps step does not show, so a run in which a case
+# reads as still moving is run once more at 2.5 ps, and that run's
+# figures count.
 set largest     5e-12
 set retries     {4p 2p}
+set finer       2.5e-12
 
 # Mismatch
 set seeds       16
+
+# Power-up
+# The supply ramps over 10 ns with a breakpoint every 0.1 ns; a smooth
+# or coarser ramp stops with a timestep too small while the bias starts.
+# The controller's calibration takes about 16 us from reset, so the held
+# state is read 16 us after the ramp. Leakage moves the held integrator
+# by up to about 4 mV a microsecond at 125 C, which is part of that
+# state, so the check is on the bias: ib and the pump's reference must
+# move by less than 1 mV over the last 4 us. A largest step of 10 ns
+# stops with a timestep too small as the bias starts at ss and -40 C, so
+# the step is held to 2 ns, and a run that still stops there is run
+# again with 10 Gohm from every node to ground, whose current moves the
+# summing node by under 1 mV over the 16 us. The close releases the duty pump one
+# reference period after the gate opens and the ring starts. With the
+# duty pump held, the operating point does not converge at -40 C with
+# 1 Tohm from every node to ground, and does with 1 Gohm, whose current
+# moves vc by under 0.1 mV over a close.
+set ramp        10e-9
+set ramp_steps  100
+set held        16e-6
+set held_check  12e-6
+set held_drift  1e-3
+set release     4e-9
+set power_settle 22e-9
+set power_shunt 1e9
 
 spice::prepare
 set vdd [pll::vdd]
@@ -56,12 +86,12 @@ set analysis 0.0
 # so a capacitor of about its comparator's input gate stands for it on vc. Its 79
 # devices in every transient nearly doubled the bench's CPU time.
 set pump_circuit "Xbias vdd 0 ib_cp ib_dcc bias\nNcp ib_cp ib_cp 0 0 nmos_lvt l=40n nfin=6\n"
-append pump_circuit "Xduty vdd 0 ck ckb duty0 duty1 duty2 duty3 duty_enable ib_dcc vc summing duty_pump\n"
+append pump_circuit "Xduty vdd 0 ck ckb ck_o ck_ob duty0 duty1 duty2 duty3 duty_enable ck_ready ib_dcc vc summing duty_pump\n"
 append pump_circuit "Chold vc 0 0.5f\n"
 set corrector_circuit $pump_circuit
 append corrector_circuit "Xslope vdd 0 ck_in vc ck_hd ck_ld slope_modifier\n"
 append corrector_circuit "Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob pulse_combiner\n"
-append corrector_circuit "Xout vdd 0 ck_o ck_ob gate ck ckb output_buffer\n"
+append corrector_circuit "Xout vdd 0 ck_o ck_ob gate ck ckb ck_ready output_buffer\n"
 
 proc nominal {circuit} {
     return ".include [spice::env NETLIST]\n$circuit"
@@ -88,10 +118,13 @@ proc count_analysis {name log} {
 # times the work, and coarser sweep steps fall back to it as well. The
 # currents agree with the operating points to the printed six digits at
 # tt. Gmin stepping now and then meets a singular matrix at a device's
-# internal node and the log check stops the run, so the deck is run
-# again with another shunt or gmin, which moves no current by more than
-# 1 nA. The reference also gives the start value of the summing node
-# for the transients.
+# internal node, or at -40 C the sweep stops with a timestep too small at
+# the bias's start node, and the log check stops the run, so the deck is
+# run again with another shunt or gmin. The two fallbacks read the
+# currents of code 0111 at ff and -40 C within 3 nA of each other, of
+# about 100 uA. The reference also gives the start value of the summing node
+# for the transients. ready is held high and the combiner low, so the
+# pump runs and its start-up rescue is off.
 proc pump_currents {name body} {
     set points [corrector::sweep_points]
     set step 0.025
@@ -100,7 +133,8 @@ proc pump_currents {name body} {
         set deck "* duty pump currents by code\n.include [spice::env HEADER]\n$body"
         append deck "Vdd vdd 0 {vdd}\nVsweep sweep 0 0\n"
         append deck "Bck ck 0 V={vdd}*([corrector::sweep_level sweep [lmap point $points {lindex $point 1}] $width])\n"
-        append deck "Bckb ckb 0 V={vdd}-v(ck)\nVduty_enable duty_enable 0 {vdd}\nVvc vc 0 {vdd/2}\n"
+        append deck "Bckb ckb 0 V={vdd}-v(ck)\nVduty_enable duty_enable 0 {vdd}\nVready ck_ready 0 {vdd}\nVvc vc 0 {vdd/2}\n"
+        append deck "Vcombined ck_o 0 0\nVcombinedb ck_ob 0 {vdd}\n"
         for {set bit 0} {$bit < 4} {incr bit} {
             set levels [lmap point $points {expr {([lindex $point 0] >> $bit) & 1}}]
             append deck "Bduty$bit duty$bit 0 V={vdd}*([corrector::sweep_level sweep $levels $width])\n"
@@ -120,8 +154,8 @@ proc pump_currents {name body} {
         }
         append deck "rusage all\n.endc\n.end\n"
         if {[catch {spice::run [spice::write $name.sp $deck]} log]} {
-            if {![string match -nocase "*singular matrix*" $log]} { error $log }
-            puts "note: $name met a singular matrix with .options $options and is run again"
+            if {![string match -nocase "*singular matrix*" $log] && ![string match -nocase "*timestep too small*" $log]} { error $log }
+            puts "note: $name stopped with .options $options and is run again"
             continue
         }
         count_analysis $name $log
@@ -133,7 +167,7 @@ proc pump_currents {name body} {
         }
         return [dict create up $up down $down reference [spice::measure $log reference_7]]
     }
-    error "$name met a singular matrix with every set of options"
+    error "$name stopped with every set of options"
 }
 
 #-----------------------------------------------------------------------
@@ -144,9 +178,12 @@ proc pump_currents {name body} {
 # of window whole periods that end on rising edges. A ring duty change is
 # centred 3 ns into its case, clear of the window before it. The run
 # starts from an operating point with vc and the summing node held at
-# start values.
-proc corrector_run {name body period cases vc reference} {
-    global edge window shift largest retries tolerance
+# start values. controls drive duty_enable and gate, both high from time
+# zero unless a case asks otherwise, and shunt is the resistance from
+# every node to ground. A window in which ck stopped reads 0 or 100 % by
+# its level.
+proc corrector_run {name body period cases vc reference {controls {}} {shunt 1e12}} {
+    global edge window shift largest retries finer tolerance
     set deck "* duty-cycle corrector\n.include [spice::env HEADER]\n$body"
     append deck "Vdd vdd 0 {vdd}\n"
 
@@ -164,34 +201,45 @@ proc corrector_run {name body period cases vc reference} {
     append deck [corrector::ring ring ring_source $period $edge $duties]
     append deck "Rring ring_source ck_in 500\n"
     append deck [corrector::code_bits duty $codes]
-    append deck "Vduty_enable duty_enable 0 {vdd}\nVgate gate 0 {vdd}\n"
+    if {$controls eq {}} { set controls "Vduty_enable duty_enable 0 {vdd}\nVgate gate 0 {vdd}\n" }
+    append deck $controls
     append deck "Cck ck 0 100f\nCckb ckb 0 100f\n"
-    append deck ".ic v(vc)=$vc v(summing)=$reference\n.options rshunt=1e12\n"
+    append deck ".ic v(vc)=$vc v(summing)=$reference\n.options rshunt=$shunt\n"
     append deck ".tran @STEP@ $at\n"
     append deck ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     append deck "wrdata $name.txt v(ck) v(vc)\nrusage all\n.endc\n.end\n"
-    set steps [list [format %.5gp [expr {1e12 * [corrector::grid_step $period $largest]}]] {*}$retries]
-    set log [spice::run_steps $name $deck $steps]
-    puts "note: $name analysis [count_analysis $name $log] s"
-
-    set data [wave::read [file join [spice::dir] $name.txt]]
-    set time [wave::column $data time]
-    set level [spice::env VDD]
-    set rises [wave::crossings $time [wave::column $data v(ck)] [expr {$level / 2}] rise]
-    set falls [wave::crossings $time [wave::column $data v(ck)] [expr {$level / 2}] fall]
-    set vcs [wave::column $data v(vc)]
-    set result {}
-    foreach case $cases end $ends {
-        set last [lindex $rises [lsearch -sorted -real -bisect $rises $end]]
-        set late [corrector::duty $rises $falls [expr {$last - ($window + 0.5) * $period}] $last]
-        set early [corrector::duty $rises $falls [expr {$last - ($window + $shift + 0.5) * $period}] [expr {$last - ($shift - 0.25) * $period}]]
-        if {abs($late - $early) > $tolerance} {
-            error "$name: duty still moving at code [lindex $case 0], ring duty [lindex $case 1]: [format %.3f $early] then [format %.3f $late] %"
+    foreach limit [list $largest $finer] {
+        set steps [list [format %.5gp [expr {1e12 * [corrector::grid_step $period $limit]}]]]
+        foreach retry $retries {
+            if {[string trimright $retry p] < 1e12 * $limit} { lappend steps $retry }
         }
-        set index [lsearch -sorted -real -bisect $time $end]
-        lappend result [list $late [lindex $vcs $index]]
+        set log [spice::run_steps $name $deck $steps]
+        puts "note: $name analysis [count_analysis $name $log] s"
+
+        set data [wave::read [file join [spice::dir] $name.txt]]
+        set time [wave::column $data time]
+        set level [spice::env VDD]
+        set rises [wave::crossings $time [wave::column $data v(ck)] [expr {$level / 2}] rise]
+        set falls [wave::crossings $time [wave::column $data v(ck)] [expr {$level / 2}] fall]
+        set vcs [wave::column $data v(vc)]
+        set result {}
+        set moving {}
+        foreach case $cases end $ends {
+            set last [lindex $rises [lsearch -sorted -real -bisect $rises $end]]
+            if {$last eq {} || $last < $end - 2 * $period} { set last $end }
+            set late [corrector::settled_duty $time [wave::column $data v(ck)] $rises $falls [expr {$last - ($window + 0.5) * $period}] $last [expr {$level / 2}]]
+            set early [corrector::settled_duty $time [wave::column $data v(ck)] $rises $falls [expr {$last - ($window + $shift + 0.5) * $period}] [expr {$last - ($shift - 0.25) * $period}] [expr {$level / 2}]]
+            if {abs($late - $early) > $tolerance} {
+                set moving "$name: duty still moving at code [lindex $case 0], ring duty [lindex $case 1]: [format %.3f $early] then [format %.3f $late] %"
+                break
+            }
+            set index [lsearch -sorted -real -bisect $time $end]
+            lappend result [list $late [lindex $vcs $index]]
+        }
+        if {$moving eq {}} { return $result }
+        if {$limit != $finer} { puts "note: $moving at a largest step of [format %.3g [expr {1e12 * $limit}]] ps, run again at [format %.3g [expr {1e12 * $finer}]] ps" }
     }
-    return $result
+    error $moving
 }
 
 #-----------------------------------------------------------------------
@@ -223,6 +271,74 @@ if {$mode eq "start"} {
     puts "note: analysis time of all decks [format %.1f $analysis] s"
     spice::figure start_0111_pct [corrector::worst $centre 50.0]
     pll::cpu_note corrector_start
+    exit 0
+}
+
+#-----------------------------------------------------------------------
+# First close after power-up
+#-----------------------------------------------------------------------
+# The controller holds the duty pump from reset through calibration,
+# with the gate low and the ring stopped, so the first close starts from
+# the state that the supply ramp leaves. That state is read from a ramp
+# from zero, and each close starts from it at code 0111: the gate opens
+# and the ring starts at time zero, and the duty pump is released one
+# reference period later. N = 18 runs the ring at 4.5 GHz and N = 14 at
+# 3.5 GHz, each at ring duty 35 and 65 %.
+proc held_state {name body} {
+    global ramp ramp_steps held held_check held_drift
+    set supply [corrector::ramp $ramp $ramp_steps]
+    set deck "* duty loop held through a supply ramp\n.include [spice::env HEADER]\n$body"
+    append deck "Vdd vdd 0 $supply\n"
+    append deck "Vring ring_source 0 0\nRring ring_source ck_in 500\n"
+    for {set bit 0} {$bit < 4} {incr bit} {
+        append deck "Vduty$bit duty$bit 0 [expr {(7 >> $bit) & 1 ? $supply : 0}]\n"
+    }
+    append deck "Vduty_enable duty_enable 0 0\nVgate gate 0 0\nCck ck 0 100f\nCckb ckb 0 100f\n"
+    append deck ".options @OPTIONS@\n.tran 2n $held uic\n"
+    foreach {label node} {vc vc summing summing ib ib_dcc reference xduty.reference} {
+        append deck ".meas tran ${label}_check find v($node) at=$held_check\n"
+        append deck ".meas tran ${label}_end find v($node) at=$held\n"
+    }
+    append deck ".control\nrun\nrusage all\n.endc\n.end\n"
+    set log {}
+    foreach options {"rshunt=1e12" "rshunt=1e10"} {
+        if {![catch {spice::run [spice::write $name.sp [string map [list @OPTIONS@ $options] $deck]]} log]} break
+        if {![string match -nocase "*timestep too small*" $log]} { error $log }
+        puts "note: $name stopped with .options $options"
+        set log {}
+    }
+    if {$log eq {}} { error "$name stopped with every set of options" }
+    puts "note: $name analysis [count_analysis $name $log] s"
+    foreach label {ib reference} {
+        set drift [expr {[spice::measure $log ${label}_end] - [spice::measure $log ${label}_check]}]
+        if {abs($drift) > $held_drift} {
+            error "$name: $label still moving by [format %.2f [expr {1e3 * $drift}]] mV over the last [format %.0f [expr {1e6 * ($held - $held_check)}]] us"
+        }
+    }
+    set state {}
+    foreach label {vc summing} {
+        dict set state $label [spice::measure $log ${label}_end]
+        puts "note: $name $label moved [format %.2f [expr {1e3 * ([spice::measure $log ${label}_end] - [spice::measure $log ${label}_check])}]] mV over the last [format %.0f [expr {1e6 * ($held - $held_check)}]] us"
+    }
+    return $state
+}
+
+if {$mode eq "power_up"} {
+    set state [held_state corrector_held [nominal $corrector_circuit]]
+    puts "note: held after the ramp, vc [format %.4f [dict get $state vc]] V, summing node [format %.4f [dict get $state summing]] V, reference [format %.4f $reference] V"
+    set controls "Vgate gate 0 PWL(0 0 20p {vdd})\n"
+    append controls "Vduty_enable duty_enable 0 PWL(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\n"
+    set centre {}
+    foreach period [list $fast $fast $slow $slow] duty {0.35 0.65 0.35 0.65} {
+        set measure [expr {($window + $shift + 1.5) * $period}]
+        set name corrector_power_up_[expr {round(1e-9 / $period * 10)}]_[expr {round($duty * 100)}]
+        set cases [list [list 7 $duty [expr {$release + $power_settle + $measure}]]]
+        lappend centre [lindex [corrector_run $name [nominal $corrector_circuit] $period $cases [dict get $state vc] [dict get $state summing] $controls $power_shunt] 0 0]
+    }
+    puts "note: code 0111 after power-up at 4.5 GHz and 3.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {format %.3f $d}]"
+    puts "note: analysis time of all decks [format %.1f $analysis] s"
+    spice::figure power_up_0111_pct [corrector::worst $centre 50.0]
+    pll::cpu_note corrector_power_up
     exit 0
 }
 

@@ -84,7 +84,7 @@ Cw_line line vss {cwire}
 * Duty pump
 *-----------------------------------------------------------------------
 
-.subckt duty_pump vdd vss ck ckb duty0 duty1 duty2 duty3 enable ib vc summing
+.subckt duty_pump vdd vss ck ckb combined combinedb duty0 duty1 duty2 duty3 enable ready ib vc summing
 .param fa=1.755e-16 fp=6.7e-8
 
 * unit bias
@@ -235,14 +235,15 @@ Cw_vc       vc       vss {cwire}
 * the clock switches, so the sensing path keeps its timing and load.
 * An up group passes to the summing node while upsel is high and a down
 * group while downsel is low. The keep lines hold the other groups on
-* the dump. The pin is the enable, so 0 V holds the pump from time
-* zero. It serves as holdb, and hold and holdd are its complements, so
-* every fixed group still breaks before it makes on entry and exit.
-Xholdb  vdd vss enable hold   duty_pump_driver
-Xholdd  vdd vss enable holdd  duty_pump_driver
+* the dump. run, high while enable and ready are both high, serves as
+* holdb, so 0 V on the enable pin holds the pump from time zero, and
+* hold and holdd are its complements, so every fixed group still breaks
+* before it makes on entry and exit.
+Xholdb  vdd vss run hold   duty_pump_driver
+Xholdd  vdd vss run holdd  duty_pump_driver
 Cw_hold   hold   vss {cwire}
 Cw_holdd  holdd  vss {cwire}
-Xupkeep0    vdd vss duty0 enable upkeep0   duty_pump_nand
+Xupkeep0    vdd vss duty0 run    upkeep0   duty_pump_nand
 Xupsel0     vdd vss upkeep0     upsel0    duty_pump_inv
 Xdownkeep0  vdd vss duty0 hold  downkeep0 duty_pump_nor
 Xdownsel0   vdd vss downkeep0   downsel0  duty_pump_inv
@@ -250,7 +251,7 @@ Cw_upkeep0   upkeep0   vss {cwire}
 Cw_upsel0    upsel0    vss {cwire}
 Cw_downkeep0 downkeep0 vss {cwire}
 Cw_downsel0  downsel0  vss {cwire}
-Xupkeep1    vdd vss duty1 enable upkeep1   duty_pump_nand
+Xupkeep1    vdd vss duty1 run    upkeep1   duty_pump_nand
 Xupsel1     vdd vss upkeep1     upsel1    duty_pump_inv
 Xdownkeep1  vdd vss duty1 hold  downkeep1 duty_pump_nor
 Xdownsel1   vdd vss downkeep1   downsel1  duty_pump_inv
@@ -258,7 +259,7 @@ Cw_upkeep1   upkeep1   vss {cwire}
 Cw_upsel1    upsel1    vss {cwire}
 Cw_downkeep1 downkeep1 vss {cwire}
 Cw_downsel1  downsel1  vss {cwire}
-Xupkeep2    vdd vss duty2 enable upkeep2   duty_pump_nand
+Xupkeep2    vdd vss duty2 run    upkeep2   duty_pump_nand
 Xupsel2     vdd vss upkeep2     upsel2    duty_pump_inv
 Xdownkeep2  vdd vss duty2 hold  downkeep2 duty_pump_nor
 Xdownsel2   vdd vss downkeep2   downsel2  duty_pump_inv
@@ -266,7 +267,7 @@ Cw_upkeep2   upkeep2   vss {cwire}
 Cw_upsel2    upsel2    vss {cwire}
 Cw_downkeep2 downkeep2 vss {cwire}
 Cw_downsel2  downsel2  vss {cwire}
-Xupkeep3    vdd vss duty3 enable upkeep3   duty_pump_nand
+Xupkeep3    vdd vss duty3 run    upkeep3   duty_pump_nand
 Xupsel3     vdd vss upkeep3     upsel3    duty_pump_inv
 Xdownkeep3  vdd vss duty3 hold  downkeep3 duty_pump_nor
 Xdownsel3   vdd vss downkeep3   downsel3  duty_pump_inv
@@ -310,7 +311,7 @@ Xupfixed_23 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_24 vdd vss upfixed uprun duty_pump_up_source
 Xupfixed_25 vdd vss upfixed uprun duty_pump_up_source
 Nupfixeda    upfixeds   local     upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 24 fins at 2.5 uA a fin, to the summing node while ck is low
-Nupfixede    summing    enable    upfixeds   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ on outside hold, the drop of a code switch
+Nupfixede    summing    run       upfixeds   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ on outside hold, the drop of a code switch
 Nupfixedb    upfixedd   ck        upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ equal to the summing side
 Nupfixedc    upfixedd   holdd     upfixed    vss nmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ holds the group on the dump in hold
 Nupfixedf    dump       vdd       upfixedd   vss nmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the same drop as the summing side
@@ -399,7 +400,7 @@ Xdownfixed_24 vdd vss downfixed downrun duty_pump_down_source
 Ndownfixeda  downfixeds local     downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ 24 fins at 2.5 uA a fin, to the summing node while ck is low
 Ndownfixede  summing    holdd     downfixeds vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ on outside hold, the drop of a code switch
 Ndownfixedb  downfixedd ck        downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ equal to the summing side
-Ndownfixedc  downfixedd enable    downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ holds the group on the dump in hold
+Ndownfixedc  downfixedd run       downfixed  vdd pmos_lvt l=20n nfin=24 asej={24*fa} adej={24*fa} psej={24*fp} pdej={24*fp} $ holds the group on the dump in hold
 Ndownfixedf  dump       vss       downfixedd vdd pmos_lvt l=20n nfin=36 asej={36*fa} adej={36*fa} psej={36*fp} pdej={36*fp} $ always on, the same drop as the summing side
 Cw_downfixed  downfixed  vss {cwire}
 Cw_downfixeds downfixeds vss {cwire}
@@ -496,4 +497,36 @@ Nbalance_n  balance ckb vss vss nmos_lvt l=20n nfin=48 asej={48*fa} adej={48*fa}
 Nbalance_p  balance ckb vdd vdd pmos_lvt l=20n nfin=50 asej={50*fa} adej={50*fa} psej={50*fp} pdej={50*fp} $ gate load equal to the ck side
 Cw_local    local   vss {cwire}
 Cw_balance  balance vss {cwire}
+
+* start-up rescue
+* The output gate passes the combiner to ck only after counting three of
+* its pulses, and its en output, the ready pin here, rises then. Until
+* then ck is low, so the pump reads 0 % and raises vc. That starts a
+* combiner stopped low, but a combiner stopped high by too high a vc
+* would be held there. So while ready is low and the combiner is high,
+* the pump is held and a rescue branch lowers vc until the combiner
+* falls; while the combiner is low the pump raises vc as before. Once
+* ready is high the pump runs on enable alone, passed to run through a
+* transmission gate, so that run's edges keep the pin's timing against
+* ck: a gate and a driver in that path moved the standby entry and exit
+* kicks and narrowed the first pulses by 3 ps at ss. The rescue's device is
+* 150 nm long next to its resistor, as the hold servo's, so that its
+* leakage stays far below the servo's packet current in standby.
+Xsense    vdd vss combined senseb       duty_pump_inv
+Xstuck    vdd vss ready senseb stuck    duty_pump_nor
+Xstuckb   vdd vss stuck stuckb          duty_pump_inv
+Nrun_n    run       stuckb    enable     vss nmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ passes enable to run while not stuck; 16 fins keep run's edge as the pin's
+Nrun_p    run       stuck     enable     vdd pmos_lvt l=20n nfin=16 asej={16*fa} adej={16*fa} psej={16*fp} pdej={16*fp} $ passes enable to run while not stuck; 16 fins keep run's edge as the pin's
+Nrun_off  run       stuck     vss        vss nmos_lvt l=20n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ holds run low while stuck
+Xrescueb  vdd vss enable stuck rescueb  duty_pump_nand
+Xbalance  vdd vss combinedb sense_load  duty_pump_inv
+Rrescue   rescue_d  summing   {5k*rscale} $ 28 uA into the summing node at tt and 16 uA at ss: vc falls about 56 and 27 mV/ns
+Nrescue   rescue_d  rescueb   vdd        vdd pmos_lvt l=150n nfin=4 asej={4*fa} adej={4*fa} psej={4*fp} pdej={4*fp} $ 150 nm: 2.6 nA off at ss and 125 C, far below the servo's 37 nA; 4 fins carry the current
+Cw_senseb     senseb     vss {cwire}
+Cw_stuck      stuck      vss {cwire}
+Cw_stuckb     stuckb     vss {cwire}
+Cw_run        run        vss {cwire}
+Cw_rescueb    rescueb    vss {cwire}
+Cw_sense_load sense_load vss {cwire}
+Cw_rescue_d   rescue_d   vss {cwire}
 .ends duty_pump

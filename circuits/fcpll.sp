@@ -36,9 +36,9 @@ Xcount   vdd vss pclk sel0 sel1 sel2 div_enable mc div       swallow_counter
 * duty-cycle corrector and output
 Xslope   vdd vss out_dcc vc ck_hd ck_ld                      slope_modifier
 Xcombine vdd vss ck_hd ck_ld ck_o ck_ob                      pulse_combiner
-Xout     vdd vss ck_o ck_ob gate ck ckb                      output_buffer
-Xduty    vdd vss ck ckb duty0 duty1 duty2 duty3 duty_enable
-+        ib_dcc vc summing                                   duty_pump
+Xout     vdd vss ck_o ck_ob gate ck ckb ck_ready             output_buffer
+Xduty    vdd vss ck ckb ck_o ck_ob duty0 duty1 duty2 duty3
++        duty_enable ck_ready ib_dcc vc summing              duty_pump
 Xhold    vdd vss refclk vc summing
 +        hold_code0 hold_code1 hold_code2 hold_code3 hold_code4 hold_code5 hold_code6
 +        hold_up hold_down hold_above                        duty_hold

@@ -53,8 +53,9 @@ Cw_q    q    vss {cwire}
 * sets during the second high pulse after gate rises, while the latch is
 * opaque, and the third pulse is the first to reach ck. When gate falls
 * the stages clear at once and the latch closes after the pulse in
-* progress, as before. A stopped ring never sets the first stage.
-.subckt output_buffer vdd vss in inb gate ck ckb
+* progress, as before. A stopped ring never sets the first stage. en is
+* a pin, so that the duty pump knows when ck follows in.
+.subckt output_buffer vdd vss in inb gate ck ckb en
 .param fa=1.755e-16 fp=6.7e-8
 
 * pulse count

@@ -697,3 +697,25 @@ reset synchroniser, as recorded in the FCPLL plan review, section 9.
        the gate passes from the third; wake_ns is measured at N = 14
        and 18.
      - Output buffer restart block deck; standby bench.
+
+9 Faults found by the benches
+=============================
+
+The table below keeps a fault that a bench found after the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - After power-up with the duty pump held, vc sits where the combiner
+       stops, and ck never starts at tt.
+     - Misses duty_center
+     - While ck is gated and the combiner high, the pump is held and a
+       150 nm branch lowers vc (failure 109).
+     - corrector_power_up bench

@@ -1090,3 +1090,57 @@ or on the prescaler's dynamic nodes moved the stop by at most half a
 ring cycle, so no node was mended. A run that stops is now repeated with
 a guard period of 32 ps, which holds the steps under 3.7 ps, and both
 codes then ran the whole deck at ff (standby bench of commit 628f254).
+
+109 Output clock never starts after power-up
+============================================
+
+At tt and 4.5 GHz the first close after a supply ramp left ck without an
+edge. The controller holds the duty pump from reset, and the held
+integrator left vc on its upper clamp at 0.4986 V, where the rising
+slope cannot take ck_ld through the combiner's threshold within a half
+period at 65 % ring duty, so the combiner stopped high. The output
+buffer passes the combiner only after counting three of its pulses, so
+ck stayed low, and the duty pump, which senses ck, read 0 % and held vc
+on the clamp. On the former circuits the corrector_power_up bench read
+0 % at tt for 65 % ring duty at both 3.5 and 4.5 GHz. No bench had run
+this close: every one started vc at half supply or at settled values.
+
+Clamps inside the range of vc over which the outputs toggle were ruled
+out by scratch runs of the slope modifier, combiner and buffer with vc
+forced, not kept: at 4.5 GHz the ranges for 35 and 65 % ring duty share
+0.29 to 0.40 V at tt, only about 5 mV at ss, and nothing at ss and
+-40 C. A first rescue held the pump until the output buffer's en, a new
+pin, rose, and meanwhile drove the summing node from the combiner through
+two switched resistors, about 16 uA up and 25 uA down. It started the
+tt close, but the standby deck's first close at ss, from vc at 0.147 V,
+then raised vc far more slowly than the pump alone, which reads the
+stopped ck as 0 % and raises vc at about 100 uA. vc was 0.206 V at the
+standby entry, far below the loop's level, and at N = 18 and code 1111 ck
+had not restarted by the deck's end after the exit. A rescue of about
+four times those currents leaked 5 to 25 nA into the summing node at ss
+and 125 C, and the loop was still not settled at the standby entry, so
+the narrowest pulse fell to 34.35 %.
+The pump now runs as before except while en is low and the combiner is
+high: then it is held, and one 150 nm branch of 16 to 28 uA lowers vc
+until the combiner falls. A combiner stopped low is started by the pump
+alone, as before, and the branch leaks 2.6 nA at ss and 125 C. With
+that logic driving the pump's hold line through a gate and a driver,
+the standby deck at ss still gave 34.24 %, where the former circuits
+gave 35.76 % on the same day: the delay moved the entry and exit kicks
+against ck and narrowed the pulses around the exit by about 3 ps. The
+enable now reaches the hold line through a transmission gate that is
+off only in the stopped state, and the same deck then gave 35.69 % at
+N = 18 and code 1111.
+
+110 Corrector bench at ff stops on a numerical swing
+=====================================================
+
+With the duty pump of failure 109 the corrector bench at ff stopped at
+code 1110, whose early and late windows read 61.534 and 61.318 %. At
+the 5 ps step the duty of single periods there moved between 61.04 and
+61.73 % with the ring clock exact, and a run of the former circuits
+showed the same swing, its windows agreeing by chance (61.361 and
+61.363 %). A 2.5 ps run of the same deck reads single periods of 61.45
+to 61.63 % and windows of 61.596 and 61.597 %, so the swing is the time
+grid's, not the loop's. A run in which a case reads as still moving is
+now run once more at 2.5 ps, and that run's figures count.

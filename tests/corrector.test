@@ -48,6 +48,44 @@ test duty-glitch "a period with two falling edges fails" -body {
     corrector::duty {0 1} {0.3 0.6} 0 1
 } -returnCodes error -match glob -result {two falling edges*}
 
+# Duty of a window that may have stopped
+test settled-running "a running 30 % clock reads as the duty does" -body {
+    lassign [clock_edges 200e-12 60e-12 10] rises falls
+    format %.3f [corrector::settled_duty {0 1e-9 2e-9} {0 0 0} $rises $falls 0 2e-9 0.35]
+} -result {30.000}
+
+test settled-low "a clock stopped low reads 0 %, not 100" -body {
+    corrector::settled_duty {0 1e-9 2e-9 3e-9} {0.01 0.02 0.01 0.02} {} {} 0.5e-9 3e-9 0.35
+} -result {0.0}
+
+test settled-high "a clock stopped high reads 100 %, not 0" -body {
+    corrector::settled_duty {0 1e-9 2e-9 3e-9} {0.69 0.70 0.70 0.69} {} {} 0.5e-9 3e-9 0.35
+} -result {100.0}
+
+test settled-outside "samples and edges outside the window do not count" -body {
+    corrector::settled_duty {0 1e-9 2e-9 3e-9} {0.7 0.0 0.0 0.7} {0.5e-9} {2.5e-9} 1e-9 2e-9 0.35
+} -result {0.0}
+
+test settled-one-edge "a single edge in the window fails" -body {
+    corrector::settled_duty {0 1e-9 2e-9} {0 0.7 0.7} {0.5e-9} {} 0 2e-9 0.35
+} -returnCodes error -match glob -result {fewer than two rising edges*}
+
+test settled-crossing "a level on both sides with no edge fails" -body {
+    corrector::settled_duty {0 1e-9 2e-9} {0 0.7 0.7} {} {} 0 2e-9 0.35
+} -returnCodes error -match glob -result {*crosses*without an edge}
+
+test settled-empty "a window without samples fails" -body {
+    corrector::settled_duty {0 1e-9} {0 0} {} {} 5e-9 6e-9 0.35
+} -returnCodes error -match glob -result {no samples*}
+
+test settled-garbled "a sample that is not a number fails" -body {
+    corrector::settled_duty {0 1e-9} {0 x} {} {} 0 2e-9 0.35
+} -returnCodes error -match glob -result {sample is not a number*}
+
+test settled-short "a level list shorter than the time fails" -body {
+    corrector::settled_duty {0 1e-9 2e-9} {0 0} {} {} 0 2e-9 0.35
+} -returnCodes error -match glob -result {*differ in length}
+
 # Codes
 proc ideal_codes {} {
     lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {corrector::ideal $code}
@@ -202,6 +240,25 @@ test step-long "a step longer than the period fails" -body {
 test step-garbled "a period that is not a number fails" -body {
     corrector::grid_step 2.2e-10x 5e-12
 } -returnCodes error -match glob -result {period and step must be positive*}
+
+# Supply ramp
+test ramp-known "a ramp of 10 ns in 4 steps rises to vdd at 10 ns, linear between" -body {
+    corrector::ramp 10e-9 4
+} -result {PWL(0 0 2.5e-09 {vdd*0.25} 5e-09 {vdd*0.5} 7.5e-09 {vdd*0.75} 1e-08 {vdd*1})}
+
+test ramp-steps "100 steps give 101 points, each 0.1 ns on" -body {
+    set text [string range [corrector::ramp 10e-9 100] 4 end-1]
+    set points [regexp -all -inline {\S+} $text]
+    list [expr {[llength $points] / 2}] [lindex $points 2] [lindex $points end-1] [lindex $points end]
+} -result {101 1e-10 1e-08 {{vdd*1}}}
+
+test ramp-length "a ramp of no length fails" -body {
+    corrector::ramp 0 10
+} -returnCodes error -match glob -result {ramp length must be*}
+
+test ramp-garbled "a step count that is not a whole number fails" -body {
+    corrector::ramp 10e-9 2.5
+} -returnCodes error -match glob -result {ramp steps must be*}
 
 # Run time
 test analysis-known "the analysis time is read from its own line, not the elapsed time" -body {

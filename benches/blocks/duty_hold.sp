@@ -36,7 +36,7 @@ Vduty0   duty0    0   {vdd*(pump-2*floor(pump/2))}
 Vduty1   duty1    0   {vdd*(floor(pump/2)-2*floor(pump/4))}
 Vduty2   duty2    0   {vdd*(floor(pump/4)-2*floor(pump/8))}
 Vduty3   duty3    0   {vdd*floor(pump/8)}
-Xduty    vdd 0 ck ckb duty0 duty1 duty2 duty3 enable ib_dcc vc summing duty_pump
+Xduty    vdd 0 ck ckb 0 vdd duty0 duty1 duty2 duty3 enable vdd ib_dcc vc summing duty_pump
 Xslope   vdd 0 ck vc ck_hd ck_ld slope_modifier
 Chd      ck_hd    0   1f
 Cld      ck_ld    0   1f

@@ -48,7 +48,7 @@ Vduty2  duty2  0  {vdd*(floor(code/4)-2*floor(code/8))}
 Vduty3  duty3  0  {vdd*floor(code/8)}
 Venable enable 0  pwl(0 {vdd} {th-10p} {vdd} {th+10p} {(1-holding)*vdd} {trel-10p} {(1-holding)*vdd} {trel+10p} {vdd})
 
-Xduty   vdd 0 ck ckb duty0 duty1 duty2 duty3 enable ib_dcc vc summing duty_pump
+Xduty   vdd 0 ck ckb 0 vdd duty0 duty1 duty2 duty3 enable vdd ib_dcc vc summing duty_pump
 
 .ic v(vc)=0.35 v(summing)=0.39
 .tran 2p 4n

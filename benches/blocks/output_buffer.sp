@@ -68,7 +68,7 @@ Xvco     vdd 0 vctrl band0 band1 band2 band3 band4 band5 ring_run out_div out_dc
 Xpre     vdd 0 out_div mc reset pclk prescaler
 Xslope   vdd 0 out_dcc vc ck_hd ck_ld slope_modifier
 Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob pulse_combiner
-Xout     vdd 0 ck_o ck_ob gate ck ckb output_buffer
+Xout     vdd 0 ck_o ck_ob gate ck ckb ck_ready output_buffer
 Cck      ck  0 100f
 Cckb     ckb 0 100f
 Cw_ref   ref    0 {cwire}

@@ -26,7 +26,7 @@ Cw_in   ck_in    0        {cwire}
 *-----------------------------------------------------------------------
 Xslope   vdd 0 ck_in vc ck_hd ck_ld    slope_modifier
 Xcombine vdd 0 ck_hd ck_ld ck_o ck_ob  pulse_combiner
-Xout     vdd 0 ck_o ck_ob vdd ck ckb   output_buffer
+Xout     vdd 0 ck_o ck_ob vdd ck ckb ck_ready output_buffer
 Cck      ck  0 100f
 Cckb     ckb 0 100f
 

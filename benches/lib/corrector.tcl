@@ -32,6 +32,30 @@ proc corrector::duty {rises falls from to} {
     return [expr {100.0 * $high / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
+# Duty of a window that may hold no edge at all: a clock stopped low
+# reads 0 % and one stopped high 100 %, from its level at every sample
+# in the window. A window with edges is read as above.
+proc corrector::settled_duty {time level rises falls from to threshold} {
+    set edges 0
+    foreach edge [concat $rises $falls] {
+        if {$edge >= $from && $edge <= $to} { incr edges }
+    }
+    if {$edges > 0} { return [corrector::duty $rises $falls $from $to] }
+    set high 0
+    set low 0
+    foreach t $time value $level {
+        if {$t eq {} || $value eq {}} { error "time and level differ in length" }
+        if {![string is double -strict $t] || ![string is double -strict $value]} {
+            error "sample is not a number: $t $value"
+        }
+        if {$t < $from || $t > $to} continue
+        if {$value > $threshold} { incr high } else { incr low }
+    }
+    if {$high + $low == 0} { error "no samples between $from and $to s" }
+    if {$high > 0 && $low > 0} { error "the level crosses between $from and $to s without an edge" }
+    return [expr {$high > 0 ? 100.0 : 0.0}]
+}
+
 #-----------------------------------------------------------------------
 # Code linearity
 #-----------------------------------------------------------------------
@@ -160,6 +184,19 @@ proc corrector::ring {name node period edge schedule {width 1e-9}} {
         set duty $next
     }
     return "B$name $node 0 V={vdd/2}*(1+tanh($sharp*(-cos(2*pi*time/$period)-($level))))\n"
+}
+
+# A linear supply ramp from 0 to vdd over length seconds, as a PWL
+# source value with a breakpoint at each of steps equal steps, so that
+# no time step of the ramp is longer than one of them.
+proc corrector::ramp {length steps} {
+    if {![string is double -strict $length] || $length <= 0} { error "ramp length must be a positive number: $length" }
+    if {![string is integer -strict $steps] || $steps < 1} { error "ramp steps must be a positive whole number: $steps" }
+    set points [list 0 0]
+    for {set k 1} {$k <= $steps} {incr k} {
+        lappend points [format %.6g [expr {$k * double($length) / $steps}]] "{vdd*[format %.6g [expr {double($k) / $steps}]]}"
+    }
+    return "PWL([join $points { }])"
 }
 
 #-----------------------------------------------------------------------
