@@ -229,14 +229,17 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
      - 64 always-running units steered by group to the summing node or a
        held dump, replica of 5 groups of 8 units a side, integrator of
        0.5 pF with split amplifier pairs, ck sensed alone. In hold the code
-       switches steer every group to the dump.
-     - 322
+       switches steer every group to the dump. Until the output
+       buffer's en rises, ck is low and the pump raises vc, which starts
+       a combiner stopped low; while en is low and the combiner is high
+       the pump is held and a 150 nm rescue branch lowers vc instead.
+     - 340
    * - output_buffer
      - Enable latch transparent while the clock is low, fed from gate
        through a three-stage count of the combiner's pulses so that the
        third pulse after gate rises is the first to pass, NAND and NOR
        paths sized to align the crossings of ck and ckb, three-stage
-       drivers into 100 fF.
+       drivers into 100 fF. en is a pin, read by the duty pump.
      - 51
    * - start_flop
      - Static master-slave flop on refclk that drives the ring's enable
@@ -254,7 +257,7 @@ BSIM-CMG instances, which set the simulation time of the whole loop.
        node. No current at code 0 with the servo off.
      - 75
 
-The whole loop holds 1169 devices, against 961 in the previous release
+The whole loop holds 1187 devices, against 961 in the previous release
 and 772 in the first. The standby path added 208 of them: the start flop,
 the replica, the vc hold, the duty pump's hold switches and the output
 buffer's pulse count. The pump,
@@ -628,6 +631,39 @@ release. The INL stretch row (0.5 point) is met at ss only. At the slow-cold cro
 corrector_start bench gives no figure, because the duty loop does not
 settle after a start from either rail (section 7.3).
 
+The first close after power-up starts from the state that the supply
+ramp leaves while the controller holds the duty pump, read when its
+calibration ends: vc at 0.498 V at tt, 0.415 V at ss and 0.507 V at ff,
+with the summing node 16 to 114 mV below the reference. At tt and 65 %
+ring duty the combiner is stopped high there, so the pump is held and
+the rescue branch (section 3) lowers vc until ck starts, 4.6 ns after
+the release at 4.5 GHz. The table below gives the worst of the four
+closes at code 0111 at each point (corrector_power_up bench of commit
+9304ee2, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Limit
+     - Worst duty at code 0111
+   * - tt
+     - 48.5 to 51.5 %
+     - 50.59 %
+   * - ss
+     - 48.5 to 51.5 %
+     - 50.61 %
+   * - ff
+     - 48.5 to 51.5 %
+     - 50.68 %
+   * - ss, -40 C
+     - 48.5 to 51.5 %
+     - no figure: ck starts, and the loop then relaxes between stuck
+       outputs as after the starts from the rails
+   * - ff, 125 C, 0.665 V
+     - 48.5 to 51.5 %
+     - 47.91 %, at 35 % ring duty and 3.5 GHz (48.74 % at 4.5 GHz)
+
 5.6 Logic and layout
 --------------------
 
@@ -844,6 +880,13 @@ they are not part of sign-off.
        in one transient, code 0111 at 35 and 65 % ring duty at 3.5 and
        4.5 GHz, and at tt 16 mismatch seeds. The pump's currents by code
        come from one DC sweep through the 32 code and clock points.
+   * - corrector_power_up
+     - slope_modifier, pulse_combiner, duty_pump, output_buffer, bias
+     - The same circuit after a 10 ns supply ramp with the duty pump
+       held, the gate low and the ring stopped, read 16 us later, when
+       the controller's calibration ends; from that state the gate opens
+       and the ring starts, and the duty pump is released 4 ns later. Code 0111 at 35 and 65 % ring duty at 3.5
+       and 4.5 GHz, each close from the same held state.
    * - loop
      - every block
      - Band search and operating point at N = 18, a settling run with
@@ -1485,6 +1528,16 @@ are given below.
      - corrector_start bench, in sign-off as the row duty_start_cold, schematic
      - The duty loop relaxes between stuck outputs after a start from
        either rail, with the vc clamp built (open)
+   * - ss devices, -40 C
+     - corrector_power_up bench, in sign-off as the row
+       duty_power_up_cold, schematic
+     - ck starts after the power-up close, and the duty loop then relaxes
+       between stuck outputs as above (open)
+   * - ff devices, 125 C, 0.665 V
+     - corrector_power_up bench, in sign-off as the row
+       duty_power_up_hot, schematic
+     - Every close starts; at 35 % ring duty the loop settles at 48.74 %
+       at 4.5 GHz and 47.91 % at 3.5 GHz (open)
    * - passives at 1.2 against ff, at 0.8 against ss
      - lock_window block deck on the circuit of commit ac52e50, with the
        corner's rscale and cscale changed, schematic
@@ -1549,6 +1602,13 @@ met are listed below with their best figures.
    * - duty_start_cold
      - no figure
      - The duty loop does not settle at the slow-cold crossing
+   * - duty_power_up_cold
+     - no figure
+     - As duty_start_cold, once the rescue has started ck
+   * - duty_power_up_hot
+     - 47.91 % at the fast-hot crossing
+     - At 35 % ring duty the loop settles low from any start; the cause
+       is not analysed
    * - window_passive_crossing
      - 3.9 and 14.2 ps
      - The window's resistor and gates part at the passive crossings
