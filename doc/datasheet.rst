@@ -595,9 +595,10 @@ the trip point follows the time grid (failure 87).
 5.5 Duty-cycle corrector
 ------------------------
 
-The corrector bench's figures are given below (schematic). The duty at
-code 0111 is the worst of 35 and 65 % ring duty at 3.5 and 4.5 GHz, and
-at tt the worst of 16 mismatch seeds.
+The corrector bench's figures are given below, from the sign-off run of
+commit 0376bc4 (schematic). The duty at code 0111 is the worst of 35 and
+65 % ring duty at 3.5 and 4.5 GHz, and at tt the worst of 16 mismatch
+seeds.
 
 .. list-table::
    :header-rows: 1
@@ -609,27 +610,27 @@ at tt the worst of 16 mismatch seeds.
      - ff
    * - Duty at code 0111 (%)
      - 48.5 to 51.5
-     - 51.42
-     - 50.65
-     - 50.83
+     - 52.09
+     - 50.62
+     - 50.67
    * - Smallest step between codes (points)
      - at least 0
      - 1.57
-     - 1.52
-     - 1.27
+     - 1.53
+     - 1.20
    * - INL over 16 codes (points)
      - at most 1.0
-     - 0.72
-     - 0.49
-     - 0.85
+     - 0.71
+     - 0.43
+     - 0.78
 
 From the pump's current ratio over the 16 seeds at tt the smallest step
-is 1.18 points and the INL 0.73 point. The worst seed at code 0111 is
-seed 14 at 65 % ring duty, 0.08 point inside the limit. It was 51.30 %
-before the bias's duty output was rebuilt at 64 nm in the previous
-release. The INL stretch row (0.5 point) is met at ss only. At the slow-cold crossing the
-corrector_start bench gives no figure, because the duty loop does not
-settle after a start from either rail (section 7.3).
+is 1.21 points and the INL 0.68 point. The duty at code 0111 misses the
+limit at tt on the mismatch seeds (duty_center in section 8); without
+mismatch it is met at every corner. The INL stretch row (0.5 point) is
+met at ss only. At the slow-cold crossing the corrector_start bench
+gives no figure, because the duty loop does not settle after a start
+from either rail (section 7.3).
 
 The first close after power-up starts from the state that the supply
 ramp leaves while the controller holds the duty pump, read when its
@@ -769,7 +770,7 @@ ring phases (relock bench of commit 7c8d6f9, model).
 The standby and wake decks start from an operating point at full supply
 with the filter and vc preset, and the controller's outputs read 0 V
 there, which holds the loop. The table below gives the whole-deck
-figures of the sign-off run of commit 7c64ea6 (`bash .ci/run` in a clean
+figures of the sign-off run of commit 0376bc4 (`bash .ci/run` in a clean
 clone), schematic. The standby rows are judged at the corner's own
 temperature and the relock row at 125 C.
 
@@ -781,19 +782,19 @@ temperature and the relock row at 125 C.
      - ss
      - ff
    * - Narrowest pulse from entry on (standby_glitch, at least 35 %)
-     - 34.23 %
-     - 35.88 %
+     - 34.27 %
+     - 35.69 %
      - fails at ff: a wake from held codes gives a first pulse under
        35 % and a first full cycle after more than 10 ns
    * - Pin to the first full cycle (standby_wake, at most 10 ns)
-     - 9.07 ns
+     - 9.072 ns
      - 9.145 ns
      - fails at ff: a wake from held codes gives a first pulse under
        35 % and a first full cycle after more than 10 ns
    * - Cycles from the pin to the lock flag at 125 C (relock_transistors)
      - 13
      - 17
-     - 13, from a wake bench run of commit 3071e6b
+     - 13
 
 At tt the narrowest pulse is ck's low pulse at code 1111 and N = 18 just
 after duty_enable rises at the exit. The duty pump's enable edges kick
@@ -1163,15 +1164,16 @@ The totals below were taken on the machine of this release, each by
 `bash .ci/run` in a clean clone on 8 cores, and include the whole
 `make test` (tests, builds, every bench and the four faults).
 
-The sign-off of commit 7c64ea6, the first with the standby, relock and
-wake benches complete, took at least 241.1 CPU minutes here, about
-165 % of adbae1e's 145.7. The CPU table of that run leaves out five runs
-that stopped without a CPU note (the loop at ss, relock, wake and
-standby at ff, and corrector_start). The standby bench took 55.0 CPU
-minutes for tt and ss and the wake bench 53.9 for tt and ss, while the
-other benches took about what they took before. The run shared the
-machine with three single bench runs for part of its time. The tables
-below are from earlier releases.
+The sign-off of commit 0376bc4 took 321.9 CPU minutes here with the
+tests and builds, about 221 % of adbae1e's 145.7, and ran alone on the
+machine. Its CPU table gives 309.3 minutes and leaves out three runs
+that stopped without a CPU note (standby at ff, corrector_start and
+corrector_power_up at the slow-cold crossing). The standby bench took
+59.6 CPU minutes for tt and ss, the wake bench 57.1, the loop 50.3, the
+corrector 42.8 and the new corrector_power_up bench 26.0 for its four
+points. The sign-off of commit 7c64ea6 had taken at least 241.1 minutes,
+with five runs left out of its table. The tables below are from earlier
+releases.
 
 .. list-table::
    :header-rows: 1
@@ -1574,16 +1576,16 @@ met are listed below with their best figures.
      - Best figure
      - Reason
    * - standby_glitch
-     - 34.23 % at tt, met at ss (35.88 %)
+     - 34.27 % at tt, met at ss (35.69 %)
      - The duty pump's enable edges shorten the next output pulse; fails
        at ff: a wake from held codes gives a first pulse under 35 % and
        a first full cycle after more than 10 ns (section 5.7)
    * - standby_wake
-     - met at tt and ss (9.07 and 9.145 ns)
+     - met at tt and ss (9.072 and 9.145 ns)
      - Fails at ff: a wake from held codes gives a first pulse under
        35 % and a first full cycle after more than 10 ns
    * - duty_center
-     - 52.13 % at tt
+     - 52.09 % at tt
      - The new draws after the duty pump's hold switches, and the
        sensing-path offsets of review finding T18
    * - offset_nominal

@@ -20,9 +20,9 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 7c64ea6 (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. Bandwidth is the unity-gain frequency of the open-loop gain, at which the phase margin is read. The closed-loop -3 dB frequency lies above it. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
+The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 0376bc4 (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. Bandwidth is the unity-gain frequency of the open-loop gain, at which the phase margin is read. The closed-loop -3 dB frequency lies above it. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
 
-That run ended SIGNOFF FAIL, and a value is missing where its bench stopped. The loop bench at ss stopped on its then new check of the filter before the close, which judged vctrl where the supply ramp's kick on vctrl moves with the preset; the check now judges the filter charge. The relock and wake benches at ff stopped on the droop operating point, whose log the project's log check refused for two singular matrices in a row before gmin stepping completed; the log check now accepts that case. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value; both fail at ff, where a wake from held codes gives a first pulse under 35 % and a first full cycle after more than 10 ns, and both stand in `signoff/pending`, as do the other unmet rows. The later commits that carry these mends were run bench by bench, as the datasheet's section 5.7 says, not in a whole sign-off.
+That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A value is missing where its bench stopped. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value and their rows stay blank; both fail at ff, where a wake from held codes gives a first pulse under 35 % and a first full cycle after more than 10 ns. At tt the standby bench gave 34.27 % and 9.072 ns, at ss 35.69 % and 9.145 ns. At the slow-cold crossing the corrector_start and corrector_power_up benches stop (duty_start_cold, duty_power_up_cold), and at the fast-hot crossing the first close after power-up settles at 47.91 % (duty_power_up_hot).
 
 <!-- results: written by doc/results.tcl -->
 | Row | Description | Limit | tt | ss | ff | Bench | Source |
@@ -35,19 +35,19 @@ That run ended SIGNOFF FAIL, and a value is missing where its bench stopped. The
 | phase_margin | Phase margin after trim, model | at least 55 deg | 60.99 | 60.37 | 58.21 | model | model |
 | jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and ISF, model | at most 4 ps | 0.5699 | 0.8435 | 0.3913 | model | model |
 | jitter_stretch | Integrated jitter 10 kHz to 125 MHz, stretch, model | at most 3 ps, stretch | 0.5699 | 0.8435 | 0.3913 | model | model |
-| relock | Reference cycles from standby exit to lock flag after 10 us of standby at 125 C, model | at most 48 cycles |  |  |  | relock | model |
-| duty_center | Output duty at code 0111 for ring duty 35 to 65 %, worst mismatch sample, schematic | 48.5 to 51.5 % | 52.13 | 50.62 | 50.69 | corrector | schematic |
-| duty_monotonic | Smallest duty step between adjacent codes over all 16 codes, schematic | at least 0 % | 1.522 | 1.523 | 1.102 | corrector | schematic |
-| duty_inl | Duty INL over all 16 codes in points of duty, schematic | at most 1.0 % | 0.7153 | 0.4301 | 0.8074 | corrector | schematic |
-| duty_inl_stretch | Duty INL over all 16 codes, stretch, schematic | at most 0.5 %, stretch | 0.7153 | 0.4301 | 0.8074 | corrector | schematic |
-| lock_typical | Largest phase error over the last 8 reference cycles, typical, schematic loop | at most 10 ps | 3.18 |  |  | loop | schematic |
-| lock | Largest phase error over the last 8 reference cycles, schematic loop | at most 10 ps |  |  |  | loop | schematic |
-| lock_start | Phase error that the loop run starts from, schematic loop | at least 50 ps |  |  |  | loop | schematic |
-| lock_flag | Lock flag raised by the logic during the loop run, schematic loop | at least 1 |  |  |  | loop | schematic |
-| relock_transistors | Reference cycles from standby exit to lock flag, from held codes and the 10 us droop at 125 C, schematic loop | at most 48 cycles |  |  |  | wake | schematic |
-| model_agreement | Loop gain of the fitted model against the loop gain that reproduces the transistor phase-step response, difference in percent | at most 20 % |  |  |  | loop | schematic |
-| spur | Reference spur, schematic loop | at most -35 dBc |  |  |  | loop | schematic |
-| power | Supply power in lock at 4.5 GHz with corrector and buffer, schematic loop | at most 20 mW | 3.39 |  |  | loop | schematic |
+| relock | Reference cycles from standby exit to lock flag after 10 us of standby at 125 C, model | at most 48 cycles | 13 | 13 | 13 | relock | model |
+| duty_center | Output duty at code 0111 for ring duty 35 to 65 %, worst mismatch sample, schematic | 48.5 to 51.5 % | 52.09 | 50.62 | 50.67 | corrector | schematic |
+| duty_monotonic | Smallest duty step between adjacent codes over all 16 codes, schematic | at least 0 % | 1.57 | 1.525 | 1.202 | corrector | schematic |
+| duty_inl | Duty INL over all 16 codes in points of duty, schematic | at most 1.0 % | 0.7134 | 0.4309 | 0.7819 | corrector | schematic |
+| duty_inl_stretch | Duty INL over all 16 codes, stretch, schematic | at most 0.5 %, stretch | 0.7134 | 0.4309 | 0.7819 | corrector | schematic |
+| lock_typical | Largest phase error over the last 8 reference cycles, typical, schematic loop | at most 10 ps | 3.177 |  |  | loop | schematic |
+| lock | Largest phase error over the last 8 reference cycles, schematic loop | at most 10 ps | 3.177 | 3.931 | 1.507 | loop | schematic |
+| lock_start | Phase error that the loop run starts from, schematic loop | at least 50 ps | 81.09 | 74.79 | 82.21 | loop | schematic |
+| lock_flag | Lock flag raised by the logic during the loop run, schematic loop | at least 1 | 1 | 1 | 1 | loop | schematic |
+| relock_transistors | Reference cycles from standby exit to lock flag, from held codes and the 10 us droop at 125 C, schematic loop | at most 48 cycles | 13 | 17 | 13 | wake | schematic |
+| model_agreement | Loop gain of the fitted model against the loop gain that reproduces the transistor phase-step response, difference in percent | at most 20 % | 3.119 | 9.253 | 0.6159 | loop | schematic |
+| spur | Reference spur, schematic loop | at most -35 dBc | -72.13 | -70.43 | -79.62 | loop | schematic |
+| power | Supply power in lock at 4.5 GHz with corrector and buffer, schematic loop | at most 20 mW | 3.395 |  |  | loop | schematic |
 | standby_glitch | Narrowest output pulse on standby entry and exit, share of the locked period, schematic | at least 35 % |  |  |  | standby | schematic |
 | standby_wake | Time from standby exit to the first full output cycle, schematic | at most 10 ns |  |  |  | standby | schematic |
 | logic_bench | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  |  | logic | RTL |
@@ -69,6 +69,9 @@ That run ended SIGNOFF FAIL, and a value is missing where its bench stopped. The
 | duty_monotonic_seeds | Smallest duty step between adjacent codes from the pump current ratio, worst of 16 mismatch seeds, schematic | at least 0 % | 1.207 |  |  | corrector | schematic |
 | duty_inl_seeds | Duty INL over all 16 codes from the pump current ratio, worst of 16 mismatch seeds, schematic | at most 1.0 % | 0.6774 |  |  | corrector | schematic |
 | duty_start_cold | Output duty at code 0111 and 4.5 GHz after starts with vc at ground (35 % ring duty) and at the supply (65 %), slow-cold crossing, schematic | 48.5 to 51.5 % |  |  |  | corrector_start | schematic |
+| duty_power_up | Output duty at code 0111 after the first close from the state that a supply ramp leaves with the duty pump held, N = 14 and 18, ring duty 35 and 65 %, schematic | 48.5 to 51.5 % | 50.59 | 50.61 | 50.68 | corrector_power_up | schematic |
+| duty_power_up_cold | Output duty at code 0111 after the first close from the state that a supply ramp leaves with the duty pump held, N = 14 and 18, ring duty 35 and 65 %, slow-cold crossing, schematic | 48.5 to 51.5 % |  |  |  | corrector_power_up | schematic |
+| duty_power_up_hot | Output duty at code 0111 after the first close from the state that a supply ramp leaves with the duty pump held, N = 14 and 18, ring duty 35 and 65 %, fast-hot low-supply crossing, schematic | 48.5 to 51.5 % |  |  | 47.91 | corrector_power_up | schematic |
 | flow_reset | Outputs unknown after reset in the reset test of the routed netlist with the platform's cell models | at most 0 | 0 |  |  | flow | layout |
 <!-- end of results -->
 
@@ -100,7 +103,7 @@ Other targets are listed below.
 | `make test-logs` | The captured ngspice logs of the log-check tests |
 | `make wire-study JOBS=5` | Every bench with corners at 0.15 and 0.30 fF of wire on every net, JOBS runs at a time (the core count by default), with the margins in `doc/wire_study.rst` |
 
-`make wire-study` is not part of CI, because it doubles the CPU time of the sign-off. CI (`.ci/run`) prints the CPU time of the whole `make test` and its split by bench from each bench's closing note (`tclsh doc/cpu.tcl build/signoff/fcpll`). The sign-off of commit 7c64ea6 took at least 241.1 CPU minutes on 8 cores (the CPU table leaves out five runs that stopped without a note), about 165 % of commit adbae1e's 145.7 on the same machine against the 75 % of the plan (signoff_cpu in `signoff/pending`).
+`make wire-study` is not part of CI, because it doubles the CPU time of the sign-off. CI (`.ci/run`) prints the CPU time of the whole `make test` and its split by bench from each bench's closing note (`tclsh doc/cpu.tcl build/signoff/fcpll`). The sign-off of commit 0376bc4 took 321.9 CPU minutes on 8 cores with the tests and builds (309.3 in the CPU table, which leaves out three runs that stopped without a note), about 221 % of commit adbae1e's 145.7 on the same machine against the 75 % of the plan (signoff_cpu in `signoff/pending`).
 
 ## Layout
 
