@@ -57,8 +57,9 @@ set seeds       16
 # stops with a timestep too small as the bias starts at ss and -40 C, so
 # the step is held to 2 ns, and a run that still stops there is run
 # again with 10 Gohm from every node to ground, whose current moves the
-# summing node by under 1 mV over the 16 us. The close releases the duty pump one
-# reference period after the gate opens and the ring starts. With the
+# summing node by under 1 mV over the 16 us. The close releases the
+# duty pump one reference period after the gate opens and the ring
+# starts. With the
 # duty pump held, the operating point does not converge at -40 C with
 # 1 Tohm from every node to ground, and does with 1 Gohm, whose current
 # moves vc by under 0.1 mV over a close.
@@ -225,8 +226,7 @@ proc corrector_run {name body period cases vc reference {controls {}} {shunt 1e1
         set result {}
         set moving {}
         foreach case $cases end $ends {
-            set last [lindex $rises [lsearch -sorted -real -bisect $rises $end]]
-            if {$last eq {} || $last < $end - 2 * $period} { set last $end }
+            set last [corrector::window_end $rises $end $period]
             set late [corrector::settled_duty $time [wave::column $data v(ck)] $rises $falls [expr {$last - ($window + 0.5) * $period}] $last [expr {$level / 2}]]
             set early [corrector::settled_duty $time [wave::column $data v(ck)] $rises $falls [expr {$last - ($window + $shift + 0.5) * $period}] [expr {$last - ($shift - 0.25) * $period}] [expr {$level / 2}]]
             if {abs($late - $early) > $tolerance} {

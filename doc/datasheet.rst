@@ -639,8 +639,8 @@ with the summing node 16 to 114 mV below the reference. At tt and 65 %
 ring duty the combiner is stopped high there, so the pump is held and
 the rescue branch (section 3) lowers vc until ck starts, 4.6 ns after
 the release at 4.5 GHz. The table below gives the worst of the four
-closes at code 0111 at each point (corrector_power_up bench of commit
-9304ee2, schematic).
+closes at code 0111 at each point, from the sign-off run of commit
+0376bc4 (schematic).
 
 .. list-table::
    :header-rows: 1

@@ -1101,15 +1101,18 @@ slope cannot take ck_ld through the combiner's threshold within a half
 period at 65 % ring duty, so the combiner stopped high. The output
 buffer passes the combiner only after counting three of its pulses, so
 ck stayed low, and the duty pump, which senses ck, read 0 % and held vc
-on the clamp. On the former circuits the corrector_power_up bench read
-0 % at tt for 65 % ring duty at both 3.5 and 4.5 GHz. No bench had run
+on the clamp. On the circuits of commit 9d8dc19 a first form of the
+corrector_power_up bench (held state read at 300 ns) read 0 % at tt for
+65 % ring duty at both 3.5 and 4.5 GHz. No bench had run
 this close: every one started vc at half supply or at settled values.
 
 Clamps inside the range of vc over which the outputs toggle were ruled
 out by scratch runs of the slope modifier, combiner and buffer with vc
 forced, not kept: at 4.5 GHz the ranges for 35 and 65 % ring duty share
 0.29 to 0.40 V at tt, only about 5 mV at ss, and nothing at ss and
--40 C. A first rescue held the pump until the output buffer's en, a new
+-40 C. The attempts below were scratch runs of uncommitted circuits at
+ss, with the standby bench and its N = 18, code 1111 deck. A first
+rescue held the pump until the output buffer's en, a new
 pin, rose, and meanwhile drove the summing node from the combiner through
 two switched resistors, about 16 uA up and 25 uA down. It started the
 tt close, but the standby deck's first close at ss, from vc at 0.147 V,
@@ -1125,21 +1128,21 @@ high: then it is held, and one 150 nm branch of 16 to 28 uA lowers vc
 until the combiner falls. A combiner stopped low is started by the pump
 alone, as before, and the branch leaks 2.6 nA at ss and 125 C. With
 that logic driving the pump's hold line through a gate and a driver,
-the standby deck at ss still gave 34.24 %, where the former circuits
-gave 35.76 % on the same day: the delay moved the entry and exit kicks
+the standby deck at ss still gave 34.24 %, where the circuits of
+commit 9d8dc19 gave 35.76 % in a standby bench run of the same day: the delay moved the entry and exit kicks
 against ck and narrowed the pulses around the exit by about 3 ps. The
 enable now reaches the hold line through a transmission gate that is
 off only in the stopped state, and the same deck then gave 35.69 % at
-N = 18 and code 1111.
+N = 18 and code 1111, as did the sign-off run of commit 0376bc4.
 
 110 Corrector bench at ff stops on a numerical swing
 =====================================================
 
-With the duty pump of failure 109 the corrector bench at ff stopped at
-code 1110, whose early and late windows read 61.534 and 61.318 %. At
+In a scratch run with an intermediate duty pump of failure 109 the
+corrector bench at ff stopped at code 1110, whose early and late windows read 61.534 and 61.318 %. At
 the 5 ps step the duty of single periods there moved between 61.04 and
-61.73 % with the ring clock exact, and a run of the former circuits
-showed the same swing, its windows agreeing by chance (61.361 and
+61.73 % with the ring clock exact, and the same deck on the circuits of
+commit 9d8dc19 showed the same swing, its windows agreeing by chance (61.361 and
 61.363 %). A 2.5 ps run of the same deck reads single periods of 61.45
 to 61.63 % and windows of 61.596 and 61.597 %, so the swing is the time
 grid's, not the loop's. A run in which a case reads as still moving is

@@ -86,6 +86,23 @@ test settled-short "a level list shorter than the time fails" -body {
     corrector::settled_duty {0 1e-9 2e-9} {0 0} {} {} 0 2e-9 0.35
 } -returnCodes error -match glob -result {*differ in length}
 
+# End of the measuring window
+test window-running "a running clock ends the window on its last rise before the end" -body {
+    corrector::window_end {0 1e-9 2e-9 3e-9} 2.5e-9 1e-9
+} -result {2e-9}
+
+test window-stopped "a clock stopped more than two periods before the end ends it at the end" -body {
+    corrector::window_end {0 1e-9} 5e-9 1e-9
+} -result {5e-9}
+
+test window-none "a clock with no rise ends the window at the end" -body {
+    corrector::window_end {} 5e-9 1e-9
+} -result {5e-9}
+
+test window-garbled "an edge that is not a number fails" -body {
+    corrector::window_end {0 x} 5e-9 1e-9
+} -returnCodes error -match glob -result {edge is not a number*}
+
 # Codes
 proc ideal_codes {} {
     lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {corrector::ideal $code}

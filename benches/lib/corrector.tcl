@@ -56,6 +56,22 @@ proc corrector::settled_duty {time level rises falls from to threshold} {
     return [expr {$high > 0 ? 100.0 : 0.0}]
 }
 
+# End of a case's measuring window: the last rising edge at or before
+# end, or end itself when ck has no rising edge in the two periods before
+# it, so that a stopped clock is read over the case's last periods.
+proc corrector::window_end {rises end period} {
+    foreach value [list $end $period] {
+        if {![string is double -strict $value]} { error "end and period must be numbers: $end $period" }
+    }
+    set last {}
+    foreach edge $rises {
+        if {![string is double -strict $edge]} { error "edge is not a number: $edge" }
+        if {$edge <= $end} { set last $edge }
+    }
+    if {$last eq {} || $last < $end - 2 * $period} { return $end }
+    return $last
+}
+
 #-----------------------------------------------------------------------
 # Code linearity
 #-----------------------------------------------------------------------
