@@ -8,7 +8,7 @@ foreach library {spice wave pll corrector mismatch} {
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {"" start power_up}} { error "unknown mode \"$mode\", expected none, start or power_up" }
+if {$mode ni {"" start centre power_up}} { error "unknown mode \"$mode\", expected none, start, centre or power_up" }
 
 # Run lengths
 # At tt the duty loop settles within 3 ns of a code step, 6 ns of a seed
@@ -271,6 +271,27 @@ if {$mode eq "start"} {
     puts "note: analysis time of all decks [format %.1f $analysis] s"
     spice::figure start_0111_pct [corrector::worst $centre 50.0]
     pll::cpu_note corrector_start
+    exit 0
+}
+
+#-----------------------------------------------------------------------
+# Code 0111 from mid supply
+#-----------------------------------------------------------------------
+# Code 0111 at 4.5 and 3.5 GHz and ring duty 35 and 65 %, each from vc
+# at half the supply, for the crossings where the corrector bench's
+# chained cases are not run.
+if {$mode eq "centre"} {
+    set centre {}
+    foreach period [list $fast $fast $slow $slow] duty {0.35 0.65 0.35 0.65} {
+        set measure [expr {($window + $shift + 1.5) * $period}]
+        set name corrector_centre_[expr {round(1e-9 / $period * 10)}]_[expr {round($duty * 100)}]
+        set cases [list [list 7 $duty [expr {$start + $measure}]]]
+        lappend centre [lindex [corrector_run $name [nominal $corrector_circuit] $period $cases [expr {$vdd / 2}] $reference] 0 0]
+    }
+    puts "note: code 0111 from vc at half supply at 4.5 GHz and 3.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {format %.3f $d}]"
+    puts "note: analysis time of all decks [format %.1f $analysis] s"
+    spice::figure centre_0111_pct [corrector::worst $centre 50.0]
+    pll::cpu_note corrector_centre
     exit 0
 }
 
