@@ -665,6 +665,39 @@ closes at code 0111 at each point, from the sign-off run of commit
      - 48.5 to 51.5 %
      - 47.91 %, at 35 % ring duty and 3.5 GHz (48.74 % at 4.5 GHz)
 
+With ff devices at 125 C the corrector's range is too narrow at 35 %
+ring duty and 3.5 GHz, at both ends of the supply. The corrector_centre
+bench runs code 0111 there from vc at half supply, at 35 and 65 % ring
+duty and 3.5 and 4.5 GHz; its figures are given below, from the
+`signoff sim` runs of commit 99119d9 (schematic), against 48.5 to 51.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - 35 %, 4.5 GHz
+     - 65 %, 4.5 GHz
+     - 35 %, 3.5 GHz
+     - 65 %, 3.5 GHz
+   * - 0.735 V
+     - 48.47 %
+     - 50.85 %
+     - 47.45 %
+     - 51.45 %
+   * - 0.665 V
+     - 48.74 %
+     - 50.55 %
+     - 47.88 %
+     - 50.98 %
+
+At 35 % ring duty vc stops on the upper clamp, which trips about 0.16 V
+below the supply at ff and 125 C as at ss, where it keeps the rising
+slope within the half period, while the loop needs about 0.60 V at
+0.735 V and 0.52 V at 0.665 V; near there the integrator's input stands
+40 to 46 mV below the reference, which moves the pump's current ratio by
+about 2 points. The row (duty_center_hot) and the first close after
+power-up at 0.665 V (duty_power_up_hot) miss for this reason (section 8).
+
 5.6 Logic and layout
 --------------------
 
@@ -881,6 +914,11 @@ they are not part of sign-off.
        in one transient, code 0111 at 35 and 65 % ring duty at 3.5 and
        4.5 GHz, and at tt 16 mismatch seeds. The pump's currents by code
        come from one DC sweep through the 32 code and clock points.
+   * - corrector_centre
+     - slope_modifier, pulse_combiner, duty_pump, output_buffer, bias
+     - The corrector bench's circuit and clock at code 0111, 35 and 65 %
+       ring duty at 3.5 and 4.5 GHz, each case from vc at half supply;
+       run with ff devices at 125 C at 0.735 and 0.665 V.
    * - corrector_power_up
      - slope_modifier, pulse_combiner, duty_pump, output_buffer, bias
      - The same circuit after a 10 ns supply ramp with the duty pump
@@ -1540,6 +1578,11 @@ are given below.
        duty_power_up_hot, schematic
      - Every close starts; at 35 % ring duty the loop settles at 48.74 %
        at 4.5 GHz and 47.91 % at 3.5 GHz (open)
+   * - ff devices, 125 C, 0.735 and 0.665 V
+     - corrector_centre bench, in sign-off as the row duty_center_hot,
+       schematic
+     - At 35 % ring duty and 3.5 GHz the loop settles at 47.45 % at
+       0.735 V and 47.88 % at 0.665 V (open, section 5.5)
    * - passives at 1.2 against ff, at 0.8 against ss
      - lock_window block deck on the circuit of commit ac52e50, with the
        corner's rscale and cscale changed, schematic
@@ -1607,10 +1650,15 @@ met are listed below with their best figures.
    * - duty_power_up_cold
      - no figure
      - As duty_start_cold, once the rescue has started ck
+   * - duty_center_hot
+     - 47.45 % at ff, 125 C and 0.735 V; 47.88 % at 0.665 V
+     - At 35 % ring duty and 3.5 GHz vc stops on the upper clamp, set
+       for ss, and the integrator's input stands 40 to 46 mV low there
+       (section 5.5); after three attempts
    * - duty_power_up_hot
      - 47.91 % at the fast-hot crossing
-     - At 35 % ring duty the loop settles low from any start; the cause
-       is not analysed
+     - At 35 % ring duty the loop settles low from any start, as in
+       duty_center_hot
    * - window_passive_crossing
      - 3.9 and 14.2 ps
      - The window's resistor and gates part at the passive crossings

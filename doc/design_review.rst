@@ -701,7 +701,7 @@ reset synchroniser, as recorded in the FCPLL plan review, section 9.
 9 Faults found by the benches
 =============================
 
-The table below keeps a fault that a bench found after the reviews.
+The table below keeps the faults that the benches found after the reviews.
 
 .. list-table::
    :header-rows: 1
@@ -719,3 +719,10 @@ The table below keeps a fault that a bench found after the reviews.
      - While ck is gated and the combiner high, the pump is held and a
        150 nm branch lowers vc (failure 109).
      - corrector_power_up bench
+   * - B2
+     - ff devices at 125 C, 35 % ring duty, 3.5 GHz: duty settles
+       below 48.5 % at both supply ends.
+     - Misses duty_center
+     - None yet: the upper clamp, set for ss, and the integrator's swing
+       bind (failure 111).
+     - corrector_centre bench

@@ -1147,3 +1147,80 @@ commit 9d8dc19 showed the same swing, its windows agreeing by chance (61.361 and
 to 61.63 % and windows of 61.596 and 61.597 %, so the swing is the time
 grid's, not the loop's. A run in which a case reads as still moving is
 now run once more at 2.5 ps, and that run's figures count.
+
+111 Duty at code 0111 low with fast devices at 125 C
+====================================================
+
+With ff devices at 125 C, code 0111 and 35 % ring duty at 3.5 GHz, the
+duty loop settles at 47.45 % at 0.735 V and 47.88 % at 0.665 V against
+48.5 % (corrector_centre bench, `signoff sim` runs on the circuits of
+commit 12d0a65). The corrector bench ran ff only at -40 C, and of the
+crossings only corrector_power_up ran ff at 125 C, at 0.665 V, where the
+same miss stood without a cause (duty_power_up_hot).
+
+The figures below are from scratch runs of the bench's 3.5 and 4.5 GHz
+decks at ff and 125 C, with the cells edited where an attempt says so.
+At 0.735 V, vc averages 0.566 V with 28 mV of ripple either way, and the
+summing node averages 0.335 V against the reference's 0.381 V. Two
+limits meet there:
+
+- The upper vc clamp pulls 0.05 uA at vc 0.54 V, 24 uA at 0.57 V and
+  171 uA at 0.60 V (DC sweep of the slope modifier). It trips at about
+  0.16 V below the supply, as at ss and 125 C, where it must: there the
+  4.5 GHz case at 35 % ring duty gives 73.4 % with vc forced to 0.50 V,
+  83.7 % at 0.53 V, 94.9 % at 0.54 V and no edges from 0.55 V.
+- With vc forced, the 3.5 GHz case at 35 % gives 47.2 % at 0.56 V,
+  48.3 % at 0.58 V, 49.1 % at 0.60 V and 50.7 % at the supply, so the
+  loop needs about 0.60 V; at 0.665 V it needs about 0.52 V (49.4 %).
+- The integrator's balanced output sits near its load's gate, 0.20 V,
+  and it reaches 0.57 V only with its input 40 to 46 mV below the
+  reference. With the summing node held 50 mV low the pump's up current
+  at code 0111 falls from 102.4 to 98.6 uA and its down current rises
+  from 102.3 to 106.7 uA, about 2 points of duty. Without the clamp's
+  pull device vc stops at 0.574 V and ck reads 47.89 %.
+
+At the root, the slowest rising slope, the floor resistor's alone with
+vc at the supply, reaches the combiner's output 173 ps after the ring's
+edge at ss and 0.665 V and 87 ps at ff, 125 C and 0.735 V (a scratch
+deck of the slope modifier and combiner), a spread of 2.0 times, while
+the two ends allow 1.67 at most: at ss the combiner must fall within the
+144 ps that a 35 % ring leaves low at 4.5 GHz, and at ff and 3.5 GHz the
+slow path must take about 86 ps for 48.5 %, 3 ps more than the 83 ps at
+which the loop now stops. The clamp's trip current spreads by 1.9 times
+the same way (its replica carries 0.77 against 0.40 uA where the pull
+reaches 10 uA), and the duty pump's current at code 0111, drawn from the
+bias, by 1.87 times (102.4 against 54.8 uA), so neither can take up the
+difference.
+Three attempts, all scratch runs, were not kept:
+
+1. Lower clamp trip currents (Rchi_ref 1 Mohm and Rclo_ref 800 kohm
+   from 560 kohm): 47.88 % at 0.735 V and 48.22 % at 0.665 V, with the
+   ss and tt cases unchanged to 0.02 point; vc then stops at 0.574 V,
+   where the integrator's input is 40 mV low. At ss the clamp's pull
+   would then pass 10 uA only at 0.53 V, 15 mV below where the 4.5 GHz
+   case stops.
+2. Ramp capacitors of 4 fF from 3 fF, with the clamps of attempt 1:
+   48.51 % at 0.735 V, 48.76 % at 0.665 V. At ss the 4.5 GHz case at 65 %
+   read 51.80 %, and 49.86 and 50.37 % with a larger integrating
+   capacitor or a weaker upper clamp added, and with 4.5 and 5 fF the
+   4.5 GHz cases at ss ended without a steady clock, the loop relaxing
+   between stuck outputs (seen at 5 fF). A larger ramp raises the
+   loop's gain, the likely cause.
+3. The integrator. A 60 nm load (from 100 nm) with 4 fF and the clamps
+   of attempt 1 met all four cases at both supply ends (49.11 to 51.18 %
+   at 0.735 V), but raised the tt cases without mismatch by 0.20 to 0.36
+   point, toward duty_center's worst seed, on the ramps of attempt 2; an
+   80 nm load gave 48.82 % at 0.735 V and raised tt by 0.10 to 0.25
+   point. A load of twice the fins, or of 40 nm, moved both ends
+   together: 35 % at 3.5 GHz rose by 0.5 to 0.6 point while 65 % went to
+   51.9 to 52.0 %. A current-mirror output stage gave 47.46 %, and 51.6
+   to 54.9 % at 65 %. A two-stage integrator held the summing node at
+   the reference wherever vc was free, but vc then stopped on the clamp
+   (47.60 %), the tt cases settled 0.4 to 0.8 point higher, and the
+   4.5 GHz case at 65 % read 63.4 % at ss. The seeds of duty_center were
+   not run for any attempt.
+
+The row duty_center_hot stands in signoff/pending with the figures of
+the circuits as they are. A floor that follows the period rather than
+the corner, as a switched-capacitor resistor clocked by the ring would,
+is the design that the spread above asks for; it was not built.

@@ -22,7 +22,7 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 0376bc4 (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. Bandwidth is the unity-gain frequency of the open-loop gain, at which the phase margin is read. The closed-loop -3 dB frequency lies above it. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
 
-That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A value is missing where its bench stopped. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value and their rows stay blank; both fail at ff, where a wake from held codes gives a first pulse under 35 % and a first full cycle after more than 10 ns. At tt the standby bench gave 34.27 % and 9.072 ns, at ss 35.69 % and 9.145 ns. At the slow-cold crossing the corrector_start and corrector_power_up benches stop (duty_start_cold, duty_power_up_cold), and at the fast-hot crossing the first close after power-up settles at 47.91 % (duty_power_up_hot).
+That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A value is missing where its bench stopped. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value and their rows stay blank; both fail at ff, where a wake from held codes gives a first pulse under 35 % and a first full cycle after more than 10 ns. At tt the standby bench gave 34.27 % and 9.072 ns, at ss 35.69 % and 9.145 ns. At the slow-cold crossing the corrector_start and corrector_power_up benches stop (duty_start_cold, duty_power_up_cold), and with ff devices at 125 C code 0111 settles at 47.45 % at 0.735 V and 47.88 % at 0.665 V at 35 % ring duty and 3.5 GHz (duty_center_hot), as the first close after power-up does at 0.665 V (47.91 %, duty_power_up_hot).
 
 <!-- results: written by doc/results.tcl -->
 | Row | Description | Limit | tt | ss | ff | Bench | Source |
