@@ -669,7 +669,7 @@ With ff devices at 125 C the corrector's range is too narrow at 35 %
 ring duty and 3.5 GHz, at both ends of the supply. The corrector_centre
 bench runs code 0111 there from vc at half supply, at 35 and 65 % ring
 duty and 3.5 and 4.5 GHz; its figures are given below, from the
-`signoff sim` runs of commit 99119d9 (schematic), against 48.5 to 51.5 %.
+sign-off run of commit 2d23bed (schematic), against 48.5 to 51.5 %.
 
 .. list-table::
    :header-rows: 1
@@ -1202,15 +1202,17 @@ The totals below were taken on the machine of this release, each by
 `bash .ci/run` in a clean clone on 8 cores, and include the whole
 `make test` (tests, builds, every bench and the four faults).
 
-The sign-off of commit 0376bc4 took 321.9 CPU minutes here with the
-tests and builds, about 221 % of adbae1e's 145.7, and ran alone on the
-machine. Its CPU table gives 309.3 minutes and leaves out three runs
+The sign-off of commit 2d23bed took 351.4 CPU minutes here with the
+tests and builds, about 241 % of adbae1e's 145.7, and ran alone on the
+machine. Its CPU table gives 338.1 minutes and leaves out three runs
 that stopped without a CPU note (standby at ff, corrector_start and
 corrector_power_up at the slow-cold crossing). The standby bench took
-59.6 CPU minutes for tt and ss, the wake bench 57.1, the loop 50.3, the
-corrector 42.8 and the new corrector_power_up bench 26.0 for its four
-points. The sign-off of commit 7c64ea6 had taken at least 241.1 minutes,
-with five runs left out of its table. The tables below are from earlier
+66.1 CPU minutes for tt and ss, the wake bench 61.1, the loop 51.2, the
+corrector 44.6, corrector_power_up 30.5 for its four points and the new
+corrector_centre bench 6.4 for its two. The sign-off of commit 0376bc4,
+on the same circuits without corrector_centre, had taken 321.9 minutes.
+The sign-off of commit 7c64ea6 had taken at least 241.1 minutes, with
+five runs left out of its table. The tables below are from earlier
 releases.
 
 .. list-table::

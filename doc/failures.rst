@@ -1153,8 +1153,8 @@ now run once more at 2.5 ps, and that run's figures count.
 
 With ff devices at 125 C, code 0111 and 35 % ring duty at 3.5 GHz, the
 duty loop settles at 47.45 % at 0.735 V and 47.88 % at 0.665 V against
-48.5 % (corrector_centre bench, `signoff sim` runs on the circuits of
-commit 12d0a65). The corrector bench ran ff only at -40 C, and of the
+48.5 % (corrector_centre bench, sign-off run of commit 2d23bed, whose
+circuits are those of commit 12d0a65). The corrector bench ran ff only at -40 C, and of the
 crossings only corrector_power_up ran ff at 125 C, at 0.665 V, where the
 same miss stood without a cause (duty_power_up_hot).
 
@@ -1224,3 +1224,14 @@ The row duty_center_hot stands in signoff/pending with the figures of
 the circuits as they are. A floor that follows the period rather than
 the corner, as a switched-capacitor resistor clocked by the ring would,
 is the design that the spread above asks for; it was not built.
+
+112 README table read rows with two limits by their highest value
+=================================================================
+
+The README results table gave the highest value of a corner for every
+row with a max, so a row with both limits showed its highest value even
+where a lower one stood nearer or past its min: duty_center_hot read
+47.88 % at ff where the run's two supply ends gave 47.88 and 47.45 %,
+and bandwidth_seeds read 11.18 MHz at tt where 8.666 MHz stands nearer
+its 8 MHz limit. A row with both limits now shows the value with the
+least margin to either, with tests of both orders.

@@ -60,8 +60,9 @@ proc results::values {text} {
 }
 
 # Worst figure per corner
-# A row with a max is judged by its highest value, a row with only a min
-# by its lowest. A value that is not a number is shown as it stands.
+# A row with both limits is judged by the value with the least margin to
+# either, a row with only a max by its highest value and a row with only
+# a min by its lowest. A value that is not a number is shown as it stands.
 proc results::worst {row entries corner} {
     set values {}
     set other {}
@@ -75,7 +76,20 @@ proc results::worst {row entries corner} {
     }
     if {[llength $other] > 0} { return [join $other " "] }
     if {[llength $values] == 0} { return "" }
-    if {[dict get $row max] ne ""} {
+    set min [dict get $row min]
+    set max [dict get $row max]
+    if {$min ne "" && $max ne ""} {
+        set worst {}
+        foreach value $values {
+            set margin [expr {min($value - $min, $max - $value)}]
+            if {$worst eq {} || $margin < $least} {
+                set worst $value
+                set least $margin
+            }
+        }
+        return $worst
+    }
+    if {$max ne ""} {
         return [tcl::mathfunc::max {*}$values]
     }
     return [tcl::mathfunc::min {*}$values]

@@ -58,6 +58,21 @@ test worst-min "a row with only a min reads its lowest value" -body {
     results::worst [lindex $rows 1] [dict get $values band_high] tt
 } -result 4.6
 
+set window "\[\[spec\]\]\nname = \"duty\"\nfigure = \"c.duty_pct\"\nmin = 48.5\nmax = 51.5\nunit = \"%\"\n"
+
+test worst-both-low "a row with both limits reads the value nearest or past either limit, in either order" -body {
+    set row [lindex [results::rows $window] 0]
+    list [results::worst $row [dict get [results::values "row,where,value,unit,netlist\nduty,ff,47.45,%,schematic\nduty,ff,47.88,%,schematic\n"] duty] ff] \
+        [results::worst $row [dict get [results::values "row,where,value,unit,netlist\nduty,ff,47.88,%,schematic\nduty,ff,47.45,%,schematic\n"] duty] ff]
+} -result {47.45 47.45}
+
+test worst-both-sides "a row with both limits weighs the high side against the low side, in either order" -body {
+    set row [lindex [results::rows $window] 0]
+    list [results::worst $row [dict get [results::values "row,where,value,unit,netlist\nduty,tt,49.0,%,schematic\nduty,tt,51.2,%,schematic\n"] duty] tt] \
+        [results::worst $row [dict get [results::values "row,where,value,unit,netlist\nduty,tt,51.2,%,schematic\nduty,tt,49.0,%,schematic\n"] duty] tt] \
+        [results::worst $row [dict get [results::values "row,where,value,unit,netlist\nduty,tt,48.7,%,schematic\nduty,tt,51.2,%,schematic\n"] duty] tt]
+} -result {51.2 51.2 48.7}
+
 test worst-missing "a corner without a figure stays empty" -body {
     set rows [results::rows $config]
     set values [results::values $csv]

@@ -20,7 +20,7 @@ The reference is compared with the divided ring clock, and the ring's output is 
 
 ## Results
 
-The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 0376bc4 (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. Bandwidth is the unity-gain frequency of the open-loop gain, at which the phase margin is read. The closed-loop -3 dB frequency lies above it. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
+The table below is written by `doc/results.tcl` (`make results`) from the values of the whole sign-off run of commit 2d23bed (`bash .ci/run` in a clean clone). Each figure is the worst value at its corner. Source says whether the figure comes from the behavioural model, from the schematic (transistors, with junction areas and 0.15 fF of wire on every net), from the RTL, or from the controller's layout routed by the ORFS flow with the parasitics that the flow extracts. No analog block is drawn on ASAP7, so no analog figure comes from an extracted layout. Rows that are not met or not built stand in `signoff/pending` with their reasons, and rows with a single figure are judged at tt only. Bandwidth is the unity-gain frequency of the open-loop gain, at which the phase margin is read. The closed-loop -3 dB frequency lies above it. The model_agreement figure is the loop gain of the fitted model against the gain that reproduces the transistor phase-step response, in percent, because the largest difference of the two responses stays under 20 % of the step even for a model whose gain is 30 % off (datasheet, section 6.1).
 
 That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`. A value is missing where its bench stopped. The standby deck at ff stops with a timestep too small just after the close at every try, so standby_glitch and standby_wake have no ff value and their rows stay blank; both fail at ff, where a wake from held codes gives a first pulse under 35 % and a first full cycle after more than 10 ns. At tt the standby bench gave 34.27 % and 9.072 ns, at ss 35.69 % and 9.145 ns. At the slow-cold crossing the corrector_start and corrector_power_up benches stop (duty_start_cold, duty_power_up_cold), and with ff devices at 125 C code 0111 settles at 47.45 % at 0.735 V and 47.88 % at 0.665 V at 35 % ring duty and 3.5 GHz (duty_center_hot), as the first close after power-up does at 0.665 V (47.91 %, duty_power_up_hot).
 
@@ -55,7 +55,7 @@ That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 | flow_setup | Worst setup slack of the routed logic at the slow and fast corners | at least 0 | 0.0069 |  |  | flow | layout |
 | flow_hold | Worst hold slack of the routed logic at the slow and fast corners | at least 0 | 0.0266 |  |  | flow | layout |
 | flow_route | Detailed-routing violations of the logic | at most 0 | 0 |  |  | flow | layout |
-| bandwidth_seeds | Loop bandwidth after trim at N = 14 and 18 over 16 mismatch seeds of bias and pump, model | 8 to 12 MHz | 11.18 |  |  | model_seeds | model |
+| bandwidth_seeds | Loop bandwidth after trim at N = 14 and 18 over 16 mismatch seeds of bias and pump, model | 8 to 12 MHz | 8.666 |  |  | model_seeds | model |
 | phase_margin_seeds | Phase margin after trim at N = 14 and 18 over 16 mismatch seeds of bias and pump, model | at least 55 deg | 60.6 |  |  | model_seeds | model |
 | divider_count | Bands with a wrong count of the prescaler at divide-by-2, or of the divider at N = 14 and 18 in the bands between the two search ends, over every band that the search for 3.5 and 4.5 GHz visits at the window centre, schematic | at most 0 | 0 | 0 | 0 | divider | schematic |
 | divider_ratios | Divider ratios N = 15 and 17 with a wrong count of the divider or of its prescaler's periods of 3 and 2, at the visited band nearest 4.25 GHz, schematic | at most 0 | 0 | 0 | 0 | divider | schematic |
@@ -69,6 +69,7 @@ That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 | duty_monotonic_seeds | Smallest duty step between adjacent codes from the pump current ratio, worst of 16 mismatch seeds, schematic | at least 0 % | 1.207 |  |  | corrector | schematic |
 | duty_inl_seeds | Duty INL over all 16 codes from the pump current ratio, worst of 16 mismatch seeds, schematic | at most 1.0 % | 0.6774 |  |  | corrector | schematic |
 | duty_start_cold | Output duty at code 0111 and 4.5 GHz after starts with vc at ground (35 % ring duty) and at the supply (65 %), slow-cold crossing, schematic | 48.5 to 51.5 % |  |  |  | corrector_start | schematic |
+| duty_center_hot | Output duty at code 0111 for ring duty 35 and 65 % at 4.5 and 3.5 GHz, each from vc at half supply, fast-hot crossings, schematic | 48.5 to 51.5 % |  |  | 47.45 | corrector_centre | schematic |
 | duty_power_up | Output duty at code 0111 after the first close from the state that a supply ramp leaves with the duty pump held, N = 14 and 18, ring duty 35 and 65 %, schematic | 48.5 to 51.5 % | 50.59 | 50.61 | 50.68 | corrector_power_up | schematic |
 | duty_power_up_cold | Output duty at code 0111 after the first close from the state that a supply ramp leaves with the duty pump held, N = 14 and 18, ring duty 35 and 65 %, slow-cold crossing, schematic | 48.5 to 51.5 % |  |  |  | corrector_power_up | schematic |
 | duty_power_up_hot | Output duty at code 0111 after the first close from the state that a supply ramp leaves with the duty pump held, N = 14 and 18, ring duty 35 and 65 %, fast-hot low-supply crossing, schematic | 48.5 to 51.5 % |  |  | 47.91 | corrector_power_up | schematic |
@@ -103,7 +104,7 @@ Other targets are listed below.
 | `make test-logs` | The captured ngspice logs of the log-check tests |
 | `make wire-study JOBS=5` | Every bench with corners at 0.15 and 0.30 fF of wire on every net, JOBS runs at a time (the core count by default), with the margins in `doc/wire_study.rst` |
 
-`make wire-study` is not part of CI, because it doubles the CPU time of the sign-off. CI (`.ci/run`) prints the CPU time of the whole `make test` and its split by bench from each bench's closing note (`tclsh doc/cpu.tcl build/signoff/fcpll`). The sign-off of commit 0376bc4 took 321.9 CPU minutes on 8 cores with the tests and builds (309.3 in the CPU table, which leaves out three runs that stopped without a note), about 221 % of commit adbae1e's 145.7 on the same machine against the 75 % of the plan (signoff_cpu in `signoff/pending`).
+`make wire-study` is not part of CI, because it doubles the CPU time of the sign-off. CI (`.ci/run`) prints the CPU time of the whole `make test` and its split by bench from each bench's closing note (`tclsh doc/cpu.tcl build/signoff/fcpll`). The sign-off of commit 2d23bed took 351.4 CPU minutes on 8 cores with the tests and builds (338.1 in the CPU table, which leaves out three runs that stopped without a note), about 241 % of commit adbae1e's 145.7 on the same machine against the 75 % of the plan (signoff_cpu in `signoff/pending`).
 
 ## Layout
 
