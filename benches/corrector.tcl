@@ -242,6 +242,22 @@ proc corrector_run {name body period cases vc reference {controls {}} {shunt 1e1
     error $moving
 }
 
+# Code 0111 at 4.5 and 3.5 GHz and ring duty 35 and 65 %, in that order,
+# each case a run of its own from the same vc and summing node, settling
+# for settle before its two measuring windows. Runs are named prefix_45_35
+# and so on.
+proc centre_cases {prefix settle vc reference {controls {}} {shunt 1e12}} {
+    global window shift fast slow corrector_circuit
+    set result {}
+    foreach period [list $fast $fast $slow $slow] duty {0.35 0.65 0.35 0.65} {
+        set measure [expr {($window + $shift + 1.5) * $period}]
+        set name ${prefix}_[expr {round(1e-9 / $period * 10)}]_[expr {round($duty * 100)}]
+        set cases [list [list 7 $duty [expr {$settle + $measure}]]]
+        lappend result [lindex [corrector_run $name [nominal $corrector_circuit] $period $cases $vc $reference $controls $shunt] 0 0]
+    }
+    return $result
+}
+
 #-----------------------------------------------------------------------
 # Nominal pump
 #-----------------------------------------------------------------------
@@ -281,13 +297,7 @@ if {$mode eq "start"} {
 # at half the supply, for the crossings where the corrector bench's
 # chained cases are not run.
 if {$mode eq "centre"} {
-    set centre {}
-    foreach period [list $fast $fast $slow $slow] duty {0.35 0.65 0.35 0.65} {
-        set measure [expr {($window + $shift + 1.5) * $period}]
-        set name corrector_centre_[expr {round(1e-9 / $period * 10)}]_[expr {round($duty * 100)}]
-        set cases [list [list 7 $duty [expr {$start + $measure}]]]
-        lappend centre [lindex [corrector_run $name [nominal $corrector_circuit] $period $cases [expr {$vdd / 2}] $reference] 0 0]
-    }
+    set centre [centre_cases corrector_centre $start [expr {$vdd / 2}] $reference]
     puts "note: code 0111 from vc at half supply at 4.5 GHz and 3.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {format %.3f $d}]"
     puts "note: analysis time of all decks [format %.1f $analysis] s"
     spice::figure centre_0111_pct [corrector::worst $centre 50.0]
@@ -349,13 +359,7 @@ if {$mode eq "power_up"} {
     puts "note: held after the ramp, vc [format %.4f [dict get $state vc]] V, summing node [format %.4f [dict get $state summing]] V, reference [format %.4f $reference] V"
     set controls "Vgate gate 0 PWL(0 0 20p {vdd})\n"
     append controls "Vduty_enable duty_enable 0 PWL(0 0 $release 0 [expr {$release + 20e-12}] {vdd})\n"
-    set centre {}
-    foreach period [list $fast $fast $slow $slow] duty {0.35 0.65 0.35 0.65} {
-        set measure [expr {($window + $shift + 1.5) * $period}]
-        set name corrector_power_up_[expr {round(1e-9 / $period * 10)}]_[expr {round($duty * 100)}]
-        set cases [list [list 7 $duty [expr {$release + $power_settle + $measure}]]]
-        lappend centre [lindex [corrector_run $name [nominal $corrector_circuit] $period $cases [dict get $state vc] [dict get $state summing] $controls $power_shunt] 0 0]
-    }
+    set centre [centre_cases corrector_power_up [expr {$release + $power_settle}] [dict get $state vc] [dict get $state summing] $controls $power_shunt]
     puts "note: code 0111 after power-up at 4.5 GHz and 3.5 GHz, ring duty 35 and 65 % (%) [lmap d $centre {format %.3f $d}]"
     puts "note: analysis time of all decks [format %.1f $analysis] s"
     spice::figure power_up_0111_pct [corrector::worst $centre 50.0]

@@ -627,7 +627,7 @@ seeds.
 From the pump's current ratio over the 16 seeds at tt the smallest step
 is 1.21 points and the INL 0.68 point. The duty at code 0111 misses the
 limit at tt on the mismatch seeds (duty_center in section 8); without
-mismatch it is met at every corner. The INL stretch row (0.5 point) is
+mismatch it is met at the three locked corners. The INL stretch row (0.5 point) is
 met at ss only. At the slow-cold crossing the corrector_start bench
 gives no figure, because the duty loop does not settle after a start
 from either rail (section 7.3).
@@ -695,8 +695,10 @@ below the supply at ff and 125 C as at ss, where it keeps the rising
 slope within the half period, while the loop needs about 0.60 V at
 0.735 V and 0.52 V at 0.665 V; near there the integrator's input stands
 40 to 46 mV below the reference, which moves the pump's current ratio by
-about 2 points. The row (duty_center_hot) and the first close after
-power-up at 0.665 V (duty_power_up_hot) miss for this reason (section 8).
+about 2 points (scratch runs of the bench's decks and a DC sweep of the
+slope modifier, failure 111). The row (duty_center_hot) and the first
+close after power-up at 0.665 V (duty_power_up_hot) miss for this reason
+(section 8).
 
 5.6 Logic and layout
 --------------------
